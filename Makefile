@@ -1,0 +1,44 @@
+# Vioquad: the two commands of the README, and the targets they use.
+#   make lock    set up, run the whole transistor loop at tt, draw the lock transient
+#   make test    set up, run the tests and the sign-off (signoff run signoff/vioquad.toml)
+SHELL := /bin/bash
+PY := .venv/bin/python
+CONFIG := signoff/vioquad.toml
+
+.PHONY: setup lock test pytest signoff tuning behavioural time100 plots clean
+
+setup: .venv/done
+
+.venv/done: requirements.txt
+	/usr/bin/python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# The whole transistor loop at tt through signoff's own corner header, then the plots.
+lock: setup
+	signoff sim $(CONFIG) loop --corner tt
+	$(PY) benches/plots.py lock build/signoff/vioquad.sim.loop/spec/loop/tt
+
+tuning: setup
+	signoff sim $(CONFIG) tuning --corner tt
+	$(PY) benches/plots.py tuning build/signoff/vioquad.sim.tuning/spec/tuning/tt
+
+behavioural: setup
+	$(PY) benches/behavioural.py
+
+time100: setup
+	$(PY) benches/vioquad.py time100
+
+pytest: setup
+	$(PY) -m pytest -q tests
+
+# Sign-off: only its last line SIGNOFF PASS is signed off; OPEN means every failure is on
+# signoff/pending. FAIL and ERROR fail the target.
+signoff: setup
+	set -o pipefail; signoff run $(CONFIG) | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+test: pytest signoff
+
+clean:
+	rm -rf build

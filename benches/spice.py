@@ -1,0 +1,119 @@
+"""Run ngspice decks for Vioquad's benches, under signoff or by hand.
+
+Under `signoff run`/`signoff sim` the corner header and the cells' netlist come from
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST.  By hand (designing a block), `header()` writes the
+same corner sections for a corner of the locked limits, and `netlist()` gathers the listed
+leaf blocks from blocks/ plus the kit's standard cells.
+"""
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT = f"{PDK_ROOT}/ihp-sg13g2"
+MODELS = f"{KIT}/libs.tech/ngspice/models"
+OSDI = f"{KIT}/libs.tech/ngspice/osdi"
+STDCELLS = f"{KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# The three corners of the locked limits (Vioquad specification, "Rows"); used only by hand.
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ", qcoil=11),
+    "ss_hot": dict(process="ss", vdd=1.14, temp=125, res="wcs", cap="wcs", hbt="wcs", qcoil=10),
+    "ff_cold": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs", qcoil=12),
+}
+
+
+def corner():
+    """The corner's name, supply, temperature and coil Q: signoff's variables, else tt."""
+    name = os.environ.get("SIGNOFF_CORNER", os.environ.get("VIOQUAD_CORNER", "tt"))
+    c = dict(CORNERS.get(name, CORNERS["tt"]))
+    if "SIGNOFF_VDD" in os.environ:
+        c["vdd"] = float(os.environ["SIGNOFF_VDD"])
+        c["temp"] = float(os.environ["SIGNOFF_TEMP"])
+        c["qcoil"] = float(os.environ.get("SIGNOFF_QCOIL", c["qcoil"]))
+    c["name"] = name
+    return c
+
+
+def workdir(default="build/run"):
+    d = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / default))
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def header(wd):
+    """Path of the corner header: signoff's, or one written here for a by-hand run."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    c = corner()
+    lines = [f"* {c['name']} (written by benches/spice.py for a by-hand run)",
+             f".lib {MODELS}/cornerMOSlv.lib mos_{c['process']}",
+             f".lib {MODELS}/cornerMOShv.lib mos_{c['process']}",
+             f".lib {MODELS}/cornerRES.lib res_{c['res']}",
+             f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
+             f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
+             f".lib {MODELS}/cornerDIO.lib dio_{c['process']}",
+             f".temp {c['temp']}", f".param vdd={c['vdd']}", f".param qcoil={c['qcoil']}"]
+    p = pathlib.Path(wd) / "header.spice"
+    p.write_text("\n".join(lines) + "\n")
+    return p
+
+
+def netlist(wd, cells):
+    """Path of the leaf cells' netlist: signoff's, or blocks/{cell}.spice gathered here."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    parts = [f"* cells {' '.join(cells)} (gathered by benches/spice.py for a by-hand run)",
+             f".include {STDCELLS}"]
+    for c in cells:
+        parts.append((ROOT / "blocks" / f"{c}.spice").read_text())
+    p = pathlib.Path(wd) / "cells.spice"
+    p.write_text("\n".join(parts) + "\n")
+    return p
+
+
+SPICEINIT = f"""* written by benches/spice.py: the kit's OSDI models, one thread a run
+set num_threads=1
+osdi '{OSDI}/psp103.osdi'
+osdi '{OSDI}/psp103_nqs.osdi'
+osdi '{OSDI}/r3_cmc.osdi'
+osdi '{OSDI}/mosvar.osdi'
+"""
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def run(deck_text, wd, name, timeout=None):
+    """Write DECK to WD/NAME.cir with a .spiceinit beside it, run ngspice in batch, return the log.
+
+    Any ngspice error, a non-zero exit or a time-out raises SimError: a run that can't
+    finish is never read as a result."""
+    wd = pathlib.Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / ".spiceinit").write_text(SPICEINIT)
+    deck = wd / f"{name}.cir"
+    deck.write_text(deck_text)
+    log = wd / f"{name}.log"
+    try:
+        r = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=wd,
+                           capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise SimError(f"{name}: ngspice timed out after {timeout} s") from e
+    text = log.read_text() if log.exists() else ""
+    bad = [l for l in text.splitlines()
+           if re.search(r"^\s*(Error|error:|ERROR)|Timestep too small|singular matrix|aborted", l)]
+    if r.returncode != 0 or bad:
+        raise SimError(f"{name}: ngspice exit {r.returncode}: " + "; ".join(bad[:5] or [r.stderr[-300:]]))
+    return text
+
+
+def meas(log, name):
+    """A .meas result NAME from an ngspice log; a missing or failed measure raises."""
+    m = re.search(rf"^{re.escape(name.lower())}\s*=\s*([-+0-9.eE]+)", log.lower(), re.M)
+    if not m:
+        raise SimError(f"measure {name} missing or failed")
+    return float(m.group(1))

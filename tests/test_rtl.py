@@ -1,0 +1,155 @@
+"""Tests of the divider-domain logic: mash111 and mmd_ctrl simulated in Icarus Verilog.
+
+The RTL is compared cycle by cycle with a reference MASH 1-1-1 written from its equations, then
+checked against the properties the loop relies on: y in [-3, +4], mean(y) = F, third-order
+shaping, y = 0 in integer mode, p = N_int + y - 16 one cycle later. A last test synthesises the
+co-simulation top with Yosys to show the logic is synthesisable flops and gates, no latches.
+Icarus (iverilog, vvp) and Yosys are required: a missing tool fails, it is never skipped.
+"""
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+SOURCES = [RTL / "mash111.sv", RTL / "mmd_ctrl.sv"]
+WF = 24                      # fraction width
+M = 1 << WF                  # accumulator modulus
+SEED = 0x5A3C96              # mash111's default SEED parameter
+CYCLES = 4096
+
+
+def need(tool):
+    path = shutil.which(tool)
+    if path is None:
+        pytest.fail(f"{tool} not found on PATH: the RTL tests need Icarus Verilog "
+                    f"(iverilog, vvp) and Yosys installed; they are never skipped.")
+    return path
+
+
+@pytest.fixture(scope="session")
+def tb(tmp_path_factory):
+    """The test bench compiled once: tb_mash111 around mash111 and mmd_ctrl."""
+    iverilog = need("iverilog")
+    vvp = pathlib.Path(iverilog).with_name("vvp")     # the run time of the same release
+    if not vvp.exists():
+        pytest.fail(f"vvp not found beside {iverilog}: Icarus Verilog is incomplete")
+    out = tmp_path_factory.mktemp("rtl") / "tb_mash111.vvp"
+    r = subprocess.run([iverilog, "-g2012", "-Wall", "-s", "tb_mash111", "-o", str(out),
+                        *map(str, SOURCES), str(RTL / "tb" / "tb_mash111.sv")],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, f"iverilog failed:\n{r.stderr}"
+    assert "warning" not in r.stderr.lower(), f"iverilog warnings:\n{r.stderr}"
+    return vvp, out
+
+
+def simulate(tb, frac, n_int=26, int_mode=0, cycles=CYCLES):
+    """Run the bench; return y and p, one entry a div cycle after reset."""
+    vvp, image = tb
+    r = subprocess.run([str(vvp), "-n", str(image), f"+frac={frac}", f"+nint={n_int}",
+                        f"+imode={int_mode}", f"+cycles={cycles}"],
+                       capture_output=True, text=True, timeout=120)
+    assert r.returncode == 0, f"vvp failed:\n{r.stderr}"
+    rows = [tuple(map(int, l.split())) for l in r.stdout.splitlines()
+            if re.fullmatch(r"-?\d+ \d+", l.strip())]
+    assert len(rows) == cycles, f"expected {cycles} cycles, got {len(rows)}"
+    y, p = np.array(rows).T
+    return y, p
+
+
+def dither_bits(n, seed=SEED):
+    """mash111's dither: LSB of a Fibonacci LFSR x^23 + x^18 + 1, shifted once a cycle."""
+    s, bits = seed, np.empty(n, dtype=np.int64)
+    for k in range(n):
+        bits[k] = s & 1
+        s = ((s << 1) & ((1 << 23) - 1)) | (((s >> 22) ^ (s >> 17)) & 1)
+    return bits
+
+
+def mash111_ref(frac, n, int_mode=0):
+    """Reference MASH 1-1-1 from its equations; returns y[k] as seen after clock edge k+1,
+    and the input words F + d[k] that each edge added."""
+    if int_mode:
+        return np.zeros(n, dtype=np.int64), np.zeros(n, dtype=np.int64)
+    d = dither_bits(n)
+    e1 = e2 = e3 = 0
+    c1 = c2 = c3 = 0
+    c2_d = c3_d = c3_dd = 0
+    y = np.empty(n, dtype=np.int64)
+    for k in range(n):
+        s1 = e1 + frac + d[k]
+        s2 = e2 + s1 % M
+        s3 = e3 + s2 % M
+        c2_d, c3_dd, c3_d = c2, c3_d, c3
+        c1, c2, c3 = s1 // M, s2 // M, s3 // M
+        e1, e2, e3 = s1 % M, s2 % M, s3 % M
+        y[k] = c1 + (c2 - c2_d) + (c3 - 2 * c3_d + c3_dd)
+    return y, frac + d
+
+
+FRACTIONS = [0.5, 0.25, 1 / 3, 0.1, 0.9, 0.56, 0.6, 1 / M]
+
+
+@pytest.mark.parametrize("fnum", FRACTIONS)
+def test_mash_fraction(tb, fnum):
+    frac = int(round(fnum * M))
+    y, p = simulate(tb, frac, n_int=25)
+    f = frac / M
+    assert y.min() >= -3 and y.max() <= 4, f"y left [-3, 4]: {y.min()}..{y.max()}"
+    assert abs(y.mean() - f) < 1e-3, f"mean(y) = {y.mean():.6f}, fraction {f:.6f}"
+    y_ref, words = mash111_ref(frac, CYCLES)
+    bad = np.flatnonzero(y != y_ref)
+    assert bad.size == 0, f"RTL differs from the reference MASH at cycle {bad[0]}: " \
+                          f"{y[bad[0]]} vs {y_ref[bad[0]]}"
+    # Third-order shaping: y - (F + d)/M = -(1 - z^-1)^3 e3, so its triple running sum is
+    # -e3/M, inside (-1, 0]. Exact integer arithmetic in units of 1/M.
+    err = y * M - words
+    e3 = -np.cumsum(np.cumsum(np.cumsum(err)))
+    assert e3.min() >= 0 and e3.max() < M, "triple sum of the error left [0, M): not 3rd order"
+
+
+@pytest.mark.parametrize("fnum,n_int", [(0.0, 26), (0.37, 26), (0.5, 25)])
+def test_integer_mode(tb, fnum, n_int):
+    y, p = simulate(tb, int(round(fnum * M)), n_int=n_int, int_mode=1)
+    assert np.all(y == 0), f"integer mode: y not 0 at cycle {np.flatnonzero(y)[0]}"
+    assert np.all(p == n_int - 16), f"integer mode: p = {sorted(set(p))}, expected {n_int - 16}"
+
+
+def test_integer_mode_n26_gives_p10(tb):
+    _, p = simulate(tb, 0, n_int=26, int_mode=1, cycles=64)
+    assert np.all(p == 0b1010)
+
+
+@pytest.mark.parametrize("fnum,n_int", [(0.6, 25), (0.56, 26), (0.5, 25), (0.05, 26)])
+def test_p_follows_y(tb, fnum, n_int):
+    y, p = simulate(tb, int(round(fnum * M)), n_int=n_int)
+    # p is registered on div: p at cycle k is N_int + y at cycle k-1 - 16.
+    assert p[0] == n_int - 16, f"p[0] = {p[0]}: y is 0 out of reset, p must be N_int - 16"
+    want = n_int + y[:-1] - 16
+    bad = np.flatnonzero(p[1:] != want)
+    assert bad.size == 0, f"p = {p[1 + bad[0]]} at cycle {1 + bad[0]}, expected {want[bad[0]]}"
+    assert p.min() >= 6 and p.max() <= 14, "moduli left 22..30 for ratios 25.5..26.56"
+    assert abs(p.mean() - (n_int + fnum - 16)) < 1e-3
+
+
+def test_synthesis():
+    """loop_digital maps to flops and gates (no latches, no memories); 105 flops expected:
+    23 LFSR + 3 x 24 accumulators + 6 carries + 4 for p."""
+    yosys = need("yosys")
+    script = (f"read_slang {' '.join(map(str, SOURCES))} {RTL / 'loop_digital.sv'} "
+              f"--top loop_digital; synth -top loop_digital; check -assert; stat")
+    r = subprocess.run([yosys, "-q", "-p", script, "-l", "/dev/stdout"],
+                       capture_output=True, text=True, timeout=300)
+    assert r.returncode == 0, f"yosys failed:\n{r.stdout[-2000:]}{r.stderr[-2000:]}"
+    stat = r.stdout.rsplit("Printing statistics", 1)[-1]
+    cells = {name: int(n) for n, name in re.findall(r"^\s*(\d+)\s+\$(_\w+_)\s*$", stat, re.M)}
+    assert cells, f"no cell statistics in the Yosys log:\n{stat[-1000:]}"
+    odd = [c for c in cells if not re.fullmatch(
+        r"_(DFF_PP[01]|AND|NAND|OR|NOR|XOR|XNOR|ANDNOT|ORNOT|NOT|MUX|BUF)_", c)]
+    assert not odd, f"cells other than gates and reset flops (latches?): {odd}"
+    flops = sum(n for c, n in cells.items() if c.startswith("_DFF"))
+    assert flops == 105, f"{flops} flops, expected 105"

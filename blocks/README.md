@@ -1,0 +1,65 @@
+# Vioquad blocks: ports and conventions
+
+One leaf block a file, `blocks/NAME.spice`, holding `.subckt NAME` and nothing else but comments
+(no `.include`, no models, no `.param` outside the subckt). Leaves instantiate kit devices
+(`sg13_lv_nmos`, `sg13_lv_pmos`, `rppd`, `rhigh`, `cap_cmim`, ...) and kit standard cells
+(`sg13g2_*`), never another leaf. Levels above the leaves (`vco`, `mmd`, `qdiv`, `calfe`, `pll`)
+are files of their own in `blocks/levels/`, instantiate leaves only, and are `.include`d by decks
+after the leaves' netlist; they are never listed as cells.
+
+The reasons for each size stand in a short comment beside the device.
+
+## Supplies and logic levels
+- `vdd` is 1.2 V ± 5 %, `vss` is 0 V. Every block with active devices has `vdd vss` as its last
+  two ports (the coil has none; blocks that need only one have that one).
+- Logic inputs and outputs (`rst`, `hold`, `pd`, `en`, `dm*`, `cm*`, `p*`, `code*`, `trim*`, `div`,
+  `ref`, `up`/`dn`, lane clocks) swing rail to rail, active high unless named `...b`.
+- Buses are single ports, most significant bit first: `dm4 dm3 dm2 dm1 dm0`.
+
+## Bias lines
+`bias` makes four bias lines; each is the gate of a diode-connected `sg13_lv_nmos w=4u l=1u`
+inside `bias` carrying the reference current `I_unit` = 20 µA at tt, 27 °C (it follows the beta
+multiplier over corners). A consumer mirrors it with `sg13_lv_nmos l=1u`, `w = 4u·I/I_unit`
+(or, for large tails, `m=` copies of the unit, or a shorter L with the current it gives at tt
+stated beside it), and, where it needs a PMOS source, folds it through its own PMOS diode. In a block's own test bench the line is made by an ideal 20 µA
+source into the same diode.
+
+| line | consumers |
+|---|---|
+| `ib_cp` | `cp` (buffer, bleed), `pfd` none |
+| `ib_cml` | `mmd_cml23`, `mmd_c2m`, `cml_latch`, `c2c` |
+| `ib_hdr` | `vco_header` (its amplifier) |
+| `ib_cal` | `cal_buf`, `peak_det`, `cal_amp`, `cal_dac`, `comparator` |
+`vmid` is vdd/2, buffered, from `bias`: the pump's idle and hold level.
+
+## Leaf ports
+| leaf | `.subckt` line |
+|---|---|
+| bias | `bias vdd vss pd ib_cp ib_cml ib_hdr ib_cal vmid` |
+| pfd | `pfd ref div rst up upb dn dnb vdd vss` |
+| cp | `cp up upb dn dnb ib trim1 trim0 hold vmid vctrl vdd vss` |
+| lpf | `lpf vctrl vtune vss` |
+| coil | `coil la lb ct` (param `qcoil`) |
+| vco_core | `vco_core la lb ct dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 vss` |
+| varactor | `varactor la lb vtune vss` |
+| vco_header | `vco_header vdd ib_hdr ct vss` |
+| mmd_cml23 | `mmd_cml23 inp inn p0 modin outp outn modout ib vdd vss` |
+| mmd_c2m | `mmd_c2m inp inn out ib vdd vss` |
+| mmd_cell23 | `mmd_cell23 ck p modin out modout vdd vss` |
+| mmd_platch | `mmd_platch p3 p2 p1 p0 ck1 m1 m2 div pl3 pl2 pl1 pl0 vdd vss` (p latched on chain edges, DR-11) |
+| cml_latch | `cml_latch ck ckb d db q qb ib vdd vss` |
+| c2c | `c2c inp inn out ib vdd vss` |
+| cal_buf | `cal_buf la lb en vb ib vdd vss` |
+| peak_det | `peak_det vb en vpk ib vdd vss` |
+| cal_amp | `cal_amp vpk en vpd ib vdd vss` |
+| comparator | `comparator vpd vdac clk trip vdd vss` |
+| cal_dac | `cal_dac code5 code4 code3 code2 code1 code0 en vdac ib vdd vss` |
+
+## Levels
+| level | `.subckt` line |
+|---|---|
+| vco | `vco la lb ct vtune dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 ib_hdr vdd vss` (core, varactor, header; the coil stays outside) |
+| mmd | `mmd inp inn p3 p2 p1 p0 div ib vdd vss` (`div` is the last cell's mod-out) |
+| qdiv | `qdiv inp inn ib l0i l0q l0ib l0qb l1i ... l3qb vdd vss` (CML /2 and 16 `c2c`) |
+| calfe | `calfe la lb en clk code5 ... code0 trip ib vdd vss` |
+| pll | the whole IP: see `blocks/levels/pll.spice` |

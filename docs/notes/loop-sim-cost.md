@@ -1,0 +1,20 @@
+# loop: the whole transistor deck costs about three seconds a nanosecond
+
+- **What failed:** the plan's budget for the `loop` bench, 45 minutes at a corner on one core for
+  the tuning run plus lock. The whole deck (about 430 PSP devices: 116 in the divider, 110 in the
+  /2 and its 16 lane buffers, 74 in the PFD of kit flip-flops, 45 in the powered-down calibration
+  front end, 32 in the oscillator, 31 in the pump, 20 in the bias) simulated 5 ns in 1 052 time
+  points and 3 288 Newton iterations, 17.6 s of device loading (build/lead/full10, tt): about
+  3.1 s a nanosecond. Lock needs about 0.8 µs after release and the judgement 64 reference cycles
+  (0.41 µs) after it, so about 1.3 µs of deck and over an hour with the tuning run.
+- **Cause:** device evaluation. A probe of 200 devices each (build/probe3, tt, 5 ns) measured
+  11.6 µs per PSP device and Newton iteration, 1.6 µs per rppd (R3 CMC) and 0.06 µs per cap_cmim;
+  loading is 86 % of the transient's time, factoring and solving the rest. XSPICE devices (the
+  MASH's d_cosim and its bridges) force trtol = 1 on the whole deck, which gave 1 852 points and
+  5 561 iterations for the same 5 ns.
+- **Fix, in part:** `.options xtrtol=7` restores ngspice's default truncation-error control while
+  the step stays pinned at 5 ps (49 a cycle at 4.06 GHz): 43 % fewer points. The d_cosim outputs
+  go through d_buffers (docs/notes/loop-dcosim-iterations.md), which had cost five times more.
+  The rest is not fixed: the bench takes longer than 45 minutes at a corner, and stays on
+  signoff/pending (loop-bench-time) until the deck is cheaper (fewer devices in the divider and
+  the lane buffers, or a shorter lock).
