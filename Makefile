@@ -35,6 +35,7 @@ pytest: setup
 # Sign-off: only its last line SIGNOFF PASS is signed off; OPEN means every failure is on
 # signoff/pending. FAIL and ERROR fail the target.
 signoff: setup
+	mkdir -p build
 	set -o pipefail; signoff run $(CONFIG) | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
