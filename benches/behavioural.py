@@ -49,7 +49,7 @@ def main():
     return 0 if res.locked else 1
 
 
-def plot(w, res, path):
+def plot(w, res, path, title="behavioural loop, N = 26, 4.05 GHz + 200 MHz/V", t_release=T_RELEASE):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -59,12 +59,12 @@ def plot(w, res, path):
     a.plot(t, w["v(vtune)"], lw=0.8, label="vtune")
     a.set_ylabel("V")
     a.legend(loc="lower right", fontsize=8)
-    a.set_title("behavioural loop, N = 26, 4.05 GHz + 200 MHz/V", fontsize=9)
+    a.set_title(title, fontsize=9)
     b.plot(res.t_edge * 1e6, res.offset * 1e12, ".", ms=1.5)
     if res.locked:
         for ax in (a, b):
-            ax.axvline(T_RELEASE * 1e6 + res.lock_time_us, color="k", lw=0.6, ls="--")
-        b.text(T_RELEASE * 1e6 + res.lock_time_us, 0.05, f" lock {res.lock_time_us:.2f} us",
+            ax.axvline(t_release * 1e6 + res.lock_time_us, color="k", lw=0.6, ls="--")
+        b.text(t_release * 1e6 + res.lock_time_us, 0.05, f" lock {res.lock_time_us:.2f} us",
                transform=b.get_xaxis_transform(), fontsize=8)
     b.set_ylabel("t_div - t_ref (ps)")
     b.set_xlabel("time (us)")

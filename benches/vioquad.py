@@ -64,7 +64,7 @@ def pick_band(bands, vmid):
 
 
 def loop_deck(wd, header, netlist, dm_code, tstop, ideal=(), tstep=5e-12, save_all=False,
-              vco_f0=4.067e9, vco_kvco=315e6):
+              vco_f0=4.067e9, vco_kvco=315e6, ref_delay=1e-9):
     """The whole Vioquad loop at the corner, integer mode N = 26, started in band dm_code
     with the filter at 0.6 V and the pump held until T_HOLD."""
     c = spice.corner()
@@ -103,8 +103,9 @@ def loop_deck(wd, header, netlist, dm_code, tstop, ideal=(), tstep=5e-12, save_a
 {chr(10).join(inc)}
 .param vdd={vdd}
 vvdd vdd 0 {vdd}
-* reference: ideal 156.25 MHz, 20 ps edges
-vref ref 0 pulse(0 {vdd} 1n 20p 20p {T_REF/2 - 20e-12:.6e} {T_REF:.6e})
+* reference: ideal 156.25 MHz, 20 ps edges; its first edge at {ref_delay*1e9:.4f} ns puts a reference
+* edge on the divider's first edge after the release (phase-aligned release, see align_reference)
+vref ref 0 pulse(0 {vdd} {ref_delay:.6e} 20p 20p {T_REF/2 - 20e-12:.6e} {T_REF:.6e})
 vrst rst 0 0
 vpd pd 0 0
 * the pump holds vctrl at vmid, as band search leaves it, until the loop is released
@@ -206,7 +207,9 @@ def main():
 
     from measure import lock as mlock  # noqa
     tstop = args.tstop or LOOP_TSTOP
-    deck = loop_deck(wd, header, netlist, band, tstop, ideal)
+    ref_delay = align_reference(wd, header, netlist, band, ideal)
+    log(f"phase-aligned release: reference's first edge at {ref_delay*1e9:.4f} ns")
+    deck = loop_deck(wd, header, netlist, band, tstop, ideal, ref_delay=ref_delay)
     t0 = time.time()
     spice.run(deck, wd, "loop")
     log(f"loop run: {time.time() - t0:.0f} s")
@@ -219,7 +222,28 @@ def main():
     return 0
 
 
-LOOP_TSTOP = 1.5e-6
+LOOP_TSTOP = 1.25e-6
+
+
+def align_reference(wd, header, netlist, band, ideal=()):
+    """Phase-aligned release. While the pump holds vctrl, the divider's edges do not depend on the
+    reference, so a short run to 8 ns past the release finds the divider's first rising edge after
+    it; the reference is then delayed so that one of its rising edges (20 ps ramp, crossing vdd/2
+    10 ps in) falls on that edge. This is what a sequencer does that restarts the divider on a
+    reference edge at release; it leaves the loop only the frequency error of band search to
+    remove (docs/notes/loop-sim-cost.md)."""
+    from measure import read_wrdata, crossings
+    c = spice.corner()
+    deck = loop_deck(wd, header, netlist, band, T_HOLD + 8e-9, ideal)
+    spice.run(deck, wd, "align")
+    (wd / "loop.txt").rename(wd / "align.txt")
+    w = read_wrdata(wd / "align.txt")
+    d = crossings(w.time, w["v(div)"], c["vdd"] / 2, "rising", 0.1)
+    d = d[d > T_HOLD]
+    if len(d) == 0:
+        raise spice.SimError("align: no divider edge in the 8 ns after the release")
+    t_edge = float(d[0]) - 10e-12
+    return 0.5e-9 + (t_edge - 0.5e-9) % T_REF
 
 
 def judge_loop(path, vdd):

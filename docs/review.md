@@ -20,7 +20,7 @@ by a run that exists in this repository and runs in CI.
 | DR-9 | calibration had no exits | `logic` tests: dead, saturated, offset front ends; loss of lock; ratio write | not built yet: release 0.2 |
 | DR-10 | stress judged at one CM code in steady state only | `tuning` bench, `vstress_v` over every band, CM codes 0/15/16/31, both window ends, power-up (row osc_stress) | shown: `tuning` in every `signoff run` |
 | DR-11 | the MMD reads p late and can divide by a wrong modulus | `mmd` bench: MASH-like p sequence at the latest p timing, modulus 22, top frequency (row mmd_moduli) | not built yet: release 0.2; p is latched inside the MMD (`blocks/levels/mmd.spice`), design check `benches/checks/mmd_check.py` |
-| DR-12 | the whole transistor loop may not fit CI | `loop` bench's run time, recorded in the README | shown: README, "Simulation cost" |
+| DR-12 | the whole transistor loop may not fit CI | `loop` bench's run time, recorded in the README | shown, and it held: the bench took over 100 minutes at tt in the CI run of 2026-12-20 (README, "Simulation cost"; docs/notes/loop-sim-cost.md); the 45-minute budget is on signoff/pending (loop-bench-time) |
 
 ## Second review of the plan (cases filed as an issue)
 
