@@ -200,7 +200,6 @@ def main():
         t0 = time.time()
         out = spice.run(deck, wd, "time100")
         dt = time.time() - t0
-        pts = spice.meas(out.replace("tranpoints", "tranpoints"), "tranpoints") if "tranpoints" in out.lower() else float("nan")
         print(f"time100_s = {dt:.1f}")
         log(out[-2000:])
         return 0
@@ -208,6 +207,14 @@ def main():
     from measure import lock as mlock  # noqa
     tstop = args.tstop or LOOP_TSTOP
     ref_delay = align_reference(wd, header, netlist, band, ideal)
+    if ref_delay is None:
+        # A divider with no edge while the oscillator runs in its band cannot lock: the PFD then
+        # sees only the reference and pumps vctrl up, away from any lock. Judged unlocked here,
+        # without the long run (no power is printed: it is judged in lock only).
+        log("the divider gave no edge in the 8 ns after the release: not locked")
+        print("locked = 0")
+        print("lock_time_us = nan")
+        return 0
     log(f"phase-aligned release: reference's first edge at {ref_delay*1e9:.4f} ns")
     deck = loop_deck(wd, header, netlist, band, tstop, ideal, ref_delay=ref_delay)
     t0 = time.time()
@@ -228,7 +235,7 @@ LOOP_TSTOP = 1.25e-6
 def align_reference(wd, header, netlist, band, ideal=()):
     """Phase-aligned release. While the pump holds vctrl, the divider's edges do not depend on the
     reference, so a short run to 8 ns past the release finds the divider's first rising edge after
-    it; the reference is then delayed so that one of its rising edges (20 ps ramp, crossing vdd/2
+    it (None if there is none); the reference is then delayed so that one of its rising edges (20 ps ramp, crossing vdd/2
     10 ps in) falls on that edge. This is what a sequencer does that restarts the divider on a
     reference edge at release; it leaves the loop only the frequency error of band search to
     remove (docs/notes/loop-sim-cost.md)."""
@@ -241,7 +248,7 @@ def align_reference(wd, header, netlist, band, ideal=()):
     d = crossings(w.time, w["v(div)"], c["vdd"] / 2, "rising", 0.1)
     d = d[d > T_HOLD]
     if len(d) == 0:
-        raise spice.SimError("align: no divider edge in the 8 ns after the release")
+        return None
     t_edge = float(d[0]) - 10e-12
     return 0.5e-9 + (t_edge - 0.5e-9) % T_REF
 

@@ -95,7 +95,7 @@ pi model, the filter, 16 lane loads and the MASH in Icarus through d_cosim.
 
 | run | what | figure |
 |---|---|---|
-| `make time100` (benches/vioquad.py time100, band 17), tt, 2026-12-20, eight ngspice runs sharing the machine | 100 ns of the whole deck, from its operating point | 463 s; 22 994 time points, 78 794 Newton iterations |
+| benches/vioquad.py time100 --band 17 (`make time100` runs band 16), tt, 2026-12-20, eight ngspice runs sharing the machine | 100 ns of the whole deck, from its operating point | 463 s; 22 994 time points, 78 794 Newton iterations |
 | 5 ns of the whole deck (build/lead/full10), tt, 2026-12-20 | cost of a nanosecond | 3.1–4.6 s, by the machine's load |
 | device probe (200 devices, 5 ns), tt, 2026-12-20 | cost of one device for one Newton iteration | PSP 11.6 µs, rppd 1.6 µs, cap_cmim 0.06 µs |
 | `tuning` bench, tt, 2026-12-20 | every band, CM codes, stress, feed pole | 593–729 s in the CI run (nine runs sharing eight cores) |
