@@ -14,10 +14,15 @@ setup: .venv/done
 	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# The whole transistor loop at tt through signoff's own corner header, then the plots.
+# The loop deck at tt through signoff's own corner header, then the plot and the lock verdict.
+# signoff's exit status is not this target's: the bench's other rows (a figure another bench
+# has not made yet) must not stop the plot (R-16). The plotting step fails when the run left no
+# verdict (a failed simulation: the bench writes loop.json only after a whole run) or when the
+# loop did not lock.
+LOCK_RUN := build/signoff/vioquad.sim.loop/spec/loop/tt
 lock: setup
-	signoff sim $(CONFIG) loop --corner tt
-	$(PY) benches/plots.py lock build/signoff/vioquad.sim.loop/spec/loop/tt
+	-signoff sim $(CONFIG) loop --corner tt
+	$(PY) benches/plots.py lock $(LOCK_RUN) --out plots/lock_tt.png
 
 tuning: setup
 	signoff sim $(CONFIG) tuning --corner tt

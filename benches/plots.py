@@ -1,9 +1,17 @@
 #!/usr/bin/env python3
 """Plots of a bench run, from what the run left in its folder.
 
-    plots.py lock RUN_DIR      plots/lock_tt.png: vctrl, vtune and the divider's phase error
-    plots.py tuning RUN_DIR    plots/tuning_tt.png: every band's tuning curve
+    plots.py lock RUN_DIR [--out PNG]    plots/lock_<corner>.png: vctrl, vtune and the divider's
+                                         phase error of the `loop` bench's run; prints the lock
+                                         verdict and exits 1 unless the loop locked
+    plots.py tuning RUN_DIR [--out PNG]  plots/tuning_<corner>.png: every band's tuning curve
+
+`lock` reads loop.json (the bench's verdict, release and step times) and loop.txt (its record).
+It fails (exit 1) when either is missing or can't be read, or when the loop did not lock: that is
+what `make lock` reports. Other rows of the bench (a figure another bench has not made yet) play
+no part here.
 """
+import argparse
 import json
 import pathlib
 import sys
@@ -15,15 +23,55 @@ sys.path.insert(0, str(ROOT))
 
 
 def lock(run_dir, out):
-    from measure import read_wrdata, judge_lock_wave
-    import behavioural
-    import vioquad
+    """Draw the lock transient; return 0 when the run locked, 1 when it did not."""
+    import numpy as np
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from measure import read_wrdata, crossings, phase_error
     info = json.loads((run_dir / "loop.json").read_text())
     w = read_wrdata(run_dir / "loop.txt")
-    r = judge_lock_wave(w, vioquad.T_HOLD, osc=("v(la)", "v(lb)"), threshold=info.get("vdd", 1.2) / 2)
-    title = f"transistor loop, {info.get('corner', 'tt')}, N = 26, band {info.get('band')}"
-    behavioural.plot(w, r, out, title=title, t_release=vioquad.T_HOLD)
+    if w.time[-1] < info["tstop"] * (1 - 1e-6):
+        raise ValueError(f"{run_dir / 'loop.txt'} ends at {w.time[-1]:.4e} s, before the run's stop "
+                         f"time {info['tstop']:.4e} s")
+    vdd = info.get("vdd", 1.2)
+    ref = crossings(w.time, w["v(ref)"], vdd / 2, "rising", 0.1)
+    div = crossings(w.time, w["v(div)"], vdd / 2, "rising", 0.1)
+    t_rel, t_step = info["t_release"], info.get("t_step")
+    div = div[div > t_rel]
+    t = w.time * 1e6
+    fig, (a, b) = plt.subplots(2, 1, sharex=True, figsize=(5.5, 4.2), dpi=100)
+    a.plot(t, w["v(vctrl)"], lw=0.6, label="vctrl")
+    a.plot(t, w["v(vtune)"], lw=0.8, label="vtune")
+    a.set_ylabel("V")
+    a.legend(loc="lower right", fontsize=8)
+    a.set_title(f"loop deck, {info.get('corner', '?')}, N = 26, band {info.get('band')}: "
+                f"{'locked' if info['locked'] else 'NOT locked'}", fontsize=9)
+    if div.size and ref.size:
+        k, off = phase_error(div, ref)
+        b.plot(ref[k] * 1e6, off * 1e12, ".", ms=1.5)
+    b.set_ylabel("t_div - t_ref (ps)")
+    b.set_xlabel("time (us)")
+    marks = [(t_rel, "release")]
+    if info["locked"]:
+        marks.append((t_rel + info["lock_time_us"] * 1e-6, f"lock {info['lock_time_us']:.2f} us"))
+    if t_step is not None:
+        marks.append((t_step, f"step {info.get('step_ps', 100):g} ps"))
+    for tm, label in marks:
+        for ax in (a, b):
+            ax.axvline(tm * 1e6, color="k", lw=0.6, ls="--")
+        b.text(tm * 1e6, 0.05, " " + label, transform=b.get_xaxis_transform(), fontsize=7, rotation=90)
+    for ax in (a, b):
+        ax.grid(lw=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
     print(f"wrote {out}")
+    verdict = (f"loop at {info.get('corner')}: locked = {info['locked']}, lock_time_us = "
+               f"{info['lock_time_us']:.4g}, div_edges = {info['div_edges']}, lanes_ok = "
+               f"{info['lanes_ok']}, power_mw = {info['power_mw']:.4g}, band = {info['band']}")
+    print(verdict)
+    return 0 if int(info["locked"]) == 1 else 1
 
 
 def tuning(run_dir, out):
@@ -31,10 +79,22 @@ def tuning(run_dir, out):
     res = json.loads((run_dir / "tuning.json").read_text())
     tun.plot_bands(res, out)
     print(f"wrote {out}")
+    return 0
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("kind", choices=["lock", "tuning"])
+    ap.add_argument("run_dir", type=pathlib.Path)
+    ap.add_argument("--out", type=pathlib.Path, default=None)
+    args = ap.parse_args(argv)
+    out = args.out or ROOT / "plots" / f"{args.kind}_{args.run_dir.name}.png"
+    try:
+        return {"lock": lock, "tuning": tuning}[args.kind](args.run_dir, out)
+    except (OSError, ValueError, KeyError) as e:      # missing or unreadable run: never a pass
+        print(f"plots.py {args.kind}: cannot read the run in {args.run_dir}: {e}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":
-    kind, run_dir = sys.argv[1], pathlib.Path(sys.argv[2])
-    corner = run_dir.name
-    out = ROOT / "plots" / f"{kind}_{corner}.png"
-    {"lock": lock, "tuning": tuning}[kind](run_dir, out)
+    sys.exit(main())
