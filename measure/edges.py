@@ -6,7 +6,7 @@ beyond the waveform's curvature inside one step.
 """
 import numpy as np
 
-from .waveform import MeasureError
+from .waveform import MeasureError, check_stop
 
 
 def _check(t, v):
@@ -32,13 +32,16 @@ def _check_edges(e, what):
     return e
 
 
-def crossings(t, v, threshold, edge="rising", hysteresis=0.0):
+def crossings(t, v, threshold, edge="rising", hysteresis=0.0, tstop=None):
     """Times at which V crosses THRESHOLD going up (edge='rising') or down ('falling').
+    With TSTOP (the run's stop time) a record that ends short of it raises MeasureError.
 
     With HYSTERESIS > 0 an edge counts only when V has gone past threshold -/+ hysteresis/2
     on both sides, so a glitch about the threshold gives no extra edge; the edge's time is
     still the last threshold crossing before V reaches the far band."""
     t, v = _check(t, v)
+    if tstop is not None:
+        check_stop(t, tstop, "crossings")
     if edge == "falling":
         return crossings(t, -v, -threshold, "rising", hysteresis)
     if edge != "rising":
@@ -61,10 +64,10 @@ def periods(edges):
     return np.diff(_check_edges(edges, "periods"))
 
 
-def frequency(t, v, threshold=0.0, t_start=None, t_stop=None, edge="rising", hysteresis=0.0):
+def frequency(t, v, threshold=0.0, t_start=None, t_stop=None, edge="rising", hysteresis=0.0, tstop=None):
     """Mean frequency of a clock over [t_start, t_stop]: whole periods between its first and last
-    edge in the window, divided into their span."""
-    e = crossings(t, v, threshold, edge, hysteresis)
+    edge in the window, divided into their span. TSTOP is the run's stop time, as in crossings."""
+    e = crossings(t, v, threshold, edge, hysteresis, tstop)
     lo = -np.inf if t_start is None else t_start
     hi = np.inf if t_stop is None else t_stop
     e = e[(e >= lo) & (e <= hi)]

@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .edges import _check_edges, crossings, phase_error
-from .waveform import MeasureError
+from .waveform import MeasureError, check_stop
 
 T_REF = 6.4e-9          # 156.25 MHz
 N_DIV = 26              # integer mode: 4.0625 GHz
@@ -39,13 +39,20 @@ class LockResult:
 
 
 def judge_lock(ref_edges, div_edges, osc_edges, t_release, t_ref=T_REF, n=N_DIV,
-               cycles=CYCLES, pp_max=PP_MAX, ppm_max=PPM_MAX):
+               cycles=CYCLES, pp_max=PP_MAX, ppm_max=PPM_MAX, tstop=None):
     """Judge lock from rising-edge times (seconds) of the reference, the divider and the oscillator.
 
     Raises MeasureError when the record is too short for one window after release, or when the
     reference's edges do not have the period t_ref (the wrong vector or threshold). A divider or
-    oscillator without edges is a loop that is not locked, judged so, not an error."""
+    oscillator without edges is a loop that is not locked, judged so, not an error.
+    With TSTOP, the run's stop time, the reference (an ideal clock) must have an edge within one
+    t_ref of it: edges that stop early come from a record cut short, which raises MeasureError."""
     r_all = _check_edges(ref_edges, "reference")
+    if tstop is not None:
+        last = r_all[-1] if r_all.size else -np.inf
+        if last < float(tstop) - 1.001 * t_ref:
+            raise MeasureError(f"the reference's last edge at {last:.6e} s lies more than t_ref before the "
+                               f"stop time {float(tstop):.6e} s: the record was cut short")
     d = _check_edges(div_edges, "divider")
     c = _check_edges(osc_edges, "oscillator")
     if r_all.size >= 2:
@@ -112,11 +119,17 @@ def judge_lock(ref_edges, div_edges, osc_edges, t_release, t_ref=T_REF, n=N_DIV,
 
 
 def judge_lock_wave(wave, t_release, ref="v(ref)", div="v(div)", osc=("v(outp)", "v(outn)"),
-                    threshold=0.6, hysteresis=0.1, osc_threshold=0.0, osc_hysteresis=0.02, **limits):
+                    threshold=0.6, hysteresis=0.1, osc_threshold=0.0, osc_hysteresis=0.02, tstop=None,
+                    **limits):
     """judge_lock on a Waveform: REF and DIV are rail-to-rail vectors cut at THRESHOLD; OSC is a
     (positive, negative) pair cut at its differential zero, or one vector cut at OSC_THRESHOLD.
-    LIMITS go to judge_lock (t_ref, n, cycles, pp_max, ppm_max)."""
+    TSTOP, the run's stop time (else the Waveform's own, from read_wrdata(path, tstop)): a record
+    that ends short of it raises MeasureError. LIMITS go to judge_lock (t_ref, n, cycles, pp_max, ppm_max)."""
     t = wave.time
+    tstop = tstop if tstop is not None else getattr(wave, "tstop", None)
+    if tstop is not None:
+        check_stop(t, tstop, wave.source)
+        limits["tstop"] = tstop
     vo = wave[osc[0]] - wave[osc[1]] if isinstance(osc, (tuple, list)) else wave[osc]
     return judge_lock(crossings(t, wave[ref], threshold, "rising", hysteresis),
                       crossings(t, wave[div], threshold, "rising", hysteresis),

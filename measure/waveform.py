@@ -3,6 +3,10 @@
 The file is one header line of names (the scale, `time`, first) and then one row of numbers a
 time point.  A file cut short mid-line, a row with a missing or extra column, a non-number, a
 NaN, or a time that runs backwards raises MeasureError.
+
+Every reader of a record takes the run's stop time (ngspice's .tran TSTOP, the argument `tstop`)
+and raises MeasureError when the record ends short of it (check_stop): a run that died early is
+never judged on what it left.
 """
 import pathlib
 import warnings
@@ -14,15 +18,33 @@ class MeasureError(ValueError):
     """Input that cannot be measured in full: truncated, malformed, too short, or missing a vector."""
 
 
-class Waveform:
-    """Time and named vectors of one transient; names are looked up case-insensitively."""
+STOP_TOL = 1e-6          # the last time point may fall short of tstop by this share (wrdata's 9 digits)
 
-    def __init__(self, time, vectors, source="<memory>"):
+
+def check_stop(t, tstop, what):
+    """Raise MeasureError unless the record T reaches the stop time TSTOP (within STOP_TOL)."""
+    tstop = float(tstop)
+    if not (np.isfinite(tstop) and tstop > 0):
+        raise MeasureError(f"{what}: stop time {tstop!r} must be a positive number")
+    end = float(np.asarray(t, dtype=float)[-1])
+    if end < tstop * (1 - STOP_TOL):
+        raise MeasureError(f"{what}: the record ends at {end:.6e} s, short of its stop time "
+                           f"{tstop:.6e} s ({100 * end / tstop:.1f} %): the run did not finish")
+
+
+class Waveform:
+    """Time and named vectors of one transient; names are looked up case-insensitively.
+    With TSTOP (the run's stop time) the record must reach it; it is kept as .tstop for the readers."""
+
+    def __init__(self, time, vectors, source="<memory>", tstop=None):
         self.time = np.asarray(time, dtype=float)
         self.source = str(source)
         self._v = {k.lower(): np.asarray(v, dtype=float) for k, v in vectors.items()}
         self.names = list(vectors)
         _check_time(self.time, self.source)
+        self.tstop = None if tstop is None else float(tstop)
+        if tstop is not None:
+            check_stop(self.time, tstop, self.source)
         for k, v in self._v.items():
             if v.shape != self.time.shape:
                 raise MeasureError(f"{self.source}: vector {k} has {v.size} points, time has {self.time.size}")
@@ -49,8 +71,9 @@ def _check_time(t, source):
         raise MeasureError(f"{source}: time runs backwards after row {i + 1} (t = {t[i]:.6e})")
 
 
-def read_wrdata(path):
-    """Read PATH (wrdata, single scale, with vector names) into a Waveform."""
+def read_wrdata(path, tstop=None):
+    """Read PATH (wrdata, single scale, with vector names) into a Waveform; with TSTOP, the run's
+    stop time, a record that ends short of it raises MeasureError."""
     path = pathlib.Path(path)
     with open(path, "rb") as f:
         head = f.readline()
@@ -88,7 +111,8 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)):
         r, c = np.argwhere(~np.isfinite(data))[0]
         raise MeasureError(f"{path}: NaN or infinite value in {names[c]} at row {r + 2}")
-    return Waveform(data[:, 0], {n: data[:, j] for j, n in enumerate(names) if j > 0}, source=path)
+    return Waveform(data[:, 0], {n: data[:, j] for j, n in enumerate(names) if j > 0}, source=path,
+                    tstop=tstop)
 
 
 def _is_number(s):
@@ -99,12 +123,15 @@ def _is_number(s):
         return False
 
 
-def average(t, v, t_start=None, t_stop=None):
+def average(t, v, t_start=None, t_stop=None, tstop=None):
     """Time average of V over [t_start, t_stop] by the trapezoid rule on the simulator's own
-    points (a supply current's mean, for power); the window must lie inside the record."""
+    points (a supply current's mean, for power); the window must lie inside the record, and with
+    TSTOP (the run's stop time) the record must reach it."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     _check_time(t, "average")
+    if tstop is not None:
+        check_stop(t, tstop, "average")
     if v.shape != t.shape or not np.all(np.isfinite(v)):
         raise MeasureError("average: values must be finite and match time")
     a = t[0] if t_start is None else float(t_start)

@@ -244,3 +244,136 @@ def test_nan_in_memory_raises():
         crossings(t, v, 0.0)
     with pytest.raises(MeasureError, match="NaN"):
         Waveform(t, {"v(a)": v})
+
+
+# ---------------------------------------------------------------- phase noise to jitter (R-15, specification)
+from measure import (check_stop, integrate_jitter, largest_tone, pm_tone_dbc, power_spectrum,  # noqa: E402
+                     tone_dbc, tone_dbc_wave)
+
+F0 = 4.0625e9
+
+
+def test_jitter_of_a_synthetic_psd():
+    """L(f) = -100 dBc/Hz flat to 1 MHz, then 1/f^2: S_phi = 2 L integrates in closed form to
+    2 L0 [(1e6 - 1e4) + 1e6^2 (1/1e6 - 1/40e6)] over 10 kHz..40 MHz."""
+    l0 = 1e-10
+    want = np.sqrt(2 * l0 * ((1e6 - 1e4) + 1e12 * (1 / 1e6 - 1 / 40e6))) / (2 * np.pi * F0)
+    f = np.union1d(np.geomspace(1e3, 1e8, 51), [1e6])    # coarse: the power-law rule is exact
+    l = np.where(f <= 1e6, -100.0, -100.0 - 20 * np.log10(f / 1e6))
+    assert integrate_jitter(f, l, F0) == pytest.approx(want, rel=1e-9)
+    fd = np.linspace(1e3, 1e8, 2_000_001)                # dense table, trapezoid rule
+    ld = np.where(fd <= 1e6, -100.0, -100.0 - 20 * np.log10(fd / 1e6))
+    assert integrate_jitter(fd, ld, F0, method="linear") == pytest.approx(want, rel=1e-3)
+    assert want * 1e15 == pytest.approx(776.6, abs=0.1)  # sqrt(3.93e-4) rad at 4.0625 GHz, by hand
+
+
+def test_jitter_table_must_cover_the_band():
+    f = np.geomspace(2e4, 1e8, 20)
+    with pytest.raises(MeasureError, match="cover"):
+        integrate_jitter(f, -100 + 0 * f, F0)
+    with pytest.raises(MeasureError, match="cover"):
+        integrate_jitter(np.geomspace(1e3, 3e7, 20), -100 + 0 * np.geomspace(1e3, 3e7, 20), F0)
+
+
+def test_tone_of_known_level_from_a_waveform():
+    """A 1 GHz carrier with a tone 43.2 dB below it 37 MHz away, sampled at a simulator's irregular steps."""
+    fc, ft, dbc = 1e9, 1.037e9, -43.2
+    t = steps(2e-6, 1 / fc / 40, seed=11)
+    v = 0.5 * np.sin(2 * np.pi * fc * t) + 0.5 * 10 ** (dbc / 20) * np.sin(2 * np.pi * ft * t + 1.0)
+    assert tone_dbc_wave(t, v, ft, fc, tstop=t[-1], fs=40 * fc) == pytest.approx(dbc, abs=0.2)
+    f, p = power_spectrum(t, v, t[-1], fs=40 * fc)
+    assert tone_dbc(f, p, ft, fc) == pytest.approx(dbc, abs=0.2)
+    f_tone, msq = largest_tone(f, p, 1.01e9, 1.2e9)
+    assert f_tone == pytest.approx(ft, abs=2 * (f[1] - f[0]))
+    assert 10 * np.log10(msq / (0.5 ** 2 / 2)) == pytest.approx(dbc, abs=0.2)
+
+
+def test_tone_in_a_phase_record():
+    """phi = a cos(w t): each sideband at 20 log10(a/2) dBc."""
+    fs = 156.25e6
+    k = np.arange(1 << 16)
+    a = 1e-3
+    phi = a * np.cos(2 * np.pi * 3.1e6 * k / fs)
+    f, p = power_spectrum(k / fs, phi, fs=fs)
+    assert pm_tone_dbc(f, p, 3.1e6) == pytest.approx(20 * np.log10(a / 2), abs=0.05)
+
+
+def test_tones_too_close_for_the_record_raise():
+    t = np.linspace(0, 100e-9, 4001)
+    v = np.sin(2 * np.pi * 1e9 * t)
+    with pytest.raises(MeasureError, match="too short"):
+        tone_dbc_wave(t, v, 1.02e9, 1e9, tstop=100e-9)
+
+
+# ---------------------------------------------------------------- records cut at 90 % must fail (R-10, R-15)
+def cut(t, *vs, share=0.9):
+    keep = t <= share * t[-1]
+    return (t[keep],) + tuple(v[keep] for v in vs)
+
+
+def test_waveform_reader_fails_on_a_record_cut_at_90pct(tmp_path):
+    t = steps(T_RELEASE + 70 * T_REF, T_VCO / 20, seed=6)
+    tstop = float(t[-1])
+    w = loop_wave(t, lambda x: 0 * x)
+    names = ["v(ref)", "v(div)", "v(outp)", "v(outn)"]
+    path = tmp_path / "w.txt"
+    write_wrdata(path, t, {n: w[n] for n in names})
+    assert read_wrdata(path, tstop=tstop).tstop == tstop             # whole: reads
+    tc, *vc = cut(t, *[w[n] for n in names])
+    write_wrdata(path, tc, dict(zip(names, vc)))
+    with pytest.raises(MeasureError, match="short of its stop time"):
+        read_wrdata(path, tstop=tstop)
+    with pytest.raises(MeasureError, match="short of its stop time"):
+        Waveform(tc, dict(zip(names, vc)), tstop=tstop)
+    v = np.sin(t * 1e9)
+    assert np.isfinite(average(t, v, tstop=tstop))
+    with pytest.raises(MeasureError, match="short of its stop time"):
+        average(*cut(t, v), tstop=tstop)
+
+
+def test_edge_readers_fail_on_a_record_cut_at_90pct():
+    f = 156.25e6
+    t = steps(200 / f, 1 / f / 200, seed=2)
+    v = square(f * t, 0.02)
+    tstop = float(t[-1])
+    assert crossings(t, v, 0.6, tstop=tstop).size >= 199
+    assert frequency(t, v, 0.6, tstop=tstop) == pytest.approx(f, rel=1e-6)
+    tc, vc = cut(t, v)
+    with pytest.raises(MeasureError, match="short of its stop time"):
+        crossings(tc, vc, 0.6, tstop=tstop)
+    with pytest.raises(MeasureError, match="short of its stop time"):
+        frequency(tc, vc, 0.6, tstop=tstop)
+
+
+def test_lock_readers_fail_on_a_record_cut_at_90pct(tmp_path):
+    """The lock judgement passes on the whole record and raises on the same record cut at 90 %,
+    whether the stop time comes with the call, with the Waveform, or with edge times."""
+    t = steps(T_RELEASE + 100 * T_REF, T_VCO / 20, seed=4)
+    tstop = float(t[-1])
+    w = loop_wave(t, lambda x: 0 * x)
+    names = ["v(ref)", "v(div)", "v(outp)", "v(outn)"]
+    assert judge_lock_wave(w, T_RELEASE, tstop=tstop).locked == 1
+    tc, *vc = cut(t, *[w[n] for n in names])
+    wc = Waveform(tc, dict(zip(names, vc)))
+    assert judge_lock_wave(wc, T_RELEASE).locked == 1      # without its stop time a cut record looks whole
+    with pytest.raises(MeasureError, match="short of its stop time"):
+        judge_lock_wave(wc, T_RELEASE, tstop=tstop)
+    path = tmp_path / "cut.txt"
+    write_wrdata(path, tc, dict(zip(names, vc)))
+    with pytest.raises(MeasureError, match="short of its stop time"):
+        judge_lock_wave(read_wrdata(path, tstop=tstop), T_RELEASE)
+    ref = crossings(tc, wc["v(ref)"], 0.6, hysteresis=0.1)
+    div = crossings(tc, wc["v(div)"], 0.6, hysteresis=0.1)
+    osc = crossings(tc, wc["v(outp)"] - wc["v(outn)"], 0.0, hysteresis=0.02)
+    with pytest.raises(MeasureError, match="cut short"):
+        judge_lock(ref, div, osc, T_RELEASE, tstop=tstop)
+
+
+def test_spectrum_reader_fails_on_a_record_cut_at_90pct():
+    t = steps(2e-6, 1 / 1e9 / 40, seed=12)
+    v = np.sin(2 * np.pi * 1e9 * t) + 1e-2 * np.sin(2 * np.pi * 1.05e9 * t)
+    assert tone_dbc_wave(t, v, 1.05e9, 1e9, tstop=t[-1], fs=40e9) == pytest.approx(-40, abs=0.2)
+    with pytest.raises(MeasureError, match="short of its stop time"):
+        tone_dbc_wave(*cut(t, v), 1.05e9, 1e9, tstop=t[-1], fs=40e9)
+    with pytest.raises(MeasureError, match="short of its stop time"):
+        check_stop(*cut(t), t[-1], "test")

@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+"""The `model` bench's figures from measured block figures: the sampled loop model (model/) fed by
+the pump, tuning, oscillator, header and calibration benches at one corner.
+
+    run_model(params) -> dict    bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps, fom_db,
+                                 frac_spur_dbc (+ cal_loss_db, cal_gain_db passed through) and detail
+    step_agreement(params, t_s, e_s, step_s) -> step_err_pct   the loop bench's phase step against
+                                 the model (model/timedomain.py, step_err_pct, defines it)
+    model_params(params) -> dict the model's SI parameter dict at the nominal loop point
+    kvco_over_window(table, v_lo, v_hi) -> list of Kvco (Hz/V): slopes of a tuning table inside a window
+
+params (measured figures; units in the names):
+    icp_ua              pump gain at the lock point (the slope of the pump curve, or UP/DN's mean)
+    icp_ua_set          (optional) pump gains over the control window and corner, for the BW/PM set
+    pump_curves         list of {"dt_ps": [...], "q_fc": [...]}: net charge a reference cycle (fC, > 0
+                        raises vctrl) against the divider's lateness t_div - t_ref (ps), e.g. at vctrl
+                        0.35, 0.6, 0.85 V; jitter and spur take the worst curve
+    r1_ohm c1_pf c2_pf r3_ohm c3_pf r_feed_ohm   the filter (r_feed: the varactor block's feed;
+                        c3: the varactors' common node)
+    kvco_mhz_v          Kvco over the bands and the control window in use (list); the BW/PM set
+    kvco_nom_mhz_v      (optional) Kvco for jitter; default the median of kvco_mhz_v
+    ratios              division ratios to judge (the specification's 25.6..26.56 and 26)
+    f_ref_hz            reference frequency
+    temp_c              the corner's temperature (resistor noise)
+    i_n_pa_rthz         pump input-referred current noise density (pA/rtHz, averaged over the cycle)
+    pn1m_dbc            the oscillator core's L(1 MHz) at the calibrated CM code (without header and feed)
+    pn_hdr_1m_dbc       the header's L(1 MHz) (its vddo noise through the pushing)
+    div_floor_dbc       the dividers' phase-noise floor at the divider output (dBc/Hz)
+    f0_hz, osc_power_mw the oscillator's frequency and whole supply power (core + header) for the FOM
+    cal_loss_db, cal_gain_db   (optional) from the calibration sweep, passed through
+    t_q_ps              (optional) the pump charge's instant after the reference edge, default 0
+    mash_cycles         (optional) cycles a MASH run, default 2^18
+
+Jitter is judged at the nominal loop point (icp_ua, kvco_nom) at every ratio and pump curve, the
+worst taken; BW and PM over every (Icp*R1, Kvco, N) point of the sets, in the z domain.
+
+By hand: `benches/model_bench.py start` computes the architecture's start values (section
+"Blocks, ports and budgets", lpf row, and "Loop") with stated stand-ins for the figures the pump
+bench will measure, and draws plots/pn_sources_tt.png.
+"""
+import json
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import loop, noise, timedomain  # noqa: E402
+
+T_ZERO_C = 273.15
+SPEC_RATIOS = (25.6, 26.0, 26.3, 26.56)      # the specification's ends, integer mode, a middle ratio
+
+
+def model_params(params):
+    """The model's SI dict at the nominal loop point."""
+    kv = [float(k) for k in params["kvco_mhz_v"]]
+    kvco_nom = float(params.get("kvco_nom_mhz_v", np.median(kv)))
+    return dict(f_ref=float(params["f_ref_hz"]), n=float(np.median(params["ratios"])),
+                icp=float(params["icp_ua"]) * 1e-6, r1=float(params["r1_ohm"]), c1=float(params["c1_pf"]) * 1e-12,
+                c2=float(params["c2_pf"]) * 1e-12, r3=float(params["r3_ohm"]), r_feed=float(params["r_feed_ohm"]),
+                c3=float(params["c3_pf"]) * 1e-12, kvco=kvco_nom * 1e6, t_q=float(params.get("t_q_ps", 0)) * 1e-12)
+
+
+def curves(params):
+    out = []
+    for c in params["pump_curves"]:
+        out.append(timedomain.PumpCurve(np.asarray(c["dt_ps"], float) * 1e-12, np.asarray(c["q_fc"], float) * 1e-15))
+    if not out:
+        raise ValueError("no pump curve: the MASH runs through the measured pump, never a linear one")
+    return out
+
+
+def kvco_over_window(table, v_lo, v_hi):
+    """Kvco (Hz/V) of each band between neighbouring tuning points inside [v_lo, v_hi].
+    table: {band: [[vtune_v, f_hz], ...]} as the tuning bench's kvco_table gives it."""
+    out = []
+    for band, pts in table.items():
+        pts = sorted((float(v), float(f)) for v, f in pts)
+        for (va, fa), (vb, fb) in zip(pts[:-1], pts[1:]):
+            if va >= v_lo - 1e-9 and vb <= v_hi + 1e-9:
+                out.append((fb - fa) / (vb - va))
+    if not out:
+        raise ValueError(f"no tuning segment inside the window {v_lo}..{v_hi} V")
+    return out
+
+
+def run_model(params):
+    p = model_params(params)
+    icp_set = [float(i) * 1e-6 for i in params.get("icp_ua_set", [params["icp_ua"]])]
+    icp_r1_set = [i * p["r1"] for i in icp_set]
+    kvco_set = [float(k) * 1e6 for k in params["kvco_mhz_v"]]
+    ratios = [float(r) for r in params["ratios"]]
+    dyn = loop.sweep(p, icp_r1_set, kvco_set, ratios, domain="z")
+
+    nz = dict(i_n=float(params["i_n_pa_rthz"]) * 1e-12, temp_k=float(params["temp_c"]) + T_ZERO_C,
+              pn1m_dbc=float(params["pn1m_dbc"]), pn_hdr_1m_dbc=float(params["pn_hdr_1m_dbc"]),
+              div_floor_dbc=float(params["div_floor_dbc"]))
+    cycles = int(params.get("mash_cycles", 1 << 18))
+    per = []
+    for ratio in ratios:
+        for k, c in enumerate(curves(params)):
+            j = noise.jitter_by_source(p, nz, ratio, c, cycles)
+            j.update(ratio=ratio, curve=k)
+            per.append(j)
+    worst = max(per, key=lambda j: j["total"])
+    spur = max(per, key=lambda j: j["frac_spur_dbc"])
+
+    f0 = float(params["f0_hz"])
+    pn_feed = noise.resistor_fm_pn_dbc(1e6, p["r_feed"], p["kvco"], nz["temp_k"])
+    pn_osc = noise.osc_pn_dbc(1e6, nz["pn1m_dbc"], nz["pn_hdr_1m_dbc"])
+    pn_all = 10 * np.log10(10 ** (pn_osc / 10) + 10 ** (pn_feed / 10))
+    fom = noise.fom_db(pn_all, 1e6, f0, float(params["osc_power_mw"]) * 1e-3)
+
+    out = dict(bw_min_mhz=dyn["bw_min_hz"] / 1e6, bw_max_mhz=dyn["bw_max_hz"] / 1e6, pm_min_deg=dyn["pm_min_deg"],
+               jitter_ps=worst["total"] * 1e12, fom_db=fom, frac_spur_dbc=spur["frac_spur_dbc"])
+    for k in ("cal_loss_db", "cal_gain_db"):
+        if k in params:
+            out[k] = float(params[k])
+    out["detail"] = dict(
+        bw_nom_mhz=loop.bw_3db_hz(p) / 1e6, pm_nom_deg=loop.phase_margin_deg(p),
+        icp_r1_v=icp_r1_set, points=dyn["points"],
+        jitter_fs_worst={k: worst[k] * 1e15 for k in ("pump", "r1", "r3", "osc", "div", "mash", "total")},
+        jitter_worst_at=dict(ratio=worst["ratio"], curve=worst["curve"]),
+        jitter_fs_by_ratio=[dict(ratio=j["ratio"], curve=j["curve"], total=j["total"] * 1e15, mash=j["mash"] * 1e15,
+                                 e_min_ps=j["e_min"] * 1e12, e_max_ps=j["e_max"] * 1e12, e_lock_ps=j["e_lock"] * 1e12)
+                            for j in per],
+        frac_spur=dict(ratio=spur["ratio"], curve=spur["curve"], f_hz=spur["f_spur"], found=spur["spur_found"]),
+        pn1m_with_header_and_feed_dbc=float(pn_all), pn_feed_1m_dbc=float(pn_feed))
+    return out
+
+
+def step_agreement(params, t_s, e_s, step_s, t_window=3e-6, curve=0):
+    """step_err_pct of the loop bench's phase step against the model at the loop bench's corner
+    (model/timedomain.py, step_err_pct, defines it), through the pump curve number CURVE."""
+    return timedomain.step_err_pct(model_params(params), t_s, e_s, step_s, t_window, curves(params)[curve])
+
+
+# ------------------------------------------------------------------ by hand: the architecture's start values
+def start_params():
+    """The architecture's start values (lpf row: C1 41 pF, R1 11.5 kOhm, C2 2.4 pF, R3 1.6 kOhm + the
+    2 kOhm feed, C3 1.4 pF; Icp 100 uA, Kvco 200 MHz/V, N 26) and, where no bench has measured a
+    figure yet, stand-ins that say so: the pump as an ideal 100 uA pump with the 12 uA bleed and
+    +2 % UP mismatch (the tt budget), 3 pA/rtHz pump noise, a -150 dBc/Hz divider floor, no header
+    figure, and the 1 MHz PN of -117 dBc/Hz the model task names."""
+    curve = timedomain.PumpCurve.linear(100e-6, 12e-6, 6.4e-9, up_mismatch=0.02)
+    return dict(icp_ua=100, pump_curves=[dict(dt_ps=(curve.dt * 1e12).tolist(), q_fc=(curve.q * 1e15).tolist())],
+                r1_ohm=11.5e3, c1_pf=41, c2_pf=2.4, r3_ohm=1.6e3, c3_pf=1.4, r_feed_ohm=2e3,
+                kvco_mhz_v=[200], ratios=list(SPEC_RATIOS), f_ref_hz=156.25e6, temp_c=27,
+                i_n_pa_rthz=3.0, pn1m_dbc=-117, pn_hdr_1m_dbc=-300, div_floor_dbc=-150,
+                f0_hz=4.0625e9, osc_power_mw=16)
+
+
+def start(plot=ROOT / "plots" / "pn_sources_tt.png"):
+    sp = start_params()
+    p = model_params(sp)
+    p["n"] = 26.0
+    print("# architecture start values: Icp 100 uA, R1 11.5k, C1 41p, C2 2.4p, R3 1.6k + 2k, C3 1.4p, N 26")
+    for name, g in (("x1", 1.0), ("x1.29", 1.29), ("/1.33", 1 / 1.33)):
+        q = loop.with_gain(p, kvco=200e6 * g)
+        for dom in ("s", "z"):
+            print(f"gain {name:6s} {dom}: bw = {loop.bw_3db_hz(q, dom) / 1e6:.3f} MHz, pm = "
+                  f"{loop.phase_margin_deg(q, dom):.2f} deg, crossover = {loop.crossover_hz(q, dom) / 1e6:.3f} MHz")
+    nz = dict(i_n=sp["i_n_pa_rthz"] * 1e-12, temp_k=sp["temp_c"] + T_ZERO_C, pn1m_dbc=sp["pn1m_dbc"],
+              pn_hdr_1m_dbc=None, div_floor_dbc=sp["div_floor_dbc"])
+    c = curves(sp)[0]
+    rows = []
+    for ratio in sp["ratios"]:
+        j = noise.jitter_by_source(p, nz, ratio, c)
+        rows.append((ratio, j))
+        print(f"ratio {ratio:6.3f}: " + ", ".join(f"{k} {j[k] * 1e15:.0f}" for k in
+              ("pump", "r1", "r3", "osc", "div", "mash", "total")) + " fs rms (10 kHz-40 MHz); spur "
+              f"{j['frac_spur_dbc']:.1f} dBc {'at %.4g Hz' % j['f_spur'] if j['spur_found'] else '(none found: bound)'}")
+    worst = max(rows, key=lambda r: r[1]["total"])
+    draw(p, nz, c, worst[0], plot)
+    print(f"plot: {plot} (ratio {worst[0]})")
+
+
+def draw(p, nz, curve, ratio, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    q = dict(p, n=ratio)
+    f = noise.offsets(1e4, 7.8e7)
+    src = noise.sources(q, nz, f)
+    run = timedomain.mash_run(q, ratio, curve=curve)
+    fw, sw = timedomain.phase_psd(run["phi"], q["f_ref"])
+    keep = (fw >= 1e4)
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    total = sum(src.values())
+    for k, s in src.items():
+        ax.semilogx(f, 10 * np.log10(s / 2), lw=1, label=k)
+    ax.semilogx(fw[keep], 10 * np.log10(sw[keep] / 2), lw=0.8, label="mash (time run)")
+    ax.semilogx(fw[keep], 10 * np.log10(np.interp(fw[keep], f, total) / 2 + sw[keep] / 2), "k", lw=1.2, label="total")
+    ax.axvspan(1e4, 4e7, color="0.93", zorder=0)
+    ax.set_ylim(-170, -80)
+    ax.set_xlabel("offset from the carrier (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_title(f"phase noise by source, start values, N = {ratio}", fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def main():
+    if len(sys.argv) > 1 and sys.argv[1] == "start":
+        start()
+        return 0
+    if len(sys.argv) > 1:
+        res = run_model(json.loads(pathlib.Path(sys.argv[1]).read_text()))
+        for k, v in res.items():
+            if k != "detail":
+                print(f"{k} = {v:.6g}")
+        print(json.dumps(res["detail"], indent=1, default=float), file=sys.stderr)
+        return 0
+    print(__doc__, file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+"""Phase noise and jitter of the closed loop, by source, and the oscillator's figure of merit.
+
+Sources, each a one-sided density at its own point, each through its closed-loop transfer to the
+oscillator's phase phi (model/loop.py, closed_loop_ss; continuous time, exact below f_ref/2):
+
+    pump       i_n (A/rtHz), the pump's input-referred current noise, averaged over the cycle as the
+               pump bench measures it:               S_phi = |T_icp|^2 i_n^2
+    r1, r3     4kT/R Norton currents of R1 and of R3 + the varactor feed:
+                                                     S_phi = |T_ir1|^2 4kT/R1 + |T_ir3|^2 4kT/(R3 + R_feed)
+    osc        the oscillator with its header, free running: L(f) = L1M - 20 log10(f/1 MHz), the core's
+               and the header's 1 MHz figures added in power; as frequency noise
+               S_w = (2 pi f)^2 2 L(f) through T_w (the loop's high-pass 1/(1+G))
+    div        the dividers' flat floor L_div (dBc/Hz at the divider's output), a reference-side phase:
+                                                     S_phi = |T_ref|^2 2 L_div     (|T_ref| = N|H|)
+    mash       the MASH run in time through the pump's charge-versus-timing curve (model/timedomain.py):
+               its phi record's Welch PSD
+
+Jitter: sigma_t = sqrt(integral of S_phi over 10 kHz..40 MHz) / (2 pi f0), f0 = N f_ref; sources are
+independent, so the total is their root sum of squares.
+
+Figure of merit (the specification's): FOM = L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW).
+"""
+import numpy as np
+
+from . import loop, timedomain
+from measure.spectrum import integrate_jitter
+
+K_B = 1.380649e-23          # J/K
+F_LO, F_HI = 10e3, 40e6     # the specification's jitter band
+POINTS_PER_DECADE = 200
+
+
+def offsets(f_lo=F_LO, f_hi=F_HI):
+    n = int(np.ceil(np.log10(f_hi / f_lo) * POINTS_PER_DECADE)) + 1
+    return np.geomspace(f_lo, f_hi, n)
+
+
+def osc_pn_dbc(f, pn1m_dbc, pn_hdr_1m_dbc=None):
+    """The free-running oscillator's L(f) in dBc/Hz: 1/f^2 from its 1 MHz figure, with the header's
+    1 MHz figure (also 1/f^2: white voltage noise on vddo through the pushing) added in power."""
+    s1m = 10 ** (float(pn1m_dbc) / 10)
+    if pn_hdr_1m_dbc is not None:
+        s1m += 10 ** (float(pn_hdr_1m_dbc) / 10)
+    return 10 * np.log10(s1m) - 20 * np.log10(np.asarray(f, dtype=float) / 1e6)
+
+
+def resistor_fm_pn_dbc(f, r, kvco, temp_k):
+    """L(f) from a resistor's 4kTR straight on the oscillator's control node, free running:
+    S_f = Kvco^2 4kTR (Hz^2/Hz), L = S_f / (2 f^2). (The varactor feed for the FOM.)"""
+    s_f = float(kvco) ** 2 * 4 * K_B * float(temp_k) * float(r)
+    return 10 * np.log10(s_f / (2 * np.asarray(f, dtype=float) ** 2))
+
+
+def fom_db(pn_dbc, f_offset, f0, p_w):
+    """FOM = L(f_offset) - 20 log10(f0 / f_offset) + 10 log10(P / 1 mW)."""
+    return float(pn_dbc - 20 * np.log10(f0 / f_offset) + 10 * np.log10(p_w / 1e-3))
+
+
+def sources(p, noise, f):
+    """S_phi(f) (rad^2/Hz, one-sided) at the oscillator, for each stationary source.
+    noise: i_n (A/rtHz), temp_k, pn1m_dbc, pn_hdr_1m_dbc (None: no header figure), div_floor_dbc."""
+    f = np.asarray(f, dtype=float)
+    kt4 = 4 * K_B * float(noise["temp_k"])
+    r3t = float(p["r3"]) + float(p["r_feed"])
+    mag2 = lambda src: np.abs(loop.transfer(p, f, src)) ** 2          # noqa: E731
+    l_osc = 10 ** (osc_pn_dbc(f, noise["pn1m_dbc"], noise.get("pn_hdr_1m_dbc")) / 10)
+    return {
+        "pump": mag2("i_cp") * float(noise["i_n"]) ** 2,
+        "r1": mag2("i_r1") * kt4 / float(p["r1"]),
+        "r3": mag2("i_r3") * kt4 / r3t,
+        "osc": mag2("w_vco") * (2 * np.pi * f) ** 2 * 2 * l_osc,
+        "div": mag2("ref") * 2 * 10 ** (float(noise["div_floor_dbc"]) / 10),
+    }
+
+
+def jitter_s(f, s_phi, f0, f_lo=F_LO, f_hi=F_HI, method="loglog"):
+    """rms jitter (s) of one S_phi table (rad^2/Hz) over [f_lo, f_hi]."""
+    s_phi = np.asarray(s_phi, dtype=float)
+    with np.errstate(divide="ignore"):
+        l = 10 * np.log10(s_phi / 2)
+    return integrate_jitter(f, l, f0, f_lo, f_hi, method)
+
+
+def jitter_by_source(p, noise, ratio=None, curve=None, mash_cycles=1 << 18, f_lo=F_LO, f_hi=F_HI):
+    """rms jitter (s) by source at RATIO (default p['n']), the MASH run through CURVE (a PumpCurve)
+    when the ratio is fractional. Returns dict: pump, r1, r3, osc, div, mash (s), total (s, rss),
+    and the run's lateness range (e_min, e_max) and its spur (frac_spur_dbc, f_spur, spur_found)."""
+    ratio = float(p["n"] if ratio is None else ratio)
+    q = dict(p, n=ratio)
+    f0 = ratio * float(q["f_ref"])
+    f = offsets(f_lo, f_hi)
+    out = {k: jitter_s(f, s, f0, f_lo, f_hi) for k, s in sources(q, noise, f).items()}
+    run = timedomain.mash_run(q, ratio, mash_cycles, curve)
+    fw, sw = timedomain.phase_psd(run["phi"], float(q["f_ref"]))
+    keep = fw > 0
+    out["mash"] = jitter_s(fw[keep], sw[keep], f0, f_lo, f_hi, method="linear")
+    out["total"] = float(np.sqrt(sum(out[k] ** 2 for k in ("pump", "r1", "r3", "osc", "div", "mash"))))
+    f_sp, l_sp, found = timedomain.frac_spur(run["phi"], float(q["f_ref"])) if run["frac"] else (np.nan, -np.inf, False)
+    out.update(e_min=run["e_min"], e_max=run["e_max"], e_lock=run["e_lock"], frac_spur_dbc=l_sp,
+               f_spur=f_sp, spur_found=found)
+    return out

@@ -1,0 +1,211 @@
+"""The sampled loop run in time, one reference cycle a step, through the pump's measured
+charge-versus-timing curve: the MASH's divider phase in (bit-true, model/mash.py), a reference phase
+step, or both.
+
+At reference edge k the divider's edge is late by
+
+    e[k] = T_vco (Q[k] - phi[k]/(2 pi)) - tau[k]          T_vco = 1/(N f_ref)
+
+with Q[k] the MASH's running divider phase in oscillator periods, phi[k] the oscillator's excess
+phase (rad) and tau[k] the reference edge's own delay (a phase step). The pump puts the net charge
+q[k] = curve(e[k]) into the filter (bleed, mismatch and dead zone all inside the curve), and
+
+    x[k+1] = Ad x[k] + Bd q[k]                             (model/loop.py, `sampled`)
+
+The loop starts at its lock point: e = e_lock, the curve's zero, with the filter at rest.
+"""
+import bisect
+
+import numpy as np
+import scipy.signal
+
+from . import loop, mash
+from measure.spectrum import BH4, LOBE, largest_tone
+
+
+class PumpCurve:
+    """Net charge a reference cycle q (C) against the divider's lateness dt = t_div - t_ref (s), as the
+    pump bench measures it: q > 0 raises vctrl (UP wins). Linear between table points; outside the
+    table it raises, never extrapolates."""
+
+    def __init__(self, dt_s, q_c):
+        dt = np.asarray(dt_s, dtype=float)
+        q = np.asarray(q_c, dtype=float)
+        if dt.ndim != 1 or dt.shape != q.shape or dt.size < 2:
+            raise ValueError("pump curve: dt and q must be 1-D arrays of the same length, two or more")
+        if not (np.all(np.isfinite(dt)) and np.all(np.isfinite(q))):
+            raise ValueError("pump curve: NaN or infinite values")
+        order = np.argsort(dt)
+        dt, q = dt[order], q[order]
+        if np.any(np.diff(dt) <= 0):
+            raise ValueError("pump curve: repeated dt")
+        if q[-1] <= q[0]:
+            raise ValueError("pump curve: the charge must rise with dt = t_div - t_ref (a late divider "
+                             "pumps UP); this table falls: check its sign convention")
+        self.dt, self.q = dt, q
+        self._dt, self._q = dt.tolist(), q.tolist()
+
+    @classmethod
+    def linear(cls, icp, bleed=0.0, t_ref=6.4e-9, span=3e-9, up_mismatch=0.0, points=601):
+        """An ideal pump of current ICP (A): UP (1 + up_mismatch) icp for a late divider, DN icp for an
+        early one, less a bleed current BLEED (A) through the whole cycle. For tests and studies."""
+        dt = np.linspace(-span, span, points)
+        q = np.where(dt > 0, icp * (1 + up_mismatch) * dt, icp * dt) - bleed * t_ref
+        return cls(dt, q)
+
+    def __call__(self, e):
+        dt, q = self._dt, self._q
+        if not dt[0] <= e <= dt[-1]:
+            raise ValueError(f"the divider's lateness {e * 1e12:.1f} ps left the pump curve's table "
+                             f"({dt[0] * 1e12:.0f}..{dt[-1] * 1e12:.0f} ps)")
+        i = min(max(bisect.bisect_right(dt, e) - 1, 0), len(dt) - 2)
+        return q[i] + (q[i + 1] - q[i]) * (e - dt[i]) / (dt[i + 1] - dt[i])
+
+    def lock_point(self):
+        """e_lock, where the net charge crosses zero (one crossing required)."""
+        s = np.sign(self.q)
+        idx = np.flatnonzero(s[:-1] * s[1:] <= 0)
+        idx = idx[~((s[idx] == 0) & (s[idx + 1] == 0))]
+        if idx.size == 0:
+            raise ValueError("pump curve: the charge never crosses zero: the loop cannot lock")
+        if np.unique(idx).size > 1 and np.ptp(self.dt[idx]) > 2 * np.max(np.diff(self.dt)):
+            raise ValueError(f"pump curve: several zero crossings ({self.dt[idx] * 1e12} ps)")
+        i = idx[0]
+        if self.q[i + 1] == self.q[i]:
+            return float(self.dt[i])
+        return float(self.dt[i] - self.q[i] * (self.dt[i + 1] - self.dt[i]) / (self.q[i + 1] - self.q[i]))
+
+    def slope(self, e, half=20e-12):
+        """dq/dt (A) over [e - half, e + half]: the pump gain a small signal sees there."""
+        return (self(e + half) - self(e - half)) / (2 * half)
+
+
+def run(p, cycles, curve=None, q_mash=None, tau=None):
+    """The loop in time for CYCLES reference cycles from its lock point.
+    curve: a PumpCurve (default: linear, p['icp'], no bleed). q_mash: Q[k] in oscillator periods
+    (default 0: integer mode). tau: the reference's delay at each edge (s), default 0.
+    Returns dict(e, phi, e_lock): the divider's lateness and the oscillator's excess phase at each
+    edge, and the lock point."""
+    loop.check(p)
+    ad, bd = loop.sampled(p)
+    if curve is None:
+        curve = PumpCurve.linear(float(p["icp"]), 0.0, 1 / float(p["f_ref"]))
+    t_vco = 1 / (float(p["n"]) * float(p["f_ref"]))
+    cycles = int(cycles)
+    qm = np.zeros(cycles) if q_mash is None else np.asarray(q_mash, dtype=float)[:cycles]
+    tu = np.zeros(cycles) if tau is None else np.asarray(tau, dtype=float)[:cycles]
+    if qm.size < cycles or tu.size < cycles:
+        raise ValueError("q_mash and tau must hold a value for every cycle")
+    e_lock = curve.lock_point()
+    a = ad.tolist()
+    b = bd.tolist()
+    x = [0.0, 0.0, 0.0, -2 * np.pi * e_lock / t_vco]       # at rest, divider late by e_lock
+    e_out = np.empty(cycles)
+    phi_out = np.empty(cycles)
+    two_pi = 2 * np.pi
+    qml, tul = qm.tolist(), tu.tolist()
+    for k in range(cycles):
+        e = t_vco * (qml[k] - x[3] / two_pi) - tul[k]
+        e_out[k] = e
+        phi_out[k] = x[3]
+        q = curve(e)
+        x = [a[0][0] * x[0] + a[0][1] * x[1] + a[0][2] * x[2] + a[0][3] * x[3] + b[0] * q,
+             a[1][0] * x[0] + a[1][1] * x[1] + a[1][2] * x[2] + a[1][3] * x[3] + b[1] * q,
+             a[2][0] * x[0] + a[2][1] * x[1] + a[2][2] * x[2] + a[2][3] * x[3] + b[2] * q,
+             a[3][0] * x[0] + a[3][1] * x[1] + a[3][2] * x[2] + a[3][3] * x[3] + b[3] * q]
+    return dict(e=e_out, phi=phi_out - phi_out[0], e_lock=e_lock)
+
+
+# ------------------------------------------------------------------ reference phase step
+def step_response(p, step_s, cycles, curve=None):
+    """The divider's phase error after the reference's edges are delayed by STEP_S from edge 0 on,
+    normalised: r[k] = -(e[k] - e_lock)/step_s, so r[0] = 1 and r -> 0 as the loop settles.
+    Returns (t, r) with t[k] = k T_ref, the time since the first delayed reference edge."""
+    tau = np.full(int(cycles), float(step_s))
+    res = run(p, cycles, curve, tau=tau)
+    t = np.arange(int(cycles)) / float(p["f_ref"])
+    return t, -(res["e"] - res["e_lock"]) / float(step_s)
+
+
+def step_err_pct(p, t_meas, e_meas, step_s, t_window=3e-6, curve=None):
+    """Agreement of the model with a measured reference phase step (row step_agreement).
+
+    t_meas: divider edge times (s), 0 at the first delayed reference edge; edges before 0 give the
+    measured lock offset e_pre (at least 8 are required). e_meas: the divider's lateness
+    t_div - t_ref at those edges (s). step_s: the reference's delay (s, > 0: edges later).
+    Both responses are normalised as r = -(e - e_pre)/step_s (1 at the step, 0 settled); the
+    measured one is interpolated at the model's edge instants k T_ref in [0, t_window], and
+
+        step_err_pct = 100 * sqrt(mean_k (r_model[k] - r_meas[k])^2)
+
+    the rms difference over the window as a percentage of the step. The measured record must
+    reach t_window; a shorter one raises ValueError."""
+    t_meas = np.asarray(t_meas, dtype=float)
+    e_meas = np.asarray(e_meas, dtype=float)
+    if t_meas.shape != e_meas.shape or t_meas.ndim != 1 or np.any(np.diff(t_meas) <= 0):
+        raise ValueError("step_err_pct: t and e must be matching 1-D arrays, t increasing")
+    pre = t_meas < 0
+    if pre.sum() < 8:
+        raise ValueError(f"step_err_pct: {pre.sum()} divider edges before the step; 8 are needed for the lock offset")
+    t_ref = 1 / float(p["f_ref"])
+    if t_meas[-1] < t_window - 0.5 * t_ref:
+        raise ValueError(f"step_err_pct: the measured response ends at {t_meas[-1] * 1e6:.3f} us, short of "
+                         f"the window {t_window * 1e6:.3f} us")
+    e_pre = float(np.mean(e_meas[pre][-32:]))
+    r_meas = -(e_meas - e_pre) / float(step_s)
+    cycles = int(np.floor(t_window / t_ref + 1e-9)) + 1
+    t, r_model = step_response(p, step_s, cycles, curve)
+    post = t_meas >= -0.5 * t_ref
+    r_at = np.interp(t, t_meas[post], r_meas[post])
+    return float(100 * np.sqrt(np.mean((r_model - r_at) ** 2)))
+
+
+# ------------------------------------------------------------------ MASH through the pump
+SETTLE = 4096            # cycles dropped at the start of a MASH run
+FLANK = 16               # bins each side of a tone that set its floor
+SEGMENT = 1 << 15        # Welch segment: 4.8 kHz bins at 156.25 MHz
+
+
+def mash_run(p, ratio, cycles=1 << 18, curve=None, seed=mash.SEED):
+    """The loop in time at RATIO (N_int + fraction) with the MASH bit-true: the oscillator's excess
+    phase at each reference edge, after SETTLE cycles, and the lateness range the pump saw.
+    p['n'] is set to RATIO."""
+    q = dict(p, n=float(ratio))
+    n_int, frac = mash.frac_word(ratio)
+    total = int(cycles) + SETTLE
+    y = mash.mash111(frac, total, seed, int_mode=(frac == 0))
+    res = run(q, total, curve, q_mash=mash.divider_phase(y, frac))
+    e = res["e"][SETTLE:]
+    return dict(phi=res["phi"][SETTLE:], e=e, e_lock=res["e_lock"], e_min=float(e.min()),
+                e_max=float(e.max()), n_int=n_int, frac=frac, y_min=int(y.min()), y_max=int(y.max()))
+
+
+def phase_psd(phi, f_ref, segment=SEGMENT):
+    """One-sided PSD S_phi (rad^2/Hz) of the oscillator's phase sampled at the reference edges
+    (Welch, Hann, linear trend removed: the dither's 2^-25 mean moves the frequency by 5 Hz)."""
+    return scipy.signal.welch(phi, fs=f_ref, window="hann", nperseg=min(segment, len(phi)),
+                              noverlap=min(segment, len(phi)) // 2, detrend="linear", scaling="density")
+
+
+def phase_spectrum(phi, f_ref):
+    """One-sided spectrum of the phase record, mean square a bin (Blackman-Harris, as
+    measure.power_spectrum), for tones: the whole record in one window."""
+    n = len(phi)
+    x = np.asarray(phi, dtype=float)
+    x = scipy.signal.detrend(x, type="linear")
+    k = np.arange(n)
+    w = sum((-1) ** j * a * np.cos(2 * np.pi * j * k / n) for j, a in enumerate(BH4))
+    s = np.fft.rfft(x * w)
+    pw = 2 * np.abs(s) ** 2 / (n * np.sum(w ** 2))
+    return np.fft.rfftfreq(n, 1 / f_ref), pw
+
+
+def frac_spur(phi, f_ref, f_lo=10e3):
+    """The largest tone in the oscillator's phase between F_LO (or the lowest offset whose lobe and
+    flanks fit the record, 12 kHz for 2^18 cycles) and f_ref/2, as the level of each
+    sideband it makes (dBc); returns (f_tone, dBc, found). When no tone stands 10 dB out of the floor,
+    found is False and the level is the largest a hidden tone could have (an upper bound)."""
+    f, pw = phase_spectrum(phi, f_ref)
+    edge = (LOBE + FLANK + 1) * (f[1] - f[0])          # a tone needs its lobe and both flanks inside
+    ft, msq = largest_tone(f, pw, max(f_lo, edge), f[-1] - edge, flank_bins=FLANK)
+    return ft, float(10 * np.log10(msq / 2)), bool(np.isfinite(ft))

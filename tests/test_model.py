@@ -1,0 +1,295 @@
+"""Tests of the loop model (model/) against closed forms: a second-order type II loop's bandwidth,
+phase margin and step response, a known jitter integral, the MASH's noise shaping and its bit-true
+match with rtl/mash111.sv, the pump curve's lock point, the spur reader and the step agreement.
+
+The circuit figures here are test defaults only: the architecture's start values, and a second-order
+loop made of them by shrinking C2 and C3 until their poles leave the band."""
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+import scipy.signal
+
+from model import loop, mash, noise, timedomain
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+F_REF = 156.25e6
+
+# the architecture's start values (section "Blocks, ports and budgets", lpf row)
+START = dict(f_ref=F_REF, n=26.0, icp=100e-6, r1=11.5e3, c1=41e-12, c2=2.4e-12, r3=1.6e3, r_feed=2e3,
+             c3=1.4e-12, kvco=200e6)
+
+
+def second_order(icp=100e-6, kvco=200e6, n=26.0, r1=11.5e3, c1=41e-12):
+    """R1 + C1 alone: C2 and C3 a millionth of C1, R3 and the feed 1 Ohm (poles above 300 GHz)."""
+    return dict(f_ref=F_REF, n=n, icp=icp, r1=r1, c1=c1, c2=c1 * 1e-6, r3=0.5, r_feed=0.5, c3=c1 * 1e-6, kvco=kvco)
+
+
+def closed_form(p):
+    """G = K (1 + s tau)/s^2, K = Icp Kvco/(N C1), tau = R1 C1: wn, zeta, crossover, PM, -3 dB."""
+    k = p["icp"] * p["kvco"] / (p["n"] * p["c1"])
+    tau = p["r1"] * p["c1"]
+    wn = np.sqrt(k)
+    zeta = tau * wn / 2
+    wc = np.sqrt((k ** 2 * tau ** 2 + np.sqrt(k ** 4 * tau ** 4 + 4 * k ** 2)) / 2)
+    pm = np.degrees(np.arctan(wc * tau))
+    a = 2 * zeta ** 2 + 1
+    w3 = wn * np.sqrt(a + np.sqrt(a ** 2 + 1))
+    return dict(wn=wn, zeta=zeta, fc=wc / 2 / np.pi, pm=pm, f3=w3 / 2 / np.pi)
+
+
+# ---------------------------------------------------------------- bandwidth and phase margin
+@pytest.mark.parametrize("gain", [1.0, 1.29, 1 / 1.33, 0.1])
+def test_second_order_bw_and_pm(gain):
+    p = second_order(kvco=200e6 * gain)
+    cf = closed_form(p)
+    assert loop.bw_3db_hz(p, "s") == pytest.approx(cf["f3"], rel=1e-3)
+    assert loop.crossover_hz(p, "s") == pytest.approx(cf["fc"], rel=1e-3)
+    assert loop.phase_margin_deg(p, "s") == pytest.approx(cf["pm"], abs=0.05)
+
+
+@pytest.mark.parametrize("gain", [1.0, 0.3])
+def test_second_order_sampled_tends_to_the_closed_form(gain):
+    """The sampled loop departs from the continuous one as f_ref/BW falls (with no C2, each charge
+    moves the oscillator's phase at once through R1: 3 % in BW at f_ref/BW = 90); a slow loop
+    (f_ref/BW ~ 500) meets the closed form within 1 %."""
+    p = second_order(icp=10e-6 * gain, kvco=40e6, r1=30e3)
+    cf = closed_form(p)
+    assert F_REF / cf["f3"] > 400
+    assert loop.bw_3db_hz(p, "z") == pytest.approx(cf["f3"], rel=0.01)
+    assert loop.crossover_hz(p, "z") == pytest.approx(cf["fc"], rel=0.01)
+    assert loop.phase_margin_deg(p, "z") == pytest.approx(cf["pm"], abs=0.5)
+
+
+def test_sampled_and_continuous_agree_with_c2():
+    """With the start values' C2 and C3 the charge is smoothed before it reaches the oscillator:
+    the sampled and continuous loops agree within 0.5 % in BW and 0.2 deg in PM."""
+    p = dict(START)
+    assert loop.bw_3db_hz(p, "z") == pytest.approx(loop.bw_3db_hz(p, "s"), rel=0.005)
+    assert loop.phase_margin_deg(p, "z") == pytest.approx(loop.phase_margin_deg(p, "s"), abs=0.2)
+
+
+def test_python_control_agrees():
+    """The hand-evaluated gains against python-control's own margins and frequency responses."""
+    import control
+    p = dict(START)
+    gm, pm, *_ = control.stability_margins(control.frd(loop.open_loop_ss(p), np.geomspace(1e5, 5e8, 4000)))
+    assert pm == pytest.approx(loop.phase_margin_deg(p, "s"), abs=0.05)
+    f = np.geomspace(1e4, 7e7, 7)
+    z = loop.open_loop_z(p)
+    assert np.allclose(z(np.exp(2j * np.pi * f / F_REF)).ravel(), loop.loop_gain_z(p, f), rtol=1e-6)
+    s = loop.open_loop_ss(p)
+    assert np.allclose(s(2j * np.pi * f).ravel(), loop.loop_gain(p, f), rtol=1e-6)
+
+
+def test_start_values_match_the_review():
+    """The architecture's start values give 2.10 MHz and 55 deg (review of the revised plan, RP-2)."""
+    p = dict(START)
+    assert loop.bw_3db_hz(p) == pytest.approx(2.10e6, rel=0.01)
+    assert loop.phase_margin_deg(p) == pytest.approx(55.0, abs=0.5)
+    hi = loop.with_gain(p, kvco=200e6 * 1.29)
+    assert 53.0 <= loop.phase_margin_deg(hi) <= 54.0
+
+
+def test_sweep_min_max():
+    p = dict(START)
+    r = loop.sweep(p, [0.9 * 1.15, 1.15, 1.1 * 1.15], [170e6, 200e6, 230e6], [25.6, 26.56])
+    assert len(r["points"]) == 18
+    bws = [row[3] for row in r["points"]]
+    assert r["bw_min_hz"] == min(bws) and r["bw_max_hz"] == max(bws)
+    # the lowest gain point is the lowest bandwidth
+    lo = loop.with_gain(p, 0.9 * 1.15, 170e6, 26.56)
+    assert r["bw_min_hz"] == pytest.approx(loop.bw_3db_hz(lo), rel=1e-9)
+
+
+def test_missing_parameter_raises():
+    p = dict(START)
+    del p["c3"]
+    with pytest.raises(KeyError):
+        loop.bw_3db_hz(p)
+    with pytest.raises(ValueError):
+        loop.bw_3db_hz(dict(START, kvco=-1))
+
+
+# ---------------------------------------------------------------- step response
+def test_step_response_of_a_second_order_loop():
+    """Phase error after a reference step: e(t)/e(0) = exp(-zeta wn t)(cos wd t - zeta/sqrt(1-zeta^2) sin wd t)
+    for G = K(1 + s tau)/s^2 (zeta < 1). A slow loop (f_ref/BW ~ 500) so the sampling is negligible."""
+    p = second_order(icp=10e-6, kvco=40e6, r1=30e3)
+    cf = closed_form(p)
+    assert cf["zeta"] < 1
+    t, r = timedomain.step_response(p, 100e-12, 3000)
+    wd = cf["wn"] * np.sqrt(1 - cf["zeta"] ** 2)
+    exact = np.exp(-cf["zeta"] * cf["wn"] * t) * (np.cos(wd * t) - cf["zeta"] / np.sqrt(1 - cf["zeta"] ** 2)
+                                                    * np.sin(wd * t))
+    assert r[0] == pytest.approx(1.0)
+    assert np.sqrt(np.mean((r - exact) ** 2)) < 0.01
+
+
+def test_time_run_equals_the_z_closed_loop():
+    """The time-domain engine (linear pump) and python-control's z-domain loop give one response."""
+    import control
+    p = dict(START)
+    t, r = timedomain.step_response(p, 50e-12, 400)
+    lz = loop.open_loop_z(p)
+    err = control.feedback(control.tf([1], [1], lz.dt), lz)          # E = 1/(1 + L) theta_ref
+    _, y = control.forced_response(err, T=np.arange(400) * lz.dt, U=np.ones(400))
+    assert np.max(np.abs(r - np.ravel(y))) < 1e-9
+
+
+def test_step_err_pct():
+    p = dict(START)
+    t, r = timedomain.step_response(p, 100e-12, 600)
+    step, e_lock = 100e-12, 600e-12
+    t_pre = -np.arange(1, 33)[::-1] / F_REF
+    tm = np.concatenate([t_pre, t])
+    em = np.concatenate([np.full(32, e_lock), e_lock - r * step])
+    assert timedomain.step_err_pct(p, tm, em, step, t_window=3e-6) < 1e-6
+    # a loop 30 % faster disagrees by a known amount; the figure is its rms difference
+    q = loop.with_gain(p, kvco=1.3 * 200e6)
+    _, rq = timedomain.step_response(q, 100e-12, 600)
+    em_q = np.concatenate([np.full(32, e_lock), e_lock - rq * step])
+    want = 100 * np.sqrt(np.mean((rq[:469] - r[:469]) ** 2))
+    assert timedomain.step_err_pct(p, tm, em_q, step, t_window=3e-6) == pytest.approx(want, rel=1e-6)
+    cut = int(0.9 * tm.size)                       # 3.2 us of a 3.84 us record
+    assert timedomain.step_err_pct(p, tm, em, step, t_window=3.5e-6) < 1e-6
+    with pytest.raises(ValueError, match="short"):
+        timedomain.step_err_pct(p, tm[:cut], em[:cut], step, t_window=3.5e-6)
+
+
+# ---------------------------------------------------------------- jitter
+def test_known_jitter_integral():
+    """A flat reference-side floor S0 through the second-order loop: the output's phase variance is
+    N^2 S0 B_L with the loop's noise bandwidth B_L = (wn/2)(zeta + 1/(4 zeta)) (Hz, one-sided)."""
+    p = second_order()
+    cf = closed_form(p)
+    l_div = -150.0
+    nz = dict(i_n=0.0, temp_k=300.0, pn1m_dbc=-300.0, pn_hdr_1m_dbc=None, div_floor_dbc=l_div)
+    f = np.geomspace(1.0, 1e11, 4001)
+    s = noise.sources(p, nz, f)["div"]
+    f0 = p["n"] * F_REF
+    bl = cf["wn"] / 2 * (cf["zeta"] + 1 / (4 * cf["zeta"]))
+    tail = (2 * cf["zeta"] * cf["wn"]) ** 2 / (4 * np.pi ** 2 * f[-1])       # beyond f[-1], |H|^2 ~ (2 zeta wn/w)^2
+    want = np.sqrt(p["n"] ** 2 * 2 * 10 ** (l_div / 10) * (bl - f[0] - tail)) / (2 * np.pi * f0)
+    assert noise.jitter_s(f, s, f0, f[0], f[-1]) == pytest.approx(want, rel=2e-3)
+
+
+def test_oscillator_noise_is_high_passed():
+    """Far above the bandwidth the oscillator's own phase noise passes unchanged; far below it is
+    suppressed by |1 + G|^2."""
+    p = dict(START)
+    nz = dict(i_n=0.0, temp_k=300.0, pn1m_dbc=-117.0, pn_hdr_1m_dbc=None, div_floor_dbc=-300.0)
+    f = np.array([1e4, 1e8])
+    s = noise.sources(p, nz, f)["osc"]
+    l_free = noise.osc_pn_dbc(f, -117.0)
+    assert 10 * np.log10(s[1] / 2) == pytest.approx(l_free[1], abs=0.1)
+    g = loop.loop_gain(p, f[:1])
+    assert 10 * np.log10(s[0] / 2) == pytest.approx(l_free[0] - 20 * np.log10(np.abs(1 + g[0])), abs=0.01)
+
+
+def test_header_adds_in_power():
+    assert noise.osc_pn_dbc(1e6, -120, -120) == pytest.approx(-120 + 10 * np.log10(2))
+    assert noise.osc_pn_dbc(2e6, -120) == pytest.approx(-120 - 20 * np.log10(2))
+
+
+def test_fom():
+    # -117 dBc/Hz at 1 MHz from 4.0625 GHz at 16 mW: -117 - 72.175 + 12.041
+    assert noise.fom_db(-117, 1e6, 4.0625e9, 16e-3) == pytest.approx(-117 - 20 * np.log10(4062.5) + 10 * np.log10(16))
+
+
+def test_resistor_fm_noise():
+    """4kTR on the control node: L(f) = Kvco^2 4kTR / (2 f^2)."""
+    l = noise.resistor_fm_pn_dbc(1e6, 2e3, 200e6, 300.0)
+    assert l == pytest.approx(10 * np.log10(200e6 ** 2 * 4 * 1.380649e-23 * 300 * 2e3 / 2e12))
+
+
+# ---------------------------------------------------------------- the MASH
+def test_mash_noise_shaping_slope():
+    """y - F = -(1 - z^-1)^3 e3/M with e3 white, variance M^2/12: S_y = |2 sin(pi f/fs)|^6 / 12 * 2/fs
+    (one-sided): 60 dB a decade at low f, and this level."""
+    n_int, frac = mash.frac_word(26.3)
+    y = mash.mash111(frac, 1 << 18)
+    f, s = scipy.signal.welch(y - frac / mash.M, fs=F_REF, window="blackmanharris", nperseg=1 << 13,
+                              detrend="constant")
+    theory = (2 * np.sin(np.pi * f / F_REF)) ** 6 / 12 * 2 / F_REF
+    # the level, octave by octave from f_ref/128 (below it the window's leakage shows) to f_ref/2
+    for lo in F_REF / 2 ** np.arange(7, 1, -1):
+        octave = (f >= lo) & (f < 2 * lo)
+        assert 10 * np.log10(np.mean(s[octave]) / np.mean(theory[octave])) == pytest.approx(0, abs=0.5)
+    low = (f > F_REF / 200) & (f < F_REF / 20)
+    slope = np.polyfit(np.log10(f[low]), 10 * np.log10(s[low]), 1)[0]
+    assert slope == pytest.approx(60, abs=2)
+
+
+def test_mash_range_and_mean():
+    for ratio in (25.6, 26.3, 26.56):
+        n_int, frac = mash.frac_word(ratio)
+        y = mash.mash111(frac, 1 << 16)
+        assert -3 <= y.min() and y.max() <= 4
+        assert y.mean() == pytest.approx(frac / mash.M, abs=2e-4)
+    assert np.all(mash.mash111(1234, 100, int_mode=True) == 0)
+
+
+def test_mash_is_bit_true_to_the_rtl(tmp_path):
+    """mash111() against rtl/mash111.sv in Icarus (the same bench as tests/test_rtl.py)."""
+    iverilog = shutil.which("iverilog")
+    if iverilog is None:
+        pytest.fail("iverilog not found: the bit-true test needs Icarus Verilog; it is never skipped")
+    vvp = pathlib.Path(iverilog).with_name("vvp")
+    image = tmp_path / "tb.vvp"
+    rtl = ROOT / "rtl"
+    r = subprocess.run([iverilog, "-g2012", "-s", "tb_mash111", "-o", str(image), str(rtl / "mash111.sv"),
+                        str(rtl / "mmd_ctrl.sv"), str(rtl / "tb" / "tb_mash111.sv")], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    for ratio in (25.6, 26.3, 26 + 2 ** -24):
+        n_int, frac = mash.frac_word(ratio)
+        out = subprocess.run([str(vvp), "-n", str(image), f"+frac={frac}", f"+nint={n_int}", "+imode=0",
+                              "+cycles=3000"], capture_output=True, text=True, timeout=120)
+        assert out.returncode == 0, out.stderr
+        y_rtl = np.array([int(l.split()[0]) for l in out.stdout.splitlines() if re.fullmatch(r"-?\d+ \d+", l.strip())])
+        assert y_rtl.size == 3000
+        assert np.array_equal(y_rtl, mash.mash111(frac, 3000)), f"ratio {ratio}: model differs from the RTL"
+
+
+# ---------------------------------------------------------------- the pump curve and the time run
+def test_pump_curve_lock_point_and_checks():
+    c = timedomain.PumpCurve.linear(100e-6, 12e-6, 6.4e-9, up_mismatch=0.02)
+    assert c.lock_point() == pytest.approx(12e-6 * 6.4e-9 / 102e-6, rel=1e-6)
+    assert c.slope(c.lock_point()) == pytest.approx(102e-6, rel=1e-6)
+    with pytest.raises(ValueError, match="sign"):
+        timedomain.PumpCurve(c.dt, -c.q)
+    with pytest.raises(ValueError, match="left the pump curve"):
+        c(5e-9)
+
+
+def test_mismatch_folds_mash_noise_without_bleed():
+    """DR-7: with UP/DN mismatch and no bleed the pump crosses zero under the MASH and folds its
+    noise in band; a bleed that keeps the lateness on one side removes the folding."""
+    p = dict(START)
+    fold = timedomain.PumpCurve.linear(100e-6, 0.0, 6.4e-9, up_mismatch=0.05)
+    bleed = timedomain.PumpCurve.linear(100e-6, 12e-6, 6.4e-9, up_mismatch=0.05)
+    lo = []
+    for c in (fold, bleed):
+        r = timedomain.mash_run(p, 26.3, 1 << 16, c)
+        f, s = timedomain.phase_psd(r["phi"], F_REF, 1 << 13)
+        lo.append(np.mean(s[(f > 50e3) & (f < 300e3)]))
+    r = timedomain.mash_run(p, 26.3, 1 << 16, bleed)
+    assert r["e_min"] > 0                           # the bleed keeps the divider late: no crossing
+    assert lo[0] > 30 * lo[1]
+
+
+def test_frac_spur_reads_a_known_tone():
+    """A phase record with a tone of amplitude a: each sideband at 20 log10(a/2)."""
+    n = 1 << 18
+    k = np.arange(n)
+    rng = np.random.default_rng(1)
+    a = 2e-3
+    phi = a * np.cos(2 * np.pi * 1.234567e6 * k / F_REF + 0.3) + 1e-6 * rng.standard_normal(n)
+    f, level, found = timedomain.frac_spur(phi, F_REF)
+    assert found and f == pytest.approx(1.234567e6, abs=F_REF / n)
+    assert level == pytest.approx(20 * np.log10(a / 2), abs=0.1)
+    f, level, found = timedomain.frac_spur(1e-6 * rng.standard_normal(n), F_REF)
+    assert not found and level < 20 * np.log10(a / 2) - 40
