@@ -47,7 +47,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import loop, noise, timedomain  # noqa: E402
+from model import loop, mash, noise, timedomain  # noqa: E402
 
 T_ZERO_C = 273.15
 SPEC_RATIOS = (25.6, 26.0, 26.3, 26.56)      # the specification's ends, integer mode, a middle ratio
@@ -169,9 +169,14 @@ def start(plot=ROOT / "plots" / "pn_sources_tt.png"):
     for ratio in sp["ratios"]:
         j = noise.jitter_by_source(p, nz, ratio, c)
         rows.append((ratio, j))
+        if not mash.frac_word(ratio)[1]:
+            spur = "integer mode: no MASH, no fractional spur"
+        elif j["spur_found"]:
+            spur = f"spur {j['frac_spur_dbc']:.1f} dBc at {j['f_spur'] / 1e6:.3f} MHz"
+        else:
+            spur = f"no spur stands out; a hidden one is below {j['frac_spur_dbc']:.1f} dBc"
         print(f"ratio {ratio:6.3f}: " + ", ".join(f"{k} {j[k] * 1e15:.0f}" for k in
-              ("pump", "r1", "r3", "osc", "div", "mash", "total")) + " fs rms (10 kHz-40 MHz); spur "
-              f"{j['frac_spur_dbc']:.1f} dBc {'at %.4g Hz' % j['f_spur'] if j['spur_found'] else '(none found: bound)'}")
+              ("pump", "r1", "r3", "osc", "div", "mash", "total")) + f" fs rms (10 kHz-40 MHz); {spur}")
     worst = max(rows, key=lambda r: r[1]["total"])
     draw(p, nz, c, worst[0], plot)
     print(f"plot: {plot} (ratio {worst[0]})")

@@ -293,3 +293,37 @@ def test_frac_spur_reads_a_known_tone():
     assert level == pytest.approx(20 * np.log10(a / 2), abs=0.1)
     f, level, found = timedomain.frac_spur(1e-6 * rng.standard_normal(n), F_REF)
     assert not found and level < 20 * np.log10(a / 2) - 40
+
+
+def test_r1_noise_transfer():
+    """R1's 4kTR1 in series with R1 of the second-order loop reaches the oscillator's control node
+    whole (no C2): S_phi = |2 pi Kvco / (j w) / (1 + G)|^2 4kT R1."""
+    p = second_order()
+    nz = dict(i_n=0.0, temp_k=300.0, pn1m_dbc=-300.0, pn_hdr_1m_dbc=None, div_floor_dbc=-300.0)
+    f = np.geomspace(1e4, 4e7, 9)
+    s = noise.sources(p, nz, f)["r1"]
+    w = 2 * np.pi * f
+    want = np.abs(2 * np.pi * p["kvco"] / (1j * w) / (1 + loop.loop_gain(p, f))) ** 2 * 4 * noise.K_B * 300 * p["r1"]
+    assert np.allclose(s, want, rtol=1e-4)
+
+
+def test_model_bench_runs_on_measured_figures():
+    """benches/model_bench.py's run_model on the start values with stand-in block figures: every
+    figure of the model bench comes out, finite, and BW/PM match the loop's own functions."""
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model_bench
+    prm = model_bench.start_params()
+    prm.update(kvco_mhz_v=[170, 200, 230], ratios=[25.6, 26.0], mash_cycles=1 << 15, pn_hdr_1m_dbc=-125,
+               cal_loss_db=0.4, cal_gain_db=3.0)
+    r = model_bench.run_model(prm)
+    for k in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps", "fom_db", "frac_spur_dbc",
+              "cal_loss_db", "cal_gain_db"):
+        assert np.isfinite(r[k]), k
+    lo = loop.with_gain(dict(START), kvco=170e6, n=26.0)
+    assert r["bw_min_mhz"] == pytest.approx(loop.bw_3db_hz(lo) / 1e6, rel=1e-6)
+    assert 0.2 < r["jitter_ps"] < 1.0
+    # FOM from the core's -117, the header's -125 and the 2 kOhm feed's FM noise at 1 MHz, 16 mW
+    feed = noise.resistor_fm_pn_dbc(1e6, 2e3, 200e6, 300.15)
+    pn = 10 * np.log10(10 ** -11.7 + 10 ** -12.5 + 10 ** (feed / 10))
+    assert r["fom_db"] == pytest.approx(noise.fom_db(pn, 1e6, 4.0625e9, 16e-3), abs=1e-9)
