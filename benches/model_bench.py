@@ -131,10 +131,23 @@ def run_model(params):
     return out
 
 
-def step_agreement(params, t_s, e_s, step_s, t_window=3e-6, curve=0):
+def step_agreement(params, step, t_window, curve=0, ratio=26.0):
     """step_err_pct of the loop bench's phase step against the model at the loop bench's corner
-    (model/timedomain.py, step_err_pct, defines it), through the pump curve number CURVE."""
-    return timedomain.step_err_pct(model_params(params), t_s, e_s, step_s, t_window, curves(params)[curve])
+    (model/timedomain.py, step_err_pct, defines it), through the pump curve number CURVE.
+
+    step: the loop bench's step.json as a dict: t (s, reference edges after the step, from the
+    step's instant), err_ps (t_div - t_ref against the moved reference), step_ps (> 0: the reference
+    later), baseline_ps (the lock offset before the step). Times are taken from the first reference
+    edge after the step. T_WINDOW (s) must lie inside the record (the loop bench records 0.5 us
+    after the step today), else ValueError. The model runs at RATIO (the loop bench's integer
+    mode, 26) with kvco_nom_mhz_v, which the loop bench fills with Kvco at its own band."""
+    t = np.asarray(step["t"], dtype=float)
+    e = np.asarray(step["err_ps"], dtype=float) * 1e-12
+    base = float(step["baseline_ps"])
+    if t.size < 2 or not np.isfinite(base):
+        raise ValueError("step.json holds no response or no lock offset: the loop did not lock")
+    return timedomain.step_err_pct(dict(model_params(params), n=float(ratio)), t - t[0], e, float(step["step_ps"]) * 1e-12, t_window,
+                                   curves(params)[curve], e_pre=base * 1e-12)
 
 
 # ------------------------------------------------------------------ by hand: the architecture's start values

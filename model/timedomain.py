@@ -127,12 +127,12 @@ def step_response(p, step_s, cycles, curve=None):
     return t, -(res["e"] - res["e_lock"]) / float(step_s)
 
 
-def step_err_pct(p, t_meas, e_meas, step_s, t_window=3e-6, curve=None):
+def step_err_pct(p, t_meas, e_meas, step_s, t_window=3e-6, curve=None, e_pre=None):
     """Agreement of the model with a measured reference phase step (row step_agreement).
 
-    t_meas: divider edge times (s), 0 at the first delayed reference edge; edges before 0 give the
-    measured lock offset e_pre (at least 8 are required). e_meas: the divider's lateness
-    t_div - t_ref at those edges (s). step_s: the reference's delay (s, > 0: edges later).
+    t_meas: reference edge times (s), 0 at the first delayed reference edge; edges before 0 give the
+    measured lock offset e_pre (at least 8 are required) unless E_PRE (s) is given. e_meas: the
+    divider's lateness t_div - t_ref at those edges (s). step_s: the reference's delay (s, > 0: edges later).
     Both responses are normalised as r = -(e - e_pre)/step_s (1 at the step, 0 settled); the
     measured one is interpolated at the model's edge instants k T_ref in [0, t_window], and
 
@@ -145,13 +145,13 @@ def step_err_pct(p, t_meas, e_meas, step_s, t_window=3e-6, curve=None):
     if t_meas.shape != e_meas.shape or t_meas.ndim != 1 or np.any(np.diff(t_meas) <= 0):
         raise ValueError("step_err_pct: t and e must be matching 1-D arrays, t increasing")
     pre = t_meas < 0
-    if pre.sum() < 8:
+    if e_pre is None and pre.sum() < 8:
         raise ValueError(f"step_err_pct: {pre.sum()} divider edges before the step; 8 are needed for the lock offset")
     t_ref = 1 / float(p["f_ref"])
     if t_meas[-1] < t_window - 0.5 * t_ref:
         raise ValueError(f"step_err_pct: the measured response ends at {t_meas[-1] * 1e6:.3f} us, short of "
                          f"the window {t_window * 1e6:.3f} us")
-    e_pre = float(np.mean(e_meas[pre][-32:]))
+    e_pre = float(np.mean(e_meas[pre][-32:])) if e_pre is None else float(e_pre)
     r_meas = -(e_meas - e_pre) / float(step_s)
     cycles = int(np.floor(t_window / t_ref + 1e-9)) + 1
     t, r_model = step_response(p, step_s, cycles, curve)

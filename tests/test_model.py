@@ -327,3 +327,21 @@ def test_model_bench_runs_on_measured_figures():
     feed = noise.resistor_fm_pn_dbc(1e6, 2e3, 200e6, 300.15)
     pn = 10 * np.log10(10 ** -11.7 + 10 ** -12.5 + 10 ** (feed / 10))
     assert r["fom_db"] == pytest.approx(noise.fom_db(pn, 1e6, 4.0625e9, 16e-3), abs=1e-9)
+
+
+def test_step_agreement_on_a_loop_bench_record():
+    """benches/model_bench.py's step_agreement on a step.json as the loop bench writes it (t from the
+    step's instant, err_ps against the moved reference, baseline_ps): the model's own response, with
+    the reference edge 0.25 T_ref after the step's instant, agrees to 0 %; cut at 90 % it raises."""
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model_bench
+    prm = model_bench.start_params()
+    p = model_bench.model_params(prm)
+    t, r = timedomain.step_response(p, 100e-12, 80, model_bench.curves(prm)[0])
+    base = model_bench.curves(prm)[0].lock_point() * 1e12
+    step = dict(t=(t + 0.25 / F_REF).tolist(), err_ps=(base - 100 * r).tolist(), step_ps=100.0, baseline_ps=base)
+    assert model_bench.step_agreement(prm, step, 0.45e-6) < 1e-6
+    short = dict(step, t=step["t"][:72], err_ps=step["err_ps"][:72])
+    with pytest.raises(ValueError, match="short"):
+        model_bench.step_agreement(prm, short, 0.5e-6)
