@@ -337,7 +337,7 @@ def test_step_agreement_on_a_loop_bench_record():
     sys.path.insert(0, str(ROOT / "benches"))
     import model_bench
     prm = model_bench.start_params()
-    p = model_bench.model_params(prm)
+    p = dict(model_bench.model_params(prm), n=26.0)            # the loop bench's integer mode
     t, r = timedomain.step_response(p, 100e-12, 80, model_bench.curves(prm)[0])
     base = model_bench.curves(prm)[0].lock_point() * 1e12
     step = dict(t=(t + 0.25 / F_REF).tolist(), err_ps=(base - 100 * r).tolist(), step_ps=100.0, baseline_ps=base)
