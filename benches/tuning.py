@@ -79,7 +79,8 @@ def oscillator(vdd_expr="v(vdd)"):
     return f"""iref vdd ib 20u
 xdib ib ib 0 0 sg13_lv_nmos w=4u l=1u
 xcoil la lb ct coil qcoil={{qcoil}}
-xvco la lb ct vtune dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 ib vdd 0 vco
+* the header's enable tied to vdd; its ready output on node rdy
+xvco la lb ct vtune dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 ib vdd rdy vdd 0 vco
 * 60 fF a drain: divider (<= 25 fF), /2 (<= 25 fF) and calibration buffer (10 fF) inputs
 cla la 0 60f
 clb lb 0 60f

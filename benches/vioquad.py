@@ -92,7 +92,8 @@ def loop_deck(wd, header, netlist, dm_code, tstop, ideal=(), tstep=5e-12, save_a
         vco = f"xvco la lb vtune vco_ideal f0={vco_f0:.6e} kvco={vco_kvco:.4e}"
     else:
         vco = ("xcoil la lb vddo coil qcoil={qcoil}\n"
-               "xvco la lb vddo vtune dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 ib_hdr vdd 0 vco\n"
+               # the header's enable tied to vdd, its ready output on node rdy
+               "xvco la lb vddo vtune dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 ib_hdr vdd rdy vdd 0 vco\n"
                # one 20 ps, 1 mA kick into la starts the oscillator from its balanced point
                "ikick 0 la pulse(0 1m 0.1n 10p 10p 20p 1)")
     if "mmd" in ideal:

@@ -1,6 +1,7 @@
 * vco level: core + varactor + header (the coil stays outside, instantiated by decks).
-.subckt vco la lb ct vtune dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 ib_hdr vdd vss
+.subckt vco la lb ct vtune dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 ib_hdr en rdy vdd vss
 XCORE la lb ct dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 vss vco_core
 XVAR la lb vtune vss varactor
-XHDR vdd ib_hdr ct vss vco_header
+* en high enables the header; rdy: vddo within 5 % of its target and the reference filter settled
+XHDR vdd ib_hdr en ct rdy vss vco_header
 .ends vco
