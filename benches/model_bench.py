@@ -28,7 +28,10 @@ params (measured figures; units in the names):
     div_floor_dbc       the dividers' phase-noise floor at the divider output (dBc/Hz)
     f0_hz, osc_power_mw the oscillator's frequency and whole supply power (core + header) for the FOM
     cal_loss_db, cal_gain_db   (optional) from the calibration sweep, passed through
-    t_q_ps              (optional) the pump charge's instant after the reference edge, default 0
+    t_q_ps              (optional) the instant after the reference edge at which a change of timing
+                        moves the pump's charge; default the first curve's lock point (in lock the
+                        UP pulse starts on the reference and the divider's edge, that much later,
+                        ends it, so a timing change acts there)
     mash_cycles         (optional) cycles a MASH run, default 2^18
 
 Jitter is judged at the nominal loop point (icp_ua, kvco_nom) at every ratio and pump curve, the
@@ -57,10 +60,11 @@ def model_params(params):
     """The model's SI dict at the nominal loop point."""
     kv = [float(k) for k in params["kvco_mhz_v"]]
     kvco_nom = float(params.get("kvco_nom_mhz_v", np.median(kv)))
+    t_q = float(params["t_q_ps"]) * 1e-12 if "t_q_ps" in params else max(curves(params)[0].lock_point(), 0.0)
     return dict(f_ref=float(params["f_ref_hz"]), n=float(np.median(params["ratios"])),
                 icp=float(params["icp_ua"]) * 1e-6, r1=float(params["r1_ohm"]), c1=float(params["c1_pf"]) * 1e-12,
                 c2=float(params["c2_pf"]) * 1e-12, r3=float(params["r3_ohm"]), r_feed=float(params["r_feed_ohm"]),
-                c3=float(params["c3_pf"]) * 1e-12, kvco=kvco_nom * 1e6, t_q=float(params.get("t_q_ps", 0)) * 1e-12)
+                c3=float(params["c3_pf"]) * 1e-12, kvco=kvco_nom * 1e6, t_q=t_q)
 
 
 def curves(params):

@@ -320,7 +320,8 @@ def test_model_bench_runs_on_measured_figures():
     for k in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps", "fom_db", "frac_spur_dbc",
               "cal_loss_db", "cal_gain_db"):
         assert np.isfinite(r[k]), k
-    lo = loop.with_gain(dict(START), kvco=170e6, n=26.0)
+    t_q = model_bench.curves(prm)[0].lock_point()            # the bench's default charge instant
+    lo = loop.with_gain(dict(START, t_q=t_q), kvco=170e6, n=26.0)
     assert r["bw_min_mhz"] == pytest.approx(loop.bw_3db_hz(lo) / 1e6, rel=1e-6)
     assert 0.2 < r["jitter_ps"] < 1.0
     # FOM from the core's -117, the header's -125 and the 2 kOhm feed's FM noise at 1 MHz, 16 mW

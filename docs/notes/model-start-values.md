@@ -19,7 +19,10 @@ agrees. The sampled (z) and continuous (s) loops agree within 0.01 MHz and 0.01 
 C3 smooth each charge before it reaches the oscillator. Without C2 (a second-order loop) each charge
 moves the oscillator's phase at once through R1 and the sampled loop's BW is 3 % above the
 continuous one at f_ref/BW = 90 (tests/test_model.py, test_second_order_sampled_tends_to_the_closed_form).
-The judged figures come from the z domain.
+The judged figures come from the z domain. Where a change of timing moves the charge later in
+the cycle, the sampled loop loses phase: in lock the divider's edge, 0.753 ns after the reference's
+with the 12 uA bleed, ends the UP pulse, and with the charge there (t_q = 0.753 ns, the model
+bench's default) the start values give 2.111 MHz and 54.94 deg (0.34 deg less).
 
 ## Jitter by source, 10 kHz-40 MHz, 1 MHz PN of -117 dBc/Hz
 
