@@ -48,7 +48,7 @@ import scipy.linalg
 import scipy.optimize
 
 REQUIRED = ("f_ref", "n", "icp", "r1", "c1", "c2", "r3", "r_feed", "c3", "kvco")
-BW_SEARCH = (1e3, None)      # crossings are searched from 1 kHz to f_ref/2
+F_SEARCH_LO = 1e3            # crossings are searched from 1 kHz up to f_ref/2
 
 
 def check(p):
@@ -192,12 +192,12 @@ def _last_crossing(fun, level, f_lo, f_hi, points=600):
 def bw_3db_hz(p, domain="z"):
     """Closed-loop -3 dB frequency (Hz): the highest f at which |H| falls through 1/sqrt(2)."""
     h = closed_loop_z if domain == "z" else closed_loop
-    return _last_crossing(lambda f: np.abs(h(p, f)), 1 / np.sqrt(2), BW_SEARCH[0], _f_max(p))
+    return _last_crossing(lambda f: np.abs(h(p, f)), 1 / np.sqrt(2), F_SEARCH_LO, _f_max(p))
 
 
 def crossover_hz(p, domain="z"):
     g = loop_gain_z if domain == "z" else loop_gain
-    return _last_crossing(lambda f: np.abs(g(p, f)), 1.0, BW_SEARCH[0], _f_max(p))
+    return _last_crossing(lambda f: np.abs(g(p, f)), 1.0, F_SEARCH_LO, _f_max(p))
 
 
 def phase_margin_deg(p, domain="z"):
