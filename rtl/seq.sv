@@ -3,8 +3,8 @@
 //   RESET   MASH held in reset while the written ratio and mode are loaded into the div
 //           domain's copy (they reach it only here, with the MASH in reset); MMD held (restart)
 //   BIAS    2 us for the bias lines to settle (313 refclk cycles)
-//   VDDO    wait for the header's vddo-ready (RP-1): a band chosen on a half-charged vddo is a
-//           band step off
+//   VDDO    the header enabled (hdr_en, on bias that has settled); wait for its vddo-ready
+//           (RP-1): a band chosen on a half-charged vddo is a band step off
 //   BAND    pump held (vctrl = vmid), MMD running at the target ratio, band_search; the CM code
 //           is 16 on the first pass and the kept code on the second. A DM override skips it.
 //   RELEASE the MMD held for 2 cycles, then restart and hold are let go on the same refclk
@@ -17,7 +17,8 @@
 //   FAIL    pump held, ready low, errors in the status; left only by a re-run.
 // A write of N_int, fraction or mode (rerun, from the register block) drops ready and re-runs
 // the whole sequence from RESET, clearing the errors and the kept CM code (DR-9: a ratio change
-// never keeps a stale code).
+// never keeps a stale code). hdr_en stays on through a re-run (vddo is already there, and the
+// wait for vddo-ready then passes at once); only rst_n turns it off.
 
 `timescale 1ps / 1ps
 
@@ -39,6 +40,7 @@ module seq #(
     output logic       ratio_load,  // copy the written ratio and mode into the active copy
     output logic       restart,     // MMD chain held
     output logic       hold,        // pump holds vctrl at vmid
+    output logic       hdr_en,      // oscillator header enable
     output logic       clr,         // clears band_search and cm_cal
     output logic       bs_start,
     output logic       cal_start,
@@ -84,7 +86,7 @@ module seq #(
     always_ff @(posedge refclk or posedge rst) begin
         if (rst) begin
             state <= S_RESET; timer <= '0; entry <= 1'b1; pass <= 1'b0; retried <= 1'b0;
-            restart <= 1'b1; hold <= 1'b1; ready <= 1'b0;
+            restart <= 1'b1; hold <= 1'b1; ready <= 1'b0; hdr_en <= 1'b0;
             err_lock_to <= 1'b0; err_noclk <= 1'b0; err_relock <= 1'b0;
         end else if (rerun) begin
             state <= S_RESET; timer <= '0; entry <= 1'b1; pass <= 1'b0; retried <= 1'b0;
@@ -95,7 +97,7 @@ module seq #(
             timer <= timer + 1'b1;
             case (state)
             S_RESET: if (timer == TMASH - 1) go(S_BIAS);
-            S_BIAS:  if (timer == TBIAS - 1) go(S_VDDO);
+            S_BIAS:  if (timer == TBIAS - 1) begin hdr_en <= 1'b1; go(S_VDDO); end
             S_VDDO:  if (vr_s2) begin restart <= 1'b0; go(S_BAND); end
             S_BAND:  if (dm_ovr ? !entry : bs_done) begin
                 if (!dm_ovr && bs_noclk) go(S_FAIL);

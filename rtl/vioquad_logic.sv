@@ -11,7 +11,7 @@
 //   * vddo_rdy and trip: two refclk flops each (in seq and cm_cal);
 //   * the MASH reset: a refclk flop (never a decode that could glitch) sets the div-domain
 //     reset asynchronously; it is let go on div.
-// Outputs to the analog side (hold, restart, dm, cm, dac, cal_en, cal_clk, icp_trim) come
+// Outputs to the analog side (hold, restart, hdr_en, dm, cm, dac, cal_en, cal_clk, icp_trim) come
 // straight from flops, except cal_en, which is cm_cal's state bit 2 itself.
 
 `timescale 1ps / 1ps
@@ -35,6 +35,7 @@ module vioquad_logic (
     output logic [4:0]  dm,         // DM (band) code
     output logic [4:0]  cm,         // CM code
     output logic [1:0]  icp_trim,   // pump current trim
+    output logic        hdr_en,     // oscillator header enable (after the bias settles)
     input  logic        vddo_rdy,   // header's vddo-ready
     // calibration front end
     output logic [5:0]  dac,
@@ -99,7 +100,7 @@ module vioquad_logic (
     seq u_seq (
         .refclk, .rst(rst_ref), .rerun, .vddo_rdy, .dm_ovr(dm_ovr_en), .cm_ovr(cm_ovr_en),
         .bs_done, .bs_noclk, .lock, .no_clock, .cal_done,
-        .mash_rst(seq_mash_rst), .ratio_load, .restart, .hold, .clr, .bs_start, .cal_start,
+        .mash_rst(seq_mash_rst), .ratio_load, .restart, .hold, .hdr_en, .clr, .bs_start, .cal_start,
         .ld_en, .cm_kept, .ready, .state_o(seq_state),
         .err_lock_to, .err_noclk, .err_relock);
 
