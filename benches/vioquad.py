@@ -1,26 +1,41 @@
 #!/usr/bin/env python3
-"""Vioquad's bench script: one script, two benches (architecture, "Verification").
+"""Vioquad's bench script: one script, several modes (architecture, "Verification").
 
-    vioquad.py tuning            every band of the oscillator at the corner; prints fmin_ghz,
-                                 fmax_ghz, overlap_min, cm_pull_frac, vstress_v
-    vioquad.py loop              the same tuning run, then the whole transistor deck started in
-                                 the band that band search would pick, vctrl at 0.6 V; prints
-                                 locked, lock_time_us, power_mw
-    vioquad.py time100           times 100 ns of the whole deck (for the README's budget)
-    vioquad.py loop --ideal pfd,cp,vco,mmd
-                                 the same loop with the named blocks behavioural, for the
-                                 block-by-block swap from the behavioural loop to transistors
+    vioquad.py tuning            every band of the oscillator at the corner (benches/tuning.py);
+                                 prints fmin_ghz, fmax_ghz, overlap_min, cm_pull_frac, vstress_v,
+                                 feed_pole_mhz
+    vioquad.py loop              the loop deck at the corner: a short band search on the oscillator
+                                 alone, the twelve lane buffers' input load and power measured on
+                                 one lane, then the loop deck released by the MMD's restart on a
+                                 reference edge, lock judged on 32 reference cycles, a reference
+                                 phase step; prints locked, lock_time_us, div_edges, lanes_ok,
+                                 power_mw, band, run_time_s; writes step.json and loop.json
+    vioquad.py time100           times 100 ns of the loop deck (for the README's cost table)
+    vioquad.py loop --ideal pfd,cp,vco
+                                 the same loop with the named blocks behavioural (fixtures/ideal.spice)
 
 Under signoff the corner's models and the leaf cells come from $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, and the run folder is $SIGNOFF_DIR. Only figures go to stdout; any failed
-simulation or measurement exits non-zero.
+$SIGNOFF_NETLIST, and the run folder is $SIGNOFF_DIR. Only figures go to stdout; a failed
+simulation or a record that can't be judged exits non-zero. A loop that does not lock, or a
+divider that gives no edge, prints its figures (locked = 0) and exits 0: its row fails.
+
+The loop deck (architecture, "Verification", RP-4) holds on transistors the bias, PFD, pump,
+filter, oscillator (coil, core, varactor, header), MMD with its restart, the /2 with lane 0's four
+buffers on lane loads, and the calibration front end's input buffer (off); the MASH runs in
+SystemVerilog through d_cosim. The other twelve lane buffers stand as the series R-C whose
+admittance at f/2 this bench measures on transistor c2c pins at the corner (measure_c2c_load), and
+the front end's stages behind its buffer are left out. power_mw is the deck's supply power in lock
+plus the twelve buffers' with their lane loads plus the front end's off current, each measured
+here at the corner.
 """
 import argparse
 import json
-import subprocess
 import pathlib
+import subprocess
 import sys
 import time
+
+import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -34,113 +49,315 @@ T_REF = 1 / F_REF
 N_INT = 26
 F_TARGET = N_INT * F_REF          # 4.0625 GHz, integer mode
 CM_MID = 16                       # CM code during band search and lock (architecture, sequence)
-T_HOLD = 20e-9                    # the pump's hold is released here: the loop's start
+T_REF0 = 1e-9                     # the reference's first rising edge
+K_REL = 3                         # the sequencer lets restart (and hold) go on reference edge K_REL
+T_CK2Q = 100e-12                  # the sequencer's flop: restart falls this long after that edge
+T_REL = T_REF0 + K_REL * T_REF + T_CK2Q   # 20.3 ns: the loop's release
+T_LOCK = 0.70e-6                  # the loop has this long after release to lock; judged on the
+#                                   last 32 reference cycles before the step
+JUDGE_CYCLES = 32
+STEP_PS = 100.0                   # reference phase step (the reference moves later)
+T_AFTER = 0.50e-6                 # record after the step, for the model comparison
+T_PRECHECK = 12e-9                # short run past the release: a dead divider stops here
 LEAVES = ["bias", "pfd", "cp", "lpf", "coil", "vco_core", "varactor", "vco_header",
           "mmd_cml23", "mmd_c2m", "mmd_cell23", "mmd_platch", "cml_latch", "c2c",
           "cal_buf", "peak_det", "cal_amp", "comparator", "cal_dac"]
+LANES = ("i", "q", "ib", "qb")    # lane 0's phases, in their order: 0, 90, 180, 270 degrees
 
 
 def log(msg):
     print(msg, file=sys.stderr, flush=True)
 
 
+def read_record(path, t_stop):
+    """read_wrdata, and a record that stops short of its run's stop time fails (R-10, R-15)."""
+    from measure import read_wrdata, MeasureError
+    w = read_wrdata(path)
+    if w.time[-1] < t_stop * (1 - 1e-6):
+        raise MeasureError(f"{path}: the record ends at {w.time[-1] * 1e9:.4f} ns, before its stop "
+                           f"time {t_stop * 1e9:.4f} ns")
+    return w
+
+
 def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def pick_band(bands, vmid):
-    """Band search's choice: the DM code whose frequency at vctrl = vmid lies nearest the
-    target (binary search on a count, finished with the nearer of two neighbours).
-    bands: for each DM code, [f@0.3, f@0.6, f@0.9] in GHz (benches/tuning.py); f at vmid by
-    quadratic interpolation."""
-    import numpy as np
-    best = None
-    for code, fs in enumerate(bands):
-        f_mid = 1e9 * float(np.polyval(np.polyfit([0.3, 0.6, 0.9], fs, 2), vmid))
-        err = abs(f_mid - F_TARGET)
-        if best is None or err < best[1]:
-            best = (int(code), err, f_mid)
-    return best
-
-
-def loop_deck(wd, header, netlist, dm_code, tstop, ideal=(), tstep=5e-12, save_all=False,
-              vco_f0=4.067e9, vco_kvco=315e6, ref_delay=1e-9):
-    """The whole Vioquad loop at the corner, integer mode N = 26, started in band dm_code
-    with the filter at 0.6 V and the pump held until T_HOLD."""
-    c = spice.corner()
-    vdd = c["vdd"]
-    lv = ROOT / "blocks" / "levels"
-    inc = [f".include {header}", f".include {netlist}"]
-    for f in ["vco", "mmd", "qdiv", "calfe"]:
-        if f in ideal:
-            continue
-        inc.append(f".include {lv / (f + '.spice')}")
-    inc.append(f".include {HERE / 'fixtures' / 'lane_load.spice'}")
-    if ideal:
-        inc.append(f".include {HERE / 'fixtures' / 'ideal.spice'}")
+def code_sources(dm_code, vdd):
     dm = bits(dm_code, 5)
     cm = bits(CM_MID, 5)
     src = [f"vdm{4-k} dm{4-k} 0 {vdd * b}" for k, b in enumerate(dm)]
     src += [f"vcm{4-k} cm{4-k} 0 {vdd * b}" for k, b in enumerate(cm)]
-    lanes = " ".join(f"l{k}{ph}" for k in range(4) for ph in ("i", "q", "ib", "qb"))
-    loads = "\n".join(f"xload_{n} {n} 0 lane_load" for n in lanes.split())
-    sub = lambda blk, real: f"{blk}_ideal" if blk in ideal else real
-    pfd = f"xpfd ref div rst up upb dn dnb vdd 0 {sub('pfd', 'pfd')}"
-    cp = f"xcp up upb dn dnb ib_cp 0 0 hold vmid vctrl vdd 0 {sub('cp', 'cp')}"
-    if "vco" in ideal:
-        # the behavioural oscillator stands for the picked band: its f at 0.6 V and mean slope
-        vco = f"xvco la lb vtune vco_ideal f0={vco_f0:.6e} kvco={vco_kvco:.4e}"
-    else:
-        vco = ("xcoil la lb vddo coil qcoil={qcoil}\n"
-               # the header's enable tied to vdd, its ready output on node rdy
-               "xvco la lb vddo vtune dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 ib_hdr vdd rdy vdd 0 vco\n"
-               # one 20 ps, 1 mA kick into la starts the oscillator from its balanced point
-               "ikick 0 la pulse(0 1m 0.1n 10p 10p 20p 1)")
-    if "mmd" in ideal:
-        mmd = "xmmd la lb p3 p2 p1 p0 div ib_cml vdd 0 mmd_ideal n=26"
-    else:
-        mmd = "xmmd la lb p3 p2 p1 p0 div ib_cml vdd 0 mmd"
-    deck = f"""* Vioquad whole loop, corner {c['name']}, integer mode N = {N_INT}, band {dm_code}, CM code {CM_MID}
-{chr(10).join(inc)}
-.param vdd={vdd}
-vvdd vdd 0 {vdd}
-* reference: ideal 156.25 MHz, 20 ps edges; its first edge at {ref_delay*1e9:.4f} ns puts a reference
-* edge on the divider's first edge after the release (phase-aligned release, see align_reference)
-vref ref 0 pulse(0 {vdd} {ref_delay:.6e} 20p 20p {T_REF/2 - 20e-12:.6e} {T_REF:.6e})
-vrst rst 0 0
-vpd pd 0 0
-* the pump holds vctrl at vmid, as band search leaves it, until the loop is released
-vhold hold 0 pwl(0 {vdd} {T_HOLD:.3e} {vdd} {T_HOLD + 50e-12:.4e} 0)
-{chr(10).join(src)}
-xbias vdd 0 pd ib_cp ib_cml ib_hdr ib_cal vmid bias
-{pfd}
-{cp}
-xlpf vctrl vtune 0 lpf
-{vco}
-{mmd}
-xqdiv la lb ib_cml {lanes} vdd 0 qdiv
-{loads}
-* calibration front end: in the deck, powered down (en = 0, clock and code at 0)
-xcal la lb 0 0 0 0 0 0 0 0 trip ib_cal vdd 0 calfe
-{mash_lines(vdd)}
-.ic v(vctrl)=0.6 v(vtune)=0.6 {lpf_ic()}
-* trap, the step pinned at 5 ps (49 a cycle at 4.06 GHz). XSPICE devices force trtol = 1 on the
-* whole deck; xtrtol = 7 gives back ngspice's default truncation-error control, which halves the
-* time points while the pinned step holds 49 a cycle (docs/notes/loop-sim-cost.md).
-.options method=trap xtrtol=7
-.tran {tstep:.3e} {tstop:.4e} 0 {tstep:.3e}
+    return "\n".join(src)
+
+
+def oscillator_lines(vtune="vtune"):
+    """The coil and the vco level as the loop deck and the lane-load deck hold them, biased from
+    the bias block's lines; the oscillator starts from one 20 ps, 1 mA kick into la."""
+    return ("xcoil la lb vddo coil qcoil={qcoil}\n"
+            # the header's enable tied to vdd, its ready output on node rdy
+            f"xvco la lb vddo {vtune} dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 ib_hdr vdd rdy vdd 0 vco\n"
+            "ikick 0 la pulse(0 1m 0.1n 10p 10p 20p 1)")
+
+
+# ---------------------------------------------------------------------------------------------
+# Band search on the oscillator alone (architecture, sequence: cp hold, vctrl = vmid, CM 16)
+# ---------------------------------------------------------------------------------------------
+T_BS = 30e-9          # one band-search run: start-up and settling, then the count window
+T_BS_COUNT = 10e-9    # the count window, the run's last 10 ns (about 40 cycles)
+
+
+def osc_frequency(wd, header, netlist, dm_code, vmid):
+    """The oscillator alone (benches/tuning.py's oscillator(): coil, vco level, 60 fF a drain for
+    the divider, /2 and calibration-buffer inputs) at DM code DM_CODE, CM 16, vtune = vmid:
+    its frequency from the differential zero crossings over the last T_BS_COUNT of a short run."""
+    import tuning
+    from measure import frequency
+    c = spice.corner()
+    us = "\n".join(f"vu{p}{i} u{p}{i} 0 {(code >> i) & 1}"
+                   for p, code in (("dm", dm_code), ("cm", CM_MID)) for i in range(5))
+    deck = f"""* band search run: oscillator alone, DM {dm_code}, CM {CM_MID}, vtune = vmid {vmid:.4f} V
+.include {header}
+.include {netlist}
+.include {ROOT / 'blocks' / 'levels' / 'vco.spice'}
+vdd vdd 0 {c['vdd']}
+vtune vtune 0 {vmid:.5f}
+{us}
+{tuning.oscillator()}
+ikick 0 la pulse(0 1m 0.1n 10p 10p 20p 1)
+.tran 5p {T_BS:.4e} 0 5p
 .control
-{'' if save_all else 'save v(ref) v(div) v(vctrl) v(vtune) v(la) v(lb) i(vvdd)'}
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata loop.txt v(ref) v(div) v(vctrl) v(vtune) v(la) v(lb) i(vvdd)
+wrdata bs{dm_code}.txt v(la) v(lb)
+.endc
+.end
+"""
+    spice.run(deck, wd, f"bs{dm_code}")
+    w = read_record(wd / f"bs{dm_code}.txt", T_BS)
+    vd = w["v(la)"] - w["v(lb)"]
+    f = frequency(w.time, vd, 0.0, T_BS - T_BS_COUNT, T_BS, hysteresis=0.02)
+    # settling: the count window's two halves (the amplitude, and with it f, settles by ~22 ns at tt)
+    f_a = frequency(w.time, vd, 0.0, T_BS - T_BS_COUNT, T_BS - T_BS_COUNT / 2, hysteresis=0.02)
+    f_b = frequency(w.time, vd, 0.0, T_BS - T_BS_COUNT / 2, T_BS, hysteresis=0.02)
+    return float(f), float(f_b - f_a)
+
+
+def band_search(wd, header, netlist, vmid):
+    """band_search's choice: successive approximation of the 5-bit DM code from the MSB (a DM
+    bit adds capacitance, so the frequency falls as the code rises: a trial bit is kept while
+    the oscillator is still at or above the target), then the nearer of the code and its upper
+    neighbour. Returns (band, {code: f_hz}). Each trial is one short run of the oscillator alone."""
+    seen = {}
+
+    def f_of(code):
+        if code not in seen:
+            t0 = time.time()
+            f, drift = osc_frequency(wd, header, netlist, code, vmid)
+            seen[code] = f
+            log(f"band search: DM {code:2d}: {f / 1e9:.5f} GHz (second half of the count against the "
+                f"first: {drift / 1e6:+.2f} MHz), {time.time() - t0:.0f} s")
+        return seen[code]
+
+    code = 0
+    for b in reversed(range(5)):
+        trial = code | (1 << b)
+        if f_of(trial) >= F_TARGET:
+            code = trial
+    cands = [code] + ([code + 1] if code < 31 else [])
+    band = min(cands, key=lambda k: abs(f_of(k) - F_TARGET))
+    return band, seen
+
+
+# ---------------------------------------------------------------------------------------------
+# The twelve lane buffers' input load and power, measured on lane 1 of a whole /2
+# ---------------------------------------------------------------------------------------------
+T_FIX = 20e-9
+T_FIX_WIN = 8e-9
+
+
+def lane_fixture_deck(header, netlist, dm_code, vdd):
+    """The oscillator in its band (vtune = vmid), the /2's two latches and all sixteen c2c on lane
+    loads, as the qdiv level wires them; lane 1's four buffers take their supply from vl1 and each
+    of their eight input pins passes a 0 V source. The front end's stages behind its buffer
+    (calfe_back, en low) sit on their own supply vfe."""
+    lv = ROOT / "blocks" / "levels"
+    lines = []
+    for k in range(4):
+        for ph, p, n in (("i", "mq", "mqb"), ("q", "sq", "sqb"), ("ib", "mqb", "mq"), ("qb", "sqb", "sq")):
+            if k == 1:
+                lines.append(f"vpin_{ph}p {p} p1{ph}p 0\nvpin_{ph}n {n} p1{ph}n 0\n"
+                             f"x1{ph} p1{ph}p p1{ph}n l1{ph} ib_cml vddl1 0 c2c")
+            else:
+                lines.append(f"x{k}{ph} {p} {n} l{k}{ph} ib_cml vdd 0 c2c")
+            lines.append(f"xload_{k}{ph} l{k}{ph} 0 lane_load")
+    pins = " ".join(f"i(vpin_{ph}{s})" for ph in LANES for s in "pn")
+    return f"""* lane buffers' input load and power at the corner: band {dm_code}, CM {CM_MID}, vtune = vmid
+.include {header}
+.include {netlist}
+.include {lv / 'vco.spice'}
+.include {lv / 'calfe.spice'}
+.include {HERE / 'fixtures' / 'lane_load.spice'}
+vvdd vdd 0 {vdd}
+vl1 vddl1 0 {vdd}
+vfe vddfe 0 {vdd}
+vpd pd 0 0
+{code_sources(dm_code, vdd)}
+xbias vdd 0 pd ib_cp ib_cml ib_hdr ib_cal vmid bias
+{oscillator_lines(vtune='vmid')}
+xm la lb sqb sq mq mqb ib_cml vdd 0 cml_latch
+xs lb la mq mqb sq sqb ib_cml vdd 0 cml_latch
+{chr(10).join(lines)}
+* the front end, off: its buffer on vdd (not counted), the stages behind it on vfe
+xcb la lb 0 vbfe ib_cal vdd 0 cal_buf
+xfe vbfe 0 0 0 0 0 0 0 0 trip_fe ib_cal vddfe 0 calfe_back
+.options method=trap
+.tran 5p {T_FIX:.4e} 0 5p
+.control
+save v(mq) v(mqb) v(sq) v(sqb) i(vl1) i(vfe) {pins}
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata lanefix.txt v(mq) v(mqb) v(sq) v(sqb) i(vl1) i(vfe) {pins}
+.endc
+.end
+"""
+
+
+def fourier1(t, x, f, t0, t1):
+    """Complex amplitude of X's component at F over [t0, t1] (a whole number of periods), by the
+    trapezoid rule on the simulator's own points."""
+    m = (t >= t0) & (t <= t1)
+    tt, xx = t[m], x[m]
+    e = xx * np.exp(-2j * np.pi * f * tt)
+    return 2 * np.sum((e[1:] + e[:-1]) * np.diff(tt)) / 2 / (t1 - t0)
+
+
+def measure_c2c_load(wd, header, netlist, dm_code, vdd):
+    """Lane 1's four c2c on transistors: each input pin's admittance Y = I1/V1 at the /2's output
+    frequency (inp and inn pins apart: only inn's drain carries the output stage), as a series
+    R-C (rs, cs) of the same Y at that frequency; four buffers' supply power with their lane
+    loads; the front end's stages' off power. Returns a dict."""
+    from measure import crossings
+    spice.run(lane_fixture_deck(header, netlist, dm_code, vdd), wd, "lanefix")
+    w = read_record(wd / "lanefix.txt", T_FIX)
+    t = w.time
+    e = crossings(t, w["v(mq)"] - w["v(mqb)"], 0.0, "rising", 0.05)
+    e = e[e >= T_FIX - T_FIX_WIN]
+    if e.size < 4:
+        raise spice.SimError(f"lanefix: the /2 gave {e.size} edges in the last {T_FIX_WIN * 1e9:g} ns")
+    f1 = (e.size - 1) / (e[-1] - e[0])
+    t0, t1 = float(e[0]), float(e[-1])
+    omega = 2 * np.pi * f1
+    node = {"i": ("v(mq)", "v(mqb)"), "q": ("v(sq)", "v(sqb)"),
+            "ib": ("v(mqb)", "v(mq)"), "qb": ("v(sqb)", "v(sq)")}
+    ys = {"p": [], "n": []}
+    for ph in LANES:
+        for s, vn in zip("pn", node[ph]):
+            ys[s].append(fourier1(t, w[f"i(vpin_{ph}{s})"], f1, t0, t1) / fourier1(t, w[vn], f1, t0, t1))
+    out = dict(f_half_ghz=f1 / 1e9)
+    for s in "pn":
+        y = complex(np.mean(ys[s]))
+        g, cap = y.real, y.imag / omega
+        rs = g / (g ** 2 + (omega * cap) ** 2)
+        cs = (g ** 2 + (omega * cap) ** 2) / (omega ** 2 * cap)
+        out[f"{s}_c_ff"], out[f"{s}_g_us"] = cap * 1e15, g * 1e6
+        out[f"{s}_rs"], out[f"{s}_cs"] = float(rs), float(cs)
+    from measure import average
+    p4 = -vdd * average(t, w["i(vl1)"], t0, t1)          # four buffers with their lane loads
+    out["p12_mw"] = 3 * p4 * 1e3
+    out["fe_off_mw"] = -vdd * average(t, w["i(vfe)"], t0, t1) * 1e3
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# The loop deck
+# ---------------------------------------------------------------------------------------------
+def loop_deck(wd, header, netlist, dm_code, tstop, load, ideal=(), tstep=5e-12, t_step=None,
+              mmd_level=None, vco_f0=4.067e9, vco_kvco=315e6):
+    """The loop deck at the corner (architecture, "Verification"), integer mode N = 26, band
+    dm_code, vctrl held at vmid until the release T_REL, when the sequencer lets the MMD's restart
+    and the pump's hold go, and the PFD's reset with them, just after a reference edge.
+    LOAD: measure_c2c_load's figures, the twelve other lane buffers' input load.
+    T_STEP: the reference moves STEP_PS later there (None: no step)."""
+    c = spice.corner()
+    vdd = c["vdd"]
+    lv = ROOT / "blocks" / "levels"
+    inc = [f".include {header}", f".include {netlist}"]
+    if "vco" not in ideal:
+        inc.append(f".include {lv / 'vco.spice'}")
+    inc.append(f".include {mmd_level or lv / 'mmd.spice'}")
+    inc.append(f".include {lv / 'qdiv_lane0.spice'}")
+    inc.append(f".include {HERE / 'fixtures' / 'lane_load.spice'}")
+    inc.append(f".include {HERE / 'fixtures' / 'c2c_load.spice'}")
+    if ideal:
+        inc.append(f".include {HERE / 'fixtures' / 'ideal.spice'}")
+    sub = lambda blk: f"{blk}_ideal" if blk in ideal else blk
+    if "vco" in ideal:
+        vco = f"xvco la lb vtune vco_ideal f0={vco_f0:.6e} kvco={vco_kvco:.4e}"
+    else:
+        vco = oscillator_lines()
+    # each latch output carries three inp and three inn pins of lanes 1-3 (qdiv's wiring)
+    stand = []
+    for n in ("mq", "mqb", "sq", "sqb"):
+        for s in "pn":
+            stand.append(f"xc2c_{n}_{s} {n} 0 c2c_load rs={max(load[f'{s}_rs'], 1.0) / 3:.5g} "
+                         f"cs={3 * load[f'{s}_cs']:.5g}")
+    half = T_REF / 2 - 20e-12
+    if t_step is None:
+        ref = f"vref ref 0 pulse(0 {vdd} {T_REF0:.6e} 20p 20p {half:.6e} {T_REF:.6e})"
+    else:
+        ref = (f"vrefa refa 0 pulse(0 {vdd} {T_REF0:.6e} 20p 20p {half:.6e} {T_REF:.6e})\n"
+               f"vrefb refb 0 pulse(0 {vdd} {T_REF0 + STEP_PS * 1e-12:.6e} 20p 20p {half:.6e} {T_REF:.6e})\n"
+               f"* the step: refb from {t_step * 1e9:.4f} ns, in the reference's low half, where both are 0\n"
+               f"bref ref 0 v = time < {t_step:.6e} ? v(refa) : v(refb)")
+    rel = f"pwl(0 {vdd} {T_REL:.6e} {vdd} {T_REL + 50e-12:.6e} 0)"
+    lanes = " ".join(f"v(l0{ph})" for ph in LANES)
+    return f"""* Vioquad loop deck, corner {c['name']}, integer mode N = {N_INT}, band {dm_code}, CM code {CM_MID}
+{chr(10).join(inc)}
+.param vdd={vdd}
+vvdd vdd 0 {vdd}
+* reference: ideal 156.25 MHz, 20 ps edges, first rising edge at {T_REF0 * 1e9:g} ns
+{ref}
+* the sequencer lets restart, hold and the PFD's reset go {T_CK2Q * 1e12:.0f} ps after reference edge
+* {K_REL} (its flop's clock-to-q), at {T_REL * 1e9:.2f} ns: band search left vctrl at vmid
+vrestart restart 0 {rel}
+vhold hold 0 {rel}
+vpd pd 0 0
+{code_sources(dm_code, vdd)}
+xbias vdd 0 pd ib_cp ib_cml ib_hdr ib_cal vmid bias
+xpfd ref div restart up upb dn dnb vdd 0 {sub('pfd')}
+xcp up upb dn dnb ib_cp 0 0 hold vmid vctrl vdd 0 {sub('cp')}
+xlpf vctrl vtune 0 lpf
+{vco}
+xmmd la lb p3 p2 p1 p0 restart div ib_cml vdd 0 mmd
+* the /2 and lane 0's buffers on lane loads; lanes 1-3 as their measured input load
+xqdiv la lb ib_cml l0i l0q l0ib l0qb mq mqb sq sqb vdd 0 qdiv_lane0
+{chr(10).join(f"xload_0{ph} l0{ph} 0 lane_load" for ph in LANES)}
+{chr(10).join(stand)}
+* calibration front end: its input buffer only, off (the stages behind it cannot reach the loop)
+xcalbuf la lb 0 vcalb ib_cal vdd 0 cal_buf
+{mash_lines(vdd)}
+.ic v(vctrl)=0.6 v(vtune)=0.6 {lpf_ic()}
+* trap, the step pinned at 5 ps (49 a cycle at 4.06 GHz). XSPICE devices force trtol = 1 on the
+* whole deck; xtrtol = 7 gives back ngspice's default truncation-error control
+* (docs/notes/loop-sim-cost.md).
+.options method=trap xtrtol=7
+.tran {tstep:.3e} {tstop:.4e} 0 {tstep:.3e}
+.control
+save v(ref) v(div) v(vctrl) v(vtune) v(la) v(lb) {lanes} i(vvdd)
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata loop.txt v(ref) v(div) v(vctrl) v(vtune) v(la) v(lb) {lanes} i(vvdd)
 rusage totiter traniter tranpoints
 .endc
 .end
 """
-    return deck
 
 
 def mash_lines(vdd):
@@ -158,116 +375,222 @@ def lpf_ic():
     return "v(xlpf.z)=0.6"
 
 
-def run_tuning(wd, header, netlist):
-    import tuning
-    return tuning.run_tuning(wd, header, netlist)
+# ---------------------------------------------------------------------------------------------
+# Judging the loop's record
+# ---------------------------------------------------------------------------------------------
+def step_time():
+    """The step falls 3/4 into the reference cycle that ends the lock judgement: both reference
+    copies are low there."""
+    k = int(np.ceil((T_REL + T_LOCK - T_REF0) / T_REF))
+    return T_REF0 + (k - 1) * T_REF + 0.75 * T_REF
 
 
-def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("mode", choices=["tuning", "loop", "time100"])
-    ap.add_argument("--ideal", default="", help="comma list of blocks kept behavioural")
-    ap.add_argument("--tstop", type=float, default=None)
-    ap.add_argument("--band", type=int, default=None, help="by hand only: skip the tuning run")
-    args = ap.parse_args()
-    wd = spice.workdir(f"build/{args.mode}")
-    header = spice.header(wd)
-    cells = LEAVES
-    netlist = spice.netlist(wd, cells)
-    ideal = tuple(x for x in args.ideal.split(",") if x)
-    c = spice.corner()
+def lanes_in_order(w, vdd, t0, t1, f_osc):
+    """Lane 0's four clocks toggle at f_osc/2 in I, Q, I-bar, Q-bar order: each one's mean
+    frequency within 1 % of f_osc/2 over [t0, t1], and Q, I-bar, Q-bar's rising edges 1/4, 1/2,
+    3/4 of a period after I's, each within 1/8 of a period. Returns (ok, detail)."""
+    from measure import crossings
+    e = {ph: crossings(w.time, w[f"v(l0{ph})"], vdd / 2, "rising", 0.1) for ph in LANES}
+    e = {ph: x[(x >= t0) & (x <= t1)] for ph, x in e.items()}
+    detail = {}
+    ok = True
+    for ph in LANES:
+        if e[ph].size < 3:
+            detail[ph] = f"{e[ph].size} edges"
+            return False, detail
+        f = (e[ph].size - 1) / (e[ph][-1] - e[ph][0])
+        detail[f"f_{ph}_ghz"] = f / 1e9
+        ok &= abs(f / (f_osc / 2) - 1) <= 0.01
+    per = 2 / f_osc
+    ei = e["i"]
+    for ph, want in (("q", 0.25), ("ib", 0.5), ("qb", 0.75)):
+        k = np.searchsorted(ei, e[ph]) - 1
+        m = k >= 0
+        frac = ((e[ph][m] - ei[k[m]]) / per) % 1.0
+        detail[f"phase_{ph}"] = float(np.mean(frac))
+        ok &= bool(np.all(np.abs(frac - want) <= 0.125))
+    return bool(ok), detail
 
-    if args.mode in ("tuning", "loop") and args.band is None:
-        t0 = time.time()
-        res = run_tuning(wd, header, netlist)
-        log(f"tuning run: {time.time() - t0:.0f} s")
-        (wd / "tuning.json").write_text(json.dumps(res, indent=1))
-        if args.mode == "tuning":
-            for k in ["fmin_ghz", "fmax_ghz", "overlap_min", "cm_pull_frac", "vstress_v", "feed_pole_mhz"]:
-                print(f"{k} = {res[k]:.6g}")
-            return 0
-        vmid = c["vdd"] / 2
-        band, err, f_mid = pick_band(res["bands"], vmid)
-        log(f"band search picks DM code {band}: f(vmid={vmid:.3f} V) = {f_mid/1e9:.5f} GHz")
+
+def judge_loop(wd, vdd, tstop, t_step, load):
+    """Lock on the 32 reference cycles before the step, lock time, divider edges, lanes, power in
+    that window, and the divider's phase error after the step (step.json)."""
+    from measure import crossings, judge_lock, phase_error, average
+    w = read_record(wd / "loop.txt", tstop)
+    t = w.time
+    ref = crossings(t, w["v(ref)"], vdd / 2, "rising", 0.1)
+    div = crossings(t, w["v(div)"], vdd / 2, "rising", 0.1)
+    osc = crossings(t, w["v(la)"] - w["v(lb)"], 0.0, "rising", 0.02)
+    div_edges = int(np.sum(div > T_REL))
+    cut = lambda e: e[e < t_step]
+    r = judge_lock(cut(ref), cut(div), cut(osc), T_REL, cycles=JUDGE_CYCLES)
+    tj0 = float(r.t_edge[-1 - JUDGE_CYCLES])
+    tj1 = float(r.t_edge[-1])
+    p_deck = -vdd * average(t, w["i(vvdd)"], tj0, tj1) * 1e3
+    power = p_deck + load["p12_mw"] + load["fe_off_mw"]
+    oe = osc[(osc >= tj0) & (osc <= tj1)]
+    f_osc = (oe.size - 1) / (oe[-1] - oe[0]) if oe.size > 1 else float("nan")
+    lanes_ok, lanes = lanes_in_order(w, vdd, tj0, tj1, f_osc) if np.isfinite(f_osc) else (False, {})
+    res = dict(locked=int(r.locked), lock_time_us=float(r.lock_time_us), div_edges=div_edges,
+               lanes_ok=int(lanes_ok), power_mw=float(power), power_deck_mw=float(p_deck),
+               power_12c2c_mw=float(load["p12_mw"]), power_fe_off_mw=float(load["fe_off_mw"]),
+               pp_ps=float(r.pp_ps), offset_ps=float(r.offset_ps), ppm=float(r.ppm), reason=r.reason,
+               f_osc_ghz=float(f_osc / 1e9), lanes=lanes, t_judge=[tj0, tj1])
+    # the divider's phase error after the step, against the moved reference
+    ra = ref[ref > t_step]
+    da = div[div > t_step - T_REF / 2]
+    if ra.size and da.size:
+        k, off = phase_error(da, ra)
+        keep = np.r_[True, np.diff(k) > 0]             # one divider edge a reference edge
+        base = r.offset_ps if r.locked else float("nan")
+        step = dict(t_step=t_step, step_ps=STEP_PS, baseline_ps=base,
+                    about="t: reference edge after the step, from the step (s); err_ps: t_div - "
+                          "t_ref against the moved reference (ps); err_norm: (err_ps - baseline_ps)"
+                          " / -step_ps, 1 at the step, 0 when settled",
+                    t=[float(x) for x in ra[k[keep]] - t_step],
+                    err_ps=[float(x) for x in off[keep] * 1e12],
+                    err_norm=[float(x) for x in (off[keep] * 1e12 - base) / -STEP_PS])
     else:
-        band = args.band if args.band is not None else 16
+        step = dict(t_step=t_step, step_ps=STEP_PS, t=[], err_ps=[], err_norm=[],
+                    about="no divider or reference edges after the step")
+    (wd / "step.json").write_text(json.dumps(step, indent=1))
+    return res
 
-    build = subprocess.run(["sh", str(ROOT / "rtl" / "build.sh"), str(wd)], capture_output=True, text=True)
-    if build.returncode != 0:
-        raise spice.SimError(f"rtl/build.sh failed: {build.stderr[-500:]}")
 
-    if args.mode == "time100":
-        deck = loop_deck(wd, header, netlist, band, 100e-9, ideal)
-        t0 = time.time()
-        out = spice.run(deck, wd, "time100")
-        dt = time.time() - t0
-        print(f"time100_s = {dt:.1f}")
-        log(out[-2000:])
-        return 0
+# ---------------------------------------------------------------------------------------------
+def build_rtl(wd):
+    b = subprocess.run(["sh", str(ROOT / "rtl" / "build.sh"), str(wd)], capture_output=True, text=True)
+    if b.returncode != 0:
+        raise spice.SimError(f"rtl/build.sh failed: {b.stderr[-500:]}")
 
-    from measure import lock as mlock  # noqa
-    tstop = args.tstop or LOOP_TSTOP
-    ref_delay = align_reference(wd, header, netlist, band, ideal)
-    if ref_delay is None:
-        # A divider with no edge while the oscillator runs in its band cannot lock: the PFD then
-        # sees only the reference and pumps vctrl up, away from any lock. Judged unlocked here,
-        # without the long run (no power is printed: it is judged in lock only).
-        log("the divider gave no edge in the 8 ns after the release: not locked")
-        print("locked = 0")
-        print("lock_time_us = nan")
-        return 0
-    log(f"phase-aligned release: reference's first edge at {ref_delay*1e9:.4f} ns")
-    deck = loop_deck(wd, header, netlist, band, tstop, ideal, ref_delay=ref_delay)
+
+def mode_tuning(args, wd, header, netlist):
+    import tuning
     t0 = time.time()
-    spice.run(deck, wd, "loop")
-    log(f"loop run: {time.time() - t0:.0f} s")
-    r = judge_loop(wd / "loop.txt", c["vdd"])
-    r.update(corner=c["name"], vdd=c["vdd"], band=band, ideal=list(ideal), tstop=tstop)
-    (wd / "loop.json").write_text(json.dumps(r, indent=1))
-    print(f"locked = {r['locked']}")
-    print(f"lock_time_us = {r['lock_time_us']:.4g}")
-    print(f"power_mw = {r['power_mw']:.4g}")
+    res = tuning.run_tuning(wd, header, netlist)
+    log(f"tuning run: {time.time() - t0:.0f} s")
+    (wd / "tuning.json").write_text(json.dumps(res, indent=1))
+    for k in ["fmin_ghz", "fmax_ghz", "overlap_min", "cm_pull_frac", "vstress_v", "feed_pole_mhz"]:
+        print(f"{k} = {res[k]:.6g}")
     return 0
 
 
-LOOP_TSTOP = 1.25e-6
-
-
-def align_reference(wd, header, netlist, band, ideal=()):
-    """Phase-aligned release. While the pump holds vctrl, the divider's edges do not depend on the
-    reference, so a short run to 8 ns past the release finds the divider's first rising edge after
-    it (None if there is none); the reference is then delayed so that one of its rising edges (20 ps ramp, crossing vdd/2
-    10 ps in) falls on that edge. This is what a sequencer does that restarts the divider on a
-    reference edge at release; it leaves the loop only the frequency error of band search to
-    remove (docs/notes/loop-sim-cost.md)."""
-    from measure import read_wrdata, crossings
+def pick_band(args, wd, header, netlist):
     c = spice.corner()
-    deck = loop_deck(wd, header, netlist, band, T_HOLD + 8e-9, ideal)
-    spice.run(deck, wd, "align")
-    (wd / "loop.txt").rename(wd / "align.txt")
-    w = read_wrdata(wd / "align.txt")
-    d = crossings(w.time, w["v(div)"], c["vdd"] / 2, "rising", 0.1)
-    d = d[d > T_HOLD]
-    if len(d) == 0:
-        return None
-    t_edge = float(d[0]) - 10e-12
-    return 0.5e-9 + (t_edge - 0.5e-9) % T_REF
+    if args.band is not None:
+        log(f"band {args.band} given by hand: no band search")
+        return args.band
+    vmid = c["vdd"] / 2
+    t0 = time.time()
+    band, seen = band_search(wd, header, netlist, vmid)
+    log(f"band search picks DM code {band}: {seen[band] / 1e9:.5f} GHz at vmid {vmid:.3f} V "
+        f"({len(seen)} runs, {time.time() - t0:.0f} s)")
+    (wd / "band.json").write_text(json.dumps(dict(band=band, vmid=vmid, f_hz={str(k): v for k, v in seen.items()}),
+                                             indent=1))
+    return band
 
 
-def judge_loop(path, vdd):
-    """Lock and power from the loop's waveforms (measure/): the lock judgement of release 0.1
-    over the last 64 reference cycles, the lock time from the pump's release, and the average
-    supply power over that last window."""
-    from measure import read_wrdata, judge_lock_wave, average
-    w = read_wrdata(path)
-    r = judge_lock_wave(w, T_HOLD, ref="v(ref)", div="v(div)", osc=("v(la)", "v(lb)"),
-                        threshold=vdd / 2)
-    t1 = float(w.time[-1])
-    t0 = t1 - 64 * T_REF
-    power = -vdd * average(w.time, w["i(vvdd)"], t0, t1) * 1e3
-    return dict(locked=int(r.locked), lock_time_us=float(r.lock_time_us), pp_ps=float(r.pp_ps),
-                offset_ps=float(r.offset_ps), ppm=float(r.ppm), reason=str(r.reason),
-                power_mw=float(power), vtune_end=float(w["v(vtune)"][-1]))
+def lane_load(args, wd, header, netlist, band):
+    c = spice.corner()
+    t0 = time.time()
+    load = measure_c2c_load(wd, header, netlist, band, c["vdd"])
+    log(f"lane buffers at {load['f_half_ghz']:.4f} GHz: inp pin {load['p_c_ff']:.2f} fF {load['p_g_us']:.1f} uS, "
+        f"inn pin {load['n_c_ff']:.2f} fF {load['n_g_us']:.1f} uS; twelve with lane loads "
+        f"{load['p12_mw']:.3f} mW; front end off {load['fe_off_mw'] * 1e3:.2f} uW ({time.time() - t0:.0f} s)")
+    (wd / "lanefix.json").write_text(json.dumps(load, indent=1))
+    return load
+
+
+def mode_time100(args, wd, header, netlist):
+    band = args.band if args.band is not None else 16
+    build_rtl(wd)
+    load = lane_load(args, wd, header, netlist, band)
+    deck = loop_deck(wd, header, netlist, band, 100e-9, load, args.ideal, mmd_level=args.mmd_level)
+    t0 = time.time()
+    out = spice.run(deck, wd, "time100")
+    dt = time.time() - t0
+    print(f"time100_s = {dt:.1f}")
+    print(f"s_per_ns = {dt / 100:.3f}")
+    log(out[-1500:])
+    return 0
+
+
+def mode_loop(args, wd, header, netlist):
+    c = spice.corner()
+    vdd = c["vdd"]
+    t_all = time.time()
+    for stale in ("loop.json", "step.json", "loop.txt"):
+        (wd / stale).unlink(missing_ok=True)
+    band = pick_band(args, wd, header, netlist)
+    build_rtl(wd)
+    load = lane_load(args, wd, header, netlist, band)
+    t_step = step_time()
+    tstop = args.tstop or (t_step + T_AFTER)
+    info = dict(corner=c["name"], vdd=vdd, band=band, ideal=list(args.ideal), t_release=T_REL,
+                t_step=t_step, tstop=tstop, load=load)
+
+    # A dead divider stops here: a short run past the release counts its edges.
+    t0 = time.time()
+    spice.run(loop_deck(wd, header, netlist, band, T_REL + T_PRECHECK, load, args.ideal,
+                        mmd_level=args.mmd_level), wd, "precheck")
+    (wd / "loop.txt").rename(wd / "precheck.txt")
+    from measure import crossings, average
+    w = read_record(wd / "precheck.txt", T_REL + T_PRECHECK)
+    d = crossings(w.time, w["v(div)"], vdd / 2, "rising", 0.1)
+    n_pre = int(np.sum(d > T_REL))
+    log(f"precheck: {n_pre} divider edges in the {T_PRECHECK * 1e9:g} ns after release ({time.time() - t0:.0f} s)")
+    if n_pre == 0:
+        t1 = float(w.time[-1])
+        p = -vdd * average(w.time, w["i(vvdd)"], t1 - T_REF, t1) * 1e3 + load["p12_mw"] + load["fe_off_mw"]
+        res = dict(locked=0, lock_time_us=float("nan"), div_edges=0, lanes_ok=0, power_mw=float(p),
+                   reason="the divider gave no edge after the release")
+        res.update(info, run_time_s=time.time() - t_all)
+        (wd / "loop.json").write_text(json.dumps(res, indent=1))
+        emit(res)
+        return 0
+
+    t0 = time.time()
+    deck = loop_deck(wd, header, netlist, band, tstop, load, args.ideal, t_step=t_step,
+                     mmd_level=args.mmd_level)
+    out = spice.run(deck, wd, "loop")
+    t_sim = time.time() - t0
+    log(f"loop run: {t_sim:.0f} s for {tstop * 1e9:.0f} ns ({t_sim / (tstop * 1e9):.2f} s/ns)")
+    log("\n".join(l for l in out.splitlines() if any(k in l.lower() for k in ("totiter", "traniter", "tranpoints"))))
+    res = judge_loop(wd, vdd, tstop, t_step, load)
+    res.update(info, loop_sim_s=t_sim, s_per_ns=t_sim / (tstop * 1e9), run_time_s=time.time() - t_all)
+    (wd / "loop.json").write_text(json.dumps(res, indent=1))
+    if not res["locked"]:
+        log(f"not locked: {res['reason']}")
+    emit(res)
+    return 0
+
+
+def emit(res):
+    for k in ("locked", "lock_time_us", "div_edges", "lanes_ok", "power_mw", "band", "run_time_s"):
+        print(f"{k} = {res[k]:.6g}" if isinstance(res[k], float) else f"{k} = {res[k]}")
+    log(f"power: deck {res.get('power_deck_mw', float('nan')):.3f} mW + twelve lane buffers "
+        f"{res['load']['p12_mw']:.3f} mW + front end off {res['load']['fe_off_mw']:.4f} mW, each "
+        f"measured in this bench at {res['corner']}")
+
+
+MODES = {"tuning": mode_tuning, "loop": mode_loop, "time100": mode_time100}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("mode", choices=sorted(MODES))
+    ap.add_argument("--ideal", default="", help="comma list of blocks kept behavioural: pfd, cp, vco")
+    ap.add_argument("--tstop", type=float, default=None, help="by hand only")
+    ap.add_argument("--band", type=int, default=None, help="by hand only: skip the band search")
+    ap.add_argument("--mmd-level", default=None, help="by hand only: another file for the mmd level")
+    args = ap.parse_args(argv)
+    args.ideal = tuple(x for x in args.ideal.split(",") if x)
+    if args.mmd_level:
+        args.mmd_level = str(pathlib.Path(args.mmd_level).resolve())
+    wd = spice.workdir(f"build/{args.mode}")
+    header = spice.header(wd)
+    netlist = spice.netlist(wd, LEAVES)
+    return MODES[args.mode](args, wd, header, netlist)
 
 
 if __name__ == "__main__":
