@@ -14,7 +14,13 @@
 //   a window with no div edge at all raises no_clock and clears lock at once.
 // M = 2^m_log2, m_log2 from the register block (default 8: M = 256), clamped to 4..10 so a
 // window's count stays below div_count's 2^12.
-// en low holds the detector cleared; its first window starts on the cycle en is seen high.
+// en low holds the detector cleared; its first window starts on the cycle en is seen high and
+// is not judged (only its no-clock is): it holds the release, where the MMD restarts on a
+// reference edge and the loop settles, and a count short by one there would let a loop 10 MHz
+// off pass four windows (bench logic, test_offset_10mhz_not_locked, 2026-12-21: count 255, then
+// Sigma -1, 0, 0, +1 and lock). From the second window on, Sigma telescopes: after k windows it
+// is the phase slipped since that first window's end within +-1, so 4 windows at 2460 ppm give
+// |Sigma| >= 2 and no lock.
 
 `timescale 1ps / 1ps
 
@@ -40,6 +46,7 @@ module lock_det #(
     logic [10:0]  mwin;
     logic signed [14:0] diff, s;            // count - M; the new Sigma
     logic         win_end;
+    logic         primed;                   // the first window (the release) is over
 
     assign ml      = (m_log2 < 4) ? 4'd4 : (m_log2 > 10) ? 4'd10 : m_log2;
     assign mwin    = 11'd1 << ml;
@@ -54,10 +61,10 @@ module lock_det #(
 
     always_ff @(posedge refclk or posedge rst) begin
         if (rst) begin
-            timer <= '0; cnt_start <= '0; good <= '0;
+            timer <= '0; cnt_start <= '0; good <= '0; primed <= 1'b0;
             lock <= 1'b0; no_clock <= 1'b0; sigma <= '0;
         end else if (!en) begin
-            timer <= '0; cnt_start <= cnt; good <= '0;
+            timer <= '0; cnt_start <= cnt; good <= '0; primed <= 1'b0;
             lock <= 1'b0; no_clock <= 1'b0; sigma <= '0;
         end else if (!win_end) begin
             timer <= timer + 1'b1;
@@ -67,6 +74,8 @@ module lock_det #(
             if (count == '0) begin                   // no clock: nothing to judge
                 no_clock <= 1'b1;
                 lock <= 1'b0; good <= '0; sigma <= '0;
+            end else if (!primed) begin              // the release window: not judged
+                no_clock <= 1'b0; primed <= 1'b1;
             end else if (lock) begin
                 no_clock <= 1'b0;
                 if (in_range(s, 2)) sigma <= s[13:0];

@@ -1,0 +1,188 @@
+"""Vioquad's analog side as the logic sees it: a behavioural plant for the `logic` bench.
+
+The logic (rtl/vioquad_logic.sv) drives hold, restart, dm, cm, dac, cal_en, cal_clk and the MMD's
+p, and reads div, vddo_rdy and trip. This plant answers with the equations below; the cocotb
+tests (tests/logic/) step it one divider cycle at a time.
+
+Oscillator. For DM code d the tuning table gives f at vtune 0.3, 0.6 and 0.9 V (CM code 16,
+the `tuning` bench at tt: model/tables/tuning_tt.json); between them
+
+    f_band(d, v) = the parabola through the three points            (as benches/vioquad.py)
+    f_vco        = f_band(d, vtune) * (1 + K_VDDO (vddo/vddo_final - 1)) + f_pull(cm) + f_drift
+                   + f_offset
+
+with the CM bank's residual pull linear over the codes, f_pull = PULL_FRAC * S_d * (cm - 16)/31,
+where S_d is band d's span over 0.3-0.9 V and PULL_FRAC the tuning bench's cm_pull_frac (the
+bank is meant to be f0-neutral; this is its measured worst case). K_VDDO, the relative pull of
+a relative vddo change, is the header bench's kvddo * vddo / f: -854 MHz/V * 0.517 V / 4.090 GHz
+= -0.108 (benches/header.py by hand at tt, run folder build/header/run_tt, 2026-12-20).
+
+Header. Off (vddo = 0, no oscillation) until the logic's hdr_en; from enable at t_en
+
+    vddo(t) / vddo_final = 1 - (1 - x0) exp(-(t - t_en) / tau_hdr)
+
+and vddo-ready rises t_rdy after enable. The defaults are the same run's enable transient: from
+0 V (x0 = 0), vddo at 94.2 % 1 us and 99.77 % 2 us after enable (tau_hdr = 1 us / ln(0.0577 /
+0.0023) = 0.31 us), ready 2.39 us after enable. The oscillator runs once vddo passes half its
+final value.
+
+Loop. With the pump held (hold = 1) vtune = vmid. Released, the loop pulls f_vco to its goal
+f_goal = N f_ref; the varactor can reach f_goal only inside the band's 0.3-0.9 V window, so
+
+    v_goal  = f_band(d, .)^-1 (f_goal - f_pull - f_drift) clamped to [0.3, 0.9]   (a clamped
+              v_goal is a loop at a rail: it slips)
+
+f_offset is a planted fault, 0 unless a test sets it: the loop settles where f would be on its
+goal and the oscillator runs f_offset beside it (a loop locked beside its target, DR-8; or an
+upset that throws a locked loop off).
+    vtune  <- v_goal + (vtune - v_goal) exp(-dt / TAU_LOOP)
+
+TAU_LOOP = 1 / (2 pi * 2.1 MHz) = 76 ns, the closed loop's -3 dB bandwidth of the architecture
+("Loop"); the phase the loop would also correct is not modelled: the logic sees whole divider
+edges only, and the exponential settling slips at most Delta f * TAU_LOOP ~ 1 VCO cycle.
+
+Divider. The MMD divides by 16 + p: a divider cycle lasts (16 + p) / f_vco. restart = 1 holds
+the chain (no div edges); so does a stopped divider (`stop_div`, a dead oscillator or MMD).
+
+Calibration front end. vpd per CM code is a table; the comparator trips on a rising cal_clk when
+
+    vpd(cm) + V_OS + n > vdac(dac) = DAC_FS * dac / 63,     n ~ N(0, SIGMA_CMP), seeded
+
+DAC_FS = 0.75 V (architecture: full scale above every vpd). THE vpd TABLE IS SYNTHETIC: a peak of
+0.50 V at code 19 over a 0.05 V floor, Gaussian of 3 codes, until the transistor front end and the
+oscillator's CM-code sweep exist; the dead (vpd = 0), saturated (peak above DAC_FS) and offset
+(V_OS) front ends of the tests are variants of it.
+"""
+import json
+import math
+import pathlib
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+TABLE = HERE / "tables" / "tuning_tt.json"
+
+F_REF = 156.25e6
+T_REF = 1 / F_REF
+VMID = 0.6                        # vctrl during band search (vdd/2 at tt)
+V_LO, V_HI = 0.3, 0.9             # the varactor's window (tuning bench)
+TAU_LOOP = 1 / (2 * np.pi * 2.1e6)
+K_VDDO = -854e6 * 0.517 / 4.090e9  # relative f per relative vddo (header bench, tt)
+HDR_TAU = 0.31e-6                   # header enable transient (header bench, tt)
+HDR_T_RDY = 2.39e-6                 # vddo-ready after enable (header bench, tt)
+DAC_FS = 0.75
+SIGMA_CMP = 1e-3                  # comparator noise, below LSB/4 = 3 mV (architecture)
+CM_MID = 16
+
+
+def load_table(path=TABLE):
+    """The tuning table: f (Hz) per DM code at vtune 0.3, 0.6, 0.9 V, and the CM pull."""
+    t = json.loads(pathlib.Path(path).read_text())
+    bands = np.asarray(t["bands_ghz"], dtype=float) * 1e9
+    if bands.shape != (32, 3):
+        raise ValueError(f"{path}: bands_ghz must be 32 x 3, got {bands.shape}")
+    return bands, float(t["cm_pull_frac"])
+
+
+def synthetic_vpd(peak=0.50, code=19, floor=0.05, width=3.0):
+    """Front-end output per CM code (V): synthetic, see the module's docstring."""
+    c = np.arange(32)
+    return floor + (peak - floor) * np.exp(-((c - code) / width) ** 2)
+
+
+class Plant:
+    def __init__(self, table=TABLE, vpd=None, v_os=0.0, seed=1, tau_hdr=HDR_TAU, x0=0.0,
+                 t_rdy=HDR_T_RDY, f_offset=0.0):
+        self.bands, self.pull_frac = load_table(table)
+        self.coef = [tuple(float(a) for a in np.polyfit([V_LO, VMID, V_HI], b, 2)) for b in self.bands]
+        self.span = self.bands.max(axis=1) - self.bands.min(axis=1)
+        self.vgrid = np.linspace(V_LO, V_HI, 601)
+        self.fgrid = np.array([np.polyval(c, self.vgrid) for c in self.coef])
+        order = [np.argsort(fg) for fg in self.fgrid]      # for the inverse f -> vtune
+        self.inv = [(self.fgrid[d][o], self.vgrid[o]) for d, o in enumerate(order)]
+        self.vpd = synthetic_vpd() if vpd is None else np.asarray(vpd, dtype=float)
+        self.v_os = v_os
+        self.rng = np.random.default_rng(seed)
+        self.tau_hdr, self.x0, self.t_rdy = tau_hdr, x0, t_rdy
+        self.t_en = None              # header enable time (s); None: off
+        self.f_offset = f_offset      # a loop settled beside its target (planted, tests only)
+        self.f_drift = 0.0            # every band moved (temperature drift: a slipping loop)
+        self.stop_div = False         # no div edges (dead oscillator or divider)
+        self.ratio = 26.0             # N_int + F, set by the test as it writes the registers
+        self.vtune = VMID
+        self.t = 0.0
+
+    # ---- header ----
+    def enable(self, t):
+        self.t_en = t
+
+    def vddo_frac(self, t=None):
+        t = self.t if t is None else t
+        if self.t_en is None or t < self.t_en:
+            return 0.0
+        return 1 - (1 - self.x0) * math.exp(-(t - self.t_en) / self.tau_hdr)
+
+    def running(self):
+        """The oscillator runs (vddo above half its final value) and the divider counts."""
+        return not self.stop_div and self.vddo_frac() > 0.5
+
+    # ---- oscillator ----
+    def f_band(self, dm, v):
+        a, b, c = self.coef[dm]
+        return (a * v + b) * v + c
+
+    def f_pull(self, dm, cm):
+        return self.pull_frac * self.span[dm] * (cm - CM_MID) / 31
+
+    def f_vco(self, dm, cm, vtune=None):
+        v = self.vtune if vtune is None else vtune
+        return (self.f_band(dm, v) * (1 + K_VDDO * (self.vddo_frac() - 1))
+                + self.f_pull(dm, cm) + self.f_drift + self.f_offset)
+
+    def v_goal(self, dm, cm):
+        """The vtune at which the loop puts f_vco on its goal, clamped to the window (kept
+        while nothing it depends on moves)."""
+        key = (dm, cm, self.ratio, self.f_drift, round(self.vddo_frac(), 7))
+        if key != getattr(self, "_vg_key", None):
+            self._vg_key, self._vg = key, self._v_goal(dm, cm)
+        return self._vg
+
+    def _v_goal(self, dm, cm):
+        f_goal = self.ratio * F_REF
+        f_need = (f_goal - self.f_pull(dm, cm) - self.f_drift) / (1 + K_VDDO * (self.vddo_frac() - 1))
+        fs, vs = self.inv[dm]
+        return float(np.interp(f_need, fs, vs))          # clamps at the window's ends
+
+    def advance(self, dt, dm, cm, hold):
+        """The loop over dt: vtune held at vmid, or settling toward its goal."""
+        if hold:
+            self.vtune = VMID
+        else:
+            vg = self.v_goal(dm, cm)
+            self.vtune = vg + (self.vtune - vg) * math.exp(-dt / TAU_LOOP)
+        self.t += dt
+
+    def div_period(self, p, dm, cm):
+        """One divider cycle: 16 + p oscillator periods."""
+        return (16 + p) / self.f_vco(dm, cm)
+
+    # ---- calibration front end ----
+    def trip(self, cm, dac):
+        vdac = DAC_FS * dac / 63
+        return bool(self.vpd[cm] + self.v_os + self.rng.normal(0, SIGMA_CMP) > vdac)
+
+    # ---- what the logic should find ----
+    def expected_band(self, ratio=None, cm=CM_MID):
+        """The DM code band search should pick: the band whose f at vmid (vddo settled) lies
+        nearest the target, CM pull and drift included."""
+        f_t = (self.ratio if ratio is None else ratio) * F_REF
+        f = np.array([self.f_band(d, VMID) + self.f_pull(d, cm) + self.f_drift for d in range(32)])
+        return int(np.argmin(np.abs(f - f_t)))
+
+    def expected_cm(self):
+        return int(np.argmax(self.vpd))
+
+    def expected_dac(self):
+        """The DAC level at which the first trip comes (noise aside)."""
+        top = self.vpd.max() + self.v_os
+        return int(np.ceil(top / (DAC_FS / 63))) - 1
