@@ -40,7 +40,7 @@ from measure.edges import frequency  # noqa: E402
 from measure.waveform import MeasureError, average, read_wrdata  # noqa: E402
 
 ROOT = HERE.parent
-LEAVES = ["coil", "vco_core", "varactor", "vco_header"]
+LEAVES = ["coil", "vco_core", "varactor", "vco_header", "vco_gbias"]
 DM, CM, VTUNE = 16, 16, 0.6
 T_OSC = 45e-9            # oscillator run: start-up and the regulator's settling (~25 ns at tt), then the window
 T_WIN = 15e-9            # frequency and mean window, the run's last 15 ns (~60 cycles)

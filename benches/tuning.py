@@ -25,7 +25,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-LEAVES = ["coil", "vco_core", "varactor", "vco_header"]
+LEAVES = ["coil", "vco_core", "varactor", "vco_header", "vco_gbias"]
 # rfmode=1 MOS (the varactor) needs PSP's NQS build: benches/spice.py's .spiceinit loads it
 
 F_STEP = 5e-12           # max time step: 50 steps a cycle at 4 GHz

@@ -59,7 +59,7 @@ JUDGE_CYCLES = 32
 STEP_PS = 100.0                   # reference phase step (the reference moves later)
 T_AFTER = 0.50e-6                 # record after the step, for the model comparison
 T_PRECHECK = 12e-9                # short run past the release: a dead divider stops here
-LEAVES = ["bias", "pfd", "cp", "lpf", "coil", "vco_core", "varactor", "vco_header",
+LEAVES = ["bias", "pfd", "cp", "lpf", "coil", "vco_core", "varactor", "vco_header", "vco_gbias",
           "mmd_cml23", "mmd_c2m", "mmd_cell23", "mmd_platch", "cml_latch", "c2c",
           "cal_buf", "peak_det", "cal_amp", "comparator", "cal_dac"]
 LANES = ("i", "q", "ib", "qb")    # lane 0's phases, in their order: 0, 90, 180, 270 degrees

@@ -1,24 +1,46 @@
-* vco_core: the oscillator core after Gong et al. (class-D/F2, section IV): the cross-coupled thin-oxide
-* NMOS pair switching the drains la/lb toward ground, the 5-bit differential (DM) band bank dm[4:0] and the
-* 5-bit single-ended common-mode (CM) bank cm[4:0].  The coil (la-ct-lb) and the header (vddo on ct) are
-* outside.  In this kit the pair cannot clamp like class-D (docs/notes/vco-sine-regime.md): the drains swing
-* ~0 .. 2.4-2.9 vddo (up to ~1.45 V at ff_cold), and every device here stays below 1.65 V
-* (tuning bench: 1.37 V ss_hot .. 1.56 V ff_cold, the largest on an open CM cell node).
+* vco_core: the oscillator core after Gong et al. (class-D/F2, section IV): a thin-oxide NMOS pair with
+* AC-coupled gates on a tail, the 5-bit differential (DM) band bank dm[4:0] and the 5-bit single-ended
+* common-mode (CM) bank cm[4:0].  The coil (la-ct-lb), the header (vddo on ct) and the gate and tail
+* bias (vco_gbias: vg, vt) are outside.  In this kit the pair cannot clamp like class-D
+* (docs/notes/vco-sine-regime.md): the core runs current-limited, the drains swing ~0.14 .. 1.0 V at tt.
 * Budget a drain at 4.06 GHz (L_half 0.35 nH): C_d ~ 4.4 pF, of which C_se ~ 1.0 pF single-ended, so that
-* F_CM = 2 f0 with the CM inductance L_half + 2 L_ct (F2: C_se/C_d ~ 1/4 for k ~ 0).
-.subckt vco_core la lb ct dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 vss
+* F_CM = 2 f0 with the CM inductance L_half/2 + L_ct (F2: C_se/C_d ~ 1/4 for k ~ 0).  Whether the F2
+* mechanism shows is measured by benches/f2sweep.py (docs/notes/vco-f2-attempts.md).
+.subckt vco_core la lb ct dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 vg vt vss
 * ct, the coil's centre tap at vddo, biases the open DM cells' floating nodes (below).
 *
-* --- cross-coupled pair ---------------------------------------------------------------------------
-* Start-up sets the size: at the DC point (Vgs = Vds = vddo ~ 0.5-0.55 V) the pair must give gm > 2/Rp_diff
-* with margin in the lowest band at ss_hot (Rp_diff ~ 130 ohm with bank and varactor losses: > 15 mS).
-* W 320 um at L 0.13 um gives ~24 mS at Vgs 0.475 V (tt), and Ron ~ 560 ohm.um / 320 um ~ 1.8 ohm at
-* Vgs 1.3 V: for the same gm at ~0.45 V, 224u/0.22u has about the same Cgs and 2.5x the Ron.  4 um fingers.
-XM1 la lb vss vss sg13_lv_nmos w=320u l=0.13u ng=80
-XM2 lb la vss vss sg13_lv_nmos w=320u l=0.13u ng=80
+* --- pair, gate coupling and tail (F2: the pair must not load the common mode) ---------------------
+* In the first core the gates were the other drain, so for the common mode the pair was a diode (1/2gm
+* across the CM tank): CM Q ~ 1 and A_H2 flat over the codes (R-1; f2 sweep, tt: 57.5 -> 63.2 mV rising,
+* build/core/base_tt).  Coupling caps alone do not help: they pass 2 f0 as well as f0 and the gates'
+* CM followed at 0.79 (AC-coupled, grounded sources, ideal vg: build/core/s1, tt, A_H2 104 -> 102 mV, flat).
+* What breaks the CM loop is the common source: the pair sits on a tail (XMT) whose drain s is a high
+* impedance at 2 f0 while the DM sees s as a virtual ground, so the pair's CM conductance falls from 2 gm
+* to ~1/Z_s and the CM tank keeps its own Q.  An ideal 12 mA tail with 0.3 pF on s gave a clear interior
+* peak (148 mV at code 12 against 133 / 110 mV at the ends, build/core/s2); a real tail's junctions on s
+* and its headroom under vddo ~ 0.52 V cut it to a few per cent (build/core/s6 with this sizing).
+* Pair 320/0.13 um (4 um fingers): at the tail's ~9 mA each device carries ~4.5 mA = 14 uA/um, Vgs ~ 0.58 V,
+* gm/Id ~ 11 (kit sweep, tt, Vds 0.2 V: 19 uA/um at Vgs 0.6, gm/Id 10.4; build/core/char), gm ~ 50 mS a
+* device against 2/Rp_diff ~ 12 mS (G_tank 5.9 mS measured at f0): start-up with x4 margin.  Ron*W at
+* Vgs 1.1 V is 711 ohm.um (same sweep, Vds 10 mV): 2.2 ohm, Ron/(w L_half) ~ 0.25 -- no ideal switch.
+XM1 la ga s vss sg13_lv_nmos w=320u l=0.13u ng=80
+XM2 lb gb s vss sg13_lv_nmos w=320u l=0.13u ng=80
+* gate coupling 1.94 pF (MIM 36 x 36 um) from the other drain: with the pair's ~0.65 pF of gate the gates
+* swing 0.75 of the drains (0.58..1.24 V against 0.14..0.99 V, tt, build/core/s6).  Gate bias vg through
+* 5.2 kohm of rppd (10 um x 0.5 um): >> 1/(w C) ~ 20 ohm at f0; vg settles in 5.2k x 2.6 pF ~ 14 ns.
+XCA ga lb cap_cmim w=36u l=36u
+XCB gb la cap_cmim w=36u l=36u
+XRA ga vg vss rppd w=0.5u l=10u
+XRB gb vg vss rppd w=0.5u l=10u
+* tail 300/0.25 um (5 um fingers), gate vt from vco_gbias (x265 of its 40 uA diode, ~9 mA at the
+* replica's drain voltage): at tt L 0.25 gives 33 uA/um at Vgs 0.6 V, Vds 0.2 V (char sweep), so
+* 300 um is saturated at ~0.1-0.15 V on s.  L 0.25 rather than 0.13: more current per um at low Vgs (the
+* halo), so less junction on s for the current.  The tail's noise is counted in the f2 sweep.
+XMT s vt vss vss sg13_lv_nmos w=300u l=0.25u ng=60
 
-* fixed differential cap 645 fF (MIM 20.7 x 20.7 um): sets the top band (DM code 0) at ~4.5 GHz
-XCF la lb cap_cmim w=20.74u l=20.74u
+* fixed differential cap 693 fF (MIM 21.5 x 21.5 um): sets f0 at DM 16, CM 16, vtune 0.6 V near 4.06-4.08 GHz
+* (re-trimmed for the AC-coupled pair, whose gates now load each drain through the coupling caps)
+XCF la lb cap_cmim w=21.5u l=21.5u
 *
 * --- DM (band) bank: bit i = MIM caps la-na_i, lb-nb_i and a series switch na_i-nb_i (x 2^i) ---------
 * LSB cap 6.2x6.2 um = 59 fF a drain when on; off, in series with the open switch's ~8 fF

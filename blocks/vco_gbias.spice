@@ -1,0 +1,26 @@
+* vco_gbias: the oscillator pair's gate bias vg and tail bias vt, from the ib_hdr line (not from vddo: R-2).
+* vt: a diode of the tail's geometry at 40 uA, so the core's tail (300/0.25 um) mirrors it x265 (~10.6 mA
+* saturated at tt).  vg: a scaled replica of one half of the core's DC point, stacked as in the core:
+* a pair device (1/132 of 320 um) on a tail device (1/265 of 300 um, gate at vt) fed 34 uA, 0.85 of the
+* diode's 40 uA, so the replica tail sits just below saturation and its drain sr settles where the core's
+* common source s sits at DC (0.1-0.15 V); vg = Vgs(pair) + v(sr).  The core at DC is the same circuit x265
+* (each pair device x132), so its current (~9 mA) and its s follow silicon and temperature with the replica,
+* and start-up gain does not hang on vddo's fraction of vdd.  Measured with the core (dev runs
+* build/core/s6, s6_ssc, 2026-12-20): vg ~0.90 V at tt and ~0.95 V at ss, -40 C, 1.14 V; the gates then
+* swing 0.58..1.24 V (tt) and the drains 0.14..1.0 V: <= 1.1 V across any two terminals.
+.subckt vco_gbias ib vdd vg vt vss
+* ib_hdr mirrored x2 (w 8u l 1u: 40 uA at tt) and folded through a PMOS diode
+XN0 pd0 ib vss vss sg13_lv_nmos w=8u l=1u
+XP0 pd0 pd0 vdd vdd sg13_lv_pmos w=16u l=1u
+* 40 uA into the tail diode, 34 uA (13.6/16) into the replica stack
+XP1 vt pd0 vdd vdd sg13_lv_pmos w=16u l=1u
+XP2 vg pd0 vdd vdd sg13_lv_pmos w=13.6u l=1u
+* tail diode and replica tail: 300u/265 at L 0.25 um (the tail's L: the mirror ratio holds over corners)
+XD1 vt vt vss vss sg13_lv_nmos w=1.13u l=0.25u
+XR2 sr vt vss vss sg13_lv_nmos w=1.13u l=0.25u
+* replica pair device: 320u/132 at L 0.13 um, diode-connected: vg = its Vgs at 34 uA above sr
+XR1 vg vg sr vss sg13_lv_nmos w=2.42u l=0.13u
+* 2 pF MIM each (36 x 36 um): vg and vt quiet at f0 and 2 f0; the pair's gates see vg through 5 kohm
+XCT vt vss cap_cmim w=36u l=36u
+XCG vg vss cap_cmim w=36u l=36u
+.ends vco_gbias
