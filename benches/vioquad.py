@@ -58,7 +58,9 @@ T_LOCK = 0.70e-6                  # the loop has this long after release to lock
 JUDGE_CYCLES = 32
 STEP_PS = 100.0                   # reference phase step (the reference moves later)
 T_AFTER = 0.50e-6                 # record after the step, for the model comparison
-T_PRECHECK = 12e-9                # short run past the release: a dead divider stops here
+T_PRECHECK = 20e-9                # short run past the release: a dead divider stops here (two
+#                                   edges a reference period apart are due in it for any restart
+#                                   latency up to 31 input cycles)
 LEAVES = ["bias", "pfd", "cp", "lpf", "coil", "vco_core", "varactor", "vco_header", "vco_gbias",
           "mmd_cml23", "mmd_c2m", "mmd_cell23", "mmd_platch", "cml_latch", "c2c",
           "cal_buf", "peak_det", "cal_amp", "comparator", "cal_dac"]
@@ -103,7 +105,8 @@ def oscillator_lines(vtune="vtune"):
 # ---------------------------------------------------------------------------------------------
 # Band search on the oscillator alone (architecture, sequence: cp hold, vctrl = vmid, CM 16)
 # ---------------------------------------------------------------------------------------------
-T_BS = 30e-9          # one band-search run: start-up and settling, then the count window
+T_BS = 50e-9          # one band-search run: start-up and settling, then the count window (at
+#                       ss_hot f still fell 6 MHz from one 5 ns half of the count to the next at 30 ns)
 T_BS_COUNT = 10e-9    # the count window, the run's last 10 ns (about 40 cycles)
 
 
@@ -216,12 +219,12 @@ xfe vbfe 0 0 0 0 0 0 0 0 trip_fe ib_cal vddfe 0 calfe_back
 .options method=trap
 .tran 5p {T_FIX:.4e} 0 5p
 .control
-save v(mq) v(mqb) v(sq) v(sqb) i(vl1) i(vfe) {pins}
+save v(la) v(lb) v(mq) v(mqb) v(sq) v(sqb) i(vl1) i(vfe) {pins}
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata lanefix.txt v(mq) v(mqb) v(sq) v(sqb) i(vl1) i(vfe) {pins}
+wrdata lanefix.txt v(la) v(lb) v(mq) v(mqb) v(sq) v(sqb) i(vl1) i(vfe) {pins}
 .endc
 .end
 """
@@ -247,8 +250,16 @@ def measure_c2c_load(wd, header, netlist, dm_code, vdd):
     t = w.time
     e = crossings(t, w["v(mq)"] - w["v(mqb)"], 0.0, "rising", 0.05)
     e = e[e >= T_FIX - T_FIX_WIN]
-    if e.size < 4:
-        raise spice.SimError(f"lanefix: the /2 gave {e.size} edges in the last {T_FIX_WIN * 1e9:g} ns")
+    half_dead = e.size < 4
+    if half_dead:
+        # The /2 does not divide here (its lanes then fail in the loop deck, lanes_ok = 0); its
+        # outputs carry only the oscillator's ripple, so the pins' admittance is taken at f_osc.
+        e = crossings(t, w["v(la)"] - w["v(lb)"], 0.0, "rising", 0.02)
+        e = e[e >= T_FIX - T_FIX_WIN]
+        if e.size < 4:
+            raise spice.SimError(f"lanefix: neither the /2 nor the oscillator toggles in the last "
+                                 f"{T_FIX_WIN * 1e9:g} ns")
+        log(f"lanefix: the /2 gave no edges; the c2c pins' admittance is taken at f_osc")
     f1 = (e.size - 1) / (e[-1] - e[0])
     t0, t1 = float(e[0]), float(e[-1])
     omega = 2 * np.pi * f1
@@ -257,8 +268,12 @@ def measure_c2c_load(wd, header, netlist, dm_code, vdd):
     ys = {"p": [], "n": []}
     for ph in LANES:
         for s, vn in zip("pn", node[ph]):
-            ys[s].append(fourier1(t, w[f"i(vpin_{ph}{s})"], f1, t0, t1) / fourier1(t, w[vn], f1, t0, t1))
-    out = dict(f_half_ghz=f1 / 1e9)
+            v1 = fourier1(t, w[vn], f1, t0, t1)
+            if abs(v1) < 1e-3:
+                raise spice.SimError(f"lanefix: {vn} carries {abs(v1) * 1e3:.2f} mV at {f1 / 1e9:.4f} GHz: "
+                                     f"too little to measure a pin's admittance")
+            ys[s].append(fourier1(t, w[f"i(vpin_{ph}{s})"], f1, t0, t1) / v1)
+    out = dict(f_half_ghz=f1 / 1e9, half_dead=int(half_dead))
     for s in "pn":
         y = complex(np.mean(ys[s]))
         g, cap = y.real, y.imag / omega
@@ -496,7 +511,7 @@ def lane_load(args, wd, header, netlist, band):
     load = measure_c2c_load(wd, header, netlist, band, c["vdd"])
     log(f"lane buffers at {load['f_half_ghz']:.4f} GHz: inp pin {load['p_c_ff']:.2f} fF {load['p_g_us']:.1f} uS, "
         f"inn pin {load['n_c_ff']:.2f} fF {load['n_g_us']:.1f} uS; twelve with lane loads "
-        f"{load['p12_mw']:.3f} mW; front end off {load['fe_off_mw'] * 1e3:.2f} uW ({time.time() - t0:.0f} s)")
+        f"{load['p12_mw']:.3f} mW; front end off {load['fe_off_mw'] * 1e6:.1f} nW ({time.time() - t0:.0f} s)")
     (wd / "lanefix.json").write_text(json.dumps(load, indent=1))
     return load
 
@@ -537,13 +552,19 @@ def mode_loop(args, wd, header, netlist):
     from measure import crossings, average
     w = read_record(wd / "precheck.txt", T_REL + T_PRECHECK)
     d = crossings(w.time, w["v(div)"], vdd / 2, "rising", 0.1)
-    n_pre = int(np.sum(d > T_REL))
-    log(f"precheck: {n_pre} divider edges in the {T_PRECHECK * 1e9:g} ns after release ({time.time() - t0:.0f} s)")
-    if n_pre == 0:
+    d = d[d > T_REL]
+    n_pre = int(d.size)
+    dividing = n_pre >= 2 and abs(np.mean(np.diff(d)) / T_REF - 1) < 0.25
+    log(f"precheck: {n_pre} divider edges in the {T_PRECHECK * 1e9:g} ns after release at "
+        f"{', '.join(f'{x * 1e9:.3f}' for x in d)} ns ({time.time() - t0:.0f} s)")
+    if args.stop_after == "precheck":
+        return 0
+    if not dividing:
         t1 = float(w.time[-1])
         p = -vdd * average(w.time, w["i(vvdd)"], t1 - T_REF, t1) * 1e3 + load["p12_mw"] + load["fe_off_mw"]
-        res = dict(locked=0, lock_time_us=float("nan"), div_edges=0, lanes_ok=0, power_mw=float(p),
-                   reason="the divider gave no edge after the release")
+        res = dict(locked=0, lock_time_us=float("nan"), div_edges=n_pre, lanes_ok=0, power_mw=float(p),
+                   reason=f"the divider gave {n_pre} edge(s) in the {T_PRECHECK * 1e9:g} ns after the "
+                          f"release, not two about a reference period apart: it does not divide")
         res.update(info, run_time_s=time.time() - t_all)
         (wd / "loop.json").write_text(json.dumps(res, indent=1))
         emit(res)
@@ -583,6 +604,8 @@ def main(argv=None):
     ap.add_argument("--tstop", type=float, default=None, help="by hand only")
     ap.add_argument("--band", type=int, default=None, help="by hand only: skip the band search")
     ap.add_argument("--mmd-level", default=None, help="by hand only: another file for the mmd level")
+    ap.add_argument("--stop-after", choices=["precheck"], default=None,
+                    help="by hand only: stop after the dead-divider precheck (an integration test)")
     args = ap.parse_args(argv)
     args.ideal = tuple(x for x in args.ideal.split(",") if x)
     if args.mmd_level:

@@ -1,0 +1,24 @@
+# loop: the MMD's restart aligns the loop only if its latency is about N input cycles
+
+- **What the bench does:** the sequencer's flop lets the MMD's `restart`, the pump's `hold` and the
+  PFD's `rst` go together, 100 ps (its clock-to-q) after a reference rising edge (benches/vioquad.py,
+  T_REL = 20.3 ns). The PFD is held reset during band search, so it never sees the reference alone
+  (a tristate PFD would otherwise hold UP high through the whole hold and dump a full cycle of
+  charge at release). The first reference edge the PFD sees is the next one, T_ref later.
+- **What failed:** with a divider whose first edge after restart comes K input cycles later, the
+  first phase error the PFD reads is K*T_vco + 100 ps - T_ref, i.e. -(N - K)*T_vco + 100 ps: the loop
+  starts phase-aligned only when K is about N (26 in integer mode). Runs with the restart stand-in
+  (build/loop/standin/mmd_restart.spice, the release-0.1 divider whose inputs are frozen while
+  restart is high; not the product): run1 (inputs frozen at t = 0) gave K = 4.2 cycles, the first
+  div edge 1.03 ns after release and a 5.3 ns DN pulse, vctrl 0.60 -> 0.47 V within 12 ns
+  (build/loop/run1_tt, precheck). run3 (frozen just after a div edge, armed after 5 ns) froze the
+  chain with div half-risen and gave K = 18: the first div edge 1.86 ns before the reference's
+  (build/loop/run3_tt/precheck.txt, tt, 2026-12-21).
+- **Cause:** the release is phase-aligned by the divider's latency, not by the deck. A restart that
+  starts the count (the chain's state just after a div edge) gives K = N - (a fraction of a cycle).
+- **Fix, for the mmd helper and the lead:** the mmd bench prints restart_cycles (K). With K = N +- 1
+  the deck as written starts aligned (error within a cycle of T_vco, ~0.25 ns). With a small K the
+  sequencer should instead let the PFD's reset go half a reference cycle before the release edge
+  (on refclk's falling edge), so that the release edge itself pairs with the first div edge: error
+  K*T_vco + 100 ps. The deck takes whichever the MMD's stated K calls for; until the mmd level with
+  restart is committed it runs on the stand-in and says so.
