@@ -1,18 +1,25 @@
-* cp: current-steering charge pump, Icp = 100 uA, with a unity-gain buffer on the idle node,
-* a 12 uA bleed, a hold switch to vmid and a 2-bit trim.
+* cp: current-steering charge pump, Icp = 100 uA, with a unity-gain buffer on the idle node, a
+* replica-matched DN sink, a 15 % bleed from the same V/R reference, a hold switch to vmid and a 2-bit trim.
 *
 * Icp is a V/R current: A1 forces node x (top of R_V) to vref = 2/3*vdd, so I_ref = vref/R_V = 50 uA
-* through MR; MP copies it x2 (100 uA UP source) and MPD x1 into the NMOS diode MND, which MN copies
-* x2 (100 uA DN sink). R_V is rppd w=1u like the filter's R1 (blocks/lpf.spice), so
-* Icp*R1 = (2/3*vdd)*(R1/R_V)*2 holds the rppd corner out; what is left is vdd (+-5 %) and the mirrors.
+* through MR; MP copies it x2 (100 uA UP source). R_V is rppd w=1u like the filter's R1
+* (blocks/lpf.spice), so Icp*R1 = (2/3*vdd)*(R1/R_V)*2 holds the rppd corner out; what is left is vdd
+* (+-5 %) and the mirrors.
+* DN matching (docs/notes/pump-mismatch-window.md): a quarter-size replica of the UP source, both
+* switches (held on) and the DN sink meet at node r; A3 (an NMOS pair mirrored into ng and a PMOS 5T OTA, inputs r and
+* vctrl, 0.3-0.9 V) sets the sinks' gate ng so that v(r) = vctrl. The replica's source and sink then
+* carry equal currents at the very VDS the main ones see in a pulse, so Idn = Iup over the window
+* whatever the kit's output conductance; what is left is mirror mismatch and A3's offset.
 * Each source's current is steered, never switched: to vctrl when its pulse is on, else to the idle
 * node vidle, which the rail-to-rail buffer A2 holds at vctrl. The switches are narrow on purpose:
-* in saturation they cascode the sources over half the window (sn <= ~0.44 V, sp >= ~0.76 V).
-* The bleed sinks 12 uA from vctrl at all times, so in lock UP is on about 0.12*T_ref longer than DN.
+* in saturation they cascode the sources over half the window.
+* The bleed (3 fingers of the sink's 20, gate ng) sinks 15 uA = 0.15*Icp from vctrl at all times, so
+* in lock UP is on 0.15*T_ref = 0.96 ns longer than DN: above (2*T_vco + 250 ps)/T_ref = 12 %, so the
+* MASH's +-2 periods never reach the PFD's zero (R-8). It tracks Icp because ng is set by Icp itself.
 * trim1 trim0: 00 is nominal (100 uA); 01 = +10 % (R_T0 parallel to R_V), 10 = -20 % (R_T1 parallel
-* to the divider's lower leg), 11 = -12 %.
+* to the divider's lower leg), 11 = -12 %; the bleed follows the trim.
 * hold high ties vctrl to vmid through a transmission gate (about 100 Ohm at 0.6 V).
-* PSP devices: A1 5, sources 5, steering 4, A2 10, bleed 1, hold 4, trim 2 = 31 (budget 35).
+* PSP devices: A1 5, sources 2, replica 4, A3 11, steering 4, A2 10, bleed 1, hold 4, trim 2 = 43.
 .subckt cp up upb dn dnb ib trim1 trim0 hold vmid vctrl vdd vss
 * --- vref = 2/3*vdd (0.533*vdd with trim1): rhigh divider, a ratio only ---
 XRT vdd vref vss rhigh w=1u l=74u                 ; R_T ~ 110 kOhm, 4 uA
@@ -30,12 +37,31 @@ XA1L a1d a1d vdd vdd sg13_lv_pmos w=10u l=1u      ; mirror load, 10 uA a side
 XA1R pg a1d vdd vdd sg13_lv_pmos w=10u l=1u
 XMR x pg vdd vdd sg13_lv_pmos w=10u l=2u m=8      ; reference 50 uA; VDS = vdd - vref = 0.4 V, as MP's at mid window
 * --- sources: PMOS 10u/2u fingers at 6.25 uA (Vdsat ~0.1 V: MP stays saturated to vctrl = 0.9 V);
-* NMOS 8u/8u fingers: long, yet the kit's NMOS still gains ~2.5 %/100 mV of VDS (see docs/notes) ---
+* NMOS 8u/8u fingers at 5 uA; the kit's NMOS gains ~2.5 %/100 mV of VDS even so, hence the replica ---
 XMP sp pg vdd vdd sg13_lv_pmos w=10u l=2u m=16    ; UP source, 100 uA = 2 x MR
-XMPD ndr pg vdd vdd sg13_lv_pmos w=10u l=2u m=8   ; 50 uA into the NMOS diode
-XRD ndr nd vss rppd w=1u l=27.4u                  ; 7.1 kOhm drop: MPD sees VDS 0.4 V, as MR and MP
-XMND nd nd vss vss sg13_lv_nmos w=8.09u l=8u m=10 ; diode, VDS = Vgs ~0.41 V; 1.1 % wide: centres Iup-Idn over 0.3-0.9 V
-XMN sn nd vss vss sg13_lv_nmos w=8u l=8u m=20   ; DN sink, 100 uA
+XMN sn ng vss vss sg13_lv_nmos w=8u l=8u m=20     ; DN sink, 100 uA, gate from A3
+* --- replica, a quarter of each: source, both switches held on, sink; r is held at vctrl by A3 ---
+XMPR spr pg vdd vdd sg13_lv_pmos w=10u l=2u m=4   ; 25 uA, same finger and VDS as MP
+XSUR r vss spr vdd sg13_lv_pmos w=1u l=0.13u      ; a quarter of XSUP, gate low: on
+XSDR r vdd snr vss sg13_lv_nmos w=0.5u l=0.13u    ; a quarter of XSDN, gate high: on
+XMNR snr ng vss vss sg13_lv_nmos w=8u l=8u m=5    ; a quarter of XMN
+* --- A3 sets ng so that v(r) = vctrl, from 0.3 to 0.9 V: two transconductors into ng, which carries
+* ~13 pF of sink gates (the loop's dominant pole; crossover ~15 MHz, below the pole at r, ~60 MHz).
+*  - NMOS pair (works from vctrl ~0.55 V up): the r side's drain current is mirrored by PMOS into ng,
+*    against a 1.25 uA sink; this path never needs ng above its input (ng sits at ~0.34 V, weak inversion)
+*  - PMOS 5T OTA (works from ~0.65 V down): diode side r, output ng. Where the NMOS pair is off it
+*    sources the 1.25 uA of the sink with ~15 mV of r error (0.4 % of current at 2.5 %/100 mV) ---
+XANT ans ib vss vss sg13_lv_nmos w=0.5u l=1u      ; 2.5 uA tail, an eighth of the 20 uA line
+XANP vdd vctrl ans vss sg13_lv_nmos w=4u l=0.5u   ; vctrl side: drain to vdd
+XANM nad r ans vss sg13_lv_nmos w=4u l=0.5u       ; r side: its current goes to ng: ng rises with r
+XANL nad nad vdd vdd sg13_lv_pmos w=2u l=1u       ; PMOS diode, low-impedance node (pole ~ GHz)
+XANR ng nad vdd vdd sg13_lv_pmos w=2u l=1u        ; 1:1 copy into ng
+XANS ng ib vss vss sg13_lv_nmos w=0.25u l=1u      ; 1.25 uA sink: half the NMOS pair's share at balance
+XAPT aps pg vdd vdd sg13_lv_pmos w=10u l=2u       ; 6.25 uA, one finger of MR
+XAPP apd r aps vdd sg13_lv_pmos w=8u l=0.5u       ; + input (r) on the diode side
+XAPM ng vctrl aps vdd sg13_lv_pmos w=8u l=0.5u
+XAPL apd apd vss vss sg13_lv_nmos w=2u l=1u
+XAPR ng apd vss vss sg13_lv_nmos w=2u l=1u
 * --- steering switches: minimum L; widths pass 100 uA with ~50 mV in triode and cascode in saturation ---
 XSUP vctrl upb sp vdd sg13_lv_pmos w=4u l=0.13u  ; UP on: upb low
 XSUI vidle up sp vdd sg13_lv_pmos w=4u l=0.13u   ; UP off: current to the idle node
@@ -53,8 +79,8 @@ XBPP bpd vctrl bps vdd sg13_lv_pmos w=10u l=0.5u m=2  ; + input on the diode sid
 XBPM vidle vidle bps vdd sg13_lv_pmos w=10u l=0.5u m=2
 XBPL bpd bpd vss vss sg13_lv_nmos w=8u l=0.5u     ; NMOS mirror load
 XBPR vidle bpd vss vss sg13_lv_nmos w=8u l=0.5u
-* --- bleed: 12 uA sink from vctrl, always on ---
-XBL vctrl ib vss vss sg13_lv_nmos w=2.4u l=1u     ; 20 uA x 2.4/4 = 12 uA
+* --- bleed: 15 uA sink from vctrl, always on: 3 of the DN sink's 20 fingers on its gate ng ---
+XBL vctrl ng vss vss sg13_lv_nmos w=8u l=8u m=3   ; 0.15 x Icp (>= 12 %, R-8)
 * --- hold: transmission gate vctrl - vmid ---
 XHI holdb hold vss vss sg13_lv_nmos w=1u l=0.13u
 XHIP holdb hold vdd vdd sg13_lv_pmos w=2u l=0.13u
