@@ -82,10 +82,6 @@ def leaves():
     return [c for c in LEAVES if (ROOT / "blocks" / f"{c}.spice").exists()]
 
 
-def _bits(code, pre):
-    return [((code >> i) & 1) for i in range(5)]
-
-
 def pwl(points, edge=20e-12):
     out = ["0 %g" % points[0][1]]
     last = points[0][1]
@@ -135,10 +131,6 @@ def node_of(core_node, core_ports):
         lvl = cmap[core_node]
         return outer.get(lvl, f"xvco.{lvl}")
     return f"xvco.xcore.{core_node}"
-
-
-def vname(n):
-    return "0" if n in ("0", "vss") else f"v({n})"
 
 
 # ---------------------------------------------------------------------------------------- decks
@@ -602,6 +594,7 @@ def main(argv=None):
               "f0_error_hz", "kvco_hz_v", "sim_s", "total_s"):
         print(f"f2_{k} = {r[k]:.6g}")
     print(f"f2_fom_best_db = {r['fom_db'][r['codes'].index(r['best_code'])]:.6g}")
+    print(f"f2_best_to_peak_codes = {abs(r['best_code'] - r['peak_code'])}")
     if a.plot:
         plot({spice.corner()["name"]: r}, a.plot)
     return 0

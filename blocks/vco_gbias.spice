@@ -6,8 +6,8 @@
 * common source s sits at DC (0.1-0.15 V); vg = Vgs(pair) + v(sr).  The core at DC is the same circuit x265
 * (each pair device x132), so its current (~9 mA) and its s follow silicon and temperature with the replica,
 * and start-up gain does not hang on vddo's fraction of vdd.  Measured with the core (dev runs
-* build/core/s6, s6_ssc, 2026-12-20): vg ~0.90 V at tt and ~0.95 V at ss, -40 C, 1.14 V; the gates then
-* swing 0.58..1.24 V (tt) and the drains 0.14..1.0 V: <= 1.1 V across any two terminals.
+* build/core/s6, s6_ssc, 2026-12-20): the gates swing 0.60..1.24 V at tt (around vg ~0.92 V) and
+* 0.64..1.29 V on ss at -40 C, 1.14 V, the drains 0.14..1.0 V: <= 1.2 V across any two terminals there.
 .subckt vco_gbias ib vdd vg vt vss
 * ib_hdr mirrored x2 (w 8u l 1u: 40 uA at tt) and folded through a PMOS diode
 XN0 pd0 ib vss vss sg13_lv_nmos w=8u l=1u

@@ -7,7 +7,7 @@ those two blocks were being changed by their owners during these runs). Folders 
 
 | # | design | run | A_H2 (mV) code 0 / peak (code) / 31 | gates' 2 f0 CM | notes |
 |---|---|---|---|---|---|
-| 0 | first core: gates = other drain, sources grounded | base_tt (full sweep) | 57.5 / 63.2 (31) / 63.2: rising, no peak | = drains' | L(1 MHz) -122.0 dBc/Hz at code 16, FOM -183, 13.5 mW, f pull 21.3 MHz over the codes at vtune 0.6 (R-6 said 21.4) |
+| 0 | first core: gates = other drain, sources grounded | base_tt (full sweep) | 57.5 / 63.2 (31) / 63.2: rising, no peak | = drains' | L(1 MHz) -122.0 dBc/Hz at code 16, FOM -183, 13.5 mW, f pull 21.3 MHz over the codes at vtune 0.6 (R-6 said 21.4); run before the kicks were spaced on the held f0, so some codes' kicks bunched in phase (the -115.7 at code 3) |
 | 1 | gates AC-coupled (1.94 pF), sources grounded, ideal vg 0.6 V | s1 (screen) | 104.0 / 104.1 (4) / 101.7: flat | 0.79 of the drains' | RP-5 confirmed: coupling caps pass 2 f0; pull 33 MHz |
 | 2 | as 1, pair on an ideal 12 mA tail with 0.3 pF on the common source s | s2 (screen) | 133.1 / 148.0 (12) / 109.7: clear peak | 1.0 | shows the mechanism: the CM must see a high impedance at s; drains went to -0.09 V: no real tail has that headroom |
 | 3 | as 1, real tail 144/0.25 um, its gate at vg (replica bias) | s3 (screen) | 90.1 / 93.3 (16) / 90.0 | 0.81 | tail in triode at vg ~0.94 V: s is a 12 ohm resistor; 16 mW |
