@@ -1,15 +1,25 @@
-* mmd_c2m: CML to CMOS converter for the first cell's output (~2.2 GHz) into the first CMOS cell's clock.
+* mmd_c2m: CML to CMOS converter for the first cell's output (up to 2.43 GHz) into the first CMOS cell's
+* clock, rail to rail at every corner (design review R-9: the first converter's node d1 rose only to
+* 0.74 V at ss_hot and ck1 stuck low).
 *
-* An NMOS pair with a PMOS mirror load turns the 0.4 V CML swing (common mode ~1.0 V) into a near
-* rail-to-rail swing at node d1; an inverter squares it.  The mirror's diode sits on the inn side, so
-* d1 falls when inp rises and out follows inp: the next cell clocks on the rising edge of A.
-* Tail mirrors the ib line (unit sg13_lv_nmos w=4u l=1u = 20 uA): m=8 -> 160 uA.
+* An NMOS pair with a PMOS mirror load turns the ~0.4 V CML swing (common mode vdd - 0.2 V) into a large
+* swing at node d1: while inp is high the mirror diode takes the whole tail and its copy lifts d1 to vdd;
+* while inp is low the pair's d1 side takes the whole tail and pulls d1 down to the common source
+* (~0.2 V). Two inverters square it: the first (1.5/0.8 um) trips near the middle of d1's 0.2 .. 1.0 V
+* swing at ss_hot, the second drives the cell's clock gates. out follows inp (the first cell's A master,
+* A half a period early): the next cell clocks on the rising edge of A. A first inverter skewed up
+* (1.5/0.3 um) never pulled its output below 0.53 V at ss_hot and ck1 stayed low (build/mmd/t, 2026-12-20).
+* Rail to rail (-0.02 .. 1.14 V at ss_hot, 0.45 and 0.9 V drain peaks, /2 and /3, 15 fF load, same runs).
+* Tail mirrors the ib line (unit sg13_lv_nmos w=4u l=1u = 20 uA): m=10 -> 200 uA.
+* 9 PSP devices.
 .subckt mmd_c2m inp inn out ib vdd vss
-XT  t   ib  vss vss sg13_lv_nmos w=4u l=1u m=8      ; 160 uA: slews d1 (~8 fF) by 1 V in ~50 ps
-XN1 d1  inp t   vss sg13_lv_nmos w=4u l=0.13u       ; pair steers the whole tail on a 0.4 V input
-XN2 d2  inn t   vss sg13_lv_nmos w=4u l=0.13u
-XP2 d2  d2  vdd vdd sg13_lv_pmos w=4u l=0.13u       ; mirror diode (inn side)
-XP1 d1  d2  vdd vdd sg13_lv_pmos w=4u l=0.13u       ; mirror output: d1 = high-gain node
-XPO out d1  vdd vdd sg13_lv_pmos w=3u l=0.13u       ; output inverter: drives the first CMOS cell's
-XNO out d1  vss vss sg13_lv_nmos w=2u l=0.13u       ; six clock gates (~10 fF) in ~30 ps
+XT  t   ib  vss vss sg13_lv_nmos w=4u l=1u m=10     ; 200 uA: slews d1 (~8 fF) by 0.8 V in ~40 ps
+XN1 d1  inn t   vss sg13_lv_nmos w=3u l=0.13u       ; 3 um: a wider pair loads the CML master and slowed
+XN2 d2  inp t   vss sg13_lv_nmos w=3u l=0.13u       ; the first cell's /3 loop at ss_hot (6 um failed)
+XP2 d2  d2  vdd vdd sg13_lv_pmos w=3u l=0.13u       ; mirror diode (inp side)
+XP1 d1  d2  vdd vdd sg13_lv_pmos w=3u l=0.13u       ; mirror output: d1 = high-gain node, rises with inp
+XPA d1b d1  vdd vdd sg13_lv_pmos w=1.5u l=0.13u       ; first inverter: trip near the middle of d1's swing
+XNA d1b d1  vss vss sg13_lv_nmos w=0.8u l=0.13u
+XPO out d1b vdd vdd sg13_lv_pmos w=3u l=0.13u       ; output inverter: drives the first CMOS cell's
+XNO out d1b vss vss sg13_lv_nmos w=1.5u l=0.13u     ; clock gates (~12 fF) in ~30 ps
 .ends mmd_c2m

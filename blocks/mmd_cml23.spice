@@ -1,75 +1,100 @@
-* mmd_cml23: first 2/3 cell of the MMD, current-mode logic at the oscillator frequency (<= 4.36 GHz).
+* mmd_cml23: first 2/3 cell of the MMD, current-mode logic at the oscillator frequency (design: 4.85 GHz
+* at ss_hot, the oscillator's top + 5 %; design review R-9).
 *
-* Two master-slave CML flip-flops on the oscillator clock ck (inp side), rising edge:
-*   A flop: A+ = not A + M              (toggle; with M it stays high one period more: /3)
-*   M flop: M+ = X . not A,  X = modin.p0  (a one-period pulse in the modin window; p0 is folded in
+* Two master-slave CML flip-flops on the oscillator clock (rising edge of ckp):
+*   A flop: A+ = not A + M + restart   (toggle; M holds A high one period more: /3; restart holds A high)
+*   M flop: M+ = X . not A,  X = modin.p0   (a one-period pulse in the modin window; p0 is folded in
 *                                           because this cell's mod-out has no consumer)
-* Each flop has one tail and one clock pair: the ck side feeds the master's hold pair and the slave's
-* track pair, the ckb side the master's track pair and the slave's hold pair, so each pair gets half
-* the tail current (300 uA) and the tank sees two clock gates a side instead of four.
-* The masters' OR / NOR is single-ended: parallel NMOS on one side of the track pair against
-* vref = vdd - 300 uA * R / 2 (the middle of the CML swing) on the other.
-* X is a ratioed CMOS-level NAND: modin and p0 are slow CMOS levels, and p0 may arrive at only
-* vdd - Vth from the level's p latch; its output xb drives one NMOS of the M master at full swing.
-* outp/outn = A, not A (CML, vdd-0.4 .. vdd) to the CML-to-CMOS converter.
+* Every latch has its own tail and its own clock pair (R-9: no clock device shared by master and slave).
+* Latch: tail -> clock pair (track side, hold side) -> input pair / cross-coupled hold pair -> rppd loads.
+* The masters' OR / NOR is single-ended: inputs on one side against vref on the other; vref is the mean
+* of A's two outputs (vdd - I.R/2, the middle of the swing at every corner), taken through two 20 kOhm.
+* X is a CMOS-level NAND with a resistor load (modin and p0 are full-swing CMOS levels); its output xb and
+* restart drive one CML input each at full CMOS swing. restart enters as an OR input, as M does, so the
+* latches keep their full swing while it holds A high: forcing A low against the toggle input instead
+* (a fight inside the master) left the flip-flop in a low-swing state for up to 7 input cycles after
+* release at ss_hot, so the restart latency moved with the release phase (build/mmd/t/trel.py, 2026-12-20).
+* ap/an, the A master's outputs (A half an input period early, CML, vdd - 0.45 .. vdd), go to the
+* CML-to-CMOS converter: the master's outputs drive only the slave, while the slave's drive both masters;
+* the converter's pair on a/ab slowed the /3 loop until it divided by 2 at ss_hot (build/mmd/t, 2026-12-20).
 * modout: no cell precedes this one; the port is held at vss through a resistor.
 *
-* Clock input: inp/inn are the tank drains (0 .. 1.35 V, class-D, mean 0.43 V); each couples through a
-* 40 fF MIM into its side's two 10 um clock gates (~28 fF), self-biased at vck = 0.8 V through 20 kOhm.
+* Headroom at ss_hot (1.14 V, 125 C), from the kit sweep (build/mmd/kit, 2026-12-20): the 4u/1u tail unit
+* holds 17.8 of 19 uA at Vds 0.2 V (19.0 at 0.3 V), so the tail node must stay above ~0.2 V; a 1 um input
+* device needs Vgs 0.7 V for 34 uA, so the 6 um pairs at 300 uA leave their common source ~0.35-0.45 V
+* below a 1.14 V input, and the clock switch (gate ~1.2 V when on) drops ~0.05 V. Measured mean tail node
+* (master of A, /3, 4.85 GHz, build/mmd/t/tcml.py): 0.22 V at ss_hot, 0.30 V tt, 0.38 V ff_cold: at the
+* knee at ss_hot, ~6 % below the unit's saturated current. Narrower pairs (4 um) put the tails in triode
+* at ss_hot and the latches lost their swing (0.1 V): the 6 um pairs are the floor.
+*
+* Clock input: inp/inn are the tank drains (0 .. ~1.2 V, clipped sines); each couples through a 96 fF MIM
+* into its side's four 6 um clock gates (~35 fF), self-biased at vck = 0.75 vdd through 20 kOhm. /3 holds
+* at ss_hot from 0.3 V to 0.9 V of drain sine peak (build/mmd/t/tcml.py, 2026-12-20); with 60 fF and
+* vck 0.62 vdd it failed below 0.6 V.
 * Bias: tails mirror the ib line (unit sg13_lv_nmos w=4u l=1u = 20 uA).
-.subckt mmd_cml23 inp inn p0 modin outp outn modout ib vdd vss
+* 33 PSP devices.
+.subckt mmd_cml23 inp inn p0 modin restart ap an modout ib vdd vss
 * --- clock coupling and self-bias
-XCP inp ckp cap_cmim w=5.2u l=5.2u                  ; 40 fF: the drain sees 40 fF in series with ~28 fF of gate (~16 fF)
-XCN inn ckn cap_cmim w=5.2u l=5.2u                  ; and the gates get 1.35 V * 40/68 = 0.8 V pp a side
-XRBP ckp vck vss rppd w=0.5u l=39u                  ; 20 kOhm: high-pass corner ~0.2 GHz, far below 4 GHz
+XCP inp ckp cap_cmim w=8u l=8u                      ; 96 fF against ~35 fF of gate: 0.73 of the drain swing
+XCN inn ckn cap_cmim w=8u l=8u                      ; reaches the clock gates (~0.85 V pp)
+XRBP ckp vck vss rppd w=0.5u l=39u                  ; 20 kOhm: high-pass corner ~0.1 GHz, far below 4 GHz
 XRBN ckn vck vss rppd w=0.5u l=39u
-XRD1 vdd vck vss rppd w=0.5u l=39u                  ; divider 20k/40k: vck = 0.8 V, 20 uA; clock high ~1.2 V
-XRD2 vck vss vss rppd w=0.5u l=78u                  ; leaves the tails ~0.4 V
-* --- reference for the single-ended inputs: half a pair's current through one load
-XRREF vdd vref vss rppd w=1u l=5u                   ; 1.33 kOhm, as the loads
-XNREF vref ib vss vss sg13_lv_nmos w=6u l=1u m=5    ; 150 uA -> vref = vdd - 0.2 V
-* --- A flop: tail 400 uA, clock pair
-XTA  sa  ib  vss vss sg13_lv_nmos w=4u l=1u m=30    ; 600 uA: 300 uA a pair
-XCA1 ca1 ckn sa  vss sg13_lv_nmos w=10u l=0.13u      ; ck low: master tracks, slave holds
-XCA2 ca2 ckp sa  vss sg13_lv_nmos w=10u l=0.13u      ; ck high: master holds, slave tracks
-* master: ma = OR(not A, M); loads 1.33 kOhm (w=1u: little parasitic) -> 0.4 V swing, RC ~ 25 ps
-XRMA1 vdd ma  vss rppd w=1u l=5u
-XRMA2 vdd mab vss rppd w=1u l=5u
-XDMA1 mab outn ca1 vss sg13_lv_nmos w=5u l=0.13u    ; not A -> ma high
-XDMA2 mab mp   ca1 vss sg13_lv_nmos w=5u l=0.13u    ; M     -> ma high (A held high: /3)
-XDMA3 ma  vref ca1 vss sg13_lv_nmos w=10u l=0.13u   ; reference side, 2x: its gate is 0.2 V below a high input
-XHMA1 mab ma  ca2 vss sg13_lv_nmos w=5u l=0.13u
-XHMA2 ma  mab ca2 vss sg13_lv_nmos w=5u l=0.13u
-* slave: outp = A
-XRSA1 vdd outp vss rppd w=1u l=5u
-XRSA2 vdd outn vss rppd w=1u l=5u
-XDSA1 outn ma  ca2 vss sg13_lv_nmos w=5u l=0.13u
-XDSA2 outp mab ca2 vss sg13_lv_nmos w=5u l=0.13u
-XHSA1 outn outp ca1 vss sg13_lv_nmos w=5u l=0.13u
-XHSA2 outp outn ca1 vss sg13_lv_nmos w=5u l=0.13u
-* --- M flop: tail 400 uA, clock pair
-XTM  sm  ib  vss vss sg13_lv_nmos w=4u l=1u m=30
-XCM1 cm1 ckn sm  vss sg13_lv_nmos w=10u l=0.13u
-XCM2 cm2 ckp sm  vss sg13_lv_nmos w=10u l=0.13u
-* master: mm = NOR(xb, A) = X . not A
-XRMM1 vdd mm  vss rppd w=1u l=5u
-XRMM2 vdd mmb vss rppd w=1u l=5u
-XDMM1 mm  xb   cm1 vss sg13_lv_nmos w=5u l=0.13u    ; xb high (X = 0) -> mm low
-XDMM2 mm  outp cm1 vss sg13_lv_nmos w=5u l=0.13u    ; A high -> mm low
-XDMM3 mmb vref cm1 vss sg13_lv_nmos w=10u l=0.13u
-XHMM1 mmb mm  cm2 vss sg13_lv_nmos w=5u l=0.13u
-XHMM2 mm  mmb cm2 vss sg13_lv_nmos w=5u l=0.13u
-* slave: mp = M
-XRSM1 vdd mp vss rppd w=1u l=5u
-XRSM2 vdd mn vss rppd w=1u l=5u
-XDSM1 mn mm  cm2 vss sg13_lv_nmos w=5u l=0.13u
-XDSM2 mp mmb cm2 vss sg13_lv_nmos w=5u l=0.13u
-XHSM1 mn mp  cm1 vss sg13_lv_nmos w=5u l=0.13u
-XHSM2 mp mn  cm1 vss sg13_lv_nmos w=5u l=0.13u
-* --- X = modin.p0 at CMOS level, ratioed NAND (xb = not X)
-XPX xb vss vdd vdd sg13_lv_pmos w=0.5u l=0.13u     ; load: lifts xb (~10 fF) in ~120 ps once modin falls; ~100 uA while X = 1 (1 of N cycles)
-XNX1 xb modin xx vss sg13_lv_nmos w=3u l=0.13u        ; pulls xb below ~0.4 V against the load
-XNX2 xx p0 vss vss sg13_lv_nmos w=3u l=0.13u        ; p0 at the foot: its high may be vdd - Vth
+XRD1 vdd vck vss rppd w=0.5u l=19.5u                ; 10k/30k: vck = 0.75 vdd (0.86 V at 1.14 V); clock gates
+XRD2 vck vss vss rppd w=0.5u l=58.5u                ; swing ~0.45 .. 1.3 V: off side below Vth above the tail node
+XCK vck vss cap_cmim w=10u l=10u                    ; 150 fF: the bias node stays still under the gates' kickback
+* --- vref: the mean of A's outputs, vdd - I.R/2
+XRV1 a vref vss rppd w=0.5u l=39u
+XRV2 ab vref vss rppd w=0.5u l=39u
+XCV vref vss cap_cmim w=8u l=8u                     ; 96 fF: vref steady over a cycle (RC 1 ns)
+* ======== A flop ========
+* master (transparent while ckp low): ap = OR(not A, M, restart)
+XTA1 sa1 ib  vss vss sg13_lv_nmos w=4u l=1u m=15    ; 300 uA: 0.45 V over 1.6 kOhm
+XCA1 ta1 ckn sa1 vss sg13_lv_nmos w=6u l=0.13u      ; track switch (ck low)
+XCA2 ha1 ckp sa1 vss sg13_lv_nmos w=6u l=0.13u      ; hold switch (ck high)
+XRMA1 vdd ap  vss rppd w=1u l=6u                    ; 1.6 kOhm drawn narrow: 0.45 V swing, RC ~ 30 ps
+XRMA2 vdd an vss rppd w=1u l=6u
+XDMA1 an ab    ta1 vss sg13_lv_nmos w=6u l=0.13u ; not A  -> ap high (toggle)
+XDMA2 an mp      ta1 vss sg13_lv_nmos w=6u l=0.13u ; M      -> ap high (A held high: /3)
+XDMA3 an restart ta1 vss sg13_lv_nmos w=4u l=0.13u  ; restart (full CMOS high) -> ap high: A held high, an OR input like M
+XDMA4 ap  vref    ta1 vss sg13_lv_nmos w=6u l=0.13u ; reference side: vref is mid-swing
+XHMA1 an ap  ha1 vss sg13_lv_nmos w=4u l=0.13u     ; hold pair: regenerates while ck is high
+XHMA2 ap  an ha1 vss sg13_lv_nmos w=4u l=0.13u
+* slave (transparent while ckp high): a = A
+XTA2 sa2 ib  vss vss sg13_lv_nmos w=4u l=1u m=15
+XCA3 ta2 ckp sa2 vss sg13_lv_nmos w=6u l=0.13u
+XCA4 ha2 ckn sa2 vss sg13_lv_nmos w=6u l=0.13u
+XRSA1 vdd a vss rppd w=1u l=6u
+XRSA2 vdd ab vss rppd w=1u l=6u
+XDSA1 ab ap  ta2 vss sg13_lv_nmos w=6u l=0.13u
+XDSA2 a an ta2 vss sg13_lv_nmos w=6u l=0.13u
+XHSA1 ab a ha2 vss sg13_lv_nmos w=4u l=0.13u
+XHSA2 a ab ha2 vss sg13_lv_nmos w=4u l=0.13u
+* ======== M flop ========
+* master (transparent while ckp low): mm = NOR(xb, A) = X . not A
+XTM1 sm1 ib  vss vss sg13_lv_nmos w=4u l=1u m=15
+XCM1 tm1 ckn sm1 vss sg13_lv_nmos w=6u l=0.13u
+XCM2 hm1 ckp sm1 vss sg13_lv_nmos w=6u l=0.13u
+XRMM1 vdd mm  vss rppd w=1u l=6u
+XRMM2 vdd mmb vss rppd w=1u l=6u
+XDMM1 mm  xb   tm1 vss sg13_lv_nmos w=6u l=0.13u    ; xb high (X = 0) -> mm low
+XDMM2 mm  a tm1 vss sg13_lv_nmos w=6u l=0.13u    ; A high -> mm low
+XDMM3 mmb vref tm1 vss sg13_lv_nmos w=6u l=0.13u
+XHMM1 mmb mm  hm1 vss sg13_lv_nmos w=4u l=0.13u
+XHMM2 mm  mmb hm1 vss sg13_lv_nmos w=4u l=0.13u
+* slave (transparent while ckp high): mp = M
+XTM2 sm2 ib  vss vss sg13_lv_nmos w=4u l=1u m=15
+XCM3 tm2 ckp sm2 vss sg13_lv_nmos w=6u l=0.13u
+XCM4 hm2 ckn sm2 vss sg13_lv_nmos w=6u l=0.13u
+XRSM1 vdd mp vss rppd w=1u l=6u
+XRSM2 vdd mn vss rppd w=1u l=6u
+XDSM1 mn mm  tm2 vss sg13_lv_nmos w=6u l=0.13u
+XDSM2 mp mmb tm2 vss sg13_lv_nmos w=6u l=0.13u
+XHSM1 mn mp  hm2 vss sg13_lv_nmos w=4u l=0.13u
+XHSM2 mp mn  hm2 vss sg13_lv_nmos w=4u l=0.13u
+* --- X = modin.p0 at CMOS level, NAND with a resistor load (xb = not X)
+XRX vdd xb vss rppd w=0.5u l=10u                    ; 5.2 kOhm: lifts xb (~12 fF) in ~60 ps once modin falls
+XNX1 xb modin xx vss sg13_lv_nmos w=2u l=0.13u      ; series pair pulls xb below ~0.15 V (~200 uA while X = 1)
+XNX2 xx p0 vss vss sg13_lv_nmos w=2u l=0.13u
 * --- unused mod-out held low
 XRMO modout vss vss rppd w=0.5u l=20u
 .ends mmd_cml23

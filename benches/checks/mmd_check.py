@@ -7,6 +7,10 @@ and checks N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 for every div period after the first
 First modulus 26 (p = 1010) at 4.0625 GHz, with the supply current and the input capacitance per drain;
 then every modulus 16..31 at 4.36 GHz (the oscillator's top +5 %).
 
+A design check of release 0.1's kind, kept for quick looks; the sign-off bench is benches/mmd.py
+(every modulus and a MASH-like sequence at 4.85 GHz, restart latency, power). restart is held high for
+the first 2 ns and released.
+
 Usage: mmd_check.py [--quick] ; corner from VIOQUAD_CORNER (tt, ss_hot, ff_cold).
 Prints one line a modulus, then 'name = value' figures; exits non-zero on a wrong modulus.
 """
@@ -52,7 +56,8 @@ vp3 p3 0 {{{p[0]}*vdd}}
 vp2 p2 0 {{{p[1]}*vdd}}
 vp1 p1 0 {{{p[2]}*vdd}}
 vp0 p0 0 {{{p[3]}*vdd}}
-xmmd inp inn p3 p2 p1 p0 div ib vdd 0 mmd
+vrst restart 0 pwl(0 {{vdd}} 2n {{vdd}} 2.05n 0)
+xmmd inp inn p3 p2 p1 p0 restart div ib vdd 0 mmd
 .option method=trap
 * the TSPC cells' held outputs and the p latch's storage nodes float at DC: 1 TOhm to ground on every
 * node helps the operating point (1 pA/V: ~ms against ns of holding)
@@ -101,7 +106,8 @@ azero [gnd0] [zero] adcb
 vgnd0 gnd0 0 0
 adac [q qb] [qa qba] dacb
 .model dacb dac_bridge(out_low=0 out_high={{vdd}} t_rise=30e-12 t_fall=30e-12)
-xmmd inp inn qa vdd qba qa div ib vdd 0 mmd
+vrst restart 0 pwl(0 {{vdd}} 2n {{vdd}} 2.05n 0)
+xmmd inp inn qa vdd qba qa restart div ib vdd 0 mmd
 .option method=trap
 .option rshunt=1e12
 .tran {T/50} {(2 + n + 1.5) * 29 * T}

@@ -10,3 +10,10 @@
   gave no div edge at ss_hot, and the changed netlist lost its DC operating point at tt, so both
   were taken back out; the committed netlist is the one verified at tt and ff_cold.
 - **Run:** `benches/checks/mmd_check.py --quick` at ss_hot and tt.
+
+## Release 0.2 (redesign, design review R-9)
+The first cell now has a tail and a clock pair per latch and takes its converter input from the A
+master; the converter's first inverter sits in the middle of d1's swing, and ck1 swings rail to rail at
+every corner (-0.02 .. 1.14 V at ss_hot, build/mmd/t/tc2m.py, 2026-12-20); p passes a transmission-gate
+latch (full swing). The whole divider counts at ss_hot: benches/mmd.py (see docs/notes/mmd-restart-fight.md
+and docs/notes/mmd-cell1-modin-setup.md for the two failures met on the way).

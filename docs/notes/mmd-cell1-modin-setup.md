@@ -1,0 +1,13 @@
+# mmd: cell 1 swallowed twice at ss_hot (modin came back too late)
+
+- **Failed:** `benches/mmd.py --only small` at ss_hot, 4.85 GHz: modulus 16 right, 22 counted 24 and 31
+  counted 36 (2026-12-20, build/mmd/bench). Cell 1 (first TSPC cell) gave two m1 pulses in one cycle.
+- **Cause:** cells clocked the next cell on A falling (out = not A), so a cell's modin moved one clock
+  period before it was read again. For cell 1 at 2.43 GHz (412 ps): ck1 to ck2 rise 152 ps, ck2 rise to
+  m2 fall 198 ps, so m2 fell 58 ps before cell 1's next read and its ratioed stage 1 had not recovered.
+  Upsizing cell 1's stage-1 pull-ups and stages 2-3 fixed 31 but not 22.
+- **Fix:** each cell's out is A (an inverter on ab): the next cell clocks on A rising, so modin moves just
+  after A rises and is read two clock periods later, at the edge where A rises again (as the CML cell
+  already does with the converter following A). The restart state moved with it (clocks held high).
+- **Run that shows the fix:** same bench at ss_hot: 16, 22, 31 all right (0 wrong), then the full bench
+  at every corner (benches/mmd.py; figures in the report of release 0.2's mmd work).
