@@ -67,13 +67,14 @@ def _gain_bits(gain):
     return (g >> 1) & 1, g & 1
 
 
-def calfe_lines(prefix, la, lb, en, vdd, gain=None, ib=None, dac=None, clk=None, trip=None):
+def calfe_lines(prefix, la, lb, en, vdd, gain=None, ib=None, dac=None, clk=None, trip=None, dac_node=None):
     """SPICE lines that hang the front end on an oscillator deck's drains la, lb.
 
     en: the enable node (rail to rail), vdd: the supply node.  gain: cal_pga's gain code 0..3 (sources
     of its own tie g1 g0 to vdd or 0).  ib: an ib_cal node; None makes an ideal 20 uA line into the
     convention's 4u/1u diode.  dac: a DAC code (static sources) or None for code 63; clk: the
-    comparator's clock node, None ties it high (reset, no current).  Nodes are prefixed with PREFIX:
+    comparator's clock node, None ties it high (reset, no current).  dac_node: a node whose voltage
+    (0..63) is decoded into the code bits instead (a DC sweep of the levels).  Nodes are prefixed with PREFIX:
     {prefix}vb, {prefix}vpk, {prefix}vpd, {prefix}vdac, {prefix}trip."""
     p = prefix
     g1, g0 = _gain_bits(gain)
@@ -85,7 +86,11 @@ def calfe_lines(prefix, la, lb, en, vdd, gain=None, ib=None, dac=None, clk=None,
     lines += [f"E{p}g1 {p}g1 0 {vdd} 0 {g1}", f"E{p}g0 {p}g0 0 {vdd} 0 {g0}"]
     bits = " ".join(f"{p}c{b}" for b in range(5, -1, -1))
     for b in range(6):
-        lines.append(f"E{p}c{b} {p}c{b} 0 {vdd} 0 {(code >> b) & 1}")
+        if dac_node:
+            k = f"floor(v({dac_node})/{2 ** b}+0.5/{2 ** b})"
+            lines.append(f"B{p}c{b} {p}c{b} 0 v=v({vdd})*({k}-2*floor({k}/2))")
+        else:
+            lines.append(f"E{p}c{b} {p}c{b} 0 {vdd} 0 {(code >> b) & 1}")
     if clk is None:
         clk = f"{p}clk"
         lines.append(f"E{p}clk {clk} 0 {vdd} 0 1")
@@ -110,21 +115,17 @@ def _vdd(vdd):
 
 # ------------------------------------------------------------------------------------ DAC levels
 def dac_levels(wd, header, netlist, vdd=None):
-    """The 64 DC levels of vdac (V), index = code: one run, 64 operating points (alter, op)."""
+    """The 64 DC levels of vdac (V), index = code: one DC sweep of a code voltage decoded into bits."""
     v = _vdd(vdd)
-    body = [calfe_lines("f", "la", "lb", "en", "vdd", dac=0),
-            f"Ven en 0 {v}", f"Vla la 0 {VCM_DC}", f"Vlb lb 0 {VCM_DC}", ".control"]
-    for code in range(64):
-        for b in range(6):
-            body.append(f"alter efc{b} gain = {(code >> b) & 1}")
-        body += ["op", f"echo level {code} $&v(fvdac)"]
-    body.append(".endc")
-    log = spice.run(_deck("cal_dac levels", header, netlist, "\n".join(body), v), wd, "dac_levels")
-    got = {int(m.group(1)): float(m.group(2))
-           for m in re.finditer(r"^level (\d+) ([-+0-9.eE]+)", log, re.M)}
-    if sorted(got) != list(range(64)):
-        raise spice.SimError(f"dac_levels: {len(got)} of 64 levels read")
-    return [got[k] for k in range(64)]
+    body = [calfe_lines("f", "la", "lb", "en", "vdd", dac_node="code"),
+            f"Vcode code 0 0\nVen en 0 {v}\nVla la 0 {VCM_DC}\nVlb lb 0 {VCM_DC}",
+            ".control", "dc Vcode 0 63 1", "set wr_singlescale", "option numdgt=8",
+            "wrdata dac_levels.dat v(fvdac)", ".endc"]
+    spice.run(_deck("cal_dac levels", header, netlist, "\n".join(body), v), wd, "dac_levels")
+    d = np.loadtxt(pathlib.Path(wd) / "dac_levels.dat")
+    if d.ndim != 2 or len(d) != 64 or np.abs(d[:, 0] - np.arange(64)).max() > 1e-6:
+        raise spice.SimError(f"dac_levels: {len(d)} rows read, 64 codes wanted")
+    return [float(x) for x in d[:, 1]]
 
 
 # ------------------------------------------------------------------------------------ vpd response
