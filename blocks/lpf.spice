@@ -1,8 +1,14 @@
-* lpf: third-order passive loop filter, rppd and cap_cmim (1.5 fF/um^2).
+* lpf: third-order passive loop filter, rppd and cap_cmim (1.5 fF/um^2); C3 is the varactors' node.
 *
-* Type II, 4th-order loop (blocks/README.md, architecture.md "Loop"): zero at 1/(2*pi*R1*C1) = 338 kHz,
-* C2 puts the first pole at about 4.5 MHz, R3-C3 the second at about 32 MHz; with Icp = 100 uA and
-* N = 26 this gives the 2.1 MHz closed-loop bandwidth and 55 degrees of the plan.
+* Type II, 4th-order loop (architecture, "Loop"; design review RP-2): zero at 1/(2*pi*R1*C1) = 338 kHz,
+* C2 the first pole, R3 + the varactor's feed with the varactors' common node the second. That node
+* (1.55 pF while oscillating, band 16, tt: benches/pump.py c3_pf) is C3 itself: no MIM on vtune, which
+* would only add to it. R3 + feed = 1.0 kOhm + 2.58 kOhm (the feed's series resistance measured small
+* signal, pump.py feed_kohm) = 3.58 kOhm.
+* Sized with python-control on the measured Icp 100 uA and Kvco 196 MHz/V (build/pump/dev_tt, tt,
+* 2026-12-21; benches/pump.py loop_bw_pm), N = 26: closed-loop -3 dB 2.10 MHz at 55.2 deg; 1.61 MHz at
+* 56 deg for gain /1.33, 2.66 MHz at 53.6 deg for x1.29. C2 2.2 pF rather than the review's 2.4 pF buys
+* 0.7 deg at x1.29 (2.0 pF: +1.4 deg, but more ripple at f_ref for the spur).
 * R1 is rppd w=1u, the same type and width as the pump's R_V (blocks/cp.spice), so Icp*R1 is a
 * resistor ratio. rppd w=1u measures 257 Ohm/um + 60 Ohm of heads at tt.
 * The MIM bottom plates go to vss (cap_cmim has no substrate model; the drawn cell puts the bottom
@@ -10,7 +16,6 @@
 .subckt lpf vctrl vtune vss
 XR1 vctrl z vss rppd w=1u l=44.5u          ; R1 = 11.5 kOhm: zero with C1
 XC1 z vss cap_cmim w=165.3u l=165.3u        ; C1 = 41 pF (27330 um^2)
-XC2 vctrl vss cap_cmim w=46.9u l=46.9u      ; C2 = 3.3 pF (2200 um^2)
-XR3 vctrl vtune vss rppd w=1u l=38.7u      ; R3 = 10 kOhm
-XC3 vtune vss cap_cmim w=18.26u l=18.26u    ; C3 = 0.5 pF (333 um^2)
+XC2 vctrl vss cap_cmim w=38.3u l=38.3u      ; C2 = 2.2 pF (1467 um^2)
+XR3 vctrl vtune vss rppd w=1u l=3.66u      ; R3 = 1.0 kOhm: with the 2.58 kOhm feed and C3 = the varactor node
 .ends lpf

@@ -1,0 +1,448 @@
+#!/usr/bin/env python3
+"""Vioquad `pump` bench: PFD, pump and filter on transistors at the corner, with a behavioural
+oscillator whose gain this bench measures itself (architecture, "Verification"; DR-2, DR-7, R-8).
+
+measure_pump(wd, header, netlist) -> dict of the figures below (the model bench imports it).
+
+Runs (each one ngspice process, one thread; a failed run or reader raises):
+ 1. osc: coil + `vco` level at band 16, CM 16 (benches/tuning.py's oscillator()): vtune 0.55 V, then
+    0.65 V. kvco_mhz_v = (f(0.65) - f(0.55)) / 0.1 V; f0 at 0.6 V is their mean. The charge the vtune
+    source gives the varactors' common node across the step, over 0.1 V, is that node's capacitance
+    c3_pf (the filter's C3, RP-2). The drains' mean and peak-to-peak are kept for run 4.
+ 2. dc: the pump alone, vctrl held by a source at 0.3..0.9 V in 0.1 V steps: UP and DN currents
+    (each: the change of the current into vctrl when its switch is on), the bleed (with both off),
+    icp_ua = mean of UP and DN at 0.6 V; mismatch_pct = the worst (Iup - Idn)/mean over 0.3-0.9 V;
+    bleed_frac = the worst (smallest) bleed/Icp over 0.3-0.9 V; icp_r1 = Icp * R1 in V (R1 from run 5).
+ 3. curve: PFD + pump, vctrl held at 0.35, 0.6, 0.85 V; ref at 156.25 MHz, div offset by dt = t_div -
+    t_ref from -1.5 to +1.5 ns in 100 ps steps, one reference cycle each after a cycle of settling.
+    The net charge into vctrl over each cycle (bleed included) against dt goes to pump_curve.json.
+    The lock offset t_lock is where the charge is zero; the MASH span is t_lock +- 2 T_vco (T_vco at
+    N*f_ref). curve_zero_cross = 1 if that span reaches dt = 0, the PFD's own zero where UP hands over
+    to DN and the pump's mismatch and dead zone live (R-8), else 0; curve_margin_ps is the distance
+    left. reset_ps: the overlap of up and dn (both above vdd/2) in the same run, the larger of the
+    two cases dt = +-1 ns (the lock offset's side and its mirror); reset_min_ps the smaller;
+    reset_inphase_ps at dt = 0. deadzone_gain: the curve's slope over |dt| <= 100 ps against Icp.
+ 4. loop: PFD, pump and filter on transistors, vtune loaded by the varactor block itself with la/lb
+    driven by a 4 GHz differential sine of the drains' measured mean and peak-to-peak, a behavioural
+    oscillator f = N*f_ref + Kvco*(vtune - 0.6 V) (phase integrated on a capacitor) and a behavioural
+    /N = 26 (a square from that phase). It starts at the locked state (filter at 0.6 V, the divider's
+    phase at the curve's lock offset) and runs 64 reference cycles; the ripple of vtune over the last
+    16 cycles, a linear drift removed, gives its f_ref component V1 (peak). ref_spur_dbc =
+    20 log10(Kvco * V1 / (2 f_ref)), narrow-band FM, from the locked loop.
+ 5. ac: the filter's R1, C1, C2, R3 and the varactor feed's series resistance, small signal (run_ac).
+ Also (not rows): loop_bw_mhz and loop_pm_deg from python-control on those measured values with the
+ measured Icp, Kvco and C3 (closed-loop -3 dB and phase margin), and vtune_lock_v.
+
+Prints `name = number` on stdout. Under signoff the corner header and cells come from
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, the run folder is $SIGNOFF_DIR.
+"""
+import json
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import spice  # noqa: E402
+import tuning  # noqa: E402
+
+F_REF = 156.25e6
+T_REF = 1 / F_REF
+N_DIV = 26
+F_LOCK = N_DIV * F_REF
+T_VCO = 1 / F_LOCK
+PUMP_CELLS = ["pfd", "cp", "lpf", "varactor"]
+CELLS = sorted(set(PUMP_CELLS + tuning.LEAVES), key=(PUMP_CELLS + tuning.LEAVES).index)
+VCTRL_DC = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+VCTRL_CURVE = (0.35, 0.6, 0.85)
+DT_CURVE = np.round(np.arange(-1.5e-9, 1.5e-9 + 1e-13, 100e-12), 13)
+EDGE = 20e-12
+KV_LO, KV_HI = 0.55, 0.65
+
+
+def corner_vdd():
+    return spice.corner()["vdd"]
+
+
+def _ib():
+    # the bias line from an ideal 20 uA source into its own diode (blocks/README.md)
+    return "iib vdd ib 20u\nXIB ib ib 0 0 sg13_lv_nmos w=4u l=1u\n"
+
+
+def _pump(vdd):
+    return ("vt1 t1 0 0\nvt0 t0 0 0\nvhold hold 0 0\n"
+            f"vmid vmid 0 {vdd / 2}\n"
+            "Xc up upb dn dnb ib t1 t0 hold vmid vctrl vdd 0 cp\n")
+
+
+def _pfd():
+    return "vrst rst 0 0\nXp ref div rst up upb dn dnb vdd 0 pfd\n"
+
+
+def _ports(cell):
+    """The .subckt port names of a leaf, read from its file (the varactor's grows ports)."""
+    text = (ROOT / "blocks" / f"{cell}.spice").read_text()
+    m = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise spice.SimError(f"no .subckt {cell}")
+    return [p for p in m.group(1).split() if "=" not in p]
+
+
+# ---------------------------------------------------------------- 1. oscillator: Kvco, C3, drains
+def run_osc(wd, header, netlist, dm=16, cm=16, t_on=40e-9, t_step=60e-9, t_settle=20e-9, t_meas=2e-9):
+    tstop = t_step + t_settle + t_meas
+    bits = "\n".join(f"vu{p}{i} u{p}{i} 0 {(c >> i) & 1}" for p, c in (("dm", dm), ("cm", cm)) for i in range(5))
+    deck = f"""* pump bench, oscillator: band {dm}, CM {cm}, vtune {KV_LO} -> {KV_HI} V at {t_step * 1e9:.0f} ns
+.include {header}
+.include {netlist}
+.include {ROOT}/blocks/levels/vco.spice
+vdd vdd 0 {{vdd}}
+vtune vtune 0 pwl(0 {KV_LO} {t_step:.4e} {KV_LO} {t_step + EDGE:.4e} {KV_HI})
+{bits}
+{tuning.oscillator()}
+ikick 0 la pulse(0 0.2m 0.1n 20p 20p 100p)
+.tran {tuning.F_STEP} {tstop:.4e} 0 {tuning.F_STEP}
+.control
+run
+wrdata {wd}/osc.txt v(la) v(lb) i(vtune)
+.endc
+.end
+"""
+    spice.run(deck, wd, "pump_osc")
+    d = np.loadtxt(wd / "osc.txt")
+    t, la, lb, ivt = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
+    if t[-1] < tstop * 0.999:
+        raise spice.SimError(f"osc: record ends at {t[-1]:.4g} s, before {tstop:.4g} s")
+    vd = la - lb
+
+    def freq(t0, t1):
+        w = (t >= t0) & (t <= t1)
+        tt, vv = t[w], vd[w]
+        i = np.nonzero((vv[:-1] < 0) & (vv[1:] >= 0))[0]
+        if len(i) < 4 or np.ptp(vv) < 0.4:
+            raise spice.SimError(f"osc: no oscillation in {t0 * 1e9:.1f}-{t1 * 1e9:.1f} ns")
+        tc = tt[i] - vv[i] * (tt[i + 1] - tt[i]) / (vv[i + 1] - vv[i])
+        return (len(tc) - 1) / (tc[-1] - tc[0])
+    f_lo = freq(t_step - t_meas, t_step)
+    f_hi = freq(tstop - t_meas, tstop)
+    # charge into the varactor node across the step: the source's current (into the circuit is -i)
+    w = (t >= t_step - 1e-9) & (t <= t_step + t_settle)
+    q = -np.trapezoid(ivt[w], t[w])
+    # the same window before the step gives the background (gate leakage, CM ripple averaging)
+    wb = (t >= t_step - 1e-9 - (t_settle + 1e-9)) & (t <= t_step - 1e-9)
+    q_bg = -np.trapezoid(ivt[wb], t[wb])
+    c3 = (q - q_bg) / (KV_HI - KV_LO)
+    wd_ = (t >= t_step - t_meas) & (t <= t_step)
+    return dict(kvco_hz_v=(f_hi - f_lo) / (KV_HI - KV_LO), f_lo=f_lo, f_hi=f_hi,
+                f06=(f_lo + f_hi) / 2, c3_f=c3,
+                drain_mean=float(np.mean(la[wd_])), drain_pp=float(np.ptp(la[wd_])))
+
+
+# ---------------------------------------------------------------- 2. dc: Icp, mismatch, bleed, R1
+def run_dc(wd, header, netlist):
+    vdd = corner_vdd()
+    body = _ib() + _pump(vdd)
+    body += f"vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\nvc vctrl 0 0.6\n"
+    # R1 through the filter instance itself: 1 V across its vctrl pin and its internal node z
+    c = []
+    for v in VCTRL_DC:
+        c += [f"alter vc dc={v}", "alter vup dc=0", f"alter vupb dc={vdd}", "alter vdn dc=0", f"alter vdnb dc={vdd}",
+              "op", "let i0 = i(vc)", 'set i0v = "$&i0"',
+              f"alter vup dc={vdd}", "alter vupb dc=0", "op", "let iu = i(vc) - $i0v", 'set iuv = "$&iu"',
+              "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0",
+              "op", "let id = $i0v - i(vc)", f"echo DC {v} $iuv $&id $i0v"]
+    deck = f"* pump bench, dc\n.include {header}\n.include {netlist}\nvdd vdd 0 {vdd}\n{body}.control\n" \
+           + "\n".join(c) + "\n.endc\n.end\n"
+    log = spice.run(deck, wd, "pump_dc")
+    rows = []
+    for line in log.splitlines():
+        f = line.split()
+        if f[:1] == ["DC"]:
+            rows.append([float(x) for x in f[1:5]])
+    if len(rows) != len(VCTRL_DC):
+        raise spice.SimError("dc: operating points missing")
+    rows = np.array(rows)     # vctrl, Iup, Idn, i(vc) idle (= -bleed)
+    return dict(vctrl=rows[:, 0], iup=rows[:, 1], idn=rows[:, 2], bleed=-rows[:, 3])
+
+
+def run_ac(wd, header, netlist, f_lo=100e3, f_hi=50e6, f_feed=2e6):
+    """The filter's R1, C1, C2, R3 and the varactor feed's series resistance, measured small-signal at
+    the corner: vctrl pin driven, vtune pin held by a source (its current is 1/R3, real), the rest
+    Y = jwC2 + 1/(R1 + 1/jwC1): at f_hi, R1 = 1/Re(Y) (error (1/wC1R1)^2 < 1e-4), C2 = Im(Y)/w; at f_lo,
+    C1 from what is left. The feed: the varactor's vtune pin driven with its drains held at DC, Re(Z)
+    at f_feed (the feed plus the channels' series resistance, as the loop sees it)."""
+    ports = _ports("varactor")
+    conn = {"la": "fa", "lb": "fa", "vtune": "fvt", "vdd": "vdd", "vss": "0"}
+    deck = f"""* pump bench, filter and feed values, small signal
+.include {header}
+.include {netlist}
+vdd vdd 0 {corner_vdd()}
+vac vc 0 dc 0.6 ac 1
+vr3 vt 0 dc 0.6
+Xl vc vt 0 lpf
+vfac fvt 0 dc 0.6 ac 1
+vfa fa 0 0.5
+Xv {" ".join(conn[p] for p in ports)} varactor
+.control
+ac lin 1 {f_lo} {f_lo}
+let yar = real(-i(vac))
+let yai = imag(-i(vac))
+let y3r = real(i(vr3))
+let y3i = imag(i(vr3))
+echo ACLO $&yar $&yai $&y3r $&y3i
+ac lin 1 {f_hi} {f_hi}
+let yar = real(-i(vac))
+let yai = imag(-i(vac))
+let y3r = real(i(vr3))
+let y3i = imag(i(vr3))
+echo ACHI $&yar $&yai $&y3r $&y3i
+ac lin 1 {f_feed} {f_feed}
+let zfr = real(-1/i(vfac))
+let zfi = imag(-1/i(vfac))
+echo ACFD $&zfr $&zfi
+.endc
+.end
+"""
+    log = spice.run(deck, wd, "pump_ac")
+    got = {}
+    for line in log.splitlines():
+        f = line.split()
+        if f and f[0] in ("ACLO", "ACHI", "ACFD"):
+            got[f[0]] = [float(x) for x in f[1:]]
+    if set(got) != {"ACLO", "ACHI", "ACFD"}:
+        raise spice.SimError("ac: filter or feed values missing")
+    lo, hi = got["ACLO"], got["ACHI"]
+    y3 = complex(hi[2], hi[3])
+    r3 = 1 / y3.real
+    y_hi = complex(hi[0], hi[1]) - y3
+    w_hi, w_lo = 2 * np.pi * f_hi, 2 * np.pi * f_lo
+    r1 = 1 / y_hi.real
+    c2 = y_hi.imag / w_hi
+    y_lo = complex(lo[0], lo[1]) - complex(lo[2], lo[3]) - 1j * w_lo * c2
+    z1 = 1 / y_lo
+    c1 = -1 / (w_lo * z1.imag)
+    return dict(r1=r1, c1=c1, c2=c2, r3=r3, rfeed=got["ACFD"][0])
+
+
+# ---------------------------------------------------------------- 3. charge against timing
+def _curve_schedule():
+    """(vctrl, dt, t_ref) for each measured cycle; one settling cycle before each vctrl's block."""
+    t = 2e-9
+    sched = []
+    for vc in VCTRL_CURVE:
+        t += T_REF                              # settling cycle at the first dt of the block
+        for dt in DT_CURVE:
+            sched.append((vc, float(dt), t))
+            t += T_REF
+    return sched, t
+
+
+def run_curve(wd, header, netlist):
+    vdd = corner_vdd()
+    sched, tstop = _curve_schedule()
+    tr = 2e-9 + np.arange(int(round((tstop - 2e-9) / T_REF)) + 1) * T_REF
+    hi = T_REF / 2 - EDGE
+    # div: the same pulse shape as ref, each edge at its cycle's dt; settling cycles take their block's first dt
+    dts = []
+    k = 0
+    for vc in VCTRL_CURVE:
+        dts.append(DT_CURVE[0])
+        dts += list(DT_CURVE)
+    pw_ref = ["0 0"]
+    pw_div = ["0 0"]
+    for t0, dt in zip(tr, dts):
+        pw_ref += [f"{t0:.5e} 0 {t0 + EDGE:.5e} {vdd} {t0 + EDGE + hi:.5e} {vdd} {t0 + 2 * EDGE + hi:.5e} 0"]
+        td = t0 + dt
+        pw_div += [f"{td:.5e} 0 {td + EDGE:.5e} {vdd} {td + EDGE + hi:.5e} {vdd} {td + 2 * EDGE + hi:.5e} 0"]
+    # vctrl steps between blocks, inside the settling cycle
+    pw_vc = [f"0 {VCTRL_CURVE[0]}"]
+    t = 2e-9
+    for vc in VCTRL_CURVE:
+        pw_vc.append(f"{t - 1e-9:.5e} {pw_vc[-1].split()[-1]} {t - 0.9e-9:.5e} {vc}")
+        t += T_REF * (1 + len(DT_CURVE))
+    deck = f"""* pump bench, charge against timing at vctrl {VCTRL_CURVE}
+.include {header}
+.include {netlist}
+vdd vdd 0 {vdd}
+{_ib()}{_pump(vdd)}{_pfd()}vref ref 0 pwl({' '.join(pw_ref)})
+vdiv div 0 pwl({' '.join(pw_div)})
+vc vctrl 0 pwl({' '.join(pw_vc)})
+.tran 5p {tstop:.5e} 0 20p
+.control
+run
+wrdata {wd}/curve.txt i(vc) v(up) v(dn)
+.endc
+.end
+"""
+    spice.run(deck, wd, "pump_curve")
+    d = np.loadtxt(wd / "curve.txt")
+    t, ic, vup, vdn = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
+    if t[-1] < tstop * 0.999:
+        raise spice.SimError(f"curve: record ends at {t[-1]:.4g} s, before {tstop:.4g} s")
+    q = {vc: [] for vc in VCTRL_CURVE}
+    overlap = {}
+    for vc, dt, t0 in sched:
+        w = (t >= t0 - T_REF / 2) & (t <= t0 + T_REF / 2)
+        q[vc].append(float(np.trapezoid(ic[w], t[w])))
+        if vc == 0.6 and round(dt * 1e12) in (-1000, 0, 1000):
+            both = (vup[w] > vdd / 2) & (vdn[w] > vdd / 2)
+            overlap[round(dt * 1e12)] = float(np.trapezoid(both.astype(float), t[w]))
+    return dict(dt=DT_CURVE, q=q, overlap=overlap)
+
+
+def curve_figures(curve, icp):
+    dt = np.asarray(curve["dt"])
+    out = dict(zero_cross=0, margin=np.inf, t_lock=[], deadzone=[])
+    for vc, qs in curve["q"].items():
+        qs = np.asarray(qs)
+        s = np.nonzero(np.sign(qs[:-1]) != np.sign(qs[1:]))[0]
+        if len(s) != 1:
+            raise spice.SimError(f"curve at {vc} V: {len(s)} zero crossings of the charge, not one")
+        i = s[0]
+        t_lock = dt[i] - qs[i] * (dt[i + 1] - dt[i]) / (qs[i + 1] - qs[i])
+        margin = abs(t_lock) - 2 * T_VCO
+        out["t_lock"].append(t_lock)
+        out["margin"] = min(out["margin"], margin)
+        if margin <= 0:
+            out["zero_cross"] = 1
+        near = np.abs(dt) <= 100e-12 + 1e-15
+        slope = np.polyfit(dt[near], qs[near], 1)[0]
+        out["deadzone"].append(slope / icp)
+    return out
+
+
+# ---------------------------------------------------------------- 4. locked loop: ripple and spur
+def run_loop(wd, header, netlist, kvco, drain_mean, drain_pp, t_lock, n_cycles=64, n_meas=16):
+    vdd = corner_vdd()
+    v0 = 0.6
+    ports = _ports("varactor")
+    conn = {"la": "la", "lb": "lb", "vtune": "vtune", "vdd": "vdd", "vss": "0"}
+    if set(ports) - set(conn):
+        raise spice.SimError(f"varactor ports {ports}: unknown to this bench")
+    var = "Xv " + " ".join(conn[p] for p in ports) + " varactor"
+    a = drain_pp / 2
+    t_ref0 = 2e-9
+    tstop = t_ref0 + n_cycles * T_REF
+    # divider phase in cycles of the oscillator; its first rising edge (phase = N/2 mod N) at t_ref0 + t_lock
+    # div = high while sin(2 pi ph / N) < 0 ... written as a smooth square: the edge at ph = k N + N/2
+    ph0 = N_DIV / 2 - (t_ref0 + t_lock) * F_LOCK
+    deck = f"""* pump bench, locked loop with a behavioural oscillator (Kvco {kvco / 1e6:.1f} MHz/V) and /N = {N_DIV}
+.include {header}
+.include {netlist}
+vdd vdd 0 {vdd}
+{_ib()}{_pump(vdd)}{_pfd()}vref ref 0 pulse(0 {vdd} {t_ref0:.5e} {EDGE} {EDGE} {T_REF / 2 - EDGE:.5e} {T_REF:.5e})
+Xf vctrl vtune 0 lpf
+* the varactor block on vtune, its drains driven by the oscillator's measured mean and peak-to-peak at 4 GHz
+{var}
+bla la 0 v={drain_mean:.4f}+{a:.4f}*sin(6.283185307*{F_LOCK:.6e}*time)
+blb lb 0 v={drain_mean:.4f}-{a:.4f}*sin(6.283185307*{F_LOCK:.6e}*time)
+* behavioural oscillator: phase in cycles on 1 nF, f = N f_ref + Kvco (vtune - {v0})
+cph ph 0 1n
+rph ph 0 1e15
+bph 0 ph i=1e-9*({F_LOCK:.6e}+{kvco:.6e}*(v(vtune)-{v0}))
+* behavioural /N: high for the half of each N cycles that starts at ph = N/2 (mod N), ~15 ps edges
+bdiv div 0 v={vdd / 2}*(1-tanh(40*sin(6.283185307*v(ph)/{N_DIV})))
+.ic v(vctrl)={v0} v(vtune)={v0} v(xf.z)={v0} v(ph)={ph0:.6f}
+.tran 5p {tstop:.5e} 0 10p
+.control
+run
+wrdata {wd}/loop.txt v(vtune) v(vctrl)
+.endc
+.end
+"""
+    spice.run(deck, wd, "pump_loop")
+    d = np.loadtxt(wd / "loop.txt")
+    t, vt = d[:, 0], d[:, 1]
+    if t[-1] < tstop * 0.999:
+        raise spice.SimError(f"loop: record ends at {t[-1]:.4g} s, before {tstop:.4g} s")
+    t1 = tstop
+    t0 = tstop - n_meas * T_REF
+    tu = np.linspace(t0, t1, n_meas * 640, endpoint=False)
+    vu = np.interp(tu, t, vt)
+    vu = vu - np.polyval(np.polyfit(tu, vu, 1), tu)
+    c1 = 2 * np.mean(vu * np.exp(-2j * np.pi * F_REF * tu))
+    return dict(v1=float(abs(c1)), vtune_mean=float(np.mean(np.interp(tu, t, vt))),
+                vtune_drift=float(np.interp(t1, t, vt) - np.interp(t0, t, vt)))
+
+
+# ---------------------------------------------------------------- loop gain from the filter values
+def loop_bw_pm(icp, kvco, r1, c1, c2, r3, c3, n=N_DIV):
+    """Closed-loop -3 dB bandwidth (Hz) and phase margin (deg) of the type-II 4th-order loop:
+    Z(s) = vctrl/Icp: C2 || (R1 + 1/sC1) || (R3 + 1/sC3); vtune = vctrl / (1 + s R3 C3);
+    G(s) = Icp/(2 pi) * Z(s) * H3(s) * 2 pi Kvco / s / N."""
+    import control as ct
+    s = ct.tf("s")
+    y = s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3))
+    z = 1 / y
+    h3 = 1 / (1 + s * r3 * c3)
+    g = icp / (2 * np.pi) * z * h3 * 2 * np.pi * kvco / s / n
+    g = ct.minreal(g, verbose=False)
+    gm, pm, sm, wg, wc, ws = ct.stability_margins(g)
+    t = ct.feedback(g, 1)
+    w = np.logspace(4, 9, 4000) * 2 * np.pi
+    mag = np.abs(t(1j * w))
+    k = np.nonzero(mag < mag[0] / np.sqrt(2))[0]
+    bw = w[k[0]] / (2 * np.pi) if len(k) else np.nan
+    return float(bw), float(pm), float(wc / (2 * np.pi))
+
+
+# ---------------------------------------------------------------- the bench
+def measure_pump(wd, header, netlist):
+    wd = pathlib.Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    osc = run_osc(wd, header, netlist)
+    dc = run_dc(wd, header, netlist)
+    ac = run_ac(wd, header, netlist)
+    i6 = VCTRL_DC.index(0.6)
+    icp = (dc["iup"][i6] + dc["idn"][i6]) / 2
+    mism = (dc["iup"] - dc["idn"]) / ((dc["iup"] + dc["idn"]) / 2)
+    k = int(np.argmax(np.abs(mism)))
+    bleed_frac = dc["bleed"] / ((dc["iup"] + dc["idn"]) / 2)
+    curve = run_curve(wd, header, netlist)
+    cf = curve_figures(curve, icp)
+    t_lock = cf["t_lock"][VCTRL_CURVE.index(0.6)]
+    (wd / "pump_curve.json").write_text(json.dumps(dict(
+        corner=spice.corner()["name"], dt_ps=[round(x * 1e12, 3) for x in curve["dt"]],
+        charge_fc={f"{vc:.2f}": [x * 1e15 for x in qs] for vc, qs in curve["q"].items()},
+        t_lock_ps=[x * 1e12 for x in cf["t_lock"]], t_vco_ps=T_VCO * 1e12,
+        about="net charge into vctrl over one reference cycle (bleed included) against dt = t_div - t_ref, "
+              "vctrl held at each level; PFD and pump on transistors"), indent=1) + "\n")
+    loop = run_loop(wd, header, netlist, osc["kvco_hz_v"], osc["drain_mean"], osc["drain_pp"], t_lock)
+    spur = 20 * np.log10(osc["kvco_hz_v"] * loop["v1"] / (2 * F_REF))
+    bw, pm, fc = loop_bw_pm(icp, osc["kvco_hz_v"], ac["r1"], ac["c1"], ac["c2"], ac["r3"] + ac["rfeed"],
+                            osc["c3_f"])
+    ov = curve["overlap"]
+    return dict(
+        icp_ua=icp * 1e6, icp_up_ua=dc["iup"][i6] * 1e6, icp_dn_ua=dc["idn"][i6] * 1e6,
+        icp_r1=icp * dc["r1"], r1_kohm=dc["r1"] / 1e3,
+        mismatch_pct=float(mism[k] * 100), mismatch_at_v=float(dc["vctrl"][k]),
+        mismatch_abs_pct=float(abs(mism[k]) * 100),
+        bleed_frac=float(bleed_frac.min()), bleed_frac_max=float(bleed_frac.max()),
+        reset_ps=max(ov[1000], ov[-1000]) * 1e12, reset_min_ps=min(ov[1000], ov[-1000]) * 1e12,
+        reset_inphase_ps=ov[0] * 1e12,
+        kvco_mhz_v=osc["kvco_hz_v"] / 1e6, f06_ghz=osc["f06"] / 1e9, c3_pf=osc["c3_f"] * 1e12,
+        curve_zero_cross=cf["zero_cross"], curve_margin_ps=cf["margin"] * 1e12,
+        t_lock_ps=t_lock * 1e12, deadzone_gain=min(cf["deadzone"]),
+        ref_spur_dbc=float(spur), ripple_uv=loop["v1"] * 1e6, vtune_lock_v=loop["vtune_mean"],
+        vtune_drift_mv=loop["vtune_drift"] * 1e3,
+        loop_bw_mhz=bw / 1e6, loop_pm_deg=pm, loop_fc_mhz=fc / 1e6)
+
+
+def main():
+    wd = spice.workdir("build/pump/bench_" + spice.corner()["name"])
+    try:
+        r = measure_pump(wd, spice.header(wd), spice.netlist(wd, CELLS))
+    except spice.SimError as e:
+        print(f"pump bench failed: {e}", file=sys.stderr)
+        return 1
+    (pathlib.Path(wd) / "pump_result.json").write_text(json.dumps(r, indent=1) + "\n")
+    for k, v in r.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
