@@ -2,7 +2,7 @@
 the enable transient and the header's power, at the corner (design review R-3, R-4, RP-1).
 
 header_figures(wd, header, netlist) -> dict(vn_ct_nv_1m, kvddo_mhz_per_v, kpush_vdd_mhz_per_v,
-pn_hdr_1m_dbc, t_ready_us, overshoot_mv, power_mw, detail)
+pn_hdr_1m_dbc, t_ready_us, overshoot_mv, power_mw, osc_start_over_mv, osc_start_vdrain_v, detail)
 
 1. Oscillator runs (coil + vco level as benches/tuning.py's oscillator(), band 16, CM 16, vtune 0.6 V,
    en tied to vdd): T_OSC from the operating point, a kick at 0.1 ns; frequency from the rising zero
@@ -15,13 +15,16 @@ pn_hdr_1m_dbc, t_ready_us, overshoot_mv, power_mw, detail)
    i = I0 (v/v0)^k through the two vddo runs' mean currents (k = g v0 / I0); .noise of v(ct) at 1 MHz.
    pn_hdr_1m_dbc = 20 log10(|kvddo| vn / (sqrt(2) 1 MHz)) (narrow-band FM of the header's noise).
    power_mw: the header's own supply current (all but what it passes to ct) times vdd, at this point.
+   The AC response from vdd to ct at 1 MHz times kvddo is printed in detail (pushing at 1 MHz, where the
+   reference's filter has removed the divider's share).
 3. Enable transient: the header with the core as the same measured load, vdd 0 -> vdd in 1 us with en
    low, en at T_EN, to T_EN + T_EN_RUN (a real-core run of microseconds costs an hour: the core's own
    step from its operating point to oscillation is judged in run 1 instead).  t_ready_us: from en to
-   rdy > vdd/2.  overshoot_mv: the larger of ct's excess over its final value in the enable run and in
-   the nominal oscillator run (ct's 2 ns means after the kick against its mean over the last T_WIN, the
-   core switching from its DC point to oscillation); 0 when none.  The drains' peak in the nominal run
-   is printed in detail (the row osc_stress reads it in the tuning bench).
+   rdy > vdd/2.  overshoot_mv: ct's excess over its final value in the enable run (0 when none).
+   Printed beside them: osc_start_over_mv, ct's excess in the nominal oscillator run (its 2 ns means
+   after the kick against its mean over the last T_WIN: the core switching from its DC point at full
+   vddo to oscillation, as a bench's operating point starts it), and osc_start_vdrain_v, the drains'
+   peak in that run (the row osc_stress reads the tuning bench's own).
 A simulation that fails, a record short of its stop time, an oscillator that does not oscillate or a
 ready that never comes raise SimError: no figure is printed for them.
 """
@@ -40,6 +43,7 @@ from measure.edges import frequency  # noqa: E402
 from measure.waveform import MeasureError, average, read_wrdata  # noqa: E402
 
 ROOT = HERE.parent
+LEVEL = ROOT / "blocks/levels/vco.spice"   # the vco level the decks include (a by-hand run may point elsewhere)
 LEAVES = ["coil", "vco_core", "varactor", "vco_header", "vco_gbias"]
 DM, CM, VTUNE = 16, 16, 0.6
 T_OSC = 45e-9            # oscillator run: start-up and the regulator's settling (~25 ns at tt), then the window
@@ -69,7 +73,7 @@ def deck_osc(header, netlist, wd, name, i_ref=0.0, dvdd=0.0):
     return f"""* header bench, oscillator run {name}: band {DM}, CM {CM}, vtune {VTUNE}, vdd {dvdd:+.3f} V, {i_ref * 1e9:+.2f} nA into the reference filter
 .include {header}
 .include {netlist}
-.include {ROOT}/blocks/levels/vco.spice
+.include {LEVEL}
 vdd vdd 0 {{vdd + {dvdd}}}
 vtune vtune 0 {VTUNE}
 {_codes()}
@@ -115,7 +119,7 @@ def deck_noise(header, netlist, wd, i0, v0, k):
     return f"""* header bench: noise on ct with the core as its measured load, i = {i0:.4e} (v/{v0:.4f})^{k:.3f}
 .include {header}
 .include {netlist}
-vdd vdd 0 {{vdd}} ac 0
+vdd vdd 0 {{vdd}} ac 1
 iref vdd ib 20u
 xdib ib ib 0 0 sg13_lv_nmos w=4u l=1u
 xhdr vdd ib vdd ct rdy 0 vco_header
@@ -125,6 +129,9 @@ op
 echo OP vct $&v(ct)
 echo OP idd $&i(vdd)
 echo OP rdy $&v(rdy)
+ac dec 20 1k 100Meg
+let hvdd = mag(v(ct))
+wrdata {wd}/header_psrr.txt hvdd
 noise v(ct) vdd dec 20 1k 100Meg
 setplot noise1
 wrdata {wd}/header_noise.txt onoise_spectrum
@@ -206,21 +213,25 @@ def header_figures(wd, header, netlist):
     if d.ndim != 2 or d[-1, 0] < 1e8 * (1 - 1e-6):
         raise spice.SimError("noise deck: spectrum does not reach 100 MHz")
     vn = float(np.exp(np.interp(np.log(1e6), np.log(d[:, 0]), np.log(d[:, 1]))))
+    a = np.loadtxt(wd / "header_psrr.txt")
+    if a.ndim != 2 or a[-1, 0] < 1e8 * (1 - 1e-6):
+        raise spice.SimError("noise deck: the supply's AC response does not reach 100 MHz")
+    h1m = float(np.exp(np.interp(np.log(1e6), np.log(a[:, 0]), np.log(a[:, 1]))))
     i_load = i0 * (max(op["vct"], 0) / v0) ** kexp
     power_mw = vdd * (-op["idd"] - i_load) * 1e3
     pn = 20 * math.log10(abs(kvddo) * vn / (math.sqrt(2) * 1e6))
     en = enable_run(wd, header, netlist, vdd, i0, v0, kexp)
     if en["rdy_drops"]:
         raise spice.SimError(f"enable: rdy fell again after rising ({en['rdy_drops']} points)")
-    over = max(en["overshoot_mv"], nom["over"] * 1e3)
     return dict(vn_ct_nv_1m=vn * 1e9, kvddo_mhz_per_v=kvddo / 1e6, kpush_vdd_mhz_per_v=kpush / 1e6,
-                pn_hdr_1m_dbc=pn, t_ready_us=en["t_ready_us"], overshoot_mv=over,
+                pn_hdr_1m_dbc=pn, t_ready_us=en["t_ready_us"], overshoot_mv=en["overshoot_mv"],
+                osc_start_over_mv=nom["over"] * 1e3, osc_start_vdrain_v=nom["vdrain"],
                 power_mw=power_mw,
                 detail=dict(corner=c, f_nom_ghz=nom["f"] / 1e9, vct_nom=nom["vct"], ict_ma=nom["ict"] * 1e3,
-                            osc_power_mw=vdd * nom["idd"] * 1e3, dvct_mv=dvct * 1e3, load_g_ms=g * 1e3,
+                            osc_power_mw=vdd * nom["idd"] * 1e3, vdd_to_ct_1m=h1m,
+                            kpush_1m_mhz_per_v=kvddo * h1m / 1e6, dvct_mv=dvct * 1e3, load_g_ms=g * 1e3,
                             load_k=kexp, vn_op_vct=op["vct"], rdy_op=op["rdy"], enable=en,
-                            osc_start_over_mv=nom["over"] * 1e3, osc_start_dip_mv=nom["dip"] * 1e3,
-                            vdrain_max_v=nom["vdrain"]))
+                            osc_start_dip_mv=nom["dip"] * 1e3))
 
 
 def main():
@@ -233,7 +244,7 @@ def main():
         return 1
     (pathlib.Path(wd) / "header_result.txt").write_text(repr(r) + "\n")
     for k in ("vn_ct_nv_1m", "kvddo_mhz_per_v", "kpush_vdd_mhz_per_v", "pn_hdr_1m_dbc", "t_ready_us",
-              "overshoot_mv", "power_mw"):
+              "overshoot_mv", "power_mw", "osc_start_over_mv", "osc_start_vdrain_v"):
         print(f"{k} = {r[k]:.6g}")
     return 0
 
