@@ -15,6 +15,22 @@ those two blocks were being changed by their owners during these runs). Folders 
 | 5 | **kept**: 4 with vg, vt from the replica leaf vco_gbias | d7_tt (full sweep) | 69.4 / 77.2 (20) / 74.4: interior peak, +3.8 % | 0.83 | L(1 MHz) -117.4..-118.8 flat within the bench's scatter (one outlier -114.7 at code 5); best code 10, not within 2 of the peak; FOM -178; 14.2 mW; pull 14.9 MHz at vtune 0.6, i.e. 0.106 of the band's 141 MHz span (kv7) |
 | 5' | 5 with vddo raised to 0.55 vdd (header's divider changed in a copy) | kv8 (screen) | 61.2 / 67.6 (16) / 64.7 | -- | differential amplitude 1.12 V (0.82 V at 0.43 vdd), drains 0.17..1.31 V |
 
+Design 5 at the three corners (full sweeps, DM 16, f0 held by vtune; build/core/d7_tt, d9_ss_hot,
+d10_ff_cold; cells: this commit's coil, vco_core, vco_gbias with release 0.1's varactor and header):
+
+| corner | A_H2 code 0 / peak (code) / 31, mV | peak/edge | L(1 MHz) at 16, best (code), worst | best to peak | FOM at 16 | P mW | diff. amplitude | f pull at vtune 0.6 | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 69.4 / 77.2 (20) / 74.4 | 1.038 | -117.5, -118.8 (10), -114.7 | 10 codes | -178.1 | 14.2 | 0.81 V | 14.9 MHz | 835 s |
+| ss_hot | 38.1 / 41.2 (16) / 38.6 | 1.068 | -115.0, -115.8 (15), -114.0 | 1 code | -176.0 | 12.4 | 0.58 V | 7.2 MHz | 500 s |
+| ff_cold | 99.5 / 106.4 (24) / 105.3 | 1.010 | -120.2, -120.9 (28), -118.8 | 4 codes | -180.6 | 15.6 | 1.01 V | 24.5 MHz | 656 s |
+
+The gates' 2 f0 CM is 0.79-0.86 of the drains'. Over all codes the L(1 MHz) figures lie within about
++-0.5 dB of their median but for single outliers (tt code 5, ss_hot codes 27-30, ff_cold 29-31): the
+"best" codes above are the bench's scatter, not an F2 minimum (ss_hot's 1-code distance included), and
+cal_gain (worst less best: 4.0, 1.8, 2.1 dB) is scatter too. Largest voltage between saved nodes (drains,
+gates, s, ct, ground): 1.25 V tt, 1.14 V ss_hot, 1.30 V ff_cold (gate to ground). Run times are on a
+machine shared with seven other benches.
+
 Also for design 5: start-up on ss silicon at 1.14 V and -40 C (R-2), DM 0, 4, ..., 28, 31 at vtune 0.3
 and 0.9 V, CM 16: every point starts, smallest swing 0.70 V, within 3 ns (benches/startup.py,
 build/core/su_ss_m40). The first core died there in DM 0, 16 and 31 (R-2).
