@@ -14,8 +14,8 @@ differential swing (each drain VDM_PK*sin(w0 t), opposite phases) about VCM_DC; 
 second harmonic through cal_buf's two C_PD, so the differential swing cancels at its gate.
 
 Gain range (RP-3, chosen before the sweep): cal_pga has a 2-bit gain select g1 g0 (codes 0..3, about
-x1, x2, x4, x8 in small-signal gain). The DAC spans 12..75 LSB (a pedestal), so a gain that puts the
-best code's vpd in 0.30-0.65 V keeps LSB <= 1/3 of the vpd drop to a code 1 dB (11 %) lower in A_H2.
+x1, x2, x4, x6 near balance). The DAC spans 24..87 LSB (a pedestal, 0.19-0.70 V at 1.2 V), so a gain that puts
+the best code's vpd high in 0.2-0.65 V keeps LSB near 1/3 of the vpd drop to a code 1 dB lower in A_H2.
 The logic picks the gain before the sweep at CM code 16: the highest gain code whose vpd stays below the
 DAC's level PICK_LEVEL (pick_gain below is that rule in Python).
 
@@ -51,7 +51,7 @@ T_HOLD = 55e-9              # each further amplitude; vpd read over the last T_R
 T_READ = 5e-9
 T_SETTLE = 50e-9            # the architecture's settling limit, read against LSB/4
 T_STEP = 4e-12              # max time step: 30 a period at 2*f0
-PEDESTAL = 12               # cal_dac's always-on units
+PEDESTAL = 24               # cal_dac's always-on units
 PICK_LEVEL = 48             # pick_gain: vpd at CM 16 below this DAC level (0.65 V at tt)
 GAIN_DEFAULT = 1
 DVDD = 0.020                # supply step for the sensitivity figure (review R-5's +20 mV)
