@@ -1,4 +1,4 @@
-"""Vioquad `tuning` bench: the oscillator's bands, varactor span, CM-bank pull and device stress.
+"""Vioquad `tuning` bench: the oscillator's bands, varactor gain and window, CM-bank pull and device stress.
 
 Transients of the coil + `vco` level (core, varactor, header) with each drain loaded by 60 fF (divider,
 /2 and calibration-buffer inputs), ib_hdr from an ideal 20 uA source into the diode sg13_lv_nmos
@@ -6,15 +6,30 @@ w=4u l=1u, vdd at the corner's {vdd}.  Operating points are batched in one run a
 vtune and the codes; the frequency of each point is read from the rising zero crossings of v(la)-v(lb)
 in a window after the point settles (50 time steps a cycle).
 
-run_tuning(wd, header, netlist) -> dict with fmin_ghz, fmax_ghz, overlap_min, cm_pull_frac, vstress_v
-and bands (per DM code the frequencies at vtune 0.3, 0.6, 0.9 V, CM code 16).
+run_tuning(wd, header, netlist) -> dict with fmin_ghz, fmax_ghz, overlap_min, cm_pull_frac, vstress_v,
+feed_pole_mhz, the varactor's figures kvco_min_mhz_v, kvco_max_mhz_v, kvco_spread, window_lo_v,
+window_hi_v, fcm_shift_lsb, and bands (per DM code the frequencies at vtune 0.3, 0.6, 0.9 V, CM code 16)
+and curves (per DM code the frequencies at VTS, CM code 16); kvco_table(res) gives the model its table.
 
-Schedule (one sweep run, vtune 0.3 -> 0.6 -> 0.9 V with 45 ns for the varactor node to settle after each
-step): every band at CM 16, 0, 15, 31 at each vtune. At vtune 0.6 V, all 32 CM codes on bands 0, 4, 8, ...,
-28, 31 and codes 0, 15, 16, 31 on the others, to keep a corner under 10 minutes; cm_pull_frac is the
-largest spread over the codes run. vstress_v takes the largest |v(a) - v(b)| over the terminal pairs of
-every thin-oxide device in the sweep (every band; CM 0, 15, 16, 31; vtune 0.3 and 0.9 V; code edges of
-20 ps) and in two power-up runs (vdd 0 -> vdd in 1 ns; DM 31/CM 31 and DM 0/CM 0 at vtune 0.9 V).
+Schedule (one sweep run, vtune 0.3 -> 0.4 -> ... -> 0.9 V with T_VT for the varactor node to settle after
+each step): every band at CM 16 at each vtune, and CM 0, 15, 31 at 0.3 and 0.9 V. At vtune 0.6 V, all 32
+CM codes on bands 0, 4, 8, ..., 28, 31 and codes 0, 15, 16, 31 on the others; cm_pull_frac is the largest
+spread over the codes run, as a fraction of the band's span over 0.3-0.9 V. vstress_v takes the largest
+|v(a) - v(b)| over the terminal pairs of every thin-oxide device in the sweep and in two power-up runs
+(vdd 0 -> vdd in 1 ns; DM 31/CM 31 and DM 0/CM 0 at vtune 0.9 V).
+
+The control window in use (architecture, "Loop") at the corner: vmid = vdd/2 (the pump's hold level
+during band search), plus and minus, each turned into volts by the band's measured Kvco at vmid,
+  - half a band step: half the larger frequency step to either neighbour of each band in use,
+  - the CM pull: the largest |f(code) - f(16)| over the CM codes run at 0.6 V,
+  - the drift: the oscillator's temperature drift over DRIFT_K kelvin (measured: band 16, CM 16,
+    vtune at vmid, at the corner's temperature and 20 K inward), which the loop holds without a new
+    band search.
+Bands in use: those whose f at vmid lies within half a step of 4.00-4.15 GHz.  Kvco over the window
+is the slope of each 0.1 V segment of the measured curve that overlaps the window, in every band in use;
+kvco_spread = max/min over all of them.  fcm_shift_lsb: the CM resonance (peak of the drains' CM
+impedance, small-signal AC at the DC point, band 16, CM 16) moved over the window, in CM LSBs (the same
+AC at CM 15 and 17).
 """
 import pathlib
 import sys
@@ -30,23 +45,32 @@ LEAVES = ["coil", "vco_core", "varactor", "vco_header", "vco_gbias"]
 
 F_STEP = 5e-12           # max time step: 50 steps a cycle at 4 GHz
 T_START = 40e-9          # start-up from a small kick, at vtune 0.3
-T_VT = 45e-9             # vtune settling after each 0.3 V step (5 x R*C of the varactor node)
+T_VT = 20e-9             # vtune settling after each 0.1 V step: > 5 time constants of the varactor feed and gate bias
 T_BAND = 1.0e-9          # settle after a DM (band) change
 T_CM = 0.5e-9            # settle after a CM-code change (f0-neutral: only the CM ringing settles)
-T_MEAS = 1.5e-9          # frequency window (~6 cycles)
+T_MEAS = 1.2e-9          # frequency window at CM 16 (~5 cycles): the Kvco points
+T_MEAS_CM = 1.0e-9       # frequency window at the other CM codes (pull and stress)
+VTS = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)            # vtune points a band: Kvco over the window measured
 CM_STRESS = (16, 0, 15, 31)
 FULL_CM_BANDS = (0, 4, 8, 12, 16, 20, 24, 28, 31)   # every CM code at vtune 0.6 on these bands
+F_LO, F_HI = 4.00e9, 4.15e9                          # the specification's range
+DRIFT_K = 40.0           # temperature change after band search that the loop holds without a new search
+DRIFT_STEP_K = 20.0
+PRINTED = ("fmin_ghz", "fmax_ghz", "overlap_min", "cm_pull_frac", "vstress_v", "feed_pole_mhz",
+           "kvco_min_mhz_v", "kvco_max_mhz_v", "kvco_spread", "window_lo_v", "window_hi_v", "fcm_shift_lsb")      # temperature step of the drift measurement (inward from the corner's temperature)
 
 
 def schedule():
     """Operating points in time order: (vtune, dm, cm, settle) with kinds for the readers."""
     pts = []
-    for vt in (0.3, 0.6, 0.9):
+    for vt in VTS:
         for dm in range(32):
             if vt == 0.6:
                 codes = list(range(32)) if dm in FULL_CM_BANDS else [16, 0, 15, 31]
-            else:
+            elif vt in (0.3, 0.9):
                 codes = list(CM_STRESS)
+            else:
+                codes = [16]
             for i, cm in enumerate(codes):
                 pts.append(dict(vt=vt, dm=dm, cm=cm, settle=T_BAND if i == 0 else T_CM))
     t = T_START
@@ -56,7 +80,7 @@ def schedule():
             t += T_VT
             prev_vt = p["vt"]
         p["t0"] = t + p["settle"]
-        p["t1"] = p["t0"] + T_MEAS
+        p["t1"] = p["t0"] + (T_MEAS if p["cm"] == 16 else T_MEAS_CM)
         p["tsw"] = t
         t = p["t1"]
     return pts, t
@@ -97,7 +121,9 @@ def stress_pairs():
         pairs += [(na, nb), (na, f"dm{i}"), (nb, f"dm{i}"), (na, "0"), (nb, "0"), (f"dm{i}", "0")]
     for j in range(5):                                                    # CM switches
         pairs += [(f"{c}nc{j}", f"cm{j}"), (f"{c}nc{j}", "0"), (f"cm{j}", "0")]
-    pairs += [("la", f"{v}vc"), ("lb", f"{v}vc"), (f"{v}vc", "0")]        # varactors
+    pairs += [("la", f"{v}vc"), ("lb", f"{v}vc"), (f"{v}vc", "0")]        # varactor slice A (gates on drains)
+    for g in ("gba", "gbb", "gca", "gcb"):                                # slices B, C: AC-coupled gates
+        pairs += [(f"{v}{g}", f"{v}vc"), (f"{v}{g}", "0")]
     for n in ("ct", f"{h}gp", f"{h}tail", f"{h}n1", f"{h}pd0", f"{h}vref", "ib"):   # header
         pairs += [("vdd", n), (n, "0")]
     pairs += [(f"{h}gp", "ct"), (f"{h}tail", "ct"), (f"{h}tail", f"{h}vref"), (f"{h}tail", f"{h}gp"),
@@ -248,6 +274,125 @@ def feed_pole(wd, header, netlist, t_step=15e-9, tstop=45e-9):
     return 1 / (2 * np.pi * tau) / 1e6
 
 
+def deck_fcm(header, netlist, wd, vts, dm=16, cms=(16, 15, 17)):
+    """CM resonance F_CM: small-signal AC at the DC point, equal currents into both drains; the peak of
+    |v(la)+v(lb)|/2 over 5-12 GHz, at CM 16 for each vtune of VTS and at CM 15 and 17 at 0.6 V (the LSB)."""
+    cases = [(vt, cms[0]) for vt in vts] + [(0.6, c) for c in cms[1:]]
+    runs = []
+    for k, (vt, cm) in enumerate(cases):
+        alters = [f"alter vtune dc = {vt}"] + [f"alter vucm{i} dc = {(cm >> i) & 1}" for i in range(5)]
+        runs.append("\n".join(alters) + f"\nac lin 701 5g 12g\nwrdata {wd}/fcm_{k}.txt mag((v(la)+v(lb))/2)")
+    bits = "\n".join(f"vu{p}{i} u{p}{i} 0 {(c >> i) & 1}" for p, c in (("dm", dm), ("cm", cms[0])) for i in range(5))
+    return f"""* CM resonance against vtune (AC at the DC point), DM {dm}
+.include {header}
+.include {netlist}
+.include {ROOT}/blocks/levels/vco.spice
+vdd vdd 0 {{vdd}}
+vtune vtune 0 0.6
+{bits}
+{oscillator()}
+icma 0 la dc 0 ac 1
+icmb 0 lb dc 0 ac 1
+.control
+{chr(10).join(runs)}
+.endc
+.end
+""", cases
+
+
+def fcm_scan(wd, header, netlist, vts):
+    """F_CM (Hz) for each vtune of vts at CM 16, and the CM LSB (Hz) from CM 15 and 17 at 0.6 V."""
+    wd = pathlib.Path(wd)
+    deck, cases = deck_fcm(header, netlist, wd, vts)
+    spice.run(deck, wd, "tuning_fcm")
+    peaks = []
+    for k in range(len(cases)):
+        d = np.loadtxt(wd / f"fcm_{k}.txt")
+        f, m = d[:, 0], d[:, 1]
+        i = int(np.argmax(m))
+        if i == 0 or i == len(m) - 1:
+            raise spice.SimError(f"CM resonance not inside 5-12 GHz at vtune {cases[k][0]} CM {cases[k][1]}")
+        # parabola through the three points around the peak
+        y0, y1, y2 = m[i - 1], m[i], m[i + 1]
+        peaks.append(f[i] + 0.5 * (y0 - y2) / (y0 - 2 * y1 + y2) * (f[1] - f[0]))
+    fcm = np.array(peaks[:len(vts)])
+    lsb = abs(peaks[-1] - peaks[-2]) / 2
+    return fcm, lsb
+
+
+def deck_drift(header_text, netlist, wd, temp, dm, vt, tstop=30e-9):
+    bits = "\n".join(f"vu{p}{i} u{p}{i} 0 {(c >> i) & 1}" for p, c in (("dm", dm), ("cm", 16)) for i in range(5))
+    hdr = pathlib.Path(wd) / f"header_drift_{temp:g}.spice"
+    lines = [l for l in header_text.splitlines() if not l.strip().lower().startswith(".temp")]
+    hdr.write_text("\n".join(lines + [f".temp {temp:g}"]) + "\n")
+    return f"""* drift: DM {dm}, CM 16, vtune {vt}, {temp:g} C
+.include {hdr}
+.include {netlist}
+.include {ROOT}/blocks/levels/vco.spice
+vdd vdd 0 {{vdd}}
+vtune vtune 0 {vt}
+{bits}
+{oscillator()}
+ikick 0 la pulse(0 0.2m 0.1n 20p 20p 100p)
+.tran {F_STEP} {tstop:.4e} 0 {F_STEP}
+.control
+run
+let vd = v(la)-v(lb)
+wrdata {wd}/drift_{temp:g}.txt vd
+.endc
+.end
+"""
+
+
+def drift_hz_per_k(wd, header, netlist, dm, vt):
+    """df/dT (Hz/K) at DM dm, CM 16, vtune vt: two short runs, the corner's temperature and 20 K inward."""
+    wd = pathlib.Path(wd)
+    t0 = float(spice.corner()["temp"])
+    t1 = t0 + DRIFT_STEP_K if t0 < 100 else t0 - DRIFT_STEP_K
+    text = pathlib.Path(header).read_text()
+    f = []
+    for temp in (t0, t1):
+        spice.run(deck_drift(text, netlist, wd, temp, dm, vt), wd, f"tuning_drift_{temp:g}")
+        f.append(frequencies(wd / f"drift_{temp:g}.txt", [dict(t0=20e-9, t1=30e-9, dm=dm, cm=16, vt=vt)])[0])
+    return (f[1] - f[0]) / (t1 - t0)
+
+
+def segment_kvco(curve):
+    """Kvco (Hz/V) of each segment [VTS[i], VTS[i+1]] of a band's measured curve (f in GHz)."""
+    return [(VTS[i], VTS[i + 1], (curve[i + 1] - curve[i]) * 1e9 / (VTS[i + 1] - VTS[i])) for i in range(len(VTS) - 1)]
+
+
+def f_at(curve, vt):
+    return 1e9 * float(np.interp(vt, VTS, curve))
+
+
+def control_window(curves, vmid, pull_hz, drift_hz):
+    """The control window in use (architecture, "Loop"), in volts, and the bands in use.
+    Each term is turned into volts by the Kvco of its band at vmid (the segment slope there)."""
+    fmid = [f_at(c, vmid) for c in curves]
+    order = np.argsort(fmid)
+    step = {}
+    for k, d in enumerate(order):
+        nb = [abs(fmid[order[j]] - fmid[d]) for j in (k - 1, k + 1) if 0 <= j < len(order)]
+        step[int(d)] = max(nb)
+    use = [d for d in range(len(curves)) if F_LO - step[d] / 2 <= fmid[d] <= F_HI + step[d] / 2]
+    if not use:
+        raise spice.SimError("no band within half a step of 4.00-4.15 GHz at vmid")
+    half = 0.0
+    for d in use:
+        k_mid = np.interp(vmid, [0.5 * (a + b) for a, b, _ in segment_kvco(curves[d])],
+                          [k for _, _, k in segment_kvco(curves[d])])
+        if k_mid <= 0:
+            raise spice.SimError(f"band {d}: Kvco at vmid is not positive")
+        half = max(half, (step[d] / 2 + pull_hz + abs(drift_hz)) / k_mid)
+    return vmid - half, vmid + half, use, step
+
+
+def kvco_table(res):
+    """Per DM code: the vtune points and f (Hz) at each, CM 16 (the model's table of the oscillator)."""
+    return {int(d): dict(vtune=list(VTS), f_hz=[1e9 * f for f in c]) for d, c in enumerate(res["curves"])}
+
+
 def run_tuning(wd, header, netlist):
     wd = pathlib.Path(wd)
     pts, tstop = schedule()
@@ -255,19 +400,23 @@ def run_tuning(wd, header, netlist):
     log = spice.run(deck, wd, "tuning_sweep")
     f = frequencies(wd / "sweep_vd.txt", pts)
     s_sweep, where_sweep = read_stress(log, pairs)
-    bands = {}
+    cur = {}
     for p, fi in zip(pts, f):
         if p["cm"] == 16:
-            bands.setdefault(p["dm"], {})[p["vt"]] = fi / 1e9
-    bands = [[bands[d][0.3], bands[d][0.6], bands[d][0.9]] for d in range(32)]
-    lo = [min(b) for b in bands]
-    hi = [max(b) for b in bands]
+            cur.setdefault(p["dm"], {})[p["vt"]] = fi / 1e9
+    curves = [[cur[d][v] for v in VTS] for d in range(32)]
+    bands = [[c[VTS.index(0.3)], c[VTS.index(0.6)], c[VTS.index(0.9)]] for c in curves]
+    lo = [min(b) for b in curves]
+    hi = [max(b) for b in curves]
     order = np.argsort([b[1] for b in bands])
     overlap = min((hi[order[k]] - lo[order[k + 1]]) / (hi[order[k]] - lo[order[k]]) for k in range(31))
     pull = 0.0
     pull_at = None
+    pull_hz = 0.0
     for dm in range(32):
         fc = [fi for p, fi in zip(pts, f) if p["dm"] == dm and p["vt"] == 0.6]
+        f16 = [fi for p, fi in zip(pts, f) if p["dm"] == dm and p["vt"] == 0.6 and p["cm"] == 16][0]
+        pull_hz = max(pull_hz, max(abs(x - f16) for x in fc))
         frac = (max(fc) - min(fc)) / 1e9 / (hi[dm] - lo[dm])
         if frac > pull:
             pull, pull_at = frac, dm
@@ -278,25 +427,45 @@ def run_tuning(wd, header, netlist):
         s_pu.append(read_stress(lg, pp))
     stress = max([(s_sweep, where_sweep)] + s_pu)
     pole_mhz = feed_pole(wd, header, netlist)
+    # the control window and Kvco over it
+    vmid = float(spice.corner()["vdd"]) / 2
+    fmid = [f_at(c, vmid) for c in curves]
+    dm_mid = int(np.argmin([abs(x - 0.5 * (F_LO + F_HI)) for x in fmid]))
+    drift = drift_hz_per_k(wd, header, netlist, dm_mid, vmid) * DRIFT_K
+    w_lo, w_hi, use, step = control_window(curves, vmid, pull_hz, drift)
+    ks = []
+    for d in use:
+        ks += [k for a, b, k in segment_kvco(curves[d]) if b > w_lo + 1e-9 and a < w_hi - 1e-9]
+    fcm, lsb = fcm_scan(wd, header, netlist, VTS)
+    fin = [np.interp(v, VTS, fcm) for v in np.linspace(max(w_lo, VTS[0]), min(w_hi, VTS[-1]), 25)]
     return dict(fmin_ghz=min(lo), fmax_ghz=max(hi), overlap_min=overlap, cm_pull_frac=pull,
-                vstress_v=stress[0], feed_pole_mhz=pole_mhz, bands=bands,
+                vstress_v=stress[0], feed_pole_mhz=pole_mhz,
+                kvco_min_mhz_v=min(ks) / 1e6, kvco_max_mhz_v=max(ks) / 1e6, kvco_spread=max(ks) / min(ks),
+                window_lo_v=w_lo, window_hi_v=w_hi, fcm_shift_lsb=(max(fin) - min(fin)) / lsb,
+                bands=bands, curves=curves,
                 detail=dict(stress_at=stress[1], pull_band=pull_at, idd_ma=-spice.meas(log, "iavg") * 1e3,
-                            points=len(pts), tstop_ns=tstop * 1e9,
+                            points=len(pts), tstop_ns=tstop * 1e9, vmid=vmid, bands_in_use=use,
+                            band_step_mhz={d: step[d] / 1e6 for d in use}, pull_mhz=pull_hz / 1e6,
+                            drift_mhz=drift / 1e6, drift_k=DRIFT_K, drift_band=dm_mid,
+                            fcm_ghz=[x / 1e9 for x in fcm], cm_lsb_mhz=lsb / 1e6,
                             spans_mhz=[(hi[d] - lo[d]) * 1e3 for d in range(32)]))
 
 
 def plot_bands(result, path):
-    """Tuning curves: f against vtune for every band at CM code 16."""
+    """Tuning curves: f against vtune for every band at CM code 16, the control window shaded."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(5, 4), dpi=100)
-    for d, b in enumerate(result["bands"]):
-        ax.plot([0.3, 0.6, 0.9], b, "-", lw=0.8, color=plt.cm.viridis(d / 31))
+    use = result["detail"]["bands_in_use"]
+    for d, b in enumerate(result["curves"]):
+        ax.plot(VTS, b, "-", lw=1.4 if d in use else 0.6, color=plt.cm.viridis(d / 31))
     ax.axhspan(4.0, 4.15, color="0.85", zorder=0)
+    ax.axvspan(result["window_lo_v"], result["window_hi_v"], color="tab:orange", alpha=0.15, zorder=0)
     ax.set_xlabel("vtune (V)")
     ax.set_ylabel("f (GHz)")
-    ax.set_title("VCO bands, DM 0-31, CM 16")
+    ax.set_title(f"DM 0-31, CM 16; window {result['window_lo_v']:.2f}-{result['window_hi_v']:.2f} V, "
+                 f"Kvco {result['kvco_min_mhz_v']:.0f}-{result['kvco_max_mhz_v']:.0f} MHz/V", fontsize=8)
     ax.grid(True, lw=0.3)
     fig.tight_layout()
     fig.savefig(path)
@@ -311,7 +480,7 @@ def main():
         (pathlib.Path(wd) / "tuning_error.txt").write_text(str(e) + "\n")
         return 1
     (pathlib.Path(wd) / "tuning_result.txt").write_text(repr(r) + "\n")
-    for k in ("fmin_ghz", "fmax_ghz", "overlap_min", "cm_pull_frac", "vstress_v", "feed_pole_mhz"):
+    for k in PRINTED:
         print(f"{k} = {r[k]:.6g}")
     return 0
 

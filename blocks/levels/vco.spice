@@ -3,7 +3,8 @@
 XCORE la lb ct dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 vg vt vss vco_core
 * the pair's gate bias vg and tail bias vt from the ib_hdr line (R-2: not from vddo)
 XGB ib_hdr vdd vg vt vss vco_gbias
-XVAR la lb vtune vss varactor
+* the varactor takes vdd for its slices' gate-bias ladder (taps 0.70 and 0.90 vdd)
+XVAR la lb vtune vdd vss varactor
 * en high enables the header; rdy: vddo within 5 % of its target and the reference filter settled
 XHDR vdd ib_hdr en ct rdy vss vco_header
 .ends vco

@@ -10,3 +10,5 @@
   0.43 vdd the top of the window flattens further.
 - Still open: the gates need a DC bias near 0.9-1.0 V (MIM coupling plus a bias resistor from a supply).
   That needs a port the varactor's line (la lb vtune vss) doesn't have.
+- Followed up in release 0.2 by the sliced varactor (gates of two slices AC-coupled and biased from a vdd
+  ladder, the port line gains vdd): docs/notes/vco-varactor-slices.md.
