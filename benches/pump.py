@@ -14,14 +14,17 @@ Runs (each one ngspice process, one thread; a failed run or reader raises):
     icp_ua = mean of UP and DN at 0.6 V; mismatch_pct = the worst (Iup - Idn)/mean over 0.3-0.9 V;
     bleed_frac = the worst (smallest) bleed/Icp over 0.3-0.9 V; icp_r1 = Icp * R1 in V (R1 from run 5).
  3. curve: PFD + pump, vctrl held at 0.35, 0.6, 0.85 V; ref at 156.25 MHz, div offset by dt = t_div -
-    t_ref from -1.5 to +1.5 ns in 100 ps steps, one reference cycle each after a cycle of settling.
+    t_ref from -1.5 to +1.5 ns in 100 ps steps, one reference cycle each after a cycle of settling;
+    the PFD's rst is pulsed (0.5 ns) half a cycle before each reference edge, so no cycle inherits the
+    pairing of edges of the one before (a tristate PFD's state at |dt| near T/2 depends on history).
     The net charge into vctrl over each cycle (bleed included) against dt goes to pump_curve.json.
     The lock offset t_lock is where the charge is zero; the MASH span is t_lock +- 2 T_vco (T_vco at
     N*f_ref). curve_zero_cross = 1 if that span reaches dt = 0, the PFD's own zero where UP hands over
     to DN and the pump's mismatch and dead zone live (R-8), else 0; curve_margin_ps is the distance
     left. reset_ps: the overlap of up and dn (both above vdd/2) in the same run, the larger of the
     two cases dt = +-1 ns (the lock offset's side and its mirror); reset_min_ps the smaller;
-    reset_inphase_ps at dt = 0. deadzone_gain: the curve's slope over |dt| <= 100 ps against Icp.
+    reset_inphase_ps at dt = 0. slope_zero: the curve's smallest slope over |dt| <= 100 ps against Icp
+    (1 = no dead zone).
  4. loop: PFD, pump and filter on transistors, vtune loaded by the varactor block itself with la/lb
     driven by a 4 GHz differential sine of the drains' measured mean and peak-to-peak, a behavioural
     oscillator f = N*f_ref + Kvco*(vtune - 0.6 V) (phase integrated on a capacitor) and a behavioural
@@ -263,11 +266,19 @@ def run_curve(wd, header, netlist):
     for vc in VCTRL_CURVE:
         pw_vc.append(f"{t - 1e-9:.5e} {pw_vc[-1].split()[-1]} {t - 0.9e-9:.5e} {vc}")
         t += T_REF * (1 + len(DT_CURVE))
+    # rst high for 0.5 ns at each cycle's start (no pulse can be on then, |dt| <= 1.5 ns): every cycle
+    # starts from the PFD's idle state, so the curve holds no history of the cycle before
+    pw_rst = ["0 0"]
+    for t0 in tr[:-1]:
+        ts = t0 - T_REF / 2 + 0.2e-9
+        pw_rst.append(f"{ts:.5e} 0 {ts + EDGE:.5e} {vdd} {ts + 0.5e-9:.5e} {vdd} {ts + 0.5e-9 + EDGE:.5e} 0")
     deck = f"""* pump bench, charge against timing at vctrl {VCTRL_CURVE}
 .include {header}
 .include {netlist}
 vdd vdd 0 {vdd}
-{_ib()}{_pump(vdd)}{_pfd()}vref ref 0 pwl({' '.join(pw_ref)})
+{_ib()}{_pump(vdd)}Xp ref div rst up upb dn dnb vdd 0 pfd
+vrst rst 0 pwl({' '.join(pw_rst)})
+vref ref 0 pwl({' '.join(pw_ref)})
 vdiv div 0 pwl({' '.join(pw_div)})
 vc vctrl 0 pwl({' '.join(pw_vc)})
 .tran 5p {tstop:.5e} 0 20p
@@ -288,8 +299,9 @@ wrdata {wd}/curve.txt i(vc) v(up) v(dn)
         w = (t >= t0 - T_REF / 2) & (t <= t0 + T_REF / 2)
         q[vc].append(float(np.trapezoid(ic[w], t[w])))
         if vc == 0.6 and round(dt * 1e12) in (-1000, 0, 1000):
-            both = (vup[w] > vdd / 2) & (vdn[w] > vdd / 2)
-            overlap[round(dt * 1e12)] = float(np.trapezoid(both.astype(float), t[w]))
+            tg = np.arange(t0 - T_REF / 2, t0 + T_REF / 2, 0.5e-12)      # 0.5 ps grid: no quantisation
+            both = (np.interp(tg, t, vup) > vdd / 2) & (np.interp(tg, t, vdn) > vdd / 2)
+            overlap[round(dt * 1e12)] = float(both.sum() * 0.5e-12)
     return dict(dt=DT_CURVE, q=q, overlap=overlap)
 
 
@@ -409,7 +421,8 @@ def measure_pump(wd, header, netlist):
         charge_fc={f"{vc:.2f}": [x * 1e15 for x in qs] for vc, qs in curve["q"].items()},
         t_lock_ps=[x * 1e12 for x in cf["t_lock"]], t_vco_ps=T_VCO * 1e12,
         about="net charge into vctrl over one reference cycle (bleed included) against dt = t_div - t_ref, "
-              "vctrl held at each level; PFD and pump on transistors"), indent=1) + "\n")
+              "vctrl held at each level, the PFD reset for 0.5 ns half a cycle before each reference edge; "
+              "PFD and pump on transistors"), indent=1) + "\n")
     loop = run_loop(wd, header, netlist, osc["kvco_hz_v"], osc["drain_mean"], osc["drain_pp"], t_lock)
     spur = 20 * np.log10(osc["kvco_hz_v"] * loop["v1"] / (2 * F_REF))
     bw, pm, fc = loop_bw_pm(icp, osc["kvco_hz_v"], ac["r1"], ac["c1"], ac["c2"], ac["r3"] + ac["rfeed"],
@@ -417,7 +430,8 @@ def measure_pump(wd, header, netlist):
     ov = curve["overlap"]
     return dict(
         icp_ua=icp * 1e6, icp_up_ua=dc["iup"][i6] * 1e6, icp_dn_ua=dc["idn"][i6] * 1e6,
-        icp_r1=icp * dc["r1"], r1_kohm=dc["r1"] / 1e3,
+        icp_r1=icp * ac["r1"], r1_kohm=ac["r1"] / 1e3, c1_pf=ac["c1"] * 1e12, c2_pf=ac["c2"] * 1e12,
+        r3_kohm=ac["r3"] / 1e3, feed_kohm=ac["rfeed"] / 1e3,
         mismatch_pct=float(mism[k] * 100), mismatch_at_v=float(dc["vctrl"][k]),
         mismatch_abs_pct=float(abs(mism[k]) * 100),
         bleed_frac=float(bleed_frac.min()), bleed_frac_max=float(bleed_frac.max()),
@@ -425,7 +439,7 @@ def measure_pump(wd, header, netlist):
         reset_inphase_ps=ov[0] * 1e12,
         kvco_mhz_v=osc["kvco_hz_v"] / 1e6, f06_ghz=osc["f06"] / 1e9, c3_pf=osc["c3_f"] * 1e12,
         curve_zero_cross=cf["zero_cross"], curve_margin_ps=cf["margin"] * 1e12,
-        t_lock_ps=t_lock * 1e12, deadzone_gain=min(cf["deadzone"]),
+        t_lock_ps=t_lock * 1e12, slope_zero=min(cf["deadzone"]),
         ref_spur_dbc=float(spur), ripple_uv=loop["v1"] * 1e6, vtune_lock_v=loop["vtune_mean"],
         vtune_drift_mv=loop["vtune_drift"] * 1e3,
         loop_bw_mhz=bw / 1e6, loop_pm_deg=pm, loop_fc_mhz=fc / 1e6)

@@ -19,7 +19,8 @@
 * trim1 trim0: 00 is nominal (100 uA); 01 = +10 % (R_T0 parallel to R_V), 10 = -20 % (R_T1 parallel
 * to the divider's lower leg), 11 = -12 %; the bleed follows the trim.
 * hold high ties vctrl to vmid through a transmission gate (about 100 Ohm at 0.6 V).
-* PSP devices: A1 5, sources 2, replica 4, A3 11, steering 4, A2 10, bleed 1, hold 4, trim 2 = 43.
+* PSP devices: A1 5, sources 2, replica 4, A3 11, steering 4, A2 10, bleed 1, hold 4, trim 2 = 43 (plus rppd
+* R_V and R_Z, rhigh R_T, R_B, R_T0, R_T1, MIM CI).
 .subckt cp up upb dn dnb ib trim1 trim0 hold vmid vctrl vdd vss
 * --- vref = 2/3*vdd (0.533*vdd with trim1): rhigh divider, a ratio only ---
 XRT vdd vref vss rhigh w=1u l=74u                 ; R_T ~ 110 kOhm, 4 uA
@@ -45,23 +46,27 @@ XMPR spr pg vdd vdd sg13_lv_pmos w=10u l=2u m=4   ; 25 uA, same finger and VDS a
 XSUR r vss spr vdd sg13_lv_pmos w=1u l=0.13u      ; a quarter of XSUP, gate low: on
 XSDR r vdd snr vss sg13_lv_nmos w=0.5u l=0.13u    ; a quarter of XSDN, gate high: on
 XMNR snr ng vss vss sg13_lv_nmos w=8u l=8u m=5    ; a quarter of XMN
-* --- A3 sets ng so that v(r) = vctrl, from 0.3 to 0.9 V: two transconductors into ng, which carries
-* ~13 pF of sink gates (the loop's dominant pole; crossover ~15 MHz, below the pole at r, ~60 MHz).
-*  - NMOS pair (works from vctrl ~0.55 V up): the r side's drain current is mirrored by PMOS into ng,
-*    against a 1.25 uA sink; this path never needs ng above its input (ng sits at ~0.34 V, weak inversion)
-*  - PMOS 5T OTA (works from ~0.65 V down): diode side r, output ng. Where the NMOS pair is off it
-*    sources the 1.25 uA of the sink with ~15 mV of r error (0.4 % of current at 2.5 %/100 mV) ---
-XANT ans ib vss vss sg13_lv_nmos w=0.5u l=1u      ; 2.5 uA tail, an eighth of the 20 uA line
+* --- A3 sets ng so that v(r) = vctrl, from 0.3 to 0.9 V: two small transconductors into ngo, then R_Z to
+* the ~12 pF of sink gates on ng. The plant from ng to r has a gain of ~70 (replica gm times ~100 kOhm at r)
+* and a pole at r near 15 MHz (the replica's drain capacitance); with gm ~ 5-10 uS and R_Z the loop is
+* an integrator up to the zero 1/(2 pi R_Z C_ng) ~ 2 MHz and one pole above it, so it settles without
+* ringing (release 0.2's first A3, 2.5-6.25 uA tails and no R_Z, rang at ~15 MHz: docs/notes).
+*  - NMOS pair (works from vctrl ~0.55 V up): the r side's drain current is mirrored by PMOS into ngo,
+*    against a 0.19 uA sink; this path never needs ngo above its input (ng sits at ~0.34 V)
+*  - PMOS 5T OTA (works from ~0.65 V down): diode side r, output ngo. Where the NMOS pair is off it
+*    sources the sink's 0.19 uA with ~30 mV of r error (0.7 % of current at 2.5 %/100 mV) ---
+XANT ans ib vss vss sg13_lv_nmos w=0.15u l=2u     ; ~0.38 uA tail (20 uA x 0.075/4): gm ~5 uS a side
 XANP vdd vctrl ans vss sg13_lv_nmos w=4u l=0.5u   ; vctrl side: drain to vdd
-XANM nad r ans vss sg13_lv_nmos w=4u l=0.5u       ; r side: its current goes to ng: ng rises with r
-XANL nad nad vdd vdd sg13_lv_pmos w=2u l=1u       ; PMOS diode, low-impedance node (pole ~ GHz)
-XANR ng nad vdd vdd sg13_lv_pmos w=2u l=1u        ; 1:1 copy into ng
-XANS ng ib vss vss sg13_lv_nmos w=0.25u l=1u      ; 1.25 uA sink: half the NMOS pair's share at balance
-XAPT aps pg vdd vdd sg13_lv_pmos w=10u l=2u       ; 6.25 uA, one finger of MR
+XANM nad r ans vss sg13_lv_nmos w=4u l=0.5u       ; r side: its current goes to ngo: ng rises with r
+XANL nad nad vdd vdd sg13_lv_pmos w=2u l=1u       ; PMOS diode, low-impedance node
+XANR ngo nad vdd vdd sg13_lv_pmos w=2u l=1u       ; 1:1 copy into ngo
+XANS ngo ib vss vss sg13_lv_nmos w=0.15u l=4u     ; ~0.19 uA sink: half the NMOS pair's tail, balance at r = vctrl
+XAPT aps pg vdd vdd sg13_lv_pmos w=0.6u l=2u      ; ~0.38 uA (6.25 uA x 0.6/10), from MR's gate
 XAPP apd r aps vdd sg13_lv_pmos w=8u l=0.5u       ; + input (r) on the diode side
-XAPM ng vctrl aps vdd sg13_lv_pmos w=8u l=0.5u
+XAPM ngo vctrl aps vdd sg13_lv_pmos w=8u l=0.5u
 XAPL apd apd vss vss sg13_lv_nmos w=2u l=1u
-XAPR ng apd vss vss sg13_lv_nmos w=2u l=1u
+XAPR ngo apd vss vss sg13_lv_nmos w=2u l=1u
+XRZ ngo ng vss rppd w=1u l=25.4u                  ; R_Z = 6.6 kOhm: the zero with the sink gates (~2 MHz)
 * --- steering switches: minimum L; widths pass 100 uA with ~50 mV in triode and cascode in saturation ---
 XSUP vctrl upb sp vdd sg13_lv_pmos w=4u l=0.13u  ; UP on: upb low
 XSUI vidle up sp vdd sg13_lv_pmos w=4u l=0.13u   ; UP off: current to the idle node

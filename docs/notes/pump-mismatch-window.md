@@ -1,10 +1,23 @@
 # pump: UP/DN mismatch over the control window
 
-- Failed: first cut (L = 1 um sources, wide switches) gave Iup - Idn of +3 %, -6 %, -11 % at vctrl 0.3, 0.6, 0.9 V
-  (benches/checks/pump_check.py, pump_dc, tt).
-- Cause: the kit's lv NMOS gains about 2.5 % of current per 100 mV of VDS even at L = 4-8 um (PSP output
-  conductance), and the DN sink's VDS follows vctrl (0.24-0.44 V); the PMOS source loses ~2.5 % at the top.
-- Fix so far: L = 2 um PMOS / 8 um NMOS, narrow steering switches that cascode the sources over half the
-  window, MPD's VDS matched to MR's by a 7.1 kOhm drop, MND 1.1 % wide to centre: +3.7 %, -0.8 %, -3.7 % (tt).
-- Still open: <= 2 % needs a replica branch plus a rail-to-rail amplifier setting the DN gate (about 12 more
-  devices than the 35 budget); ss_hot reaches -7.8 % at 0.9 V.
+- Release 0.1: L = 2 um PMOS / 8 um NMOS sources, narrow steering switches that cascode the sources, MPD's
+  VDS matched to MR's, MND 1.1 % wide: +3.7 %, -0.8 %, -3.7 % at vctrl 0.3, 0.6, 0.9 V (tt), -7.7 % at
+  0.9 V ss_hot. Cause: the kit's lv NMOS gains ~2.5 % of current per 100 mV of VDS even at L = 8 um, and
+  the UP source's PMOS nears triode at the window's top.
+- Release 0.2 (blocks/cp.spice): a quarter-size replica of source, both switches (held on) and sink, whose
+  middle node r an amplifier A3 holds at vctrl by setting the sinks' gate ng.
+- Attempt 1, A3 as two 5T OTAs (NMOS and PMOS input) on one output: the sinks' gate sits at ~0.34 V (8u/8u
+  fingers, weak inversion), which the NMOS OTA's output cannot reach with its input at 0.7-0.9 V; r stuck
+  at 0.68 V and the mismatch stayed -3.1 % tt, -8.0 % ss_hot at 0.9 V (build/pump/tdc2_*, 2026-12-21).
+- Fix: the NMOS pair's r-side current mirrored by PMOS into ng against a 1.25 uA sink (a transconductor:
+  no output-level limit), the PMOS OTA as before. Measured (build/pump/tdc2_*, 2026-12-21), (Iup - Idn)/mean:
+
+| vctrl (V) | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 |
+|---|---|---|---|---|---|---|---|
+| tt (%) | -0.12 | -0.30 | -0.47 | -0.58 | -0.60 | -0.55 | -0.22 |
+| ss_hot (%) | -0.67 | -0.50 | -0.62 | -0.68 | -0.67 | -0.50 | +1.92 |
+| ff_cold (%) | -0.01 | -0.17 | -0.30 | -0.44 | -0.50 | -0.49 | -0.39 |
+
+- The bleed, 3 of the sink's 20 fingers on ng, is 15.3-15.8 % of Icp at tt, 14.7-15.9 % ss_hot, 15.2-16.1 %
+  ff_cold over 0.3-0.9 V. What is left: mirror mismatch (not simulated: no mismatch models run here) and
+  A3's offset; at ss_hot 0.9 V the UP source itself is near triode (Iup 78.6 uA against 84.6 at 0.3 V).
