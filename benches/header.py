@@ -12,7 +12,8 @@ pn_hdr_1m_dbc, t_ready_us, overshoot_mv, power_mw, osc_start_over_mv, osc_start_
    vdd +-10 mV (each run from its own operating point, so the reference's divider follows vdd as it
    does at DC).  kvddo = df / d<v(ct)>, kpush = df / dvdd.
 2. Noise: the header alone with the core replaced by its measured load while it oscillates,
-   i = I0 (v/v0)^k through the two vddo runs' mean currents (k = g v0 / I0); .noise of v(ct) at 1 MHz.
+   i = (I0 + g (v - v0)) min(v / V_KNEE, 1), through the nominal run's mean current I0 at v0 and the two
+   vddo runs' slope g (a core on a tail has g near zero or below); .noise of v(ct) at 1 MHz.
    pn_hdr_1m_dbc = 20 log10(|kvddo| vn / (sqrt(2) 1 MHz)) (narrow-band FM of the header's noise).
    power_mw: the header's own supply current (all but what it passes to ct) times vdd, at this point.
    The AC response from vdd to ct at 1 MHz times kvddo is printed in detail (pushing at 1 MHz, where the
@@ -51,6 +52,7 @@ T_WIN = 15e-9            # frequency and mean window, the run's last 15 ns (~60 
 F_STEP = 5e-12           # 50 steps a cycle at 4 GHz
 R_FILTER = 2e6           # the header's reference filter resistor (blocks/vco_header.spice, XRF)
 DV = 10e-3               # the +-10 mV moves of vddo and vdd
+V_KNEE = 0.25            # the load model's current falls linearly to 0 below this vddo (enable ramp only)
 T_EN = 1.5e-6            # en rises here, after vdd has ramped (1 us)
 T_EN_RUN = 4.0e-6        # enable run length after en
 EN_STEP = 2e-9           # max step of the enable run (header and load model only)
@@ -115,15 +117,21 @@ def osc_run(wd, header, netlist, name, **kw):
                 vdrain=float(max(w["v(la)"].max(), w["v(lb)"].max())))
 
 
-def deck_noise(header, netlist, wd, i0, v0, k):
-    return f"""* header bench: noise on ct with the core as its measured load, i = {i0:.4e} (v/{v0:.4f})^{k:.3f}
+def load_line(i0, v0, g):
+    """The core as a load on ct: its mean current I0 at v0 and slope g while it oscillates."""
+    return (f"bload ct 0 i = max({i0:.6e} + {g:.6e}*(v(ct) - {v0:.6f}), 0)"
+            f" * min(max(v(ct), 0)/{V_KNEE}, 1)")
+
+
+def deck_noise(header, netlist, wd, i0, v0, g):
+    return f"""* header bench: noise on ct with the core as its measured load, {i0 * 1e3:.3f} mA at {v0:.4f} V, {g * 1e3:.2f} mS
 .include {header}
 .include {netlist}
 vdd vdd 0 {{vdd}} ac 1
 iref vdd ib 20u
 xdib ib ib 0 0 sg13_lv_nmos w=4u l=1u
 xhdr vdd ib vdd ct rdy 0 vco_header
-bload ct 0 i = {i0:.6e}*pow(max(v(ct), 0)/{v0:.6f}, {k:.6f})
+{load_line(i0, v0, g)}
 .control
 op
 echo OP vct $&v(ct)
@@ -140,7 +148,7 @@ wrdata {wd}/header_noise.txt onoise_spectrum
 """
 
 
-def deck_enable(header, netlist, wd, i0, v0, k):
+def deck_enable(header, netlist, wd, i0, v0, g):
     tstop = T_EN + T_EN_RUN
     return f"""* header bench: enable transient, vdd 0 -> vdd in 1 us, en at {T_EN * 1e6:.2f} us, core as its load
 .include {header}
@@ -150,7 +158,7 @@ ven en 0 pwl(0 0 {T_EN:.4e} 0 {T_EN + 1e-9:.4e} {{vdd}})
 iref vdd ib 20u
 xdib ib ib 0 0 sg13_lv_nmos w=4u l=1u
 xhdr vdd ib en ct rdy 0 vco_header
-bload ct 0 i = {i0:.6e}*pow(max(v(ct), 0)/{v0:.6f}, {k:.6f})
+{load_line(i0, v0, g)}
 .tran 1n {tstop:.4e} 0 {EN_STEP}
 .control
 run
@@ -162,9 +170,9 @@ wrdata {wd}/header_enable.txt v(ct) v(rdy)
 """
 
 
-def enable_run(wd, header, netlist, vdd, i0, v0, k):
+def enable_run(wd, header, netlist, vdd, i0, v0, g):
     tstop = T_EN + T_EN_RUN
-    spice.run(deck_enable(header, netlist, wd, i0, v0, k), wd, "header_enable")
+    spice.run(deck_enable(header, netlist, wd, i0, v0, g), wd, "header_enable")
     try:
         w = read_wrdata(pathlib.Path(wd) / "header_enable.txt", tstop=tstop)
         t, ct, rdy = w.time, w["v(ct)"], w["v(rdy)"]
@@ -197,11 +205,10 @@ def header_figures(wd, header, netlist):
     phi = osc_run(wd, header, netlist, "header_osc_vdd_hi", dvdd=+DV)
     plo = osc_run(wd, header, netlist, "header_osc_vdd_lo", dvdd=-DV)
     kpush = (phi["f"] - plo["f"]) / (2 * DV)
-    # the core's load while it oscillates: i = I0 (v/v0)^k
+    # the core's load while it oscillates: I0 at v0, slope g
     v0, i0 = nom["vct"], nom["ict"]
     g = (hi["ict"] - lo["ict"]) / dvct
-    kexp = g * v0 / i0
-    log = spice.run(deck_noise(header, netlist, wd, i0, v0, kexp), wd, "header_noise")
+    log = spice.run(deck_noise(header, netlist, wd, i0, v0, g), wd, "header_noise")
     op = {}
     for line in log.splitlines():
         if line.startswith("OP "):
@@ -217,10 +224,10 @@ def header_figures(wd, header, netlist):
     if a.ndim != 2 or a[-1, 0] < 1e8 * (1 - 1e-6):
         raise spice.SimError("noise deck: the supply's AC response does not reach 100 MHz")
     h1m = float(np.exp(np.interp(np.log(1e6), np.log(a[:, 0]), np.log(a[:, 1]))))
-    i_load = i0 * (max(op["vct"], 0) / v0) ** kexp
+    i_load = max(i0 + g * (op["vct"] - v0), 0) * min(max(op["vct"], 0) / V_KNEE, 1)
     power_mw = vdd * (-op["idd"] - i_load) * 1e3
     pn = 20 * math.log10(abs(kvddo) * vn / (math.sqrt(2) * 1e6))
-    en = enable_run(wd, header, netlist, vdd, i0, v0, kexp)
+    en = enable_run(wd, header, netlist, vdd, i0, v0, g)
     if en["rdy_drops"]:
         raise spice.SimError(f"enable: rdy fell again after rising ({en['rdy_drops']} points)")
     return dict(vn_ct_nv_1m=vn * 1e9, kvddo_mhz_per_v=kvddo / 1e6, kpush_vdd_mhz_per_v=kpush / 1e6,
@@ -230,7 +237,7 @@ def header_figures(wd, header, netlist):
                 detail=dict(corner=c, f_nom_ghz=nom["f"] / 1e9, vct_nom=nom["vct"], ict_ma=nom["ict"] * 1e3,
                             osc_power_mw=vdd * nom["idd"] * 1e3, vdd_to_ct_1m=h1m,
                             kpush_1m_mhz_per_v=kvddo * h1m / 1e6, dvct_mv=dvct * 1e3, load_g_ms=g * 1e3,
-                            load_k=kexp, vn_op_vct=op["vct"], rdy_op=op["rdy"], enable=en,
+                            vn_op_vct=op["vct"], rdy_op=op["rdy"], enable=en,
                             osc_start_dip_mv=nom["dip"] * 1e3))
 
 
