@@ -17,6 +17,9 @@ Runs (each a transient from restart):
            at a static p), full drive; restart released at a phase not aligned to the input.
   mash   : a MASH-like sequence, p changing every div cycle over 6..14 (moduli 22..30, 22 included,
            with the largest steps 22 <-> 30), seeded, full drive.
+  late   : (by hand, --only late; not in the default set, which would pass 10 minutes a corner) the
+           mash sequence with p written ~2 ns after div (d_cosim delay 1.9 ns), the latest that
+           mmd_ctrl's contract allows (rtl/mmd_ctrl.sv: p settles within 2 ns of div).
   small  : moduli 16, 22, 31 (REPEAT each) at a small drive (VPK 0.45 V: drains 0.10 .. 1.00 V) and
            restart released at another phase.
 Printed: wrong_moduli (wrong periods in all runs, a missing div edge counted wrong), restart_cycles
@@ -25,7 +28,7 @@ small run), mmd_power_mw (supply power of the divider over whole div periods of 
 the bias line's 20 uA reference excluded), f_test_ghz. Exits non-zero when a simulation fails or a
 record stops short of its stop time.
 
-Usage: benches/mmd.py [--only static,mash,small]; corner from SIGNOFF_* or VIOQUAD_CORNER.
+Usage: benches/mmd.py [--only static,mash,small,late]; corner from SIGNOFF_* or VIOQUAD_CORNER.
 """
 import argparse
 import os
@@ -76,7 +79,7 @@ def build_vvp(wd):
         raise spice.SimError("iverilog: " + r.stderr[-300:])
 
 
-def deck(wd, name, table, vpk, t_rel, tstop):
+def deck(wd, name, table, vpk, t_rel, tstop, wdelay=10e-12):
     (wd / "pseq.hex").write_text("".join(f"{v:x}\n" for v in table))
     return f"""* mmd bench, run {name}: {F_TEST/1e9:.3f} GHz, drains clip({VCM} +- {vpk} sin, 0, {VCLIP})
 .include {spice.header(wd)}
@@ -95,7 +98,7 @@ vrst restart 0 pwl(0 {{vdd}} {t_rel:.6e} {{vdd}} {t_rel + 50e-12:.6e} 0)
 aps_in [restart div] [ps_rst ps_div] ps_adc
 .model ps_adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
 aps [ps_rst ps_div] [ps_p3 ps_p2 ps_p1 ps_p0] ps_logic
-.model ps_logic d_cosim simulation="ivlng" sim_args=["mmd_pseq.vvp"] delay=10p
+.model ps_logic d_cosim simulation="ivlng" sim_args=["mmd_pseq.vvp"] delay={wdelay*1e12:.0f}p
 aps_b3 ps_p3 ps_q3 ps_buf
 aps_b2 ps_p2 ps_q2 ps_buf
 aps_b1 ps_p1 ps_q1 ps_buf
@@ -121,14 +124,14 @@ def edges(t, v, level, rising=True):
     return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
-def run(wd, name, table, vpk, t_rel):
+def run(wd, name, table, vpk, t_rel, wdelay=10e-12):
     c = spice.corner()
     T = 1.0 / F_TEST
     periods = [16 + v for v in table]
     # restart latency (< 40 input cycles), then one div cycle per table entry after the first, + margin
     tstop = t_rel + (40 + sum(periods[:-1]) + 8) * T
     t0 = time.time()
-    spice.run(deck(wd, name, table, vpk, t_rel, tstop), wd, f"mmd_{name}")
+    spice.run(deck(wd, name, table, vpk, t_rel, tstop, wdelay), wd, f"mmd_{name}")
     d = np.loadtxt(wd / f"{name}.dat")
     t, vdiv, idd, vrst = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
     if t[-1] < tstop * (1 - 1e-6):
@@ -180,6 +183,8 @@ def main():
         res["static"] = run(wd, "static", [0] + [p for p in range(16) for _ in range(REPEAT)] + [15], VPK_FULL, 4e-9 + 0.37 * T)
     if "mash" in todo:
         res["mash"] = run(wd, "mash", mash_like(), VPK_FULL, 4e-9 + 0.81 * T)
+    if "late" in todo:
+        res["late"] = run(wd, "late", mash_like(), VPK_FULL, 4e-9 + 0.81 * T, wdelay=1.9e-9)
     if "small" in todo:
         res["small"] = run(wd, "small", [0] + [p for p in (0, 6, 15) for _ in range(REPEAT)] + [15], VPK_SMALL, 4e-9 + 0.62 * T)
     wrong = 0

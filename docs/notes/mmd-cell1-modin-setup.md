@@ -9,5 +9,7 @@
 - **Fix:** each cell's out is A (an inverter on ab): the next cell clocks on A rising, so modin moves just
   after A rises and is read two clock periods later, at the edge where A rises again (as the CML cell
   already does with the converter following A). The restart state moved with it (clocks held high).
-- **Run that shows the fix:** same bench at ss_hot: 16, 22, 31 all right (0 wrong), then the full bench
-  at every corner (benches/mmd.py; figures in the report of release 0.2's mmd work).
+- **Run that shows the fix:** same bench at ss_hot: 16, 22, 31 all right (0 wrong); then the whole
+  bench (`benches/mmd.py`: every modulus 16..31, a MASH-like sequence, the small drive) at 4.85 GHz,
+  wrong_moduli = 0 at ss_hot, tt and ff_cold (build/mmd/bench_<corner>, 2026-12-21), and the MASH-like
+  sequence with p written 2 ns after div at ss_hot (`--only late`, build/mmd/late_ss_hot): 0 wrong.
