@@ -31,9 +31,12 @@ cal_gain (worst less best: 4.0, 1.8, 2.1 dB) is scatter too. Largest voltage bet
 gates, s, ct, ground): 1.25 V tt, 1.14 V ss_hot, 1.30 V ff_cold (gate to ground). Run times are on a
 machine shared with seven other benches.
 
-Also for design 5: start-up on ss silicon at 1.14 V and -40 C (R-2), DM 0, 4, ..., 28, 31 at vtune 0.3
-and 0.9 V, CM 16: every point starts, smallest swing 0.70 V, within 3 ns (benches/startup.py,
-build/core/su_ss_m40). The first core died there in DM 0, 16 and 31 (R-2).
+Start-up of design 5 (benches/startup.py: DM 0, 4, ..., 28, 31 at vtune 0.3 and 0.9 V, CM 16, from a
+20 fC kick, 30 ns): every point starts at every run. Smallest steady differential amplitude and longest
+time to 90 %: ss silicon, 1.14 V, -40 C (R-2's failing case) 0.70 V, 3 ns (build/core/su_ss_m40); tt
+0.71 V, 3 ns (su_tt); ff_cold 0.90 V, 2.5 ns (su_ff_cold); ss_hot 0.48 V at DM 31, 4.5 ns (su_ss_hot).
+The first core died on ss at -40 C in DM 0, 16 and 31 (R-2). Not run: ss at 27 C, ff at 125 C, all 32
+bands.
 
 ## What failed
 Only half of the acceptance: A_H2 has an interior peak (tt, design 5), but the 1 MHz phase noise is flat
