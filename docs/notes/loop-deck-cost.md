@@ -14,16 +14,16 @@ the oscillator's drains) in the same run folder; the front end's stages behind i
 
 PSP devices by block (kit standard cells counted by their transistors), counted on the decks:
 
-| block | release 0.1 deck | loop deck today | with the block budgets |
-|---|---|---|---|
-| bias | 20 | 20 | 20 |
-| PFD (kit flip-flops) | 74 | 74 | <= 40 (pump helper) |
-| pump | 31 | 31 | 31 |
-| oscillator (core, varactor, header) | 32 | 32 | 32 |
-| MMD | 107 | 107 (release-0.1 divider in the restart stand-in) | <= 70 (mmd helper) |
-| /2 and lane buffers | 110 (16 c2c) | 38 (lane 0) | 38 |
-| calibration front end | 45 | 2 (cal_buf) | 2 |
-| **total** | **419** | **304** | **<= 233** |
+| block | release 0.1 deck (42b70f0) | loop deck, release-0.1 blocks (t100_a) | loop deck, 71549d5 + the mmd helper's working tree (run4) | with the block budgets |
+|---|---|---|---|---|
+| bias | 20 | 20 | 20 | 20 |
+| PFD | 74 (kit flip-flops) | 74 | 33 (own flops) | <= 40 |
+| pump | 31 | 31 | 31 | 31 |
+| oscillator (core, varactor, header, gate bias) | 32 | 32 | 78 | 32 in the plan |
+| MMD | 107 | 107 (restart stand-in) | 136 (with restart) | <= 70 |
+| /2 and lane buffers | 110 (16 c2c) | 38 (lane 0) | 38 | 38 |
+| calibration front end | 45 | 2 (cal_buf) | 2 | 2 |
+| **total** | **419** | **304** | **338** | **~ 233** |
 
 ## Cost of a simulated nanosecond (`vioquad.py time100`, 100 ns, band 16, from the operating point)
 
@@ -31,11 +31,16 @@ PSP devices by block (kit standard cells counted by their transistors), counted 
 |---|---|---|---|---|---|
 | release 0.1 whole deck (commit 42b70f0) | build/loop/before_time100 | 554.1 s | 5.54 | 22 895 | 78 794 (README's) |
 | loop deck, release-0.1 MMD and PFD | build/loop/t100_a | 412.8 s | 4.13 | 23 109 | 78 504 |
+| loop deck, 71549d5 + mmd working tree, band 16 (00:30-00:35, load ~8) | build/loop/run4_t100 | 305.4 s | 3.05 | 20 810 | 69 564 |
+| release 0.1 whole deck again (00:35-00:44, load ~8) | build/loop/before_time100b | 532.8 s | 5.33 | 22 895 | 81 298 |
 
-The two ran side by side (2026-12-20 23:35-23:44). Time points and iterations are the same: the
-step stays pinned at 5 ps and the cost follows the device count (304/419 = 0.73; measured 0.75).
-With the PFD and MMD at their budgets (233 devices) the same load gives about 3.2 s/ns, and a
-quiet machine (release 0.1 measured 3.1 s/ns for 419 devices) about 1.7 s/ns (computed, not run).
+The first two ran side by side (2026-12-20 23:35-23:44, load ~11). Time points and iterations are
+the same: the step stays pinned at 5 ps and the cost follows the device count (304/419 = 0.73;
+measured 0.75). At the same load (~8), the deck of today costs 3.05 s/ns against 5.33 for the
+release 0.1 deck: 0.57 of it, with 338 devices (the new core and header and the divider with restart
+grew; the new PFD and the lane-0 /2 shrank), and fewer iterations (the new core settles smoothly).
+With the MMD and the oscillator at the plan's budgets (~233 devices) the same load would give
+about 2.1 s/ns (computed from the device count, not run).
 
 ## The bench's own parts (tt, build/loop/run3_tt)
 Band search: five 30 ns runs of the oscillator alone, 123 s; the lane-load run (20 ns, oscillator,

@@ -14,6 +14,10 @@
   (build/loop/run1_tt, precheck). run3 (frozen just after a div edge, armed after 5 ns) froze the
   chain with div half-risen and gave K = 18: the first div edge 1.86 ns before the reference's
   (build/loop/run3_tt/precheck.txt, tt, 2026-12-21).
+  With the mmd helper's divider with restart (its working tree of 2026-12-21 00:22, not yet
+  committed; build/loop/run4_tt, tt, band 16 at 4.0622 GHz): the first div edge came 4.27 ns after
+  the release, K = 17.3 input cycles, then 6.408 and 6.410 ns periods (it divides by 26); the PFD's
+  first reading is -2.04 ns (div early), a third of a reference cycle.
 - **Cause:** the release is phase-aligned by the divider's latency, not by the deck. A restart that
   starts the count (the chain's state just after a div edge) gives K = N - (a fraction of a cycle).
 - **Fix, for the mmd helper and the lead:** the mmd bench prints restart_cycles (K). With K = N +- 1
