@@ -46,7 +46,7 @@ F0 = 4.0625e9               # integer mode, N = 26
 VCM_DC = 0.50               # drains' DC (the centre tap's vddo)
 VDM_PK = 0.675              # each drain's fundamental amplitude (1.35 V peak-to-peak differential)
 T_EN = 2e-9                 # enable edge
-T_FIRST = 100e-9            # first amplitude: settling after enable
+T_FIRST = 80e-9             # first amplitude: settling after enable
 T_HOLD = 55e-9              # each further amplitude; vpd read over the last T_READ
 T_READ = 5e-9
 T_SETTLE = 50e-9            # the architecture's settling limit, read against LSB/4
@@ -194,6 +194,34 @@ def vpd_response(wd, header, netlist, a_h2_list, gain=None, vdd=None, name="vpd"
     return (out, err) if detail else out
 
 
+def pga_transfer(wd, header, netlist, vdd=None):
+    """cal_pga's DC transfer vpd(vpk) for gain codes 0..3: {gain: (vpk array, vpd array)}."""
+    v = _vdd(vdd)
+    out = {}
+    for g in range(4):
+        g1, g0 = _gain_bits(g)
+        body = (f"Ven en 0 {v}\nIib vdd ib 20u\nXd ib ib 0 0 sg13_lv_nmos w=4u l=1u\n"
+                f"Eg1 g1 0 vdd 0 {g1}\nEg0 g0 0 vdd 0 {g0}\nVpk vpk 0 0.3\n"
+                "X1 vpk en g1 g0 vpd ib vdd 0 cal_pga\n.control\ndc Vpk 0.1 0.8 0.005\n"
+                f"set wr_singlescale\noption numdgt=8\nwrdata pga{g}.dat v(vpd)\n.endc")
+        spice.run(_deck(f"cal_pga DC transfer, gain {g}", header, netlist, body, v), wd, f"pga{g}")
+        d = np.loadtxt(pathlib.Path(wd) / f"pga{g}.dat")
+        out[g] = (d[:, 0], d[:, 1])
+    return out
+
+
+def auto_gain(wd, header, netlist, a_h2, levels, vdd=None):
+    """The gain the logic would pick before the sweep for a drain CM amplitude A_H2 at CM code 16:
+    vpk from one short transient (it does not depend on the gain), vpd per gain from cal_pga's DC
+    transfer, then pick_gain. Returns (gain, {gain: vpd})."""
+    t, _, win = vpd_record(wd, header, netlist, [a_h2], 3, vdd, "pick")
+    d = np.loadtxt(pathlib.Path(wd) / "pick.dat")
+    vpk = _window_mean(d[:, 0], d[:, 2], win[0][1] - T_READ, win[0][1])
+    tr = pga_transfer(wd, header, netlist, vdd)
+    vpd = {g: float(np.interp(vpk, *tr[g])) for g in range(4)}
+    return pick_gain(vpd, levels), vpd
+
+
 # ------------------------------------------------------------------------------------ the logic
 def pick_gain(vpd16_by_gain, levels, pick_level=PICK_LEVEL):
     """The gain chosen before the sweep: the highest gain code whose vpd at CM code 16 lies below
@@ -308,7 +336,7 @@ def comp_noise(wd, header, netlist, vin, vdd=None, gamma=1.0):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--a-h2", type=float, default=60.0, help="the drains' CM 2*f0 amplitude, mV")
-    ap.add_argument("--gain", type=int, default=3, help="cal_pga gain code 0..3")
+    ap.add_argument("--gain", default="auto", help="cal_pga gain code 0..3, or auto (pick_gain at A_H2)")
     args = ap.parse_args(argv)
     c = spice.corner()
     wd = spice.workdir(f"build/calfe/{c['name']}")
@@ -329,10 +357,16 @@ def main(argv=None):
     out("dac_monotonic", float(np.all(step > 0)), "{:.0f}")
 
     a = args.a_h2 * 1e-3
+    if args.gain == "auto":
+        gain, vpd_g = auto_gain(wd, header, netlist, a, lv)
+        for g in range(4):
+            out(f"pick_vpd_gain{g}_mv", vpd_g[g] * 1e3)
+    else:
+        gain = int(args.gain)
     amps = [0.0, 0.9 * a, 1.1 * a, a, a]
-    (v0, v09, v11, va, va_hi), err = vpd_response(wd, header, netlist, amps, gain=args.gain,
+    (v0, v09, v11, va, va_hi), err = vpd_response(wd, header, netlist, amps, gain=gain,
                                                     detail=True, vdd_step=DVDD)
-    out("gain_code", args.gain, "{:.0f}")
+    out("gain_code", gain, "{:.0f}")
     out("a_h2_mv", args.a_h2)
     out("vpd_idle_mv", v0 * 1e3)
     out("vpd_mv", va * 1e3)
