@@ -4,8 +4,9 @@
 * PMOS pass device, whose gate carries the loop's dominant pole.  The core runs current-limited near a sine
 * (docs/notes/vco-sine-regime.md): its drains peak at ~2.4-2.9 vddo, so vddo stays at 0.43 vdd
 * (docs/notes/vco-varactor-window.md, vco-ffcold-stress.md).
-* Noise on ct at 1 MHz is the OTA's input noise (the loop's gain there is ~40): thermal and flicker of the
-* pair, its gate current, the mirror (benches/header.py; docs/notes/vco-header-noise.md).
+* Noise on ct at 1 MHz is the OTA's input noise (the loop holds ct there): thermal and flicker of the
+* pair, its gate current, the mirror: 1.7-2.8 nV/rtHz over the corners, 2.6 nV at ff, 125 C
+* (benches/header.py; docs/notes/vco-header-noise.md).
 * Enable (design review R-4, RP-1): en low holds the pass gate at vdd (ct at 0 V), the OTA, clamp, timer
 * and comparator off, and the filter at 0 V.  At en a ~3 us timer ties the filter to the divider through
 * 1 kohm (tau ~0.4 us with the divider: a soft start that the loop follows, so the core starts at a low
@@ -64,8 +65,9 @@ XPP ct gp vdd vdd sg13_lv_pmos w=320u l=0.13u ng=64
 * it to vdd.
 XCG vdd gp vdd vdd sg13_lv_pmos w=10u l=10u m=80
 XPG gp en vdd vdd sg13_lv_pmos w=2u l=0.13u
-* decap 60 pF (200x200 um MIM): the CM return at 2 f0 (0.3 ohm at 8 GHz) and the output pole; 40 pF let
-* the start-from-DC spike (clamp, below) take the drains to 1.634 V at ff, 125 C, 60 pF to 1.615 V.
+* decap 60 pF (200x200 um MIM): the CM return at 2 f0 (0.3 ohm at 8 GHz) and the output pole; with the
+* first core 40 pF let the start-from-DC spike (clamp, below) take the drains to 1.634 V at ff, 125 C,
+* 60 pF to 1.615 V.
 XCD ct vss cap_cmim w=200u l=200u
 *
 * --- timer: 1.25 uA (PMOS 1/16 of the 20 uA diode) into 6.3 pF up to the inverter's ~0.6 V: ~3 us, ~7 tau
@@ -80,17 +82,18 @@ XAPC pc en early vdd vss sg13g2_and2_1
 XIPC pcb pc vdd vss sg13g2_inv_1
 *
 * --- clamp: a core started from its DC point at full vddo (a bench's operating point, not the soft start)
-* drops its current as it starts to oscillate (21 -> 13 mA at ff, 125 C) within ~2 ns, faster than the
-* loop's 100 pF gate can follow: ct rose 147 mV and the drains to 1.84 V without a clamp.  A fast PMOS pair
-* (0.2 mA) compares ct with vhi; its output sg drives an NMOS shunt that sinks the excess.  sg rests at
-* 0.26-0.40 V (the shunt just off); a 2:1 mirror that held sg at 0.1 V was 2 ns slower (drains 1.78 V).
-* The resting shunt adds noise at hot corners: at ff, 125 C the clamp's pair gave 1.5 of 3.2 nV/rtHz on
-* ct (a design run with a 2400u pair); the bench gives 3.3 nV there, 1.6-2.6 nV at the three corners.
+* may drop its current faster than the loop's 100 pF gate can follow.  The first core (gates on the drains,
+* 21 -> 13 mA at ff, 125 C) took ct up 147 mV and the drains to 1.84 V without a clamp
+* (docs/notes/vco-header-start-spike.md); the tail-biased core draws about the same current before and
+* after it starts (ct +20-33 mV, drains <= 1.23 V at every corner).  A PMOS pair (0.2 mA) compares ct with
+* vhi; its 2:1 mirror holds sg at 0.07-0.10 V (the shunt off, no noise) until ct passes vhi.  The 1:1
+* mirror, whose sg rested at 0.26-0.40 V, clamped 2 ns sooner but its half-on shunt put 3.8 nV/rtHz on ct
+* at ff, 125 C (2.6 nV with the 2:1 mirror).
 XQT qtail pd0 vdd vdd sg13_lv_pmos w=8u l=1u m=10
 XQ1 q1 ct qtail vdd sg13_lv_pmos w=5u l=0.13u
 XQ2 sg vhi qtail vdd sg13_lv_pmos w=5u l=0.13u
 XQN1 q1 q1 vss vss sg13_lv_nmos w=2u l=0.26u
-XQN2 sg q1 vss vss sg13_lv_nmos w=2u l=0.26u
+XQN2 sg q1 vss vss sg13_lv_nmos w=4u l=0.26u
 * shunt: 40 um sinks ~15 mA at Vgs 0.9 V
 XSH ct sg vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 *

@@ -1,4 +1,20 @@
-# vco header: noise on ct at 1 MHz above the third of the oscillator's own
+# vco header: noise on ct at 1 MHz against the third of the oscillator's own
+
+- **Since (2026-12-21):** on the tail-biased core of commit ccae18c (gate and tail bias from vco_gbias)
+  the oscillator moves far less with vddo, and the same header noise costs far less phase noise
+  (`benches/header.py` on HEAD's core, gate bias, varactor and coil, build/header/new_*):
+
+  | corner | vn on ct, nV/√Hz | kvddo, MHz/V | kpush (DC), MHz/V | pn_hdr at 1 MHz, dBc/Hz |
+  |---|---|---|---|---|
+  | tt | 2.02 | −98 | −77 | −137.1 |
+  | ss_hot | 2.82 | +44 | −48 | −141.1 |
+  | ff_cold | 1.68 | −539 | −271 | −123.9 |
+  | ff silicon, 125 °C (clamp 1:1) | 3.79 | −675 | −323 | −114.9 |
+
+  At ff, 125 °C the clamp's half-on shunt added its pair's noise; with the clamp's 2:1 mirror (shunt
+  off) the same deck gives 2.57 nV/√Hz (build/header/dev, the load 11.15 mA at 0.549 V), about
+  −118 dBc/Hz with −675 MHz/V: that corner alone stays above −120. The rest of this note is the
+  first core (gates on the drains, commit 4a257f0), where the target was missed everywhere.
 
 - **Target** (design review R-3; architecture, `vco_header`): the header's phase noise at 1 MHz at most
   a third of the oscillator's own (about −115 to −120 dBc/Hz), so −120 to −125 dBc/Hz; with the core's
