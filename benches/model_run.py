@@ -1,0 +1,310 @@
+#!/usr/bin/env python3
+"""The `model` bench: every block measured at the corner, the calibration run on the transistor sweep,
+and the sampled loop model on the measured figures (architecture, "Verification"; issue item 5).
+
+    run(wd, header, netlist) -> dict     figures (below) and `detail`; writes WD/model.json
+    main()                               prints `name = number`; exits 1 when a run or a reader fails
+
+Parts, in order (each timed; one ngspice process at a time, but for the F2 sweep's pass 2, which runs
+its kicked and reference transients side by side, as benches/f2sweep.py does):
+ 1. bands  : the oscillator (tuning bench's deck) at vmid = vdd/2, every band, CM 16: f(band) at vmid,
+             the band step to the neighbours, the bands in use (within half a step of 4.00-4.15 GHz) and
+             the band nearest 4.0625 GHz (DM_F2), where the F2 sweep runs.
+ 2. f2     : benches/f2sweep.py cm_sweep at DM_F2, codes 0..31, f0 held by vtune: A_H2, L(1 MHz), power
+             and f0 per CM code.
+ 3. kvco   : the bands in use at the tuning bench's seven vtune points (CM 16), and the temperature drift
+             (tuning.drift_hz_per_k). The control window is the tuning bench's (architecture, "Loop"):
+             vmid +- max over the bands in use of (half a band step + CM pull + drift) / Kvco(vmid); the
+             CM pull is the F2 sweep's pass 1 (all 32 codes at vtune 0.6 V, band DM_F2) instead of the
+             tuning bench's nine fully swept bands. Kvco set: every 0.1 V segment of a band in use that
+             overlaps the window. This is lighter than run_tuning (no CM-code and stress points, no
+             power-up, no feed pole, no F_CM scan), not another method.
+ 4. pump   : benches/pump.py measure_pump (Icp, filter values, the charge-versus-timing curves at three
+             vctrl, reference spur) and run_dc again (Icp at the seven vctrl points: Icp inside the window
+             is the BW/PM set's pump gain).
+ 5. pnoise : the pump's output current noise at 1 MHz (.noise, vctrl held at vmid) idle (bleed only),
+             UP on, DN on, both on; averaged over a locked reference cycle:
+                 i_n^2 = S_idle + (S_one - S_idle) |t_lock| / T_ref + (S_both - S_idle) t_reset / T_ref
+             (S_one: UP's state when t_lock > 0, the divider late, else DN's; t_reset: the pump bench's
+             reset_ps). White at the 1 MHz density (flicker below 1 MHz is not counted).
+ 6. header : benches/header.py header_figures: the header's L(1 MHz) through kvddo.
+ 7. cal    : benches/calfe.py: the DAC's 64 levels; the gain the logic picks at CM 16 (auto_gain, on the
+             sweep's A_H2 at code 16); vpd at N_VPD amplitudes evenly over the sweep's A_H2 range in one
+             transient; vpd per code by linear interpolation in A_H2 (the front end's response is smooth
+             and monotonic over a range of ~10 %; 32 holds of 55 ns would cost ~5x more); then
+             rtl/cm_cal.sv in Icarus against that table: the kept code.
+             cal_loss_db = L(1 MHz)[kept] - min L(1 MHz); cal_gain_db = max L(1 MHz) - L(1 MHz)[kept].
+ 8. model  : benches/model_bench.py run_model on the figures above at the kept code: BW and PM over
+             (Icp in the window) x (Kvco set) x ratios, jitter 10 kHz-40 MHz by source at the worst ratio
+             and pump curve, FOM with the header and feed, fractional spur.
+
+Not measured by any bench: the dividers' phase-noise floor. The jitter here is the specification's
+(simulated oscillator and pump noise, MASH included); the divider term is excluded (its floor passed as
+DIV_EXCLUDED_DBC, i.e. nothing) and the JSON says so.
+
+Printed: bw_min_mhz bw_max_mhz pm_min_deg jitter_ps fom_db cal_loss_db cal_gain_db frac_spur_dbc, and
+icp_ua kvco_min_mhz_v kvco_max_mhz_v pn1m_best_dbc kept_code best_code pn_hdr_1m_dbc run_s, and the
+parts' times t_<part>_s.
+
+By hand: VIOQUAD_CORNER=tt .venv/bin/python benches/model_run.py   (folder build/model/run_<corner>)
+"""
+import json
+import math
+import pathlib
+import sys
+import time
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT))
+import spice  # noqa: E402
+import tuning  # noqa: E402
+import f2sweep  # noqa: E402
+import pump  # noqa: E402
+import header as hdr  # noqa: E402
+import calfe  # noqa: E402
+import model_bench  # noqa: E402
+
+F_TARGET = 4.0625e9              # integer mode, N = 26
+N_VPD = 6                        # front-end amplitudes over the sweep's A_H2 range
+DIV_EXCLUDED_DBC = -300.0        # the dividers' floor: not measured, excluded (see the docstring)
+F_NOISE = 1e6                    # pump noise density read here
+
+
+def cells():
+    """Every leaf the parts use (by hand; under signoff $SIGNOFF_NETLIST holds them all)."""
+    out = []
+    for c in pump.CELLS + f2sweep.leaves() + hdr.LEAVES + calfe.CELLS:
+        if c not in out:
+            out.append(c)
+    return out
+
+
+# ------------------------------------------------------------------ 1, 3: bands and Kvco (tuning deck)
+def osc_points(wd, header, netlist, pts_in, name):
+    """f at each (vt, dm, cm=16) of PTS_IN in one transient of the tuning bench's deck."""
+    pts, t, prev = [], tuning.T_START, 0.3
+    for i, (vt, dm) in enumerate(pts_in):
+        if vt != prev:
+            t += tuning.T_VT
+            prev = vt
+        p = dict(vt=vt, dm=dm, cm=16, settle=tuning.T_BAND, tsw=t)
+        p["t0"] = t + p["settle"]
+        p["t1"] = p["t0"] + tuning.T_MEAS
+        t = p["t1"]
+        pts.append(p)
+    deck, _ = tuning.deck_sweep(header, netlist, pts, t, wd)
+    deck = deck.replace(f"{wd}/sweep_vd.txt", f"{wd}/{name}_vd.txt")
+    spice.run(deck, wd, name)
+    d = np.loadtxt(pathlib.Path(wd) / f"{name}_vd.txt")
+    if d[-1, 0] < t * (1 - 1e-6):
+        raise spice.SimError(f"{name}: record ends at {d[-1, 0]:.4g} s, before {t:.4g} s")
+    return tuning.frequencies(pathlib.Path(wd) / f"{name}_vd.txt", pts)
+
+
+def bands_at_vmid(wd, header, netlist, vmid):
+    f = osc_points(wd, header, netlist, [(vmid, d) for d in range(32)], "model_bands")
+    order = np.argsort(f)
+    step = {}
+    for k, d in enumerate(order):
+        step[int(d)] = max(abs(f[order[j]] - f[d]) for j in (k - 1, k + 1) if 0 <= j < 32)
+    use = [d for d in range(32) if tuning.F_LO - step[d] / 2 <= f[d] <= tuning.F_HI + step[d] / 2]
+    if not use:
+        raise spice.SimError("no band within half a step of 4.00-4.15 GHz at vmid")
+    return dict(f_hz=[float(x) for x in f], step_hz=step, use=use,
+                dm_f2=int(np.argmin(np.abs(f - F_TARGET))))
+
+
+def kvco_window(wd, header, netlist, bands, vmid, pull_hz, drift_hz):
+    use = bands["use"]
+    f = osc_points(wd, header, netlist, [(vt, d) for vt in tuning.VTS for d in use], "model_kvco")
+    curves = {d: [f[i * len(use) + k] / 1e9 for i in range(len(tuning.VTS))] for k, d in enumerate(use)}
+    half, kmid = 0.0, {}
+    for d in use:
+        seg = tuning.segment_kvco(curves[d])
+        kmid[d] = float(np.interp(vmid, [0.5 * (a + b) for a, b, _ in seg], [k for _, _, k in seg]))
+        if kmid[d] <= 0:
+            raise spice.SimError(f"band {d}: Kvco at vmid is not positive")
+        half = max(half, (bands["step_hz"][d] / 2 + pull_hz + abs(drift_hz)) / kmid[d])
+    w_lo, w_hi = vmid - half, vmid + half
+    ks = [k for d in use for a, b, k in tuning.segment_kvco(curves[d]) if b > w_lo + 1e-9 and a < w_hi - 1e-9]
+    if not ks or min(ks) <= 0:
+        raise spice.SimError("Kvco over the window: no segment, or one not positive")
+    return dict(curves_ghz=curves, kvco_hz_v=ks, window=(w_lo, w_hi), kvco_mid_hz_v=kmid)
+
+
+# ------------------------------------------------------------------ 5: pump noise
+def pump_noise(wd, header, netlist, vmid):
+    vdd = spice.corner()["vdd"]
+    states = dict(idle=(0, 0), up=(1, 0), dn=(0, 1), both=(1, 1))
+    ctl = []
+    for name, (u, d) in states.items():
+        ctl += [f"alter vup dc={u * vdd}", f"alter vupb dc={(1 - u) * vdd}",
+                f"alter vdn dc={d * vdd}", f"alter vdnb dc={(1 - d) * vdd}",
+                f"noise v(out) vdum lin 1 {F_NOISE:g} {F_NOISE:g}", "let s = onoise_spectrum",
+                f"echo PNOISE {name} $&s", "setplot const"]
+    deck = (f"* model bench: pump output current noise at {F_NOISE:g} Hz, vctrl held at {vmid} V\n"
+            f".include {header}\n.include {netlist}\nvdd vdd 0 {vdd}\n{pump._ib()}{pump._pump(vdd)}"
+            f"vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
+            f"vc vctrl 0 {vmid}\nhm out 0 vc 1\nrl out 0 1meg\nvdum dum 0 0 ac 1\nrdum dum 0 1k\n"
+            ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
+    log = spice.run(deck, wd, "model_pump_noise")
+    s = {}
+    for line in log.splitlines():
+        f = line.split()
+        if f[:1] == ["PNOISE"] and len(f) == 3:
+            s[f[1]] = float(f[2]) ** 2
+    if set(s) != set(states):
+        raise spice.SimError(f"pump noise: states read {sorted(s)}, four wanted")
+    return s
+
+
+# ------------------------------------------------------------------ the bench
+def run(wd, header, netlist):
+    wd = pathlib.Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    c = spice.corner()
+    vmid = float(c["vdd"]) / 2
+    t_all = time.time()
+    times = {}
+
+    def part(name, fn, *a):
+        sub = wd / name
+        sub.mkdir(exist_ok=True)
+        t0 = time.time()
+        r = fn(sub, *a)
+        times[name] = time.time() - t0
+        print(f"# {name}: {times[name]:.0f} s", file=sys.stderr, flush=True)
+        return r
+
+    bands = part("bands", lambda w: bands_at_vmid(w, header, netlist, vmid))
+    dm = bands["dm_f2"]
+    f2 = part("f2", lambda w: f2sweep.cm_sweep(w, header, netlist, dm, range(32)))
+    codes = list(f2["codes"])
+    pn = np.array(f2["pn1m_dbc"])
+    f1 = np.array(f2["f_pass1_hz"])
+    pull_hz = float(np.max(np.abs(f1 - f1[codes.index(16)])))
+
+    def kv(w):
+        drift = tuning.drift_hz_per_k(w, header, netlist, dm, vmid) * tuning.DRIFT_K
+        r = kvco_window(w, header, netlist, bands, vmid, pull_hz, drift)
+        r["drift_hz"] = drift
+        return r
+    kvw = part("kvco", kv)
+    w_lo, w_hi = kvw["window"]
+
+    def pm(w):
+        r = pump.measure_pump(w, header, netlist)
+        dc = pump.run_dc(w, header, netlist)
+        cj = json.loads((w / "pump_curve.json").read_text())
+        return r, dc, cj
+    pr, dc, cj = part("pump", pm)
+    icp_v = (np.asarray(dc["iup"]) + np.asarray(dc["idn"])) / 2
+    vin = np.asarray(dc["vctrl"])
+    grid = np.unique(np.clip(np.concatenate([[w_lo, w_hi], vin[(vin > w_lo) & (vin < w_hi)]]), vin[0], vin[-1]))
+    icp_set = [float(np.interp(v, vin, icp_v)) * 1e6 for v in grid]
+    curves = [dict(dt_ps=cj["dt_ps"], q_fc=q) for q in cj["charge_fc"].values()]
+
+    sn = part("pnoise", lambda w: pump_noise(w, header, netlist, vmid))
+    t_lock = abs(pr["t_lock_ps"]) * 1e-12
+    t_rst = pr["reset_ps"] * 1e-12
+    s_one = sn["up"] if pr["t_lock_ps"] > 0 else sn["dn"]
+    i_n2 = sn["idle"] + (s_one - sn["idle"]) * t_lock * pump.F_REF + (sn["both"] - sn["idle"]) * t_rst * pump.F_REF
+    if not i_n2 > 0:
+        raise spice.SimError(f"pump noise average {i_n2:.3g} A^2/Hz is not positive")
+
+    hf = part("header", lambda w: hdr.header_figures(w, header, netlist))
+
+    a_h2 = np.array(f2["a_h2_mv"]) * 1e-3
+
+    def cal(w):
+        levels = calfe.dac_levels(w, header, netlist)
+        gain, vpd_g = calfe.auto_gain(w, header, netlist, float(a_h2[codes.index(16)]), levels)
+        amps = np.linspace(a_h2.min(), a_h2.max(), N_VPD)
+        vpd = np.array(calfe.vpd_response(w, header, netlist, list(amps), gain=gain))
+        vpd_codes = np.interp(a_h2, amps, vpd)
+        r = calfe.run_cm_cal(vpd_codes, levels, 0.0, w / "cmcal")
+        return dict(levels=levels, gain=gain, vpd_by_gain_v=vpd_g, amps_v=list(amps), vpd_v=list(vpd),
+                    vpd_codes_v=list(vpd_codes), cal=r, vpd_monotonic=bool(np.all(np.diff(vpd) > 0)))
+    cr = part("cal", cal)
+    kept = int(cr["cal"]["code"])
+    ik = codes.index(kept)
+    cal_loss = float(pn[ik] - pn.min())
+    cal_gain = float(pn.max() - pn[ik])
+
+    params = dict(
+        icp_ua=pr["icp_ua"], icp_ua_set=icp_set, pump_curves=curves,
+        r1_ohm=pr["r1_kohm"] * 1e3, c1_pf=pr["c1_pf"], c2_pf=pr["c2_pf"], r3_ohm=pr["r3_kohm"] * 1e3,
+        c3_pf=pr["c3_pf"], r_feed_ohm=pr["feed_kohm"] * 1e3,
+        kvco_mhz_v=[k / 1e6 for k in kvw["kvco_hz_v"]], kvco_nom_mhz_v=kvw["kvco_mid_hz_v"][dm] / 1e6
+        if dm in kvw["kvco_mid_hz_v"] else float(np.median(kvw["kvco_hz_v"])) / 1e6,
+        ratios=list(model_bench.SPEC_RATIOS), f_ref_hz=pump.F_REF, temp_c=float(c["temp"]),
+        i_n_pa_rthz=math.sqrt(i_n2) * 1e12, pn1m_dbc=float(pn[ik]), pn_hdr_1m_dbc=hf["pn_hdr_1m_dbc"],
+        div_floor_dbc=DIV_EXCLUDED_DBC, f0_hz=float(f2["f0_hz"][ik]), osc_power_mw=float(f2["power_mw"][ik]),
+        cal_loss_db=cal_loss, cal_gain_db=cal_gain, t_q_ps=max(pr["t_lock_ps"], 0.0))
+    t0 = time.time()
+    res = model_bench.run_model(params)
+    times["model"] = time.time() - t0
+    times["all"] = time.time() - t_all
+
+    out = {k: res[k] for k in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps", "fom_db",
+                               "cal_loss_db", "cal_gain_db", "frac_spur_dbc")}
+    out.update(icp_ua=pr["icp_ua"], kvco_min_mhz_v=min(kvw["kvco_hz_v"]) / 1e6,
+               kvco_max_mhz_v=max(kvw["kvco_hz_v"]) / 1e6, pn1m_best_dbc=float(pn.min()), kept_code=kept,
+               best_code=int(f2["best_code"]), pn_hdr_1m_dbc=hf["pn_hdr_1m_dbc"], run_s=times["all"])
+    out.update({f"t_{k}_s": v for k, v in times.items() if k != "all"})
+    detail = dict(
+        corner=c, date_utc=time.strftime("%Y-%m-%d %H:%M", time.gmtime()), folder=str(wd), params=params,
+        model=res["detail"], times_s=times,
+        bands=dict(vmid=vmid, f_vmid_ghz=[x / 1e9 for x in bands["f_hz"]], in_use=bands["use"], dm_f2=dm,
+                   step_mhz={d: bands["step_hz"][d] / 1e6 for d in bands["use"]}),
+        kvco=dict(window_v=[w_lo, w_hi], curves_ghz=kvw["curves_ghz"], pull_mhz=pull_hz / 1e6,
+                  drift_mhz=kvw["drift_hz"] / 1e6, kvco_mid_mhz_v={d: k / 1e6 for d, k in kvw["kvco_mid_hz_v"].items()}),
+        f2={k: f2[k] for k in ("codes", "vtune", "f0_hz", "a_h2_mv", "pn1m_dbc", "power_mw", "fom_db",
+                               "best_code", "peak_code", "kvco_hz_v", "f0_error_hz", "sim_s", "total_s")},
+        pump={k: v for k, v in pr.items()}, pump_icp_window_ua=icp_set,
+        pump_noise_a2_hz=sn, pump_i_n_pa_rthz=math.sqrt(i_n2) * 1e12,
+        header={k: v for k, v in hf.items() if k != "detail"},
+        cal=dict(gain=cr["gain"], vpd_by_gain_v=cr["vpd_by_gain_v"], amps_v=cr["amps_v"], vpd_v=cr["vpd_v"],
+                 vpd_codes_v=cr["vpd_codes_v"], vpd_monotonic=cr["vpd_monotonic"], result=cr["cal"],
+                 dac_levels_v=cr["levels"]),
+        not_measured=dict(div_floor="no bench measures the dividers' noise: excluded from the jitter "
+                                    f"(floor passed as {DIV_EXCLUDED_DBC} dBc/Hz)"))
+    (wd / "model.json").write_text(json.dumps(dict(figures=out, detail=detail), indent=1, default=_json) + "\n")
+    return dict(out, detail=detail)
+
+
+def _json(x):
+    if isinstance(x, (np.integer,)):
+        return int(x)
+    if isinstance(x, (np.floating,)):
+        return float(x)
+    if isinstance(x, np.ndarray):
+        return x.tolist()
+    if isinstance(x, tuple):
+        return list(x)
+    return str(x)
+
+
+def main():
+    wd = spice.workdir("build/model/run_" + spice.corner()["name"])
+    try:
+        r = run(wd, spice.header(wd), spice.netlist(wd, cells()))
+    except (spice.SimError, ValueError, OSError) as e:
+        (pathlib.Path(wd) / "model_error.txt").write_text(f"{type(e).__name__}: {e}\n")
+        print(f"model bench failed: {type(e).__name__}: {e}", file=sys.stderr)
+        return 1
+    for k, v in r.items():
+        if k != "detail":
+            print(f"{k} = {v:.6g}")
+    cal = r["detail"]["cal"]["result"]
+    print(f"cal_error = {int(cal['sat'] or cal['notrip'] or cal['lost'])}")
+    print(f"vpd_monotonic = {int(r['detail']['cal']['vpd_monotonic'])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
