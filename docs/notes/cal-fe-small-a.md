@@ -11,9 +11,10 @@
   | tt, 60 mV, 3 | 206 mV | 357 mV | 4.50 | 25.6 mV | 0.31 | build/calfe/tt (cli_tt60.out) |
   | ss_hot, 30 mV, 3 | 218 mV | 230 mV | 0.78 | 2.3 mV | 3.18 (missed) | build/calfe/ss_hot (cli_ss30.out) |
   | ff_cold, 113 mV, 1 | 212 mV | 405 mV | 2.28 | 26.4 mV | 0.33 | build/calfe/ff_cold (cli_ff113.out) |
+  | ff_cold, 113 mV, 2 (picked) | 205 mV | 570 mV | 4.31 | 49.8 mV | 0.17 | build/calfe/ff_cold (cli_ff113_auto.out) |
 
   The first cut gave K_PD 0.59 at 60 mV (review R-5). On a synthetic sweep (A_H2 peaking at code 20,
-  0.25 dB a code either side) the RTL's cm_cal kept code 20 at tt, 21 at ff_cold (113 mV) and 25 at ss_hot (30 mV).
+  0.25 dB a code either side) the RTL's cm_cal kept code 20 at tt, 21 at ff_cold (113 mV, gain 1; 20 at the picked gain 2) and 25 at ss_hot (30 mV).
 - **Cause:** peak_det's follower works in weak inversion: below about 2nUt (70 mV at its gate) the held
   peak rises as A^2/(4 nUt), so its slope falls with A. cal_buf's two stages give 1.73 (tt), 1.16
   (ss_hot) from the drains' CM to vb at 8.1 GHz (.ac, build/calfe/ac); the 2 fF on/off limit on the

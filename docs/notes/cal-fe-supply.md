@@ -9,6 +9,7 @@
   | tt, 60 mV, 3 | +12.2 mV | +6.0 mV | 0.78 (missed) | build/calfe/tt (cli_tt60.out) |
   | ss_hot, 30 mV, 3 | +2.3 mV | +4.1 mV | 0.24 | build/calfe/ss_hot (cli_ss30.out) |
   | ff_cold, 113 mV, 1 | +8.6 mV | +6.4 mV | 0.25 (at the limit) | build/calfe/ff_cold (cli_ff113.out) |
+  | ff_cold, 113 mV, 2 (picked by pick_gain) | +17.6 mV | +9.1 mV | 0.98 (missed) | build/calfe/ff_cold (cli_ff113_auto.out) |
 
   1/4 LSB at tt is therefore a supply change of about 6 mV during the 210 us sweep.
 - **Cause:** cal_buf's two stages carry (vdd - Vgs)/RL, 4.5 % more current for +20 mV; peak_det is
