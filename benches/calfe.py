@@ -4,10 +4,11 @@ The model bench imports this module; it hangs the front end on its oscillator de
 trip table from its CM-code sweep:
 
     calfe_lines(prefix, la, lb, en, vdd, gain=None, ib=None) -> SPICE lines (front end on the drains)
-    dac_levels(wd, header, netlist) -> 64 vdac levels (V), index = DAC code (one run of 64 .op)
+    dac_levels(wd, header, netlist) -> 64 vdac levels (V), index = DAC code (one DC sweep)
     vpd_response(wd, header, netlist, a_h2_list, gain=None, vdd=None) -> vpd (V) for each amplitude (V)
     pick_gain(vpd16_by_gain, levels) -> gain code: what the logic does before the sweep (below)
-    run_cm_cal(vpd_per_code, dac_levels, comp_offset_v=0) -> dict(code, dac, sat, notrip, lost, done)
+    auto_gain(wd, header, netlist, a_h2, levels) -> (gain, vpd by gain) for A_H2 at CM code 16
+    run_cm_cal(vpd_per_code, dac_levels, comp_offset_v=0) -> dict(code, dac, sat, notrip, lost)
 
 The signal: the drains' common mode (v(la)+v(lb))/2 carries A_H2*sin(2 w0 t) on top of the drains'
 differential swing (each drain VDM_PK*sin(w0 t), opposite phases) about VCM_DC; the front end sees the
@@ -21,10 +22,11 @@ DAC's level PICK_LEVEL (pick_gain below is that rule in Python).
 
 CLI (one corner, VIOQUAD_CORNER or signoff's variables; one ngspice run at a time, one thread):
 
-    .venv/bin/python benches/calfe.py [--a-h2 MV] [--gain G]
+    .venv/bin/python benches/calfe.py [--a-h2 MV] [--gain G or auto (default: picked as the logic does)]
 
 prints k_pd, vpd_idle_mv, dac_fs_v, dac_lsb_mv, comp_noise_mv, supply_sens_lsb and the figures behind
-them as `name = value`; exits non-zero when a simulation fails or a figure is missing.
+them as `name = value`; exits non-zero when a simulation fails or a figure is missing. Under signoff the
+cells' netlist must hold cal_pga (not yet in the configuration's cell list: see the lead's note).
 """
 import argparse
 import math

@@ -274,7 +274,7 @@ def chain(wd, start=47, n=8):
 
 
 def main(argv):
-    wd = spice.workdir("build/cal/check")
+    wd = spice.workdir("build/calfe/check")
     report("corner_" + spice.corner()["name"], 1, "{:.0f}")
     tests = {"detector": detector, "dac": dac, "comparator": comparator, "power": power,
              "cmload": cmload, "chain": chain}
