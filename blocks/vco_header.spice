@@ -63,7 +63,11 @@ XPP ct gp vdd vdd sg13_lv_pmos w=320u l=0.13u ng=64
 * 60 pF decap, ~110 MHz); the closed-loop |Z(ct)| peaks at 18-23 ohm (tt 21.8 ohm at 56 MHz), no higher
 * than the core's own load.  At high frequency the gate rides with vdd (supply rejection); en low pulls
 * it to vdd.
-XCG vdd gp vdd vdd sg13_lv_pmos w=10u l=10u m=80
+XCG vdd gcz vdd vdd sg13_lv_pmos w=10u l=10u m=80
+* zero: ~50 ohm in series with the gate capacitor, 1/(2 pi 50 ohm 100 pF) ~ 32 MHz.  A tail-biased core is
+* a current-source load (slope -1.1..+0.1 mS): ct is then a pure capacitor and, with the gate's pole, the
+* loop had no phase left (a 0.2 V limit cycle at ff, 125 C once the precharge opened).
+XRZ gp gcz vss rppd w=20u l=3.8u
 XPG gp en vdd vdd sg13_lv_pmos w=2u l=0.13u
 * decap 60 pF (200x200 um MIM): the CM return at 2 f0 (0.3 ohm at 8 GHz) and the output pole; with the
 * first core 40 pF let the start-from-DC spike (clamp, below) take the drains to 1.634 V at ff, 125 C,
