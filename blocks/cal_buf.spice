@@ -5,7 +5,8 @@
 * common mode (DC blocked, 2*f0 passed) reaches the gate of xm1.
 * Why two stages: peak_det is a square-law detector below ~2nUt (70 mV), so vpd's slope at a small A_H2
 * goes as the square of this block's gain (review R-5: K_PD 0.59 at 60 mV with one stage of gain 1.05).
-* Gain at 2*f0 from the drains' CM to vb (.ac, build/calfe/ac, 2026-12-21): 1.73 tt, 1.16 ss_hot
+* Gain at 2*f0 from the drains' CM to vb (benches/checks/cal_check.py cmload, build/calfe/check,
+* 2026-12-21): 1.73 tt, 1.16 ss_hot, 2.16 ff_cold; CM load change on/off 1.47, 1.28, 1.60 fF
 * (one stage with its 10 kOhm drain-to-gate bias gave 1.05 tt: that resistor shunted cm through the
 * Miller effect). Bias: a full-size replica (xmr, rr) sets vbias = the stages' own Vgs, fed to cm
 * through 100 kOhm (no feedback from vb), and stage 2's gate sits at v1 = the same Vgs, so the
