@@ -29,8 +29,10 @@ Runs (each one ngspice process, one thread; a failed run or reader raises):
     driven by a 4 GHz differential sine of the drains' measured mean and peak-to-peak, a behavioural
     oscillator f = N*f_ref + Kvco*(vtune - 0.6 V) (phase integrated on a capacitor) and a behavioural
     /N = 26 (a square from that phase). It starts at the locked state (filter at 0.6 V, the divider's
-    phase at the curve's lock offset) and runs 64 reference cycles; the ripple of vtune over the last
-    16 cycles, a linear drift removed, gives its f_ref component V1 (peak). ref_spur_dbc =
+    phase at the curve's lock offset, the PFD reset until 0.5 ns before the first reference edge) and
+    runs 64 reference cycles; the ripple of vtune over the last 16 cycles, a linear drift removed, gives
+    its f_ref component V1 (peak). The loop counts as locked when vtune's mean is within 20 mV of 0.6 V
+    and it drifts less than 5 mV over those cycles; else the bench fails. ref_spur_dbc =
     20 log10(Kvco * V1 / (2 f_ref)), narrow-band FM, from the locked loop.
  5. ac: the filter's R1, C1, C2, R3 and the varactor feed's series resistance, small signal (run_ac).
  Also (not rows): loop_bw_mhz and loop_pm_deg from python-control on those measured values with the
@@ -345,7 +347,10 @@ def run_loop(wd, header, netlist, kvco, drain_mean, drain_pp, t_lock, n_cycles=6
 .include {header}
 .include {netlist}
 vdd vdd 0 {vdd}
-{_ib()}{_pump(vdd)}{_pfd()}vref ref 0 pulse(0 {vdd} {t_ref0:.5e} {EDGE} {EDGE} {T_REF / 2 - EDGE:.5e} {T_REF:.5e})
+{_ib()}{_pump(vdd)}Xp ref div rst up upb dn dnb vdd 0 pfd
+* the PFD held in reset until 0.5 ns before the first reference edge: its operating point is a latch's
+vrst rst 0 pwl(0 {vdd} {t_ref0 - 0.5e-9:.5e} {vdd} {t_ref0 - 0.5e-9 + EDGE:.5e} 0)
+vref ref 0 pulse(0 {vdd} {t_ref0:.5e} {EDGE} {EDGE} {T_REF / 2 - EDGE:.5e} {T_REF:.5e})
 Xf vctrl vtune 0 lpf
 * the varactor block on vtune, its drains driven by the oscillator's measured mean and peak-to-peak at 4 GHz
 {var}
@@ -376,8 +381,14 @@ wrdata {wd}/loop.txt v(vtune) v(vctrl)
     vu = np.interp(tu, t, vt)
     vu = vu - np.polyval(np.polyfit(tu, vu, 1), tu)
     c1 = 2 * np.mean(vu * np.exp(-2j * np.pi * F_REF * tu))
-    return dict(v1=float(abs(c1)), vtune_mean=float(np.mean(np.interp(tu, t, vt))),
-                vtune_drift=float(np.interp(t1, t, vt) - np.interp(t0, t, vt)))
+    mean = float(np.mean(np.interp(tu, t, vt)))
+    drift = float(np.interp(t1, t, vt) - np.interp(t0, t, vt))
+    # locked: vtune where the oscillator gives N f_ref (0.6 V) within 20 mV, and still within 5 mV over
+    # the window; otherwise the ripple is an acquisition's, not a spur, and the bench fails
+    if abs(mean - v0) > 20e-3 or abs(drift) > 5e-3:
+        raise spice.SimError(f"loop: not locked (vtune mean {mean:.4f} V, drift {drift * 1e3:.1f} mV over "
+                             f"{n_meas} cycles)")
+    return dict(v1=float(abs(c1)), vtune_mean=mean, vtune_drift=drift)
 
 
 # ---------------------------------------------------------------- loop gain from the filter values

@@ -19,7 +19,7 @@
 * trim1 trim0: 00 is nominal (100 uA); 01 = +10 % (R_T0 parallel to R_V), 10 = -20 % (R_T1 parallel
 * to the divider's lower leg), 11 = -12 %; the bleed follows the trim.
 * hold high ties vctrl to vmid through a transmission gate (about 100 Ohm at 0.6 V).
-* PSP devices: A1 5, sources 2, replica 4, A3 11, steering 4, A2 10, bleed 1, hold 4, trim 2 = 43 (plus rppd
+* PSP devices: A1 5, reference and sources 3, replica 4, A3 11, steering 4, A2 10, bleed 1, hold 4, trim 2 = 44 (plus rppd
 * R_V and R_Z, rhigh R_T, R_B, R_T0, R_T1, MIM CI).
 .subckt cp up upb dn dnb ib trim1 trim0 hold vmid vctrl vdd vss
 * --- vref = 2/3*vdd (0.533*vdd with trim1): rhigh divider, a ratio only ---
