@@ -37,7 +37,26 @@ v4 is blocks/varactor.spice. The tuning bench's figures at the three corners wit
 and header are in the table below.
 
 ## Bench figures (benches/tuning.py, build/tuning/bench_<corner>, blocks as in the working tree at 00:15)
-(filled from the runs)
+| corner | fmin GHz | fmax GHz | overlap | cm_pull | Kvco min-max MHz/V (spread) | window V | feed pole MHz | F_CM shift LSB | stress V | run time |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.657 | 4.543 | 0.721 | 0.195 (band 1, missed) | 163-226 (1.38, missed) | 0.422-0.778 | 66.1 | 1.70 (missed) | 1.49 | 1352 s |
+| ss_hot | 3.550 | 4.427 | 0.619 | 0.151 | 176-239 (1.354, missed by 0.001) | 0.444-0.696 | 62.4 | 1.34 (missed) | 1.41 | 1533 s |
+| ff_cold | not run in full (the two full corners took 22-26 min each; deadline) | | | | | | | | | |
+
+ff_cold short run (build/tuning/v4new_ff_cold, blocks as in the working tree at 01:04, bands 14/17/20, 20 ns
+after each vtune step, 1.2 ns windows): segment Kvco 0.3..0.9 V band 17: 178 205 185 176 198 161; band 20:
+186 190 179 168 189 148 (band 14, above the range: 154 219 192 180 206 172); over 0.4-0.8 V 168-205 MHz/V
+(x1.22); largest varactor gate 1.49 V (slice C), drains' peak 1.19 V.
+
+tt window: vmid 0.60 V +- (half a band step 12.0-13.6 MHz + CM pull 17.5 MHz + drift 3.3 MHz over 40 K) /
+Kvco at vmid; bands in use 11-17.  Per band in use the segment Kvco over 0.4-0.8 V runs 177-226 MHz/V except
+band 16's 163 (0.5-0.6 V) beside 210 (0.6-0.7 V): its f at 0.6 V reads ~3 MHz low (the point follows a
+CM 31 -> 16 switch); band 17 at 0.3-0.4 V reads 219.  Above 0.8 V Kvco falls to 89-142 MHz/V.
+ss_hot window: vmid 0.57 V +- (half step 12.9-14.5 + pull 11.3 + drift 2.2 MHz) / Kvco; bands in use 7-13;
+the 0.5-0.6 V segment stands ~15 % above its neighbours in every band (219-239 against 176-206): the
+swing is smallest here, so the humps are narrowest.
+cm_pull: the spans are now 81-138 MHz (Kvco ~190 MHz/V over 0.6 V), so the CM bank's 17-26 MHz pull is
+0.195 of the span; a pull of <= 1/6 needs <= ~20 MHz at the top bands (the core's CM cells).
 
 ## What is left
 - The high-vtune side droops where the swing is small (ss_hot, and the new core's smaller swing): the hump
