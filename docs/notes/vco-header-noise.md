@@ -1,21 +1,21 @@
 # vco header: noise on ct at 1 MHz against the third of the oscillator's own
 
 - **Since (2026-12-21):** on the tail-biased core of commit ccae18c (gate and tail bias from vco_gbias)
-  the oscillator moves far less with vddo, and the same header noise costs far less phase noise
-  (`benches/header.py` on HEAD's core, gate bias, varactor and coil, build/header/new_*):
+  the oscillator moves far less with vddo, and the same header noise costs far less phase noise.
+  Final header (commit 3f7c64d: clamp's shunt off, 50 ohm zero on the pass gate's capacitor),
+  `benches/header.py` on HEAD's core, gate bias, varactor and coil (build/header/fin_*, 3-3.5 min a corner):
 
-  | corner | vn on ct, nV/√Hz | kvddo, MHz/V | kpush (DC), MHz/V | pn_hdr at 1 MHz, dBc/Hz |
-  |---|---|---|---|---|
-  | tt | 2.02 | −98 | −77 | −137.1 |
-  | ss_hot | 2.82 | +44 | −48 | −141.1 |
-  | ff_cold | 1.68 | −539 | −271 | −123.9 |
-  | ff silicon, 125 °C (clamp 1:1) | 3.79 | −675 | −323 | −114.9 |
+  | corner | vn on ct, nV/√Hz | kvddo, MHz/V | kpush DC / 1 MHz, MHz/V | pn_hdr 1 MHz, dBc/Hz | t_ready, µs | power, mW |
+  |---|---|---|---|---|---|---|
+  | tt | 2.02 | −92 | −76 / −11 | −137.6 | 2.40 | 1.74 |
+  | ss_hot | 2.81 | +37 | −48 / +5 | −142.6 | 2.74 | 1.55 |
+  | ff_cold | 1.62 | −543 | −271 / −71 | −124.1 | 2.00 | 2.00 |
+  | ff silicon, 125 °C | 2.57 | −669 | −325 / −95 | −118.3 | 2.10 | 2.06 |
 
-  At ff, 125 °C the clamp's half-on shunt added its pair's noise; with the clamp's 2:1 mirror (shunt
-  off) the same deck gives 2.57 nV/√Hz (build/header/dev, the load 11.15 mA at 0.549 V), about
-  −118 dBc/Hz with −675 MHz/V: that corner alone stays above −120. The rest of this note is the
-  first core (gates on the drains, commit 4a257f0), where the target was missed everywhere.
-
+  Only ff silicon at 125 °C stays above −120 dBc/Hz (the core's vddo sensitivity there). With a 1:1
+  clamp mirror (shunt half on) that corner gave 3.79 nV/√Hz, −114.9 dBc/Hz (build/header/new_ff125).
+  The rest of this note is the first core (gates on the drains, commit 4a257f0), where the target was
+  missed everywhere.
 - **Target** (design review R-3; architecture, `vco_header`): the header's phase noise at 1 MHz at most
   a third of the oscillator's own (about −115 to −120 dBc/Hz), so −120 to −125 dBc/Hz; with the core's
   −850 to −930 MHz/V on vddo that is 0.9–1.6 nV/√Hz on ct.

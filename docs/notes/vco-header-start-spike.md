@@ -1,11 +1,14 @@
 # vco header: ct spikes when the core starts from its DC point at full vddo (ff, 125 °C)
 
 - **Since (2026-12-21):** the tail-biased core of commit ccae18c draws about the same current before and
-  after it starts (slope on vddo −1.1 to +0.1 mS): starting from the operating point at band 16, ct
-  rises 31 mV (tt), 20 (ss_hot), 33 (ff_cold), 20 (ff, 125 °C) and the drains peak at 1.055, 0.852,
-  1.225, 1.035 V (`benches/header.py`, build/header/new_*). The clamp is kept as a guard with its shunt
-  off (2:1 mirror), so it adds no noise. What follows is the first core (commit 4a257f0).
-
+  after it starts (slope on vddo −1.1 to +0.5 mS): starting from the operating point at band 16, ct
+  rises 23 mV (tt), 15 (ss_hot), 29 (ff_cold), 24 (ff, 125 °C) and the drains peak at 1.041, 0.841,
+  1.214, 1.043 V (`benches/header.py`, final header, build/header/fin_*). The clamp is kept as a guard
+  with its shunt off (2:1 mirror), so it adds no noise. The tuning bench's vstress_v on that core with
+  this header was not run here (a run at ff, 125 °C was stopped for the loop fix below). That core is a
+  current-source load on ct, which left the regulator in a 0.2 V limit cycle at ff, 125 °C once the
+  precharge opened; a 50 ohm zero in the pass gate's capacitor fixed it (enable overshoot 0.02 mV).
+  What follows is the first core (commit 4a257f0).
 - **What failed:** the row osc_stress_hot on ff silicon at 125 °C: `vstress_v` 1.680 V (lb to ground)
   against 1.65 V (benches/tuning.py by hand on the core, varactor and coil of commit 4a257f0 with the new
   header, build/header/tun_ff125, 2026-12-21, 1401 s; release 0.1 gave 1.907 V). The peak is at 2.6 ns,
