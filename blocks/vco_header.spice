@@ -60,8 +60,9 @@ XPP ct gp vdd vdd sg13_lv_pmos w=320u l=0.13u ng=64
 * pass gate to vdd, ~100 pF of PMOS gate (80 x 10u/10u, inverted at Vsg 0.5-0.9 V; 0.1-0.6 uA of gate
 * current at Vsg 0.7-1.2 V, measured at tt): the loop's dominant pole.  gm_pair ~14 mS x (gm_pass R_core
 * ~3) / 100 pF puts its unity gain near 50 MHz (estimated), under the output pole (R_core ~25 ohm with the
-* 60 pF decap, ~110 MHz); the closed-loop |Z(ct)| peaks at 18-23 ohm (tt 21.8 ohm at 56 MHz), no higher
-* than the core's own load.  At high frequency the gate rides with vdd (supply rejection); en low pulls
+* 60 pF decap, ~110 MHz); with a 25 ohm load the closed-loop |Z(ct)| peaked at 18-23 ohm (before the zero
+* below); with the zero and a current-source load it peaks at 26 ohm (tt, 89 MHz) and 36 ohm (ff, 125 C,
+* 71 MHz), the decap's own reactance there.  At high frequency the gate rides with vdd (supply rejection); en low pulls
 * it to vdd.
 XCG vdd gcz vdd vdd sg13_lv_pmos w=10u l=10u m=80
 * zero: ~50 ohm in series with the gate capacitor, 1/(2 pi 50 ohm 100 pF) ~ 32 MHz.  A tail-biased core is
@@ -89,7 +90,7 @@ XIPC pcb pc vdd vss sg13g2_inv_1
 * may drop its current faster than the loop's 100 pF gate can follow.  The first core (gates on the drains,
 * 21 -> 13 mA at ff, 125 C) took ct up 147 mV and the drains to 1.84 V without a clamp
 * (docs/notes/vco-header-start-spike.md); the tail-biased core draws about the same current before and
-* after it starts (ct +20-33 mV, drains <= 1.23 V at every corner).  A PMOS pair (0.2 mA) compares ct with
+* after it starts (ct +15-29 mV, drains <= 1.22 V at every corner, band 16).  A PMOS pair (0.2 mA) compares ct with
 * vhi; its 2:1 mirror holds sg at 0.07-0.10 V (the shunt off, no noise) until ct passes vhi.  The 1:1
 * mirror, whose sg rested at 0.26-0.40 V, clamped 2 ns sooner but its half-on shunt put 3.8 nV/rtHz on ct
 * at ff, 125 C (2.6 nV with the 2:1 mirror).
