@@ -21,3 +21,9 @@
 - The bleed, 3 of the sink's 20 fingers on ng, is 15.3-15.8 % of Icp at tt, 14.7-15.9 % ss_hot, 15.2-16.1 %
   ff_cold over 0.3-0.9 V. What is left: mirror mismatch (not simulated: no mismatch models run here) and
   A3's offset; at ss_hot 0.9 V the UP source itself is near triode (Iup 78.6 uA against 84.6 at 0.3 V).
+- Attempt 2's A3 (2.5-6.25 uA tails, no zero) rang at ~15 MHz with the pulses: the bleed wandered 14-17 uA
+  from cycle to cycle and the charge curve at 0.6 V wobbled +-15 fC (build/pump/bench_tt, first run). Its
+  loop crossed over near the pole at r. Fix: 0.2-0.4 uA tails and R_Z (6.6 kOhm) in series with the sink
+  gates, a zero at ~2 MHz: the bleed steady to 0.01 uA (build/pump/tring, tt), the curve smooth.
+- Bench (benches/pump.py, 2026-12-21): worst mismatch -0.56 % at 0.7 V (tt), +2.40 % at 0.9 V (ss_hot),
+  -0.48 % at 0.7 V (ff_cold); bleed 15.2-16.2 % of Icp at all three.

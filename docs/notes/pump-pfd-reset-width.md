@@ -23,3 +23,6 @@
   row), so the loop never sits in phase; the bench prints reset_ps (the larger of dt = +-1 ns),
   reset_min_ps and reset_inphase_ps. Making the gate part faster still (it is ~145 ps of the 200 at tt)
   would let the R-C take a larger share and narrow the spread.
+- The pump bench (benches/pump.py, curve run, 0.5 ps grid, 2026-12-21; build/pump/bench_<corner>):
+  reset_ps / reset_min_ps / reset_inphase_ps = 199.5 / 194.5 / 207 (tt), 248 / 241.5 / 258 (ss_hot, first
+  run), 155 / 152 / 162.5 (ff_cold). The curve's slope at dt = 0 is 0.96-1.03 of Icp: no dead zone.
