@@ -6,8 +6,8 @@
 * would only add to it. R3 + feed = 1.0 kOhm + 2.58 kOhm (the feed's series resistance measured small
 * signal, pump.py feed_kohm) = 3.58 kOhm.
 * Sized with python-control on the measured Icp 100 uA and Kvco 196 MHz/V (build/pump/dev_tt, tt,
-* 2026-12-21; benches/pump.py loop_bw_pm), N = 26: closed-loop -3 dB 2.10 MHz at 55.2 deg; 1.61 MHz at
-* 56 deg for gain /1.33, 2.66 MHz at 53.6 deg for x1.29. C2 2.2 pF rather than the review's 2.4 pF buys
+* 2026-12-21; benches/pump.py loop_bw_pm), N = 26: closed-loop -3 dB 2.06 MHz at 55.3 deg; 1.58 MHz at
+* 55.5 deg for gain /1.33, 2.61 MHz at 53.9 deg for x1.29. C2 2.2 pF rather than the review's 2.4 pF buys
 * 0.7 deg at x1.29 (2.0 pF: +1.4 deg, but more ripple at f_ref for the spur).
 * R1 is rppd w=1u, the same type and width as the pump's R_V (blocks/cp.spice), so Icp*R1 is a
 * resistor ratio. rppd w=1u measures 257 Ohm/um + 60 Ohm of heads at tt.
