@@ -46,3 +46,13 @@ about 2.1 s/ns (computed from the device count, not run).
 Band search: five 30 ns runs of the oscillator alone, 123 s; the lane-load run (20 ns, oscillator,
 /2, sixteen c2c): 54 s; the dead-divider precheck (32 ns of the loop deck): 185 s. The loop deck
 then runs 1.22 us (release at 20.3 ns, step 0.70 us later, 0.50 us after it).
+
+## A first loop on the blocks of 2026-12-21 (by hand, not the bench's schedule)
+build/loop/run5_tt: tt, commit f4844c1 with the mmd helper's uncommitted divider with restart, band
+16 (the band search of build/loop/run4_tt), 0.55 us (`--tstop 0.55e-6`, no step): 2042 s, 3.71 s/ns.
+Not locked 0.53 us after release: spread 142.7 ps, +724 ppm. The first reading, -2.04 ns (restart
+latency 17.3 cycles), swung vtune 0.59 -> 0.33 V within 0.13 us; then the offset sat at +1.7-1.8 ns
+while vtune crept up to 0.758 V at 0.54 us, still moving: the loop had not settled, cause not found
+yet (the oscillator's gain in its loaded band and the pump's curve are the next things to read).
+Power in that window (not in lock): deck 24.97 mW + twelve lane buffers 10.40 mW + front end off
+4.4 nW = 35.38 mW.
