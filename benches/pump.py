@@ -233,48 +233,47 @@ echo ACFD $&zfr $&zfi
 
 
 # ---------------------------------------------------------------- 3. charge against timing
-def _curve_schedule():
+def _curve_schedule(vctrls=VCTRL_CURVE, dts=DT_CURVE):
     """(vctrl, dt, t_ref) for each measured cycle; one settling cycle before each vctrl's block."""
     t = 2e-9
     sched = []
-    for vc in VCTRL_CURVE:
+    for vc in vctrls:
         t += T_REF                              # settling cycle at the first dt of the block
-        for dt in DT_CURVE:
+        for dt in dts:
             sched.append((vc, float(dt), t))
             t += T_REF
     return sched, t
 
 
-def run_curve(wd, header, netlist):
+def run_curve(wd, header, netlist, vctrls=VCTRL_CURVE, dts=DT_CURVE, name="pump_curve"):
     vdd = corner_vdd()
-    sched, tstop = _curve_schedule()
+    sched, tstop = _curve_schedule(vctrls, dts)
     tr = 2e-9 + np.arange(int(round((tstop - 2e-9) / T_REF)) + 1) * T_REF
     hi = T_REF / 2 - EDGE
     # div: the same pulse shape as ref, each edge at its cycle's dt; settling cycles take their block's first dt
-    dts = []
-    k = 0
-    for vc in VCTRL_CURVE:
-        dts.append(DT_CURVE[0])
-        dts += list(DT_CURVE)
+    dts_all = []
+    for vc in vctrls:
+        dts_all.append(dts[0])
+        dts_all += list(dts)
     pw_ref = ["0 0"]
     pw_div = ["0 0"]
-    for t0, dt in zip(tr, dts):
+    for t0, dt in zip(tr, dts_all):
         pw_ref += [f"{t0:.5e} 0 {t0 + EDGE:.5e} {vdd} {t0 + EDGE + hi:.5e} {vdd} {t0 + 2 * EDGE + hi:.5e} 0"]
         td = t0 + dt
         pw_div += [f"{td:.5e} 0 {td + EDGE:.5e} {vdd} {td + EDGE + hi:.5e} {vdd} {td + 2 * EDGE + hi:.5e} 0"]
     # vctrl steps between blocks, inside the settling cycle
-    pw_vc = [f"0 {VCTRL_CURVE[0]}"]
+    pw_vc = [f"0 {vctrls[0]}"]
     t = 2e-9
-    for vc in VCTRL_CURVE:
+    for vc in vctrls:
         pw_vc.append(f"{t - 1e-9:.5e} {pw_vc[-1].split()[-1]} {t - 0.9e-9:.5e} {vc}")
-        t += T_REF * (1 + len(DT_CURVE))
+        t += T_REF * (1 + len(dts))
     # rst high for 0.5 ns at each cycle's start (no pulse can be on then, |dt| <= 1.5 ns): every cycle
     # starts from the PFD's idle state, so the curve holds no history of the cycle before
     pw_rst = ["0 0"]
     for t0 in tr[:-1]:
         ts = t0 - T_REF / 2 + 0.2e-9
         pw_rst.append(f"{ts:.5e} 0 {ts + EDGE:.5e} {vdd} {ts + 0.5e-9:.5e} {vdd} {ts + 0.5e-9 + EDGE:.5e} 0")
-    deck = f"""* pump bench, charge against timing at vctrl {VCTRL_CURVE}
+    deck = f"""* pump bench, charge against timing at vctrl {tuple(vctrls)}
 .include {header}
 .include {netlist}
 vdd vdd 0 {vdd}
@@ -286,16 +285,16 @@ vc vctrl 0 pwl({' '.join(pw_vc)})
 .tran 5p {tstop:.5e} 0 20p
 .control
 run
-wrdata {wd}/curve.txt i(vc) v(up) v(dn)
+wrdata {wd}/{name}.txt i(vc) v(up) v(dn)
 .endc
 .end
 """
-    spice.run(deck, wd, "pump_curve")
-    d = np.loadtxt(wd / "curve.txt")
+    spice.run(deck, wd, name)
+    d = np.loadtxt(wd / f"{name}.txt")
     t, ic, vup, vdn = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
     if t[-1] < tstop * 0.999:
         raise spice.SimError(f"curve: record ends at {t[-1]:.4g} s, before {tstop:.4g} s")
-    q = {vc: [] for vc in VCTRL_CURVE}
+    q = {vc: [] for vc in vctrls}
     overlap = {}
     for vc, dt, t0 in sched:
         w = (t >= t0 - T_REF / 2) & (t <= t0 + T_REF / 2)
@@ -304,7 +303,7 @@ wrdata {wd}/curve.txt i(vc) v(up) v(dn)
             tg = np.arange(t0 - T_REF / 2, t0 + T_REF / 2, 0.5e-12)      # 0.5 ps grid: no quantisation
             both = (np.interp(tg, t, vup) > vdd / 2) & (np.interp(tg, t, vdn) > vdd / 2)
             overlap[round(dt * 1e12)] = float(both.sum() * 0.5e-12)
-    return dict(dt=DT_CURVE, q=q, overlap=overlap)
+    return dict(dt=np.asarray(dts), q=q, overlap=overlap)
 
 
 def curve_figures(curve, icp):
@@ -456,10 +455,43 @@ def measure_pump(wd, header, netlist):
         loop_bw_mhz=bw / 1e6, loop_pm_deg=pm, loop_fc_mhz=fc / 1e6)
 
 
+# ---------------------------------------------------------------- the short bench `pfd`
+DT_QUICK = np.array([-1.0e-9, -0.5e-9, 0.0, 0.5e-9, 1.0e-9])
+
+
+def measure_pfd(wd, header, netlist):
+    """The `pfd` bench: runs 2 and 5 of the pump bench, and run 3 at vctrl 0.6 V only with
+    dt = -1, -0.5, 0, +0.5, +1 ns (a minute at a corner, so planted faults and the temperature
+    rows can rerun it). pfd_sign = 1 when a divider edge late by 0.5 ns (reference leading) gives
+    the filter more charge than one early by 0.5 ns, as a PFD whose UP follows the reference must."""
+    wd = pathlib.Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    dc = run_dc(wd, header, netlist)
+    ac = run_ac(wd, header, netlist)
+    i6 = VCTRL_DC.index(0.6)
+    icp = (dc["iup"][i6] + dc["idn"][i6]) / 2
+    mism = (dc["iup"] - dc["idn"]) / ((dc["iup"] + dc["idn"]) / 2)
+    k = int(np.argmax(np.abs(mism)))
+    bleed_frac = dc["bleed"] / ((dc["iup"] + dc["idn"]) / 2)
+    curve = run_curve(wd, header, netlist, vctrls=(0.6,), dts=DT_QUICK, name="pfd_curve")
+    q = dict(zip(np.round(DT_QUICK * 1e12).astype(int), curve["q"][0.6]))
+    ov = curve["overlap"]
+    return dict(
+        icp_ua=icp * 1e6, icp_r1=icp * ac["r1"], mismatch_abs_pct=float(abs(mism[k]) * 100),
+        bleed_frac=float(bleed_frac.min()),
+        reset_ps=max(ov[1000], ov[-1000]) * 1e12, reset_min_ps=min(ov[1000], ov[-1000]) * 1e12,
+        reset_inphase_ps=ov[0] * 1e12,
+        q_lead_fc=q[500] * 1e15, q_lag_fc=q[-500] * 1e15, pfd_sign=int(q[500] > q[-500]))
+
+
 def main():
-    wd = spice.workdir("build/pump/bench_" + spice.corner()["name"])
+    quick = "--pfd" in sys.argv[1:]
+    wd = spice.workdir(("build/pump/pfd_" if quick else "build/pump/bench_") + spice.corner()["name"])
     try:
-        r = measure_pump(wd, spice.header(wd), spice.netlist(wd, CELLS))
+        if quick:
+            r = measure_pfd(wd, spice.header(wd), spice.netlist(wd, CELLS))
+        else:
+            r = measure_pump(wd, spice.header(wd), spice.netlist(wd, CELLS))
     except spice.SimError as e:
         print(f"pump bench failed: {e}", file=sys.stderr)
         return 1
