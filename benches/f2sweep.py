@@ -441,7 +441,7 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32)):
         raise spice.SimError(f"Kvco at the band {kvco/1e6:.1f} MHz/V: cannot hold f0")
     vtunes = [0.6 - (fc - f16) / kvco for fc in f1]
 
-    # ---- pass 2: codes at their vtune, read window then kicks; kicked and reference runs side by side
+    # ---- pass 2: codes at their vtune, read window then kicks; kicked and reference runs one after the other (a bench has one core)
     sched, reads, kicks, t = [], [], [], T_START
     for c, v, fc in zip(codes, vtunes, f1):
         sched.append((t, c, v))
@@ -452,7 +452,7 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32)):
         t = ks[-1] + KICK_GAP / f16
     tstop2 = t + 0.1e-9
     allk = [x for ks in kicks for x in ks]
-    with concurrent.futures.ThreadPoolExecutor(2) as ex:
+    with concurrent.futures.ThreadPoolExecutor(1) as ex:
         fk = ex.submit(run_tran, header, netlist, wd, "f2_pass2_kick", sched, tstop2, save_expr, dm_code, allk)
         fr = ex.submit(run_tran, header, netlist, wd, "f2_pass2_ref", sched, tstop2, save_expr, dm_code)
         tK, cK = fk.result()

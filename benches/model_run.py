@@ -5,8 +5,8 @@ and the sampled loop model on the measured figures (architecture, "Verification"
     run(wd, header, netlist) -> dict     figures (below) and `detail`; writes WD/model.json
     main()                               prints `name = number`; exits 1 when a run or a reader fails
 
-Parts, in order (each timed; one ngspice process at a time, but for the F2 sweep's pass 2, which runs
-its kicked and reference transients side by side, as benches/f2sweep.py does):
+Parts, in order (each timed; one ngspice process at a time, the F2 sweep included:
+its kicked and reference transients run one after the other):
  1. bands  : the oscillator (tuning bench's deck) at vmid = vdd/2, every band, CM 16: f(band) at vmid,
              the band step to the neighbours, the bands in use (within half a step of 4.00-4.15 GHz) and
              the band nearest 4.0625 GHz (DM_F2), where the F2 sweep runs.

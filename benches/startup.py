@@ -5,7 +5,7 @@ level with the tuning bench's loads (benches/tuning.py oscillator()), vdd at the
 (the DC point is the header's regulated one), a 20 fC kick into la at 0.1 ns, and T_RUN of time.  A
 band starts when the differential fundamental amplitude of v(la)-v(lb) in the last 2 ns is above
 SWING_MIN and within 5 % of that 3 ns earlier (a steady swing).  The bands are 0, 4, ..., 28, 31
-(9 bands x 2 vtune = 18 runs, two at a time: ~2 minutes at tt); --all runs all 32.
+(9 bands x 2 vtune = 18 runs, one at a time, as signoff gives a bench one core: ~4 minutes at tt); --all runs all 32.
 
 Prints startup_fails = N (points that do not reach a steady swing), startup_swing_min_v (the smallest
 steady differential amplitude) and startup_time_max_ns (the longest time to 90 % of the final amplitude).
@@ -78,7 +78,7 @@ def run_startup(wd, header, netlist, bands=BANDS, vtunes=VTUNES):
     wd = pathlib.Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     pts = [(dm, vt) for dm in bands for vt in vtunes]
-    with concurrent.futures.ThreadPoolExecutor(2) as ex:        # two ngspice runs at a time
+    with concurrent.futures.ThreadPoolExecutor(1) as ex:        # one ngspice run at a time: signoff gives a bench one core
         res = list(ex.map(lambda p: one(header, netlist, wd, *p), pts))
     fails = [r for r in res if not r["ok"]]
     ok = [r for r in res if r["ok"]]

@@ -50,20 +50,23 @@ N_INT = 26
 F_TARGET = N_INT * F_REF          # 4.0625 GHz, integer mode
 CM_MID = 16                       # CM code during band search and lock (architecture, sequence)
 T_REF0 = 1e-9                     # the reference's first rising edge
-K_REL = 3                         # the sequencer lets restart (and hold) go on reference edge K_REL
-T_CK2Q = 100e-12                  # the sequencer's flop: restart falls this long after that edge
-T_REL = T_REF0 + K_REL * T_REF + T_CK2Q   # 20.3 ns: the loop's release
-T_LOCK = 0.70e-6                  # the loop has this long after release to lock; judged on the
-#                                   last 32 reference cycles before the step
+K_REL = 3                         # the sequencer lets restart (and hold) go on the falling edge
+T_CK2Q = 100e-12                  # after reference edge K_REL (rtl/vioquad_logic.sv: the first div
+#                                   edge then lands near the lock offset), its flop's clock-to-q later
+T_REL = T_REF0 + K_REL * T_REF + T_REF / 2 + T_CK2Q   # 23.5 ns: the loop's release
+T_LOCK = 0.55e-6                  # the loop has this long after release to lock; judged on the
+#                                   last 32 reference cycles before the step (CI time: the deck
+#                                   costs 3-4 s a simulated ns, docs/notes/loop-deck-cost.md)
 JUDGE_CYCLES = 32
 STEP_PS = 100.0                   # reference phase step (the reference moves later)
-T_AFTER = 0.50e-6                 # record after the step, for the model comparison
+T_AFTER = 0.25e-6                 # record after the step, for the model comparison (~2 time
+#                                   constants of the 1.25 MHz crossover)
 T_PRECHECK = 20e-9                # short run past the release: a dead divider stops here (two
 #                                   edges a reference period apart are due in it for any restart
 #                                   latency up to 31 input cycles)
 LEAVES = ["bias", "pfd", "cp", "lpf", "coil", "vco_core", "varactor", "vco_header", "vco_gbias",
           "mmd_cml23", "mmd_c2m", "mmd_cell23", "mmd_platch", "cml_latch", "c2c",
-          "cal_buf", "peak_det", "cal_amp", "comparator", "cal_dac"]
+          "cal_buf", "peak_det", "cal_amp", "cal_pga", "comparator", "cal_dac"]
 LANES = ("i", "q", "ib", "qb")    # lane 0's phases, in their order: 0, 90, 180, 270 degrees
 
 
@@ -337,8 +340,8 @@ def loop_deck(wd, header, netlist, dm_code, tstop, load, ideal=(), tstep=5e-12, 
 vvdd vdd 0 {vdd}
 * reference: ideal 156.25 MHz, 20 ps edges, first rising edge at {T_REF0 * 1e9:g} ns
 {ref}
-* the sequencer lets restart, hold and the PFD's reset go {T_CK2Q * 1e12:.0f} ps after reference edge
-* {K_REL} (its flop's clock-to-q), at {T_REL * 1e9:.2f} ns: band search left vctrl at vmid
+* the sequencer lets restart, hold and the PFD's reset go {T_CK2Q * 1e12:.0f} ps after the falling edge that
+* follows reference edge {K_REL} (its flop's clock-to-q), at {T_REL * 1e9:.2f} ns: band search left vctrl at vmid
 vrestart restart 0 {rel}
 vhold hold 0 {rel}
 vpd pd 0 0
@@ -485,7 +488,7 @@ def mode_tuning(args, wd, header, netlist):
     res = tuning.run_tuning(wd, header, netlist)
     log(f"tuning run: {time.time() - t0:.0f} s")
     (wd / "tuning.json").write_text(json.dumps(res, indent=1))
-    for k in ["fmin_ghz", "fmax_ghz", "overlap_min", "cm_pull_frac", "vstress_v", "feed_pole_mhz"]:
+    for k in tuning.PRINTED:
         print(f"{k} = {res[k]:.6g}")
     return 0
 
@@ -583,6 +586,59 @@ def mode_loop(args, wd, header, netlist):
     if not res["locked"]:
         log(f"not locked: {res['reason']}")
     emit(res)
+    if res["locked"]:
+        # only a locked loop has a step response to compare; unlocked, the row has no figure
+        print(f"step_err_pct = {step_compare(wd, header, netlist, band):.6g}")
+    return 0
+
+
+STEP_WINDOW = 0.20e-6             # the model comparison's window after the step (inside T_AFTER)
+STEP_DTS = np.round(np.arange(-0.5e-9, 1.5e-9 + 1e-13, 0.25e-9), 13)   # pump curve around the lock point
+
+
+def step_params(wd, header, netlist, band):
+    """What the step comparison needs, measured again here at the corner (tool notes, "signoff":
+    the loop measures again only what its comparison needs): Kvco and the varactors' node (C3) at
+    the loop's band, Icp, the filter's values and the pump's charge-versus-timing curve at vmid,
+    with benches/pump.py's runs."""
+    import pump
+    osc = pump.run_osc(wd, header, netlist, dm=band)
+    dc = pump.run_dc(wd, header, netlist)
+    ac = pump.run_ac(wd, header, netlist)
+    vm = spice.corner()["vdd"] / 2
+    k = int(np.argmin(np.abs(np.asarray(dc["vctrl"]) - vm)))
+    icp = (dc["iup"][k] + dc["idn"][k]) / 2
+    cv = pump.run_curve(wd, header, netlist, vctrls=(0.6,), dts=STEP_DTS, name="step_curve")
+    return dict(icp_ua=icp * 1e6, r1_ohm=ac["r1"], c1_pf=ac["c1"] * 1e12, c2_pf=ac["c2"] * 1e12,
+                r3_ohm=ac["r3"], r_feed_ohm=ac["rfeed"], c3_pf=osc["c3_f"] * 1e12,
+                kvco_mhz_v=[osc["kvco_hz_v"] / 1e6], f_ref_hz=F_REF, ratios=[N_INT],
+                pump_curves=[dict(dt_ps=[x * 1e12 for x in cv["dt"]], q_fc=[x * 1e15 for x in cv["q"][0.6]])])
+
+
+def step_compare(wd, header, netlist, band):
+    """step_err_pct: the loop's phase step against the model (benches/model_bench.py,
+    step_agreement) on the figures step_params measures."""
+    import model_bench
+    t0 = time.time()
+    params = step_params(wd, header, netlist, band)
+    step = json.loads((wd / "step.json").read_text())
+    err = model_bench.step_agreement(params, step, STEP_WINDOW, ratio=N_INT)
+    (wd / "step_params.json").write_text(json.dumps(params, indent=1))
+    log(f"step comparison: Icp {params['icp_ua']:.1f} uA, Kvco {params['kvco_mhz_v'][0]:.0f} MHz/V at band "
+        f"{band}, C3 {params['c3_pf']:.2f} pF: step_err_pct {err:.2f} ({time.time() - t0:.0f} s)")
+    return float(err)
+
+
+def mode_model(args, wd, header, netlist):
+    """The `model` bench: benches/model_run.py measures every block at the corner and runs the model."""
+    import model_run
+    r = model_run.run(wd, header, netlist)
+    for k, v in r.items():
+        if k != "detail":
+            print(f"{k} = {v:.6g}")
+    cal = r["detail"]["cal"]["result"]
+    print(f"cal_error = {int(cal['sat'] or cal['notrip'] or cal['lost'])}")
+    print(f"vpd_monotonic = {int(r['detail']['cal']['vpd_monotonic'])}")
     return 0
 
 
@@ -594,7 +650,7 @@ def emit(res):
         f"measured in this bench at {res['corner']}")
 
 
-MODES = {"tuning": mode_tuning, "loop": mode_loop, "time100": mode_time100}
+MODES = {"tuning": mode_tuning, "loop": mode_loop, "model": mode_model, "time100": mode_time100}
 
 
 def main(argv=None):

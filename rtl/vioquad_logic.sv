@@ -81,11 +81,13 @@ module vioquad_logic (
     logic [11:0] cnt, bandcnt;
     logic [4:0]  bs_dm, cal_cm;
 
+    logic restart_r, hold_r;        // seq's restart and hold, on refclk's rising edge
+
     regs u_regs (
         .refclk, .rst(rst_ref), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
         .rerun, .ratio_load, .n_int, .frac, .int_mode, .dm_ovr_en, .cm_ovr_en, .dm_ovr, .cm_ovr,
         .icp_trim, .lock_m_log2,
-        .st_lock(lock), .st_ready(ready), .st_cal_en(cal_en), .st_hold(hold), .st_restart(restart),
+        .st_lock(lock), .st_ready(ready), .st_cal_en(cal_en), .st_hold(hold_r), .st_restart(restart_r),
         .st_dm(dm), .st_cm(cm), .st_dac(dac), .st_state(seq_state),
         .st_err({err_lost, err_notrip, err_sat, err_relock, err_lock_to, err_noclk, bs_noclk}),
         .st_sigma(sigma), .st_bandcnt(bandcnt));
@@ -100,9 +102,24 @@ module vioquad_logic (
     seq u_seq (
         .refclk, .rst(rst_ref), .rerun, .vddo_rdy, .dm_ovr(dm_ovr_en), .cm_ovr(cm_ovr_en),
         .bs_done, .bs_noclk, .lock, .no_clock, .cal_done,
-        .mash_rst(seq_mash_rst), .ratio_load, .restart, .hold, .hdr_en, .clr, .bs_start, .cal_start,
+        .mash_rst(seq_mash_rst), .ratio_load, .restart(restart_r), .hold(hold_r), .hdr_en, .clr, .bs_start, .cal_start,
         .ld_en, .cm_kept, .ready, .state_o(seq_state),
         .err_lock_to, .err_noclk, .err_relock);
+
+    // The release on refclk's falling edge. The MMD's first div edge comes K input cycles after
+    // restart falls (17.8-19.1 over the corners, benches/mmd.py restart_cycles), not N: released on
+    // a rising edge the PFD's first reading would be -(N - K)*T_vco, about -2 ns at N = 26 (a third
+    // of a reference cycle). Half a reference period later (N/2 = 12.8-13.3 cycles) the first div
+    // edge comes (K - N/2)*T_vco + clock-to-q, about 1.1-1.5 ns after the next rising edge, beside
+    // the lock offset the bleed sets (0.94-0.98 ns, benches/pump.py): the loop starts nearly aligned
+    // (docs/notes/loop-restart-alignment.md). hold and the PFD's reset go with restart.
+    always_ff @(negedge refclk or posedge rst_ref) begin
+        if (rst_ref) begin
+            restart <= 1'b1; hold <= 1'b1;
+        end else begin
+            restart <= restart_r; hold <= hold_r;
+        end
+    end
 
     band_search u_bs (
         .refclk, .rst(rst_ref), .clr, .start(bs_start), .cnt, .dm(bs_dm), .busy(bs_busy),
