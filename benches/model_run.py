@@ -177,6 +177,7 @@ def run(wd, header, netlist):
         t0 = time.time()
         r = fn(sub, *a)
         times[name] = time.time() - t0
+        (sub / "part_result.txt").write_text(repr(r) + "\n")     # this run's record of the part, read by no one
         print(f"# {name}: {times[name]:.0f} s", file=sys.stderr, flush=True)
         return r
 
