@@ -1,26 +1,27 @@
 # Vioquad design review: where each finding is shown
 
 The findings of the design review of the plan (the design-review page beside the specification),
-and the cases of the second review of the plan, each with the test or run that now shows it, or
-plainly that it is not built yet and the release it belongs to. A finding counts as shown only
+the cases of the second review of the plan, the review of release 0.1 (R-1..R-16) and of the revised
+plan (RP-1..RP-5), each with the test or run that now shows it, or plainly that it is not built yet
+and the release it belongs to. A finding counts as shown only
 by a run that exists in this repository and runs in CI.
 
 ## Design review of the plan
 
 | id | finding, in short | shown by | state |
 |---|---|---|---|
-| DR-1 | bandwidth is the closed-loop −3 dB frequency; the filter and gain spread set 1.65–2.70 MHz, PM ≥ 53° | `model` bench, rows bandwidth_low, bandwidth_high, phase_margin | not built yet: release 0.2 (the sampled model); the filter's start values are in `blocks/lpf.spice` |
-| DR-2 | Icp must be a V/R current on an rppd matched to R1, not a beta-multiplier current | `pump` and `model` benches: Icp·R1 and Kvco over the window at every corner | partly: `blocks/cp.spice` is a V/R pump on rppd (design check `benches/checks/pump_check.py` at tt); the `pump` bench is release 0.2 |
-| DR-3 | a single-ended varactor hides the CM bank from the detector | `model` bench's calibration sweep with vtune re-solved per CM code (row cal_accuracy) | not built yet: release 0.2; the varactor is differential-mode only (`blocks/varactor.spice`) |
+| DR-1 | bandwidth is the closed-loop −3 dB frequency; the filter and gain spread set 1.65–2.70 MHz, PM ≥ 53° | `model` bench, rows bandwidth_low, bandwidth_high, phase_margin (benches/model_run.py, model/loop.py) | built: the sampled model reproduces the start values (2.10 MHz, 55.3 deg, tests/test_model.py); the bench's first whole run at every corner is CI's (signoff/pending) |
+| DR-2 | Icp must be a V/R current on an rppd matched to R1, not a beta-multiplier current | `pfd` rows pump_icp_r1 (Icp*R1 within +-10 %) and `pump` bench; `model` bench's BW set over Icp in the window and Kvco over the window | shown: Icp*R1 1.152/1.091/1.213 V (signoff sim pfd, 2026-12-21); the Kvco window row kvco_window is missed (signoff/pending) |
+| DR-3 | a single-ended varactor hides the CM bank from the detector | `model` bench's calibration sweep (benches/f2sweep.py, vtune re-solved per CM code) and cm_cal run on it | built; first whole run in CI; the varactor is differential-mode only with three slices (`blocks/varactor.spice`) |
 | DR-4 | CM bank pulls f0 beyond what the window absorbs | `tuning` bench, `cm_pull_frac` over codes 0–31, every band, every corner (row cm_pull) | shown: `tuning` in every `signoff run` |
-| DR-5 | CM range must cover the MIM corners and the target's spread | `model` bench: best code inside 1–30 at every corner | not built yet: release 0.2 |
-| DR-6 | K_PD too large puts vpd above the supply | `model` bench: vpd of every code and the DAC levels; `logic` test with a saturated front end | not built yet: release 0.2; design check `benches/checks/cal_check.py` measures K_PD at tt |
-| DR-7 | pump mismatch folds MASH noise; bleed needed; model must run the MASH through the measured pump | `pump` bench (charge-versus-timing curve), `model` bench (rows jitter, frac_spur) | not built yet: release 0.2; the bleed is in `blocks/cp.spice` |
-| DR-8 | lock detector too coarse; a dead div stalled it | `logic` tests: 10 MHz offset, stopped div, slipping loop | not built yet: release 0.2 |
-| DR-9 | calibration had no exits | `logic` tests: dead, saturated, offset front ends; loss of lock; ratio write | not built yet: release 0.2 |
+| DR-5 | CM range must cover the MIM corners and the target's spread | `model` bench: the kept and best codes of the sweep | built; F2 sweeps by hand put the A_H2 peak at 20/16/24 (tt/ss_hot/ff_cold), inside 1-30 |
+| DR-6 | K_PD too large puts vpd above the supply | `model` bench (vpd per code, DAC levels, cal_error); `logic` test with a saturated front end | shown by the logic test (test_cal_saturated_front_end); vpd <= 0.65 V by hand at every corner (benches/calfe.py) |
+| DR-7 | pump mismatch folds MASH noise; bleed needed; model must run the MASH through the measured pump | `pump` bench (charge-versus-timing, row pump_curve), `model` bench (jitter, frac_spur through the measured curve) | built: the bleed is 15 % of the pump's own V/R reference (row pump_bleed, met at every corner and -40/125 C); the MASH runs bit-true through the curve in model/timedomain.py |
+| DR-8 | lock detector too coarse; a dead div stalled it | `logic` tests: 10 MHz offset, stopped div, slipping loop (row logic_tests) | shown: tests/logic/test_vioquad_logic.py, 0 failures (benches/logic.py, 2026-12-21) |
+| DR-9 | calibration had no exits | `logic` tests: dead, saturated, offset front ends; loss of lock; ratio write (row logic_tests); planted fault cm_cal_ignores_trip | shown: 0 failures; the planted fault must fail the row |
 | DR-10 | stress judged at one CM code in steady state only | `tuning` bench, `vstress_v` over every band, CM codes 0/15/16/31, both window ends, power-up (row osc_stress) | shown: `tuning` in every `signoff run` |
-| DR-11 | the MMD reads p late and can divide by a wrong modulus | `mmd` bench: MASH-like p sequence at the latest p timing, modulus 22, top frequency (row mmd_moduli) | not built yet: release 0.2; p is latched inside the MMD (`blocks/levels/mmd.spice`), design check `benches/checks/mmd_check.py` |
-| DR-12 | the whole transistor loop may not fit CI | `loop` bench's run time, recorded in the README | shown, and it held: the bench took over 100 minutes at tt in the CI run of 2026-12-20 (README, "Simulation cost"; docs/notes/loop-sim-cost.md); the 45-minute budget is on signoff/pending (loop-bench-time) |
+| DR-11 | the MMD reads p late and can divide by a wrong modulus | `mmd` bench: MASH-like p sequence at the latest p timing, modulus 22, 4.85 GHz (row mmd_moduli) | shown: 0 wrong at three corners by hand (build/mmd/bench_<corner>); the late-write run by hand only |
+| DR-12 | the whole transistor loop may not fit CI | `loop` bench's run time | measured: 3.05-3.71 s a simulated ns at 338 devices (docs/notes/loop-deck-cost.md); loop-bench-time on signoff/pending |
 
 ## Second review of the plan (cases filed as an issue)
 
@@ -30,3 +31,31 @@ Both cases were checked against the plan and held; each is entered here in the p
 |---|---|---|---|---|
 | R2-1 | The plan's varactor feed of at least 50 kΩ, into the 0.5–0.75 pF that the varactors' common node swings, puts a pole at 4–6 MHz, which costs 11–17° at the 1.25 MHz crossover (55° → about 40°, limit 50°), and its noise alone gives an FOM near −168 dB (limit −172). A model that uses the static tuning slope would not see it. | The feed is 2 kΩ of rppd with no capacitor on the common node (`blocks/varactor.spice`), still far above the varactors' 10–20 Ω at 8 GHz. Its pole, measured by hand while oscillating (vtune step 0.60 → 0.65 V, band 16, tt), has τ = 3.1 ns, 52 MHz. | hand run only (build/vco, not a bench); the loop model's PM with the pole and the FOM with the resistor's noise belong to the `model` bench | partly: the fix is in; the bench figures are release 0.2 (signoff/pending: bench-model, phase_margin, osc_fom) |
 | R2-2 | A bare PMOS header fed by the beta multiplier lets vddo follow its current, ×1.44 from 27 to 125 °C: drains near 1.8 V hot on typical silicon, while ss_hot pairs heat with high resistance (current as 1/R²) and hides it. | `vco_header` regulates vddo with an amplifier driving the PMOS against a fixed fraction of vdd from an rppd divider (0.43·vdd, not the suggested 0.367: at 0.367 the lowest bands died at ss_hot and the varactor depleted, docs/notes/vco-varactor-window.md). Own row `osc_stress_hot` judges `vstress_v` at 125 °C on every corner's silicon, so typical and low resistance are hot too. | `tuning` bench, rows osc_stress and osc_stress_hot, in every `signoff run` | shown |
+
+## Review of release 0.1 and of the revised plan (release 0.2's issue)
+
+"By hand" runs are named by their folder under build/ (2026-12-20/21); "CI" is `signoff run`.
+
+| id | finding, in short | what was done | shown by | state |
+|---|---|---|---|---|
+| R-1 | the CM resonance did not show: A_H2 flat over the codes, the pair diode-connected for the CM | F2 sweep first on the release-0.1 core (rising 57.5 -> 63.2 mV, no peak), then five designs: AC-coupled gates, a tail on its own bias from `vco_gbias` (docs/notes/vco-f2-attempts.md) | `model` bench's sweep (benches/f2sweep.py); plots/f2_sweep_tt.png | partly: A_H2 has an interior peak at every corner (4-7 %); the 1 MHz PN is flat within +-0.5 dB (f2-pn-minimum on signoff/pending) |
+| R-2 | slow silicon did not start cold | gate and tail bias from `vco_gbias`, not vddo | `startup` bench, row startup at -40, 27, 125 C | by hand: 0 fails on ss at -40 C (build/core/su_ss_m40); the configured rows run first in CI |
+| R-3 | the header's own noise (22.6 nV/rtHz) | filtered reference (2 MOhm rhigh, 40 pF), low-noise OTA | `header` bench rows header_pn, header_pn_hot; the model's FOM counts it | tt -137.6, ss_hot -142.6, ff_cold -124.1 dBc/Hz met; ff at 125 C -118.3 missed (signoff/pending) |
+| R-4 | ct overshoot at enable | precharge timer as soft start, a clamp for the start from DC | row header_overshoot; row osc_stress_hot | overshoot 0.006-0.019 mV by hand; osc_stress_hot on the new core first in CI |
+| R-5 | the front end could not resolve the core | cal_buf two stages, cal_pga with a 2-bit gain, V/R-referenced cal_dac with a pedestal (benches/calfe.py) | `model` bench (cal_accuracy); benches/calfe.py by hand | partly: K_PD 4.3-4.6 (tt, ff_cold), 0.78 at ss_hot's 30 mV; supply sensitivity missed (cal-fe-supply, cal-fe-small-a on signoff/pending) |
+| R-6 | large-signal CM pull; F_CM moved 2 steps over vtune | tail core: pull 14.9/7.2/24.5 MHz at vtune 0.6 (tt/ss_hot/ff_cold); F_CM printed by `tuning` | rows cm_pull, varactor_fcm_shift | missed: cm_pull 0.195 at tt with the narrower spans; F_CM 1.70 LSB (signoff/pending) |
+| R-7 | Kvco 100-500 MHz/V; varactor node on C3 | three-slice varactor (staggered gate bias), filter with the node as C3 (R3 1.0 kOhm + feed, C2 2.2 pF) | row kvco_window; `model` BW/PM over the window | Kvco 163-239 MHz/V over the window (spread 1.38 tt, 1.354 ss_hot, missed by little); filter computed 2.06 MHz, 55.3 deg at tt |
+| R-8 | bleed from the beta multiplier | bleed 3 of the sink's 20 fingers (15 % of the V/R current) | rows pump_bleed (-40, 27, 125 C), pump_curve | met: 0.152-0.154 at every corner and temperature (signoff sim pfd, 2026-12-21) |
+| R-9 | the divider stopped at ss_hot | own tail and clock pair per CML latch, rail-to-rail converter, full-swing p latch | row mmd_moduli at 4.85 GHz | 0 wrong at three corners by hand; 136 devices against 70 (signoff/pending) |
+| R-10 | the phase-aligned release stood for a restart the product lacked; a dead divider printed no power; readers did not check the stop time | `restart` in the divider and the logic, released on refclk's falling edge; precheck prints div_edges and power; readers take tstop | `loop` bench; tests/test_measure.py (records cut at 90 %) | built; lock on today's blocks not shown yet (signoff/pending: lock) |
+| R-11 | the whole deck cost ~3 s a simulated ns | loop deck of RP-4 (lane 0 only, front end behind its buffer left out), PFD 33 devices | docs/notes/loop-deck-cost.md | 5.33 -> 3.05 s/ns at the same load; 338 devices, not ~250 (loop-bench-time on signoff/pending) |
+| R-12 | lane buffers never reach the rails at ss_hot | not in this release | `quad` bench | release 1.0 |
+| R-13 | the /2's clock-gate bias; lanes never checked | the loop bench checks lane 0's four phases toggle at f/2 in order (lanes_ok) | `loop` bench | bias from a replica and the quad bench: release 1.0 |
+| R-14 | pending hid failures behind "not built" | every reason states its measured figure and run | this file and signoff/pending, read at review | done in this release's rows |
+| R-15 | truncated input did not always fail | every waveform reader takes the stop time | tests/test_measure.py: a record cut at 90 % fails in each reader | shown (pytest) |
+| R-16 | `make lock` failed on a fresh clone | the lock target draws the plot and prints the verdict whatever other rows say; fails only when not locked or a simulation fails | tests/test_lock_target.py | shown by the test; `make lock` on a clean clone not run in this session |
+| RP-1 | band search started on a dead oscillator | header precharge and a vddo-ready output; seq waits for it | `logic` test test_power_up_to_ready (with the header's measured settling) | shown (0 failures) |
+| RP-2 | the varactor node cannot be counted in a 0.5 pF C3 | the node is C3 itself (no MIM on vtune) | `pump` bench's and the model's BW/PM | computed 2.06 MHz, 55.3 deg at tt (python-control on the pump bench's measured values) |
+| RP-3 | a DAC from ib_cal moves x2.2 over temperature; one pedestal too coarse | DAC from a V/R reference of the pump's ratio; cal_pga gain range | benches/calfe.py by hand | DAC full scale/vdd 0.580-0.618 over the corners; gain pick not yet in the logic (signoff/pending) |
+| RP-4 | ~350 devices remain | the loop deck of the plan's Verification section | docs/notes/loop-deck-cost.md; the `loop` bench's time in CI | 338 devices (the divider over budget) |
+| RP-5 | coupling caps pass 2 f0 | gates' 2 f0 CM measured in the sweep: 0.79-0.86 of the drains' | benches/f2sweep.py | measured (docs/notes/vco-f2-attempts.md) |
