@@ -28,7 +28,7 @@ source into the same diode.
 |---|---|
 | `ib_cp` | `cp` (buffer, bleed), `pfd` none |
 | `ib_cml` | `mmd_cml23`, `mmd_c2m`, `cml_latch`, `c2c` |
-| `ib_hdr` | `vco_header` (its amplifier) |
+| `ib_hdr` | `vco_header` (its amplifier), `vco_gbias` |
 | `ib_cal` | `cal_buf`, `peak_det`, `cal_amp`, `cal_dac`, `comparator` |
 `vmid` is vdd/2, buffered, from `bias`: the pump's idle and hold level.
 
@@ -40,9 +40,10 @@ source into the same diode.
 | cp | `cp up upb dn dnb ib trim1 trim0 hold vmid vctrl vdd vss` |
 | lpf | `lpf vctrl vtune vss` |
 | coil | `coil la lb ct` (param `qcoil`) |
-| vco_core | `vco_core la lb ct dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 vss` |
-| varactor | `varactor la lb vtune vss` |
-| vco_header | `vco_header vdd ib_hdr ct vss` |
+| vco_core | `vco_core la lb ct dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 vg vt vss` (AC-coupled pair on a tail: vg its gates' bias, vt the tail's) |
+| vco_gbias | `vco_gbias ib vdd vg vt vss` (the core's gate and tail bias from ib_hdr, not vddo: R-2) |
+| varactor | `varactor la lb vtune vdd vss` (three slices; vdd feeds the slices' gate-bias ladder) |
+| vco_header | `vco_header vdd ib_hdr en ct rdy vss` (en from the sequencer; rdy: vddo ready, RP-1) |
 | mmd_cml23 | `mmd_cml23 inp inn p0 modin outp outn modout ib vdd vss` |
 | mmd_c2m | `mmd_c2m inp inn out ib vdd vss` |
 | mmd_cell23 | `mmd_cell23 ck p modin out modout vdd vss` |
@@ -51,15 +52,18 @@ source into the same diode.
 | c2c | `c2c inp inn out ib vdd vss` |
 | cal_buf | `cal_buf la lb en vb ib vdd vss` |
 | peak_det | `peak_det vb en vpk ib vdd vss` |
-| cal_amp | `cal_amp vpk en vpd ib vdd vss` |
+| cal_amp | `cal_amp vpk en vpd ib vdd vss` (release 0.1's gain stage, still in the calfe level) |
+| cal_pga | `cal_pga vpk en g1 g0 vpd ib vdd vss` (gain stage with a 2-bit gain select, RP-3; not yet in the calfe level) |
 | comparator | `comparator vpd vdac clk trip vdd vss` |
 | cal_dac | `cal_dac code5 code4 code3 code2 code1 code0 en vdac ib vdd vss` |
 
 ## Levels
 | level | `.subckt` line |
 |---|---|
-| vco | `vco la lb ct vtune dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 ib_hdr vdd vss` (core, varactor, header; the coil stays outside) |
-| mmd | `mmd inp inn p3 p2 p1 p0 div ib vdd vss` (`div` is the last cell's mod-out) |
+| vco | `vco la lb ct vtune dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 ib_hdr en rdy vdd vss` (core, gate bias, varactor, header; the coil stays outside) |
+| mmd | `mmd inp inn p3 p2 p1 p0 restart div ib vdd vss` (`div` is the last cell's mod-out; restart high holds the chain, R-10) |
 | qdiv | `qdiv inp inn ib l0i l0q l0ib l0qb l1i ... l3qb vdd vss` (CML /2 and 16 `c2c`) |
-| calfe | `calfe la lb en clk code5 ... code0 trip ib vdd vss` |
+| calfe | `calfe la lb en clk code5 ... code0 trip ib vdd vss` (cal_buf and `calfe_back`) |
+| calfe_back | `calfe_back vb en clk code5 ... code0 trip ib vdd vss` (the stages behind the buffer, left out of the loop deck) |
+| qdiv_lane0 | `qdiv_lane0 inp inn ib l0i l0q l0ib l0qb mq mqb sq sqb vdd vss` (the /2 with lane 0's four buffers: the loop deck's, RP-4) |
 | pll | the whole IP: see `blocks/levels/pll.spice` |
