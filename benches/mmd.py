@@ -43,7 +43,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
-CELLS = ["mmd_cml23", "mmd_c2m", "mmd_cell23", "mmd_platch"]
+CELLS = ["mmd_cml23", "mmd_c2m", "mmd_cell23", "mmd_cell23ab", "mmd_cell23l", "mmd_platch"]
 LEVEL = spice.ROOT / "blocks" / "levels" / "mmd.spice"
 PSEQ = spice.ROOT / "benches" / "fixtures" / "mmd_pseq.sv"
 F_TEST = 4.85e9             # design input: oscillator top + 5 %, every corner

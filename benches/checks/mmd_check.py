@@ -23,7 +23,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import spice  # noqa: E402
 
-CELLS = ["mmd_cml23", "mmd_c2m", "mmd_cell23", "mmd_platch"]
+CELLS = ["mmd_cml23", "mmd_c2m", "mmd_cell23", "mmd_cell23ab", "mmd_cell23l", "mmd_platch"]
 LEVEL = spice.ROOT / "blocks" / "levels" / "mmd.spice"
 VPK = 1.35          # drain peak, ~pi * vddo
 SETTLE = 2          # div periods left to settle (p latch, clock self-bias) before counting

@@ -15,3 +15,14 @@
   2.53 cycles; latency + phase = 2.29, 3.42, 3.35, 3.34 (one input-edge bin, the 0.10 release caught one
   edge earlier).
 - **Runs:** build/mmd/bench (ss_hot, 2026-12-20: `benches/mmd.py`), build/mmd/t/trel.py (ss_hot).
+
+## Release 0.2, fewer devices (2026-12-21)
+- The CML cell still holds A high (ck1 high); cell 1 is held at A = 0, M = 0 by two NMOS on its stage-2
+  nodes (nothing pulls those up while ck1 is high), so ck2 stands low; cells 2 and 3 (clocks low, stage
+  3 off) are held through their stage-3 nodes: cell 2 at A = 1 (ck3 = not A2 low), cell 3 at A = 0,
+  every M = 0. Two devices a cell instead of three; the restartb inverter stays (three PMOS use it).
+- Cell 3 held at A = 1 gave a ~20 ps div glitch after release at ff_cold (docs: the mmd device budget
+  note); at A = 0 the first ck3 rise is the first div rise.
+- Restart latency, input cycles from restart's fall to the first div rise (static / mash / small runs,
+  release phases 0.37 / 0.81 / 0.62 of an input period; benches/mmd.py, build/mmd2/c5_<corner>):
+  ss_hot 4.891 / 5.054 / 4.626, tt 3.982 / 3.533 / 3.733, ff_cold 3.458 / 3.006 / 3.206 (was 17.0-18.7).
