@@ -50,10 +50,12 @@ N_INT = 26
 F_TARGET = N_INT * F_REF          # 4.0625 GHz, integer mode
 CM_MID = 16                       # CM code during band search and lock (architecture, sequence)
 T_REF0 = 1e-9                     # the reference's first rising edge
-K_REL = 3                         # the sequencer lets restart (and hold) go on the falling edge
-T_CK2Q = 100e-12                  # after reference edge K_REL (rtl/vioquad_logic.sv: the first div
-#                                   edge then lands near the lock offset), its flop's clock-to-q later
-T_REL = T_REF0 + K_REL * T_REF + T_REF / 2 + T_CK2Q   # 23.5 ns: the loop's release
+K_REL = 3                         # the sequencer lets restart and hold go on reference edge K_REL,
+T_CK2Q = 100e-12                  # its flop's clock-to-q later, and the PFD's reset half a cycle
+#                                   before (rtl/vioquad_logic.sv): the divider's first edge, 3-6
+#                                   input cycles after restart, lands near the lock offset
+T_REL = T_REF0 + K_REL * T_REF + T_CK2Q   # 20.3 ns: the loop's release
+T_PFD = T_REL - T_REF / 2                 # 17.1 ns: the PFD leaves reset
 T_LOCK = 0.55e-6                  # the loop has this long after release to lock; judged on the
 #                                   last 32 reference cycles before the step (CI time: the deck
 #                                   costs 3-4 s a simulated ns, docs/notes/loop-deck-cost.md)
@@ -65,7 +67,7 @@ T_PRECHECK = 20e-9                # short run past the release: a dead divider s
 #                                   edges a reference period apart are due in it for any restart
 #                                   latency up to 31 input cycles)
 LEAVES = ["bias", "pfd", "cp", "lpf", "coil", "vco_core", "varactor", "vco_header", "vco_gbias",
-          "mmd_cml23", "mmd_c2m", "mmd_cell23", "mmd_platch", "cml_latch", "c2c",
+          "mmd_cml23", "mmd_c2m", "mmd_cell23", "mmd_cell23ab", "mmd_cell23l", "mmd_platch", "cml_latch", "c2c",
           "cal_buf", "peak_det", "cal_amp", "cal_pga", "comparator", "cal_dac"]
 LANES = ("i", "q", "ib", "qb")    # lane 0's phases, in their order: 0, 90, 180, 270 degrees
 
@@ -333,6 +335,7 @@ def loop_deck(wd, header, netlist, dm_code, tstop, load, ideal=(), tstep=5e-12, 
                f"* the step: refb from {t_step * 1e9:.4f} ns, in the reference's low half, where both are 0\n"
                f"bref ref 0 v = time < {t_step:.6e} ? v(refa) : v(refb)")
     rel = f"pwl(0 {vdd} {T_REL:.6e} {vdd} {T_REL + 50e-12:.6e} 0)"
+    prel = f"pwl(0 {vdd} {T_PFD:.6e} {vdd} {T_PFD + 50e-12:.6e} 0)"
     lanes = " ".join(f"v(l0{ph})" for ph in LANES)
     return f"""* Vioquad loop deck, corner {c['name']}, integer mode N = {N_INT}, band {dm_code}, CM code {CM_MID}
 {chr(10).join(inc)}
@@ -340,14 +343,15 @@ def loop_deck(wd, header, netlist, dm_code, tstop, load, ideal=(), tstep=5e-12, 
 vvdd vdd 0 {vdd}
 * reference: ideal 156.25 MHz, 20 ps edges, first rising edge at {T_REF0 * 1e9:g} ns
 {ref}
-* the sequencer lets restart, hold and the PFD's reset go {T_CK2Q * 1e12:.0f} ps after the falling edge that
-* follows reference edge {K_REL} (its flop's clock-to-q), at {T_REL * 1e9:.2f} ns: band search left vctrl at vmid
+* the sequencer lets restart and hold go {T_CK2Q * 1e12:.0f} ps after reference edge {K_REL} (its flop's clock-to-q),
+* at {T_REL * 1e9:.2f} ns, and the PFD's reset half a cycle before, at {T_PFD * 1e9:.2f} ns: band search left vctrl at vmid
 vrestart restart 0 {rel}
 vhold hold 0 {rel}
+vpfdrst pfd_rst 0 {prel}
 vpd pd 0 0
 {code_sources(dm_code, vdd)}
 xbias vdd 0 pd ib_cp ib_cml ib_hdr ib_cal vmid bias
-xpfd ref div restart up upb dn dnb vdd 0 {sub('pfd')}
+xpfd ref div pfd_rst up upb dn dnb vdd 0 {sub('pfd')}
 xcp up upb dn dnb ib_cp 0 0 hold vmid vctrl vdd 0 {sub('cp')}
 xlpf vctrl vtune 0 lpf
 {vco}

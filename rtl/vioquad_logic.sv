@@ -30,6 +30,7 @@ module vioquad_logic (
     input  logic        div,        // MMD output (the last cell's mod-out)
     output logic [3:0]  p,          // MMD modulus control, divide by 16 + p
     output logic        restart,    // MMD chain held while high
+    output logic        pfd_rst,    // PFD held in reset while high (falls half a cycle before restart)
     // oscillator and pump
     output logic        hold,       // pump holds vctrl at vmid
     output logic [4:0]  dm,         // DM (band) code
@@ -106,18 +107,28 @@ module vioquad_logic (
         .ld_en, .cm_kept, .ready, .state_o(seq_state),
         .err_lock_to, .err_noclk, .err_relock);
 
-    // The release on refclk's falling edge. The MMD's first div edge comes K input cycles after
-    // restart falls (17.8-19.1 over the corners, benches/mmd.py restart_cycles), not N: released on
-    // a rising edge the PFD's first reading would be -(N - K)*T_vco, about -2 ns at N = 26 (a third
-    // of a reference cycle). Half a reference period later (N/2 = 12.8-13.3 cycles) the first div
-    // edge comes (K - N/2)*T_vco + clock-to-q, about 1.1-1.5 ns after the next rising edge, beside
-    // the lock offset the bleed sets (0.94-0.98 ns, benches/pump.py): the loop starts nearly aligned
-    // (docs/notes/loop-restart-alignment.md). hold and the PFD's reset go with restart.
+    // The release. The PFD's reset goes half a reference cycle before the MMD's restart and the
+    // pump's hold: restart falls on a rising refclk edge, and the divider's first edge follows K
+    // input cycles later (3.0-5.9 over the corners, benches/mmd.py restart_cycles), 0.8-1.5 ns,
+    // beside the lock offset the bleed sets (0.94-0.98 ns, benches/pump.py). The PFD, out of reset
+    // already, takes that same rising edge as its first reference edge, so the loop starts nearly
+    // aligned (docs/notes/loop-restart-alignment.md); held in reset through band search it never
+    // sees the reference alone. seq's restart_r falls on edge k-1; pfd_rst follows on the falling
+    // edge after it, restart and hold on edge k.
     always_ff @(negedge refclk or posedge rst_ref) begin
+        if (rst_ref) pfd_rst <= 1'b1;
+        else         pfd_rst <= restart_r;
+    end
+    logic hold_h;
+    always_ff @(negedge refclk or posedge rst_ref) begin
+        if (rst_ref) hold_h <= 1'b1;
+        else         hold_h <= hold_r;
+    end
+    always_ff @(posedge refclk or posedge rst_ref) begin
         if (rst_ref) begin
             restart <= 1'b1; hold <= 1'b1;
         end else begin
-            restart <= restart_r; hold <= hold_r;
+            restart <= pfd_rst; hold <= hold_h;
         end
     end
 

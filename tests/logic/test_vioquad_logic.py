@@ -36,7 +36,7 @@ def now_us():
 class Bench:
     """The logic, its clocks and the plant; records every change of the slow outputs."""
 
-    WATCH = ("lock", "ready", "hold", "restart", "cal_en", "dm", "cm", "hdr_en", "vddo_rdy")
+    WATCH = ("lock", "ready", "hold", "restart", "pfd_rst", "cal_en", "dm", "cm", "hdr_en", "vddo_rdy")
 
     def __init__(self, dut, plant):
         self.dut, self.plant = dut, plant
@@ -232,6 +232,10 @@ async def test_power_up_to_ready(dut):
     for th in hold_falls:
         assert any(abs(tr - th) < 1e-6 for tr in b.fell("restart")), f"hold fell at {th:.4f} us without restart"
     assert len(hold_falls) == 2, f"the loop was released {len(hold_falls)} times, expected 2 (before and after calibration)"
+    # the PFD leaves reset half a reference cycle before restart falls (rtl/vioquad_logic.sv)
+    for tr in [t for t in b.fell("restart") if t in hold_falls or any(abs(t - th) < 1e-6 for th in hold_falls)]:
+        assert any(abs(tr - tp - 0.5 / pl.F_REF * 1e6) < 1e-4 for tp in b.fell("pfd_rst")), \
+            f"restart fell at {tr:.4f} us without the PFD's reset falling half a reference cycle before"
     assert not int(dut.cal_en.value), "front end left on"
     dut._log.info("ready at %.1f us: DM %d, CM %d, DAC %d", b.rose("ready")[0], int(dut.dm.value),
                   int(dut.cm.value), dac)
