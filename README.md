@@ -43,9 +43,9 @@ named (`benches/NAME.py` with VIOQUAD_CORNER set, or `signoff sim signoff/vioqua
 | A_H2 over the CM codes (interior peak) | 69.4 / **77.2 (code 20)** / 74.4 mV | 38.1 / **41.2 (16)** / 38.6 | 99.5 / **106.4 (24)** / 105.3 | F2 sweep, build/core/d7_tt, d9_ss_hot, d10_ff_cold |
 | L(1 MHz) at CM 16 / best (code) / worst | −117.5 / −118.8 (10) / −114.7 dBc/Hz | −115.0 / −115.8 (15) / −114.0 | −120.2 / −120.9 (28) / −118.8 | same; flat within ±0.5 dB: the minimum is not shown near the peak |
 | FOM at CM 16 (≤ −172 dB) | −178.1 | −176.0 | −180.6 | same (core and header power 14.2 / 12.4 / 15.6 mW) |
-| startup, own (0 fails) | 0 | 0 (and 0 on ss at −40 °C) | 0 | `benches/startup.py`, build/core/su_* |
-| header_pn, own (≤ −120 dBc/Hz) | −150.3 | −142.6 | −124.1 | `signoff sim ... header` (tt); build/header/fin_<corner> |
-| header_pn_hot, own, 125 °C | −150.8 | — | **−118.3, missed** (ff at 125 °C) | same; build/header/fin_ff125 |
+| startup, own (0 fails, −40/27/125 °C) | 0 at 27 °C | 0 / 0 / 0 | 0 at 27 °C | `signoff sim ... startup` at ss_hot; by hand build/core/su_* |
+| header_pn, own (≤ −120 dBc/Hz) | −150.3 | −159.0 | −156.2 | `signoff sim signoff/vioquad.toml header`, 2026-12-21 |
+| header_pn_hot, own, 125 °C | −150.8 | −159.0 | −140.0 | same (−118.3 on ff at 125 °C with the release-0.1 core, build/header/fin_ff125) |
 | header_ready (≤ 5 µs) / overshoot (≤ 10 mV) | 2.40 µs / 0.007 mV | 2.74 / 0.006 | 2.00 / 0.018 | same |
 | pfd_reset (150–250 ps) | 199.5 / 194.5 | 248 / 241.5 | 155 / 152 | `signoff sim ... pfd`, 2026-12-21 |
 | pump_mismatch (≤ 5 %) / Icp·R1 (1.035–1.265 V) | 0.56 / 1.152 | 2.40 / 1.091 | 0.48 / 1.213 | same |
@@ -53,7 +53,7 @@ named (`benches/NAME.py` with VIOQUAD_CORNER set, or `signoff sim signoff/vioqua
 | ref_spur (≤ −42 dBc) | −45.7 | −47.9 | −43.3 | `pump`, build/pump/bench_<corner> |
 | pump_curve, own (no zero crossing) | 0 (477 ps margin) | 0 (444) | 0 (477) | same |
 | loop BW / PM from the measured blocks (1.5–3 MHz, ≥ 50°) | 2.07 MHz / 55.3° | 1.92 / 56.2° | 2.24 / 52.9° | same (python-control on the pump bench's values at its band; the model bench's rows are CI's) |
-| mmd_moduli (0 wrong at 4.85 GHz) / mmd_power (≤ 5 mW) | 0 / 2.49 | 0 / 2.15 | 0 / 2.91 | `benches/mmd.py`, build/mmd/bench_<corner> (136 devices) |
+| mmd_moduli (0 wrong at 4.85 GHz) / mmd_power (≤ 5 mW) | 0 / 2.49 | 0 / 2.14 | 0 / 2.91 | `benches/mmd.py`, build/mmd2/c5_<corner> (126 devices) |
 | logic_tests (0 failures) | 0 of 12 | — | — | `benches/logic.py`, build/logic/bench (after the falling-edge release, 2026-12-21) |
 | lock (locked = 1) | **not locked yet** | — | — | build/loop/run5_tt (0.55 µs, rising-edge release); build/lead/loop_tt with the falling-edge release |
 | power in lock (≤ 90 mW) | 35.4 mW unlocked (deck 25.0 + twelve lane buffers 10.4) | — | — | build/loop/run5_tt |

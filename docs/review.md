@@ -40,13 +40,13 @@ Both cases were checked against the plan and held; each is entered here in the p
 |---|---|---|---|---|
 | R-1 | the CM resonance did not show: A_H2 flat over the codes, the pair diode-connected for the CM | F2 sweep first on the release-0.1 core (rising 57.5 -> 63.2 mV, no peak), then five designs: AC-coupled gates, a tail on its own bias from `vco_gbias` (docs/notes/vco-f2-attempts.md) | `model` bench's sweep (benches/f2sweep.py); plots/f2_sweep_tt.png | partly: A_H2 has an interior peak at every corner (4-7 %); the 1 MHz PN is flat within +-0.5 dB (f2-pn-minimum on signoff/pending) |
 | R-2 | slow silicon did not start cold | gate and tail bias from `vco_gbias`, not vddo | `startup` bench, row startup at -40, 27, 125 C | by hand: 0 fails on ss at -40 C (build/core/su_ss_m40); the configured rows run first in CI |
-| R-3 | the header's own noise (22.6 nV/rtHz) | filtered reference (2 MOhm rhigh, 40 pF), low-noise OTA | `header` bench rows header_pn, header_pn_hot; the model's FOM counts it | tt -137.6, ss_hot -142.6, ff_cold -124.1 dBc/Hz met; ff at 125 C -118.3 missed (signoff/pending) |
+| R-3 | the header's own noise (22.6 nV/rtHz) | filtered reference (2 MOhm rhigh, 40 pF), low-noise OTA | `header` bench rows header_pn, header_pn_hot; the model's FOM counts it | met: -150.3 tt, -159.0 ss_hot, -156.2 ff_cold; at 125 C -150.8, -159.0, -140.0 (signoff sim header, 2026-12-21) |
 | R-4 | ct overshoot at enable | precharge timer as soft start, a clamp for the start from DC | row header_overshoot; row osc_stress_hot | overshoot 0.006-0.019 mV by hand; osc_stress_hot on the new core first in CI |
 | R-5 | the front end could not resolve the core | cal_buf two stages, cal_pga with a 2-bit gain, V/R-referenced cal_dac with a pedestal (benches/calfe.py) | `model` bench (cal_accuracy); benches/calfe.py by hand | partly: K_PD 4.3-4.6 (tt, ff_cold), 0.78 at ss_hot's 30 mV; supply sensitivity missed (cal-fe-supply, cal-fe-small-a on signoff/pending) |
 | R-6 | large-signal CM pull; F_CM moved 2 steps over vtune | tail core: pull 14.9/7.2/24.5 MHz at vtune 0.6 (tt/ss_hot/ff_cold); F_CM printed by `tuning` | rows cm_pull, varactor_fcm_shift | missed: cm_pull 0.195 at tt with the narrower spans; F_CM 1.70 LSB (signoff/pending) |
 | R-7 | Kvco 100-500 MHz/V; varactor node on C3 | three-slice varactor (staggered gate bias), filter with the node as C3 (R3 1.0 kOhm + feed, C2 2.2 pF) | row kvco_window; `model` BW/PM over the window | Kvco 163-239 MHz/V over the window (spread 1.38 tt, 1.354 ss_hot, missed by little); filter computed 2.06 MHz, 55.3 deg at tt |
 | R-8 | bleed from the beta multiplier | bleed 3 of the sink's 20 fingers (15 % of the V/R current) | rows pump_bleed (-40, 27, 125 C), pump_curve | met: 0.152-0.154 at every corner and temperature (signoff sim pfd, 2026-12-21) |
-| R-9 | the divider stopped at ss_hot | own tail and clock pair per CML latch, rail-to-rail converter, full-swing p latch | row mmd_moduli at 4.85 GHz | 0 wrong at three corners by hand; 136 devices against 70 (signoff/pending) |
+| R-9 | the divider stopped at ss_hot | own tail and clock pair per CML latch, rail-to-rail converter, full-swing p latch | row mmd_moduli at 4.85 GHz | 0 wrong at three corners by hand (build/mmd2/c5_<corner>); 126 devices against 70 (signoff/pending) |
 | R-10 | the phase-aligned release stood for a restart the product lacked; a dead divider printed no power; readers did not check the stop time | `restart` in the divider and the logic, released on refclk's falling edge; precheck prints div_edges and power; readers take tstop | `loop` bench; tests/test_measure.py (records cut at 90 %) | built; lock on today's blocks not shown yet (signoff/pending: lock) |
 | R-11 | the whole deck cost ~3 s a simulated ns | loop deck of RP-4 (lane 0 only, front end behind its buffer left out), PFD 33 devices | docs/notes/loop-deck-cost.md | 5.33 -> 3.05 s/ns at the same load; 338 devices, not ~250 (loop-bench-time on signoff/pending) |
 | R-12 | lane buffers never reach the rails at ss_hot | not in this release | `quad` bench | release 1.0 |
@@ -57,5 +57,5 @@ Both cases were checked against the plan and held; each is entered here in the p
 | RP-1 | band search started on a dead oscillator | header precharge and a vddo-ready output; seq waits for it | `logic` test test_power_up_to_ready (with the header's measured settling) | shown (0 failures) |
 | RP-2 | the varactor node cannot be counted in a 0.5 pF C3 | the node is C3 itself (no MIM on vtune) | `pump` bench's and the model's BW/PM | computed 2.06 MHz, 55.3 deg at tt (python-control on the pump bench's measured values) |
 | RP-3 | a DAC from ib_cal moves x2.2 over temperature; one pedestal too coarse | DAC from a V/R reference of the pump's ratio; cal_pga gain range | benches/calfe.py by hand | DAC full scale/vdd 0.580-0.618 over the corners; gain pick not yet in the logic (signoff/pending) |
-| RP-4 | ~350 devices remain | the loop deck of the plan's Verification section | docs/notes/loop-deck-cost.md; the `loop` bench's time in CI | 338 devices (the divider over budget) |
+| RP-4 | ~350 devices remain | the loop deck of the plan's Verification section | docs/notes/loop-deck-cost.md; the `loop` bench's time in CI | ~330 devices (the divider, 126, over budget) |
 | RP-5 | coupling caps pass 2 f0 | gates' 2 f0 CM measured in the sweep: 0.79-0.86 of the drains' | benches/f2sweep.py | measured (docs/notes/vco-f2-attempts.md) |
