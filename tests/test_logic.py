@@ -35,7 +35,7 @@ def test_synthesis():
     cells = {name: int(n) for n, name in re.findall(r"^\s*(\d+)\s+\$(_\w+_)\s*$", stat, re.M)}
     assert cells, f"no cell statistics in the Yosys log:\n{stat[-1000:]}"
     odd = [c for c in cells if not re.fullmatch(
-        r"_(DFFE?_P[PN][01]P?|AND|NAND|OR|NOR|XOR|XNOR|ANDNOT|ORNOT|NOT|MUX|BUF)_", c)]
+        r"_(DFFE?_[PN][PN][01]P?|AND|NAND|OR|NOR|XOR|XNOR|ANDNOT|ORNOT|NOT|MUX|BUF)_", c)]   # N: the release's falling-edge flops
     assert not odd, f"cells other than gates and reset flops (latches?): {odd}"
     total = sum(cells.values())
     flops = sum(n for c, n in cells.items() if c.startswith("_DFF"))
