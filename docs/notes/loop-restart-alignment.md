@@ -26,3 +26,24 @@
   (on refclk's falling edge), so that the release edge itself pairs with the first div edge: error
   K*T_vco + 100 ps. The deck takes whichever the MMD's stated K calls for; until the mmd level with
   restart is committed it runs on the stand-in and says so.
+
+## Release 0.2, later the same day: two divider latencies, two release schemes
+- **Falling-edge release (for K ~ 18):** with the 136-device divider (K = 17.8-19.1 cycles over the
+  corners, benches/mmd.py) the sequencer let restart, hold and the PFD's reset go on refclk's falling
+  edge: the first div edge then falls (K - N/2) T_vco + clock-to-q after the next rising edge,
+  1.1-1.5 ns, beside the bleed's lock offset (0.94-0.98 ns). Built in rtl/vioquad_logic.sv and the
+  deck (commit 40fa82b); its precheck at tt (build/lead/loop_tt, band 15) put the first div edge at
+  27.837 ns, 1.24 ns after the reference edge at 26.6 ns.
+- **Cause of the change:** the divider was cut to 126 devices (commit 17aded3) and its last cell now
+  sets div on its first clock edge after restart: K = 3.0-5.9 cycles (0.8-1.5 ns), so the
+  falling-edge scheme would start the loop half a reference cycle out.
+- **Fix:** restart and hold fall on a rising refclk edge, and the PFD leaves reset half a cycle
+  before (on the falling edge after seq's restart_r, then restart through one more rising-edge flop;
+  rtl/vioquad_logic.sv, the logic test checks the half cycle). The PFD takes that rising edge as its
+  first reference edge and the divider's first edge follows K cycles later. Precheck at tt
+  (build/lead/loop_tt, band 15, commit efa3606): first div edge at 21.181 ns, 0.98 ns after the
+  reference edge at 20.2 ns; the lock offset there is 0.976 ns (benches/pump.py). The whole loop run
+  by hand was stopped to give the machine to the CI run; the CI run's loop bench is its first.
+- **Still open:** the alignment rests on K, which moves ~2 cycles over the corners (0.5 ns); a
+  restart that starts a full count (K ~ N) would make it independent of the divider's cells
+  (signoff/pending, mmd-device-budget's note).
