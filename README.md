@@ -7,7 +7,8 @@ calibration, and whose quadrature divide-by-2 gives four phases at 2.000–2.075
 four lanes of a half-rate serial-link macro. This is release 0.2 in progress: every block repaired after the review of release 0.1, the
 logic in SystemVerilog with its cocotb bench, the sampled loop model, and benches for the pump,
 the divider, the header, start-up and the model at every corner. The transistor loop on the new
-blocks has not been shown locked yet (signoff/pending, row lock).
+blocks locks at ff_cold and was still settling at tt and ss_hot when its judgement began
+(signoff/pending, row lock).
 
 ```
  refclk 156.25 MHz                                          coil (pi model, Q 10-12, not drawn)
@@ -26,46 +27,56 @@ blocks has not been shown locked yet (signoff/pending, row lock).
 
 ## Results
 
-Figures of 2026-12-20/21. Each names its run: a folder under build/ of a by-hand run of the bench
-named (`benches/NAME.py` with VIOQUAD_CORNER set, or `signoff sim signoff/vioquad.toml BENCH
---corner C`), on the blocks as committed at or before commit 0e2d4f1 unless said. The whole
-`signoff run` of this configuration is CI's; its figures are not in this table yet.
+"CI" is `.ci/run` on a clean clone of commit f6da96a (2026-12-21, 01:53-03:25, 92 minutes on eight
+cores): `signoff run signoff/vioquad.toml` ended SIGNOFF FAIL on one error that was not on
+signoff/pending (the start-up run at ff_cold, 125 °C, below); the rows of the table are its figures.
+The commit after it adds that row to signoff/pending (and drops cal_accuracy, met) and nothing else
+that CI runs, so the same run ends SIGNOFF OPEN. Bold figures miss their limit.
 
-| row (limit) | tt | ss_hot | ff_cold | run |
+| row (limit) | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| osc_low, fmin (≤ 4.00 GHz) | 3.657 | 3.550 | not run in full | `tuning`, build/tuning/bench_<corner> |
-| osc_high, fmax (≥ 4.15 GHz) | 4.543 | 4.427 | not run in full | same |
-| band_overlap (≥ 0.333) | 0.721 | 0.619 | not run in full | same |
-| cm_pull (≤ 0.1667) | **0.195, missed** | 0.151 | not run in full | same |
-| kvco_window, own (spread ≤ 1.353) | **1.38, missed** (163–226 MHz/V) | **1.354, missed** (176–239) | 1.22 on bands 14/17/20 | same; ff_cold build/tuning/v4new_ff_cold |
-| varactor_fcm_shift, own (< 1 LSB) | **1.70, missed** | **1.34, missed** | — | same |
-| osc_stress (≤ 1.65 V) | 1.49 | 1.41 | — | same |
-| A_H2 over the CM codes (interior peak) | 69.4 / **77.2 (code 20)** / 74.4 mV | 38.1 / **41.2 (16)** / 38.6 | 99.5 / **106.4 (24)** / 105.3 | F2 sweep, build/core/d7_tt, d9_ss_hot, d10_ff_cold |
-| L(1 MHz) at CM 16 / best (code) / worst | −117.5 / −118.8 (10) / −114.7 dBc/Hz | −115.0 / −115.8 (15) / −114.0 | −120.2 / −120.9 (28) / −118.8 | same; flat within ±0.5 dB: the minimum is not shown near the peak |
-| FOM at CM 16 (≤ −172 dB) | −178.1 | −176.0 | −180.6 | same (core and header power 14.2 / 12.4 / 15.6 mW) |
-| startup, own (0 fails, −40/27/125 °C) | 0 at 27 °C | 0 / 0 / 0 | 0 at 27 °C | `signoff sim ... startup` at ss_hot; by hand build/core/su_* |
-| header_pn, own (≤ −120 dBc/Hz) | −150.3 | −159.0 | −156.2 | `signoff sim signoff/vioquad.toml header`, 2026-12-21 |
-| header_pn_hot, own, 125 °C | −150.8 | −159.0 | −140.0 | same (−118.3 on ff at 125 °C with the release-0.1 core, build/header/fin_ff125) |
-| header_ready (≤ 5 µs) / overshoot (≤ 10 mV) | 2.40 µs / 0.007 mV | 2.74 / 0.006 | 2.00 / 0.018 | same |
-| pfd_reset (150–250 ps) | 199.5 / 194.5 | 248 / 241.5 | 155 / 152 | `signoff sim ... pfd`, 2026-12-21 |
-| pump_mismatch (≤ 5 %) / Icp·R1 (1.035–1.265 V) | 0.56 / 1.152 | 2.40 / 1.091 | 0.48 / 1.213 | same |
-| pump_bleed (≥ 0.12, −40 to 125 °C) | 0.152–0.153 | 0.153–0.154 | 0.152 | same, with `--at temp=-40,125` |
-| ref_spur (≤ −42 dBc) | −45.7 | −47.9 | −43.3 | `pump`, build/pump/bench_<corner> |
-| pump_curve, own (no zero crossing) | 0 (477 ps margin) | 0 (444) | 0 (477) | same |
-| loop BW / PM from the measured blocks (1.5–3 MHz, ≥ 50°) | 2.07 MHz / 55.3° | 1.92 / 56.2° | 2.24 / 52.9° | same (python-control on the pump bench's values at its band; the model bench's rows are CI's) |
-| mmd_moduli (0 wrong at 4.85 GHz) / mmd_power (≤ 5 mW) | 0 / 2.49 | 0 / 2.14 | 0 / 2.91 | `benches/mmd.py`, build/mmd2/c5_<corner> (126 devices) |
-| logic_tests (0 failures) | 0 of 12 | — | — | `benches/logic.py`, build/logic/bench (after the falling-edge release, 2026-12-21) |
-| lock (locked = 1) | **not locked yet** | — | — | build/loop/run5_tt (0.55 µs, rising-edge release); build/lead/loop_tt with the falling-edge release |
-| power in lock (≤ 90 mW) | 35.4 mW unlocked (deck 25.0 + twelve lane buffers 10.4) | — | — | build/loop/run5_tt |
-| model rows (bandwidth, PM, jitter, FOM, cal_accuracy, frac_spur) | first run in CI | | | `model` bench |
+| osc_low, fmin (≤ 4.00 GHz) | 3.657 | 3.550 | 3.784 | `tuning` |
+| osc_high, fmax (≥ 4.15 GHz) | 4.543 | 4.427 | 4.666 | `tuning` |
+| band_overlap (≥ 0.333) | 0.737 | 0.622 | 0.776 | `tuning` |
+| cm_pull (≤ 0.1667) | **0.194** | 0.150 | **0.287** | `tuning` |
+| osc_stress (≤ 1.65 V) / at 125 °C | 1.492 / 1.487 | 1.408 / 1.408 | 1.583 / 1.559 | `tuning` |
+| varactor_feed_pole, own (≥ 20 MHz) | 63.5 | 62.6 | 71.2 | `tuning` |
+| kvco_window, own (spread ≤ 1.353) | 1.313 (166–218 MHz/V) | **1.383** (180–249) | **1.440** (146–211) | `tuning` |
+| varactor_fcm_shift, own (< 1 LSB) | **1.69** | **1.34** | **2.01** | `tuning` |
+| startup, own (0 fails at −40/27/125 °C) | 0/0/0 | 0/0/0 | 0/0/**run stopped** (ngspice's singular-matrix warning at the header's vraw node, DM 12) | `startup` |
+| bandwidth (1.5–3 MHz, over bands, window, ratios) | 1.74–2.32 | 1.80–2.23 | 1.76–2.32 | `model` |
+| phase_margin (≥ 50°) | 54.3 | 54.7 | 52.3 | `model` |
+| jitter, 10 kHz–40 MHz (≤ 1.5 ps; stretch 1.2) | 1.197 | 0.770 | 1.150 | `model` |
+| osc_fom after calibration (≤ −172 dB) | −176.3 | −174.7 | −178.1 | `model` |
+| cal_accuracy (≤ 1 dB) / cal_gain | 0.37 / 0.72 | 0.16 / 1.50 | 0.37 / 1.36 | `model` (kept code 24 / 31 / 31, best 27 / 21 / 16: the 1 MHz PN is flat within the sweep's scatter) |
+| frac_spur (stretch ≤ −45 dBc) | −47.3 | −67.0 | −46.7 | `model` |
+| ref_spur (≤ −42 dBc) | −45.7 | −47.9 | −43.3 | `pump` |
+| pump_curve, own (no zero crossing) | 0 (477 ps margin) | 0 (444) | 0 (477) | `pump` |
+| pfd_reset (150–250 ps) | 199.5 / 194.5 | 248 / 241.5 | 155 / 152 | `pfd` |
+| pump_mismatch (≤ 5 %) / Icp·R1 (1.035–1.265 V) | 0.56 / 1.152 | 2.40 / 1.091 | 0.48 / 1.213 | `pfd` |
+| pump_bleed (≥ 0.12 at −40/27/125 °C) | 0.152–0.153 | 0.153–0.154 | 0.152 | `pfd` |
+| mmd_moduli (0 wrong at 4.85 GHz) / mmd_power (≤ 5 mW) | 0 / 2.49 | 0 / 2.14 | 0 / 2.91 | `mmd` (126 devices) |
+| header_pn, own (≤ −120 dBc/Hz) / at 125 °C | −150.3 / −150.8 | −159.0 / −159.0 | −156.2 / −140.0 | `header` |
+| header_ready (≤ 5 µs) / overshoot (≤ 10 mV) | 2.40 µs / 0.007 mV | 2.74 / 0.006 | 2.00 / 0.018 | `header` |
+| logic_tests (0 failures) | 0 of 12 | | | `logic` |
+| lock (locked = 1) | **0**: 111 ps spread, +559 ppm at 0.55 µs | **0**: 75 ps, −382 ppm | 1, in 0.34 µs | `loop` |
+| step_agreement (≤ 20 %) | — (not locked) | — | **21.75** | `loop` |
+| power (≤ 90 mW, tt) | 35.5 mW, not in lock (deck 25.1 + twelve lane buffers 10.4) | 27.7 | 41.4 | `loop` |
+| planted faults (UP/DN swapped, reset delay removed, cm_cal ignoring the comparator) | 3 of 3 caught | | | faults |
 | quad, flow rows | release 1.0 | | | |
+
+The F2 sweep (A_H2 at (la+lb)/2 over the CM codes, f0 held by vtune; by hand, build/core/d7_tt,
+d9_ss_hot, d10_ff_cold) peaks inside the codes at every corner: 69.4 / 77.2 (code 20) / 74.4 mV at tt,
+38.1 / 41.2 (16) / 38.6 at ss_hot, 99.5 / 106.4 (24) / 105.3 at ff_cold; the release-0.1 core rose
+57.5 → 63.2 mV with no peak. The 1 MHz phase noise is flat within ±0.5 dB over the codes, so its
+minimum is not shown near the peak (signoff/pending, f2-pn-minimum; docs/notes/vco-f2-attempts.md).
 
 The loop model on the architecture's start values (C1 41 pF, R1 11.5 kΩ, C2 2.4 pF, R3 1.6 kΩ + 2 kΩ
 feed, C3 1.4 pF, Icp 100 µA, 200 MHz/V, N = 26) gives 2.10 MHz and 55.3° (`benches/model_bench.py
 start`, docs/notes/model-start-values.md); with stand-ins for the pump's noise and curve it gives
 516 fs at ratio 25.6 (MASH 349 fs, pump 327 fs).
 
-Plots: plots/tuning_tt.png and tuning_ss_hot.png (tuning curves with the control window),
+Plots: plots/tuning_tt.png and tuning_ss_hot.png (tuning curves with the control window, by hand),
 plots/f2_sweep_tt.png (A_H2 and L(1 MHz) against CM code at three corners and on the first core),
 plots/pn_sources_tt.png (phase noise by source, start values), plots/lock_tt.png (release 0.1's
 locked transient, lock_a; the new deck's transient replaces it once it locks).
@@ -120,15 +131,15 @@ their measured power and the front end's off current. 338 PSP devices (419 in re
 |---|---|---|
 | build/loop/before_time100b, tt, 2026-12-21, load ~8 | 100 ns of release 0.1's whole deck (commit 42b70f0) | 5.33 s a simulated ns |
 | build/loop/run4_t100, tt, 2026-12-21, load ~8 | 100 ns of the release 0.2 loop deck | 3.05 s/ns, 20 810 time points, 69 564 Newton iterations |
-| build/loop/run5_tt, tt, 2026-12-21 | 0.55 µs of the loop deck | 3.71 s/ns, 2 238 s in all |
-| build/loop/run4_tt | the loop bench's band search (five or six 50 ns runs of the oscillator alone) | 157 s |
-| `tuning` by hand, 2026-12-21 | every band at seven vtune points, CM codes, stress, feed pole, F_CM, drift | 1 352 s tt, 1 533 s ss_hot (target 12 min: tuning-bench-time on signoff/pending) |
-| `model` by hand, build/model/run_tt, 2026-12-21 | bands 127 s, F2 sweep 1 413 s (its two transients then side by side, now one after the other), Kvco 266 s, pump 442 s, header ~200 s | stopped by a header fault since mended; about 60 min a corner expected with the sweep's runs in turn |
-| `mmd`, `pump`, `header`, `pfd`, `logic` by hand | a corner | 410–455 s, 418–708 s, ~200 s, 11 s, 102 s |
+| CI (f6da96a), `loop` | band search 227–277 s, lane load ~1 min, precheck 137–196 s, 0.82 µs of the deck, step comparison 77 s | 3448 s tt, 3280 s ss_hot, 3929 s ff_cold (3.46–4.14 s/ns) |
+| CI, `model` | bands, F2 sweep (2008–2566 s), Kvco, pump, pump noise, header, front end and cm_cal, model | 3534 s tt, 3333 s ss_hot, 4180 s ff_cold |
+| CI, `tuning` | every band at seven vtune points, CM codes, stress, feed pole, F_CM, drift | 1249–1650 s a corner and at 125 °C |
+| CI, whole | pytest (84 tests, 125 s) and `signoff run` with the planted faults (87 s) | 92 minutes |
 
 The loop bench's schedule is cut to fit CI: 0.55 µs after the release to lock, judged on the last
-32 reference cycles, then a 100 ps reference step and 0.25 µs of record, about 50–60 minutes a
-corner at today's cost (loop-bench-time on signoff/pending). The step is pinned at 5 ps (49 a
+32 reference cycles, then a 100 ps reference step and 0.25 µs of record: 55–65 minutes a corner at
+today's cost, against the plan's 45 (loop-bench-time on signoff/pending). tt and ss_hot were still
+settling when the judgement began. The step is pinned at 5 ps (49 a
 cycle) with trap and `xtrtol = 7` (docs/notes/loop-sim-cost.md); the d_cosim outputs pass through
 digital buffers (docs/notes/loop-dcosim-iterations.md).
 

@@ -10,15 +10,15 @@ by a run that exists in this repository and runs in CI.
 
 | id | finding, in short | shown by | state |
 |---|---|---|---|
-| DR-1 | bandwidth is the closed-loop −3 dB frequency; the filter and gain spread set 1.65–2.70 MHz, PM ≥ 53° | `model` bench, rows bandwidth_low, bandwidth_high, phase_margin (benches/model_run.py, model/loop.py) | built: the sampled model reproduces the start values (2.10 MHz, 55.3 deg, tests/test_model.py); the bench's first whole run at every corner is CI's (signoff/pending) |
+| DR-1 | bandwidth is the closed-loop −3 dB frequency; the filter and gain spread set 1.65–2.70 MHz, PM ≥ 53° | `model` bench, rows bandwidth_low, bandwidth_high, phase_margin (benches/model_run.py, model/loop.py) | shown: CI run of f6da96a, BW 1.74-2.32 MHz, PM >= 52.3 deg over bands, window and ratios at every corner |
 | DR-2 | Icp must be a V/R current on an rppd matched to R1, not a beta-multiplier current | `pfd` rows pump_icp_r1 (Icp*R1 within +-10 %) and `pump` bench; `model` bench's BW set over Icp in the window and Kvco over the window | shown: Icp*R1 1.152/1.091/1.213 V (signoff sim pfd, 2026-12-21); the Kvco window row kvco_window is missed (signoff/pending) |
-| DR-3 | a single-ended varactor hides the CM bank from the detector | `model` bench's calibration sweep (benches/f2sweep.py, vtune re-solved per CM code) and cm_cal run on it | built; first whole run in CI; the varactor is differential-mode only with three slices (`blocks/varactor.spice`) |
+| DR-3 | a single-ended varactor hides the CM bank from the detector | `model` bench's calibration sweep (benches/f2sweep.py, vtune re-solved per CM code) and cm_cal run on it | shown: CI run of f6da96a, cal_accuracy 0.37 / 0.16 / 0.37 dB (the PN is flat over the codes, so this shows little of F2) |
 | DR-4 | CM bank pulls f0 beyond what the window absorbs | `tuning` bench, `cm_pull_frac` over codes 0–31, every band, every corner (row cm_pull) | shown: `tuning` in every `signoff run` |
 | DR-5 | CM range must cover the MIM corners and the target's spread | `model` bench: the kept and best codes of the sweep | built; F2 sweeps by hand put the A_H2 peak at 20/16/24 (tt/ss_hot/ff_cold), inside 1-30 |
 | DR-6 | K_PD too large puts vpd above the supply | `model` bench (vpd per code, DAC levels, cal_error); `logic` test with a saturated front end | shown by the logic test (test_cal_saturated_front_end); vpd <= 0.65 V by hand at every corner (benches/calfe.py) |
 | DR-7 | pump mismatch folds MASH noise; bleed needed; model must run the MASH through the measured pump | `pump` bench (charge-versus-timing, row pump_curve), `model` bench (jitter, frac_spur through the measured curve) | built: the bleed is 15 % of the pump's own V/R reference (row pump_bleed, met at every corner and -40/125 C); the MASH runs bit-true through the curve in model/timedomain.py |
 | DR-8 | lock detector too coarse; a dead div stalled it | `logic` tests: 10 MHz offset, stopped div, slipping loop (row logic_tests) | shown: tests/logic/test_vioquad_logic.py, 0 failures (benches/logic.py, 2026-12-21) |
-| DR-9 | calibration had no exits | `logic` tests: dead, saturated, offset front ends; loss of lock; ratio write (row logic_tests); planted fault cm_cal_ignores_trip | shown: 0 failures; the planted fault must fail the row |
+| DR-9 | calibration had no exits | `logic` tests: dead, saturated, offset front ends; loss of lock; ratio write (row logic_tests); planted fault cm_cal_ignores_trip | shown: 0 failures; the planted fault cm_cal_ignores_trip is caught (CI run of f6da96a) |
 | DR-10 | stress judged at one CM code in steady state only | `tuning` bench, `vstress_v` over every band, CM codes 0/15/16/31, both window ends, power-up (row osc_stress) | shown: `tuning` in every `signoff run` |
 | DR-11 | the MMD reads p late and can divide by a wrong modulus | `mmd` bench: MASH-like p sequence at the latest p timing, modulus 22, 4.85 GHz (row mmd_moduli) | shown: 0 wrong at three corners by hand (build/mmd/bench_<corner>); the late-write run by hand only |
 | DR-12 | the whole transistor loop may not fit CI | `loop` bench's run time | measured: 3.05-3.71 s a simulated ns at 338 devices (docs/notes/loop-deck-cost.md); loop-bench-time on signoff/pending |
@@ -39,15 +39,15 @@ Both cases were checked against the plan and held; each is entered here in the p
 | id | finding, in short | what was done | shown by | state |
 |---|---|---|---|---|
 | R-1 | the CM resonance did not show: A_H2 flat over the codes, the pair diode-connected for the CM | F2 sweep first on the release-0.1 core (rising 57.5 -> 63.2 mV, no peak), then five designs: AC-coupled gates, a tail on its own bias from `vco_gbias` (docs/notes/vco-f2-attempts.md) | `model` bench's sweep (benches/f2sweep.py); plots/f2_sweep_tt.png | partly: A_H2 has an interior peak at every corner (4-7 %); the 1 MHz PN is flat within +-0.5 dB (f2-pn-minimum on signoff/pending) |
-| R-2 | slow silicon did not start cold | gate and tail bias from `vco_gbias`, not vddo | `startup` bench, row startup at -40, 27, 125 C | by hand: 0 fails on ss at -40 C (build/core/su_ss_m40); the configured rows run first in CI |
+| R-2 | slow silicon did not start cold | gate and tail bias from `vco_gbias`, not vddo | `startup` bench, row startup at -40, 27, 125 C | CI run of f6da96a: 0 fails at 8 of 9 corner-temperatures; ff_cold at 125 C stopped on ngspice's singular-matrix warning at the header's vraw node (signoff/pending: startup) |
 | R-3 | the header's own noise (22.6 nV/rtHz) | filtered reference (2 MOhm rhigh, 40 pF), low-noise OTA | `header` bench rows header_pn, header_pn_hot; the model's FOM counts it | met: -150.3 tt, -159.0 ss_hot, -156.2 ff_cold; at 125 C -150.8, -159.0, -140.0 (signoff sim header, 2026-12-21) |
 | R-4 | ct overshoot at enable | precharge timer as soft start, a clamp for the start from DC | row header_overshoot; row osc_stress_hot | overshoot 0.006-0.019 mV by hand; osc_stress_hot on the new core first in CI |
 | R-5 | the front end could not resolve the core | cal_buf two stages, cal_pga with a 2-bit gain, V/R-referenced cal_dac with a pedestal (benches/calfe.py) | `model` bench (cal_accuracy); benches/calfe.py by hand | partly: K_PD 4.3-4.6 (tt, ff_cold), 0.78 at ss_hot's 30 mV; supply sensitivity missed (cal-fe-supply, cal-fe-small-a on signoff/pending) |
-| R-6 | large-signal CM pull; F_CM moved 2 steps over vtune | tail core: pull 14.9/7.2/24.5 MHz at vtune 0.6 (tt/ss_hot/ff_cold); F_CM printed by `tuning` | rows cm_pull, varactor_fcm_shift | missed: cm_pull 0.195 at tt with the narrower spans; F_CM 1.70 LSB (signoff/pending) |
-| R-7 | Kvco 100-500 MHz/V; varactor node on C3 | three-slice varactor (staggered gate bias), filter with the node as C3 (R3 1.0 kOhm + feed, C2 2.2 pF) | row kvco_window; `model` BW/PM over the window | Kvco 163-239 MHz/V over the window (spread 1.38 tt, 1.354 ss_hot, missed by little); filter computed 2.06 MHz, 55.3 deg at tt |
+| R-6 | large-signal CM pull; F_CM moved 2 steps over vtune | tail core: pull 14.9/7.2/24.5 MHz at vtune 0.6 (tt/ss_hot/ff_cold); F_CM printed by `tuning` | rows cm_pull, varactor_fcm_shift | missed (CI run of f6da96a): cm_pull 0.194 tt, 0.287 ff_cold; F_CM 1.34-2.01 LSB (signoff/pending) |
+| R-7 | Kvco 100-500 MHz/V; varactor node on C3 | three-slice varactor (staggered gate bias), filter with the node as C3 (R3 1.0 kOhm + feed, C2 2.2 pF) | row kvco_window; `model` BW/PM over the window | CI run of f6da96a: spread 1.313 tt (met), 1.383 ss_hot, 1.440 ff_cold (signoff/pending); model BW 1.74-2.32 MHz, PM >= 52.3 deg at every corner |
 | R-8 | bleed from the beta multiplier | bleed 3 of the sink's 20 fingers (15 % of the V/R current) | rows pump_bleed (-40, 27, 125 C), pump_curve | met: 0.152-0.154 at every corner and temperature (signoff sim pfd, 2026-12-21) |
 | R-9 | the divider stopped at ss_hot | own tail and clock pair per CML latch, rail-to-rail converter, full-swing p latch | row mmd_moduli at 4.85 GHz | 0 wrong at three corners by hand (build/mmd2/c5_<corner>); 126 devices against 70 (signoff/pending) |
-| R-10 | the phase-aligned release stood for a restart the product lacked; a dead divider printed no power; readers did not check the stop time | `restart` in the divider and the logic, released on refclk's falling edge; precheck prints div_edges and power; readers take tstop | `loop` bench; tests/test_measure.py (records cut at 90 %) | built; lock on today's blocks not shown yet (signoff/pending: lock) |
+| R-10 | the phase-aligned release stood for a restart the product lacked; a dead divider printed no power; readers did not check the stop time | `restart` in the divider and the logic, released on refclk's falling edge; precheck prints div_edges and power; readers take tstop | `loop` bench; tests/test_measure.py (records cut at 90 %) | built; CI run of f6da96a: ff_cold locked in 0.34 us, tt and ss_hot still settling at 0.55 us (signoff/pending: lock) |
 | R-11 | the whole deck cost ~3 s a simulated ns | loop deck of RP-4 (lane 0 only, front end behind its buffer left out), PFD 33 devices | docs/notes/loop-deck-cost.md | 5.33 -> 3.05 s/ns at the same load; 338 devices, not ~250 (loop-bench-time on signoff/pending) |
 | R-12 | lane buffers never reach the rails at ss_hot | not in this release | `quad` bench | release 1.0 |
 | R-13 | the /2's clock-gate bias; lanes never checked | the loop bench checks lane 0's four phases toggle at f/2 in order (lanes_ok) | `loop` bench | bias from a replica and the quad bench: release 1.0 |
