@@ -78,8 +78,10 @@ start`, docs/notes/model-start-values.md); with stand-ins for the pump's noise a
 
 Plots: plots/tuning_tt.png and tuning_ss_hot.png (tuning curves with the control window, by hand),
 plots/f2_sweep_tt.png (A_H2 and L(1 MHz) against CM code at three corners and on the first core),
-plots/pn_sources_tt.png (phase noise by source, start values), plots/lock_tt.png (release 0.1's
-locked transient, lock_a; the new deck's transient replaces it once it locks).
+plots/pn_sources_tt.png (phase noise by source, start values), plots/lock_ff_cold.png (the CI run's
+loop at ff_cold: vctrl, vtune and the divider's phase error through release, lock and the 100 ps
+step; drawn by `benches/plots.py lock` from that run's folder), plots/lock_tt.png (release 0.1's
+locked transient, lock_a; `make lock` redraws it from the new deck).
 
 Only the last line of `signoff run signoff/vioquad.toml`, SIGNOFF PASS, is a sign-off. Release 0.2
 ends SIGNOFF OPEN: every row not met, not yet run whole, or not built yet is listed, with its
