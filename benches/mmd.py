@@ -22,13 +22,19 @@ Runs (each a transient from restart):
            mmd_ctrl's contract allows (rtl/mmd_ctrl.sv: p settles within 2 ns of div).
   small  : moduli 16, 22, 31 (REPEAT each) at a small drive (VPK 0.45 V: drains 0.10 .. 1.00 V) and
            restart released at another phase.
-Printed: wrong_moduli (wrong periods in all runs, a missing div edge counted wrong), restart_cycles
+  quick  : (--quick, alone: the short run for planted faults) QUICK_SEQ, p changing every div cycle over
+           6..14 (moduli 22..30), every bit stepping (22 <-> 30 three times, all four bits once), full
+           drive, mmd_ctrl's timing. A p latch that lets a word written after div reach that cycle's reads (one
+           that captures on the wrong edge, or none) divides by the new word and misses every period.
+Printed (default): wrong_moduli (wrong periods in all runs, a missing div edge counted wrong), restart_cycles
 (input cycles from restart's fall to the first div rise, static run), restart_cycles_small (same,
 small run), mmd_power_mw (supply power of the divider over whole div periods of the static run,
 the bias line's 20 uA reference excluded), f_test_ghz. Exits non-zero when a simulation fails or a
 record stops short of its stop time.
+Printed with --quick: quick_wrong (wrong periods, a missing div edge counted wrong), quick_cycles (periods
+judged), f_test_ghz; the same exits.
 
-Usage: benches/mmd.py [--only static,mash,small,late]; corner from SIGNOFF_* or VIOQUAD_CORNER.
+Usage: benches/mmd.py [--only static,mash,small,late | --quick]; corner from SIGNOFF_* or VIOQUAD_CORNER.
 """
 import argparse
 import os
@@ -55,6 +61,13 @@ REPEAT = 2                  # div cycles a modulus in the static runs (REPEAT pe
 TOL = 0.05                  # input cycles
 SEED = 7                    # MASH-like sequence
 STEP = 1.0 / (50 * F_TEST)  # 50 steps an input cycle
+# quick run: p over 6..14 (moduli 22..30, the range mmd_ctrl gives at N_int 25, 26), a new word every div
+# cycle; consecutive words differ in p3 alone (the first read: 6 <-> 14), in p1 and p0 (the last reads:
+# 8 -> 11) and in all four bits (6 -> 9), so a word read one cycle early shows in whichever read takes it
+QUICK_SEQ = [10, 6, 14, 6, 9, 14, 7, 12, 6, 13, 8, 11, 6, 14]
+QUICK_LAT = 20              # input cycles allowed from restart to the first div (3.5 at tt: quick run,
+                            # 21 Dec 2026, build/mmdfault/real_tt); a later first edge leaves the last
+                            # periods short of the stop time, counted wrong, never passed
 
 
 def mash_like(n=24, seed=SEED):
@@ -124,12 +137,12 @@ def edges(t, v, level, rising=True):
     return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
-def run(wd, name, table, vpk, t_rel, wdelay=10e-12):
+def run(wd, name, table, vpk, t_rel, wdelay=10e-12, lat_max=40):
     c = spice.corner()
     T = 1.0 / F_TEST
     periods = [16 + v for v in table]
-    # restart latency (< 40 input cycles), then one div cycle per table entry after the first, + margin
-    tstop = t_rel + (40 + sum(periods[:-1]) + 8) * T
+    # restart latency (< lat_max input cycles), then one div cycle per table entry after the first, + margin
+    tstop = t_rel + (lat_max + sum(periods[:-1]) + 8) * T
     t0 = time.time()
     spice.run(deck(wd, name, table, vpk, t_rel, tstop, wdelay), wd, f"mmd_{name}")
     d = np.loadtxt(wd / f"{name}.dat")
@@ -168,10 +181,28 @@ def run(wd, name, table, vpk, t_rel, wdelay=10e-12):
                 secs=time.time() - t0, edges=len(td), expected=n_exp)
 
 
+def quick():
+    wd = spice.workdir("build/mmd/quick")
+    c = spice.corner()
+    print(f"# mmd quick run at {c['name']}: vdd {c['vdd']} V, {c['temp']} C, f_test {F_TEST/1e9} GHz")
+    build_vvp(wd)
+    r = run(wd, "quick", QUICK_SEQ, VPK_FULL, 4e-9 + 0.81 / F_TEST, lat_max=QUICK_LAT)
+    print("\n".join(r["lines"]))
+    print(f"# quick: {r['edges']} div edges (expected {r['expected']}), {r['wrong']} wrong, "
+          f"restart latency {r['lat']:.3f} input cycles, {r['secs']:.0f} s")
+    print(f"quick_wrong = {r['wrong']}")
+    print(f"quick_cycles = {r['expected'] - 2}")     # periods 2 .. len(table)-1 are judged
+    print(f"f_test_ghz = {F_TEST/1e9:.3f}")
+    return 0
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--only", default="static,mash,small")
+    ap.add_argument("--quick", action="store_true", help="the short run for planted faults, alone")
     a = ap.parse_args()
+    if a.quick:
+        return quick()
     todo = a.only.split(",")
     wd = spice.workdir("build/mmd/bench")
     c = spice.corner()
