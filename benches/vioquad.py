@@ -363,7 +363,9 @@ xqdiv la lb ib_cml l0i l0q l0ib l0qb mq mqb sq sqb vdd 0 qdiv_lane0
 * calibration front end: its input buffer only, off (the stages behind it cannot reach the loop)
 xcalbuf la lb 0 vcalb ib_cal vdd 0 cal_buf
 {mash_lines(vdd)}
-.ic v(vctrl)=0.6 v(vtune)=0.6 {lpf_ic()}
+* no .ic: hold ties vctrl to vmid, so the operating point puts vctrl, z (behind R1) and vtune (behind
+* R3) at the corner's vmid, as band search leaves them (an .ic of 0.6 V at every corner had pulled
+* vmid's buffer 47 mV off at ss_hot before the release: docs/notes/loop-release-state.md)
 * trap, the step pinned at 5 ps (49 a cycle at 4.06 GHz). XSPICE devices force trtol = 1 on the
 * whole deck; xtrtol = 7 gives back ngspice's default truncation-error control
 * (docs/notes/loop-sim-cost.md).
@@ -389,12 +391,6 @@ def mash_lines(vdd):
     if not path.exists():
         raise FileNotFoundError(f"{path} is missing: the MASH must be in the loop")
     return path.read_text().replace("{ROOT}", str(ROOT)).replace("{VDD}", str(vdd))
-
-
-def lpf_ic():
-    """Initial conditions on the filter's inner node (z, between R1 and C1 in blocks/lpf.spice):
-    band search leaves vctrl at vmid far longer than R1*C1, so every filter node starts there."""
-    return "v(xlpf.z)=0.6"
 
 
 # ---------------------------------------------------------------------------------------------
