@@ -22,10 +22,12 @@ Runs (each a transient from restart):
            mmd_ctrl's contract allows (rtl/mmd_ctrl.sv: p settles within 2 ns of div).
   small  : moduli 16, 22, 31 (REPEAT each) at a small drive (VPK 0.45 V: drains 0.10 .. 1.00 V) and
            restart released at another phase.
-  quick  : (--quick, alone: the short run for planted faults) QUICK_SEQ, p changing every div cycle over
-           6..14 (moduli 22..30), every bit stepping (22 <-> 30 three times, all four bits once), full
-           drive, mmd_ctrl's timing. A p latch that lets a word written after div reach that cycle's reads (one
-           that captures on the wrong edge, or none) divides by the new word and misses every period.
+  quick  : (--quick, alone: the short run for planted faults, about 2 minutes a corner) QUICK_SEQ, p
+           changing every div cycle over 6..14 (moduli 22..30) with a step in every bit, full drive,
+           mmd_ctrl's timing, 12 periods judged. A p latch that lets the word written after div reach that
+           cycle's reads divides by it a cycle early: with the planted fault of a latch capturing on the
+           wrong edge (tests/faults/mmd_p_wrong_edge.patch) the run gave 12 wrong of 12 at tt, ss_hot and
+           ff_cold, the divider of commit 17aded3 0 of 12 (build/mmdfault, 21 Dec 2026).
 Printed (default): wrong_moduli (wrong periods in all runs, a missing div edge counted wrong), restart_cycles
 (input cycles from restart's fall to the first div rise, static run), restart_cycles_small (same,
 small run), mmd_power_mw (supply power of the divider over whole div periods of the static run,
