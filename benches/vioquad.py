@@ -56,13 +56,21 @@ T_CK2Q = 100e-12                  # its flop's clock-to-q later, and the PFD's r
 #                                   input cycles after restart, lands near the lock offset
 T_REL = T_REF0 + K_REL * T_REF + T_CK2Q   # 20.3 ns: the loop's release
 T_PFD = T_REL - T_REF / 2                 # 17.1 ns: the PFD leaves reset
-T_LOCK = 0.55e-6                  # the loop has this long after release to lock; judged on the
-#                                   last 32 reference cycles before the step (CI time: the deck
-#                                   costs 3-4 s a simulated ns, docs/notes/loop-deck-cost.md)
+T_LOCK = 0.80e-6                  # the loop has this long after release to lock; judged on the
+#                                   last 32 reference cycles before the step. With the release
+#                                   preset the model locks from band search's worst residue
+#                                   (+-14 MHz) 0.52-0.85 us after release, window included; without
+#                                   it 1.0-1.4 us, which CI cannot run (3.5-4.1 s a simulated ns:
+#                                   docs/notes/loop-release-preset.md)
 JUDGE_CYCLES = 32
 STEP_PS = 100.0                   # reference phase step (the reference moves later)
-T_AFTER = 0.25e-6                 # record after the step, for the model comparison (~2 time
+T_AFTER = 0.22e-6                 # record after the step, for the model comparison (~2 time
 #                                   constants of the 1.25 MHz crossover)
+T_HOLD = (11e-9, 19.5e-9)         # the deck's own frequency at vmid, read in the precheck before
+#                                   the release (hold on): band search's residue as the loop sees it,
+#                                   with every load of the deck on the drains
+K_REL_RANGE = range(-5, 8)        # release preset: p = 10 - k_rel must stay in 0..15 (rtl/mmd_ctrl.sv)
+PRESET_GAINS = (0.85, 1.0, 1.2)   # the preset must lock at the model's loop gain within these factors
 T_PRECHECK = 20e-9                # short run past the release: a dead divider stops here (two
 #                                   edges a reference period apart are due in it for any restart
 #                                   latency up to 31 input cycles)
@@ -297,12 +305,13 @@ def measure_c2c_load(wd, header, netlist, dm_code, vdd):
 # The loop deck
 # ---------------------------------------------------------------------------------------------
 def loop_deck(wd, header, netlist, dm_code, tstop, load, ideal=(), tstep=5e-12, t_step=None,
-              mmd_level=None, vco_f0=4.067e9, vco_kvco=315e6):
+              mmd_level=None, vco_f0=4.067e9, vco_kvco=315e6, k_rel=0):
     """The loop deck at the corner (architecture, "Verification"), integer mode N = 26, band
     dm_code, vctrl held at vmid until the release T_REL, when the sequencer lets the MMD's restart
     and the pump's hold go, and the PFD's reset with them, just after a reference edge.
     LOAD: measure_c2c_load's figures, the twelve other lane buffers' input load.
-    T_STEP: the reference moves STEP_PS later there (None: no step)."""
+    T_STEP: the reference moves STEP_PS later there (None: no step). K_REL: the release preset,
+    oscillator cycles cut from the divider's first period after the release (rtl/mmd_ctrl.sv)."""
     c = spice.corner()
     vdd = c["vdd"]
     lv = ROOT / "blocks" / "levels"
@@ -343,6 +352,7 @@ def loop_deck(wd, header, netlist, dm_code, tstop, load, ideal=(), tstep=5e-12, 
 vvdd vdd 0 {vdd}
 * reference: ideal 156.25 MHz, 20 ps edges, first rising edge at {T_REF0 * 1e9:g} ns
 {ref}
+* release preset k_rel = {k_rel}: the divider's first period after the release is {k_rel} oscillator cycles short
 * the sequencer lets restart and hold go {T_CK2Q * 1e12:.0f} ps after reference edge {K_REL} (its flop's clock-to-q),
 * at {T_REL * 1e9:.2f} ns, and the PFD's reset half a cycle before, at {T_PFD * 1e9:.2f} ns: band search left vctrl at vmid
 vrestart restart 0 {rel}
@@ -362,7 +372,7 @@ xqdiv la lb ib_cml l0i l0q l0ib l0qb mq mqb sq sqb vdd 0 qdiv_lane0
 {chr(10).join(stand)}
 * calibration front end: its input buffer only, off (the stages behind it cannot reach the loop)
 xcalbuf la lb 0 vcalb ib_cal vdd 0 cal_buf
-{mash_lines(vdd)}
+{mash_lines(vdd, k_rel)}
 * no .ic: hold ties vctrl to vmid, so the operating point puts vctrl, z (behind R1) and vtune (behind
 * R3) at the corner's vmid, as band search leaves them (an .ic of 0.6 V at every corner had pulled
 * vmid's buffer 47 mV off at ss_hot before the release: docs/notes/loop-release-state.md)
@@ -384,13 +394,19 @@ rusage totiter traniter tranpoints
 """
 
 
-def mash_lines(vdd):
+def mash_lines(vdd, k_rel=0):
     """The MASH and the divider control in SystemVerilog, co-simulated (d_cosim), driving the
-    transistor divider's p inputs. Filled in from rtl/ (see rtl/build.sh)."""
+    transistor divider's p inputs. Filled in from rtl/ (see rtl/build.sh); K_REL, the release
+    preset, as its four two's-complement bits."""
     path = HERE / "fixtures" / "mash_cosim.spice"
     if not path.exists():
         raise FileNotFoundError(f"{path} is missing: the MASH must be in the loop")
-    return path.read_text().replace("{ROOT}", str(ROOT)).replace("{VDD}", str(vdd))
+    if k_rel not in K_REL_RANGE:
+        raise ValueError(f"release preset k_rel = {k_rel} outside {K_REL_RANGE}")
+    text = path.read_text().replace("{ROOT}", str(ROOT)).replace("{VDD}", str(vdd))
+    for i in range(4):                                  # {K3} is the sign bit
+        text = text.replace("{K%d}" % i, "lg_1" if (k_rel >> i) & 1 else "lg_0")
+    return text
 
 
 # ---------------------------------------------------------------------------------------------
@@ -544,8 +560,16 @@ def mode_loop(args, wd, header, netlist):
     load = lane_load(args, wd, header, netlist, band)
     t_step = step_time()
     tstop = args.tstop or (t_step + T_AFTER)
+    f_band = json.loads((wd / "band.json").read_text())["f_hz"][str(band)] if args.band is None else float("nan")
     info = dict(corner=c["name"], vdd=vdd, band=band, ideal=list(args.ideal), t_release=T_REL,
-                t_step=t_step, tstop=tstop, load=load)
+                t_step=t_step, tstop=tstop, load=load, f_band_hz=f_band)
+    # the loop's figures at this band (Icp, the filter, Kvco and C3, the pump's curve), measured
+    # before the loop: the release preset and the step comparison are both read from them
+    t0 = time.time()
+    params = step_params(wd, header, netlist, band)
+    (wd / "step_params.json").write_text(json.dumps(params, indent=1))
+    log(f"loop figures: Icp {params['icp_ua']:.1f} uA, Kvco {params['kvco_mhz_v'][0]:.0f} MHz/V at band {band}, "
+        f"C3 {params['c3_pf']:.2f} pF ({time.time() - t0:.0f} s)")
 
     # A dead divider stops here: a short run past the release counts its edges.
     t0 = time.time()
@@ -560,6 +584,10 @@ def mode_loop(args, wd, header, netlist):
     dividing = n_pre >= 2 and abs(np.mean(np.diff(d)) / T_REF - 1) < 0.25
     log(f"precheck: {n_pre} divider edges in the {T_PRECHECK * 1e9:g} ns after release at "
         f"{', '.join(f'{x * 1e9:.3f}' for x in d)} ns ({time.time() - t0:.0f} s)")
+    f_hold, f_drift = hold_frequency(w)
+    log(f"precheck: the deck's oscillator at vmid before the release {f_hold / 1e9:.5f} GHz "
+        f"({(f_hold - F_TARGET) / 1e6:+.2f} MHz from N f_ref; second half of the count against the first "
+        f"{f_drift / 1e6:+.2f} MHz); band search read {info['f_band_hz'] / 1e9:.5f} GHz on the oscillator alone")
     if args.stop_after == "precheck":
         return 0
     if not dividing:
@@ -573,9 +601,17 @@ def mode_loop(args, wd, header, netlist):
         emit(res)
         return 0
 
+    # The release preset from the deck's own residue and the model at this corner
+    if args.k_rel is not None:
+        k_rel, pick = args.k_rel, dict(k_rel=args.k_rel, t_lock=float("nan"), table={}, by_hand=True)
+        log(f"release preset k_rel = {k_rel} given by hand")
+    else:
+        k_rel, pick = release_preset(params, f_hold - F_TARGET)
+    info.update(k_rel=k_rel, f_hold_hz=f_hold, hold_drift_hz=f_drift, preset=pick)
+
     t0 = time.time()
     deck = loop_deck(wd, header, netlist, band, tstop, load, args.ideal, t_step=t_step,
-                     mmd_level=args.mmd_level)
+                     mmd_level=args.mmd_level, k_rel=k_rel)
     out = spice.run(deck, wd, "loop")
     t_sim = time.time() - t0
     log(f"loop run: {t_sim:.0f} s for {tstop * 1e9:.0f} ns ({t_sim / (tstop * 1e9):.2f} s/ns)")
@@ -586,14 +622,47 @@ def mode_loop(args, wd, header, netlist):
     if not res["locked"]:
         log(f"not locked: {res['reason']}")
     emit(res)
+    print(f"k_rel = {k_rel}")
+    print(f"hold_offset_mhz = {(f_hold - F_TARGET) / 1e6:.6g}")
     if res["locked"]:
         # only a locked loop has a step response to compare; unlocked, the row has no figure
-        print(f"step_err_pct = {step_compare(wd, header, netlist, band):.6g}")
+        print(f"step_err_pct = {step_compare(wd, params):.6g}")
     return 0
 
 
+def hold_frequency(w):
+    """The oscillator's frequency in the loop deck before the release, hold on and vctrl at vmid, over
+    T_HOLD from its differential zero crossings, and the second half's against the first's."""
+    from measure import frequency
+    vd = w["v(la)"] - w["v(lb)"]
+    t0, t1 = T_HOLD
+    f = frequency(w.time, vd, 0.0, t0, t1, hysteresis=0.02)
+    f_a = frequency(w.time, vd, 0.0, t0, (t0 + t1) / 2, hysteresis=0.02)
+    f_b = frequency(w.time, vd, 0.0, (t0 + t1) / 2, t1, hysteresis=0.02)
+    return float(f), float(f_b - f_a)
+
+
+def release_preset(params, df_hz):
+    """k_rel for the deck's residue DF_HZ from the model at this corner (model/timedomain.py,
+    release_preset) on the figures step_params measured, the pump curve as measured."""
+    import model_bench
+    from model import timedomain
+    t0 = time.time()
+    p = dict(model_bench.model_params(params), n=float(N_INT))
+    pick = timedomain.release_preset(p, df_hz, K_REL_RANGE, model_bench.curves(params)[0], gains=PRESET_GAINS)
+    tab = ", ".join(f"{k:+d}: {v * 1e6:.2f}" if np.isfinite(v) else f"{k:+d}: none"
+                    for k, v in sorted(pick["table"].items()))
+    log(f"release preset: residue {df_hz / 1e6:+.2f} MHz -> k_rel = {pick['k_rel']:+d}, model's slowest lock "
+        f"{pick['t_lock'] * 1e6:.3f} us after release at Kvco x{PRESET_GAINS[0]}-{PRESET_GAINS[-1]} (judge window not counted); by k_rel "
+        f"(us): {tab} ({time.time() - t0:.0f} s)")
+    pick["table"] = {str(k): v for k, v in pick["table"].items()}
+    return pick["k_rel"], pick
+
+
 STEP_WINDOW = 0.20e-6             # the model comparison's window after the step (inside T_AFTER)
-STEP_DTS = np.round(np.arange(-0.5e-9, 1.5e-9 + 1e-13, 0.25e-9), 13)   # pump curve around the lock point
+STEP_DTS = np.round(np.arange(-1.5e-9, 2.75e-9 + 1e-13, 0.25e-9), 13)  # pump curve: the lock point +-2 ns
+#                                   (the release preset's trajectories; the bench's PFD reset at 3.4 ns
+#                                   after each edge bounds it above)
 
 
 def step_params(wd, header, netlist, band):
@@ -615,17 +684,14 @@ def step_params(wd, header, netlist, band):
                 pump_curves=[dict(dt_ps=[x * 1e12 for x in cv["dt"]], q_fc=[x * 1e15 for x in cv["q"][0.6]])])
 
 
-def step_compare(wd, header, netlist, band):
+def step_compare(wd, params):
     """step_err_pct: the loop's phase step against the model (benches/model_bench.py,
-    step_agreement) on the figures step_params measures."""
+    step_agreement) on the figures step_params measured."""
     import model_bench
-    t0 = time.time()
-    params = step_params(wd, header, netlist, band)
     step = json.loads((wd / "step.json").read_text())
     err = model_bench.step_agreement(params, step, STEP_WINDOW, ratio=N_INT)
-    (wd / "step_params.json").write_text(json.dumps(params, indent=1))
-    log(f"step comparison: Icp {params['icp_ua']:.1f} uA, Kvco {params['kvco_mhz_v'][0]:.0f} MHz/V at band "
-        f"{band}, C3 {params['c3_pf']:.2f} pF: step_err_pct {err:.2f} ({time.time() - t0:.0f} s)")
+    log(f"step comparison: Icp {params['icp_ua']:.1f} uA, Kvco {params['kvco_mhz_v'][0]:.0f} MHz/V, "
+        f"C3 {params['c3_pf']:.2f} pF: step_err_pct {err:.2f}")
     return float(err)
 
 
@@ -659,6 +725,7 @@ def main(argv=None):
     ap.add_argument("--ideal", default="", help="comma list of blocks kept behavioural: pfd, cp, vco")
     ap.add_argument("--tstop", type=float, default=None, help="by hand only")
     ap.add_argument("--band", type=int, default=None, help="by hand only: skip the band search")
+    ap.add_argument("--k-rel", type=int, default=None, help="by hand only: the release preset, not the model's")
     ap.add_argument("--mmd-level", default=None, help="by hand only: another file for the mmd level")
     ap.add_argument("--stop-after", choices=["precheck"], default=None,
                     help="by hand only: stop after the dead-divider precheck (an integration test)")

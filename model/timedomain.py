@@ -116,6 +116,77 @@ def run(p, cycles, curve=None, q_mash=None, tau=None):
     return dict(e=e_out, phi=phi_out - phi_out[0], e_lock=e_lock)
 
 
+# ------------------------------------------------------------------ acquisition from band search
+def acquisition(p, df_hz, cycles, curve=None, e0=None, judge=32, pp_max=30e-12, ppm_max=100.0):
+    """The loop let go with its filter at rest (vctrl at vmid) and the oscillator DF_HZ off N f_ref
+    there (band search's residue: + when fast), the divider's first edge E0 late (default: at the
+    lock point). Each cycle the oscillator's excess phase gains 2 pi df T_ref on top of the loop's
+    (the offset is a constant input to dphi/dt, so the sampled update stays exact).
+    Lock is judged as measure/lock.py judges the transistor loop: a window of JUDGE cycles passes
+    when its lateness spread is within PP_MAX and the oscillator's mean frequency over it within
+    PPM_MAX of N f_ref. Returns dict(t_lock, e, ppm): t_lock (s) is the start of the first window
+    from which every later one passes (NaN when the last fails), so a loop bench must run t_lock +
+    JUDGE T_ref past its release to show lock."""
+    loop.check(p)
+    ad, bd = loop.sampled(p)
+    t_ref = 1 / float(p["f_ref"])
+    t_vco = t_ref / float(p["n"])
+    if curve is None:
+        curve = PumpCurve.linear(float(p["icp"]), 0.0, t_ref)
+    e_lock = curve.lock_point()
+    e0 = e_lock if e0 is None else float(e0)
+    cycles = int(cycles)
+    x = np.array([0.0, 0.0, 0.0, -2 * np.pi * e0 / t_vco])
+    kick = 2 * np.pi * float(df_hz) * t_ref
+    phi = np.empty(cycles + 1)
+    e = np.empty(cycles)
+    for k in range(cycles):
+        phi[k] = x[3]
+        e[k] = -t_vco * x[3] / (2 * np.pi)
+        x = ad @ x + bd * curve(e[k])
+        x[3] += kick
+    phi[cycles] = x[3]
+    # the oscillator's mean frequency error over each window, in ppm of N f_ref
+    w = cycles - judge + 1
+    ppm = (phi[judge:judge + w] - phi[:w]) / (2 * np.pi * judge * t_ref) / (float(p["n"]) * float(p["f_ref"])) * 1e6
+    ew = np.lib.stride_tricks.sliding_window_view(e, judge)
+    ok = (ew.max(axis=1) - ew.min(axis=1) <= pp_max) & (np.abs(ppm) <= ppm_max)
+    if not ok[-1]:
+        return dict(t_lock=float("nan"), e=e, ppm=ppm)
+    bad = np.flatnonzero(~ok)
+    first = bad[-1] + 1 if bad.size else 0
+    return dict(t_lock=first * t_ref, e=e, ppm=ppm)
+
+
+def release_preset(p, df_hz, ks, curve=None, gains=(0.8, 1.0, 1.25), cycles=400, judge=32):
+    """The release preset for band search's residue DF_HZ: k_rel, the oscillator cycles by which
+    the divider's first period after the release is cut short (rtl/mmd_ctrl.sv), so its first
+    compared edge lands k_rel T_vco before the lock point: e0 = e_lock - k_rel T_vco.
+    For each k_rel in KS the model's acquisition runs at each loop gain in GAINS (Kvco scaled:
+    the model and the transistors agree to about 20 % on a phase step); a trajectory that leaves
+    the pump curve's table, or does not lock within CYCLES, counts as never locking. The pick is the
+    k_rel whose slowest lock is the earliest (ties: the smaller |k_rel|).
+    Returns dict(k_rel, t_lock: that slowest lock (s, NaN if none locks), table: {k_rel: slowest})."""
+    t_vco = 1 / (float(p["n"]) * float(p["f_ref"]))
+    if curve is None:
+        curve = PumpCurve.linear(float(p["icp"]), 0.0, 1 / float(p["f_ref"]))
+    e_lock = curve.lock_point()
+    table = {}
+    for k in ks:
+        worst = 0.0
+        for g in gains:
+            q = dict(p, kvco=float(p["kvco"]) * g)
+            try:
+                t = acquisition(q, df_hz, cycles, curve, e0=e_lock - int(k) * t_vco, judge=judge)["t_lock"]
+            except ValueError:              # left the measured pump curve
+                t = float("nan")
+            worst = max(worst, t) if np.isfinite(t) else float("inf")
+        table[int(k)] = worst
+    best = min(table, key=lambda k: (table[k], abs(k)))
+    t_best = table[best] if np.isfinite(table[best]) else float("nan")
+    return dict(k_rel=int(best), t_lock=t_best, table=table)
+
+
 # ------------------------------------------------------------------ reference phase step
 def step_response(p, step_s, cycles, curve=None):
     """The divider's phase error after the reference's edges are delayed by STEP_S from edge 0 on,

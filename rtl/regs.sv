@@ -23,6 +23,9 @@
 //   16 SIGMA     lock_det's Sigma(count - M), two's complement, saturated to -128..127
 //   17 BANDCNT0  band search's last window count, bits 7..0
 //   18 BANDCNT1  bits 11..8
+//   19 REL_K     [3:0]  release preset k, two's complement -8..+7: the divider's first period after
+//                       the release is k oscillator cycles short (mmd_ctrl); set from band search's
+//                       residue and the loop's gain                 [0]
 // A write of N_INT, FRAC0..2, MODE or CTRL[0] pulses rerun: the sequencer drops ready and
 // starts over (DR-9). The written ratio and mode go to the div domain only through the active
 // copy, which is loaded on seq's ratio_load while the MASH is held in reset, so mash111 and
@@ -47,6 +50,7 @@ module regs (
     output logic [4:0]  dm_ovr, cm_ovr,
     output logic [1:0]  icp_trim,
     output logic [3:0]  lock_m_log2,
+    output logic signed [3:0] k_rel,
     // status
     input  logic        st_lock, st_ready, st_cal_en, st_hold, st_restart,
     input  logic [4:0]  st_dm, st_cm,
@@ -62,10 +66,11 @@ module regs (
     logic        mode_w;
     logic        wr;
     logic [7:0]  sigma8;
-    logic [7:0]  frac0, frac1, frac2, bcnt0, bcnt1;   // byte views for the read mux
+    logic [7:0]  frac0, frac1, frac2, bcnt0, bcnt1, k_rel8;   // byte views for the read mux
     assign {frac2, frac1, frac0} = frac_w;
     assign bcnt0 = st_bandcnt[7:0];
     assign bcnt1 = {4'b0, st_bandcnt[11:8]};
+    assign k_rel8 = {{4{k_rel[3]}}, k_rel};
 
     assign wr = psel & penable & pwrite;
 
@@ -73,7 +78,7 @@ module regs (
         if (rst) begin
             n_int_w <= 5'd26; frac_w <= '0; mode_w <= 1'b1;
             dm_ovr_en <= 1'b0; dm_ovr <= 5'd16; cm_ovr_en <= 1'b0; cm_ovr <= 5'd16;
-            icp_trim <= 2'd0; lock_m_log2 <= 4'd8; rerun <= 1'b0;
+            icp_trim <= 2'd0; lock_m_log2 <= 4'd8; k_rel <= 4'sd0; rerun <= 1'b0;
         end else begin
             rerun <= 1'b0;
             if (wr) begin
@@ -88,6 +93,7 @@ module regs (
                 5'h07: icp_trim    <= pwdata[1:0];
                 5'h08: lock_m_log2 <= pwdata[3:0];
                 5'h09: rerun       <= pwdata[0];
+                5'h19: k_rel       <= pwdata[3:0];
                 default: ;
                 endcase
             end
@@ -126,6 +132,7 @@ module regs (
         5'h16:   prdata = sigma8;
         5'h17:   prdata = bcnt0;
         5'h18:   prdata = bcnt1;
+        5'h19:   prdata = k_rel8;
         default: prdata = 8'h00;
         endcase
     end

@@ -75,6 +75,7 @@ module vioquad_logic (
     logic [4:0]  n_int, dm_ovr, cm_ovr;
     logic [23:0] frac;
     logic [3:0]  lock_m_log2, seq_state;
+    logic signed [3:0] k_rel;       // release preset (regs 19), to mmd_ctrl
     logic        no_clock, bs_busy, bs_done, bs_noclk, cal_busy, cal_done;
     logic        err_sat, err_notrip, err_lost, err_lock_to, err_noclk, err_relock;
     logic        clr, bs_start, cal_start, ld_en, cm_kept;
@@ -87,7 +88,7 @@ module vioquad_logic (
     regs u_regs (
         .refclk, .rst(rst_ref), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
         .rerun, .ratio_load, .n_int, .frac, .int_mode, .dm_ovr_en, .cm_ovr_en, .dm_ovr, .cm_ovr,
-        .icp_trim, .lock_m_log2,
+        .icp_trim, .lock_m_log2, .k_rel,
         .st_lock(lock), .st_ready(ready), .st_cal_en(cal_en), .st_hold(hold_r), .st_restart(restart_r),
         .st_dm(dm), .st_cm(cm), .st_dac(dac), .st_state(seq_state),
         .st_err({err_lost, err_notrip, err_sat, err_relock, err_lock_to, err_noclk, bs_noclk}),
@@ -96,7 +97,7 @@ module vioquad_logic (
     // ---- div domain ----
     logic signed [3:0] y;
     mash111  u_mash (.div, .rst(rst_mash), .int_mode, .frac, .y);
-    mmd_ctrl u_mmd  (.div, .rst(rst_mash), .n_int, .y, .p);
+    mmd_ctrl u_mmd  (.div, .rst(rst_mash), .restart(restart_r), .k_rel, .n_int, .y, .p);
     div_count u_cnt (.div, .rst_div, .refclk, .rst_ref, .cnt);
 
     // ---- refclk domain ----

@@ -346,3 +346,19 @@ def test_step_agreement_on_a_loop_bench_record():
     short = dict(step, t=step["t"][:72], err_ps=step["err_ps"][:72])
     with pytest.raises(ValueError, match="short"):
         model_bench.step_agreement(prm, short, 0.5e-6)
+
+
+def test_acquisition_from_a_frequency_offset():
+    """A type II loop let go off frequency ends at its lock point with no static phase error; the
+    first windows read the offset's sign; a larger offset takes longer; at rest it is locked at once."""
+    p = dict(START)
+    at_rest = timedomain.acquisition(p, 0.0, 200)
+    assert at_rest["t_lock"] == 0.0
+    res = {df: timedomain.acquisition(p, df, 400) for df in (4e6, 12e6)}
+    for df, r in res.items():
+        assert r["ppm"][0] > 0.3 * df / (26 * F_REF) * 1e6          # fast at first: + ppm
+        assert abs(r["e"][-1] - r["e"][0]) < 1e-12                    # back to the lock point
+        assert np.isfinite(r["t_lock"]) and r["t_lock"] > 0
+    assert res[12e6]["t_lock"] > res[4e6]["t_lock"]
+    # too short a run to settle from 12 MHz: not locked, NaN
+    assert np.isnan(timedomain.acquisition(p, 12e6, 40)["t_lock"])

@@ -137,8 +137,8 @@ def test_p_follows_y(tb, fnum, n_int):
 
 
 def test_synthesis():
-    """loop_digital maps to flops and gates (no latches, no memories); 105 flops expected:
-    23 LFSR + 3 x 24 accumulators + 6 carries + 4 for p."""
+    """loop_digital maps to flops and gates (no latches, no memories); 106 flops expected:
+    23 LFSR + 3 x 24 accumulators + 6 carries + 4 for p + mmd_ctrl's release flag."""
     yosys = need("yosys")
     script = (f"read_slang {' '.join(map(str, SOURCES))} {RTL / 'loop_digital.sv'} "
               f"--top loop_digital; synth -top loop_digital; check -assert; stat")
@@ -152,4 +152,4 @@ def test_synthesis():
         r"_(DFF_PP[01]|AND|NAND|OR|NOR|XOR|XNOR|ANDNOT|ORNOT|NOT|MUX|BUF)_", c)]
     assert not odd, f"cells other than gates and reset flops (latches?): {odd}"
     flops = sum(n for c, n in cells.items() if c.startswith("_DFF"))
-    assert flops == 105, f"{flops} flops, expected 105"
+    assert flops == 106, f"{flops} flops, expected 106"

@@ -16,7 +16,7 @@ module tb_mash111;
     int                f, n, im, cycles;
 
     mash111  dut_mash (.div(div), .rst(rst), .int_mode(int_mode), .frac(frac), .y(y));
-    mmd_ctrl dut_ctrl (.div(div), .rst(rst), .n_int(n_int), .y(y), .p(p));
+    mmd_ctrl dut_ctrl (.div(div), .rst(rst), .restart(1'b0), .k_rel(4'sd0), .n_int(n_int), .y(y), .p(p));
 
     always #(T_DIV / 2) div = ~div;
 
