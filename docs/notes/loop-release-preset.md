@@ -1,0 +1,33 @@
+# loop: lock from band search's residue takes longer than CI can simulate; the release preset
+
+- **What failed:** the `lock` row at tt and ss_hot in the CI run of commit f6da96a: not locked
+  0.55 µs after release (tt +559 ppm, ss_hot −382 ppm, both still settling). Apart from the
+  release state (docs/notes/loop-release-state.md), the loop starts off frequency by band search's
+  residue: with vctrl at vmid, the picked band is up to half a band step (12-14 MHz here, bands
+  22-30 MHz apart) from N f_ref, and the deck's own loads move it a few MHz more.
+- **Cause:** the loop's dynamics, not a block. A type-II loop with its zero a third of its
+  crossover (PM 52-56°, 1.8-2.3 MHz) answers a frequency step with about 25 % overshoot and then
+  settles on its slow closed-loop pole near the zero (R1 C1 = 0.38-0.47 µs). The lock test wants the
+  mean frequency within 100 ppm (0.4 MHz) and the edges within 30 ps over 32 reference cycles, so a
+  residue of 3000 ppm must fall below 3 %. The sampled model (model/timedomain.py, acquisition) on
+  the CI run's fitted figures at each corner (its model bench's model.json) needs a run of 0.77-0.97 µs
+  after release for a 4 MHz residue and 1.03-1.43 µs for 14 MHz, the 32-cycle window included
+  (by hand, 2026-12-21). The loop deck costs 3.5-4.1 s a simulated ns in CI: 1.4 µs plus the step
+  would take 100-110 minutes a corner, over CI's budget.
+- **Fix: the release preset.** The first divider period after the release is cut short (or made
+  long) by k_rel oscillator cycles: rtl/mmd_ctrl.sv holds p = N_int − 16 − k_rel while the chain is
+  held and until its first edge, from register REL_K. The loop's first phase errors then lie ahead of
+  the residue (the divider early for a fast oscillator), and the pump's first pulses start the
+  integrator toward the lock voltage at once instead of after the phase has built up. In the model
+  the best k_rel takes the run needed from 1.0-1.4 µs to 0.52-0.85 µs over the three corners' fits,
+  Kvco at both ends of each corner's set, residues of ±3 to ±14 MHz (about −0.2 to −0.7 cycles a MHz);
+  one cycle short of the best costs 0.05-0.1 µs, one beyond it 0.3-0.5 µs.
+- **How the bench picks k_rel:** it measures the loop's figures at its band first (Icp, the filter,
+  Kvco and C3, the pump's charge-versus-timing curve from −1.5 to +2.75 ns), reads the deck's own
+  frequency at vmid in the precheck before the release (hold on: band search's residue as the loop
+  sees it), and takes the k_rel whose slowest model lock over Kvco × 0.85, 1.0 and 1.2 is earliest
+  (model/timedomain.py, release_preset). In the chip REL_K is a register: it is meant to be written
+  before the release from band search's count (register BANDCNT) and the loop's gain; no logic
+  computes it from the count yet, and the count's resolution for it is not checked.
+- **Not yet shown on transistors** when this note was written: runs build/lead/lk2_* (commit
+  356b1a3, T_LOCK 0.80 µs) were started at the three corners.
