@@ -153,3 +153,49 @@ def test_synthesis():
     assert not odd, f"cells other than gates and reset flops (latches?): {odd}"
     flops = sum(n for c, n in cells.items() if c.startswith("_DFF"))
     assert flops == 106, f"{flops} flops, expected 106"
+
+
+TB_PRESET = r"""
+`timescale 1ps / 1ps
+module tb_preset;
+    logic div = 1'b0, rst = 1'b1, restart = 1'b0;
+    logic signed [3:0] k_rel, y = 4'sd0;
+    logic [3:0] p;
+    int k;
+    mmd_ctrl dut (.div(div), .rst(rst), .restart(restart), .k_rel(k_rel), .n_int(5'd26), .y(y), .p(p));
+    task automatic tick; #3200 div = 1'b1; #3200 div = 1'b0; endtask
+    initial begin
+        if (!$value$plusargs("k=%d", k)) k = 0;
+        k_rel = k[3:0];
+        #100 rst = 1'b0;
+        tick; tick;
+        $display("run %0d", p);                  // running: N_int - 16
+        restart = 1'b1; #1000;
+        $display("held %0d", p);                 // chain held: the preset
+        restart = 1'b0; #1000;
+        $display("released %0d", p);             // let go, before the first edge: still the preset
+        tick;
+        $display("first %0d", p);                // after the first edge: running again
+        tick;
+        $display("second %0d", p);
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("k, held", [(0, 10), (3, 7), (-5, 15), (-8, 15), (7, 3)])
+def test_release_preset(tmp_path, k, held):
+    """mmd_ctrl's release preset: p = N_int - 16 - k_rel (clamped to 0..15) while the chain is held
+    and until the divider's first edge after restart falls, then N_int - 16 again."""
+    iverilog = need("iverilog")
+    vvp = pathlib.Path(iverilog).with_name("vvp")
+    (tmp_path / "tb_preset.sv").write_text(TB_PRESET)
+    image = tmp_path / "tb_preset.vvp"
+    r = subprocess.run([iverilog, "-g2012", "-Wall", "-s", "tb_preset", "-o", str(image),
+                        str(RTL / "mmd_ctrl.sv"), str(tmp_path / "tb_preset.sv")], capture_output=True, text=True)
+    assert r.returncode == 0, f"iverilog failed:\n{r.stderr}"
+    r = subprocess.run([str(vvp), "-n", str(image), f"+k={k}"], capture_output=True, text=True, timeout=60)
+    assert r.returncode == 0, r.stderr
+    got = dict(l.split() for l in r.stdout.splitlines() if len(l.split()) == 2)
+    assert {k_: int(v) for k_, v in got.items()} == dict(run=10, held=held, released=held, first=10, second=10)
