@@ -2,8 +2,10 @@
 // mash111 and mmd_ctrl, with one input vector and one output vector (Verilator reorders
 // separate ports; a single vector keeps the deck's bit order fixed for Icarus and Verilator).
 //
-// din[36:0]  = {k_rel[3:0], frac[23:0], n_int[4:0], int_mode, restart, rst, div}
-//              (the deck lists din[36] first)
+// din[31:0]  = {k_rel[3:0], frac[23:5], n_int[4:0], int_mode, restart, rst, div}
+//              (the deck lists din[31] first). d_cosim's Icarus shim passes at most 32 input bits
+//              a vector (a 37-bit din left the top 5 bits unknown: docs/notes/loop-release-preset.md),
+//              so the fraction's 5 LSBs are 0 here: 19 bits, steps of 2^-19 of f_ref.
 // dout[7:0]  = {p[3:0], y[3:0]}                               (the deck lists p[3] first)
 // Settings tied in the deck: frac = 0, n_int = 26, int_mode = 1, so p = 10 once running; k_rel is
 // the loop bench's release preset, and restart the deck's restart line.
@@ -11,7 +13,7 @@
 `timescale 1ps / 1ps
 
 module loop_digital (
-    input  logic [36:0] din,
+    input  logic [31:0] din,
     output logic [7:0]  dout
 );
 
@@ -22,7 +24,8 @@ module loop_digital (
     logic signed [3:0] y;
     logic [3:0]        p;
 
-    assign {k_rel, frac, n_int, int_mode, restart, rst, div} = din;
+    assign {k_rel, frac[23:5], n_int, int_mode, restart, rst, div} = din;
+    assign frac[4:0] = 5'd0;
 
     mash111 u_mash (.div(div), .rst(rst), .int_mode(int_mode), .frac(frac), .y(y));
     mmd_ctrl u_ctrl (.div(div), .rst(rst), .restart(restart), .k_rel(k_rel), .n_int(n_int), .y(y), .p(p));
