@@ -29,5 +29,16 @@
   (model/timedomain.py, release_preset). In the chip REL_K is a register: it is meant to be written
   before the release from band search's count (register BANDCNT) and the loop's gain; no logic
   computes it from the count yet, and the count's resolution for it is not checked.
+- **Two faults of the deck's logic found on the way** (by hand, /tmp/cos, a d_cosim deck of the
+  logic alone with a pulsed div, 2026-12-21): (1) the divider's p inputs sat at the dac bridge's
+  undefined level, vdd/2, from t = 0 until the divider's first edge after the release, in every loop
+  run so far (the CI runs included): Icarus starts every flop unknown, and the reset that should have
+  set p_q was already high at t = 0, so it gave no edge. The first divider period after the release
+  was therefore counted on p inputs at vdd/2. Fix: the logic's reset rises at 0.1 ns and its
+  restart is gated by a line that rises at 0.2 ns, so both reach it as edges. (2) d_cosim's Icarus shim
+  passes at most 32 input bits a vector: with k_rel added, a 37-bit din left k_rel unknown (p at vdd/2
+  until the first edge again). Fix: din stays 32 bits, the fraction's 5 LSBs are 0 in the cosim top
+  (rtl/loop_digital.sv). With both, p holds 0111 (k_rel = 3) from 0.2 ns and 1010 after the first
+  divider edge.
 - **Not yet shown on transistors** when this note was written: runs build/lead/lk2_* (commit
-  356b1a3, T_LOCK 0.80 µs) were started at the three corners.
+  d836e65, T_LOCK 0.80 µs) were started at the three corners.
