@@ -585,6 +585,14 @@ def mode_loop(args, wd, header, netlist):
     log(f"precheck: {n_pre} divider edges in the {T_PRECHECK * 1e9:g} ns after release at "
         f"{', '.join(f'{x * 1e9:.3f}' for x in d)} ns ({time.time() - t0:.0f} s)")
     f_hold, f_drift = hold_frequency(w)
+    # the divider's second edge after the release, without a preset: the edge the preset moves
+    # (the first comes the restart latency after the release and is compared with the release's
+    # reference edge; the second ends the first whole period)
+    r_pre = crossings(w.time, w["v(ref)"], vdd / 2, "rising", 0.1)
+    e_pre = [float(x - r_pre[r_pre <= x][-1]) for x in d if np.any(r_pre <= x)]
+    e_base = e_pre[1] if len(e_pre) >= 2 else float("nan")
+    log(f"precheck: divider edges after the release, each from its reference edge: "
+        f"{', '.join(f'{x * 1e12:.0f}' for x in e_pre)} ps")
     log(f"precheck: the deck's oscillator at vmid before the release {f_hold / 1e9:.5f} GHz "
         f"({(f_hold - F_TARGET) / 1e6:+.2f} MHz from N f_ref; second half of the count against the first "
         f"{f_drift / 1e6:+.2f} MHz); band search read {info['f_band_hz'] / 1e9:.5f} GHz on the oscillator alone")
@@ -606,7 +614,7 @@ def mode_loop(args, wd, header, netlist):
         k_rel, pick = args.k_rel, dict(k_rel=args.k_rel, t_lock=float("nan"), table={}, by_hand=True)
         log(f"release preset k_rel = {k_rel} given by hand")
     else:
-        k_rel, pick = release_preset(params, f_hold - F_TARGET)
+        k_rel, pick = release_preset(params, f_hold - F_TARGET, e_base)
     info.update(k_rel=k_rel, f_hold_hz=f_hold, hold_drift_hz=f_drift, preset=pick)
 
     t0 = time.time()
@@ -642,17 +650,21 @@ def hold_frequency(w):
     return float(f), float(f_b - f_a)
 
 
-def release_preset(params, df_hz):
+def release_preset(params, df_hz, e_base):
     """k_rel for the deck's residue DF_HZ from the model at this corner (model/timedomain.py,
-    release_preset) on the figures step_params measured, the pump curve as measured."""
+    release_preset) on the figures step_params measured, the pump curve as measured, from E_BASE,
+    the lateness of the edge that the preset moves (the precheck's second edge after release)."""
     import model_bench
     from model import timedomain
     t0 = time.time()
     p = dict(model_bench.model_params(params), n=float(N_INT))
-    pick = timedomain.release_preset(p, df_hz, K_REL_RANGE, model_bench.curves(params)[0], gains=PRESET_GAINS)
+    if not np.isfinite(e_base):
+        raise ValueError("release preset: the precheck gave no second divider edge after the release")
+    pick = timedomain.release_preset(p, df_hz, K_REL_RANGE, model_bench.curves(params)[0], gains=PRESET_GAINS,
+                                     e_base=e_base)
     tab = ", ".join(f"{k:+d}: {v * 1e6:.2f}" if np.isfinite(v) else f"{k:+d}: none"
                     for k, v in sorted(pick["table"].items()))
-    log(f"release preset: residue {df_hz / 1e6:+.2f} MHz -> k_rel = {pick['k_rel']:+d}, model's slowest lock "
+    log(f"release preset: residue {df_hz / 1e6:+.2f} MHz, second edge {e_base * 1e12:.0f} ps late -> k_rel = {pick['k_rel']:+d}, model's slowest lock "
         f"{pick['t_lock'] * 1e6:.3f} us after release at Kvco x{PRESET_GAINS[0]}-{PRESET_GAINS[-1]} (judge window not counted); by k_rel "
         f"(us): {tab} ({time.time() - t0:.0f} s)")
     pick["table"] = {str(k): v for k, v in pick["table"].items()}

@@ -158,10 +158,11 @@ def acquisition(p, df_hz, cycles, curve=None, e0=None, judge=32, pp_max=30e-12, 
     return dict(t_lock=first * t_ref, e=e, ppm=ppm)
 
 
-def release_preset(p, df_hz, ks, curve=None, gains=(0.8, 1.0, 1.25), cycles=400, judge=32):
+def release_preset(p, df_hz, ks, curve=None, gains=(0.8, 1.0, 1.25), cycles=400, judge=32, e_base=None):
     """The release preset for band search's residue DF_HZ: k_rel, the oscillator cycles by which
-    the divider's first period after the release is cut short (rtl/mmd_ctrl.sv), so its first
-    compared edge lands k_rel T_vco before the lock point: e0 = e_lock - k_rel T_vco.
+    the divider's first period after the release is cut short (rtl/mmd_ctrl.sv), so the edge that
+    ends it lands k_rel T_vco earlier than it would: e0 = e_base - k_rel T_vco, with E_BASE that
+    edge's lateness without a preset (default: the lock point).
     For each k_rel in KS the model's acquisition runs at each loop gain in GAINS (Kvco scaled:
     the model and the transistors agree to about 20 % on a phase step); a trajectory that leaves
     the pump curve's table, or does not lock within CYCLES, counts as never locking. The pick is the
@@ -170,14 +171,14 @@ def release_preset(p, df_hz, ks, curve=None, gains=(0.8, 1.0, 1.25), cycles=400,
     t_vco = 1 / (float(p["n"]) * float(p["f_ref"]))
     if curve is None:
         curve = PumpCurve.linear(float(p["icp"]), 0.0, 1 / float(p["f_ref"]))
-    e_lock = curve.lock_point()
+    e_base = curve.lock_point() if e_base is None else float(e_base)
     table = {}
     for k in ks:
         worst = 0.0
         for g in gains:
             q = dict(p, kvco=float(p["kvco"]) * g)
             try:
-                t = acquisition(q, df_hz, cycles, curve, e0=e_lock - int(k) * t_vco, judge=judge)["t_lock"]
+                t = acquisition(q, df_hz, cycles, curve, e0=e_base - int(k) * t_vco, judge=judge)["t_lock"]
             except ValueError:              # left the measured pump curve
                 t = float("nan")
             worst = max(worst, t) if np.isfinite(t) else float("inf")

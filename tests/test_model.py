@@ -362,3 +362,14 @@ def test_acquisition_from_a_frequency_offset():
     assert res[12e6]["t_lock"] > res[4e6]["t_lock"]
     # too short a run to settle from 12 MHz: not locked, NaN
     assert np.isnan(timedomain.acquisition(p, 12e6, 40)["t_lock"])
+
+
+def test_release_preset_leads_the_residue():
+    """A fast oscillator (df > 0) wants its first edge early (k_rel > 0, a short first period), a slow
+    one late; the pick locks sooner than no preset, over the gain spread it is judged at."""
+    p = dict(START)
+    curve = timedomain.PumpCurve.linear(100e-6, 15e-6, 1 / F_REF, span=4e-9)
+    for df, sign in ((8e6, 1), (-8e6, -1)):
+        pick = timedomain.release_preset(p, df, range(-5, 8), curve, gains=(0.85, 1.0, 1.2))
+        assert np.sign(pick["k_rel"]) == sign
+        assert pick["t_lock"] < pick["table"][0]
