@@ -32,6 +32,16 @@ BANDS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 VTUNES = (0.3, 0.9)
 
 
+# The operating point goes straight to ngspice's gmin stepping (noopiter), the method that found it in every
+# run: from the all-zero first guess the plain Newton pass never converged (all 153 start-up runs of the
+# CI run of f6da96a, 162 of 162 by hand).  At that guess the bias line's diode is off and the 20 uA of iref
+# throws ib to 8.6 V in the first step; PSP through OSDI has no step limiting, and Newton's basin here is
+# ~0.1 V on every node, so no nodeset of a few known nodes converged at every corner.  Once, at ff silicon,
+# 125 C, DM 12, vtune 0.9 V, that doomed pass ended on a singular matrix, which benches/spice.py refuses
+# (docs/notes/vco-startup-ff125-singular.md).  A singular matrix met by the stepping itself still fails.
+OP_OPTIONS = ".options noopiter"
+
+
 def deck(header, netlist, dm, vt, wd, name):
     bits = "\n".join(f"vu{p}{i} u{p}{i} 0 {(c >> i) & 1}" for p, c in (("dm", dm), ("cm", 16)) for i in range(5))
     return f"""* start-up: DM {dm}, CM 16, vtune {vt}, from a 20 fC kick
@@ -42,6 +52,7 @@ vdd vdd 0 {{vdd}}
 vtune vtune 0 {vt}
 {bits}
 {tuning.oscillator()}
+{OP_OPTIONS}
 ikick 0 la pulse(0 0.2m 0.1n 20p 20p 100p)
 .tran {F_STEP} {T_RUN:.4e} 0 {F_STEP}
 .control
