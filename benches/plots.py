@@ -45,7 +45,8 @@ def lock(run_dir, out):
     a.plot(t, w["v(vtune)"], lw=0.8, label="vtune")
     a.set_ylabel("V")
     a.legend(loc="lower right", fontsize=8)
-    a.set_title(f"loop deck, {info.get('corner', '?')}, N = 26, band {info.get('band')}: "
+    pre = f", k_rel {info['k_rel']:+d}" if "k_rel" in info else ""
+    a.set_title(f"loop deck, {info.get('corner', '?')}, N = 26, band {info.get('band')}{pre}: "
                 f"{'locked' if info['locked'] else 'NOT locked'}", fontsize=9)
     if div.size and ref.size:
         k, off = phase_error(div, ref)

@@ -56,12 +56,14 @@ T_CK2Q = 100e-12                  # its flop's clock-to-q later, and the PFD's r
 #                                   input cycles after restart, lands near the lock offset
 T_REL = T_REF0 + K_REL * T_REF + T_CK2Q   # 20.3 ns: the loop's release
 T_PFD = T_REL - T_REF / 2                 # 17.1 ns: the PFD leaves reset
-T_LOCK = 0.80e-6                  # the loop has this long after release to lock; judged on the
-#                                   last 32 reference cycles before the step. With the release
-#                                   preset the model locks from band search's worst residue
-#                                   (+-14 MHz) 0.52-0.85 us after release, window included; without
-#                                   it 1.0-1.4 us, which CI cannot run (3.5-4.1 s a simulated ns:
-#                                   docs/notes/loop-release-preset.md)
+T_LOCK = 0.72e-6                  # the loop has this long after release to lock; judged on the
+#                                   last 32 reference cycles before the step (from 0.51 us after the
+#                                   release). With the release preset the model locks from band
+#                                   search's worst residue (+-14 MHz) 0.52-0.85 us after release,
+#                                   window included; without it 1.0-1.4 us, which CI cannot run
+#                                   (3.5-4.7 s a simulated ns). By hand (build/lead/lk2_*, 01a6604)
+#                                   tt locked 0.47 us and ss_hot 0.34 us after release; ff_cold did
+#                                   not lock in 0.8 us with the model's pick (docs/notes/loop-release-preset.md)
 JUDGE_CYCLES = 32
 STEP_PS = 100.0                   # reference phase step (the reference moves later)
 T_AFTER = 0.22e-6                 # record after the step, for the model comparison (~2 time
