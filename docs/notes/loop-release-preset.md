@@ -40,5 +40,22 @@
   until the first edge again). Fix: din stays 32 bits, the fraction's 5 LSBs are 0 in the cosim top
   (rtl/loop_digital.sv). With both, p holds 0111 (k_rel = 3) from 0.2 ns and 1010 after the first
   divider edge.
-- **Not yet shown on transistors** when this note was written: runs build/lead/lk2_* (commit
-  d836e65, T_LOCK 0.80 µs) were started at the three corners.
+- **On transistors** (by hand, 2026-12-21, under a load like CI's; folders build/lead/):
+
+  | run | preset | tt | ss_hot | ff_cold |
+  |---|---|---|---|---|
+  | lk1_* (commit 1a094ea + T_LOCK 1.0 µs) | none (k_rel 0) | NOT locked at 1.0 µs: +180 ppm, 36 ps | locked 0.56 µs after release | locked 0.45 µs |
+  | lk2_* (commit 01a6604, T_LOCK 0.80 µs) | the model's pick | k_rel −4 for −12.0 MHz: locked 0.47 µs, step 5.26 % | k_rel +2 for +2.7 MHz: locked 0.34 µs, step 13.57 % | k_rel +1 for +6.3 MHz: NOT locked, +127.7 ppm at 0.6-0.8 µs |
+
+  The residue the deck reads before the release differs from band search's on the oscillator alone
+  by −2.7 (tt), −5.5 (ss_hot) and −1.6 MHz (ff_cold): the deck's loads. The model's robust pick
+  and its slowest lock (0.56 / 0.40 / 0.51 µs) bracket tt and ss_hot well; at ff_cold the
+  transistors overshoot (−2180 ppm at 0.17 µs) where the model expects the fastest lock for
+  k_rel +1, and k_rel 0 locks there. Widening the gains the pick is judged at (×0.6-1.6, ×1.0-2.0)
+  keeps k_rel +1 at ff_cold (by hand, /tmp/gains.py on lk2's loop figures): the model misjudges
+  the first cycles at ff_cold, where the restart latency puts the divider's second edge 235 ps
+  ahead of the lock point before any preset. Not fixed: the model's first cycles (the first edge
+  compared at the restart latency, the pump curve at the corner's silicon) are the next thing to read.
+- **The bench as submitted:** T_LOCK 0.72 µs (last window from 0.51 µs after the release, after
+  tt's 0.47 µs), the model's pick; ff_cold's lock stays on signoff/pending with these figures.
+  The loop bench took 77-93 min a corner in lk2, close to CI's limit (signoff/pending, loop-bench-time).
