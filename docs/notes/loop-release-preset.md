@@ -54,8 +54,13 @@
   k_rel +1, and k_rel 0 locks there. Widening the gains the pick is judged at (×0.6-1.6, ×1.0-2.0)
   keeps k_rel +1 at ff_cold (by hand, /tmp/gains.py on lk2's loop figures): the model misjudges
   the first cycles at ff_cold, where the restart latency puts the divider's second edge 235 ps
-  ahead of the lock point before any preset. Not fixed: the model's first cycles (the first edge
-  compared at the restart latency, the pump curve at the corner's silicon) are the next thing to read.
+  ahead of the lock point before any preset. The model's acquisition from the same start
+  (e0 and residue as in the run) follows the transistors' divider lateness within 50 ps over the
+  first 54 reference cycles at ff_cold (k_rel +1 and 0) and at tt (k_rel −4) (by hand, /tmp/ffcmp.py
+  on lk1/lk2's records); the two part later, in the slow tail: at ff_cold the transistors keep
+  +70 to +156 ppm for 0.3 µs where the model settles. Kvco and the pump's curve are measured at
+  vtune and vctrl near 0.6 V, while ff_cold locks at vctrl 0.58-0.59 V with vmid 0.63 V; that is the
+  next thing to measure. Not fixed in this release.
 - **The bench as submitted:** T_LOCK 0.72 µs (last window from 0.51 µs after the release, after
   tt's 0.47 µs), the model's pick; ff_cold's lock stays on signoff/pending with these figures.
   The loop bench took 77-93 min a corner in lk2, close to CI's limit (signoff/pending, loop-bench-time).
