@@ -6,9 +6,10 @@ has a 5-bit common-mode bank meant to hold its common-mode resonance at 2·f0 by
 calibration, and whose quadrature divide-by-2 gives four phases at 2.000–2.075 GHz to each of the
 four lanes of a half-rate serial-link macro. This is release 0.2 in progress: every block repaired after the review of release 0.1, the
 logic in SystemVerilog with its cocotb bench, the sampled loop model, and benches for the pump,
-the divider, the header, start-up and the model at every corner. The transistor loop on the new
-blocks locks at ff_cold and was still settling at tt and ss_hot when its judgement began
-(signoff/pending, row lock).
+the divider, the header, start-up and the model at every corner. The transistor loop is let go
+with a release preset (the divider's first period cut short or made long by the model's pick for
+the residue band search leaves) and locks at tt and ss_hot; at ff_cold the model's pick does not
+lock it in the bench's window (signoff/pending, row lock).
 
 ```
  refclk 156.25 MHz                                          coil (pi model, Q 10-12, not drawn)
@@ -78,10 +79,11 @@ start`, docs/notes/model-start-values.md); with stand-ins for the pump's noise a
 
 Plots: plots/tuning_tt.png and tuning_ss_hot.png (tuning curves with the control window, by hand),
 plots/f2_sweep_tt.png (A_H2 and L(1 MHz) against CM code at three corners and on the first core),
-plots/pn_sources_tt.png (phase noise by source, start values), plots/lock_ff_cold.png (the CI run's
-loop at ff_cold: vctrl, vtune and the divider's phase error through release, lock and the 100 ps
-step; drawn by `benches/plots.py lock` from that run's folder), plots/lock_tt.png (release 0.1's
-locked transient, lock_a; `make lock` redraws it from the new deck).
+plots/pn_sources_tt.png (phase noise by source, start values), plots/lock_tt.png and
+plots/lock_ss_hot.png (the loop bench by hand at commit 01a6604, build/lead/lk2_tt and lk2_ss_hot,
+0.80 µs to lock: vctrl, vtune and the divider's phase error through the preset release, lock and
+the 100 ps step; drawn by `benches/plots.py lock` from those folders; `make lock` redraws tt),
+plots/lock_ff_cold.png (the CI run of f6da96a at ff_cold, before the preset).
 
 Only the last line of `signoff run signoff/vioquad.toml`, SIGNOFF PASS, is a sign-off. Release 0.2
 ends SIGNOFF OPEN: every row not met, not yet run whole, or not built yet is listed, with its
@@ -124,26 +126,29 @@ benches/fixtures/ideal.spice). Runs of 2026-12-20 at tt, band 17, 1.5 µs:
 
 Release 0.2's loop deck is the architecture's (section "Verification", RP-4): bias, PFD (33 devices,
 own dynamic flops), pump, filter, coil, the vco level (core on a tail, gate bias, three-slice
-varactor, header), the divider with its restart (136 devices), the /2 with lane 0's four buffers on
-lane loads, the calibration front end's input buffer (off), the MASH in Icarus through d_cosim; the
-other twelve lane buffers stand as the input load the bench measures on one of them, and power adds
-their measured power and the front end's off current. 338 PSP devices (419 in release 0.1).
+varactor, header), the divider with its restart (126 devices), the /2 with lane 0's four buffers on
+lane loads, the calibration front end's input buffer (off), the MASH and the divider control in
+Icarus through d_cosim; the other twelve lane buffers stand as the input load the bench measures on
+one of them, and power adds their measured power and the front end's off current. 355 PSP devices
+(bias 20, PFD 33, pump 44, vco level 88 with a 52-device header, divider 126, /2 and lane 0 38,
+cal_buf 6; 419 in release 0.1).
 
 | run | what | figure |
 |---|---|---|
 | build/loop/before_time100b, tt, 2026-12-21, load ~8 | 100 ns of release 0.1's whole deck (commit 42b70f0) | 5.33 s a simulated ns |
 | build/loop/run4_t100, tt, 2026-12-21, load ~8 | 100 ns of the release 0.2 loop deck | 3.05 s/ns, 20 810 time points, 69 564 Newton iterations |
-| CI (f6da96a), `loop` | band search 227–277 s, lane load ~1 min, precheck 137–196 s, 0.82 µs of the deck, step comparison 77 s | 3448 s tt, 3280 s ss_hot, 3929 s ff_cold (3.46–4.14 s/ns) |
-| CI, `model` | bands, F2 sweep (2008–2566 s), Kvco, pump, pump noise, header, front end and cm_cal, model | 3534 s tt, 3333 s ss_hot, 4180 s ff_cold |
-| CI, `tuning` | every band at seven vtune points, CM codes, stress, feed pole, F_CM, drift | 1249–1650 s a corner and at 125 °C |
-| CI, whole | pytest (84 tests, 125 s) and `signoff run` with the planted faults (87 s) | 92 minutes |
+| by hand, build/lead/lk2_*, load ~8 (commit 01a6604) | band search ~4 min, lane fixture ~1 min, loop figures ~2 min, precheck ~3 min, 1.045 µs of the deck | 4843 s tt, 4629 s ss_hot, 5589 s ff_cold (3.9-4.7 s/ns) |
+CI_COST_ROWS
 
-The loop bench's schedule is cut to fit CI: 0.55 µs after the release to lock, judged on the last
-32 reference cycles, then a 100 ps reference step and 0.25 µs of record: 55–65 minutes a corner at
-today's cost, against the plan's 45 (loop-bench-time on signoff/pending). tt and ss_hot were still
-settling when the judgement began. The step is pinned at 5 ps (49 a
-cycle) with trap and `xtrtol = 7` (docs/notes/loop-sim-cost.md); the d_cosim outputs pass through
-digital buffers (docs/notes/loop-dcosim-iterations.md).
+The loop bench's schedule is cut to fit CI: 0.72 µs after the release to lock, judged on the last
+32 reference cycles (from 0.51 µs), then a 100 ps reference step and 0.22 µs of record. Without
+the release preset the loop needs 1.0-1.4 µs from band search's worst residue (model), which CI
+cannot run at this cost; with it tt and ss_hot locked 0.47 and 0.34 µs after release by hand. The
+bench is longer than the plan's 45-60 minutes a corner (loop-bench-time on signoff/pending). The
+step is pinned at 5 ps (49 a cycle) with trap and `xtrtol = 7` (docs/notes/loop-sim-cost.md;
+by hand, 100 ns at tt: a 7 ps pin saved 7 % of the points, a looser truncation error 22-32 % of the time but moved the
+oscillator by 9-12 MHz and changed the trajectory, so neither was taken); the d_cosim outputs pass
+through digital buffers (docs/notes/loop-dcosim-iterations.md).
 
 ## Layout of the repository
 

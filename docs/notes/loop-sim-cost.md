@@ -32,3 +32,13 @@
   divider's edges do not depend on the reference, so the bench runs 8 ns past the release, finds
   the divider's first edge, and delays the reference to put an edge on it, as a sequencer that
   restarts the divider on a reference edge would. The loop then runs 1.25 µs.
+
+## Longer steps, tried by hand (2026-12-21)
+100 ns of the CI run's tt loop deck (commit f6da96a's, band 15), side by side at a load of 3-7
+(/tmp/vm, not kept): pinned at 5 ps, 20 489 points, 69 537 iterations, 436 s; pinned at 7 ps,
+19 076 points (the truncation-error control already holds the step near 5 ps), 428 s, the oscillator
+1.7 MHz lower before the release; `xtrtol = 15` with a 10 ps ceiling, 15 103 points, 341 s, 8.8 MHz
+lower, and the divider's phase 350 ps apart from the 5 ps run by 100 ns; `xtrtol = 30`, 12 549 points,
+298 s, 12.4 MHz lower. A looser truncation error buys 22-32 % of the time but moves the trapezoidal
+oscillator's frequency with the step it happens to take, so the loop's trajectory is no longer the
+5 ps one; not taken.
