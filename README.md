@@ -138,7 +138,6 @@ cal_buf 6; 419 in release 0.1).
 | build/loop/before_time100b, tt, 2026-12-21, load ~8 | 100 ns of release 0.1's whole deck (commit 42b70f0) | 5.33 s a simulated ns |
 | build/loop/run4_t100, tt, 2026-12-21, load ~8 | 100 ns of the release 0.2 loop deck | 3.05 s/ns, 20 810 time points, 69 564 Newton iterations |
 | by hand, build/lead/lk2_*, load ~8 (commit 01a6604) | band search ~4 min, lane fixture ~1 min, loop figures ~2 min, precheck ~3 min, 1.045 µs of the deck | 4843 s tt, 4629 s ss_hot, 5589 s ff_cold (3.9-4.7 s/ns) |
-CI_COST_ROWS
 
 The loop bench's schedule is cut to fit CI: 0.72 µs after the release to lock, judged on the last
 32 reference cycles (from 0.51 µs), then a 100 ps reference step and 0.22 µs of record. Without
