@@ -20,7 +20,7 @@ by a run that exists in this repository and runs in CI.
 | DR-8 | lock detector too coarse; a dead div stalled it | `logic` tests: 10 MHz offset, stopped div, slipping loop (row logic_tests) | shown: tests/logic/test_vioquad_logic.py, 0 failures (benches/logic.py, 2026-12-21) |
 | DR-9 | calibration had no exits | `logic` tests: dead, saturated, offset front ends; loss of lock; ratio write (row logic_tests); planted fault cm_cal_ignores_trip | shown: 0 failures; the planted fault cm_cal_ignores_trip is caught (CI run of f6da96a) |
 | DR-10 | stress judged at one CM code in steady state only | `tuning` bench, `vstress_v` over every band, CM codes 0/15/16/31, both window ends, power-up (row osc_stress) | shown: `tuning` in every `signoff run` |
-| DR-11 | the MMD reads p late and can divide by a wrong modulus | `mmd` bench: MASH-like p sequence at the latest p timing, modulus 22, 4.85 GHz (row mmd_moduli) | shown: 0 wrong at three corners by hand (build/mmd/bench_<corner>); the late-write run by hand only |
+| DR-11 | the MMD reads p late and can divide by a wrong modulus | `mmd` bench: MASH-like p sequence at the latest p timing, modulus 22, 4.85 GHz (row mmd_moduli); `mmdq` bench (p changing every div cycle, row mmdq_wrong) with the planted fault mmd_p_wrong_edge (the p latch capturing on the other edge) | shown: 0 wrong at three corners by hand (build/mmd/bench_<corner>); the late-write run by hand only; mmdq 0 of 12 wrong on the divider, 12 of 12 with the planted fault at three corners (build/mmdfault, by hand); CI figures in the README |
 | DR-12 | the whole transistor loop may not fit CI | `loop` bench's run time | measured: 3.05-3.71 s a simulated ns at 338 devices (docs/notes/loop-deck-cost.md); loop-bench-time on signoff/pending |
 
 ## Second review of the plan (cases filed as an issue)
@@ -39,7 +39,7 @@ Both cases were checked against the plan and held; each is entered here in the p
 | id | finding, in short | what was done | shown by | state |
 |---|---|---|---|---|
 | R-1 | the CM resonance did not show: A_H2 flat over the codes, the pair diode-connected for the CM | F2 sweep first on the release-0.1 core (rising 57.5 -> 63.2 mV, no peak), then five designs: AC-coupled gates, a tail on its own bias from `vco_gbias` (docs/notes/vco-f2-attempts.md) | `model` bench's sweep (benches/f2sweep.py); plots/f2_sweep_tt.png | partly: A_H2 has an interior peak at every corner (4-7 %); the 1 MHz PN is flat within +-0.5 dB (f2-pn-minimum on signoff/pending) |
-| R-2 | slow silicon did not start cold | gate and tail bias from `vco_gbias`, not vddo | `startup` bench, row startup at -40, 27, 125 C | CI run of f6da96a: 0 fails at 8 of 9 corner-temperatures; ff_cold at 125 C stopped on ngspice's singular-matrix warning at the header's vraw node (signoff/pending: startup) |
+| R-2 | slow silicon did not start cold | gate and tail bias from `vco_gbias`, not vddo | `startup` bench, row startup at -40, 27, 125 C | CI run of f6da96a: 0 fails at 8 of 9 corner-temperatures, ff_cold at 125 C stopped on ngspice's singular-matrix warning in a plain-Newton pass that never converges on these decks; the bench now starts from gmin stepping (docs/notes/vco-startup-ff125-singular.md): 0 fails at ff_cold 125 C, tt 27/-40/125 C and ss_hot -40 C by hand; the whole row in CI (README) |
 | R-3 | the header's own noise (22.6 nV/rtHz) | filtered reference (2 MOhm rhigh, 40 pF), low-noise OTA | `header` bench rows header_pn, header_pn_hot; the model's FOM counts it | met: -150.3 tt, -159.0 ss_hot, -156.2 ff_cold; at 125 C -150.8, -159.0, -140.0 (signoff sim header, 2026-12-21) |
 | R-4 | ct overshoot at enable | precharge timer as soft start, a clamp for the start from DC | row header_overshoot; row osc_stress_hot | overshoot 0.006-0.019 mV by hand; osc_stress_hot on the new core first in CI |
 | R-5 | the front end could not resolve the core | cal_buf two stages, cal_pga with a 2-bit gain, V/R-referenced cal_dac with a pedestal (benches/calfe.py) | `model` bench (cal_accuracy); benches/calfe.py by hand | partly: K_PD 4.3-4.6 (tt, ff_cold), 0.78 at ss_hot's 30 mV; supply sensitivity missed (cal-fe-supply, cal-fe-small-a on signoff/pending) |
@@ -47,8 +47,8 @@ Both cases were checked against the plan and held; each is entered here in the p
 | R-7 | Kvco 100-500 MHz/V; varactor node on C3 | three-slice varactor (staggered gate bias), filter with the node as C3 (R3 1.0 kOhm + feed, C2 2.2 pF) | row kvco_window; `model` BW/PM over the window | CI run of f6da96a: spread 1.313 tt (met), 1.383 ss_hot, 1.440 ff_cold (signoff/pending); model BW 1.74-2.32 MHz, PM >= 52.3 deg at every corner |
 | R-8 | bleed from the beta multiplier | bleed 3 of the sink's 20 fingers (15 % of the V/R current) | rows pump_bleed (-40, 27, 125 C), pump_curve | met: 0.152-0.154 at every corner and temperature (signoff sim pfd, 2026-12-21) |
 | R-9 | the divider stopped at ss_hot | own tail and clock pair per CML latch, rail-to-rail converter, full-swing p latch | row mmd_moduli at 4.85 GHz | 0 wrong at three corners by hand (build/mmd2/c5_<corner>); 126 devices against 70 (signoff/pending) |
-| R-10 | the phase-aligned release stood for a restart the product lacked; a dead divider printed no power; readers did not check the stop time | `restart` in the divider and the logic, released on refclk's falling edge; precheck prints div_edges and power; readers take tstop | `loop` bench; tests/test_measure.py (records cut at 90 %) | built; CI run of f6da96a: ff_cold locked in 0.34 us, tt and ss_hot still settling at 0.55 us (signoff/pending: lock) |
-| R-11 | the whole deck cost ~3 s a simulated ns | loop deck of RP-4 (lane 0 only, front end behind its buffer left out), PFD 33 devices | docs/notes/loop-deck-cost.md | 5.33 -> 3.05 s/ns at the same load; 338 devices, not ~250 (loop-bench-time on signoff/pending) |
+| R-10 | the phase-aligned release stood for a restart the product lacked; a dead divider printed no power; readers did not check the stop time | `restart` in the divider and the logic, released on refclk's falling edge; precheck prints div_edges and power; readers take tstop; a release preset (mmd_ctrl, register REL_K) cuts the first period short or long for band search's residue (docs/notes/loop-release-preset.md) | `loop` bench; tests/test_measure.py (records cut at 90 %); tests/test_rtl.py (the preset) | by hand (build/lead/lk2_*): tt locked 0.47 us after release, ss_hot 0.34 us; ff_cold not locked with the model's pick (lock on signoff/pending); CI figures in the README |
+| R-11 | the whole deck cost ~3 s a simulated ns | loop deck of RP-4 (lane 0 only, front end behind its buffer left out), PFD 33 devices | docs/notes/loop-deck-cost.md, docs/notes/loop-sim-cost.md | 5.33 -> 3.05 s/ns at the same load; 355 devices, not ~250; 3.9-4.7 s/ns under CI's load (loop-bench-time on signoff/pending) |
 | R-12 | lane buffers never reach the rails at ss_hot | not in this release | `quad` bench | release 1.0 |
 | R-13 | the /2's clock-gate bias; lanes never checked | the loop bench checks lane 0's four phases toggle at f/2 in order (lanes_ok) | `loop` bench | bias from a replica and the quad bench: release 1.0 |
 | R-14 | pending hid failures behind "not built" | every reason states its measured figure and run | this file and signoff/pending, read at review | done in this release's rows |
@@ -57,5 +57,5 @@ Both cases were checked against the plan and held; each is entered here in the p
 | RP-1 | band search started on a dead oscillator | header precharge and a vddo-ready output; seq waits for it | `logic` test test_power_up_to_ready (with the header's measured settling) | shown (0 failures) |
 | RP-2 | the varactor node cannot be counted in a 0.5 pF C3 | the node is C3 itself (no MIM on vtune) | `pump` bench's and the model's BW/PM | computed 2.06 MHz, 55.3 deg at tt (python-control on the pump bench's measured values) |
 | RP-3 | a DAC from ib_cal moves x2.2 over temperature; one pedestal too coarse | DAC from a V/R reference of the pump's ratio; cal_pga gain range | benches/calfe.py by hand | DAC full scale/vdd 0.580-0.618 over the corners; gain pick not yet in the logic (signoff/pending) |
-| RP-4 | ~350 devices remain | the loop deck of the plan's Verification section | docs/notes/loop-deck-cost.md; the `loop` bench's time in CI | ~330 devices (the divider, 126, over budget) |
+| RP-4 | ~350 devices remain | the loop deck of the plan's Verification section | docs/notes/loop-deck-cost.md; the `loop` bench's time in CI | 355 devices (the divider, 126, and the header, 52, over the plan) |
 | RP-5 | coupling caps pass 2 f0 | gates' 2 f0 CM measured in the sweep: 0.79-0.86 of the drains' | benches/f2sweep.py | measured (docs/notes/vco-f2-attempts.md) |
