@@ -28,11 +28,13 @@ lock it in the bench's window (signoff/pending, row lock).
 
 ## Results
 
-"CI" is `.ci/run` on a clean clone of commit f6da96a (2026-12-21, 01:53-03:25, 92 minutes on eight
-cores): `signoff run signoff/vioquad.toml` ended SIGNOFF FAIL on one error that was not on
-signoff/pending (the start-up run at ff_cold, 125 °C, below); the rows of the table are its figures.
-The commit after it adds that row to signoff/pending (and drops cal_accuracy, met) and nothing else
-that CI runs, so the same run ends SIGNOFF OPEN. Bold figures miss their limit.
+"CI" is `.ci/run` on a clean clone of commit f2a9ae0 (2026-12-21, 07:19-08:59, 100 minutes on eight cores,
+beside a copy of shared/): `signoff run signoff/vioquad.toml` ended SIGNOFF FAIL on one item: the
+pending row for `lock` had nothing failing under it, since the loop locked at every corner. The
+commits after it drop that row (keeping the weak ff_cold lock as the project item lock-ff-cold-tail)
+and change docs and plots only, so the same run ends SIGNOFF OPEN; that verdict is reasoned from
+signoff's rules, not rerun. Every figure of the table that the earlier CI run of f6da96a also
+measured is the same to the printed digit except the loop's and start-up's. Bold figures miss their limit.
 
 | row (limit) | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
@@ -44,7 +46,7 @@ that CI runs, so the same run ends SIGNOFF OPEN. Bold figures miss their limit.
 | varactor_feed_pole, own (≥ 20 MHz) | 63.5 | 62.6 | 71.2 | `tuning` |
 | kvco_window, own (spread ≤ 1.353) | 1.313 (166–218 MHz/V) | **1.383** (180–249) | **1.440** (146–211) | `tuning` |
 | varactor_fcm_shift, own (< 1 LSB) | **1.69** | **1.34** | **2.01** | `tuning` |
-| startup, own (0 fails at −40/27/125 °C) | 0/0/0 | 0/0/0 | 0/0/**run stopped** (ngspice's singular-matrix warning at the header's vraw node, DM 12) | `startup` |
+| startup, own (0 fails at −40/27/125 °C) | 0/0/0 (smallest swing 0.57 V) | 0/0/0 (0.48 V at 125 °C) | 0/0/0 (0.70 V at 125 °C) | `startup` |
 | bandwidth (1.5–3 MHz, over bands, window, ratios) | 1.74–2.32 | 1.80–2.23 | 1.76–2.32 | `model` |
 | phase_margin (≥ 50°) | 54.3 | 54.7 | 52.3 | `model` |
 | jitter, 10 kHz–40 MHz (≤ 1.5 ps; stretch 1.2) | 1.197 | 0.770 | 1.150 | `model` |
@@ -56,14 +58,14 @@ that CI runs, so the same run ends SIGNOFF OPEN. Bold figures miss their limit.
 | pfd_reset (150–250 ps) | 199.5 / 194.5 | 248 / 241.5 | 155 / 152 | `pfd` |
 | pump_mismatch (≤ 5 %) / Icp·R1 (1.035–1.265 V) | 0.56 / 1.152 | 2.40 / 1.091 | 0.48 / 1.213 | `pfd` |
 | pump_bleed (≥ 0.12 at −40/27/125 °C) | 0.152–0.153 | 0.153–0.154 | 0.152 | `pfd` |
-| mmd_moduli (0 wrong at 4.85 GHz) / mmd_power (≤ 5 mW) | 0 / 2.49 | 0 / 2.14 | 0 / 2.91 | `mmd` (126 devices) |
+| mmd_moduli (0 wrong at 4.85 GHz) / mmd_power (≤ 5 mW) / mmdq_wrong, own (0 of 12) | 0 / 2.49 / 0 | 0 / 2.14 / 0 | 0 / 2.91 / 0 | `mmd`, `mmdq` (126 devices) |
 | header_pn, own (≤ −120 dBc/Hz) / at 125 °C | −150.3 / −150.8 | −159.0 / −159.0 | −156.2 / −140.0 | `header` |
 | header_ready (≤ 5 µs) / overshoot (≤ 10 mV) | 2.40 µs / 0.007 mV | 2.74 / 0.006 | 2.00 / 0.018 | `header` |
 | logic_tests (0 failures) | 0 of 12 | | | `logic` |
-| lock (locked = 1) | **0**: 111 ps spread, +559 ppm at 0.55 µs | **0**: 75 ps, −382 ppm | 1, in 0.34 µs | `loop` |
-| step_agreement (≤ 20 %) | — (not locked) | — | **21.75** | `loop` |
-| power (≤ 90 mW, tt) | 35.5 mW, not in lock (deck 25.1 + twelve lane buffers 10.4) | 27.7 | 41.4 | `loop` |
-| planted faults (UP/DN swapped, reset delay removed, cm_cal ignoring the comparator) | 3 of 3 caught | | | faults |
+| lock (locked = 1) | 1: 0.47 µs after release (k_rel −4 for −12.0 MHz) | 1: 0.34 µs (k_rel +2, +2.7 MHz) | 1: 0.39 µs (k_rel +1, +6.3 MHz), judged window +91 ppm against 100 while still settling (lock-ff-cold-tail on pending) | `loop` |
+| step_agreement (≤ 20 %) | 2.94 | 16.86 | **26.67** | `loop` |
+| power (≤ 90 mW, tt) | 35.5 mW in lock (deck 25.1 + twelve lane buffers 10.4) | 27.7 (the lane fixture's /2 idle: qdiv-fixture-ss-hot) | 41.4 | `loop` |
+| planted faults (UP/DN swapped, reset delay removed, cm_cal ignoring the comparator, the divider's p latched on the wrong edge) | 4 of 4 caught (192 s) | | | faults |
 | quad, flow rows | release 1.0 | | | |
 
 The F2 sweep (A_H2 at (la+lb)/2 over the CM codes, f0 held by vtune; by hand, build/core/d7_tt,
@@ -138,6 +140,10 @@ cal_buf 6; 419 in release 0.1).
 | build/loop/before_time100b, tt, 2026-12-21, load ~8 | 100 ns of release 0.1's whole deck (commit 42b70f0) | 5.33 s a simulated ns |
 | build/loop/run4_t100, tt, 2026-12-21, load ~8 | 100 ns of the release 0.2 loop deck | 3.05 s/ns, 20 810 time points, 69 564 Newton iterations |
 | by hand, build/lead/lk2_*, load ~8 (commit 01a6604) | band search ~4 min, lane fixture ~1 min, loop figures ~2 min, precheck ~3 min, 1.045 µs of the deck | 4843 s tt, 4629 s ss_hot, 5589 s ff_cold (3.9-4.7 s/ns) |
+| CI (f2a9ae0), `loop` | band search, lane fixture, loop figures, precheck (~7 min), 0.962 µs of the deck | 3617 s tt, 3460 s ss_hot, 4345 s ff_cold (3.19-3.99 s/ns) |
+| CI, `model` | bands, F2 sweep, Kvco, pump, pump noise, header, front end and cm_cal, model | 3343 s tt, 2999 s ss_hot, 3938 s ff_cold |
+| CI, `tuning` | every band at seven vtune points, CM codes, stress, feed pole, F_CM, drift | 1345-1642 s a corner |
+| CI, whole | pytest (91 tests, 103 s) and `signoff run` with the planted faults (192 s) | 100 minutes (6024 s) |
 
 The loop bench's schedule is cut to fit CI: 0.72 µs after the release to lock, judged on the last
 32 reference cycles (from 0.51 µs), then a 100 ps reference step and 0.22 µs of record. Without
