@@ -81,11 +81,10 @@ start`, docs/notes/model-start-values.md); with stand-ins for the pump's noise a
 
 Plots: plots/tuning_tt.png and tuning_ss_hot.png (tuning curves with the control window, by hand),
 plots/f2_sweep_tt.png (A_H2 and L(1 MHz) against CM code at three corners and on the first core),
-plots/pn_sources_tt.png (phase noise by source, start values), plots/lock_tt.png and
-plots/lock_ss_hot.png (the loop bench by hand at commit 01a6604, build/lead/lk2_tt and lk2_ss_hot,
-0.80 µs to lock: vctrl, vtune and the divider's phase error through the preset release, lock and
-the 100 ps step; drawn by `benches/plots.py lock` from those folders; `make lock` redraws tt),
-plots/lock_ff_cold.png (the CI run of f6da96a at ff_cold, before the preset).
+plots/pn_sources_tt.png (phase noise by source, start values), plots/lock_tt.png,
+plots/lock_ss_hot.png and plots/lock_ff_cold.png (the CI run of f2a9ae0: vctrl, vtune and the
+divider's phase error through the preset release, lock and the 100 ps step; drawn by
+`benches/plots.py lock` from that run's folders; `make lock` redraws tt).
 
 Only the last line of `signoff run signoff/vioquad.toml`, SIGNOFF PASS, is a sign-off. Release 0.2
 ends SIGNOFF OPEN: every row not met, not yet run whole, or not built yet is listed, with its
