@@ -62,8 +62,10 @@ T_LOCK = 0.72e-6                  # the loop has this long after release to lock
 #                                   search's worst residue (+-14 MHz) 0.52-0.85 us after release,
 #                                   window included; without it 1.0-1.4 us, which CI cannot run
 #                                   (3.5-4.7 s a simulated ns). By hand (build/lead/lk2_*, 01a6604)
-#                                   tt locked 0.47 us and ss_hot 0.34 us after release; ff_cold did
-#                                   not lock in 0.8 us with the model's pick (docs/notes/loop-release-preset.md)
+#                                   tt locked 0.47 us and ss_hot 0.34 us after release; ff_cold,
+#                                   judged on the window 0.60-0.80 us, did not (+128 ppm) with the
+#                                   model's pick, and passes this window at +91 ppm while still
+#                                   settling (docs/notes/loop-release-preset.md)
 JUDGE_CYCLES = 32
 STEP_PS = 100.0                   # reference phase step (the reference moves later)
 T_AFTER = 0.22e-6                 # record after the step, for the model comparison (~2 time

@@ -62,7 +62,7 @@
   vtune and vctrl near 0.6 V, while ff_cold locks at vctrl 0.58-0.59 V with vmid 0.63 V; that is the
   next thing to measure. Not fixed in this release.
 - **The bench as submitted, and its CI run** (f2a9ae0, 2026-12-21): T_LOCK 0.72 µs (last window
-  from 0.53 µs after the release), the model's pick. The same picks as lk2 (k_rel −4, +2, +1), and
+  from 0.51 µs after the release), the model's pick. The same picks as lk2 (k_rel −4, +2, +1), and
   all three corners judged locked: tt 0.47 µs (10 ps, +49 ppm in the judged window), ss_hot 0.34 µs
   (15 ps, +77 ppm), ff_cold 0.39 µs (18 ps, +91 ppm). At ff_cold that window catches the slow tail
   on its way up: lk2 with 0.80 µs failed its later window at +127.7 ppm. The lock row passes there by
