@@ -676,7 +676,7 @@ def release_preset(params, df_hz, e_base):
 
 
 STEP_WINDOW = 0.20e-6             # the model comparison's window after the step (inside T_AFTER)
-STEP_DTS = np.round(np.arange(-1.5e-9, 2.75e-9 + 1e-13, 0.25e-9), 13)  # pump curve: the lock point +-2 ns
+STEP_DTS = np.round(np.arange(-1.5e-9, 2.75e-9 + 1e-13, 0.25e-9), 13)  # pump curve: -1.5 to +2.75 ns
 #                                   (the release preset's trajectories; the bench's PFD reset at 3.4 ns
 #                                   after each edge bounds it above)
 
