@@ -190,6 +190,8 @@ def run_startup(wd, header, netlist, bands=BANDS, vtunes=VTUNES):
     full = session(header, netlist, wd, again, T_RUN, F_STEP, "startup_full")
     res = [full.get(p, first[p]) for p in pts]
     fails = [r for r in res if not r["ok"]]
+    # the swing figure from the 30 ns runs only: every point left out of them lay more than NEAR above the
+    # smallest (should the smallest itself fail there, startup_fails is > 0 and the row fails anyway)
     swings = [r["amp"] for r in full.values() if r["ok"]]
     return dict(startup_fails=len(fails), startup_swing_min_v=min(swings, default=0.0),
                 startup_time_max_ns=max((r["t90"] for r in res if r["ok"]), default=float("nan")) * 1e9,
