@@ -8,7 +8,9 @@ trip table from its CM-code sweep:
     vpd_response(wd, header, netlist, a_h2_list, gain=None, vdd=None) -> vpd (V) for each amplitude (V)
     pick_gain(vpd16_by_gain, levels) -> gain code: what the logic does before the sweep (below)
     auto_gain(wd, header, netlist, a_h2, levels) -> (gain, vpd by gain) for A_H2 at CM code 16
-    run_cm_cal(vpd_per_code, dac_levels, comp_offset_v=0) -> dict(code, dac, sat, notrip, lost)
+    gain_table(vpd_per_code, gain, vpd16_by_gain) -> 4 x 32 vpd (row = gain code) for run_cm_cal
+    run_cm_cal(vpd_table, dac_levels, comp_offset_v=0) -> dict(code, dac, gain, sat, notrip, lost):
+        rtl/cm_cal.sv in Icarus, its gain pick at CM code 16 and then its sweep
 
 The signal: the drains' common mode (v(la)+v(lb))/2 carries A_H2*sin(2 w0 t) on top of the drains'
 differential swing (each drain VDM_PK*sin(w0 t), opposite phases) about VCM_DC; the front end sees the
@@ -18,7 +20,8 @@ Gain range (RP-3, chosen before the sweep): cal_pga has a 2-bit gain select g1 g
 x1, x2, x4, x6 near balance). The DAC spans 24..87 LSB (a pedestal, 0.19-0.70 V at 1.2 V), so a gain that puts
 the best code's vpd high in 0.2-0.65 V keeps LSB near 1/3 of the vpd drop to a code 1 dB lower in A_H2.
 The logic picks the gain before the sweep at CM code 16: the highest gain code whose vpd stays below the
-DAC's level PICK_LEVEL (pick_gain below is that rule in Python).
+DAC's level PICK_LEVEL (rtl/cm_cal.sv strobes gains 3, 2, 1, 0 there and keeps the first without a
+trip; pick_gain below is that rule in Python, and run_cm_cal runs the RTL's own pick).
 
 CLI (one corner, VIOQUAD_CORNER or signoff's variables; one ngspice run at a time, one thread):
 
@@ -54,7 +57,7 @@ T_READ = 5e-9
 T_SETTLE = 50e-9            # the architecture's settling limit, read against LSB/4
 T_STEP = 4e-12              # max time step: 30 a period at 2*f0
 PEDESTAL = 24               # cal_dac's always-on units
-PICK_LEVEL = 48             # pick_gain: vpd at CM 16 below this DAC level (0.65 V at tt)
+PICK_LEVEL = 48             # pick_gain: vpd at CM 16 below this DAC level (0.60 V tt, 0.65 ff_cold; rtl/cm_cal.sv PICK_DAC)
 GAIN_DEFAULT = 1
 DVDD = 0.020                # supply step for the sensitivity figure (review R-5's +20 mV)
 IVERILOG = "/usr/local/bin/iverilog"
@@ -237,15 +240,16 @@ def pick_gain(vpd16_by_gain, levels, pick_level=PICK_LEVEL):
 _TB = """`timescale 1ps / 1ps
 module tb;
   logic refclk = 0, rst = 1, clr = 0, start = 0, lock = 1, trip = 0;
-  logic [4:0] cm; logic [5:0] dac;
+  logic [4:0] cm; logic [5:0] dac; logic [1:0] gain;
   logic cal_en, cal_clk, busy, done, err_sat, err_notrip, err_lost;
-  integer vpd_uv [0:31];
+  integer vpd_uv [0:127];                        // index {gain, code}
   integer vdac_uv [0:63];
   integer off_uv = OFFSET_UV;
   cm_cal dut (.*);
   always #3200 refclk = ~refclk;                 // 156.25 MHz
-  // the comparator: trip(code, dac) = vpd[code] > vdac[dac] + offset, resampled on cal_clk's rise
-  always @(posedge cal_clk) trip <= (vpd_uv[cm] > vdac_uv[dac] + off_uv);
+  // the comparator: trip(gain, code, dac) = vpd[gain][code] > vdac[dac] + offset, resampled on
+  // cal_clk's rise
+  always @(posedge cal_clk) trip <= (vpd_uv[{gain, cm}] > vdac_uv[dac] + off_uv);
   always @(negedge cal_en) trip <= 1'b0;
   initial begin
     $readmemh("vpd.hex", vpd_uv);
@@ -259,22 +263,37 @@ module tb;
       begin repeat (300000) @(posedge refclk); $display("CAL TIMEOUT"); $finish; end
     join_any
     @(posedge refclk);
-    $display("CAL code=%0d dac=%0d sat=%0d notrip=%0d lost=%0d", cm, dac, err_sat, err_notrip, err_lost);
+    $display("CAL code=%0d dac=%0d gain=%0d sat=%0d notrip=%0d lost=%0d", cm, dac, gain, err_sat, err_notrip,
+             err_lost);
     $finish;
   end
 endmodule
 """
 
 
-def run_cm_cal(vpd_per_code, dac_levels, comp_offset_v=0.0, wd=None):
-    """rtl/cm_cal.sv in Icarus against trip(code, dac) = vpd[code] > vdac[dac] + offset.
+def gain_table(vpd_per_code, gain, vpd16_by_gain):
+    """A 4 x 32 table for run_cm_cal from one gain's vpd per code and every gain's vpd at code 16
+    (what auto_gain measures): row GAIN is the table itself; each other row is the same table
+    moved so that its code 16 is that gain's vpd. Only code 16 of the other rows is read unless
+    the RTL picks another gain than GAIN, which its result's gain then shows."""
+    v = np.asarray(vpd_per_code, dtype=float)
+    return [v if g == gain else v - v[16] + float(vpd16_by_gain[g]) for g in range(4)]
 
-    Returns dict(code, dac, sat, notrip, lost). A missing tool, a compile error, a time-out or an
-    unparsed result raises: a check that can't run fails."""
-    vpd = [float(x) for x in vpd_per_code]
+
+def run_cm_cal(vpd_per_code, dac_levels, comp_offset_v=0.0, wd=None):
+    """rtl/cm_cal.sv in Icarus against trip(gain, code, dac) = vpd[gain][code] > vdac[dac] + offset:
+    the gain pick at code 16 (gains 3, 2, 1, 0 at DAC level PICK_LEVEL), then the sweep.
+
+    vpd_per_code: 32 values (every gain alike) or 4 rows of 32 (row = gain code; gain_table).
+    Returns dict(code, dac, gain, sat, notrip, lost). A missing tool, a compile error, a time-out or
+    an unparsed result raises: a check that can't run fails."""
+    vpd = np.asarray(vpd_per_code, dtype=float)
+    if vpd.shape == (32,):
+        vpd = np.tile(vpd, (4, 1))
     lv = [float(x) for x in dac_levels]
-    if len(vpd) != 32 or len(lv) != 64:
-        raise ValueError("run_cm_cal: 32 vpd values and 64 DAC levels")
+    if vpd.shape != (4, 32) or len(lv) != 64:
+        raise ValueError("run_cm_cal: 32 vpd values (or 4 x 32) and 64 DAC levels")
+    vpd = list(vpd.ravel())
     for tool in (IVERILOG, VVP):
         if not shutil.which(tool):
             raise spice.SimError(f"run_cm_cal: {tool} not found")
@@ -291,11 +310,11 @@ def run_cm_cal(vpd_per_code, dac_levels, comp_offset_v=0.0, wd=None):
     if r.returncode:
         raise spice.SimError(f"run_cm_cal: iverilog failed: {r.stderr[-500:]}")
     r = subprocess.run([VVP, "-n", "tb_cal.vvp"], cwd=wd, capture_output=True, text=True, timeout=300)
-    m = re.search(r"CAL code=(\d+) dac=(\d+) sat=(\d) notrip=(\d) lost=(\d)", r.stdout)
+    m = re.search(r"CAL code=(\d+) dac=(\d+) gain=(\d) sat=(\d) notrip=(\d) lost=(\d)", r.stdout)
     if r.returncode or not m:
         raise spice.SimError(f"run_cm_cal: no result: {r.stdout[-300:]} {r.stderr[-300:]}")
-    code, dac, sat, notrip, lost = (int(x) for x in m.groups())
-    return dict(code=code, dac=dac, sat=bool(sat), notrip=bool(notrip), lost=bool(lost))
+    code, dac, gain, sat, notrip, lost = (int(x) for x in m.groups())
+    return dict(code=code, dac=dac, gain=gain, sat=bool(sat), notrip=bool(notrip), lost=bool(lost))
 
 
 # ------------------------------------------------------------------------------------ comparator
@@ -397,7 +416,9 @@ def main(argv=None):
     # code 20 and falls 0.25 dB a code either side; vpd per code interpolated on the measured points
     prof = a * 10 ** (-0.25 * np.abs(np.arange(32) - 20) / 20)
     vpd_codes = np.interp(prof, [0.0, 0.9 * a, a, 1.1 * a], [v0, v09, va, v11])
-    r = run_cm_cal(vpd_codes, lv, 0.0, wd / "cmcal")
+    table = gain_table(vpd_codes, gain, vpd_g) if args.gain == "auto" else vpd_codes
+    r = run_cm_cal(table, lv, 0.0, wd / "cmcal")
+    out("cal_smoke_gain", r["gain"], "{:.0f}")                     # the RTL's pick (auto: = gain_code)
     out("cal_smoke_code", r["code"], "{:.0f}")
     out("cal_smoke_dac", r["dac"], "{:.0f}")
     out("cal_smoke_status", 0 if not (r["sat"] or r["notrip"] or r["lost"]) else 1, "{:.0f}")

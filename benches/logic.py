@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Vioquad `logic` bench: the logic's RTL under cocotb on Icarus, closed around the behavioural
 plant (model/plant.py), with dead, saturated and offset front ends, no clock, loss of lock,
-a slipping loop, a 10 MHz offset and ratio changes (design review DR-8, DR-9, RP-1).
+a slipping loop, a 10 MHz offset and ratio changes (design review DR-8, DR-9, RP-1), the
+calibration on the transistor front end's vpd tables at tt, ss_hot and ff_cold (model/tables/
+vpd_*.csv, from the `model` bench's runs) and the gain pick before the sweep (RP-3).
 
     .venv/bin/python benches/logic.py          prints failures = N, tests = N, run_s = N
 
@@ -30,7 +32,8 @@ TESTS = ["test_registers", "test_power_up_to_ready", "test_band_search_fractiona
          "test_no_clock_in_band_search", "test_stopped_div_when_locked",
          "test_offset_10mhz_not_locked", "test_slipping_loop", "test_cal_dead_front_end",
          "test_cal_saturated_front_end", "test_cal_offset_front_end", "test_cal_loss_of_lock",
-         "test_ratio_write_while_ready"]
+         "test_ratio_write_while_ready", "test_cal_transistor_tt", "test_cal_transistor_ss_hot",
+         "test_cal_transistor_ff_cold", "test_cal_gain_every_trip", "test_cal_gain_trips_at_3"]
 
 
 def log(msg):

@@ -26,6 +26,8 @@
 //   19 REL_K     [3:0]  release preset k, two's complement -8..+7: the divider's first period after
 //                       the release is k oscillator cycles short (mmd_ctrl); set from band search's
 //                       residue and the loop's gain                 [0]
+//   1A GAIN      [1:0]  cal_pga's gain code, picked by cm_cal at CM code 16 before the sweep
+//                       (3 until a calibration has picked one)
 // A write of N_INT, FRAC0..2, MODE or CTRL[0] pulses rerun: the sequencer drops ready and
 // starts over (DR-9). The written ratio and mode go to the div domain only through the active
 // copy, which is loaded on seq's ratio_load while the MASH is held in reset, so mash111 and
@@ -55,6 +57,7 @@ module regs (
     input  logic        st_lock, st_ready, st_cal_en, st_hold, st_restart,
     input  logic [4:0]  st_dm, st_cm,
     input  logic [5:0]  st_dac,
+    input  logic [1:0]  st_gain,
     input  logic [3:0]  st_state,
     input  logic [6:0]  st_err,
     input  logic signed [13:0] st_sigma,
@@ -133,6 +136,7 @@ module regs (
         5'h17:   prdata = bcnt0;
         5'h18:   prdata = bcnt1;
         5'h19:   prdata = k_rel8;
+        5'h1A:   prdata = {6'b0, st_gain};
         default: prdata = 8'h00;
         endcase
     end

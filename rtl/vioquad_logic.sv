@@ -11,7 +11,7 @@
 //   * vddo_rdy and trip: two refclk flops each (in seq and cm_cal);
 //   * the MASH reset: a refclk flop (never a decode that could glitch) sets the div-domain
 //     reset asynchronously; it is let go on div.
-// Outputs to the analog side (hold, restart, hdr_en, dm, cm, dac, cal_en, cal_clk, icp_trim) come
+// Outputs to the analog side (hold, restart, hdr_en, dm, cm, dac, cal_gain, cal_en, cal_clk, icp_trim) come
 // straight from flops, except cal_en, which is cm_cal's state bit 2 itself.
 
 `timescale 1ps / 1ps
@@ -40,6 +40,7 @@ module vioquad_logic (
     input  logic        vddo_rdy,   // header's vddo-ready
     // calibration front end
     output logic [5:0]  dac,
+    output logic [1:0]  cal_gain,   // cal_pga's gain code g1 g0 (cm_cal's pick)
     output logic        cal_en,
     output logic        cal_clk,
     input  logic        trip
@@ -90,7 +91,7 @@ module vioquad_logic (
         .rerun, .ratio_load, .n_int, .frac, .int_mode, .dm_ovr_en, .cm_ovr_en, .dm_ovr, .cm_ovr,
         .icp_trim, .lock_m_log2, .k_rel,
         .st_lock(lock), .st_ready(ready), .st_cal_en(cal_en), .st_hold(hold_r), .st_restart(restart_r),
-        .st_dm(dm), .st_cm(cm), .st_dac(dac), .st_state(seq_state),
+        .st_dm(dm), .st_cm(cm), .st_dac(dac), .st_gain(cal_gain), .st_state(seq_state),
         .st_err({err_lost, err_notrip, err_sat, err_relock, err_lock_to, err_noclk, bs_noclk}),
         .st_sigma(sigma), .st_bandcnt(bandcnt));
 
@@ -141,7 +142,7 @@ module vioquad_logic (
         .refclk, .rst(rst_ref), .en(ld_en), .m_log2(lock_m_log2), .cnt, .lock, .no_clock, .sigma);
 
     cm_cal u_cal (
-        .refclk, .rst(rst_ref), .clr, .start(cal_start), .lock, .trip, .cm(cal_cm), .dac,
+        .refclk, .rst(rst_ref), .clr, .start(cal_start), .lock, .trip, .cm(cal_cm), .dac, .gain(cal_gain),
         .cal_en, .cal_clk, .busy(cal_busy), .done(cal_done),
         .err_sat, .err_notrip, .err_lost);
 

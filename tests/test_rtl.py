@@ -199,3 +199,88 @@ def test_release_preset(tmp_path, k, held):
     assert r.returncode == 0, r.stderr
     got = dict(l.split() for l in r.stdout.splitlines() if len(l.split()) == 2)
     assert {k_: int(v) for k_, v in got.items()} == dict(run=10, held=held, released=held, first=10, second=10)
+
+
+# ---- cm_cal: the gain pick and the sweep (rtl/cm_cal.sv) --------------------------------------
+
+def _calfe():
+    import sys
+    for d in ("benches", "model"):
+        if str(ROOT / d) not in sys.path:
+            sys.path.insert(0, str(ROOT / d))
+    import calfe
+    import plant
+    return calfe, plant
+
+
+def test_cm_cal_synthesis():
+    """cm_cal maps to flops with asynchronous reset and gates, no latches; 41 flops: state 3,
+    timer 7, phase 4, step count 5, direction 1, trip synchroniser 2, CM code 5, DAC 6, gain 2,
+    pick done 1, cal_clk 1, done 1, errors 3. Before the gain pick it was 37: state bit 1 was
+    constant (IDLE, SETTLE, SWEEP), and gain and pick-done did not exist."""
+    yosys = need("yosys")
+    script = f"read_slang {RTL / 'cm_cal.sv'} --top cm_cal; synth -top cm_cal; check -assert; stat"
+    r = subprocess.run([yosys, "-q", "-p", script, "-l", "/dev/stdout"],
+                       capture_output=True, text=True, timeout=300)
+    assert r.returncode == 0, f"yosys failed:\n{r.stdout[-2000:]}{r.stderr[-2000:]}"
+    stat = r.stdout.rsplit("Printing statistics", 1)[-1]
+    cells = {name: int(n) for n, name in re.findall(r"^\s*(\d+)\s+\$(_\w+_)\s*$", stat, re.M)}
+    assert cells, f"no cell statistics in the Yosys log:\n{stat[-1000:]}"
+    odd = [c for c in cells if not re.fullmatch(
+        r"_(DFFE?_PP[01]P?|AND|NAND|OR|NOR|XOR|XNOR|ANDNOT|ORNOT|NOT|MUX|BUF)_", c)]
+    assert not odd, f"cells other than gates and reset flops (latches?): {odd}"
+    flops = sum(n for c, n in cells.items() if c.startswith("_DFF"))
+    assert flops == 41, f"{flops} flops, expected 41"
+
+
+def test_cm_cal_pick_level_agrees():
+    """The gain pick's DAC level is one number in three places: the RTL's PICK_DAC, the Python
+    rule (benches/calfe.py PICK_LEVEL) and the logic bench's plant (model/plant.py PICK_LEVEL)."""
+    calfe, plant = _calfe()
+    m = re.search(r"PICK_DAC\s*=\s*6'd(\d+)", (RTL / "cm_cal.sv").read_text())
+    assert m, "no PICK_DAC parameter in rtl/cm_cal.sv"
+    assert int(m.group(1)) == calfe.PICK_LEVEL == plant.PICK_LEVEL
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_cm_cal_on_transistor_table(tmp_path, corner):
+    """The RTL (Icarus, no comparator noise) on the transistor front end's table at a corner
+    (model/tables/vpd_CORNER.csv): its own gain pick keeps the gain the model bench's run picked,
+    and the sweep keeps the run's code and DAC level, as the plant's search says too."""
+    calfe, plant = _calfe()
+    need("iverilog")
+    fe = plant.load_vpd_table(corner)
+    r = calfe.run_cm_cal(fe["vpd"], fe["dac"], 0.0, tmp_path)
+    assert not (r["sat"] or r["notrip"] or r["lost"]), r
+    assert (r["gain"], r["code"], r["dac"]) == (fe["gain"], fe["kept_code"], fe["kept_dac"]), r
+    e = plant.Plant(corner=corner).expected_cal()
+    assert (e["gain"], e["code"], e["dac"]) == (r["gain"], r["code"], r["dac"]), (e, r)
+
+
+@pytest.mark.parametrize("vpd16, gain", [
+    ((0.30, 0.40, 0.55, 0.70), 2),       # trips only at gain 3
+    ((0.62, 0.64, 0.66, 0.70), 0),       # trips at every gain: gain 0 kept, no error of its own
+    ((0.00, 0.00, 0.00, 0.00), 3),       # dead: no trip at the pick, gain 3, then no trip
+    ((0.20, 0.66, 0.68, 0.70), 0),       # trips at 3, 2, 1
+])
+def test_cm_cal_gain_pick(tmp_path, vpd16, gain):
+    """The RTL's gain pick on the ideal DAC (pick level 48: 0.571 V): gains 3, 2, 1, 0 at CM code
+    16, the first without a trip kept, the same as benches/calfe.py pick_gain; then the sweep at
+    that gain keeps what the plant's search (model/plant.py expected_cal) keeps: a code within one
+    DAC step (11.9 mV) of the table's peak. Each live gain's table peaks 40 mV over its code-16
+    value at code 20 (3 codes wide)."""
+    calfe, plant = _calfe()
+    need("iverilog")
+    levels = [0.75 * k / 63 for k in range(64)]
+    shape = 0.04 * np.exp(-((np.arange(32) - 20) / 3.0) ** 2)
+    table = [v + shape - shape[16] if v > 0 else np.zeros(32) for v in vpd16]
+    assert calfe.pick_gain(dict(enumerate(vpd16)), levels) == gain
+    r = calfe.run_cm_cal(table, levels, 0.0, tmp_path)
+    e = plant.Plant(vpd=table, dac=levels).expected_cal()
+    assert r["gain"] == gain == e["gain"], (r, e)
+    assert (r["code"], r["dac"]) == (e["code"], e["dac"]), (r, e)
+    if vpd16[gain] > 0:
+        v = table[gain]                  # kept: a code that trips where no code trips a level higher
+        assert not (r["sat"] or r["notrip"]) and v[r["code"]] > levels[r["dac"]] and v.max() <= levels[r["dac"] + 1], r
+    else:
+        assert r["notrip"] and r["code"] == 16 and e["status"] == "notrip", r

@@ -1,6 +1,8 @@
 """cocotb tests of Vioquad's logic (rtl/vioquad_logic.sv) closed around the behavioural plant
 (model/plant.py): the divider's edges come from the plant's oscillator through the MMD's 16 + p,
-the comparator's trips from its front-end table, vddo-ready from its header.
+the comparator's trips from its front-end table, vddo-ready from its header. The front end is the
+transistor one's table at tt unless a test names another corner's table or a synthetic one (dead,
+saturated, offset, gain-pick front ends); the oscillator is tt's tuning table throughout.
 
 Run by benches/logic.py (the `logic` bench) under Icarus; every test is listed in TESTS there.
 Times are the logic's own: refclk 156.25 MHz, bias settle 2 us, band search 47 us, lock windows
@@ -25,6 +27,7 @@ WIN_US = 256 * 6.4e-3          # one lock window
 R_NINT, R_FRAC0, R_FRAC1, R_FRAC2, R_MODE = 0x00, 0x01, 0x02, 0x03, 0x04
 R_DMOVR, R_CMOVR, R_TRIM, R_LOCKM, R_CTRL = 0x05, 0x06, 0x07, 0x08, 0x09
 R_STATUS, R_DM, R_CM, R_DAC, R_STATE, R_ERR, R_SIGMA = 0x10, 0x11, 0x12, 0x13, 0x14, 0x15, 0x16
+R_GAIN = 0x1A
 E_BS_NOCLK, E_LD_NOCLK, E_LOCK_TO, E_RELOCK, E_SAT, E_NOTRIP, E_LOST = (1 << k for k in range(7))
 S_BAND, S_LOCK, S_CAL, S_READY, S_FAIL = 3, 5, 6, 7, 8
 
@@ -36,7 +39,8 @@ def now_us():
 class Bench:
     """The logic, its clocks and the plant; records every change of the slow outputs."""
 
-    WATCH = ("lock", "ready", "hold", "restart", "pfd_rst", "cal_en", "dm", "cm", "hdr_en", "vddo_rdy")
+    WATCH = ("lock", "ready", "hold", "restart", "pfd_rst", "cal_en", "cal_gain", "dm", "cm", "hdr_en",
+             "vddo_rdy")
 
     def __init__(self, dut, plant):
         self.dut, self.plant = dut, plant
@@ -97,7 +101,8 @@ class Bench:
         d = self.dut
         while True:
             await RisingEdge(d.cal_clk)
-            trip = bool(int(d.cal_en.value)) and self.plant.trip(int(d.cm.value), int(d.dac.value))
+            trip = bool(int(d.cal_en.value)) and self.plant.trip(int(d.cm.value), int(d.dac.value),
+                                                                 int(d.cal_gain.value))
             await Timer(1, unit="ns")                 # the StrongARM's decision and resample
             d.trip.value = int(trip)
 
@@ -164,6 +169,25 @@ async def to_ready(b, timeout_us=500):
     return err
 
 
+async def check_cal(b, status="ok"):
+    """The calibration's result against the plant's table: the gain read back is the pick's, and
+    the kept code and DAC level are ones the search can give with the comparator's noise
+    (plant.cal_found); with a resolvable peak that is the peak itself. Returns (code, dac, gain)."""
+    p = b.plant
+    code, dac, gain = int(b.dut.cm.value), await b.read(R_DAC), await b.read(R_GAIN)
+    e = p.expected_cal()
+    assert int(b.dut.cal_gain.value) == gain, "the gain register does not read the gain pins"
+    assert e["status"] == status, f"the plant's table gives {e}, the test wants {status}"
+    assert gain == e["gain"], f"gain code {gain}, the pick at CM 16 gives {e['gain']}"
+    if status == "ok":
+        assert p.cal_found(code, dac, gain), \
+            f"kept CM {code} at DAC {dac} (vpd {p.vpd[gain][code]*1e3:.1f} mV, DAC level " \
+            f"{p.dac[dac]*1e3:.1f} mV); noise-free the search keeps {e['code']} at {e['dac']}"
+    else:
+        assert code == 16 and dac == e["dac"], f"{status}: CM {code}, DAC {dac}; expected 16 at {e['dac']}"
+    return code, dac, gain
+
+
 def check_band(b, dm, ratio=None):
     """The band search's pick against the table's nearest band. A pick other than the nearest
     passes only if its error is within one count of the window (f / 1024) of the nearest's."""
@@ -189,6 +213,7 @@ async def test_registers(dut):
     assert await b.read(R_MODE) == 1
     assert await b.read(R_LOCKM) == 8
     assert await b.read(R_CM) == 16
+    assert await b.read(R_GAIN) == 3, "the gain before any pick must read 3"
     for a, v in ((R_FRAC0, 0x5A), (R_FRAC1, 0xC3), (R_FRAC2, 0x99), (R_TRIM, 0x2),
                  (R_DMOVR, 0x8B), (R_CMOVR, 0x85), (R_LOCKM, 9)):
         await b.write(a, v)
@@ -224,9 +249,7 @@ async def test_power_up_to_ready(dut):
     assert pull < plant.ratio * pl.F_REF / 1024, f"vddo still pulls f by {pull/1e6:.2f} MHz in the first window"
     assert err == 0, f"errors {err:#04x}"
     check_band(b, int(dut.dm.value))
-    assert int(dut.cm.value) == plant.expected_cm(), f"CM {int(dut.cm.value)}, table's peak {plant.expected_cm()}"
-    dac = await b.read(R_DAC)
-    assert abs(dac - plant.expected_dac()) <= 1, f"DAC level {dac}, expected {plant.expected_dac()}"
+    _, dac, _ = await check_cal(b)
     # phase-aligned release: restart and hold fall on the same refclk edge, each time
     hold_falls = b.fell("hold")
     for th in hold_falls:
@@ -369,10 +392,12 @@ async def test_cal_dead_front_end(dut):
     assert err == E_NOTRIP, f"errors {err:#04x}, expected no trip alone"
     assert int(dut.cm.value) == 16 and not int(dut.cal_en.value)
     assert await b.read(R_DAC) == 0, "the DAC did not reach level 0"
+    await check_cal(b, "notrip")                     # the pick found no trip: gain 3
     on = b.rose("cal_en")
     off = b.fell("cal_en", on[0])
     dur = off[0] - on[0]
-    assert 205 < dur < 215, f"calibration lasted {dur:.1f} us, 64 levels x 32 codes x 102.4 ns = 210 us"
+    assert 205 < dur < 215, f"calibration lasted {dur:.1f} us, 64 levels x 32 codes x 102.4 ns = 210 us" \
+                            " and 1.2 us of settling and gain pick"
 
 
 @cocotb.test()
@@ -386,20 +411,21 @@ async def test_cal_saturated_front_end(dut):
     assert err == E_SAT, f"errors {err:#04x}, expected saturated alone"
     assert int(dut.cm.value) == 16 and not int(dut.cal_en.value)
     assert await b.read(R_DAC) == 63
+    await check_cal(b, "sat")                        # code 16 lies low (0.34 V): gain 3
 
 
 @cocotb.test()
 async def test_cal_offset_front_end(dut):
     """DR-9: a comparator offset of +60 mV only moves the DAC level of the trip (about 5 LSB);
-    the kept code is still the table's peak."""
-    plant = pl.Plant(v_os=0.060)
+    the kept code is still the table's peak (a synthetic table with a resolvable peak)."""
+    plant = pl.Plant(vpd=pl.synthetic_vpd(), v_os=0.060)
     b = Bench(dut, plant)
     await b.start()
     err = await to_ready(b, 400)
     assert err == 0, f"errors {err:#04x}"
     assert int(dut.cm.value) == plant.expected_cm(), f"CM {int(dut.cm.value)}, peak {plant.expected_cm()}"
     dac = await b.read(R_DAC)
-    nominal = pl.Plant().expected_dac()
+    nominal = pl.Plant(vpd=pl.synthetic_vpd()).expected_dac()
     assert abs(dac - plant.expected_dac()) <= 1 and dac - nominal >= 4, \
         f"DAC level {dac}: expected {plant.expected_dac()} (nominal {nominal})"
 
@@ -451,6 +477,93 @@ async def test_ratio_write_while_ready(dut):
     assert err == 0, f"errors {err:#04x}"
     check_band(b, int(dut.dm.value))
     assert int(dut.dm.value) != dm26, "same band at 26.0 and 26.4"
-    assert int(dut.cm.value) == plant.expected_cm()
+    await check_cal(b)
     await b.wait_us(20 * WIN_US)
     assert int(dut.ready.value), "lock lost at 26.4"
+
+
+async def cal_on_transistor_table(dut, corner):
+    """The calibration on the transistor front end's table at CORNER (model/tables/vpd_CORNER.csv,
+    from the `model` bench's run): the noise-free search on the table keeps the code the model
+    bench's own cm_cal run kept, and the logic, closed around the plant with the comparator's
+    noise, picks the same gain and keeps a code the search cannot tell from it at the DAC's
+    resolution (check_cal)."""
+    plant = pl.Plant(corner=corner)
+    fe, e = plant.fe, plant.expected_cal()
+    assert (e["code"], e["dac"], e["gain"]) == (fe["kept_code"], fe["kept_dac"], fe["gain"]), \
+        f"{corner}: the plant's search gives {e}, the model bench kept {fe['kept_code']} at " \
+        f"{fe['kept_dac']}, gain {fe['gain']}"
+    b = Bench(dut, plant)
+    await b.start()
+    err = await to_ready(b, 500)
+    assert err == 0, f"{corner}: errors {err:#04x}"
+    code, dac, gain = await check_cal(b)
+    dut._log.info("%s: gain %d, kept CM %d at DAC %d (the model bench's %d at %d); L(1 MHz) %.2f dBc/Hz "
+                  "there, lowest %.2f at code %d", corner, gain, code, dac, fe["kept_code"], fe["kept_dac"],
+                  fe["pn1m"][code], fe["pn1m"].min(), fe["pn_best_code"])
+
+
+@cocotb.test()
+async def test_cal_transistor_tt(dut):
+    """The calibration on the transistor front end's table at tt (gain 3)."""
+    await cal_on_transistor_table(dut, "tt")
+
+
+@cocotb.test()
+async def test_cal_transistor_ss_hot(dut):
+    """The calibration on the transistor front end's table at ss_hot (gain 3)."""
+    await cal_on_transistor_table(dut, "ss_hot")
+
+
+@cocotb.test()
+async def test_cal_transistor_ff_cold(dut):
+    """The calibration on the transistor front end's table at ff_cold (gain 2: gain 3 trips at
+    the pick level)."""
+    await cal_on_transistor_table(dut, "ff_cold")
+
+
+def gain_steps(b, t0):
+    """The gain codes cal_gain took from t0 on, in order (its value at t0 first)."""
+    before = [v for t, v in b.log["cal_gain"] if t <= t0]
+    return before[-1:] + [v for t, v in b.log["cal_gain"] if t > t0]
+
+
+@cocotb.test()
+async def test_cal_gain_every_trip(dut):
+    """RP-3: a front end whose vpd at CM code 16 lies above the pick level at every gain (0.61 V
+    against 0.57 V on the ideal DAC; the peak 0.72 V is under full scale): the pick strobes gains
+    3, 2, 1, 0 at code 16, keeps gain 0, and the sweep at gain 0 finds the peak with no error."""
+    plant = pl.Plant(vpd=pl.synthetic_vpd(peak=0.72, floor=0.60, width=2.0))
+    b = Bench(dut, plant)
+    await b.start()
+    ok = await b.wait_value("cal_en", 1, 150)
+    assert ok, "calibration never started"
+    t_on = now_us()
+    err = await to_ready(b, 400)
+    assert err == 0, f"errors {err:#04x}"
+    steps = gain_steps(b, t_on)
+    assert steps == [3, 2, 1, 0], f"gain codes during the pick {steps}, expected 3, 2, 1, 0"
+    code, _, gain = await check_cal(b)
+    assert gain == 0 and code == 19, f"gain {gain}, CM {code}: expected gain 0, the peak at 19"
+
+
+@cocotb.test()
+async def test_cal_gain_trips_at_3(dut):
+    """RP-3: a front end that trips at the pick level only at gain 3 (vpd at code 16 0.69 V at
+    gain 3, 0.31 V at gain 2; each gain's table peaks at code 19, 0.85 V at gain 3, above full
+    scale, 0.50 V at gain 2): the pick keeps gain 2, and the sweep at gain 2 finds the peak at the
+    DAC level of gain 2's table, with no saturated exit."""
+    tables = [pl.synthetic_vpd(peak=pk, floor=fl) for pk, fl in
+              ((0.20, 0.05), (0.30, 0.10), (0.50, 0.20), (0.85, 0.60))]
+    plant = pl.Plant(vpd=tables)
+    b = Bench(dut, plant)
+    await b.start()
+    ok = await b.wait_value("cal_en", 1, 150)
+    assert ok, "calibration never started"
+    t_on = now_us()
+    err = await to_ready(b, 400)
+    assert err == 0, f"errors {err:#04x}"
+    steps = gain_steps(b, t_on)
+    assert steps == [3, 2], f"gain codes during the pick {steps}, expected 3, 2"
+    code, dac, gain = await check_cal(b)
+    assert gain == 2 and code == 19, f"gain {gain}, CM {code}: expected gain 2, the peak at 19"
