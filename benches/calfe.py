@@ -29,7 +29,7 @@ CLI (one corner, VIOQUAD_CORNER or signoff's variables; one ngspice run at a tim
 
 prints k_pd, vpd_idle_mv, dac_fs_v, dac_lsb_mv, comp_noise_mv, supply_sens_lsb and the figures behind
 them as `name = value`; exits non-zero when a simulation fails or a figure is missing. Under signoff the
-cells' netlist must hold cal_pga (not yet in the configuration's cell list: see the lead's note).
+cells' netlist holds cal_pga (it is in the configuration's cell list).
 """
 import argparse
 import math

@@ -8,11 +8,12 @@
 (b) dac: the 64 levels, stepped down from the top as the calibration does: monotonic, full scale.
 (c) comparator: vpd - vdac = +1 mV, -1 mV alternately (with a +-10 mV decision in between) at
     refclk/16, at three input levels; each input behind the 54 kOhm, 0.1 pF its block presents.
-(d) power: supply current of the whole level (calfe) with en low and clk stopped, and with en high.
+(d) power: supply current of the whole level (calfe, gain code 3) with en low and clk stopped, and with
+    en high.
 (e) cmload: the front end's capacitance on the drains' common mode at 2*f0, en high and low (the
     architecture allows <= 2 fF of change), and vb's response to a differential drive.
-(f) chain (tt only by default): the whole level at A = 0.30 V, the DAC stepped down one code a
-    clock from code 47; the first code that trips, beside vdac and vpd there.
+(f) chain (tt only by default): the whole level at A = 0.30 V and gain code 0 (the lowest: A is the
+    ideal class-D's, 3-5x the core's), the DAC stepped down one code a clock from code 47; the first code that trips, beside vdac and vpd there.
 Prints `name = value` lines; exits non-zero when a simulation or a check fails.
 """
 import pathlib
@@ -29,7 +30,7 @@ T0 = 1 / F0
 TCLK = 16 / 156.25e6     # comparator clock, refclk/16 = 102.4 ns
 VDRAIN_PP = 1.35         # differential drain swing, each drain 0 .. ~pi*vddo
 VDDO = 0.44              # drains' common-mode DC
-CELLS = ["cal_buf", "peak_det", "cal_amp", "comparator", "cal_dac"]
+CELLS = ["cal_buf", "peak_det", "cal_amp", "cal_pga", "comparator", "cal_dac"]
 LSB_NOM = 0.75 / 63
 CMP_LEVELS = (0.10, 0.40, 0.70)
 
@@ -192,9 +193,9 @@ def power(wd):
     res = {}
     for en in (0, 1):
         body = (f"Ven en 0 {'{vdd}' if en else 0}\n" + "Vamp amp 0 0\n" + drains("amp") +
-                "Vclk clk 0 {vdd}\n" +
+                "Vclk clk 0 {vdd}\nVg1 g1 0 {vdd}\nVg0 g0 0 {vdd}\n" +
                 "".join(f"Vc{b} c{b} 0 {{vdd}}\n" for b in range(6)) +
-                "Xfe la lb en clk c5 c4 c3 c2 c1 c0 trip ib vdd 0 calfe\n"
+                "Xfe la lb en clk g1 g0 c5 c4 c3 c2 c1 c0 trip ib vdd 0 calfe\n"
                 ".tran 10p 60n 0 10p\n.control\nrun\nmeas tran idd avg i(vdd) from=40n to=60n\n.endc")
         log = spice.run(deck(wd, body, level=True), wd, f"pwr{en}")
         res[en] = -spice.meas(log, "idd")
@@ -248,9 +249,9 @@ def chain(wd, start=47, n=8):
             # clk: high (reset) for the first half of each code's period, evaluate in the second
             f"Vclk clk 0 pulse({{vdd}} 0 {t_en + TCLK / 2:.5e} 0.2n 0.2n {TCLK / 2 - 0.2e-9:.5e} {TCLK:.5e})\n"
             + "\n".join(src) +
-            "\nXfe la lb en clk c5 c4 c3 c2 c1 c0 trip ib vdd 0 calfe\n"
+            "\nVg1 g1 0 0\nVg0 g0 0 0\nXfe la lb en clk g1 g0 c5 c4 c3 c2 c1 c0 trip ib vdd 0 calfe\n"
             f".tran 2p {tstop:.5e} 0 2p\n.control\nrun\n"
-            "wrdata chain.dat v(trip) v(xfe.vpd) v(xfe.vdac)\n.endc")
+            "wrdata chain.dat v(trip) v(xfe.xback.vpd) v(xfe.xback.vdac)\n.endc")
     spice.run(deck(wd, body, level=True), wd, "chain")
     d = np.loadtxt(wd / "chain.dat")
     t = d[:, 0]

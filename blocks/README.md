@@ -29,7 +29,7 @@ source into the same diode.
 | `ib_cp` | `cp` (buffer, bleed), `pfd` none |
 | `ib_cml` | `mmd_cml23`, `mmd_c2m`, `cml_latch`, `c2c` |
 | `ib_hdr` | `vco_header` (its amplifier), `vco_gbias` |
-| `ib_cal` | `cal_buf`, `peak_det`, `cal_amp`, `cal_dac`, `comparator` |
+| `ib_cal` | `cal_buf`, `peak_det`, `cal_amp`, `cal_pga`, `cal_dac`, `comparator` |
 `vmid` is vdd/2, buffered, from `bias`: the pump's idle and hold level.
 
 ## Leaf ports
@@ -52,8 +52,8 @@ source into the same diode.
 | c2c | `c2c inp inn out ib vdd vss` |
 | cal_buf | `cal_buf la lb en vb ib vdd vss` |
 | peak_det | `peak_det vb en vpk ib vdd vss` |
-| cal_amp | `cal_amp vpk en vpd ib vdd vss` (release 0.1's gain stage, still in the calfe level) |
-| cal_pga | `cal_pga vpk en g1 g0 vpd ib vdd vss` (gain stage with a 2-bit gain select, RP-3; not yet in the calfe level) |
+| cal_amp | `cal_amp vpk en vpd ib vdd vss` (release 0.1's gain stage; no longer in the calfe level) |
+| cal_pga | `cal_pga vpk en g1 g0 vpd ib vdd vss` (gain stage with a 2-bit gain select, RP-3; in the calfe level, g1 g0 from the logic's cal_gain) |
 | comparator | `comparator vpd vdac clk trip vdd vss` |
 | cal_dac | `cal_dac code5 code4 code3 code2 code1 code0 en vdac ib vdd vss` |
 
@@ -63,7 +63,7 @@ source into the same diode.
 | vco | `vco la lb ct vtune dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 ib_hdr en rdy vdd vss` (core, gate bias, varactor, header; the coil stays outside) |
 | mmd | `mmd inp inn p3 p2 p1 p0 restart div ib vdd vss` (`div` is the last cell's mod-out; restart high holds the chain, R-10) |
 | qdiv | `qdiv inp inn ib l0i l0q l0ib l0qb l1i ... l3qb vdd vss` (CML /2 and 16 `c2c`) |
-| calfe | `calfe la lb en clk code5 ... code0 trip ib vdd vss` (cal_buf and `calfe_back`) |
-| calfe_back | `calfe_back vb en clk code5 ... code0 trip ib vdd vss` (the stages behind the buffer, left out of the loop deck) |
+| calfe | `calfe la lb en clk g1 g0 code5 ... code0 trip ib vdd vss` (cal_buf and `calfe_back`) |
+| calfe_back | `calfe_back vb en clk g1 g0 code5 ... code0 trip ib vdd vss` (the stages behind the buffer, left out of the loop deck) |
 | qdiv_lane0 | `qdiv_lane0 inp inn ib l0i l0q l0ib l0qb mq mqb sq sqb vdd vss` (the /2 with lane 0's four buffers: the loop deck's, RP-4) |
 | pll | the whole IP: see `blocks/levels/pll.spice` |
