@@ -14,6 +14,8 @@
     architecture allows <= 2 fF of change), and vb's response to a differential drive.
 (f) chain (tt only by default): the whole level at A = 0.30 V and gain code 0 (the lowest: A is the
     ideal class-D's, 3-5x the core's), the DAC stepped down one code a clock from code 47; the first code that trips, beside vdac and vpd there.
+(g) gain: the whole level at the core's A_H2 (66 mV, the F2 sweep's code 16 at tt) and DAC code 20,
+    gain code 3 for 150 ns, then 0: vpd at each gain and the trip at the end of each evaluation.
 Prints `name = value` lines; exits non-zero when a simulation or a check fails.
 """
 import pathlib
@@ -274,12 +276,38 @@ def chain(wd, start=47, n=8):
             report("chain_vdac_one_code_above_v", d[m, 5].mean())
 
 
+def gain(wd, a=0.066, code=20):
+    t_sw, tstop, tck = 150e-9, 300e-9, TCLK / 2
+    bits = "".join(f"Vc{b} c{b} 0 {'{vdd}' if (code >> b) & 1 else 0}\n" for b in range(6))
+    body = ("Ven en 0 pulse(0 {vdd} 2n 0.1n 0.1n 1 2)\n" + f"Vamp amp 0 {a}\n" + drains("amp") +
+            f"Vg1 g1 0 pwl(0 {{vdd}} {t_sw:.4e} {{vdd}} {t_sw + 0.1e-9:.4e} 0)\n"
+            f"Vg0 g0 0 pwl(0 {{vdd}} {t_sw:.4e} {{vdd}} {t_sw + 0.1e-9:.4e} 0)\n" + bits +
+            f"Vclk clk 0 pulse({{vdd}} 0 {tck / 2:.5e} 0.2n 0.2n {tck / 2 - 0.2e-9:.5e} {tck:.5e})\n"
+            "Xfe la lb en clk g1 g0 c5 c4 c3 c2 c1 c0 trip ib vdd 0 calfe\nCtrip trip 0 5f\n"
+            f".tran 4p {tstop:.4e} 0 4p\n.control\nrun\n"
+            "wrdata gain.dat v(trip) v(xfe.xback.vpd) v(xfe.xback.vdac)\n.endc")
+    spice.run(deck(wd, body, level=True), wd, "gain")
+    d = np.loadtxt(wd / "gain.dat")
+    t = d[:, 0]
+    if t[-1] < tstop * (1 - 1e-6):
+        failures.append("gain: record ends before its stop time")
+        return
+    vdd = spice.corner()["vdd"]
+    for g, (t0, t1) in ((3, (t_sw - 50e-9, t_sw)), (0, (tstop - 50e-9, tstop))):
+        m = (t > t0) & (t <= t1)
+        report(f"gain{g}_vpd_v", d[m, 3].mean())
+        ends = [tck / 2 + k * tck for k in range(1, 7) if t0 - 25e-9 < tck / 2 + k * tck <= t1]
+        trips = [d[(t > e - 3e-9) & (t <= e - 0.5e-9), 1].mean() > vdd / 2 for e in ends]
+        report(f"gain{g}_trips", sum(trips), "{:.0f}")
+        report(f"gain{g}_strobes", len(trips), "{:.0f}")
+
+
 def main(argv):
     wd = spice.workdir("build/calfe/check")
     report("corner_" + spice.corner()["name"], 1, "{:.0f}")
     tests = {"detector": detector, "dac": dac, "comparator": comparator, "power": power,
-             "cmload": cmload, "chain": chain}
-    todo = argv or (list(tests) if spice.corner()["name"] == "tt" else list(tests)[:-1])
+             "cmload": cmload, "chain": chain, "gain": gain}
+    todo = argv or (list(tests) if spice.corner()["name"] == "tt" else [k for k in tests if k != "chain"])
     for name in todo:
         tests[name](wd)
     for f in failures:
