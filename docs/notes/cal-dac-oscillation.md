@@ -28,7 +28,9 @@
   (0.36-0.95 V at 60-100 ns); 0.49 pF on vref: 0.53-0.63 V; 0.49 pF in series with 10-40 kOhm
   (a zero): 0.52-0.64 V; 1.9 pF (36u x 36u): settled as in the table, but the DAC starts ~60 ns
   later after enable (pg charges through the OTA's 10 uA).
-- **Fix not yet made** (cal_dac is not this task's file): the lead's choice between the 1.9 pF on
+- **Fix taken:** the 1.9 pF on pg (blocks/cal_dac.spice, xcc 36u x 36u), as measured in the table above; the
+  transient check of vdac in the model bench is not built yet (signoff/pending, cal-dac-transient).
+- **The choice was** between the 1.9 pF on
   pg (~1300 um^2; settled within cm_cal's 410 ns SETTLE after enable at every corner) and a
   lower-gain second stage (source degeneration of xmr and xmc alike, or a smaller R_V with a
   larger unit current); either way a transient check of vdac belongs in the model bench's cal part
