@@ -232,7 +232,7 @@ xs lb la mq mqb sq sqb ib_cml vdd 0 cml_latch
 {chr(10).join(lines)}
 * the front end, off: its buffer on vdd (not counted), the stages behind it on vfe
 xcb la lb 0 vbfe ib_cal vdd 0 cal_buf
-xfe vbfe 0 0 0 0 0 0 0 0 trip_fe ib_cal vddfe 0 calfe_back
+xfe vbfe 0 0 0 0 0 0 0 0 0 0 trip_fe ib_cal vddfe 0 calfe_back
 .options method=trap
 .tran 5p {T_FIX:.4e} 0 5p
 .control
