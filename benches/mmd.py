@@ -16,13 +16,12 @@ Runs (each a transient from restart):
   static : every modulus 16..31, p held for REPEAT div cycles each (REPEAT whole periods each counted
            at a static p), full drive; restart released at a phase not aligned to the input.
   mash   : a MASH-like sequence, p changing every div cycle over 6..14 (moduli 22..30, 22 included,
-           with the largest steps 22 <-> 30), seeded, full drive.
-  late   : (by hand, --only late; not in the default set, which would pass 10 minutes a corner) the
-           mash sequence with p written ~2 ns after div (d_cosim delay 1.9 ns), the latest that
-           mmd_ctrl's contract allows (rtl/mmd_ctrl.sv: p settles within 2 ns of div).
-  small  : moduli 16, 22, 31 (REPEAT each) at a small drive (VPK 0.45 V: drains 0.10 .. 1.00 V) and
-           restart released at another phase.
-  quick  : (--quick, alone: the short run for planted faults, about 2 minutes a corner) QUICK_SEQ, p
+           with the largest steps 22 <-> 30), seeded, full drive, p written ~2 ns after div (d_cosim
+           delay 1.9 ns), the latest that mmd_ctrl's contract allows (rtl/mmd_ctrl.sv: p settles within
+           2 ns of div; architecture, "Verification"). mmd_ctrl's own early timing is the quick run's.
+  small  : moduli 16, 22, 31 (one period each; 16 twice, after the first) at a small drive (VPK 0.45 V:
+           drains 0.10 .. 1.00 V) and restart released at another phase.
+  quick  : (--quick, alone: the short run for planted faults, under a minute a corner) QUICK_SEQ, p
            changing every div cycle over 6..14 (moduli 22..30) with a step in every bit, full drive,
            mmd_ctrl's timing, 12 periods judged. A p latch that lets the word written after div reach that
            cycle's reads divides by it a cycle early: with the planted fault of a latch capturing on the
@@ -36,7 +35,7 @@ record stops short of its stop time.
 Printed with --quick: quick_wrong (wrong periods, a missing div edge counted wrong), quick_cycles (periods
 judged), f_test_ghz; the same exits.
 
-Usage: benches/mmd.py [--only static,mash,small,late | --quick]; corner from SIGNOFF_* or VIOQUAD_CORNER.
+Usage: benches/mmd.py [--only static,mash,small | --quick]; corner from SIGNOFF_* or VIOQUAD_CORNER.
 """
 import argparse
 import os
@@ -59,20 +58,35 @@ VCLIP = 1.2                 # drains clip at 0 and 1.2 V
 VCM = 0.55                  # drains' mean
 VPK_FULL = 0.9              # clipped sines 0 .. 1.2 V
 VPK_SMALL = 0.45            # 0.10 .. 1.00 V
-REPEAT = 2                  # div cycles a modulus in the static runs (REPEAT periods counted each)
+REPEAT = 2                  # div cycles a modulus in the static run: the first period after p changes is
+                            # a transition (p latched in the cycle it moved), the second the first at a p
+                            # held static; more add nothing, as the chain starts each output cycle from
+                            # the same state, so a wrong modulus shows in its first static period
+MASH_N = 12                 # MASH-like words, 10 periods judged: the fixed head (22 <-> 30 both ways, 22 and
+                            # 30 twice running) and three seeded words (the CI run of f2a9ae0 had 24 words,
+                            # 22 periods judged, the same head: 0 wrong at every corner)
 TOL = 0.05                  # input cycles
 SEED = 7                    # MASH-like sequence
-STEP = 1.0 / (50 * F_TEST)  # 50 steps an input cycle
+# Steps an input cycle. The figures are whole periods (judged to TOL = 0.05 input cycles), the restart
+# latency and the supply power, not a frequency: the quick run at tt with 25 steps gave every period
+# and the latency within 0.004 input cycles of the run with 50 (build/exp/mmdq_25 against
+# build/mmd/quick, 21 Dec 2026), at half the time; ngspice's error control takes the step up to this
+# maximum all along (rows = 25 a cycle), so the step is the cost.
+STEPS_PER_CYCLE = 25
+STEP = 1.0 / (STEPS_PER_CYCLE * F_TEST)
+LAT_MAX = 12                # input cycles allowed from restart to the first div: 3.0-5.1 in the CI run of
+                            # f2a9ae0 (mmd and mmdq, three corners); the stop time leaves this plus 8 cycles
 # quick run: p over 6..14 (moduli 22..30, the range mmd_ctrl gives at N_int 25, 26), a new word every div
 # cycle; consecutive words differ in p3 alone (the first read: 6 <-> 14), in p1 and p0 (the last reads:
 # 8 -> 11) and in all four bits (6 -> 9), so a word read one cycle early shows in whichever read takes it
 QUICK_SEQ = [10, 6, 14, 6, 9, 14, 7, 12, 6, 13, 8, 11, 6, 14]
-QUICK_LAT = 20              # input cycles allowed from restart to the first div (3.5 at tt: quick run,
-                            # 21 Dec 2026, build/mmdfault/real_tt); a later first edge leaves the last
-                            # periods short of the stop time, counted wrong, never passed
+QUICK_LAT = LAT_MAX         # a later first edge leaves the last periods short of the stop time, counted
+                            # wrong, never passed
+WDELAY_MMDCTRL = 10e-12     # d_cosim's delay with mmd_ctrl's timing in the loop deck (p ~80 ps after div)
+WDELAY_LATEST = 1.9e-9      # p written ~2 ns after div: the latest mmd_ctrl's contract allows
 
 
-def mash_like(n=24, seed=SEED):
+def mash_like(n=MASH_N, seed=SEED):
     """p over 6..14, changing every div cycle, with the largest steps (6 <-> 14) and 6 in it."""
     rng = np.random.default_rng(seed)
     seq = [10, 10, 6, 14, 6, 14, 14, 6, 6]
@@ -139,7 +153,7 @@ def edges(t, v, level, rising=True):
     return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
-def run(wd, name, table, vpk, t_rel, wdelay=10e-12, lat_max=40):
+def run(wd, name, table, vpk, t_rel, wdelay=WDELAY_MMDCTRL, lat_max=LAT_MAX):
     c = spice.corner()
     T = 1.0 / F_TEST
     periods = [16 + v for v in table]
@@ -215,11 +229,9 @@ def main():
     if "static" in todo:
         res["static"] = run(wd, "static", [0] + [p for p in range(16) for _ in range(REPEAT)] + [15], VPK_FULL, 4e-9 + 0.37 * T)
     if "mash" in todo:
-        res["mash"] = run(wd, "mash", mash_like(), VPK_FULL, 4e-9 + 0.81 * T)
-    if "late" in todo:
-        res["late"] = run(wd, "late", mash_like(), VPK_FULL, 4e-9 + 0.81 * T, wdelay=1.9e-9)
+        res["mash"] = run(wd, "mash", mash_like(), VPK_FULL, 4e-9 + 0.81 * T, wdelay=WDELAY_LATEST)
     if "small" in todo:
-        res["small"] = run(wd, "small", [0] + [p for p in (0, 6, 15) for _ in range(REPEAT)] + [15], VPK_SMALL, 4e-9 + 0.62 * T)
+        res["small"] = run(wd, "small", [0, 0, 6, 15, 15], VPK_SMALL, 4e-9 + 0.62 * T)
     wrong = 0
     for k, r in res.items():
         print("\n".join(r["lines"]))
