@@ -45,6 +45,7 @@ import json
 import pathlib
 import re
 import sys
+import time
 
 import numpy as np
 
@@ -66,6 +67,14 @@ VCTRL_CURVE = (0.35, 0.6, 0.85)
 DT_CURVE = np.round(np.arange(-1.5e-9, 1.5e-9 + 1e-13, 100e-12), 13)
 EDGE = 20e-12
 KV_LO, KV_HI = 0.55, 0.65
+# The locked loop's run (docs/notes/pump-bench-time.md): it starts in the filter's periodic steady state,
+# so what is left to settle is the filter's fast pole, R1 C2 = 25 ns, and the divider's lag: 16 cycles
+# (~4 R1 C2) bring V1 within 0.03 dB of where it stays (build/exp/L2_ff_cold_32, ff_cold, and
+# build/exp/tt_24_1.5e-09z, 21 Dec 2026); then 4 whole cycles give the f_ref bin with the drift
+# taken out (2-16 cycles agree within 0.2 % on the CI run's record)
+LOOP_CYCLES = 20            # reference cycles after the hold (was 64)
+LOOP_MEAS = 4               # the last of them that give V1 (was 16, with a line fitted)
+HOLD_TAUS = 4               # the hold lasts this many feed time constants (R_feed C3 = 4-5 ns): 2 % left
 
 
 def corner_vdd():
@@ -143,7 +152,8 @@ wrdata {wd}/osc.txt v(la) v(lb) i(vtune)
     wd_ = (t >= t_step - t_meas) & (t <= t_step)
     return dict(kvco_hz_v=(f_hi - f_lo) / (KV_HI - KV_LO), f_lo=f_lo, f_hi=f_hi,
                 f06=(f_lo + f_hi) / 2, c3_f=c3,
-                drain_mean=float(np.mean(la[wd_])), drain_pp=float(np.ptp(la[wd_])))
+                drain_mean=float(np.mean(la[wd_])), drain_pp=float(np.ptp(la[wd_])),
+                i_var=q_bg / (t[wb][-1] - t[wb][0]))    # DC current into the varactors from vtune
 
 
 # ---------------------------------------------------------------- 2. dc: Icp, mismatch, bleed, R1
@@ -328,7 +338,64 @@ def curve_figures(curve, icp):
 
 
 # ---------------------------------------------------------------- 4. locked loop: ripple and spur
-def run_loop(wd, header, netlist, kvco, drain_mean, drain_pp, t_lock, n_cycles=64, n_meas=16):
+def filter_pss(icp, bleed, r1, c1, c2, r3, rfeed, c3, i_var=0.0, v0=0.6, n_grid=640):
+    """The filter's periodic steady state in lock, on the values this bench measured (runs 1, 2, 5):
+    C2 on vctrl, R1 to C1 (node z), R3 to the vtune pin and the feed to the varactors' node C3 (vc),
+    fed by the bleed (-bleed, always), the varactors' DC current i_var out of vc (run 1's background:
+    ~2 uA at ff_cold, gate current under the swing) and UP's return of both (+icp for
+    (bleed + i_var) T_ref / icp after each reference edge). State x = (vctrl, z, vc),
+    dx/dt = A x + b i(t); one reference cycle's map x -> Phi x + g, iterated until it repeats (the
+    slowest mode, ~R1 C1 = 0.47 us = 73 cycles, is down by e^-27 after 2000 cycles). The common level
+    puts the vtune pin's cycle mean at v0, where the behavioural oscillator gives N f_ref.
+    Returns the n_grid states (vctrl, z, vc, vtune) of one cycle from a reference edge."""
+    from scipy.linalg import expm
+    g1, g3 = 1 / r1, 1 / (r3 + rfeed)
+    cinv = np.diag([1 / c2, 1 / c1, 1 / c3])
+    a = -cinv @ np.array([[g1 + g3, -g1, -g3], [-g1, g1, 0.0], [-g3, 0.0, g3]])
+    h = T_REF / n_grid
+
+    def step(i_vc):                       # exact step of length h at constant currents into vctrl and vc
+        m = np.zeros((4, 4))
+        m[:3, :3], m[:3, 3] = a * h, cinv @ np.array([i_vc, 0.0, -i_var]) * h
+        e = expm(m)
+        return e[:3, :3], e[:3, 3]
+    q_cycle = (bleed + i_var) * T_REF     # what UP returns each cycle
+    n_up = max(1, int(round(q_cycle / icp / h)))
+    i_up = q_cycle / (n_up * h)           # UP's pulse on the grid, returning exactly that charge
+    pieces = [step(i_up - bleed)] * n_up + [step(-bleed)] * (n_grid - n_up)
+    phi, g = np.eye(3), np.zeros(3)
+    for pa, pg in pieces:
+        phi, g = pa @ phi, pa @ g + pg
+    x = np.zeros(3)
+    for _ in range(2000):
+        x = phi @ x + g
+    xs = []
+    for pa, pg in pieces:
+        xs.append(x)
+        x = pa @ x + pg
+    xs = np.array(xs)
+    vt = xs[:, 0] - (xs[:, 0] - xs[:, 2]) * r3 / (r3 + rfeed)
+    xs = np.column_stack([xs, vt])
+    return xs - vt.mean() + v0
+
+
+def v1_of(t, v, t0, n):
+    """vtune's f_ref component (peak) over the n whole reference cycles from t0, its drift removed as
+    the change of the cycle mean from the first cycle to the last (a line fitted to the record would
+    take part of the ripple's own sawtooth with it), its mean and its drift over the window."""
+    m = 640
+    tu = t0 + np.arange(n * m) * T_REF / m
+    vu = np.interp(tu, t, v)
+    slope = (vu[-m:].mean() - vu[:m].mean()) / ((n - 1) * T_REF)
+    c1 = 2 * np.mean((vu - slope * tu) * np.exp(-2j * np.pi * F_REF * tu))
+    return float(abs(c1)), float(vu.mean()), float(slope * n * T_REF)
+
+
+def run_loop(wd, header, netlist, kvco, drain_mean, drain_pp, t_lock, pss, i_var, rfeed, n_cycles=64,
+             n_meas=16, t_hold=1.5e-9, name="pump_loop"):
+    """pss: filter_pss's cycle from a reference edge; t_lock: the divider's lag in lock; i_var, rfeed:
+    the varactors' DC current and feed. Returns V1 (peak), vtune's mean and drift over the last
+    n_meas cycles."""
     vdd = corner_vdd()
     v0 = 0.6
     ports = _ports("varactor")
@@ -337,57 +404,62 @@ def run_loop(wd, header, netlist, kvco, drain_mean, drain_pp, t_lock, n_cycles=6
         raise spice.SimError(f"varactor ports {ports}: unknown to this bench")
     var = "Xv " + " ".join(conn[p] for p in ports) + " varactor"
     a = drain_pp / 2
-    t_ref0 = 2e-9
+    t_ref0 = t_hold + 0.5e-9              # first reference edge; the PFD leaves reset 0.5 ns before it
     tstop = t_ref0 + n_cycles * T_REF
+    # the filter's locked state 0.5 ns before a reference edge: vctrl and vtune are held there by stiff
+    # conductances until t_hold while the drains' swing starts on the varactors; z starts there
+    vctrl_h, z_h, vcn_h, _ = pss[int(round((T_REF - 0.5e-9) / T_REF * len(pss))) % len(pss)]
+    vt_h = vcn_h + i_var * rfeed          # the pin held so that the varactors' node sits at vcn_h
     # divider phase in cycles of the oscillator; its first rising edge (phase = N/2 mod N) at t_ref0 + t_lock
     # div = high while sin(2 pi ph / N) < 0 ... written as a smooth square: the edge at ph = k N + N/2
-    ph0 = N_DIV / 2 - (t_ref0 + t_lock) * F_LOCK
+    # (the oscillator runs Kvco (vtune - v0) off N f_ref while vtune is held)
+    ph0 = N_DIV / 2 - (t_ref0 + t_lock) * F_LOCK - kvco * (vt_h - v0) * t_hold
     deck = f"""* pump bench, locked loop with a behavioural oscillator (Kvco {kvco / 1e6:.1f} MHz/V) and /N = {N_DIV}
 .include {header}
 .include {netlist}
 vdd vdd 0 {vdd}
 {_ib()}{_pump(vdd)}Xp ref div rst up upb dn dnb vdd 0 pfd
 * the PFD held in reset until 0.5 ns before the first reference edge: its operating point is a latch's
-vrst rst 0 pwl(0 {vdd} {t_ref0 - 0.5e-9:.5e} {vdd} {t_ref0 - 0.5e-9 + EDGE:.5e} 0)
+vrst rst 0 pwl(0 {vdd} {t_hold:.5e} {vdd} {t_hold + EDGE:.5e} 0)
 vref ref 0 pulse(0 {vdd} {t_ref0:.5e} {EDGE} {EDGE} {T_REF / 2 - EDGE:.5e} {T_REF:.5e})
 Xf vctrl vtune 0 lpf
 * the varactor block on vtune, its drains driven by the oscillator's measured mean and peak-to-peak at 4 GHz
 {var}
 bla la 0 v={drain_mean:.4f}+{a:.4f}*sin(6.283185307*{F_LOCK:.6e}*time)
 blb lb 0 v={drain_mean:.4f}-{a:.4f}*sin(6.283185307*{F_LOCK:.6e}*time)
+* vctrl and vtune held at the filter's locked state until t_hold (10 mS, ~0.2 ps on C2), let go in 20 ps;
+* vctrl sits at z's level (no current in R1 to move C1) until 0.2 ns before, then at its own
+vgh gh 0 pwl(0 1 {t_hold:.5e} 1 {t_hold + EDGE:.5e} 0)
+vhc hc 0 pwl(0 {z_h:.6f} {t_hold - 0.2e-9:.5e} {z_h:.6f} {t_hold - 0.2e-9 + EDGE:.5e} {vctrl_h:.6f})
+bhc vctrl 0 i=1e-2*v(gh)*(v(vctrl)-v(hc))
+bht vtune 0 i=1e-2*v(gh)*(v(vtune)-{vt_h:.6f})
 * behavioural oscillator: phase in cycles on 1 nF, f = N f_ref + Kvco (vtune - {v0})
 cph ph 0 1n
 rph ph 0 1e15
 bph 0 ph i=1e-9*({F_LOCK:.6e}+{kvco:.6e}*(v(vtune)-{v0}))
 * behavioural /N: high for the half of each N cycles that starts at ph = N/2 (mod N), ~15 ps edges
 bdiv div 0 v={vdd / 2}*(1-tanh(40*sin(6.283185307*v(ph)/{N_DIV})))
-.ic v(vctrl)={v0} v(vtune)={v0} v(xf.z)={v0} v(ph)={ph0:.6f}
+.ic v(vctrl)={z_h:.6f} v(vtune)={vt_h:.6f} v(xf.z)={z_h:.6f} v(ph)={ph0:.6f}
 .tran 5p {tstop:.5e} 0 10p
 .control
 run
-wrdata {wd}/loop.txt v(vtune) v(vctrl)
+wrdata {wd}/{name}.txt v(vtune) v(vctrl)
 .endc
 .end
 """
-    spice.run(deck, wd, "pump_loop")
-    d = np.loadtxt(wd / "loop.txt")
+    spice.run(deck, wd, name)
+    d = np.loadtxt(wd / f"{name}.txt")
     t, vt = d[:, 0], d[:, 1]
     if t[-1] < tstop * 0.999:
         raise spice.SimError(f"loop: record ends at {t[-1]:.4g} s, before {tstop:.4g} s")
-    t1 = tstop
-    t0 = tstop - n_meas * T_REF
-    tu = np.linspace(t0, t1, n_meas * 640, endpoint=False)
-    vu = np.interp(tu, t, vt)
-    vu = vu - np.polyval(np.polyfit(tu, vu, 1), tu)
-    c1 = 2 * np.mean(vu * np.exp(-2j * np.pi * F_REF * tu))
-    mean = float(np.mean(np.interp(tu, t, vt)))
-    drift = float(np.interp(t1, t, vt) - np.interp(t0, t, vt))
-    # locked: vtune where the oscillator gives N f_ref (0.6 V) within 20 mV, and still within 5 mV over
-    # the window; otherwise the ripple is an acquisition's, not a spur, and the bench fails
-    if abs(mean - v0) > 20e-3 or abs(drift) > 5e-3:
-        raise spice.SimError(f"loop: not locked (vtune mean {mean:.4f} V, drift {drift * 1e3:.1f} mV over "
-                             f"{n_meas} cycles)")
-    return dict(v1=float(abs(c1)), vtune_mean=mean, vtune_drift=drift)
+    v1, mean, drift = v1_of(t, vt, tstop - n_meas * T_REF, n_meas)
+    # locked: vtune where the oscillator gives N f_ref (0.6 V) within 20 mV, and drifting less than
+    # 5 mV in 16 cycles; otherwise the ripple is an acquisition's, not a spur, and the bench fails
+    drift16 = drift * 16 / n_meas
+    if abs(mean - v0) > 20e-3 or abs(drift16) > 5e-3:
+        raise spice.SimError(f"loop: not locked (vtune mean {mean:.4f} V, drift {drift16 * 1e3:.1f} mV in "
+                             f"16 cycles)")
+    return dict(v1=v1, vtune_mean=mean, vtune_drift=drift16, t=t, vt=vt, t_ref0=t_ref0)
 
 
 # ---------------------------------------------------------------- loop gain from the filter values
@@ -412,18 +484,28 @@ def loop_bw_pm(icp, kvco, r1, c1, c2, r3, c3, n=N_DIV):
 
 
 # ---------------------------------------------------------------- the bench
+def _stamp(what, t0):
+    """Wall seconds of a stage, on stderr (not a figure)."""
+    print(f"# pump bench: {what} {time.time() - t0:.0f} s", file=sys.stderr, flush=True)
+    return time.time()
+
+
 def measure_pump(wd, header, netlist):
     wd = pathlib.Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
     osc = run_osc(wd, header, netlist)
+    t0 = _stamp("osc", t0)
     dc = run_dc(wd, header, netlist)
     ac = run_ac(wd, header, netlist)
+    t0 = _stamp("dc and ac", t0)
     i6 = VCTRL_DC.index(0.6)
     icp = (dc["iup"][i6] + dc["idn"][i6]) / 2
     mism = (dc["iup"] - dc["idn"]) / ((dc["iup"] + dc["idn"]) / 2)
     k = int(np.argmax(np.abs(mism)))
     bleed_frac = dc["bleed"] / ((dc["iup"] + dc["idn"]) / 2)
     curve = run_curve(wd, header, netlist)
+    t0 = _stamp("curve", t0)
     cf = curve_figures(curve, icp)
     t_lock = cf["t_lock"][VCTRL_CURVE.index(0.6)]
     (wd / "pump_curve.json").write_text(json.dumps(dict(
@@ -433,7 +515,14 @@ def measure_pump(wd, header, netlist):
         about="net charge into vctrl over one reference cycle (bleed included) against dt = t_div - t_ref, "
               "vctrl held at each level, the PFD reset for 0.5 ns half a cycle before each reference edge; "
               "PFD and pump on transistors"), indent=1) + "\n")
-    loop = run_loop(wd, header, netlist, osc["kvco_hz_v"], osc["drain_mean"], osc["drain_pp"], t_lock)
+    # the locked loop starts in the filter's periodic steady state with the divider at its lag in lock:
+    # the curve's t_lock plus the time UP needs to return the varactors' DC current
+    pss = filter_pss(icp, dc["bleed"][i6], ac["r1"], ac["c1"], ac["c2"], ac["r3"], ac["rfeed"], osc["c3_f"],
+                     osc["i_var"])
+    loop = run_loop(wd, header, netlist, osc["kvco_hz_v"], osc["drain_mean"], osc["drain_pp"],
+                    t_lock + osc["i_var"] * T_REF / icp, pss, osc["i_var"], ac["rfeed"],
+                    n_cycles=LOOP_CYCLES, n_meas=LOOP_MEAS, t_hold=HOLD_TAUS * ac["rfeed"] * osc["c3_f"])
+    t0 = _stamp("loop", t0)
     spur = 20 * np.log10(osc["kvco_hz_v"] * loop["v1"] / (2 * F_REF))
     bw, pm, fc = loop_bw_pm(icp, osc["kvco_hz_v"], ac["r1"], ac["c1"], ac["c2"], ac["r3"] + ac["rfeed"],
                             osc["c3_f"])
