@@ -28,12 +28,16 @@ Runs (each one ngspice process, one thread; a failed run or reader raises):
  4. loop: PFD, pump and filter on transistors, vtune loaded by the varactor block itself with la/lb
     driven by a 4 GHz differential sine of the drains' measured mean and peak-to-peak, a behavioural
     oscillator f = N*f_ref + Kvco*(vtune - 0.6 V) (phase integrated on a capacitor) and a behavioural
-    /N = 26 (a square from that phase). It starts at the locked state (filter at 0.6 V, the divider's
-    phase at the curve's lock offset, the PFD reset until 0.5 ns before the first reference edge) and
-    runs 64 reference cycles; the ripple of vtune over the last 16 cycles, a linear drift removed, gives
-    its f_ref component V1 (peak). The loop counts as locked when vtune's mean is within 20 mV of 0.6 V
-    and it drifts less than 5 mV over those cycles; else the bench fails. ref_spur_dbc =
-    20 log10(Kvco * V1 / (2 f_ref)), narrow-band FM, from the locked loop.
+    /N = 26 (a square from that phase). It starts at the locked state: the filter's periodic steady
+    state computed from runs 1, 2 and 5 (filter_pss; vtune's cycle mean at 0.6 V), vctrl and vtune held
+    there for four feed time constants while the drains' swing starts on the varactors, the divider's
+    phase at the curve's lock offset, the PFD reset until 0.5 ns before the first reference edge. It
+    runs LOOP_CYCLES = 20 reference cycles (the filter's fast pole R1 C2 = 25 ns is what settles); the
+    last LOOP_MEAS = 4, the drift taken out as the change of the cycle mean from the first to the last,
+    give vtune's f_ref component V1 (peak). The loop counts as locked when vtune's mean is within 20 mV
+    of 0.6 V and its drift, scaled to 16 cycles, is under 5 mV; else the bench fails. ref_spur_dbc =
+    20 log10(Kvco * V1 / (2 f_ref)), narrow-band FM, from the locked loop. vtune_drift_mv is that
+    scaled drift (docs/notes/pump-bench-time.md has the run length's reasons).
  5. ac: the filter's R1, C1, C2, R3 and the varactor feed's series resistance, small signal (run_ac).
  Also (not rows): loop_bw_mhz and loop_pm_deg from python-control on those measured values with the
  measured Icp, Kvco and C3 (closed-loop -3 dB and phase margin), and vtune_lock_v.
