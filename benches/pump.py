@@ -72,10 +72,12 @@ DT_CURVE = np.round(np.arange(-1.5e-9, 1.5e-9 + 1e-13, 100e-12), 13)
 EDGE = 20e-12
 KV_LO, KV_HI = 0.55, 0.65
 # The locked loop's run (docs/notes/pump-bench-time.md): it starts in the filter's periodic steady state,
-# so what is left to settle is the filter's fast pole, R1 C2 = 25 ns, and the divider's lag: 16 cycles
-# (~4 R1 C2) bring V1 within 0.03 dB of where it stays (build/exp/L2_ff_cold_32, ff_cold, and
-# build/exp/tt_24_1.5e-09z, 21 Dec 2026); then 4 whole cycles give the f_ref bin with the drift
-# taken out (2-16 cycles agree within 0.2 % on the CI run's record)
+# so what is left to settle is the filter's fast pole, R1 C2 = 25 ns (16 cycles = 4 R1 C2), and the
+# divider's lag, which the curve gives only to ~15 ps (the pump's own slow state): V1 then wanders
+# +-0.04 dB over 16-96 cycles (build/exp/ff_cold_96_0z, 21 Dec 2026), as the CI run's 64 cycles did by
+# 0.08 dB (tt) to 0.3 dB (ff_cold); 4 whole cycles give the f_ref bin with the drift taken out (2-16
+# cycles agree within 0.2 % on the CI run's record). By hand, 21 Dec 2026 (build/pump_CORNER.out):
+# ref_spur_dbc +0.06 (tt), +0.005 (ss_hot), -0.08 dB (ff_cold) from the CI run of f2a9ae0
 LOOP_CYCLES = 20            # reference cycles after the hold (was 64)
 LOOP_MEAS = 4               # the last of them that give V1 (was 16, with a line fitted)
 HOLD_TAUS = 4               # the hold lasts this many feed time constants (R_feed C3 = 4-5 ns): 2 % left

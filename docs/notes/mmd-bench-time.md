@@ -26,6 +26,13 @@
 - Changed on purpose: the MASH-like sequence now runs at the latest p timing (p written 1.9 ns after div),
   as the architecture's "Verification" asks; it was at mmd_ctrl's early timing, which the quick run
   (mmdq) keeps. Its by-hand `late` option is gone (it was this run).
+- Seen, not a figure: at ss_hot, with restart released at 0.81 of an input cycle (mash and quick runs),
+  the first div edge out of restart comes 0.38 input cycles later with 25 steps than with 50 (quick:
+  latency 5.431 against 5.054, first period 24.965 against 25.339; the second edge within 0.003): the
+  release lands close to an input edge there, and that edge's race goes the other way. The first
+  period is never judged and the second edge agrees, so no count moves; restart_cycles, from the static
+  run's release at 0.37, moves 0.002 (4.893 against 4.891). The restart's timing window at ss_hot is a
+  question for the divider's owner.
 - Measured: see the table in the pump/mmd speed report of 21 Dec 2026 (build/mmd_CORNER.out,
   build/mmdq_CORNER.out); the machine carried a load of 8-12 on 8 cores during every by-hand run, so
   wall seconds there are ~1.7x a quiet core's (user CPU seconds are given beside them).
