@@ -33,6 +33,14 @@
   period is never judged and the second edge agrees, so no count moves; restart_cycles, from the static
   run's release at 0.37, moves 0.002 (4.893 against 4.891). The restart's timing window at ss_hot is a
   question for the divider's owner.
-- Measured: see the table in the pump/mmd speed report of 21 Dec 2026 (build/mmd_CORNER.out,
-  build/mmdq_CORNER.out); the machine carried a load of 8-12 on 8 cores during every by-hand run, so
-  wall seconds there are ~1.7x a quiet core's (user CPU seconds are given beside them).
+- Measured by hand, 21 Dec 2026 (build/mmd_CORNER.out, build/mmd_tt2.out, build/mmdq_CORNER.out), against
+  the CI run of f2a9ae0 (CI -> now): restart_cycles 3.982 -> 3.985 (tt), 4.891 -> 4.893 (ss_hot),
+  3.458 -> 3.461 (ff_cold); mmd_power_mw 2.485 -> 2.484, 2.139 -> 2.137, 2.908 -> 2.907;
+  restart_cycles_small 3.733 -> 3.737, 4.626 -> 4.630, 3.206 -> 3.211; wrong_moduli 0, quick_wrong 0
+  of 12 at every corner; every judged period within 0.003 input cycles of its CI count. Planted fault
+  mmd_p_wrong_edge on a copy, quick run at tt: quick_wrong 12 of 12 (build/fault_mmdq_tt.out).
+- Time by hand, with a load of 10-12 on 8 cores throughout (CI's per-step rate is ~1.5x this
+  machine's then): mmd 253 s wall / 172 s CPU (tt), 355 / 200 (ss_hot), 345 / 200 (ff_cold); mmdq 74 /
+  43, 96 / 60, 91 / 57. By steps (31,500 against 86,600 for mmd; 9,250 against 18,900 for mmdq) at the
+  CI run's own rate (4.5-4.6 ms a step), ~145 s and ~42-50 s a corner: the targets, but by estimate,
+  not shown on a quiet core.
