@@ -32,7 +32,8 @@ Runs (each one ngspice process, one thread; a failed run or reader raises):
     state computed from runs 1, 2 and 5 (filter_pss; vtune's cycle mean at 0.6 V), vctrl and vtune held
     there for four feed time constants while the drains' swing starts on the varactors, the divider's
     phase at the curve's lock offset, the PFD reset until 0.5 ns before the first reference edge. It
-    runs LOOP_CYCLES = 20 reference cycles (the filter's fast pole R1 C2 = 25 ns is what settles); the
+    runs LOOP_CYCLES = 32 reference cycles (what settles: the filter's fast pole R1 C2 = 25 ns, and the
+    loop's tail from the divider's lag, which the curve gives to ~15 ps); the
     last LOOP_MEAS = 4, the drift taken out as the change of the cycle mean from the first to the last,
     give vtune's f_ref component V1 (peak). The loop counts as locked when vtune's mean is within 20 mV
     of 0.6 V and its drift, scaled to 16 cycles, is under 5 mV; else the bench fails. ref_spur_dbc =
@@ -73,12 +74,12 @@ EDGE = 20e-12
 KV_LO, KV_HI = 0.55, 0.65
 # The locked loop's run (docs/notes/pump-bench-time.md): it starts in the filter's periodic steady state,
 # so what is left to settle is the filter's fast pole, R1 C2 = 25 ns (16 cycles = 4 R1 C2), and the
-# divider's lag, which the curve gives only to ~15 ps (the pump's own slow state): V1 then wanders
-# +-0.04 dB over 16-96 cycles (build/exp/ff_cold_96_0z, 21 Dec 2026), as the CI run's 64 cycles did by
-# 0.08 dB (tt) to 0.3 dB (ff_cold); 4 whole cycles give the f_ref bin with the drift taken out (2-16
-# cycles agree within 0.2 % on the CI run's record). By hand, 21 Dec 2026 (build/pump_CORNER.out):
-# ref_spur_dbc +0.06 (tt), +0.005 (ss_hot), -0.08 dB (ff_cold) from the CI run of f2a9ae0
-LOOP_CYCLES = 20            # reference cycles after the hold (was 64)
+# divider's lag, which the curve gives only to ~15 ps (the pump's own slow state): vtune's mean makes a
+# ~3 mV excursion over ~30 cycles, and V1 over 4 cycles ending at cycle 20, 28, 32, 40 is -0.082,
+# -0.041, -0.022, +0.003 dB from the CI figure at ff_cold (build/exp/L2_ff_cold_40, 21 Dec 2026; the
+# CI run's own record moved 0.08 dB at tt and 0.3 dB at ff_cold across its 64 cycles). 4 whole cycles
+# give the f_ref bin with the drift taken out (2-16 cycles agree within 0.2 % on the CI run's record).
+LOOP_CYCLES = 32            # reference cycles after the hold (was 64)
 LOOP_MEAS = 4               # the last of them that give V1 (was 16, with a line fitted)
 HOLD_TAUS = 4               # the hold lasts this many feed time constants (R_feed C3 = 4-5 ns): 2 % left
 
@@ -347,8 +348,8 @@ def curve_figures(curve, icp):
 def filter_pss(icp, bleed, r1, c1, c2, r3, rfeed, c3, i_var=0.0, v0=0.6, n_grid=640):
     """The filter's periodic steady state in lock, on the values this bench measured (runs 1, 2, 5):
     C2 on vctrl, R1 to C1 (node z), R3 to the vtune pin and the feed to the varactors' node C3 (vc),
-    fed by the bleed (-bleed, always), the varactors' DC current i_var out of vc (run 1's background:
-    ~2 uA at ff_cold, gate current under the swing) and UP's return of both (+icp for
+    fed by the bleed (-bleed, always), the varactors' DC current i_var out of vc (run 1's background
+    over 21 ns: -0.05 uA at ff_cold in the CI run of f2a9ae0, so small) and UP's return of both (+icp for
     (bleed + i_var) T_ref / icp after each reference edge). State x = (vctrl, z, vc),
     dx/dt = A x + b i(t); one reference cycle's map x -> Phi x + g, iterated until it repeats (the
     slowest mode, ~R1 C1 = 0.47 us = 73 cycles, is down by e^-27 after 2000 cycles). The common level
