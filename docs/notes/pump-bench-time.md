@@ -33,19 +33,25 @@
   4. The bench as committed (034217d and after): vctrl held at z's level during the hold (attempts 2-3
      let 22 fC leak from C1 through R1 into the hold, 0.6 mV on z) and the divider's phase corrected for
      the oscillator's offset while vtune is held; 20 cycles after the hold, V1 over the last 4.
-     By hand, 21 Dec 2026 (build/pump_CORNER.out), against the CI run of f2a9ae0: ref_spur_dbc
+     By hand, 21 Dec 2026 (build/p20/pump_CORNER.out), against the CI run of f2a9ae0: ref_spur_dbc
      -45.634 / -47.940 / -43.350 against -45.694 / -47.945 / -43.268 (tt / ss_hot / ff_cold);
      vtune_lock_v 0.6013 / 0.5991 / 0.5976 against 0.5995 / 0.5996 / 0.5993; vtune_drift_mv (now the
      last 4 cycles' drift scaled to 16) -1.35 / +1.73 / +0.57 against 0.36 / 0.28 / 1.05. Every other
      figure is unchanged to the printed digit. The spur's moves (<= 0.08 dB) are the loop's slow tail
      at a different run length: the correct hold exposed the lag error that attempts 2-3 had partly
      cancelled; the CI figure carries the same tail (0.08-0.3 dB across its own 64 cycles).
-  Result: 20 cycles after a 16-19 ns hold (was 64), the spur within 0.1 dB of the CI figure. Also cut: nothing in the curve run: a 60 ps
-  maximum step (build/exp/curvefull_tt_6e-11) moved the charges by up to 4.7 fC and t_lock by 30-45 ps,
+  5. The same with 32 cycles (the ff_cold trajectory of attempt 4, build/exp/L2_ff_cold_40: -0.082,
+     -0.041, -0.022, +0.003 dB at cycles 20, 28, 32, 40). By hand (build/pump_CORNER.out):
+     ref_spur_dbc -45.658 / -47.930 / -43.290 against -45.694 / -47.945 / -43.268 (+0.037 / +0.015 /
+     -0.023 dB); vtune_lock_v 0.6007 / 0.59965 / 0.5984; vtune_drift_mv -0.54 / -0.06 / +1.29.
+  Result: 32 cycles after a 16-19 ns hold (was 64), the spur within 0.04 dB of the CI figure, whose
+  own run moved 0.08-0.3 dB across its 64 cycles; 20 cycles would save ~50 s a corner for <= 0.08 dB.
+- Not cut: the curve run. A 60 ps maximum step (build/exp/curvefull_tt_6e-11) moved the charges by up to 4.7 fC and t_lock by 30-45 ps,
   so 20 ps stays.
-- Time by hand (load 10-12 on 8 cores throughout, so ~1.5x CI's rate): 340 / 342 / 421 s wall, 256 /
-  254 / 331 s CPU (tt / ss_hot / ff_cold); stages at tt: oscillator 82 s, dc and ac 4, curve 110, loop
-  139. At CI's rate (the oscillator's 55 s against 82 here) that is ~230 s a corner against 379-544.
+- Time by hand (load 10-12 on 8 cores throughout, slower than CI's rate): 20 cycles 340 / 342 / 421 s
+  wall (tt / ss_hot / ff_cold; build/p20); 32 cycles 378 / 363 / 483 s wall, 295 / 278 / 435 s CPU;
+  stages at tt: oscillator 70 s, dc and ac 6, curve 97, loop 202. Scaled to CI's rate by the
+  oscillator run (55 s there) that is ~290 s a corner against 379-544 (20 cycles: ~230 s).
 - Unmet: the bench stays above 150 s: the oscillator and curve runs alone take ~130 s at CI's rate and
   measure what the model bench reads (Kvco, C3, the drains; the three curves at 100 ps steps). A faster
   pump bench needs the curve to share one run with the loop, or the model to read fewer curve points.
