@@ -3,8 +3,8 @@
 test_synthesis: Yosys reads every module (read_slang), synthesises vioquad_logic, and the result
 holds gates and flip-flops with asynchronous reset or set only: no latch, no memory, no error
 from `check -assert`. The cell count is printed.
-test_logic_bench: runs the `logic` bench (benches/logic.py: cocotb on Icarus around the
-behavioural plant) and asks for every one of its tests to pass.
+The `logic` bench itself (benches/logic.py, cocotb on Icarus around the plant) is run and judged
+by the sign-off (row logic_tests), not again here.
 Yosys and Icarus are required: a missing tool fails, it is never skipped.
 """
 import pathlib
@@ -41,13 +41,3 @@ def test_synthesis():
     flops = sum(n for c, n in cells.items() if c.startswith("_DFF"))
     print(f"vioquad_logic: {total} cells, {flops} flip-flops")
     assert flops > 105, f"{flops} flops: fewer than the MASH and divider control alone"
-
-
-def test_logic_bench():
-    r = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py")],
-                       capture_output=True, text=True, timeout=900, cwd=ROOT)
-    figs = dict(re.findall(r"^(\w+) = (\S+)$", r.stdout, re.M))
-    assert r.returncode == 0, f"logic bench failed to run:\n{r.stderr[-3000:]}"
-    assert "failures" in figs and "tests" in figs, f"no figures from the logic bench:\n{r.stdout}"
-    assert int(figs["tests"]) == len(logic.TESTS)
-    assert int(figs["failures"]) == 0, f"{figs['failures']} logic tests failed:\n{r.stderr[-3000:]}"
