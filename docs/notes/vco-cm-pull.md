@@ -66,7 +66,7 @@ build/core/bench.sh; run folders build/core/runs/NAME_CORNER; machine load ~11 o
 | # | change | corner, run | cm_pull (band) | other rows | verdict |
 |---|---|---|---|---|---|
 | P1 = F1 of vco-fcm-shift.md | the F_CM compensator on the varactor's vc (adds ~4 LSB of CM capacitance) | ff_cold, runs/F1_ff_cold | 0.325 (band 0: 46.0 MHz over a 141.5 MHz span) | see vco-fcm-shift.md | worse: F_CM lower, every band nearer its resonance (band 8 0.198, band 16 0.100) |
-| P2 | CM bank halved (caps and switches x0.5: range +-3.7 % of F_CM), 260 fF MIM single-ended on each drain to bring F_CM down ~20 of the old LSBs (AC F_CM/2 f0 at band 16, code 16: 1.11 -> ~1.01), CF re-trimmed so the DM load stays; the varactor of F1 with XK at W 30 um | ff_cold, runs/P2_ff_cold (2296 s) | 0.179 (band 1) | fmin 3.785, fmax 4.620, overlap 0.769, stress 1.606, pole 49.3, Kvco 149.0-200.1 (1.343, met), window 0.451-0.809, F_CM shift 0.739, f0 4.1449 (-7.9 MHz) | missed by 0.012 at ff_cold; tt and ss_hot below |
+| P2 | CM bank halved (caps and switches x0.5: range +-3.7 % of F_CM), 260 fF MIM single-ended on each drain to bring F_CM down ~20 of the old LSBs (AC F_CM/2 f0 at band 16, code 16: 1.11 -> ~1.01), CF re-trimmed so the DM load stays; the varactor of F1 with XK at W 30 um | ff_cold, runs/P2_ff_cold (2296 s) | 0.179 (band 1) | fmin 3.785, fmax 4.620, overlap 0.769, stress 1.606, pole 49.3, Kvco 149.0-200.1 (1.343, met), window 0.451-0.809, F_CM shift 0.739, f0 4.1449 (-7.9 MHz) | missed at ff_cold by 0.012; met at tt (0.161); see below |
 | F2 of vco-fcm-shift.md | F1 with the bank x0.75 (F_CM back where it was) | ff_cold, runs/F2_ff_cold | not judged (stopped at 12:27 for P2's corners) | | none |
 
 P2 per band at ff_cold (spread over the 32 codes at 0.6 V, MHz, and share of the span): band 0 19.3
@@ -78,9 +78,33 @@ Screening by probe before P2 (ff_cold, vtune 0.6 V): F_CM ~7 LSB lower alone (p1
 49.6, band 8 32.2, band 16 19.1 MHz); the bank x0.53 with 260 fF single-ended and F1's varactor
 (p13_p2, CF not yet re-trimmed, f0 +58 MHz) pulled 26.2 / 21.8 / 17.5 / 14.0 MHz at bands 0 / 8 / 16 / 20.
 
-P2_TT_SS
+P2 at the other corners (runs/P2_tt 1854 s, runs/P2_ss_hot 1711 s; CI figures of f2a9ae0 in brackets):
+
+| corner | F_CM shift LSB | cm_pull | Kvco MHz/V (spread) | window V | overlap | stress V | pole MHz | fmin-fmax GHz | f0 16/16/0.6 GHz |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.588 (1.690) | 0.161, band 1 (0.194) | 161.3-218.5 (1.354; CI 1.313) | 0.450-0.750 | 0.738 | 1.474 | 41.0 | 3.660-4.511 | 4.0233 (4.0241) |
+| ss_hot | 0.834 (1.344) | 0.196, band 16 (0.150) | 135.0-247.5 (1.833; CI 1.383) | 0.424-0.716 | 0.628 | 1.357 | 37.8 | 3.553-4.408 | 3.9181 (3.9158) |
+| ff_cold | 0.739 (2.010) | 0.179, band 1 (0.287) | 149.0-200.1 (1.343; CI 1.440) | 0.451-0.809 | 0.769 | 1.606 | 49.3 | 3.785-4.620 | 4.1449 (4.1528) |
+
+Verdict: P2 meets varactor_fcm_shift at all three corners, but it is not kept (blocks left as in release
+0.2): at ss_hot cm_pull (0.150 met in CI) becomes 0.196 and the Kvco spread 1.833, and at tt the spread is
+1.354 against CI's 1.313 (limit 1.353). Both ss_hot figures come from one point: band 16's first code
+after the band change 15 -> 16 (all five DM bits switch, 1 ns of settling in the bench) reads +14 MHz
+against its neighbours (CI: +10 MHz); the real spread there is ~5 MHz (0.06). That point also sets the
+window's CM-pull term (14.2 MHz), which pushes the window's top past 0.70 V into the 0.7-0.8 V segment
+(135-153 MHz/V). At tt the window's top, 0.750 V, takes in the 0.7-0.8 V segment at bands 11-17.
+P2's device lines (vco_core: XCF 20.8 um square; XSA/XSB la/lb to vss 13.1 um square; CM caps 1.91 x 1.87,
+2.70 x 2.66, 2.70 x 5.36, 2.70 x 10.76, 2.70 x 21.56 um; CM switches 2.5, 5, 10, 20, 40 um at L 0.13.
+varactor: XCX replaced by XCXA/XCXB la/lb to vc 14.5 um square; XK vss vc vss vss sg13_hv_nmos w=30u
+l=0.5u ng=6) are in build/core/att/P2 (not committed: build/ is ignored).
 
 ## What is left
+- Status: two attempts judged by the whole bench (P1, P2), one stopped unjudged (F2); the row stays
+  missed at ff_cold (best 0.179, P2) and the blocks are as in release 0.2.
+- The bench: at ss_hot the first point of band 16 (after all five DM bits switch, 1 ns of T_BAND) reads
+  10-14 MHz high in the CI run and in P2; it alone sets ss_hot's cm_pull (0.150 CI, 0.196 P2) and the
+  window's pull term. A longer settle after that band change (or the MSB cell's 1 um pull-downs made
+  stronger, so na4/nb4 reach ground sooner) would remove it. Not done here.
 - At full range the pull is ~0.29 of the span wherever the CM resonance falls inside the code range
   (band 0 at ff_cold today). The calibration needs the resonance inside the range in the bands in use, so
   the row and a centred F2 meet only if the range is narrow: ~0.5 of release 0.2's at ff_cold (P2: 0.179 at

@@ -32,9 +32,32 @@ F_CM shift 2.010 LSB, f0 at DM 16, CM 16, vtune 0.6 V 4.1528 GHz.
 |---|---|---|---|---|---|
 | F1 | la-lb 160 fF -> 318 fF from each drain to vc (DM the same), and a thick-oxide NMOS 20/0.5 um, gate on vc, rest on vss | ff_cold, runs/F1_ff_cold (2488 s) | 0.636 (46.7) | fmin 3.784, fmax 4.658, overlap 0.770, cm_pull 0.325, stress 1.571, pole 49.7, Kvco 145.6-213.2 (1.464), window 0.394-0.866, f0 4.1522 | row met; not kept: F_CM falls ~4 LSB (9.224 -> 9.034 GHz at 0.6 V), so the pull grows (0.287 -> 0.325), the window widens with it and the Kvco spread worsens (1.440 -> 1.464) |
 | F2 | F1, and the CM bank's caps and switches x0.75 (CF plus 0.25 of the bank's DM share): F_CM back to 9.284 GHz at 0.6 V | ff_cold, runs/F2_ff_cold | AC only: 0.70 (38.3) on the CI window | not judged: stopped by hand at 12:27 before its sweep ended, to give the slots to P2's tt and ss_hot | none |
-| P2 | F1 with the compensator at W 30 um, and the core's CM bank halved with 260 fF single-ended a drain (docs/notes/vco-cm-pull.md, attempt P2) | ff_cold, runs/P2_ff_cold (2296 s) | 0.739 (18.5) | fmin 3.785, fmax 4.620, overlap 0.769, cm_pull 0.179, stress 1.606 (slice C gate to ground), pole 49.3, Kvco 149.0-200.1 (1.343), window 0.451-0.809, f0 4.1449 | met at ff_cold; tt and ss_hot below |
+| P2 | F1 with the compensator at W 30 um, and the core's CM bank halved with 260 fF single-ended a drain (docs/notes/vco-cm-pull.md, attempt P2) | ff_cold, runs/P2_ff_cold (2296 s) | 0.739 (18.5) | fmin 3.785, fmax 4.620, overlap 0.769, cm_pull 0.179, stress 1.606 (slice C gate to ground), pole 49.3, Kvco 149.0-200.1 (1.343), window 0.451-0.809, f0 4.1449 | met at all three corners; not kept (below) |
 
-P2_TT_SS
+P2 at the other corners (runs/P2_tt 1854 s, runs/P2_ss_hot 1711 s; CI figures of f2a9ae0 in brackets):
+
+| corner | F_CM shift LSB | cm_pull | Kvco MHz/V (spread) | window V | overlap | stress V | pole MHz | fmin-fmax GHz | f0 16/16/0.6 GHz |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.588 (1.690) | 0.161, band 1 (0.194) | 161.3-218.5 (1.354; CI 1.313) | 0.450-0.750 | 0.738 | 1.474 | 41.0 | 3.660-4.511 | 4.0233 (4.0241) |
+| ss_hot | 0.834 (1.344) | 0.196, band 16 (0.150) | 135.0-247.5 (1.833; CI 1.383) | 0.424-0.716 | 0.628 | 1.357 | 37.8 | 3.553-4.408 | 3.9181 (3.9158) |
+| ff_cold | 0.739 (2.010) | 0.179, band 1 (0.287) | 149.0-200.1 (1.343; CI 1.440) | 0.451-0.809 | 0.769 | 1.606 | 49.3 | 3.785-4.620 | 4.1449 (4.1528) |
+
+Verdict: P2 meets varactor_fcm_shift at all three corners, but it is not kept (blocks left as in release
+0.2): at ss_hot cm_pull (0.150 met in CI) becomes 0.196 and the Kvco spread 1.833, and at tt the spread is
+1.354 against CI's 1.313 (limit 1.353). Both ss_hot figures come from one point: band 16's first code
+after the band change 15 -> 16 (all five DM bits switch, 1 ns of settling in the bench) reads +14 MHz
+against its neighbours (CI: +10 MHz); the real spread there is ~5 MHz (0.06). That point also sets the
+window's CM-pull term (14.2 MHz), which pushes the window's top past 0.70 V into the 0.7-0.8 V segment
+(135-153 MHz/V). At tt the window's top, 0.750 V, takes in the 0.7-0.8 V segment at bands 11-17.
+P2's device lines (vco_core: XCF 20.8 um square; XSA/XSB la/lb to vss 13.1 um square; CM caps 1.91 x 1.87,
+2.70 x 2.66, 2.70 x 5.36, 2.70 x 10.76, 2.70 x 21.56 um; CM switches 2.5, 5, 10, 20, 40 um at L 0.13.
+varactor: XCX replaced by XCXA/XCXB la/lb to vc 14.5 um square; XK vss vc vss vss sg13_hv_nmos w=30u
+l=0.5u ng=6) are in build/core/att/P2 (not committed: build/ is ignored).
+
+Status: the row is met at every corner by P2 (0.588-0.834 LSB) but P2 breaks cm_pull at ss_hot and the
+Kvco spread at tt and ss_hot (above), so it is not kept. F1 alone at the old LSB met it at ff_cold (0.636)
+and cost the pull. A compensator that adds no mean CM capacitance (or F1 with the CM bank re-centred, F2,
+unjudged) is the next step; tt and ss_hot of F1 were not run.
 
 ## Why F1 works
 The drains see the varactor's CM capacitance through vc; the MIMs from the drains to vc make vc follow the
