@@ -12,16 +12,19 @@ Method
    vtune 0.65 V after 15 ns (5 tau of the varactor feed) gives Kvco at the band.
 2. vtune(code) = 0.6 - (f(code) - f(16)) / Kvco: the closed loop's re-tuning, so that f0 stays at the
    CM 16 frequency.  The residual f0 error per code is printed (f0_hz is the measured f0 of pass 2).
-3. Pass 2: every code again at its vtune (5 ns to settle, 2 ns read, then 10 kicks), run twice side by
-   side: once with 10 small differential charge kicks per code (+80 fC into la, -80 fC out of lb, 10 ps
+3. Pass 2: every code again at its vtune (3 ns to settle, then 10 kicks; the 2 ns read window of the
+   reference run lies under the first kicks), run twice, one after the other: once with 10 small
+   differential charge kicks per code (+80 fC into la, -80 fC out of lb, 10 ps
    wide: ~3 % of the drain's charge swing q_max, so the response is linear; differential, so that no
-   charge reaches ct and the header), spaced 12.1 periods (~3 ns) so that they fall at 10 phases 1/10
+   charge reaches ct and the header), spaced 4.1 periods (~1 ns) so that they fall at 10 phases 1/10
    cycle apart, and once without (the reference).  The phase shift of kick k is read from the zero
    crossings of v(la)-v(lb) of the two runs: the mean time offset over the last two crossings before
-   kick k+1 less that before kick k, i.e. dphi_k = -2 pi f0 dt_k.  A kick's phase keeps moving for
-   ~3 ns after the fast amplitude transient (the varactor's common node, 2 kohm x 1.4 pF, and ct
-   settle; measured on the first core at tt: 0.75 ps at 1 ns, 0.67 ps at 3-6 ns, +-0.1 ps wander from
-   the header's loop at 8-14 ns, build/core/tail0), hence the spacing.  h(phi) = dphi/q (rad/C) is the
+   kick k+1 less that before kick k, i.e. dphi_k = -2 pi f0 dt_k.  A kick's phase keeps moving after
+   the fast amplitude transient (the varactor's common node, 2 kohm x 1.4 pF, and ct settle; on the
+   first core at tt: 0.75 ps at 1 ns, 0.67 ps at 3-6 ns, build/core/tail0).  On this core (the CI run
+   of f2a9ae0 at tt, kicks 3 ns apart) the shift read at 1 ns was 0.7 % (median) above the one read
+   at 3 ns (L(1 MHz) +0.05 dB), and a few % still move past 10 ns at either spacing: hence 1 ns.
+   h(phi) = dphi/q (rad/C) is the
    differential impulse sensitivity function over q_max (Hajimiri: Gamma/q_max), fitted with a Fourier
    series to the 3rd harmonic.
 4. Read window per code: A_H2 = amplitude of the 2 f0 component of (v(la)+v(lb))/2, gate_cm = that of
@@ -48,7 +51,6 @@ Method
 best_code is the code of the lowest L(1 MHz); peak_code that of the largest A_H2; cal_gain_db the worst
 code's L less the best's.  A run that fails, a dead code or a record short of its stop time raises.
 """
-import concurrent.futures
 import json
 import math
 import pathlib
@@ -70,11 +72,20 @@ F_STEP = 5e-12          # max time step: 50 a cycle at 4 GHz
 T_START = 30e-9         # start-up and header settling at CM 16, vtune 0.6
 T1_SETTLE, T1_READ = 2e-9, 2e-9          # pass 1 per code
 T_KV = 15e-9            # varactor feed settling for the Kvco point
-T2_SETTLE, T2_READ = 5e-9, 2e-9          # pass 2 per code, before its kicks
+T2_SETTLE, T2_READ = 3e-9, 2e-9          # pass 2 per code: settling, then the read window (in the
+#                         reference run, which has no kicks, so the kicks start with it). 3 ns, not 5: in
+#                         the reference run of the CI run of f2a9ae0 at tt (model/tt/f2, 2026-12-21) A_H2
+#                         read 3-5 ns after a code change was within 0.011 mV of the 5-7 ns read at every
+#                         code (the steps between codes are 0.1-0.5 mV) and f within 0.11 MHz
 N_KICK = 10
 KICK_Q = 80e-15         # C
 KICK_W = 10e-12         # s
-KICK_GAP = 12.1         # periods between kicks (~3 ns: the varactor node's and ct's slow response settles)
+KICK_GAP = 4.1          # periods between kicks (~1 ns; 4.1 keeps the 10 phases 1/10 cycle apart). In the
+#                         CI run of f2a9ae0 at tt (320 kicks spaced 3 ns, re-read): a kick's phase shift
+#                         read 1 ns after it was 0.7 % (median) above the one read at 3 ns, and the ISF's
+#                         rms over the cycle +0.05 dB (mean over the 32 codes, at most +0.08 dB), below the
+#                         codes' own scatter in L(1 MHz) (+-0.3 dB); the part of the tail left (varactor
+#                         node, ct) is a few % and goes on past 10 ns, at 3 ns as at 1 ns
 DF_PN = 1e6
 
 
@@ -404,6 +415,12 @@ def fourier_fit(phi, h, nh=3):
 
 
 # ---------------------------------------------------------------------------------------- sweep
+def stamp(what, t0):
+    """Wall-clock seconds of a stage, to stderr (not a figure)."""
+    print(f"# f2 {what}: {time.time() - t0:.0f} s", file=sys.stderr, flush=True)
+    return time.time()
+
+
 def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32)):
     wd = pathlib.Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
@@ -431,7 +448,9 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32)):
     sched.append((t, 16, 0.65))
     kv_read = (t + T_KV, t + T_KV + T1_READ)
     tstop1 = kv_read[1] + 0.1e-9
+    ts = time.time()
     tA, c1 = run_tran(header, netlist, wd, "f2_pass1", sched, tstop1, save_expr, dm_code)
+    ts = stamp(f"pass 1 ({tstop1 * 1e9:.0f} ns)", ts)
     vd1 = c1["v(la)"] - c1["v(lb)"]
     tc1, sg1 = crossings(tA, vd1)
     f1 = np.array([freq(tc1, sg1, a, b) for a, b in reads])
@@ -441,22 +460,22 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32)):
         raise spice.SimError(f"Kvco at the band {kvco/1e6:.1f} MHz/V: cannot hold f0")
     vtunes = [0.6 - (fc - f16) / kvco for fc in f1]
 
-    # ---- pass 2: codes at their vtune, read window then kicks; kicked and reference runs one after the other (a bench has one core)
+    # ---- pass 2: codes at their vtune, settle, then kicks (the reference's read window under the first
+    # kicks); kicked and reference runs one after the other (a bench has one core)
     sched, reads, kicks, t = [], [], [], T_START
     for c, v, fc in zip(codes, vtunes, f1):
         sched.append((t, c, v))
         r = (t + T2_SETTLE, t + T2_SETTLE + T2_READ)
         reads.append(r)
-        ks = [r[1] + k * KICK_GAP / f16 for k in range(N_KICK)]      # f0 is held at f16
+        ks = [r[0] + k * KICK_GAP / f16 for k in range(N_KICK)]      # f0 is held at f16
         kicks.append(ks)
         t = ks[-1] + KICK_GAP / f16
     tstop2 = t + 0.1e-9
     allk = [x for ks in kicks for x in ks]
-    with concurrent.futures.ThreadPoolExecutor(1) as ex:
-        fk = ex.submit(run_tran, header, netlist, wd, "f2_pass2_kick", sched, tstop2, save_expr, dm_code, allk)
-        fr = ex.submit(run_tran, header, netlist, wd, "f2_pass2_ref", sched, tstop2, save_expr, dm_code)
-        tK, cK = fk.result()
-        tR, cR = fr.result()
+    tK, cK = run_tran(header, netlist, wd, "f2_pass2_kick", sched, tstop2, save_expr, dm_code, allk)
+    ts = stamp(f"pass 2 kicked ({tstop2 * 1e9:.0f} ns)", ts)
+    tR, cR = run_tran(header, netlist, wd, "f2_pass2_ref", sched, tstop2, save_expr, dm_code)
+    ts = stamp(f"pass 2 reference ({tstop2 * 1e9:.0f} ns)", ts)
     t_sim = time.time() - t_begin
 
     vdR = cR["v(la)"] - cR["v(lb)"]
@@ -483,6 +502,7 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32)):
     if "XMT" in pair:
         tail_tab = noise_table(header, wd, prm_t, "tail")
     g_tank = tank_admittance(header, wd, ntext, codes, vtunes, f0s, dm_code)
+    ts = stamp("noise tables and tank admittance", ts)
     pn, parts = [], []
     kT = K_B * (273.15 + spice_temp(header))
     for c, (a, b), ks, fc, gt in zip(codes, reads, kicks, f0s, g_tank):
@@ -524,6 +544,7 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32)):
     best = codes[int(np.argmin(pn))]
     peak = codes[int(np.argmax(a_h2))]
     fcm = f_cm(header, wd, dm_code)
+    ts = stamp("F_CM", ts)
     a = np.array(a_h2)
     edge = max(a[0], a[-1])
     return dict(codes=codes, vtune=vtunes, f0_hz=f0s, a_h2_mv=a_h2, gate_cm_mv=g_h2, pn1m_dbc=list(pn),

@@ -19,15 +19,17 @@ its kicked and reference transients run one after the other):
              tuning bench's nine fully swept bands. Kvco set: every 0.1 V segment of a band in use that
              overlaps the window. This is lighter than run_tuning (no CM-code and stress points, no
              power-up, no feed pole, no F_CM scan), not another method.
- 4. pump   : benches/pump.py measure_pump (Icp, filter values, the charge-versus-timing curves at three
-             vctrl, reference spur) and run_dc again (Icp at the seven vctrl points: Icp inside the window
-             is the BW/PM set's pump gain).
+ 4. pump   : benches/pump.py's runs that feed the model (pump_figures below: C3, Icp at the seven vctrl
+             points (Icp inside the window is the BW/PM set's pump gain), filter values, the
+             charge-versus-timing curves at three vctrl); not its locked loop, whose reference spur is
+             the pump bench's row.
  5. pnoise : the pump's output current noise at 1 MHz (.noise, vctrl held at vmid) idle (bleed only),
              UP on, DN on, both on; averaged over a locked reference cycle:
                  i_n^2 = S_idle + (S_one - S_idle) |t_lock| / T_ref + (S_both - S_idle) t_reset / T_ref
              (S_one: UP's state when t_lock > 0, the divider late, else DN's; t_reset: the pump bench's
              reset_ps). White at the 1 MHz density (flicker below 1 MHz is not counted).
- 6. header : benches/header.py header_figures: the header's L(1 MHz) through kvddo.
+ 6. header : the header's L(1 MHz) through kvddo, as benches/header.py computes it (header_pn below:
+             its two vddo runs and its noise deck).
  7. cal    : benches/calfe.py: the DAC's 64 levels; the gain the logic picks at CM 16 (auto_gain, on the
              sweep's A_H2 at code 16); vpd at N_VPD amplitudes evenly over the sweep's A_H2 range in one
              transient; vpd per code by linear interpolation in A_H2 (the front end's response is smooth
@@ -162,6 +164,74 @@ def pump_noise(wd, header, netlist, vmid):
     return s
 
 
+# ------------------------------------------------------------------ 4: pump (what the model reads)
+def stamp(what, t0):
+    """Wall-clock seconds of a stage, to stderr (not a figure); returns the time now."""
+    print(f"# {what}: {time.time() - t0:.0f} s", file=sys.stderr, flush=True)
+    return time.time()
+
+
+def pump_figures(wd, header, netlist):
+    """benches/pump.py's runs 1, 2, 3 and 5 (osc: C3; dc: Icp over vctrl; curve: the charge against
+    timing at three vctrl, t_lock, reset; ac: the filter), with measure_pump's arithmetic for the
+    figures the model reads. Run 4 (the locked loop's ripple: ref_spur_dbc, a row of the pump bench,
+    286 s of the 421 s of this part at tt in the CI run of f2a9ae0) feeds no figure here and is not run.
+    Returns (figures, dc, curves)."""
+    ts = time.time()
+    osc = pump.run_osc(wd, header, netlist)
+    ts = stamp("pump: oscillator (C3)", ts)
+    dc = pump.run_dc(wd, header, netlist)
+    ac = pump.run_ac(wd, header, netlist)
+    ts = stamp("pump: dc and ac", ts)
+    i6 = pump.VCTRL_DC.index(0.6)
+    icp = (dc["iup"][i6] + dc["idn"][i6]) / 2
+    curve = pump.run_curve(wd, header, netlist)
+    ts = stamp("pump: charge against timing", ts)
+    cf = pump.curve_figures(curve, icp)
+    t_lock = cf["t_lock"][pump.VCTRL_CURVE.index(0.6)]
+    ov = curve["overlap"]
+    dt_ps = [round(x * 1e12, 3) for x in curve["dt"]]
+    curves = [dict(dt_ps=dt_ps, q_fc=[x * 1e15 for x in qs]) for qs in curve["q"].values()]
+    fig = dict(icp_ua=icp * 1e6, icp_up_ua=dc["iup"][i6] * 1e6, icp_dn_ua=dc["idn"][i6] * 1e6,
+               icp_r1=icp * ac["r1"], r1_kohm=ac["r1"] / 1e3, c1_pf=ac["c1"] * 1e12, c2_pf=ac["c2"] * 1e12,
+               r3_kohm=ac["r3"] / 1e3, feed_kohm=ac["rfeed"] / 1e3, c3_pf=osc["c3_f"] * 1e12,
+               kvco_band16_mhz_v=osc["kvco_hz_v"] / 1e6, t_lock_ps=t_lock * 1e12,
+               t_lock_by_vctrl_ps=[x * 1e12 for x in cf["t_lock"]], curve_margin_ps=cf["margin"] * 1e12,
+               reset_ps=max(ov[1000], ov[-1000]) * 1e12, reset_min_ps=min(ov[1000], ov[-1000]) * 1e12,
+               slope_zero=min(cf["deadzone"]))
+    return fig, dc, curves
+
+
+# ------------------------------------------------------------------ 6: header (its L(1 MHz))
+def header_pn(wd, header, netlist):
+    """pn_hdr_1m_dbc as benches/header.py header_figures computes it, from its runs that feed it: the two
+    oscillator runs with vddo moved +-10 mV through the reference (kvddo; the core's load slope g) and the
+    noise deck. The core's load line is taken through the two runs' mean point instead of a third,
+    nominal run: in the CI run of f2a9ae0 the line from the mean point gave the nominal run's own ct
+    current within 0.03 % (3.5 uA of 11.4 mA) at every corner. Not run: the vdd +-10 mV runs (kpush)
+    and the enable run, which feed rows of the header bench, not this one."""
+    ts = time.time()
+    di = hdr.DV / hdr.R_FILTER
+    hi = hdr.osc_run(wd, header, netlist, "header_osc_vref_hi", i_ref=+di)
+    lo = hdr.osc_run(wd, header, netlist, "header_osc_vref_lo", i_ref=-di)
+    ts = stamp("header: two oscillator runs", ts)
+    dvct = hi["vct"] - lo["vct"]
+    if abs(dvct) < 5e-3:
+        raise spice.SimError(f"the reference moved vddo by only {dvct * 1e3:.2f} mV")
+    kvddo = (hi["f"] - lo["f"]) / dvct
+    v0, i0 = (hi["vct"] + lo["vct"]) / 2, (hi["ict"] + lo["ict"]) / 2
+    g = (hi["ict"] - lo["ict"]) / dvct
+    spice.run(hdr.deck_noise(header, netlist, wd, i0, v0, g), wd, "header_noise")
+    d = np.loadtxt(pathlib.Path(wd) / "header_noise.txt")
+    if d.ndim != 2 or d[-1, 0] < 1e8 * (1 - 1e-6):
+        raise spice.SimError("noise deck: spectrum does not reach 100 MHz")
+    vn = float(np.exp(np.interp(np.log(1e6), np.log(d[:, 0]), np.log(d[:, 1]))))
+    pn = 20 * math.log10(abs(kvddo) * vn / (math.sqrt(2) * 1e6))
+    stamp("header: noise", ts)
+    return dict(pn_hdr_1m_dbc=pn, vn_ct_nv_1m=vn * 1e9, kvddo_mhz_per_v=kvddo / 1e6, vct_v=v0, ict_ma=i0 * 1e3,
+                load_g_ms=g * 1e3, dvct_mv=dvct * 1e3)
+
+
 # ------------------------------------------------------------------ the bench
 def run(wd, header, netlist):
     wd = pathlib.Path(wd)
@@ -197,17 +267,11 @@ def run(wd, header, netlist):
     kvw = part("kvco", kv)
     w_lo, w_hi = kvw["window"]
 
-    def pm(w):
-        r = pump.measure_pump(w, header, netlist)
-        dc = pump.run_dc(w, header, netlist)
-        cj = json.loads((w / "pump_curve.json").read_text())
-        return r, dc, cj
-    pr, dc, cj = part("pump", pm)
+    pr, dc, curves = part("pump", lambda w: pump_figures(w, header, netlist))
     icp_v = (np.asarray(dc["iup"]) + np.asarray(dc["idn"])) / 2
     vin = np.asarray(dc["vctrl"])
     grid = np.unique(np.clip(np.concatenate([[w_lo, w_hi], vin[(vin > w_lo) & (vin < w_hi)]]), vin[0], vin[-1]))
     icp_set = [float(np.interp(v, vin, icp_v)) * 1e6 for v in grid]
-    curves = [dict(dt_ps=cj["dt_ps"], q_fc=q) for q in cj["charge_fc"].values()]
 
     sn = part("pnoise", lambda w: pump_noise(w, header, netlist, vmid))
     t_lock = abs(pr["t_lock_ps"]) * 1e-12
@@ -217,15 +281,19 @@ def run(wd, header, netlist):
     if not i_n2 > 0:
         raise spice.SimError(f"pump noise average {i_n2:.3g} A^2/Hz is not positive")
 
-    hf = part("header", lambda w: hdr.header_figures(w, header, netlist))
+    hf = part("header", lambda w: header_pn(w, header, netlist))
 
     a_h2 = np.array(f2["a_h2_mv"]) * 1e-3
 
     def cal(w):
+        ts = time.time()
         levels = calfe.dac_levels(w, header, netlist)
+        ts = stamp("cal: DAC levels", ts)
         gain, vpd_g = calfe.auto_gain(w, header, netlist, float(a_h2[codes.index(16)]), levels)
+        ts = stamp("cal: gain pick", ts)
         amps = np.linspace(a_h2.min(), a_h2.max(), N_VPD)
         vpd = np.array(calfe.vpd_response(w, header, netlist, list(amps), gain=gain))
+        ts = stamp(f"cal: vpd at {N_VPD} amplitudes", ts)
         vpd_codes = np.interp(a_h2, amps, vpd)
         r = calfe.run_cm_cal(vpd_codes, levels, 0.0, w / "cmcal")
         return dict(levels=levels, gain=gain, vpd_by_gain_v=vpd_g, amps_v=list(amps), vpd_v=list(vpd),
@@ -268,7 +336,7 @@ def run(wd, header, netlist):
                                "best_code", "peak_code", "kvco_hz_v", "f0_error_hz", "sim_s", "total_s")},
         pump={k: v for k, v in pr.items()}, pump_icp_window_ua=icp_set,
         pump_noise_a2_hz=sn, pump_i_n_pa_rthz=math.sqrt(i_n2) * 1e12,
-        header={k: v for k, v in hf.items() if k != "detail"},
+        header=hf,
         cal=dict(gain=cr["gain"], vpd_by_gain_v=cr["vpd_by_gain_v"], amps_v=cr["amps_v"], vpd_v=cr["vpd_v"],
                  vpd_codes_v=cr["vpd_codes_v"], vpd_monotonic=cr["vpd_monotonic"], result=cr["cal"],
                  dac_levels_v=cr["levels"]),
