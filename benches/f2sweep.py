@@ -76,7 +76,10 @@ T2_SETTLE, T2_READ = 3e-9, 2e-9          # pass 2 per code: settling, then the r
 #                         reference run, which has no kicks, so the kicks start with it). 3 ns, not 5: in
 #                         the reference run of the CI run of f2a9ae0 at tt (model/tt/f2, 2026-12-21) A_H2
 #                         read 3-5 ns after a code change was within 0.011 mV of the 5-7 ns read at every
-#                         code (the steps between codes are 0.1-0.5 mV) and f within 0.11 MHz
+#                         code (the steps between codes are 0.1-0.5 mV) and f within 0.11 MHz. With 13 ns
+#                         a code, not 37, the codes are read earlier in the start-up's slow settling (a few
+#                         hundred ns): A_H2 +0.5 mV (tt) and +0.9 mV (ff_cold) at codes 5-10, < 0.3 mV at
+#                         the top codes (docs/notes/model-bench-time.md)
 N_KICK = 10
 KICK_Q = 80e-15         # C
 KICK_W = 10e-12         # s
@@ -85,7 +88,10 @@ KICK_GAP = 4.1          # periods between kicks (~1 ns; 4.1 keeps the 10 phases 
 #                         read 1 ns after it was 0.7 % (median) above the one read at 3 ns, and the ISF's
 #                         rms over the cycle +0.05 dB (mean over the 32 codes, at most +0.08 dB), below the
 #                         codes' own scatter in L(1 MHz) (+-0.3 dB); the part of the tail left (varactor
-#                         node, ct) is a few % and goes on past 10 ns, at 3 ns as at 1 ns
+#                         node, ct) is a few % and goes on past 10 ns, at 3 ns as at 1 ns. By hand
+#                         (build/m1_tt, m1_ss_hot, m1_ff_cold, 2026-12-21, the CI run's header and cells):
+#                         the 32 codes' mean L(1 MHz) moved +0.065, +0.14, -0.013 dB, and their scatter
+#                         about a cubic over the codes fell from 0.19-0.29 dB rms to 0.03-0.13 dB
 DF_PN = 1e6
 
 
