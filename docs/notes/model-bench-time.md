@@ -22,33 +22,37 @@ the F2 sweep's pass 2 alone (kicked, then reference, 1204 ns each) 1863 s, 1746 
 tt and ss_hot side by side, 11:25-12:20 UTC, load average 10.5-12 on 8 cores (the other helpers'
 runs): wall 3265 s tt, 2801 s ss_hot, every part ~1.5-2x its CI time at the same work, so these
 times say little of CI's. Pass 2 kicked 688 s and 702 s, reference 508 s and 452 s (448 ns each).
+ff_cold alone after them, 12:13-13:06 UTC, load 8-15: wall 3153 s (CI 3935 s), CPU 2686 s (user+sys);
+pass 2 kicked 585 s, reference 577 s.
 
-| figure | tt CI | tt new | ss_hot CI | ss_hot new |
-|---|---|---|---|---|
-| bw_min / bw_max / pm_min, icp, kvco_min/max, frac_spur | | equal | | equal |
-| jitter_ps | 1.19749 | 1.19759 | 0.770048 | 0.772288 |
-| fom_db | -176.286 | -176.220 | -174.724 | -174.161 |
-| pn1m_best_dbc | -118.033 | -117.731 | -115.503 | -115.382 |
-| cal_loss_db | 0.367 | 0.169 | 0.159 | 0.809 |
-| cal_gain_db | 0.725 | 0.359 | 1.502 | 0.047 |
-| kept_code / best_code | 24 / 27 | 24 / 30 | 31 / 21 | 31 / 28 |
-| pn_hdr_1m_dbc | -150.335 | -150.335 | -159.032 | -159.031 |
-| cal_error, vpd_monotonic | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
+| figure | tt CI | tt new | ss_hot CI | ss_hot new | ff_cold CI | ff_cold new |
+|---|---|---|---|---|---|---|
+| bw_min / bw_max / pm_min, icp, kvco_min/max, frac_spur | | equal | | equal | | | equal |
+| jitter_ps | 1.19749 | 1.19759 | 0.770048 | 0.772288 | 1.14991 | 1.15035 |
+| fom_db | -176.286 | -176.220 | -174.724 | -174.161 | -178.107 | -177.651 |
+| pn1m_best_dbc | -118.033 | -117.731 | -115.503 | -115.382 | -120.459 | -119.997 |
+| cal_loss_db | 0.367 | 0.169 | 0.159 | 0.809 | 0.370 | 0.578 |
+| cal_gain_db | 0.725 | 0.359 | 1.502 | 0.047 | 1.357 | 0.038 |
+| kept_code / best_code | 24 / 27 | 24 / 30 | 31 / 21 | 31 / 28 | 31 / 16 | 31 / 16 |
+| pn_hdr_1m_dbc | -150.335 | -150.335 | -159.032 | -159.031 | -156.191 | -156.192 |
+| cal_error, vpd_monotonic | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
 
 Why the L(1 MHz)-based figures move: each code's L(1 MHz) carries a reading scatter; about a cubic
-fit over the codes it is 0.186 dB rms at tt and 0.258 dB at ss_hot in the CI run, 0.027 dB and 0.134 dB
-in the new one (the two runs' numerical phase noise random-walks for 1 ns a kick, not 3). The mean
-over the 32 codes moved +0.065 dB (tt) and +0.14 dB (ss_hot), as the 1 ns reading predicts.
+fit over the codes it is 0.186, 0.258, 0.294 dB rms (tt, ss_hot, ff_cold) in the CI run, 0.027, 0.134,
+0.119 dB in the new one (the two runs' numerical phase noise random-walks for 1 ns a kick, not 3). The
+mean over the 32 codes moved +0.065, +0.14, -0.013 dB.
 pn1m_best, best_code, cal_loss and cal_gain read single codes (the lowest, the highest, the kept
 one) and so move by that scatter: in the CI run tt's codes 27 and 30 sat 0.4 dB below their
 neighbours and code 28 0.6 dB above; ss_hot's code 31 (kept) 0.3 dB below in the CI run and 0.4 dB
-above in the new one, hence fom_db +0.56 dB there. These four figures resolve no better than the
+above in the new one, hence fom_db +0.56 dB there; ff_cold's code 31 (kept) 0.4 dB below in the CI run
+and 0.5 dB above in the new one (fom_db +0.46 dB), its code 16 0.6 dB below in both. These four figures resolve no better than the
 scatter at either spacing.
 
-A_H2 moved +0.01..+0.51 mV (tt, largest at codes 5-10) and +0.18 mV at most (ss_hot): the oscillator
+A_H2 moved +0.01..+0.51 mV (tt, largest at codes 5-10), +0.18 mV at most (ss_hot), +0.05..+0.88 mV
+(ff_cold): the oscillator
 still settles from its start-up over a few hundred ns (in the CI run code 0's A_H2 fell 0.2 mV over its
 37 ns), and codes are now read earlier in that settling. The peak and top codes moved < 0.2 mV;
-kept_code held at both corners.
+kept_code held at every corner.
 
 ## Still open
 - CI time, estimated as each part's simulated length at the CI run's own rate for that part and
