@@ -295,7 +295,10 @@ def run(wd, header, netlist):
         vpd = np.array(calfe.vpd_response(w, header, netlist, list(amps), gain=gain))
         ts = stamp(f"cal: vpd at {N_VPD} amplitudes", ts)
         vpd_codes = np.interp(a_h2, amps, vpd)
-        r = calfe.run_cm_cal(vpd_codes, levels, 0.0, w / "cmcal")
+        # the RTL's own gain pick runs first, on every gain's vpd at code 16 (calfe.gain_table)
+        r = calfe.run_cm_cal(calfe.gain_table(vpd_codes, gain, vpd_g), levels, 0.0, w / "cmcal")
+        if int(r["gain"]) != int(gain):
+            raise spice.SimError(f"cal: the logic picked gain {r['gain']}, the front end's vpd was read at gain {gain}")
         return dict(levels=levels, gain=gain, vpd_by_gain_v=vpd_g, amps_v=list(amps), vpd_v=list(vpd),
                     vpd_codes_v=list(vpd_codes), cal=r, vpd_monotonic=bool(np.all(np.diff(vpd) > 0)))
     cr = part("cal", cal)
