@@ -4,19 +4,24 @@ Transients of the coil + `vco` level (core, varactor, header) with each drain lo
 /2 and calibration-buffer inputs), ib_hdr from an ideal 20 uA source into the diode sg13_lv_nmos
 w=4u l=1u, vdd at the corner's {vdd}.  Operating points are batched in one run as PWL schedules of
 vtune and the codes; the frequency of each point is read from the rising zero crossings of v(la)-v(lb)
-in a window after the point settles (50 time steps a cycle).
+in a window after the point settles (~50 time steps a cycle).
 
 run_tuning(wd, header, netlist) -> dict with fmin_ghz, fmax_ghz, overlap_min, cm_pull_frac, vstress_v,
 feed_pole_mhz, the varactor's figures kvco_min_mhz_v, kvco_max_mhz_v, kvco_spread, window_lo_v,
 window_hi_v, fcm_shift_lsb, and bands (per DM code the frequencies at vtune 0.3, 0.6, 0.9 V, CM code 16)
 and curves (per DM code the frequencies at VTS, CM code 16); kvco_table(res) gives the model its table.
 
-Schedule (one sweep run, vtune 0.3 -> 0.4 -> ... -> 0.9 V with T_VT for the varactor node to settle after
-each step): every band at CM 16 at each vtune, and CM 0, 15, 31 at 0.3 and 0.9 V. At vtune 0.6 V, all 32
-CM codes on bands 0, 4, 8, ..., 28, 31 and codes 0, 15, 16, 31 on the others; cm_pull_frac is the largest
-spread over the codes run, as a fraction of the band's span over 0.3-0.9 V. vstress_v takes the largest
-|v(a) - v(b)| over the terminal pairs of every thin-oxide device in the sweep and in two power-up runs
-(vdd 0 -> vdd in 1 ns; DM 31/CM 31 and DM 0/CM 0 at vtune 0.9 V).
+Schedule (one sweep run, vtune 0.3 -> 0.4 -> ... -> 0.9 V, T_VT from each vtune step to the next window):
+every band at CM 16 at each vtune, and CM 0, 15, 31 at 0.3 and 0.9 V. At vtune 0.6 V, all 32 CM codes on
+bands 0, 4, 8, ..., 28, 31 and codes 0, 15, 16, 31 on the others; cm_pull_frac is the largest spread over
+the codes run, as a fraction of the band's span over 0.3-0.9 V.  At each vtune step the codes wrap from
+DM 31 to DM 0 (all five DM bits off at once, CM bit 4 on): in the CI run of f2a9ae0 that switch gave
+vstress_v at every corner run (xcore.nc4 to cm4; run_tuning records where the largest falls).  vstress_v takes the largest |v(a) - v(b)| over the terminal pairs of every
+thin-oxide device in the sweep and in two power-up runs (vdd 0 -> vdd in 1 ns; DM 31/CM 31 and DM 0/CM 0
+at vtune 0.9 V); detail.stress_where names the point and time of the largest.
+
+run_stress(wd, header, netlist) -> dict with vstress_v alone, from the short schedule of the rows at
+125 C (see stress_schedule and the reasons beside its constants) and the same two power-ups.
 
 The control window in use (architecture, "Loop") at the corner: vmid = vdd/2 (the pump's hold level
 during band search), plus and minus, each turned into volts by the band's measured Kvco at vmid,
@@ -32,7 +37,9 @@ impedance, small-signal AC at the DC point, band 16, CM 16) moved over the windo
 AC at CM 15 and 17).
 """
 import pathlib
+import re
 import sys
+import time
 
 import numpy as np
 
@@ -43,21 +50,43 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 LEAVES = ["coil", "vco_core", "varactor", "vco_header", "vco_gbias"]
 # rfmode=1 MOS (the varactor) needs PSP's NQS build: benches/spice.py's .spiceinit loads it
 
-F_STEP = 5e-12           # max time step: 50 steps a cycle at 4 GHz
-T_START = 40e-9          # start-up from a small kick, at vtune 0.3
-T_VT = 20e-9             # vtune settling after each 0.1 V step: > 5 time constants of the varactor feed and gate bias
-T_BAND = 1.0e-9          # settle after a DM (band) change
-T_CM = 0.5e-9            # settle after a CM-code change (f0-neutral: only the CM ringing settles)
-T_MEAS = 1.2e-9          # frequency window at CM 16 (~5 cycles): the Kvco points
-T_MEAS_CM = 1.0e-9       # frequency window at the other CM codes (pull and stress)
+F_STEP = 5e-12           # max time step: 50 steps a cycle at 4 GHz.  Not a cost lever: the step is held
+                         # near 5.5 ps by the truncation error anyway (7.5 and 10 ps caps gave 8 % fewer
+                         # iterations and moved f by -1.7 MHz; build/ana/step, tt, band 16, 2026-12-21)
+T_START = 40e-9          # start-up from a small kick: f is within 0.3 MHz by 12 ns but the swing still falls
+                         # ~2 % until ~40 ns with the gate bias (5.2 kohm x 2.6 pF) (CI run of f2a9ae0, tt)
+T_VT = 20e-9             # vtune settling after each 0.1 V step.  The feed pole alone is 2.5 ns, but f still
+                         # moves 0.2 MHz 19 ns after the 0.3 -> 0.4 V step (slices B, C's gate-bias doublets;
+                         # CI run of f2a9ae0, tt, band 31): not cut
+T_BAND = 1.0e-9          # settle after a DM (band) change (also the model bench's, benches/model_run.py)
+T_MEAS = 1.2e-9          # frequency window at CM 16 (~5 cycles): the Kvco points (also the model bench's)
+# Band changes keep the binary order and the 1 ns settle of the CI run of f2a9ae0, so the Kvco points and
+# the range are measured as they were: a Gray order (one DM bit a change) moved them by 0.8 MHz rms and up
+# to 3.5 MHz (build/h1_tt, tt, 2026-12-21), more than their resolution (docs/notes/tuning-bench-time.md).
+T_CM = 0.5e-9            # settle after a CM-code change at 0.6 V, the pull (as in the CI run of f2a9ae0)
+T_MEAS_CM = 1.0e-9       # frequency window at the other CM codes at 0.6 V, the pull (as in that run).  0.25 and
+                         # 0.9 ns moved cm_pull_frac from 0.194 to 0.206 at tt (build/h3_tt): band 0's codes
+                         # run during the slow drift after the 31 -> 0 wrap, and a shorter dwell reads more of it
+T_CM_STRESS = 0.25e-9    # settle after a CM-code change at 0.3 and 0.9 V (was 0.5 ns): only the stress reads
+                         # these points; the swing is back within 1 % in the cycle after the switch (band 31,
+                         # codes 12-18, CI run of f2a9ae0, tt)
+T_MEAS_STRESS = 0.6e-9   # window at CM 0, 15, 31 at vtune 0.3 and 0.9 V, read for the stress only (no figure
+                         # reads their frequency; was 1.0 ns): >= 2 rising crossings down to 3.4 GHz, so each
+                         # node's peak of the cycle is seen twice and the oscillation is checked (swing >= 0.4 V)
+GRAY = tuple(i ^ (i >> 1) for i in range(32))        # one DM bit a change (the stress bench's steady bands)
+T_BAND_BIT = (0.6e-9, 0.8e-9, 1.5e-9, 2.5e-9, 3.5e-9)  # stress bench: settle after a one-bit band change, by the
+                         # bit (f's error after bit 4 on: +5.5 MHz at 0.5 ns, 0.2 MHz at 4.4 ns, build/ana/trans
+                         # b4off, tt; bit 0 within 0.15 MHz in its first 1 ns window); the stress needs the swing
 VTS = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)            # vtune points a band: Kvco over the window measured
 CM_STRESS = (16, 0, 15, 31)
 FULL_CM_BANDS = (0, 4, 8, 12, 16, 20, 24, 28, 31)   # every CM code at vtune 0.6 on these bands
 F_LO, F_HI = 4.00e9, 4.15e9                          # the specification's range
 DRIFT_K = 40.0           # temperature change after band search that the loop holds without a new search
-DRIFT_STEP_K = 20.0
+DRIFT_STEP_K = 20.0      # temperature step of the drift measurement (inward from the corner's temperature)
+T_POWERUP = 70e-9        # power-up run: its largest pair peaks at 23.8 ns (DM 31) and 60.0 ns (DM 0, the varactor
+                         # gates) at tt 125 C (build/ana/pu_tt_temp_125); vdd is flat after 1.1 ns
 PRINTED = ("fmin_ghz", "fmax_ghz", "overlap_min", "cm_pull_frac", "vstress_v", "feed_pole_mhz",
-           "kvco_min_mhz_v", "kvco_max_mhz_v", "kvco_spread", "window_lo_v", "window_hi_v", "fcm_shift_lsb")      # temperature step of the drift measurement (inward from the corner's temperature)
+           "kvco_min_mhz_v", "kvco_max_mhz_v", "kvco_spread", "window_lo_v", "window_hi_v", "fcm_shift_lsb")
 
 
 def schedule():
@@ -72,7 +101,10 @@ def schedule():
             else:
                 codes = [16]
             for i, cm in enumerate(codes):
-                pts.append(dict(vt=vt, dm=dm, cm=cm, settle=T_BAND if i == 0 else T_CM))
+                meas = T_MEAS if cm == 16 else (T_MEAS_CM if vt == 0.6 else T_MEAS_STRESS)
+                settle = T_BAND if i == 0 else (T_CM if vt == 0.6 else T_CM_STRESS)
+                pts.append(dict(vt=vt, dm=dm, cm=cm, settle=settle, meas=meas,
+                                min_cross=3 if meas > T_MEAS_STRESS else 2))
     t = T_START
     prev_vt = 0.3
     for p in pts:
@@ -80,7 +112,7 @@ def schedule():
             t += T_VT
             prev_vt = p["vt"]
         p["t0"] = t + p["settle"]
-        p["t1"] = p["t0"] + (T_MEAS if p["cm"] == 16 else T_MEAS_CM)
+        p["t1"] = p["t0"] + p.pop("meas")
         p["tsw"] = t
         t = p["t1"]
     return pts, t
@@ -92,7 +124,7 @@ def pwl(points):
     last = points[0][1]
     for t, v in points[1:]:
         if v != last:
-            out.append("%.4e %g %.4e %g" % (t, last, t + 20e-12, v))
+            out.append("%.7e %g %.7e %g" % (t, last, t + 20e-12, v))   # 0.1 ps at 2 us: times off the 0.1 ns grid
             last = v
     return " ".join(out)
 
@@ -132,32 +164,36 @@ def stress_pairs():
 
 
 def stress_control(pairs):
+    """Control lines: the largest |v(a) - v(b)| of each pair and its time (meas ... max prints `sK = V at= T`)."""
     lines = []
     for k, (a, b) in enumerate(pairs):
         va = "0" if a == "0" else f"v({a})"
         vb = "0" if b == "0" else f"v({b})"
-        lines.append(f"let s{k} = vecmax(abs({va}-{vb}))\necho STRESS {k} $&s{k}")
+        lines.append(f"let d{k} = abs({va}-{vb})\nmeas tran s{k} max d{k}\nunlet d{k}")
     return "\n".join(lines)
 
 
-def deck_sweep(header, netlist, pts, tstop, wd):
+def deck_sweep(header, netlist, pts, tstop, wd, title="tuning sweep: every band at vtune 0.3-0.9, CM codes for pull and stress"):
     sig = {f"{p}{i}": [] for p in ("dm", "cm") for i in range(5)}
     vts = [(0.0, 0.3)]
     for p in pts:
         for i in range(5):
+            if "pre" in p:                            # codes held from tpre (or the vtune step) to the event
+                sig[f"dm{i}"].append((p.get("tpre", p.get("tvt")), (p["pre"][0] >> i) & 1))
+                sig[f"cm{i}"].append((p.get("tpre", p.get("tvt")), (p["pre"][1] >> i) & 1))
             sig[f"dm{i}"].append((p["tsw"], (p["dm"] >> i) & 1))
             sig[f"cm{i}"].append((p["tsw"], (p["cm"] >> i) & 1))
         vts.append((p["tsw"], p["vt"]))
     # vtune steps take place T_VT before the first point at the new level
-    vt_pts = [(0.0, 0.3)]
-    cur = 0.3
+    vt_pts = [(0.0, pts[0]["vt"])]
+    cur = pts[0]["vt"]
     for p in pts:
         if p["vt"] != cur:
-            vt_pts.append((p["tsw"] - T_VT, p["vt"]))
+            vt_pts.append((p.get("tvt", p["tsw"] - T_VT), p["vt"]))
             cur = p["vt"]
     srcs = "\n".join(f"vu{k} u{k} 0 pwl({pwl([(0.0, v[0][1])] + v)})" for k, v in sig.items())
     pairs = stress_pairs()
-    return f"""* tuning sweep: every band at vtune 0.3/0.6/0.9, CM codes for pull and stress
+    return f"""* {title}
 .include {header}
 .include {netlist}
 .include {ROOT}/blocks/levels/vco.spice
@@ -179,7 +215,7 @@ meas tran iavg avg i(vdd) from={T_START - 10e-9:.3e} to={T_START:.3e}
 """, pairs
 
 
-def deck_powerup(header, netlist, dm, cm, vt, tstop=100e-9):
+def deck_powerup(header, netlist, dm, cm, vt, tstop=T_POWERUP):
     bits = "\n".join(f"vu{p}{i} u{p}{i} 0 {(c >> i) & 1}" for p, c in (("dm", dm), ("cm", cm)) for i in range(5))
     pairs = stress_pairs()
     return f"""* power-up: vdd ramps 0 -> vdd in 1 ns, DM {dm}, CM {cm}, vtune {vt}
@@ -203,15 +239,22 @@ meas tran vla_max max v(la)
 
 
 def read_stress(log, pairs):
+    """(largest |v(a) - v(b)|, its pair, its time) from a log of stress_control's measures; a missing one raises."""
     vals = {}
-    for line in log.splitlines():
-        if line.startswith("STRESS"):
-            _, k, v = line.split()
-            vals[int(k)] = float(v)
-    if len(vals) != len(pairs):
-        raise spice.SimError("stress measures missing")
-    k = max(vals, key=vals.get)
-    return vals[k], pairs[k]
+    for m in re.finditer(r"^s(\d+)\s*=\s*([-+0-9.eE]+)\s+at=\s*([-+0-9.eE]+)", log, re.M):
+        vals[int(m.group(1))] = (float(m.group(2)), float(m.group(3)))
+    if sorted(vals) != list(range(len(pairs))):
+        raise spice.SimError(f"stress measures missing: {len(vals)} of {len(pairs)}")
+    k = max(vals, key=lambda i: vals[i][0])
+    return vals[k][0], pairs[k], vals[k][1]
+
+
+def point_at(pts, t):
+    """Where in the sweep's schedule time T falls: the point whose switch-to-window-end span holds it."""
+    for p in pts:
+        if min(p.get("tvt", p["tsw"]), p.get("tpre", p["tsw"])) <= t <= p["t1"]:
+            return dict(vt=p["vt"], dm=p["dm"], cm=p["cm"], after_switch_ns=(t - p["tsw"]) * 1e9)
+    return dict(vt=None, dm=None, cm=None, after_switch_ns=None, start_up=t < pts[0]["t0"])
 
 
 def frequencies(path, pts):
@@ -223,7 +266,7 @@ def frequencies(path, pts):
     for p in pts:
         c = tc[(tc >= p["t0"]) & (tc <= p["t1"])]
         w = (t >= p["t0"]) & (t <= p["t1"])
-        if len(c) < 3 or np.ptp(v[w]) < 0.4:      # a dead or dying oscillator: crossings are noise
+        if len(c) < p.get("min_cross", 3) or np.ptp(v[w]) < 0.4:   # a dead or dying oscillator: crossings are noise
             raise spice.SimError(f"no oscillation at dm {p['dm']} cm {p['cm']} vtune {p['vt']}")
         f.append((len(c) - 1) / (c[-1] - c[0]))
     return np.array(f)
@@ -393,13 +436,32 @@ def kvco_table(res):
     return {int(d): dict(vtune=list(VTS), f_hz=[1e9 * f for f in c]) for d, c in enumerate(res["curves"])}
 
 
+def stamp(stage, t0):
+    """Wall-clock seconds of a stage, to stderr (never a figure)."""
+    print(f"tuning: {stage} {time.time() - t0:.0f} s", file=sys.stderr, flush=True)
+    return time.time()
+
+
+def powerup_stress(wd, header, netlist):
+    """Largest stress of the two power-up runs (vdd 0 -> vdd in 1 ns at vtune 0.9 V): DM 31/CM 31, DM 0/CM 0."""
+    out = []
+    for dm, cm in ((31, 31), (0, 0)):
+        dk, pp = deck_powerup(header, netlist, dm, cm, 0.9)
+        lg = spice.run(dk, wd, f"tuning_powerup_{dm}_{cm}")
+        v, pair, t = read_stress(lg, pp)
+        out.append((v, pair, dict(run=f"power-up DM {dm} CM {cm}", t_ns=t * 1e9)))
+    return out
+
+
 def run_tuning(wd, header, netlist):
     wd = pathlib.Path(wd)
+    t0 = time.time()
     pts, tstop = schedule()
     deck, pairs = deck_sweep(header, netlist, pts, tstop, wd)
     log = spice.run(deck, wd, "tuning_sweep")
+    t0 = stamp(f"sweep ({len(pts)} points, {tstop * 1e9:.0f} ns)", t0)
     f = frequencies(wd / "sweep_vd.txt", pts)
-    s_sweep, where_sweep = read_stress(log, pairs)
+    s_sweep, where_sweep, t_sweep = read_stress(log, pairs)
     cur = {}
     for p, fi in zip(pts, f):
         if p["cm"] == 16:
@@ -420,35 +482,130 @@ def run_tuning(wd, header, netlist):
         frac = (max(fc) - min(fc)) / 1e9 / (hi[dm] - lo[dm])
         if frac > pull:
             pull, pull_at = frac, dm
-    s_pu = []
-    for dm, cm in ((31, 31), (0, 0)):
-        dk, pp = deck_powerup(header, netlist, dm, cm, 0.9)
-        lg = spice.run(dk, wd, f"tuning_powerup_{dm}_{cm}")
-        s_pu.append(read_stress(lg, pp))
-    stress = max([(s_sweep, where_sweep)] + s_pu)
+    s_pu = powerup_stress(wd, header, netlist)
+    t0 = stamp("power-ups", t0)
+    stress = max([(s_sweep, where_sweep, dict(run="sweep", t_ns=t_sweep * 1e9, **point_at(pts, t_sweep)))] + s_pu,
+                 key=lambda x: x[0])
     pole_mhz = feed_pole(wd, header, netlist)
+    t0 = stamp("feed pole", t0)
     # the control window and Kvco over it
     vmid = float(spice.corner()["vdd"]) / 2
     fmid = [f_at(c, vmid) for c in curves]
     dm_mid = int(np.argmin([abs(x - 0.5 * (F_LO + F_HI)) for x in fmid]))
     drift = drift_hz_per_k(wd, header, netlist, dm_mid, vmid) * DRIFT_K
+    t0 = stamp("drift", t0)
     w_lo, w_hi, use, step = control_window(curves, vmid, pull_hz, drift)
     ks = []
     for d in use:
         ks += [k for a, b, k in segment_kvco(curves[d]) if b > w_lo + 1e-9 and a < w_hi - 1e-9]
     fcm, lsb = fcm_scan(wd, header, netlist, VTS)
+    t0 = stamp("fcm", t0)
     fin = [np.interp(v, VTS, fcm) for v in np.linspace(max(w_lo, VTS[0]), min(w_hi, VTS[-1]), 25)]
     return dict(fmin_ghz=min(lo), fmax_ghz=max(hi), overlap_min=overlap, cm_pull_frac=pull,
                 vstress_v=stress[0], feed_pole_mhz=pole_mhz,
                 kvco_min_mhz_v=min(ks) / 1e6, kvco_max_mhz_v=max(ks) / 1e6, kvco_spread=max(ks) / min(ks),
                 window_lo_v=w_lo, window_hi_v=w_hi, fcm_shift_lsb=(max(fin) - min(fin)) / lsb,
                 bands=bands, curves=curves,
-                detail=dict(stress_at=stress[1], pull_band=pull_at, idd_ma=-spice.meas(log, "iavg") * 1e3,
+                detail=dict(stress_at=stress[1], stress_where=stress[2],
+                            stress_sweep=[s_sweep, where_sweep, t_sweep * 1e9],
+                            stress_powerup=[[v, pr, w["t_ns"]] for v, pr, w in s_pu],
+                            pull_band=pull_at, idd_ma=-spice.meas(log, "iavg") * 1e3,
                             points=len(pts), tstop_ns=tstop * 1e9, vmid=vmid, bands_in_use=use,
                             band_step_mhz={d: step[d] / 1e6 for d in use}, pull_mhz=pull_hz / 1e6,
                             drift_mhz=drift / 1e6, drift_k=DRIFT_K, drift_band=dm_mid,
                             fcm_ghz=[x / 1e9 for x in fcm], cm_lsb_mhz=lsb / 1e6,
-                            spans_mhz=[(hi[d] - lo[d]) * 1e3 for d in range(32)]))
+                            spans_mhz=[(hi[d] - lo[d]) * 1e3 for d in range(32)],
+                            points_f=[[p["vt"], p["dm"], p["cm"], fi / 1e6] for p, fi in zip(pts, f)]))
+
+
+# ------------------------------------------------------------------ the short stress bench (hot rows)
+STRESS_VTS = (0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3)   # the wrap event at every vtune level of the sweep
+STRESS_EVENTS = 4        # events a level, their switch instants 35 ps apart (~1/8 of band 31's period) so the
+                         # kick meets the drains at four phases of the cycle
+T_S_START = 20e-9        # start-up at DM 31/CM 31, vtune 0.9: the swing is within 2 % by 12 ns (T_START above)
+T_S_VT = 5e-9            # after a vtune step, before its first event: the swing follows within the feed's 2.5 ns
+T_S_PRE = 3e-9           # at DM 31/CM 31 before an event (band 31 settles from 0 -> 31 with tau ~1 ns)
+T_S_POST = 2e-9          # at DM 0/CM 16 after an event: the kick on nc4 is over within 0.1 ns of the switch
+T_S_MEAS = 0.9e-9        # window of each point: 3 rising crossings down to 3.4 GHz (the oscillation is checked)
+STRESS_STEADY_BANDS = tuple(g for g in GRAY if g < 8)   # the largest swings: DM 0-7 (measured trend below)
+
+
+def stress_schedule():
+    """The stress bench's points: at each vtune of STRESS_VTS, STRESS_EVENTS wrap events (DM 31/CM 31 -> DM 0/
+    CM 16), and at 0.9 and 0.3 V the steady points DM 0-7 at CM 16, 0, 15, 31 (their CM switches included).
+
+    Why it holds the worst point of the whole sweep.  Every pair's stress is a bias plus a share of the drain
+    swing: the varactor gates of slices B and C (0.70/0.90 vdd plus ~85/60 % of a drain's swing), the CM
+    switches' drains, the DM switches' floating nodes (vddo plus the swing).  Measured over the whole sweep
+    (tt, build/h1_tt, 2026-12-21), the differential swing falls monotonically with the DM code at every vtune
+    (1.868 V pp at DM 0 to 1.429 V at DM 31 at 0.9 V; 1.846 to 1.424 V at 0.3 V), rises weakly with vtune
+    (DM 0: 1.846 V at 0.3 V, 1.868 V at 0.9 V) and is largest at CM 31 of the four codes on every band (DM 0,
+    0.9 V: 1.885 V against 1.828-1.868 V).  So the steady worst is DM 0, CM 31, vtune 0.9 V, and DM 0-7 at
+    both ends hold it with seven bands of margin (DM 7 swings 7.5 % less than DM 0).  A code change adds a
+    kick at its instant, the larger the capacitance switched: the wrap (five DM bits and four CM bits at
+    once) runs at every vtune level at four phases, and the CM changes 16 -> 0 -> 15 -> 31 on each of DM 0-7
+    at both ends.  The wrap's nc4 peak moved by 7 mV over its 28 events (tt, 125 C, build/s1_tt125): neither
+    the phase nor vtune moves it, and it stays 0.18 V under the varactor gates' peak.
+    The whole sweep's largest (pwl fix, tt 27 C) and this schedule's are compared in the report of
+    2026-12-21 (docs/notes/tuning-pwl-zero-edge.md for why the CI run's figure cannot be matched)."""
+    pts, t = [], T_S_START
+    first = True
+    for vt in STRESS_VTS:
+        for k in range(STRESS_EVENTS):
+            p = dict(vt=vt, dm=0, cm=16, pre=(31, 31), tpre=t, event=k)
+            if not first and k == 0:
+                p["tvt"] = t
+                p["tsw"] = t + T_S_VT
+            else:
+                p["tsw"] = t + T_S_PRE + k * 35e-12
+            first = False
+            p["t0"] = p["tsw"] + T_S_POST
+            p["t1"] = p["t0"] + T_S_MEAS
+            t = p["t1"]
+            pts.append(p)
+        if vt in (0.9, 0.3):
+            prev = 0
+            for dm in STRESS_STEADY_BANDS:
+                for i, cm in enumerate(CM_STRESS):
+                    settle = (T_BAND_BIT[(dm ^ prev).bit_length() - 1] if dm != prev else T_CM_STRESS) if i == 0 else T_CM_STRESS
+                    p = dict(vt=vt, dm=dm, cm=cm, tsw=t, t0=t + settle)
+                    p["t1"] = p["t0"] + T_S_MEAS
+                    t = p["t1"]
+                    pts.append(p)
+                prev = dm
+    # the vtune source starts at the first level: the first event's pre-codes hold from t = 0
+    pts[0]["tpre"] = 0.0
+    return pts, t
+
+
+def run_stress(wd, header, netlist):
+    """vstress_v from the short schedule and the two power-ups; detail: each event's nc4-cm4 peak."""
+    wd = pathlib.Path(wd)
+    t0 = time.time()
+    pts, tstop = stress_schedule()
+    deck, pairs = deck_sweep(header, netlist, pts, tstop, wd, title="stress: wrap events at every vtune, DM 0-7 at 0.9 and 0.3 V")
+    ev = [p for p in pts if "event" in p]
+    extra = "let e = abs(v(xvco.xcore.nc4)-v(cm4))\n" + "\n".join(
+        f"meas tran ev{i} max e from={p['tsw'] - 0.1e-9:.7e} to={p['t1']:.7e}" for i, p in enumerate(ev))
+    deck = deck.replace("wrdata " + str(wd) + "/sweep_vd.txt vd", "wrdata " + str(wd) + "/stress_vd.txt vd")
+    deck = deck.replace("meas tran iavg", extra + "\nmeas tran iavg")
+    log = spice.run(deck, wd, "stress_sweep")
+    t0 = stamp(f"stress sweep ({len(pts)} points, {tstop * 1e9:.0f} ns)", t0)
+    frequencies(wd / "stress_vd.txt", pts)          # every point oscillates (raises otherwise)
+    s_sw, pair_sw, t_sw = read_stress(log, pairs)
+    peaks = [[p["vt"], p["event"], spice.meas(log, f"ev{i}")] for i, p in enumerate(ev)]
+    d = np.loadtxt(wd / "stress_vd.txt")
+    swing = [[p["vt"], p["dm"], p["cm"], float(np.ptp(d[(d[:, 0] >= p["t0"]) & (d[:, 0] <= p["t1"]), 1]))]
+             for p in pts if "event" not in p]
+    s_pu = powerup_stress(wd, header, netlist)
+    t0 = stamp("power-ups", t0)
+    where = dict(run="stress sweep", t_ns=t_sw * 1e9, **point_at(pts, t_sw))
+    best = max([(s_sw, pair_sw, where)] + s_pu, key=lambda x: x[0])
+    return dict(vstress_v=best[0], detail=dict(stress_at=best[1], stress_where=best[2],
+                                               stress_sweep=[s_sw, pair_sw, t_sw * 1e9],
+                                               stress_powerup=[[v, pr, w["t_ns"]] for v, pr, w in s_pu],
+                                               event_peaks=peaks, steady_swing=swing,
+                                               points=len(pts), tstop_ns=tstop * 1e9))
 
 
 def plot_bands(result, path):

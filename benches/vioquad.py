@@ -3,7 +3,10 @@
 
     vioquad.py tuning            every band of the oscillator at the corner (benches/tuning.py);
                                  prints fmin_ghz, fmax_ghz, overlap_min, cm_pull_frac, vstress_v,
-                                 feed_pole_mhz
+                                 feed_pole_mhz, kvco_*, window_*, fcm_shift_lsb
+    vioquad.py stress            the short stress schedule for the rows at 125 C (benches/tuning.py
+                                 run_stress): the wrap event at every vtune level, DM 0-7 at both
+                                 window ends, two power-ups; prints vstress_v
     vioquad.py loop              the loop deck at the corner: a short band search on the oscillator
                                  alone, the twelve lane buffers' input load and power measured on
                                  one lane, then the loop deck released by the MMD's restart on a
@@ -513,6 +516,17 @@ def mode_tuning(args, wd, header, netlist):
     return 0
 
 
+def mode_stress(args, wd, header, netlist):
+    """The short stress bench for the rows at 125 C: vstress_v only (benches/tuning.py run_stress)."""
+    import tuning
+    t0 = time.time()
+    res = tuning.run_stress(wd, header, netlist)
+    log(f"stress run: {time.time() - t0:.0f} s")
+    (wd / "stress.json").write_text(json.dumps(res, indent=1))
+    print(f"vstress_v = {res['vstress_v']:.6g}")
+    return 0
+
+
 def pick_band(args, wd, header, netlist):
     c = spice.corner()
     if args.band is not None:
@@ -732,7 +746,8 @@ def emit(res):
         f"measured in this bench at {res['corner']}")
 
 
-MODES = {"tuning": mode_tuning, "loop": mode_loop, "model": mode_model, "time100": mode_time100}
+MODES = {"tuning": mode_tuning, "stress": mode_stress, "loop": mode_loop, "model": mode_model,
+         "time100": mode_time100}
 
 
 def main(argv=None):
