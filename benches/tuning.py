@@ -544,10 +544,14 @@ def stress_schedule():
     both ends hold it with seven bands of margin (DM 7 swings 7.5 % less than DM 0).  A code change adds a
     kick at its instant, the larger the capacitance switched: the wrap (five DM bits and four CM bits at
     once) runs at every vtune level at four phases, and the CM changes 16 -> 0 -> 15 -> 31 on each of DM 0-7
-    at both ends.  The wrap's nc4 peak moved by 7 mV over its 28 events (tt, 125 C, build/s1_tt125): neither
-    the phase nor vtune moves it, and it stays 0.18 V under the varactor gates' peak.
-    The whole sweep's largest (pwl fix, tt 27 C) and this schedule's are compared in the report of
-    2026-12-21 (docs/notes/tuning-pwl-zero-edge.md for why the CI run's figure cannot be matched)."""
+    at both ends.  The wrap's nc4 peak moved by 7, 6 and 10 mV over its 28 events (tt, ss_hot, ff_cold at
+    125 C; build/s1_tt125, s1_ss125, s1_ff125, 2026-12-21): neither phase nor vtune moves it, and it stays
+    0.15-0.2 V under the varactor gates, which give the largest at every corner at a band switch of the top
+    bands (tt 1.414 V, ss_hot 1.377 V, ff_cold 1.442 V at 125 C, the wrap's DM 0 <-> 31 at 0.8-0.9 V).
+    A band switch's kick on those gates does depend on the phase it meets, so this schedule samples it at
+    28 instants (seven vtune levels, four phases) where the whole sweep has six wraps.
+    The CI run of f2a9ae0 printed 1.487, 1.408 and 1.559 V for these three: zero-time code edges past 1 us
+    (docs/notes/tuning-pwl-zero-edge.md), which no corrected bench reproduces."""
     pts, t = [], T_S_START
     first = True
     for vt in STRESS_VTS:
