@@ -528,6 +528,9 @@ T_S_PRE = 3e-9           # at DM 31/CM 31 before an event (band 31 settles from 
 T_S_POST = 2e-9          # at DM 0/CM 16 after an event: the kick on nc4 is over within 0.1 ns of the switch
 T_S_MEAS = 0.9e-9        # window of each point: 3 rising crossings down to 3.4 GHz (the oscillation is checked)
 STRESS_STEADY_BANDS = tuple(g for g in GRAY if g < 8)   # the largest swings: DM 0-7 (measured trend below)
+T_S_DWELL = 30e-9        # at DM 0/CM 16 before the steady points: after a wrap the off DM nodes recharge through
+                         # 50 kohm and band 0's swing still grows (1.66 -> 1.85 V pp over 25 ns, CI run of f2a9ae0,
+                         # tt, 0.6 V); the whole sweep reads band 0 1-4 ns after its wrap, this bench settled
 
 
 def stress_schedule():
@@ -549,7 +552,10 @@ def stress_schedule():
     0.15-0.2 V under the varactor gates, which give the largest at every corner at a band switch of the top
     bands (tt 1.414 V, ss_hot 1.377 V, ff_cold 1.442 V at 125 C, the wrap's DM 0 <-> 31 at 0.8-0.9 V).
     A band switch's kick on those gates does depend on the phase it meets, so this schedule samples it at
-    28 instants (seven vtune levels, four phases) where the whole sweep has six wraps.
+    28 instants (seven vtune levels, four phases) where the whole sweep has six wraps.  At tt 27 C, where
+    the whole sweep was run with the PWL fix, this schedule gave 1.469 V (gcb, at the wrap's return DM 0 ->
+    31 at 0.9 V; build/s1_tt27, before T_S_DWELL) against the sweep's 1.456 V (build/r1_tt, the CI
+    schedule) and 1.460 V (build/h3_tt, CM 16 -> 0 on band 0 at 0.9 V).
     The CI run of f2a9ae0 printed 1.487, 1.408 and 1.559 V for these three: zero-time code edges past 1 us
     (docs/notes/tuning-pwl-zero-edge.md), which no corrected bench reproduces."""
     pts, t = [], T_S_START
@@ -568,6 +574,8 @@ def stress_schedule():
             t = p["t1"]
             pts.append(p)
         if vt in (0.9, 0.3):
+            pts[-1]["t1"] += T_S_DWELL                # the last event's DM 0/CM 16 held on
+            t = pts[-1]["t1"]
             prev = 0
             for dm in STRESS_STEADY_BANDS:
                 for i, cm in enumerate(CM_STRESS):

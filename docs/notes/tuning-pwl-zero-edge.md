@@ -13,7 +13,12 @@
   header and cells; build/ana/wrap_tt_temp_125, 2026-12-21): 1.484 V with a zero-time edge, 1.229 V with
   the 20 ps edge the bench meant.
 - **Fix:** `%.7e` (0.1 ps at 2 us). The model bench's decks (benches/model_run.py, built by the same
-  `deck_sweep`) stop before 1 us and were not hit. What the fix moves in the other figures at tt is in
-  docs/notes/tuning-bench-time.md (build/r1_tt: the CI schedule with only this fix).
+  `deck_sweep`) stop before 1 us and were not hit. At tt the CI schedule with only this fix (build/r1_tt,
+  2026-12-21) against the CI run: vstress_v 1.492 -> 1.456 V, fmax 4.5431 -> 4.5411 GHz (band 0 at
+  0.9 V), cm_pull_frac 0.1942 -> 0.1970 (band 0's span, from the same point), kvco_min 166.29 -> 166.10
+  MHz/V; every other figure within 0.004 of its value.
 - **Figures with the fix:** the largest stress is then a varactor gate (slice B or C, to ground) at a
-  CM or band switch on the top bands at vtune 0.9 V: see the stress bench's docstring and the report.
+  CM or band switch of the top bands: tt 1.456 V (gcb to ground, build/r1_tt; build/h3_tt puts the same
+  pair at the CM 16 -> 0 switch on band 0 at 0.9 V, 1.460 V);
+  at 125 C from the stress bench, tt 1.414, ss_hot 1.377, ff_cold 1.442 V (build/s1_*125), all under
+  the 1.65 V of osc_stress and osc_stress_hot.
