@@ -555,7 +555,9 @@ def stress_schedule():
     28 instants (seven vtune levels, four phases) where the whole sweep has six wraps.  At tt 27 C, where
     the whole sweep was run with the PWL fix, this schedule gave 1.469 V (gcb, at the wrap's return DM 0 ->
     31 at 0.9 V; build/s1_tt27, before T_S_DWELL) against the sweep's 1.456 V (build/r1_tt, the CI
-    schedule) and 1.460 V (build/h3_tt, CM 16 -> 0 on band 0 at 0.9 V).
+    schedule) and 1.460 V (build/h3_tt, CM 16 -> 0 on band 0 at 0.9 V).  With T_S_DWELL: tt 27 C 1.469 V
+    (build/s2_tt27), ff_cold 125 C 1.439 V (build/s2_ff125: 3 mV under s1_ff125, the events at 0.8 V met
+    other phases); ss_hot and tt at 125 C were not run again with it.
     The CI run of f2a9ae0 printed 1.487, 1.408 and 1.559 V for these three: zero-time code edges past 1 us
     (docs/notes/tuning-pwl-zero-edge.md), which no corrected bench reproduces."""
     pts, t = [], T_S_START
