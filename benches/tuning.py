@@ -67,12 +67,11 @@ T_CM = 0.5e-9            # settle after a CM-code change at 0.6 V, the pull (as 
 T_MEAS_CM = 1.0e-9       # frequency window at the other CM codes at 0.6 V, the pull (as in that run).  0.25 and
                          # 0.9 ns moved cm_pull_frac from 0.194 to 0.206 at tt (build/h3_tt): band 0's codes
                          # run during the slow drift after the 31 -> 0 wrap, and a shorter dwell reads more of it
-T_CM_STRESS = 0.25e-9    # settle after a CM-code change at 0.3 and 0.9 V (was 0.5 ns): only the stress reads
-                         # these points; the swing is back within 1 % in the cycle after the switch (band 31,
-                         # codes 12-18, CI run of f2a9ae0, tt)
-T_MEAS_STRESS = 0.6e-9   # window at CM 0, 15, 31 at vtune 0.3 and 0.9 V, read for the stress only (no figure
-                         # reads their frequency; was 1.0 ns): >= 2 rising crossings down to 3.4 GHz, so each
-                         # node's peak of the cycle is seen twice and the oscillation is checked (swing >= 0.4 V)
+T_CM_STRESS = 0.5e-9     # settle after a CM-code change at 0.3 and 0.9 V (as in the CI run of f2a9ae0).  0.25 ns
+                         # with a 0.6 ns window moved kvco_spread 1.3147 -> 1.3238 at tt against the CI schedule
+                         # with the PWL fix (build/h4_tt against build/r1_tt): the later points' history changed
+T_MEAS_STRESS = 1.0e-9   # window at CM 0, 15, 31 at vtune 0.3 and 0.9 V (as in that run)
+T_S_CM = 0.25e-9         # the stress bench's settle after a CM change (its points read the stress only)
 GRAY = tuple(i ^ (i >> 1) for i in range(32))        # one DM bit a change (the stress bench's steady bands)
 T_BAND_BIT = (0.6e-9, 0.8e-9, 1.5e-9, 2.5e-9, 3.5e-9)  # stress bench: settle after a one-bit band change, by the
                          # bit (f's error after bit 4 on: +5.5 MHz at 0.5 ns, 0.2 MHz at 4.4 ns, build/ana/trans
@@ -104,7 +103,7 @@ def schedule():
                 meas = T_MEAS if cm == 16 else (T_MEAS_CM if vt == 0.6 else T_MEAS_STRESS)
                 settle = T_BAND if i == 0 else (T_CM if vt == 0.6 else T_CM_STRESS)
                 pts.append(dict(vt=vt, dm=dm, cm=cm, settle=settle, meas=meas,
-                                min_cross=3 if meas > T_MEAS_STRESS else 2))
+                                min_cross=3))
     t = T_START
     prev_vt = 0.3
     for p in pts:
@@ -581,7 +580,7 @@ def stress_schedule():
             prev = 0
             for dm in STRESS_STEADY_BANDS:
                 for i, cm in enumerate(CM_STRESS):
-                    settle = (T_BAND_BIT[(dm ^ prev).bit_length() - 1] if dm != prev else T_CM_STRESS) if i == 0 else T_CM_STRESS
+                    settle = (T_BAND_BIT[(dm ^ prev).bit_length() - 1] if dm != prev else T_S_CM) if i == 0 else T_S_CM
                     p = dict(vt=vt, dm=dm, cm=cm, tsw=t, t0=t + settle)
                     p["t1"] = p["t0"] + T_S_MEAS
                     t = p["t1"]

@@ -20,8 +20,12 @@
      70 ns: 1216 ns, 1279 CPU-s, 1621 s wall (build/h3_tt). cm_pull_frac 0.194 -> 0.206: band 0's codes
      run during the slow drift after the 31 -> 0 wrap and a shorter dwell reads more of it. The 0.6 V cut
      is dropped.
-  3. Kept: the stress-only points at 0.3 and 0.9 V (0.25 + 0.6 ns, no figure reads their frequency) and
-     70 ns power-ups: 1338 ns of sweep, 1583 ns in all against 1768 (-10 %); see the report for its run.
+  3. Binary order and the pull points as run in CI; only the stress-only points at 0.3 and 0.9 V cut
+     (0.25 + 0.6 ns) and 70 ns power-ups: 1338 ns, 1543 CPU-s, 1645 s wall (build/h4_tt). Against the CI
+     schedule with only the PWL fix (build/r1_tt, 1635 CPU-s, 2000 s wall, same load): kvco_spread
+     1.3147 -> 1.3238, overlap_min 0.7368 -> 0.7328 (the later points' history changed). Dropped.
+  Left in the bench: the CI schedule (1463 ns; r1_tt is its run) and 70 ns power-ups (their largest pair
+  peaks at 28.6 ns at tt and 23.8 ns at tt 125 C; DM 0's varactor gates at 60.0 ns, 0.1 V under), ~4 %.
 - **Found on the way:** the CI run's code edges were zero-time past 1 us (docs/notes/tuning-pwl-zero-edge.md),
   which set its vstress_v and moved the band points at 0.7-0.9 V by up to 2.6 MHz (build/r1_tt: the CI
   schedule with only that fix).
