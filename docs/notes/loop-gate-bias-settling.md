@@ -32,4 +32,19 @@
   the release, so this drift was mostly the deck's; the faster replica also shortens the settling
   after every band or CM code change. One wide PMOS finger instead of m=4 (w 54.4 um, l 1 um) carried
   20 uA, not 136 (build/lead/drift_ff/A/op2.cir): multiples it is.
-- **The loop with the fix** (by hand, commit with this note, build/lead/g4_*): see the table below.
+- **The loop with the fix** (by hand, commit 2c19191's blocks and benches, build/lead/g4_*, three
+  corners side by side under a load of 8-12 on 8 cores, 2026-12-21):
+
+  | corner | residue read before release | k_rel | locked, after release | judged window (0.51-0.72 us) | step_err_pct | deck | CI run of f2a9ae0 |
+  |---|---|---|---|---|---|---|---|
+  | tt | -12.36 MHz | -4 | 0.480 us | 10.7 ps, +49.3 ppm | 4.32 | 5.06 s/ns | 0.47 us, +49 ppm, 2.94 % |
+  | ss_hot | +2.63 MHz | +2 | 0.339 us | 14.9 ps, +74.9 ppm | 16.18 | 4.59 s/ns | 0.34 us, +77 ppm, 16.86 % |
+  | ff_cold | +5.63 MHz | +1 | 0.365 us | 17.7 ps, +89.8 ppm | 19.56 | 5.77 s/ns | 0.39 us, +91 ppm, 26.67 % |
+
+  At ff_cold the oscillator's frequency at vmid as the loop meets it now holds +4.5 MHz within
+  0.2 MHz from 150 ns on (it fell from +7.1 to +4.1 MHz over 0.7 us before), and the model's
+  acquisition from the run's own start comes within 26 ps of the transistors' divider lateness at
+  0.41 us, 9 ps at 0.58 us and 1.4 ps at 0.74 us (47, 34 and 21 ps before; build/lead/ana/traj.py). The step agreement at ff_cold comes under 20 % (19.56), without margin. The lock window
+  keeps +89.8 ppm: what is left is the loop's own slow tail after the preset's overshoot, which the
+  model shows too, at about half the transistors' rate (the lateness falling 0.32 ps a cycle in the
+  model, 0.65 in the transistors over 0.58-0.74 us); lock-ff-cold-tail stays on signoff/pending.
