@@ -19,7 +19,7 @@ by a run that exists in this repository and runs in CI.
 | DR-7 | pump mismatch folds MASH noise; bleed needed; model must run the MASH through the measured pump | `pump` bench (charge-versus-timing, row pump_curve), `model` bench (jitter, frac_spur through the measured curve) | built: the bleed is 15 % of the pump's own V/R reference (row pump_bleed, met at every corner and -40/125 C); the MASH runs bit-true through the curve in model/timedomain.py |
 | DR-8 | lock detector too coarse; a dead div stalled it | `logic` tests: 10 MHz offset, stopped div, slipping loop (row logic_tests) | shown: tests/logic/test_vioquad_logic.py, 0 failures (benches/logic.py, 2026-12-21) |
 | DR-9 | calibration had no exits | `logic` tests: dead, saturated, offset front ends; loss of lock; ratio write (row logic_tests); planted fault cm_cal_ignores_trip | shown: 0 failures; the planted fault cm_cal_ignores_trip is caught (CI run of f6da96a) |
-| DR-10 | stress judged at one CM code in steady state only | `tuning` bench, `vstress_v` over every band, CM codes 0/15/16/31, both window ends, power-up (row osc_stress) | shown: `tuning` in every `signoff run` |
+| DR-10 | stress judged at one CM code in steady state only | `tuning` bench, `vstress_v` over every band, CM codes 0/15/16/31, both window ends, power-up (row osc_stress); at 125 C the `stress` bench (row osc_stress_hot) | shown: `tuning` and `stress` in every `signoff run`. Until commit f1045a4 the tuning bench's code edges past 1 us were zero-time (PWL times printed to 0.1 ns), and that artefact set vstress_v at every corner (1.487 V at tt 125 C against 1.229 V with the 20 ps edge, by hand; docs/notes/tuning-pwl-zero-edge.md); fixed |
 | DR-11 | the MMD reads p late and can divide by a wrong modulus | `mmd` bench: MASH-like p sequence at the latest p timing, modulus 22, 4.85 GHz (row mmd_moduli); `mmdq` bench (p changing every div cycle, row mmdq_wrong) with the planted fault mmd_p_wrong_edge (the p latch capturing on the other edge) | shown: 0 wrong at three corners by hand (build/mmd/bench_<corner>); the late-write run by hand only; mmdq 0 of 12 wrong on the divider, 12 of 12 with the planted fault at three corners (build/mmdfault, by hand); CI figures in the README |
 | DR-12 | the whole transistor loop may not fit CI | `loop` bench's run time | measured: 3.05-3.71 s a simulated ns at 338 devices (docs/notes/loop-deck-cost.md); loop-bench-time on signoff/pending |
 
@@ -41,8 +41,8 @@ Both cases were checked against the plan and held; each is entered here in the p
 | R-1 | the CM resonance did not show: A_H2 flat over the codes, the pair diode-connected for the CM | F2 sweep first on the release-0.1 core (rising 57.5 -> 63.2 mV, no peak), then five designs: AC-coupled gates, a tail on its own bias from `vco_gbias` (docs/notes/vco-f2-attempts.md) | `model` bench's sweep (benches/f2sweep.py); plots/f2_sweep_tt.png | partly: A_H2 has an interior peak at every corner (4-7 %); the 1 MHz PN is flat within +-0.5 dB (f2-pn-minimum on signoff/pending) |
 | R-2 | slow silicon did not start cold | gate and tail bias from `vco_gbias`, not vddo | `startup` bench, row startup at -40, 27, 125 C | CI run of f6da96a: 0 fails at 8 of 9 corner-temperatures, ff_cold at 125 C stopped on ngspice's singular-matrix warning in a plain-Newton pass that never converges on these decks; the bench now starts from gmin stepping (docs/notes/vco-startup-ff125-singular.md): 0 fails at ff_cold 125 C, tt 27/-40/125 C and ss_hot -40 C by hand; the whole row in CI (README) |
 | R-3 | the header's own noise (22.6 nV/rtHz) | filtered reference (2 MOhm rhigh, 40 pF), low-noise OTA | `header` bench rows header_pn, header_pn_hot; the model's FOM counts it | met: -150.3 tt, -159.0 ss_hot, -156.2 ff_cold; at 125 C -150.8, -159.0, -140.0 (signoff sim header, 2026-12-21) |
-| R-4 | ct overshoot at enable | precharge timer as soft start, a clamp for the start from DC | row header_overshoot; row osc_stress_hot | overshoot 0.006-0.019 mV by hand; osc_stress_hot on the new core first in CI |
-| R-5 | the front end could not resolve the core | cal_buf two stages, cal_pga with a 2-bit gain, V/R-referenced cal_dac with a pedestal (benches/calfe.py) | `model` bench (cal_accuracy); benches/calfe.py by hand | partly: K_PD 4.3-4.6 (tt, ff_cold), 0.78 at ss_hot's 30 mV; supply sensitivity missed (cal-fe-supply, cal-fe-small-a on signoff/pending) |
+| R-4 | ct overshoot at enable | precharge timer as soft start, a clamp for the start from DC | row header_overshoot; row osc_stress_hot (`stress` bench) | overshoot 0.006-0.019 mV by hand; osc_stress_hot 1.377-1.442 V at 125 C by hand on the stress bench (runs s1, s2 of the tuning branch, 2026-12-21, before the gate-bias change; the whole row in CI) |
+| R-5 | the front end could not resolve the core | cal_buf two stages, cal_pga with a 2-bit gain in the calfe level, the logic's gain pick before the sweep (rtl/cm_cal.sv, register GAIN), V/R-referenced cal_dac with a pedestal (1.9 pF on pg: its loop oscillated at ~63 MHz, docs/notes/cal-dac-oscillation.md) | `model` bench (cal_accuracy, the RTL's pick on every gain's vpd); `logic` tests on the transistor front end's vpd tables (model/tables/) | partly: K_PD 4.3-4.6 (tt, ff_cold), 0.78 at ss_hot's 30 mV; supply sensitivity, small A_H2 and the DAC's resolution missed (cal-fe-supply, cal-fe-small-a, cal-dac-resolution on signoff/pending) |
 | R-6 | large-signal CM pull; F_CM moved 2 steps over vtune | tail core: pull 14.9/7.2/24.5 MHz at vtune 0.6 (tt/ss_hot/ff_cold); F_CM printed by `tuning` | rows cm_pull, varactor_fcm_shift | missed (CI run of f6da96a): cm_pull 0.194 tt, 0.287 ff_cold; F_CM 1.34-2.01 LSB (signoff/pending) |
 | R-7 | Kvco 100-500 MHz/V; varactor node on C3 | three-slice varactor (staggered gate bias), filter with the node as C3 (R3 1.0 kOhm + feed, C2 2.2 pF) | row kvco_window; `model` BW/PM over the window | CI run of f6da96a: spread 1.313 tt (met), 1.383 ss_hot, 1.440 ff_cold (signoff/pending); model BW 1.74-2.32 MHz, PM >= 52.3 deg at every corner |
 | R-8 | bleed from the beta multiplier | bleed 3 of the sink's 20 fingers (15 % of the V/R current) | rows pump_bleed (-40, 27, 125 C), pump_curve | met: 0.152-0.154 at every corner and temperature (signoff sim pfd, 2026-12-21) |
@@ -56,6 +56,6 @@ Both cases were checked against the plan and held; each is entered here in the p
 | R-16 | `make lock` failed on a fresh clone | the lock target draws the plot and prints the verdict whatever other rows say; fails only when not locked or a simulation fails | tests/test_lock_target.py | shown by the test; `make lock` on a clean clone not run in this session |
 | RP-1 | band search started on a dead oscillator | header precharge and a vddo-ready output; seq waits for it | `logic` test test_power_up_to_ready (with the header's measured settling) | shown (0 failures) |
 | RP-2 | the varactor node cannot be counted in a 0.5 pF C3 | the node is C3 itself (no MIM on vtune) | `pump` bench's and the model's BW/PM | computed 2.06 MHz, 55.3 deg at tt (python-control on the pump bench's measured values) |
-| RP-3 | a DAC from ib_cal moves x2.2 over temperature; one pedestal too coarse | DAC from a V/R reference of the pump's ratio; cal_pga gain range | benches/calfe.py by hand | DAC full scale/vdd 0.580-0.618 over the corners; gain pick not yet in the logic (signoff/pending) |
+| RP-3 | a DAC from ib_cal moves x2.2 over temperature; one pedestal too coarse | DAC from a V/R reference of the pump's ratio; cal_pga gain range picked by the logic | benches/calfe.py by hand; `logic` tests test_cal_gain_every_trip, test_cal_gain_trips_at_3 | DAC full scale/vdd 0.580-0.618 over the corners; the RTL keeps the model bench's gain at three corners (3 / 3 / 2) |
 | RP-4 | ~350 devices remain | the loop deck of the plan's Verification section | docs/notes/loop-deck-cost.md; the `loop` bench's time in CI | 355 devices (the divider, 126, and the header, 52, over the plan) |
 | RP-5 | coupling caps pass 2 f0 | gates' 2 f0 CM measured in the sweep: 0.79-0.86 of the drains' | benches/f2sweep.py | measured (docs/notes/vco-f2-attempts.md) |
