@@ -13,6 +13,7 @@ import subprocess
 
 import numpy as np
 import pytest
+from synth import synth_cells
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
@@ -139,18 +140,9 @@ def test_p_follows_y(tb, fnum, n_int):
 def test_synthesis():
     """loop_digital maps to flops and gates (no latches, no memories); 106 flops expected:
     23 LFSR + 3 x 24 accumulators + 6 carries + 4 for p + mmd_ctrl's release flag."""
-    yosys = need("yosys")
     script = (f"read_slang {' '.join(map(str, SOURCES))} {RTL / 'loop_digital.sv'} "
               f"--top loop_digital; synth -top loop_digital; check -assert; stat")
-    r = subprocess.run([yosys, "-q", "-p", script, "-l", "/dev/stdout"],
-                       capture_output=True, text=True, timeout=300)
-    assert r.returncode == 0, f"yosys failed:\n{r.stdout[-2000:]}{r.stderr[-2000:]}"
-    stat = r.stdout.rsplit("Printing statistics", 1)[-1]
-    cells = {name: int(n) for n, name in re.findall(r"^\s*(\d+)\s+\$(_\w+_)\s*$", stat, re.M)}
-    assert cells, f"no cell statistics in the Yosys log:\n{stat[-1000:]}"
-    odd = [c for c in cells if not re.fullmatch(
-        r"_(DFF_PP[01]|AND|NAND|OR|NOR|XOR|XNOR|ANDNOT|ORNOT|NOT|MUX|BUF)_", c)]
-    assert not odd, f"cells other than gates and reset flops (latches?): {odd}"
+    cells = synth_cells(script, r"_(DFF_PP[01]|AND|NAND|OR|NOR|XOR|XNOR|ANDNOT|ORNOT|NOT|MUX|BUF)_")
     flops = sum(n for c, n in cells.items() if c.startswith("_DFF"))
     assert flops == 106, f"{flops} flops, expected 106"
 
@@ -218,17 +210,8 @@ def test_cm_cal_synthesis():
     timer 7, phase 4, step count 5, direction 1, trip synchroniser 2, CM code 5, DAC 6, gain 2,
     pick done 1, cal_clk 1, done 1, errors 3. Before the gain pick it was 37: state bit 1 was
     constant (IDLE, SETTLE, SWEEP), and gain and pick-done did not exist."""
-    yosys = need("yosys")
     script = f"read_slang {RTL / 'cm_cal.sv'} --top cm_cal; synth -top cm_cal; check -assert; stat"
-    r = subprocess.run([yosys, "-q", "-p", script, "-l", "/dev/stdout"],
-                       capture_output=True, text=True, timeout=300)
-    assert r.returncode == 0, f"yosys failed:\n{r.stdout[-2000:]}{r.stderr[-2000:]}"
-    stat = r.stdout.rsplit("Printing statistics", 1)[-1]
-    cells = {name: int(n) for n, name in re.findall(r"^\s*(\d+)\s+\$(_\w+_)\s*$", stat, re.M)}
-    assert cells, f"no cell statistics in the Yosys log:\n{stat[-1000:]}"
-    odd = [c for c in cells if not re.fullmatch(
-        r"_(DFFE?_PP[01]P?|AND|NAND|OR|NOR|XOR|XNOR|ANDNOT|ORNOT|NOT|MUX|BUF)_", c)]
-    assert not odd, f"cells other than gates and reset flops (latches?): {odd}"
+    cells = synth_cells(script, r"_(DFFE?_PP[01]P?|AND|NAND|OR|NOR|XOR|XNOR|ANDNOT|ORNOT|NOT|MUX|BUF)_")
     flops = sum(n for c, n in cells.items() if c.startswith("_DFF"))
     assert flops == 41, f"{flops} flops, expected 41"
 
