@@ -4,12 +4,13 @@ Vioquad is clock IP for a network switch chip on IHP SG13G2 at 1.2 V ± 5 %, −
 4.00–4.15 GHz fractional-N charge-pump PLL from a 156.25 MHz reference, whose NMOS LC oscillator
 has a 5-bit common-mode bank meant to hold its common-mode resonance at 2·f0 by an automatic
 calibration, and whose quadrature divide-by-2 gives four phases at 2.000–2.075 GHz to each of the
-four lanes of a half-rate serial-link macro. This is release 0.2 in progress: every block repaired after the review of release 0.1, the
-logic in SystemVerilog with its cocotb bench, the sampled loop model, and benches for the pump,
-the divider, the header, start-up and the model at every corner. The transistor loop is let go
-with a release preset (the divider's first period cut short or made long by the model's pick for
-the residue band search leaves) and locks at tt and ss_hot; at ff_cold the model's pick does not
-lock it in the bench's window (signoff/pending, row lock).
+four lanes of a half-rate serial-link macro. This is release 0.2: every block repaired after the
+review of release 0.1, the logic in SystemVerilog with its cocotb bench (the calibration's gain
+pick included, run on the transistor front end's vpd tables), the sampled loop model, and benches
+for the pump, the divider, the header, start-up, stress and the model at every corner. The
+transistor loop is let go with a release preset (the divider's first period cut short or made long
+by the model's pick for the residue band search leaves) and locks at tt, ss_hot and ff_cold; at
+ff_cold without margin (signoff/pending, lock-ff-cold-tail).
 
 ```
  refclk 156.25 MHz                                          coil (pi model, Q 10-12, not drawn)
@@ -82,9 +83,10 @@ start`, docs/notes/model-start-values.md); with stand-ins for the pump's noise a
 Plots: plots/tuning_tt.png and tuning_ss_hot.png (tuning curves with the control window, by hand),
 plots/f2_sweep_tt.png (A_H2 and L(1 MHz) against CM code at three corners and on the first core),
 plots/pn_sources_tt.png (phase noise by source, start values), plots/lock_tt.png,
-plots/lock_ss_hot.png and plots/lock_ff_cold.png (the CI run of f2a9ae0: vctrl, vtune and the
-divider's phase error through the preset release, lock and the 100 ps step; drawn by
-`benches/plots.py lock` from that run's folders; `make lock` redraws tt).
+plots/lock_ss_hot.png and plots/lock_ff_cold.png (by hand with the gate-bias fix, build/lead/g4_*,
+commit 2c19191, 2026-12-21: vctrl, vtune and the divider's phase error through the preset release,
+lock and the 100 ps step; drawn by `benches/plots.py lock` from those runs' folders; `make lock`
+redraws tt).
 
 Only the last line of `signoff run signoff/vioquad.toml`, SIGNOFF PASS, is a sign-off. Release 0.2
 ends SIGNOFF OPEN: every row not met, not yet run whole, or not built yet is listed, with its
