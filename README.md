@@ -29,44 +29,41 @@ ff_cold without margin (signoff/pending, lock-ff-cold-tail).
 
 ## Results
 
-"CI" is `.ci/run` on a clean clone of commit f2a9ae0 (2026-12-21, 07:19-08:59, 100 minutes on eight cores,
-beside a copy of shared/): `signoff run signoff/vioquad.toml` ended SIGNOFF FAIL on one item: the
-pending row for `lock` had nothing failing under it, since the loop locked at every corner. The
-commits after it drop that row (keeping the weak ff_cold lock as the project item lock-ff-cold-tail)
-and change docs and plots only, so the same run ends SIGNOFF OPEN; that verdict is reasoned from
-signoff's rules, not rerun. Every figure of the table that the earlier CI run of f6da96a also
-measured is the same to the printed digit except the loop's and start-up's. Bold figures miss their limit.
+"CI" is `.ci/run` on a clean clone of commit 8f81277 (2026-12-21, started 14:03, on eight cores, beside a
+copy of shared/); its verdict and times are in the section "Simulation cost". The loop's rows are
+from that run where it says "CI", else by hand (build/lead/g4_*, commit 2c19191: the same blocks and
+loop bench). Bold figures miss their limit.
 
 | row (limit) | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| osc_low, fmin (≤ 4.00 GHz) | 3.657 | 3.550 | 3.784 | `tuning` |
-| osc_high, fmax (≥ 4.15 GHz) | 4.543 | 4.427 | 4.666 | `tuning` |
-| band_overlap (≥ 0.333) | 0.737 | 0.622 | 0.776 | `tuning` |
-| cm_pull (≤ 0.1667) | **0.194** | 0.150 | **0.287** | `tuning` |
-| osc_stress (≤ 1.65 V) / at 125 °C | 1.492 / 1.487 | 1.408 / 1.408 | 1.583 / 1.559 | `tuning` |
-| varactor_feed_pole, own (≥ 20 MHz) | 63.5 | 62.6 | 71.2 | `tuning` |
-| kvco_window, own (spread ≤ 1.353) | 1.313 (166–218 MHz/V) | **1.383** (180–249) | **1.440** (146–211) | `tuning` |
-| varactor_fcm_shift, own (< 1 LSB) | **1.69** | **1.34** | **2.01** | `tuning` |
+| osc_low, fmin (≤ 4.00 GHz) | 3.657 | 3.550 | 3.785 | `tuning` |
+| osc_high, fmax (≥ 4.15 GHz) | 4.542 | 4.426 | 4.666 | `tuning` |
+| band_overlap (≥ 0.333) | 0.743 | 0.624 | 0.779 | `tuning` |
+| cm_pull (≤ 0.1667) | **0.202** | 0.148 | **0.285** | `tuning` |
+| osc_stress (≤ 1.65 V) / at 125 °C, own | 1.451 / 1.413 | 1.342 / 1.376 | 1.549 / 1.437 | `tuning` / `stress` (the CI run of f2a9ae0's 1.49-1.58 V came from zero-time code edges, docs/notes/tuning-pwl-zero-edge.md) |
+| varactor_feed_pole, own (≥ 20 MHz) | 63.5 | 62.6 | 71.1 | `tuning` |
+| kvco_window, own (spread ≤ 1.353) | 1.333 (167–223 MHz/V) | **1.385** (179–248) | **1.395** (151–211) | `tuning` |
+| varactor_fcm_shift, own (< 1 LSB) | **1.70** | **1.35** | **2.01** | `tuning` |
 | startup, own (0 fails at −40/27/125 °C) | 0/0/0 (smallest swing 0.57 V) | 0/0/0 (0.48 V at 125 °C) | 0/0/0 (0.70 V at 125 °C) | `startup` |
-| bandwidth (1.5–3 MHz, over bands, window, ratios) | 1.74–2.32 | 1.80–2.23 | 1.76–2.32 | `model` |
-| phase_margin (≥ 50°) | 54.3 | 54.7 | 52.3 | `model` |
-| jitter, 10 kHz–40 MHz (≤ 1.5 ps; stretch 1.2) | 1.197 | 0.770 | 1.150 | `model` |
-| osc_fom after calibration (≤ −172 dB) | −176.3 | −174.7 | −178.1 | `model` |
-| cal_accuracy (≤ 1 dB) / cal_gain | 0.37 / 0.72 | 0.16 / 1.50 | 0.37 / 1.36 | `model` (kept code 24 / 31 / 31, best 27 / 21 / 16: the 1 MHz PN is flat within the sweep's scatter) |
+| bandwidth (1.5–3 MHz, over bands, window, ratios) | 1.75–2.31 | 1.80–2.23 | 1.79–2.29 | `model` |
+| phase_margin (≥ 50°) | 54.3 | 54.7 | 52.4 | `model` |
+| jitter, 10 kHz–40 MHz (≤ 1.5 ps; stretch 1.2) | 1.191 | 0.774 | 1.156 | `model` |
+| osc_fom after calibration (≤ −172 dB) | −176.2 | −174.2 | −177.8 | `model` |
+| cal_accuracy (≤ 1 dB) / cal_gain (stretch) | 0.14 / 0.44 | 0.89 / 0.10 | 0.40 / 0.37 | `model` (the 1 MHz PN is flat within the sweep's scatter; cal-dac-resolution on pending) |
 | frac_spur (stretch ≤ −45 dBc) | −47.3 | −67.0 | −46.7 | `model` |
-| ref_spur (≤ −42 dBc) | −45.7 | −47.9 | −43.3 | `pump` |
+| ref_spur (≤ −42 dBc) | −45.6 | −47.9 | −43.3 | `pump` |
 | pump_curve, own (no zero crossing) | 0 (477 ps margin) | 0 (444) | 0 (477) | `pump` |
 | pfd_reset (150–250 ps) | 199.5 / 194.5 | 248 / 241.5 | 155 / 152 | `pfd` |
 | pump_mismatch (≤ 5 %) / Icp·R1 (1.035–1.265 V) | 0.56 / 1.152 | 2.40 / 1.091 | 0.48 / 1.213 | `pfd` |
 | pump_bleed (≥ 0.12 at −40/27/125 °C) | 0.152–0.153 | 0.153–0.154 | 0.152 | `pfd` |
-| mmd_moduli (0 wrong at 4.85 GHz) / mmd_power (≤ 5 mW) / mmdq_wrong, own (0 of 12) | 0 / 2.49 / 0 | 0 / 2.14 / 0 | 0 / 2.91 / 0 | `mmd`, `mmdq` (126 devices) |
-| header_pn, own (≤ −120 dBc/Hz) / at 125 °C | −150.3 / −150.8 | −159.0 / −159.0 | −156.2 / −140.0 | `header` |
+| mmd_moduli (0 wrong at 4.85 GHz) / mmd_power (≤ 5 mW) / mmdq_wrong, own (0 of 12) | 0 / 2.48 / 0 | 0 / 2.14 / 0 | 0 / 2.91 / 0 | `mmd`, `mmdq` (126 devices) |
+| header_pn, own (≤ −120 dBc/Hz) / at 125 °C | −151.7 / −149.8 | −161.9 / −161.9 | −152.4 / (CI) | `header` |
 | header_ready (≤ 5 µs) / overshoot (≤ 10 mV) | 2.40 µs / 0.007 mV | 2.74 / 0.006 | 2.00 / 0.018 | `header` |
-| logic_tests (0 failures) | 0 of 12 | | | `logic` |
-| lock (locked = 1) | 1: 0.47 µs after release (k_rel −4 for −12.0 MHz) | 1: 0.34 µs (k_rel +2, +2.7 MHz) | 1: 0.39 µs (k_rel +1, +6.3 MHz), judged window +91 ppm against 100 while still settling (lock-ff-cold-tail on pending) | `loop` |
-| step_agreement (≤ 20 %) | 2.94 | 16.86 | **26.67** | `loop` |
-| power (≤ 90 mW, tt) | 35.5 mW in lock (deck 25.1 + twelve lane buffers 10.4) | 27.7 (the lane fixture's /2 idle: qdiv-fixture-ss-hot) | 41.4 | `loop` |
-| planted faults (UP/DN swapped, reset delay removed, cm_cal ignoring the comparator, the divider's p latched on the wrong edge) | 4 of 4 caught (192 s) | | | faults |
+| logic_tests (0 failures) | 0 of 17 | | | `logic` |
+| lock (locked = 1) | 1: 0.48 µs after release (k_rel −4 for −12.4 MHz), CI | 1: 0.34 µs (k_rel +2, +2.6 MHz), CI | 1: 0.36 µs (k_rel +1, +5.6 MHz), judged window +89.8 ppm against 100 (lock-ff-cold-tail on pending), by hand | `loop` |
+| step_agreement (≤ 20 %) | 4.32 (CI) | 16.18 (CI) | 19.56 (by hand) | `loop` |
+| power (≤ 90 mW, tt) | 35.6 mW in lock (deck 25.2 + twelve lane buffers 10.4), CI | 27.8 (the lane fixture's /2 idle: qdiv-fixture-ss-hot) | 41.5 | `loop` |
+| planted faults (UP/DN swapped, reset delay removed, cm_cal ignoring the comparator, the divider's p latched on the wrong edge) | (CI) | | | faults |
 | quad, flow rows | release 1.0 | | | |
 
 The F2 sweep (A_H2 at (la+lb)/2 over the CM codes, f0 held by vtune; by hand, build/core/d7_tt,
@@ -142,14 +139,22 @@ cal_buf 6; 419 in release 0.1).
 | build/loop/run4_t100, tt, 2026-12-21, load ~8 | 100 ns of the release 0.2 loop deck | 3.05 s/ns, 20 810 time points, 69 564 Newton iterations |
 | by hand, build/lead/lk2_*, load ~8 (commit 01a6604) | band search ~4 min, lane fixture ~1 min, loop figures ~2 min, precheck ~3 min, 1.045 µs of the deck | 4843 s tt, 4629 s ss_hot, 5589 s ff_cold (3.9-4.7 s/ns) |
 | CI (f2a9ae0), `loop` | band search, lane fixture, loop figures, precheck (~7 min), 0.962 µs of the deck | 3617 s tt, 3460 s ss_hot, 4345 s ff_cold (3.19-3.99 s/ns) |
-| CI, `model` | bands, F2 sweep, Kvco, pump, pump noise, header, front end and cm_cal, model | 3343 s tt, 2999 s ss_hot, 3938 s ff_cold |
-| CI, `tuning` | every band at seven vtune points, CM codes, stress, feed pole, F_CM, drift | 1345-1642 s a corner |
-| CI, whole | pytest (91 tests, 103 s) and `signoff run` with the planted faults (192 s) | 100 minutes (6024 s) |
+| CI (f2a9ae0), whole | pytest (91 tests, 103 s) and `signoff run` with the planted faults (192 s) | 100 minutes (6024 s) |
+| by hand, build/lead/g4_*, load 8-12 (commit 2c19191) | the loop bench with the gate-bias fix, three corners side by side | 6064 s tt, 5563 s ss_hot, 6907 s ff_cold (4.59-5.77 s/ns) |
+| CI (8f81277), `model` | bands, F2 sweep (13 ns a code, was 37), Kvco, pump (no locked loop), pump noise, header (two runs), front end and cm_cal, model | 2128 s tt, 1964 s ss_hot, 2439 s ff_cold |
+| CI (8f81277), `tuning` / `stress` | the tuning bench as before (PWL times fixed) / stress alone at 125 C | 1574 / 1473 / 1832 s; 401 / 388 / 379 s |
+| CI (8f81277), `startup`, `pump`, `mmd`, `mmdq`, `header`, `pfd`, `logic` | nine start-ups; the pump's loop 32 cycles; the divider at 25 steps a cycle | 107-155 s a run; 360-409 s; 175-204 s; 59-60 s; 165-249 s; 11-15 s; 184 s (17 tests) |
+| CI (8f81277), `loop` | as above, with the gate-bias fix | 4027 s tt (3.64 s/ns), 3857 s ss_hot (3.46 s/ns); ff_cold started 25 minutes in and had not ended 96 minutes after the start, when this was written |
+
+CI's queue follows the specification's row order (tuning, model, pump, mmd, loop, then the own
+rows), eight runs at a time: six slots hold the tuning and model runs for their first 25-40
+minutes, so the third loop run (ff_cold, the longest) waits for a tuning run to end; the tuning
+bench's time (tuning-bench-time on pending) sets when the critical path starts.
 
 The loop bench's schedule is cut to fit CI: 0.72 µs after the release to lock, judged on the last
 32 reference cycles (from 0.51 µs), then a 100 ps reference step and 0.22 µs of record. Without
 the release preset the loop needs 1.0-1.4 µs from band search's worst residue (model), which CI
-cannot run at this cost; with it tt and ss_hot locked 0.47 and 0.34 µs after release by hand. The
+cannot run at this cost; with it tt, ss_hot and ff_cold locked 0.48, 0.34 and 0.36 µs after release by hand (build/lead/g4_*). The
 bench is longer than the plan's 45-60 minutes a corner (loop-bench-time on signoff/pending). The
 step is pinned at 5 ps (49 a cycle) with trap and `xtrtol = 7` (docs/notes/loop-sim-cost.md;
 by hand, 100 ns at tt: a 7 ps pin saved 7 % of the points, a looser truncation error 22-32 % of the time but moved the
@@ -162,7 +167,7 @@ through digital buffers (docs/notes/loop-dcosim-iterations.md).
 |---|---|
 | `blocks/` | one leaf block a file, hand-written SPICE, ports and conventions in `blocks/README.md`; `blocks/levels/` the levels above (vco, mmd, qdiv, qdiv_lane0, calfe) |
 | `rtl/` | the logic: `seq`, `band_search`, `lock_det`, `div_count`, `cm_cal`, `regs`, `mash111`, `mmd_ctrl`, the top `vioquad_logic`; `loop_digital.sv` (the loop deck's d_cosim top), `build.sh` |
-| `benches/` | `vioquad.py` (benches `tuning`, `model`, `loop`), `tuning.py`, `startup.py`, `pump.py` (`pump` and `pfd`), `mmd.py`, `header.py`, `f2sweep.py`, `calfe.py`, `model_run.py`, `model_bench.py`, `logic.py`, `spice.py`, fixtures; `benches/checks/` design checks of single blocks (not sign-off benches) |
+| `benches/` | `vioquad.py` (benches `tuning`, `stress`, `model`, `loop`), `tuning.py`, `startup.py`, `pump.py` (`pump` and `pfd`), `mmd.py`, `header.py`, `f2sweep.py`, `calfe.py`, `model_run.py`, `model_bench.py`, `logic.py`, `spice.py`, fixtures; `benches/checks/` design checks of single blocks (not sign-off benches) |
 | `model/` | the sampled z-domain loop model (`loop.py`), the MASH bit-true (`mash.py`), the time-domain run through the pump's curve (`timedomain.py`), noise by source (`noise.py`), the logic bench's plant (`plant.py`, `tables/`) |
 | `measure/` | edge times, frequency, phase error, lock judgement, spectra and jitter; every reader takes the stop time; tested in `tests/` |
 | `tests/` | pytest: measurement, model, RTL, logic (cocotb) and the lock target; `tests/faults/` the planted faults (patches) |
