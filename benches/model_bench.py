@@ -2,7 +2,7 @@
 """The `model` bench's figures from measured block figures: the sampled loop model (model/) fed by
 the pump, tuning, oscillator, header and calibration benches at one corner.
 
-    run_model(params) -> dict    bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps, fom_db,
+    run_model(params) -> dict    bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps, fom_db, fom_100k_db,
                                  frac_spur_dbc (+ cal_loss_db, cal_gain_db passed through) and detail
     step_agreement(params, t_s, e_s, step_s) -> step_err_pct   the loop bench's phase step against
                                  the model (model/timedomain.py, step_err_pct, defines it)
@@ -25,6 +25,12 @@ params (measured figures; units in the names):
     i_n_pa_rthz         pump input-referred current noise density (pA/rtHz, averaged over the cycle)
     pn1m_dbc            the oscillator core's L(1 MHz) at the calibrated CM code (without header and feed)
     pn_hdr_1m_dbc       the header's L(1 MHz) (its vddo noise through the pushing)
+    osc_pn              (optional) {"f_hz": [...], "l_dbc": [...]}: the free-running oscillator's whole
+                        L(f) at the calibrated code from the oscillator sweep, 1 kHz..100 MHz (core
+                        white noise, each slow source's upconverted flicker, the header's and the gate
+                        bias's noise; without the varactor feed); when given it replaces pn1m_dbc and
+                        pn_hdr_1m_dbc (then not needed) for the jitter's oscillator source and the FOMs,
+                        and must cover the jitter band
     div_floor_dbc       the dividers' phase-noise floor at the divider output (dBc/Hz)
     f0_hz, osc_power_mw the oscillator's frequency and whole supply power (core + header) for the FOM
     cal_loss_db, cal_gain_db   (optional) from the calibration sweep, passed through
@@ -91,16 +97,38 @@ def kvco_over_window(table, v_lo, v_hi):
 
 
 def run_model(params):
+    """The model bench's figures from PARAMS (the module's list). Jitter's oscillator source and the
+    FOMs take the oscillator's L(f) from the table osc_pn when given, else from pn1m_dbc and
+    pn_hdr_1m_dbc added in power and extended as 1/f^2 (no flicker: at 100 kHz that is the 1 MHz
+    figure moved by 20 dB). To the oscillator's L the FOMs add the varactor feed resistor's FM noise
+    (noise.resistor_fm_pn_dbc, in power) at the same offset:
+
+        fom_db       = L(1 MHz)   - 20 log10(f0 / 1 MHz)   + 10 log10(P / 1 mW)
+        fom_100k_db  = L(100 kHz) - 20 log10(f0 / 100 kHz) + 10 log10(P / 1 mW)
+
+    detail holds the oscillator's own L at both offsets (osc_l1m_dbc, osc_l100k_dbc), where it came
+    from (osc_pn_from: "table" or "1/f^2"), the feed's terms and the sums the FOMs use."""
     p = model_params(params)
     icp_set = [float(i) * 1e-6 for i in params.get("icp_ua_set", [params["icp_ua"]])]
     icp_r1_set = [i * p["r1"] for i in icp_set]
     kvco_set = [float(k) * 1e6 for k in params["kvco_mhz_v"]]
     ratios = [float(r) for r in params["ratios"]]
-    dyn = loop.sweep(p, icp_r1_set, kvco_set, ratios, domain="z")
 
     nz = dict(i_n=float(params["i_n_pa_rthz"]) * 1e-12, temp_k=float(params["temp_c"]) + T_ZERO_C,
-              pn1m_dbc=float(params["pn1m_dbc"]), pn_hdr_1m_dbc=float(params["pn_hdr_1m_dbc"]),
               div_floor_dbc=float(params["div_floor_dbc"]))
+    if params.get("osc_pn") is not None:
+        table = dict(f_hz=[float(x) for x in params["osc_pn"]["f_hz"]],
+                     l_dbc=[float(x) for x in params["osc_pn"]["l_dbc"]])
+        noise.osc_table_pn_dbc(1e6, table)                                   # a bad table raises here
+        if table["f_hz"][0] > noise.F_LO * (1 + 1e-9) or table["f_hz"][-1] < noise.F_HI * (1 - 1e-9):
+            raise ValueError(f"osc_pn covers {table['f_hz'][0]:.4g}..{table['f_hz'][-1]:.4g} Hz, not the jitter "
+                             f"band {noise.F_LO:.4g}..{noise.F_HI:.4g} Hz")
+        nz["osc_table"] = table
+        osc_pn = lambda f: noise.osc_table_pn_dbc(f, table)                  # noqa: E731
+    else:
+        nz.update(pn1m_dbc=float(params["pn1m_dbc"]), pn_hdr_1m_dbc=float(params["pn_hdr_1m_dbc"]))
+        osc_pn = lambda f: noise.osc_pn_dbc(f, nz["pn1m_dbc"], nz["pn_hdr_1m_dbc"])   # noqa: E731
+    dyn = loop.sweep(p, icp_r1_set, kvco_set, ratios, domain="z")
     cycles = int(params.get("mash_cycles", 1 << 18))
     per = []
     for ratio in ratios:
@@ -112,13 +140,18 @@ def run_model(params):
     spur = max(per, key=lambda j: j["frac_spur_dbc"])
 
     f0 = float(params["f0_hz"])
-    pn_feed = noise.resistor_fm_pn_dbc(1e6, p["r_feed"], p["kvco"], nz["temp_k"])
-    pn_osc = noise.osc_pn_dbc(1e6, nz["pn1m_dbc"], nz["pn_hdr_1m_dbc"])
-    pn_all = 10 * np.log10(10 ** (pn_osc / 10) + 10 ** (pn_feed / 10))
-    fom = noise.fom_db(pn_all, 1e6, f0, float(params["osc_power_mw"]) * 1e-3)
+    p_w = float(params["osc_power_mw"]) * 1e-3
+    fom, pn = {}, {}
+    for f_m in (1e6, 1e5):
+        pn_feed = noise.resistor_fm_pn_dbc(f_m, p["r_feed"], p["kvco"], nz["temp_k"])
+        pn_osc = osc_pn(f_m)
+        pn_all = 10 * np.log10(10 ** (pn_osc / 10) + 10 ** (pn_feed / 10))
+        fom[f_m] = noise.fom_db(pn_all, f_m, f0, p_w)
+        pn[f_m] = dict(osc=float(pn_osc), feed=float(pn_feed), all=float(pn_all))
 
     out = dict(bw_min_mhz=dyn["bw_min_hz"] / 1e6, bw_max_mhz=dyn["bw_max_hz"] / 1e6, pm_min_deg=dyn["pm_min_deg"],
-               jitter_ps=worst["total"] * 1e12, fom_db=fom, frac_spur_dbc=spur["frac_spur_dbc"])
+               jitter_ps=worst["total"] * 1e12, fom_db=fom[1e6], fom_100k_db=fom[1e5],
+               frac_spur_dbc=spur["frac_spur_dbc"])
     for k in ("cal_loss_db", "cal_gain_db"):
         if k in params:
             out[k] = float(params[k])
@@ -131,7 +164,10 @@ def run_model(params):
                                  e_min_ps=j["e_min"] * 1e12, e_max_ps=j["e_max"] * 1e12, e_lock_ps=j["e_lock"] * 1e12)
                             for j in per],
         frac_spur=dict(ratio=spur["ratio"], curve=spur["curve"], f_hz=spur["f_spur"], found=spur["spur_found"]),
-        pn1m_with_header_and_feed_dbc=float(pn_all), pn_feed_1m_dbc=float(pn_feed))
+        osc_pn_from="table" if "osc_table" in nz else "1/f^2",
+        osc_l1m_dbc=pn[1e6]["osc"], osc_l100k_dbc=pn[1e5]["osc"],
+        pn1m_with_header_and_feed_dbc=pn[1e6]["all"], pn_feed_1m_dbc=pn[1e6]["feed"],
+        pn100k_with_header_and_feed_dbc=pn[1e5]["all"], pn_feed_100k_dbc=pn[1e5]["feed"])
     return out
 
 

@@ -7,9 +7,15 @@ oscillator's phase phi (model/loop.py, closed_loop_ss; continuous time, exact be
                pump bench measures it:               S_phi = |T_icp|^2 i_n^2
     r1, r3     4kT/R Norton currents of R1 and of R3 + the varactor feed:
                                                      S_phi = |T_ir1|^2 4kT/R1 + |T_ir3|^2 4kT/(R3 + R_feed)
-    osc        the oscillator with its header, free running: L(f) = L1M - 20 log10(f/1 MHz), the core's
-               and the header's 1 MHz figures added in power; as frequency noise
-               S_w = (2 pi f)^2 2 L(f) through T_w (the loop's high-pass 1/(1+G))
+    osc        the oscillator with its header, free running, as its L(f) in one of two forms:
+               a table (noise["osc_table"]): the oscillator sweep's L(f) at the calibrated code over
+               1 kHz..100 MHz, the core's white noise, each slow source's flicker upconverted through
+               its df0/dv and the header's and the gate bias's noise on their nodes all in it, so 1/f^3
+               below its corner and 1/f^2 above; between table points L is a power law (a straight
+               line in dB against log f), beyond its ends the power law of its end decades;
+               or, without a table, L(f) = L1M - 20 log10(f/1 MHz), the core's and the header's 1 MHz
+               figures added in power: 1/f^2 everywhere, no flicker.
+               Either as frequency noise S_w = (2 pi f)^2 2 L(f) through T_w (the loop's high-pass 1/(1+G))
     div        the dividers' flat floor L_div (dBc/Hz at the divider's output), a reference-side phase:
                                                      S_phi = |T_ref|^2 2 L_div     (|T_ref| = N|H|)
     mash       the MASH run in time through the pump's charge-versus-timing curve (model/timedomain.py):
@@ -18,7 +24,8 @@ oscillator's phase phi (model/loop.py, closed_loop_ss; continuous time, exact be
 Jitter: sigma_t = sqrt(integral of S_phi over 10 kHz..40 MHz) / (2 pi f0), f0 = N f_ref; sources are
 independent, so the total is their root sum of squares.
 
-Figure of merit (the specification's): FOM = L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW).
+Figure of merit (the specification's): FOM = L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW);
+at another offset f_m the same with L(f_m) and f0 / f_m (below the flicker corner it counts the flicker).
 """
 import numpy as np
 
@@ -44,6 +51,35 @@ def osc_pn_dbc(f, pn1m_dbc, pn_hdr_1m_dbc=None):
     return 10 * np.log10(s1m) - 20 * np.log10(np.asarray(f, dtype=float) / 1e6)
 
 
+def osc_table_pn_dbc(f, table):
+    """The free-running oscillator's L(f) in dBc/Hz from its table {"f_hz": [...], "l_dbc": [...]}.
+    Between table points L is a straight line in log f (a power law); below the table it goes on
+    with the slope (dB a decade) of the table's first decade, f[0]..10 f[0], and above it with the
+    slope of its last decade, f[-1]/10..f[-1] (of the whole table when it spans less than a decade).
+    ValueError for a table with fewer than two points, offsets not strictly increasing (or not
+    positive), or a value that is not finite."""
+    ft = np.asarray(table["f_hz"], dtype=float)
+    lt = np.asarray(table["l_dbc"], dtype=float)
+    if ft.ndim != 1 or ft.shape != lt.shape or ft.size < 2:
+        raise ValueError(f"oscillator L(f) table: f_hz and l_dbc must be lists of one length, two or more "
+                         f"(got {ft.shape} and {lt.shape})")
+    if not (np.all(np.isfinite(ft)) and np.all(np.isfinite(lt))):
+        raise ValueError("oscillator L(f) table: holds a value that is not finite")
+    if ft[0] <= 0 or np.any(np.diff(ft) <= 0):
+        raise ValueError("oscillator L(f) table: offsets must be positive and strictly increasing")
+    f = np.asarray(f, dtype=float)
+    if np.any(~(f > 0)):
+        raise ValueError("oscillator L(f): offsets asked for must be positive")
+    x, xq = np.log10(ft), np.log10(f)
+    span = min(1.0, x[-1] - x[0])                                  # one decade, or the whole table
+    slope_lo = (np.interp(x[0] + span, x, lt) - lt[0]) / span      # dB a decade
+    slope_hi = (lt[-1] - np.interp(x[-1] - span, x, lt)) / span
+    l = np.interp(xq, x, lt)
+    l = np.where(xq < x[0], lt[0] + slope_lo * (xq - x[0]), l)
+    l = np.where(xq > x[-1], lt[-1] + slope_hi * (xq - x[-1]), l)
+    return l[()]
+
+
 def resistor_fm_pn_dbc(f, r, kvco, temp_k):
     """L(f) from a resistor's 4kTR straight on the oscillator's control node, free running:
     S_f = Kvco^2 4kTR (Hz^2/Hz), L = S_f / (2 f^2). (The varactor feed for the FOM.)"""
@@ -58,12 +94,19 @@ def fom_db(pn_dbc, f_offset, f0, p_w):
 
 def sources(p, noise, f):
     """S_phi(f) (rad^2/Hz, one-sided) at the oscillator, for each stationary source.
-    noise: i_n (A/rtHz), temp_k, pn1m_dbc, pn_hdr_1m_dbc (None: no header figure), div_floor_dbc."""
+    noise: i_n (A/rtHz), temp_k, div_floor_dbc, and the oscillator as either
+        osc_table                      its L(f) table {"f_hz": [...], "l_dbc": [...]} (osc_table_pn_dbc),
+                                       the header and every oscillator source already in it, or
+        pn1m_dbc, pn_hdr_1m_dbc        its 1 MHz figures (None: no header figure), extended as 1/f^2;
+    with osc_table, pn1m_dbc and pn_hdr_1m_dbc are not used."""
     f = np.asarray(f, dtype=float)
     kt4 = 4 * K_B * float(noise["temp_k"])
     r3t = float(p["r3"]) + float(p["r_feed"])
     mag2 = lambda src: np.abs(loop.transfer(p, f, src)) ** 2          # noqa: E731
-    l_osc = 10 ** (osc_pn_dbc(f, noise["pn1m_dbc"], noise.get("pn_hdr_1m_dbc")) / 10)
+    if "osc_table" in noise:
+        l_osc = 10 ** (osc_table_pn_dbc(f, noise["osc_table"]) / 10)
+    else:
+        l_osc = 10 ** (osc_pn_dbc(f, noise["pn1m_dbc"], noise.get("pn_hdr_1m_dbc")) / 10)
     return {
         "pump": mag2("i_cp") * float(noise["i_n"]) ** 2,
         "r1": mag2("i_r1") * kt4 / float(p["r1"]),

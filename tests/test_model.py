@@ -1,6 +1,7 @@
 """Tests of the loop model (model/) against closed forms: a second-order type II loop's bandwidth,
-phase margin and step response, a known jitter integral, the MASH's noise shaping and its bit-true
-match with rtl/mash111.sv, the pump curve's lock point, the spur reader and the step agreement.
+phase margin and step response, known jitter integrals (a loop's, and a free-running oscillator's
+with flicker), the oscillator's L(f) table, the MASH's noise shaping and its bit-true match with
+rtl/mash111.sv, the pump curve's lock point, the spur reader and the step agreement.
 
 The circuit figures here are test defaults only: the architecture's start values, and a second-order
 loop made of them by shrinking C2 and C3 until their poles leave the band."""
@@ -206,6 +207,113 @@ def test_resistor_fm_noise():
     assert l == pytest.approx(10 * np.log10(200e6 ** 2 * 4 * 1.380649e-23 * 300 * 2e3 / 2e12))
 
 
+
+# ---------------------------------------------------------------- the oscillator's L(f) table (flicker)
+# This design's scale: f0 4.0625 GHz; white FM noise B/f^2 at -118 dBc/Hz at 1 MHz; upconverted flicker
+# A/f^3 meeting it at a 100 kHz corner (A/f^3 = B/f^2 at f = A/B); the oscillator sweep's table holds
+# L(f) at 20 points a decade over 1 kHz..100 MHz.
+F0 = 4.0625e9
+B_WHITE = 10 ** (-118 / 10) * 1e12             # L = B/f^2: -118 dBc/Hz at 1 MHz
+A_FLICKER = B_WHITE * 1e5                      # L = A/f^3: the corner A/B at 100 kHz
+F_TAB = np.geomspace(1e3, 1e8, 101)            # 20 points a decade
+
+
+def flicker_pn(f):
+    return 10 * np.log10(A_FLICKER / f ** 3)
+
+
+def mixed_pn(f):
+    return 10 * np.log10(A_FLICKER / f ** 3 + B_WHITE / f ** 2)
+
+
+def pn_table(fun, f=F_TAB):
+    return dict(f_hz=f.tolist(), l_dbc=fun(f).tolist())
+
+
+def test_jitter_of_a_1_over_f3_profile():
+    """L = A/f^3, S_phi = 2 L: integral of 2 A f^-3 over [f1, f2] is [-A f^-2] = A (f1^-2 - f2^-2); a power
+    law between table points is what the loglog integration assumes, so it is exact."""
+    f1, f2 = 10e3, 40e6
+    s_phi = 2 * 10 ** (flicker_pn(F_TAB) / 10)
+    want = np.sqrt(A_FLICKER * (f1 ** -2 - f2 ** -2)) / (2 * np.pi * F0)
+    assert noise.jitter_s(F_TAB, s_phi, F0, f1, f2) == pytest.approx(want, rel=1e-3)
+
+
+def test_jitter_of_a_flicker_and_white_profile():
+    """L = A/f^3 + B/f^2, S_phi = 2 A f^-3 + 2 B f^-2; over [f1, f2]
+        integral of 2 A f^-3 = [-A f^-2]    = A (f1^-2 - f2^-2)
+        integral of 2 B f^-2 = [-2 B f^-1]  = 2 B (1/f1 - 1/f2)
+    so sigma_t = sqrt(A (f1^-2 - f2^-2) + 2 B (1/f1 - 1/f2)) / (2 pi f0). The sum is no power law
+    between table points: at 20 points a decade the loglog integration is within 0.1 %."""
+    f1, f2 = 10e3, 40e6
+    s_phi = 2 * 10 ** (mixed_pn(F_TAB) / 10)
+    area = A_FLICKER * (f1 ** -2 - f2 ** -2) + 2 * B_WHITE * (1 / f1 - 1 / f2)
+    want = np.sqrt(area) / (2 * np.pi * F0)
+    assert noise.jitter_s(F_TAB, s_phi, F0, f1, f2) == pytest.approx(want, rel=1e-3)
+    # the flicker counts: the white part alone is well short of it
+    assert np.sqrt(2 * B_WHITE * (1 / f1 - 1 / f2)) / (2 * np.pi * F0) < 0.6 * want
+
+
+def test_osc_table_interpolates_and_extends():
+    """Between points the table reads as a power law: exact for A/f^3, within 0.005 dB for A/f^3 + B/f^2
+    at the geometric midpoints; beyond its ends it goes on with the slope of its first and last decade."""
+    mid = np.sqrt(F_TAB[:-1] * F_TAB[1:])
+    assert np.allclose(noise.osc_table_pn_dbc(F_TAB, pn_table(flicker_pn)), flicker_pn(F_TAB), rtol=0, atol=1e-9)
+    assert np.allclose(noise.osc_table_pn_dbc(mid, pn_table(flicker_pn)), flicker_pn(mid), rtol=0, atol=1e-9)
+    tab = pn_table(mixed_pn)
+    assert np.max(np.abs(noise.osc_table_pn_dbc(mid, tab) - mixed_pn(mid))) < 0.005
+    assert noise.osc_table_pn_dbc(1e5, tab) == pytest.approx(mixed_pn(1e5), abs=1e-9)
+    # below: the first decade's slope, 1 kHz..10 kHz (near -30 dB a decade); above: the last's, 10..100 MHz
+    lo = mixed_pn(1e4) - mixed_pn(1e3)
+    hi = mixed_pn(1e8) - mixed_pn(1e7)
+    assert -30 < lo < -29 and -21 < hi < -20
+    f_out = np.array([100.0, 500.0, 3e8, 1e9])
+    want = np.array([mixed_pn(1e3) + lo * np.log10(100 / 1e3), mixed_pn(1e3) + lo * np.log10(500 / 1e3),
+                     mixed_pn(1e8) + hi * np.log10(3e8 / 1e8), mixed_pn(1e8) + hi])
+    assert np.allclose(noise.osc_table_pn_dbc(f_out, tab), want, rtol=0, atol=1e-9)
+    assert noise.osc_table_pn_dbc(100.0, pn_table(flicker_pn)) == pytest.approx(flicker_pn(100.0), abs=1e-9)
+    # a table shorter than a decade: the slope of the whole table at both ends
+    short = dict(f_hz=[1e6, 3e6], l_dbc=[-118.0, -128.0])
+    slope = -10 / np.log10(3)
+    assert noise.osc_table_pn_dbc(1e5, short) == pytest.approx(-118 - slope, abs=1e-9)
+    assert noise.osc_table_pn_dbc(3e7, short) == pytest.approx(-128 + slope, abs=1e-9)
+
+
+@pytest.mark.parametrize("table", [
+    dict(f_hz=[1e3, 1e4, 1e4, 1e5], l_dbc=[-80, -110, -110, -130]),       # not strictly increasing
+    dict(f_hz=[1e5, 1e4, 1e3], l_dbc=[-130, -110, -80]),                  # decreasing
+    dict(f_hz=[1e6], l_dbc=[-118]),                                       # one point
+    dict(f_hz=[1e3, 1e4, 1e5], l_dbc=[-80, float("nan"), -130]),         # NaN
+    dict(f_hz=[1e3, 1e4, 1e5], l_dbc=[-80, -110, -float("inf")]),        # an empty bin as -inf
+    dict(f_hz=[1e3, 1e4, float("inf")], l_dbc=[-80, -110, -130]),        # infinite offset
+    dict(f_hz=[0.0, 1e4, 1e5], l_dbc=[-80, -110, -130]),                 # zero offset
+    dict(f_hz=[1e3, 1e4, 1e5], l_dbc=[-80, -110]),                       # lengths differ
+])
+def test_osc_table_bad_raises(table):
+    with pytest.raises(ValueError):
+        noise.osc_table_pn_dbc(1e6, table)
+
+
+def test_sources_osc_from_table():
+    """With osc_table the osc term is |T_w|^2 (2 pi f)^2 2 L(f) with L from the table, and neither the
+    core's nor the header's 1 MHz figure is added (a header at -100 dBc/Hz would stand 18 dB over it);
+    the other sources are the old path's."""
+    p = dict(START)
+    old = dict(i_n=3e-12, temp_k=300.0, pn1m_dbc=-118.0, pn_hdr_1m_dbc=-100.0, div_floor_dbc=-150.0)
+    nz = dict(old, osc_table=pn_table(mixed_pn))
+    f = F_TAB[(F_TAB >= 1e4) & (F_TAB <= 4e7)]                      # table points in the band
+    s = noise.sources(p, nz, f)
+    want = np.abs(loop.transfer(p, f, "w_vco")) ** 2 * (2 * np.pi * f) ** 2 * 2 * 10 ** (mixed_pn(f) / 10)
+    assert np.allclose(s["osc"], want, rtol=1e-9, atol=0)
+    mid = np.sqrt(f[:-1] * f[1:])                                    # between points: the power-law reading
+    want = np.abs(loop.transfer(p, mid, "w_vco")) ** 2 * (2 * np.pi * mid) ** 2 * 2 * 10 ** (mixed_pn(mid) / 10)
+    assert np.allclose(noise.sources(p, nz, mid)["osc"], want, rtol=1.2e-3, atol=0)
+    s_old = noise.sources(p, old, f)
+    for k in ("pump", "r1", "r3", "div"):
+        assert np.array_equal(s[k], s_old[k]), k
+    far = f > 20e6                                                   # far above BW: T_w passes L unchanged
+    assert np.all(s_old["osc"][far] > 30 * s["osc"][far])
+
 # ---------------------------------------------------------------- the MASH
 def test_mash_noise_shaping_slope():
     """y - F = -(1 - z^-1)^3 e3/M with e3 white, variance M^2/12: S_y = |2 sin(pi f/fs)|^6 / 12 * 2/fs
@@ -328,6 +436,44 @@ def test_model_bench_runs_on_measured_figures():
     feed = noise.resistor_fm_pn_dbc(1e6, 2e3, 200e6, 300.15)
     pn = 10 * np.log10(10 ** -11.7 + 10 ** -12.5 + 10 ** (feed / 10))
     assert r["fom_db"] == pytest.approx(noise.fom_db(pn, 1e6, 4.0625e9, 16e-3), abs=1e-9)
+
+
+def test_model_bench_osc_table():
+    """run_model with osc_pn. A table that is the 1/f^2 extension of the core's and the header's 1 MHz
+    figures (added in power) gives the old path's fom_db, fom_100k_db and jitter; without flicker the
+    two FOMs are one. A table with flicker gives the FOMs from its own L(1 MHz) and L(100 kHz), each
+    with the feed's FM noise at its offset, and more oscillator jitter; a table short of the band raises."""
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model_bench
+    prm = model_bench.start_params()
+    prm.update(kvco_mhz_v=[170, 200, 230], ratios=[25.6, 26.0], mash_cycles=1 << 15, pn1m_dbc=-118.5,
+               pn_hdr_1m_dbc=-127)
+    l1m = 10 * np.log10(10 ** -11.85 + 10 ** -12.7)
+    old = model_bench.run_model(prm)
+    white = model_bench.run_model(dict(prm, osc_pn=pn_table(lambda f: l1m - 20 * np.log10(f / 1e6))))
+    assert old["detail"]["osc_pn_from"] == "1/f^2" and white["detail"]["osc_pn_from"] == "table"
+    assert white["fom_db"] == pytest.approx(old["fom_db"], abs=0.01)
+    assert white["fom_100k_db"] == pytest.approx(old["fom_100k_db"], abs=0.01)
+    assert old["fom_100k_db"] == pytest.approx(old["fom_db"], abs=1e-9)
+    assert white["jitter_ps"] == pytest.approx(old["jitter_ps"], rel=1e-3)
+    assert white["detail"]["jitter_fs_worst"]["osc"] == pytest.approx(old["detail"]["jitter_fs_worst"]["osc"], rel=1e-3)
+    assert white["detail"]["osc_l1m_dbc"] == pytest.approx(l1m, abs=1e-9)
+
+    flick = model_bench.run_model(dict(prm, osc_pn=pn_table(mixed_pn)))
+    d = flick["detail"]
+    assert d["osc_l1m_dbc"] == pytest.approx(mixed_pn(1e6), abs=1e-9)
+    assert d["osc_l100k_dbc"] == pytest.approx(mixed_pn(1e5), abs=1e-9)
+    feed = {fm: noise.resistor_fm_pn_dbc(fm, 2e3, 200e6, 300.15) for fm in (1e6, 1e5)}
+    for key, fm in (("fom_db", 1e6), ("fom_100k_db", 1e5)):
+        pn = 10 * np.log10(10 ** (mixed_pn(fm) / 10) + 10 ** (feed[fm] / 10))
+        assert flick[key] == pytest.approx(noise.fom_db(pn, fm, 4.0625e9, 16e-3), abs=1e-9), key
+    assert flick["fom_100k_db"] > flick["fom_db"] + 1.0                # the flicker shows at 100 kHz
+    assert d["jitter_fs_worst"]["osc"] > white["detail"]["jitter_fs_worst"]["osc"]
+    with pytest.raises(ValueError, match="jitter band"):
+        model_bench.run_model(dict(prm, osc_pn=pn_table(mixed_pn, np.geomspace(1e5, 1e8, 61))))
+    with pytest.raises(ValueError):
+        model_bench.run_model(dict(prm, osc_pn=dict(f_hz=[1e3, 1e8], l_dbc=[-60.0, float("nan")])))
 
 
 def test_step_agreement_on_a_loop_bench_record():
