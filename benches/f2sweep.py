@@ -1,7 +1,7 @@
 """Vioquad F2 sweep: the oscillator core over its 32 CM codes with f0 held, as the closed loop holds it.
 
-cm_sweep(wd, header, netlist, dm_code=16, codes=range(32)) -> dict(codes, vtune, f0_hz, a_h2_mv,
-gate_cm_mv, pn1m_dbc, power_mw, fom_db, best_code, ...)
+cm_sweep(wd, header, netlist, dm_code=16, codes=range(32), vddo_noise=None) -> dict(codes, vtune, f0_hz,
+a_h2_mv, gate_cm_mv, pn1m_dbc, pn100k_dbc, corner_hz, k_hz_v, l_dbc, power_mw, fom_db, best_code, ...)
 
 Deck: the coil and the `vco` level (core, varactor, header, gate bias) with the tuning bench's loads
 (benches/tuning.py oscillator(): 60 fF a drain, ib_hdr from an ideal 20 uA line), vdd at the corner.
@@ -37,19 +37,35 @@ Method
      4 k T G_diff across la-lb.  Its ISF is h(phi) - h(phi + pi) (lb's ISF is la's half a cycle later).
    - the pair: each device's drain noise current S_d(vgs, vds) from .noise on that device alone at 4 GHz
      over a grid of bias points (15 x 19), read along the cycle at the device's vgs(t), vds(t)
-     (cyclostationary), weighted by (h/2)^2: a drain's noise current is half differential (the common
-     half's effect on phase is not measured by the differential kicks and is not counted).
+     (cyclostationary).  A drain's noise current is half differential and half common: a third run of
+     pass 2's schedule kicks both drains alike (+80 fC into la and into lb, the CM kick train), which gives
+     the common-mode ISF h_cm, so a charge into la alone moves the phase by (h + h_cm) q / 2 and into lb
+     alone by (h_cm - h) q / 2, and each device's S_d is weighted by that square.
    - a tail device (XMT, under the pair's common source), if the core has one: its noise S_t from its
      own .noise table at its vgs(t), vds(t); its current splits between the pair as gm1 : gm2 (gm from
      the pair's table of drain current), and the differential part (gm1 - gm2) / (2 (gm1 + gm2)) is
      weighted by h_d^2 (the switching pair's mixing of the tail noise near 2 f0).
-   - the header's noise on ct is counted by the header's own bench, not here.
-   L(1 MHz) = 10 log10( sum over sources of mean_phi[h^2 S] / (2 (2 pi 1 MHz)^2) )  (Hajimiri & Lee),
-   the 1/f^2 region: flicker upconversion is not counted.  FOM = L - 20 log10(f0/1 MHz) + 10 log10(P/1 mW).
-6. F_CM against vtune: the peak of |Z_cm| (equal AC currents into la and lb) at CM codes 0, 16, 31 and
+   L_white(1 MHz) = 10 log10( sum over sources of mean_phi[h^2 S] / (2 (2 pi 1 MHz)^2) )  (Hajimiri & Lee).
+6. Flicker (architecture, "Noise, spur and power budgets"): each slow source k is stepped by FL_DV in a run
+   of its own (pass 3: every code at its vtune, 3 ns to settle, f read over 2 ns by a line through the
+   crossings) against one shared unstepped run of the same schedule, so that the numerical error
+   cancels: K_k = df0/dv_k per code, f0 held.  Sources: one pair device's gate (a source in series with
+   it; the other device counts the same by symmetry), vg (both gates), vt (the tail's gate) and vddo (a
+   source between the header's output and the tap).  Their spectra over 1 kHz-100 MHz: a device's
+   input-referred gate noise from .noise at its mean bias over the cycle, less its white floor (the
+   white part is in step 5); vg's and vt's noise from .noise on vco_gbias alone (fed from the benches'
+   ideal 20 uA line; vt's part of vg's noise, through the replica, is counted as independent); vddo's
+   from the header's noise deck (VDDO_NOISE, the model bench's header part).  Then
+       L(f) = L_white(1 MHz) (1 MHz / f)^2 + sum_k K_k^2 S_k(f) / (2 f^2)
+   (the pair twice, the tail's own flicker and vt's noise both through K_vt), on F_L; L(100 kHz), L(1 MHz)
+   and the 1/f^3 corner (where L's slope passes -25 dB a decade) per code; L100k_core, the same without
+   vg's and vt's bias-network noise, shows the core's own upconversion.  FOM = L - 20 log10(f0/f_off)
+   + 10 log10(P/1 mW) at 1 MHz and at 100 kHz.
+7. F_CM against vtune: the peak of |Z_cm| (equal AC currents into la and lb) at CM codes 0, 16, 31 and
    vtune 0.3/0.6/0.9 V, at the DC point with the pair in place.
-best_code is the code of the lowest L(1 MHz); peak_code that of the largest A_H2; cal_gain_db the worst
-code's L less the best's.  A run that fails, a dead code or a record short of its stop time raises.
+best_code and best_code_100k are the codes of the lowest L(1 MHz) and L(100 kHz) with flicker; peak_code
+that of the largest A_H2, and peak_to_best_codes their distance; cal_gain_db the worst code's L(1 MHz)
+less the best's.  A run that fails, a dead code or a record short of its stop time raises.
 """
 import json
 import math
@@ -151,8 +167,10 @@ def node_of(core_node, core_ports):
 
 
 # ---------------------------------------------------------------------------------------- decks
-def deck_tran(header, netlist, sched, tstop, saves, kicks=(), title="f2 sweep"):
-    """sched: list of (t_switch, code, vtune); kicks: list of kick start times."""
+def deck_tran(header, netlist, sched, tstop, saves, kicks=(), title="f2 sweep", level=None, params="",
+              kick_mode="dm"):
+    """sched: list of (t_switch, code, vtune); kicks: list of kick start times; kick_mode "dm" (+q into la,
+    -q into lb) or "cm" (+q into both); params: extra .param lines (the flicker steps)."""
     sig = {f"cm{i}": [(0.0, (16 >> i) & 1)] for i in range(5)}
     for i in range(5):
         sig[f"dm{i}"] = [(0.0, 0)]
@@ -169,11 +187,15 @@ def deck_tran(header, netlist, sched, tstop, saves, kicks=(), title="f2 sweep"):
         for tk in kicks:
             pts.append("%.5e 0 %.5e %g %.5e %g %.5e 0" % (tk, tk + 1e-12, amp, tk + KICK_W - 1e-12, amp,
                                                           tk + KICK_W))
-        kick = f"ikq lb la pwl({' '.join(pts)})"
+        if kick_mode == "cm":
+            kick = f"ikqa 0 la pwl({' '.join(pts)})\nikqb 0 lb pwl({' '.join(pts)})"
+        else:
+            kick = f"ikq lb la pwl({' '.join(pts)})"
     return f"""* {title}
 .include {header}
 .include {netlist}
-.include {LEVEL}
+.include {level or LEVEL}
+{params}
 vdd vdd 0 {{vdd}}
 vtune vtune 0 pwl({pwl(vt, edge=50e-12)})
 {src}
@@ -190,10 +212,10 @@ wrdata {{WD}}/{{NAME}}.txt {' '.join(saves)}
 """
 
 
-def run_tran(header, netlist, wd, name, sched, tstop, saves, dm, kicks=()):
+def run_tran(header, netlist, wd, name, sched, tstop, saves, dm, kicks=(), level=None, params="", kick_mode="dm"):
     dmsrc = "\n".join(f"vudm{i} udm{i} 0 {(dm >> i) & 1}" for i in range(5))
     tstop = float(f"{tstop:.5e}")       # the stop time as the deck states it
-    text = deck_tran(header, netlist, sched, tstop, saves, kicks, name)
+    text = deck_tran(header, netlist, sched, tstop, saves, kicks, name, level, params, kick_mode)
     text = text.replace("{DM}", dmsrc).replace("{WD}", str(wd)).replace("{NAME}", name)
     spice.run(text, wd, name)
     d = np.loadtxt(pathlib.Path(wd) / f"{name}.txt")
@@ -231,6 +253,18 @@ def freq(tc, sg, t0, t1):
     if len(r) < 4:
         raise spice.SimError(f"no oscillation in {t0*1e9:.2f}..{t1*1e9:.2f} ns")
     return (len(r) - 1) / (r[-1] - r[0])
+
+
+def freq_lsq(tc, sg, t0, t1):
+    """f from a least-squares line through the rising and through the falling crossings in [t0, t1] (the
+    two slopes averaged): less sensitive to one crossing's interpolation error than the end points."""
+    per = []
+    for s in (1, -1):
+        r = tc[(tc >= t0) & (tc <= t1) & (sg == s)]
+        if len(r) < 4:
+            raise spice.SimError(f"no oscillation in {t0*1e9:.2f}..{t1*1e9:.2f} ns")
+        per.append(np.polyfit(np.arange(len(r)), r, 1)[0])
+    return 2.0 / (per[0] + per[1])
 
 
 # ---------------------------------------------------------------------------------------- noise
@@ -383,6 +417,188 @@ iacb 0 lb dc 0 ac 1
     return out
 
 
+# ---------------------------------------------------------------------------------------- flicker
+# The slow sources (architecture, "Noise, spur and power budgets"), each stepped by FL_DV in one run
+# against the shared unstepped run of the same schedule, every code at its vtune (f0 held), so that the
+# runs' numerical error cancels in K = (f_stepped - f_ref) / FL_DV:
+#   g1   one pair device's gate (a source in series with it); the other device counts the same by symmetry
+#   vg   both gates together, as the gate bias moves them (the gate resistors carry no DC current)
+#   vt   the tail's gate, which is the vt node (only the tail's gate hangs on vt in the core)
+#   vdd  vddo: a source between the header's output and the coil's tap and the core
+FL_DV = 10e-3            # V: at tt (codes 0, 8, 16, 24, 31, by hand) 5 and 10 mV give K within 1-3 %, with f
+#                          from a line through the crossings; 20 mV reads the gates' K 3-5 % low and vt's 4-9 %
+#                          high (the second-order term), and end-point frequencies scatter K by 10-40 % at 10 mV
+T3_SETTLE, T3_READ = 3e-9, 2e-9          # pass 3 per code: the pass-2 reference's settling and read window
+F_L = np.geomspace(1e3, 1e8, 101)        # offsets of L(f), 20 a decade
+F_WHITE = 1e9            # a device's input-referred noise here is its white floor (its flicker corner is
+#                          at 4-30 MHz: the flicker part is the excess over this floor)
+FL_FREQ = "dec 10 1k 1g"
+
+
+def flicker_sources(pair):
+    return ["g1", "vg"] + (["vt"] if "XMT" in pair else []) + ["vdd"]
+
+
+def flicker_netlist(ntext, pair):
+    """The cells' netlist with step sources (zero unless a run sets its .param) in series with the pair's
+    gates and the tail's gate."""
+    m = re.search(r"^\.subckt\s+vco_core\b.*?^\.ends", ntext, re.M | re.S | re.I)
+    body = m.group(0)
+    feed = {"XM1": ("fl_g1n", "{fl_g1+fl_vg}"), "XM2": ("fl_g2n", "{fl_vg}"), "XMT": ("fl_vtn", "{fl_vt}")}
+    out = []
+    for line in body.splitlines():
+        f = line.split()
+        if f and f[0].upper() in feed and f[0].upper() in pair:
+            node, val = feed[f[0].upper()]
+            gate = f[2]
+            f[2] = node
+            out.append(" ".join(f))
+            out.append(f"vfl_{f[0][1:].lower()} {node} {gate} dc {val}")
+        else:
+            out.append(line)
+    return ntext[:m.start()] + "\n".join(out) + ntext[m.end():]
+
+
+def flicker_level(lv_text):
+    """The vco level with a step source between the header's output and the tap (vddo)."""
+    m = re.search(r"^(XHDR(?:\s+\S+){3}\s+)(\S+)(.*)$", lv_text, re.M | re.I)
+    if not m:
+        raise spice.SimError("vco level: the header's line XHDR not found")
+    ct = m.group(2)
+    return lv_text[:m.start()] + f"{m.group(1)}fl_cth{m.group(3)}\nvfl_dd {ct} fl_cth dc {{fl_dd}}" \
+        + lv_text[m.end():]
+
+
+def fl_params(src=None):
+    vals = {k: 0.0 for k in ("g1", "vg", "vt", "dd")}
+    if src is not None:
+        vals["dd" if src == "vdd" else src] = FL_DV
+    return ".param " + " ".join(f"fl_{k}={v:g}" for k, v in vals.items())
+
+
+def flicker_steps(wd, header, ntext, pair, codes, vtunes, dm):
+    """K (Hz/V) of each slow source at each code, f0 held: one stepped run a source against one
+    unstepped run, each code at its vtune for T3_SETTLE, then f read over T3_READ."""
+    wd = pathlib.Path(wd)
+    (wd / "cells_flicker.spice").write_text(flicker_netlist(ntext, pair))
+    (wd / "vco_flicker.spice").write_text(flicker_level(pathlib.Path(LEVEL).read_text()))
+    sched, reads, t = [], [], T_START
+    for c, v in zip(codes, vtunes):
+        sched.append((t, c, v))
+        reads.append((t + T3_SETTLE, t + T3_SETTLE + T3_READ))
+        t += T3_SETTLE + T3_READ
+    tstop = t + 0.1e-9
+    f = {}
+    for src in [None] + flicker_sources(pair):
+        ts = time.time()
+        name = f"f2_fl_{src or 'ref'}"
+        tt, cc = run_tran(header, wd / "cells_flicker.spice", wd, name, sched, tstop, ["v(la)", "v(lb)"], dm,
+                          level=wd / "vco_flicker.spice", params=fl_params(src))
+        tc, sg = crossings(tt, cc["v(la)"] - cc["v(lb)"])
+        f[src] = np.array([freq_lsq(tc, sg, a, b) for a, b in reads])
+        stamp(f"flicker step {src or 'reference'} ({tstop * 1e9:.0f} ns)", ts)
+    return {src: list((f[src] - f[None]) / FL_DV) for src in flicker_sources(pair)}, list(f[None])
+
+
+def input_noise(header, wd, params, biases, name):
+    """Input-referred gate noise (V^2/Hz) of one device at each (vgs, vds) of BIASES over FL_FREQ:
+    (f, [S_in per bias])."""
+    p = " ".join(f"{k}={v}" for k, v in params.items())
+    ctl = []
+    for k, (vgs, vds) in enumerate(biases):
+        ctl += [f"alter vg dc = {vgs:.5f}", f"alter vd dc = {max(vds, 0.01):.5f}", f"noise v(out) vg {FL_FREQ}",
+                f"setplot noise{2 * k + 1}", f"wrdata {wd}/fl_{name}_{k}.txt inoise_spectrum", "setplot const"]
+    deck = f"""* {name}: input-referred gate noise at the device's mean bias over the cycle
+.include {header}
+.include {wd}/cells_plain.spice
+vg g 0 0.5 ac 1
+vd d 0 0.5
+vm d dd 0
+xm dd g 0 0 sg13_lv_nmos {p}
+hm out 0 vm 1
+rl out 0 1meg
+.control
+{chr(10).join(ctl)}
+.endc
+.end
+"""
+    spice.run(deck, wd, f"f2_fl_noise_{name}")
+    out = []
+    for k in range(len(biases)):
+        d = np.loadtxt(pathlib.Path(wd) / f"fl_{name}_{k}.txt")
+        if d.ndim != 2 or d[-1, 0] < F_WHITE * (1 - 1e-6):
+            raise spice.SimError(f"input noise of the {name} at bias {k} incomplete")
+        out.append(d[:, 1] ** 2)
+    return d[:, 0], out
+
+
+def bias_noise(header, wd):
+    """Noise voltage (V^2/Hz) on vg and vt from vco_gbias alone, fed from the benches' ideal 20 uA line
+    through its diode as in the decks (the line's own noise is not counted): (f, {vg: S, vt: S})."""
+    deck = f"""* gate and tail bias noise: vco_gbias alone
+.include {header}
+.include {wd}/cells_plain.spice
+vdd vdd 0 {{vdd}} ac 1
+iref vdd ib 20u
+xdib ib ib 0 0 sg13_lv_nmos w=4u l=1u
+xgb ib vdd vg vt 0 vco_gbias
+.control
+noise v(vg) vdd dec 20 1k 100meg
+setplot noise1
+wrdata {wd}/fl_bias_vg.txt onoise_spectrum
+noise v(vt) vdd dec 20 1k 100meg
+setplot noise3
+wrdata {wd}/fl_bias_vt.txt onoise_spectrum
+.endc
+.end
+"""
+    spice.run(deck, wd, "f2_fl_bias")
+    out = {}
+    for n in ("vg", "vt"):
+        d = np.loadtxt(pathlib.Path(wd) / f"fl_bias_{n}.txt")
+        if d.ndim != 2 or d[-1, 0] < 1e8 * (1 - 1e-6):
+            raise spice.SimError(f"noise on {n} does not reach 100 MHz")
+        out[n] = d[:, 1] ** 2
+    return d[:, 0], out
+
+
+def loglog(f, fx, sx):
+    """S at offsets f, log-log interpolated in a spectrum (fx, sx) that spans them."""
+    f = np.asarray(f, dtype=float)
+    if f.min() < fx[0] * (1 - 1e-6) or f.max() > fx[-1] * (1 + 1e-6):
+        raise spice.SimError(f"spectrum {fx[0]:.3g}-{fx[-1]:.3g} Hz does not span {f.min():.3g}-{f.max():.3g} Hz")
+    return np.exp(np.interp(np.log(f), np.log(fx), np.log(np.maximum(sx, 1e-60))))
+
+
+def pn_with_flicker(f, l_white_1m, terms):
+    """L(f) (dBc/Hz): the white part, 1/f^2 from its 1 MHz figure, plus each slow source's frequency noise,
+    K^2 S_v(f) Hz^2/Hz, as phase noise S_f / (2 f^2). terms: list of (K (Hz/V), S_v(f) (V^2/Hz) on F)."""
+    f = np.asarray(f, dtype=float)
+    l = 10 ** (l_white_1m / 10) * (1e6 / f) ** 2
+    for k, s in terms:
+        l = l + k ** 2 * np.asarray(s) / (2 * f ** 2)
+    return 10 * np.log10(l)
+
+
+def corner_1f3(f, l_dbc):
+    """The 1/f^3 corner: where L(f)'s local slope passes -25 dB a decade (a/f^2 + b/f^3 has it at f = b/a),
+    the highest such offset; below the table's first offset it is extended by the first decade's mix
+    (returned as an estimate, flagged False)."""
+    lf = np.log10(f)
+    slope = np.gradient(np.asarray(l_dbc), lf)
+    steep = np.nonzero(slope <= -25.0)[0]
+    if steep.size and steep[-1] < len(f) - 1:
+        k = steep[-1]
+        x = lf[k] + (-25.0 - slope[k]) * (lf[k + 1] - lf[k]) / (slope[k + 1] - slope[k])
+        return float(10 ** x), True
+    if steep.size:
+        return float(f[-1]), True
+    # shallower than -25 dB/dec everywhere: split L at the first two offsets' geometric mean into a/f^2 + b/f^3
+    # by their secant slope s (2 .. 2.5 decades of L a decade): (b/f)/a = (s - 2)/(3 - s)
+    s0 = (l_dbc[1] - l_dbc[0]) / (lf[1] - lf[0]) / -10.0
+    return float(np.sqrt(f[0] * f[1]) * max((s0 - 2.0) / (3.0 - s0), 1e-6)), False
+
+
 # ---------------------------------------------------------------------------------------- ISF
 def isf(tc_k, tc_r, kicks, f0):
     """Phase shift per kick: h_k = dphi_k / q at the kick's phase (0 = rising zero crossing of vd)."""
@@ -427,7 +643,9 @@ def stamp(what, t0):
     return time.time()
 
 
-def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32)):
+def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32), vddo_noise=None):
+    """VDDO_NOISE: (f, S) the header's noise on ct (V^2/Hz) over 1 kHz-100 MHz; None leaves vddo's term
+    out of L(f) (its K is still read and printed)."""
     wd = pathlib.Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     codes = list(codes)
@@ -482,11 +700,17 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32)):
     ts = stamp(f"pass 2 kicked ({tstop2 * 1e9:.0f} ns)", ts)
     tR, cR = run_tran(header, netlist, wd, "f2_pass2_ref", sched, tstop2, save_expr, dm_code)
     ts = stamp(f"pass 2 reference ({tstop2 * 1e9:.0f} ns)", ts)
+    tC, cC = run_tran(header, netlist, wd, "f2_pass2_cmkick", sched, tstop2, ["v(la)", "v(lb)"], dm_code, allk,
+                      kick_mode="cm")
+    ts = stamp(f"pass 2 CM kicks ({tstop2 * 1e9:.0f} ns)", ts)
+    k_fl, f_fl_ref = flicker_steps(wd, header, ntext, pair, codes, vtunes, dm_code)
+    ts = time.time()
     t_sim = time.time() - t_begin
 
     vdR = cR["v(la)"] - cR["v(lb)"]
     tcR, sgR = crossings(tR, vdR)
     tcK, _ = crossings(tK, cK["v(la)"] - cK["v(lb)"])
+    tcC, _ = crossings(tC, cC["v(la)"] - cC["v(lb)"])
     cm = (cR["v(la)"] + cR["v(lb)"]) / 2
     gcm = (cR[f"v({n['g1']})"] + cR[f"v({n['g2']})"]) / 2
     f0s, a_h2, g_h2, pw, amp, hfun = [], [], [], [], [], []
@@ -509,13 +733,15 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32)):
         tail_tab = noise_table(header, wd, prm_t, "tail")
     g_tank = tank_admittance(header, wd, ntext, codes, vtunes, f0s, dm_code)
     ts = stamp("noise tables and tank admittance", ts)
-    pn, parts = [], []
+    pn, parts, bias_pair, bias_tail = [], [], [], []
     kT = K_B * (273.15 + spice_temp(header))
     for c, (a, b), ks, fc, gt in zip(codes, reads, kicks, f0s, g_tank):
         ph_t, h = isf(tcK, tcR, ks, fc)
         rise = tcR[(sgR > 0) & (tcR < ks[0])][-1]
         phi = (2 * np.pi * fc * (ph_t - rise)) % (2 * np.pi)
         hf = fourier_fit(phi, h)
+        ph_c, h_c = isf(tcC, tcR, ks, fc)
+        hcf = fourier_fit((2 * np.pi * fc * (ph_c - rise)) % (2 * np.pi), h_c)
         # one cycle of the pair's bias in the read window (same phase reference)
         t_r = tcR[(sgR > 0) & (tcR < b)][-2]
         p = np.linspace(0, 2 * np.pi, 256, endpoint=False)
@@ -526,7 +752,14 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32)):
         s_m1 = interp2(vgs_t, vds_t, tab, v_at(n["g1"]) - v_at(n["s1"]), v_at(n["d1"]) - v_at(n["s1"]))
         s_m2 = interp2(vgs_t, vds_t, tab, v_at(n["g2"]) - v_at(n["s2"]), v_at(n["d2"]) - v_at(n["s2"]))
         h_d = hf(p)                      # differential ISF: +q into la, -q out of lb
-        n_pair = np.mean((h_d / 2) ** 2 * (s_m1 + s_m2))
+        h_cm = hcf(p)                    # common-mode ISF: +q into la and into lb
+        # a drain's noise current is half differential, half common: q into la alone is (h_d + h_cm) q / 2,
+        # into lb alone (h_cm - h_d) q / 2
+        n_pair = np.mean(((h_d + h_cm) / 2) ** 2 * s_m1 + ((h_cm - h_d) / 2) ** 2 * s_m2)
+        n_pair_dm = np.mean((h_d / 2) ** 2 * (s_m1 + s_m2))
+        bias_pair.append((float(np.mean(v_at(n["g1"]) - v_at(n["s1"]))), float(np.mean(v_at(n["d1"]) - v_at(n["s1"])))))
+        if "XMT" in pair:
+            bias_tail.append((float(np.mean(v_at(n["gt"]) - v_at(n["st"]))), float(np.mean(v_at(n["dt"]) - v_at(n["st"])))))
         n_tank = np.mean(h_d ** 2) * 4 * kT * gt
         n_tail = 0.0
         if "XMT" in pair:
@@ -542,23 +775,90 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32)):
         dw = 2 * np.pi * DF_PN
         pn.append(10 * np.log10((n_pair_all + n_tank) / (2 * dw ** 2)))
         parts.append(dict(pair_share=n_pair / (n_pair_all + n_tank), tail_share=n_tail / (n_pair_all + n_tank),
-                          g_tank_ms=gt * 1e3,
+                          g_tank_ms=gt * 1e3, cm_half_db=float(10 * np.log10((n_pair_all + n_tank) /
+                                                                              (n_pair_dm + n_tail + n_tank))),
+                          hcm_rms=float(np.sqrt(np.mean(h_cm ** 2))),
                           h_rms=float(np.sqrt(np.mean(h_d ** 2))), h_dc=float(h_d.mean())))
         hfun.append((phi, h))
-    pn = np.array(pn)
+    pn_white = np.array(pn)
+
+    # flicker: each slow source's spectrum on its node, through its K (the sources as flicker_steps reads them)
+    fd, s_pair = input_noise(header, wd, prm, bias_pair, "pair")
+    k_w = int(np.argmin(abs(fd - F_WHITE)))
+
+    def excess(s):                       # a device's flicker: its input-referred noise over its white floor
+        return loglog(F_L, fd, np.maximum(s - s[k_w], 1e-60))
+    s_tail = input_noise(header, wd, prm_t, bias_tail, "tail")[1] if "XMT" in pair else None
+    fb, s_bias = bias_noise(header, wd)
+    s_vg, s_vt = loglog(F_L, fb, s_bias["vg"]), loglog(F_L, fb, s_bias["vt"])
+    s_dd = loglog(F_L, *vddo_noise) if vddo_noise is not None else None
+    ts = stamp("flicker noise", ts)
+    l_tab, l100k, l1m, corner, corner_in, by_src, l100k_core = [], [], [], [], [], [], []
+    for i in range(len(codes)):
+        terms = {"pair": (k_fl["g1"][i], 2 * excess(s_pair[i])),     # two devices, one K by symmetry
+                 "vg": (k_fl["vg"][i], s_vg)}
+        if "XMT" in pair:
+            terms["tail"] = (k_fl["vt"][i], excess(s_tail[i]))
+            terms["vt"] = (k_fl["vt"][i], s_vt)
+        if s_dd is not None:
+            terms["vddo"] = (k_fl["vdd"][i], s_dd)
+        l = pn_with_flicker(F_L, pn_white[i], list(terms.values()))
+        l_core = pn_with_flicker(F_L, pn_white[i], [v for k, v in terms.items() if k not in ("vg", "vt")])
+        l100k_core.append(float(np.interp(5.0, np.log10(F_L), l_core)))
+        l_tab.append(l)
+        l100k.append(float(np.interp(5.0, np.log10(F_L), l)))
+        l1m.append(float(np.interp(6.0, np.log10(F_L), l)))
+        fc_, inside = corner_1f3(F_L, l)
+        corner.append(fc_)
+        corner_in.append(inside)
+        by_src.append({k: [float(10 * np.log10(kk ** 2 * np.interp(x, np.log10(F_L), ss) / (2 * 10 ** (2 * x))))
+                           for x in (5.0, 6.0)] for k, (kk, ss) in terms.items()})
+    pn = np.array(l1m)
+    p100 = np.array(l100k)
     fom = [L - 20 * np.log10(f / DF_PN) + 10 * np.log10(P) for L, f, P in zip(pn, f0s, pw)]
+    fom100 = [L - 20 * np.log10(f / 1e5) + 10 * np.log10(P) for L, f, P in zip(p100, f0s, pw)]
     best = codes[int(np.argmin(pn))]
+    best100 = codes[int(np.argmin(p100))]
     peak = codes[int(np.argmax(a_h2))]
     fcm = f_cm(header, wd, dm_code)
     ts = stamp("F_CM", ts)
     a = np.array(a_h2)
     edge = max(a[0], a[-1])
     return dict(codes=codes, vtune=vtunes, f0_hz=f0s, a_h2_mv=a_h2, gate_cm_mv=g_h2, pn1m_dbc=list(pn),
-                power_mw=pw, fom_db=fom, best_code=best, peak_code=peak,
+                pn100k_dbc=list(p100), pn1m_white_dbc=list(pn_white), pn100k_core_dbc=l100k_core,
+                best_code_100k_core=codes[int(np.argmin(l100k_core))], corner_hz=corner, corner_in_table=corner_in,
+                k_hz_v=k_fl, f_fl_ref_hz=f_fl_ref, pn_by_source_dbc=by_src, f_l_hz=list(F_L),
+                l_dbc=[list(map(float, x)) for x in l_tab], vddo_counted=s_dd is not None,
+                bias_pair_v=bias_pair, bias_tail_v=bias_tail,
+                power_mw=pw, fom_db=fom, fom100k_db=fom100, best_code=best, best_code_100k=best100, peak_code=peak,
+                peak_to_best_codes=abs(peak - best), peak_to_best_100k_codes=abs(peak - best100),
                 a_h2_peak_over_edge=float(a.max() / edge), cal_gain_db=float(pn.max() - pn.min()),
                 pn_best_dbc=float(pn.min()), pn_worst_dbc=float(pn.max()),
                 f0_error_hz=float(max(f0s) - min(f0s)), kvco_hz_v=kvco, f_pass1_hz=list(f1),
                 vd_amp_v=amp, parts=parts, isf=hfun, f_cm_hz=fcm, sim_s=t_sim, total_s=time.time() - t_begin)
+
+
+def table(r):
+    """The sweep per code, as text lines: f0 held, A_H2, L with flicker at 100 kHz and 1 MHz, the white part,
+    the 1/f^3 corner (kHz; '<' where it lies below the table and is extended), K of each slow source."""
+    srcs = list(r["k_hz_v"])
+    head = (f"{'code':>4} {'vtune':>7} {'f0_GHz':>8} {'A_H2_mV':>7} {'gCM_mV':>6} {'L100k':>7} {'L1M':>7} "
+            f"{'L1M_wh':>7} {'L100k_core':>10} {'corner_kHz':>10} " + " ".join(f"{'K_' + s:>7}" for s in srcs) + f" {'P_mW':>6} "
+            f"{'FOM1M':>7} {'FOM100k':>7}")
+    out = [head + "   (K in MHz/V; L100k_core leaves out vg's and vt's bias-network noise)"]
+    for i, c in enumerate(r["codes"]):
+        cn = ("" if r["corner_in_table"][i] else "<") + f"{r['corner_hz'][i] / 1e3:.1f}"
+        out.append(f"{c:4d} {r['vtune'][i]:7.4f} {r['f0_hz'][i] / 1e9:8.5f} {r['a_h2_mv'][i]:7.2f} "
+                   f"{r['gate_cm_mv'][i]:6.2f} {r['pn100k_dbc'][i]:7.2f} {r['pn1m_dbc'][i]:7.2f} "
+                   f"{r['pn1m_white_dbc'][i]:7.2f} {r['pn100k_core_dbc'][i]:10.2f} {cn:>10} "
+                   + " ".join(f"{r['k_hz_v'][s][i] / 1e6:7.1f}" for s in srcs)
+                   + f" {r['power_mw'][i]:6.2f} {r['fom_db'][i]:7.2f} {r['fom100k_db'][i]:7.2f}")
+    out.append(f"A_H2 peak at code {r['peak_code']}; lowest L(1 MHz) at code {r['best_code']} "
+               f"({r['peak_to_best_codes']} codes apart); lowest L(100 kHz) at code {r['best_code_100k']} "
+               f"({r['peak_to_best_100k_codes']} codes apart); lowest L100k_core at code {r['best_code_100k_core']}"
+               + ("" if r["vddo_counted"] else
+                                                                 "; vddo's noise not counted (no header spectrum)"))
+    return out
 
 
 def spice_temp(header):
@@ -566,20 +866,34 @@ def spice_temp(header):
     return float(m.group(1)) if m else spice.corner()["temp"]
 
 
-def plot(results, path):
+def plot(results, path, title="F2 sweep, f0 held by vtune"):
+    """A_H2, L(100 kHz) and L(1 MHz) with flicker against the CM code, one line per entry of RESULTS
+    ({name: the sweep's dict, optionally with kept_code}); the A_H2 peak (triangle), the lowest L (star)
+    and the kept code (circle) marked."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.5, 5.5), dpi=100, sharex=True)
+    fig, axs = plt.subplots(3, 1, figsize=(5.5, 6.6), dpi=100, sharex=True)
     for name, r in results.items():
-        a1.plot(r["codes"], r["a_h2_mv"], "o-", ms=3, lw=1, label=name)
-        a2.plot(r["codes"], r["pn1m_dbc"], "o-", ms=3, lw=1, label=name)
-        a2.plot([r["best_code"]], [min(r["pn1m_dbc"])], "k*", ms=8)
-    a1.set_ylabel("A_H2 (mV)")
-    a2.set_ylabel("L(1 MHz) (dBc/Hz)")
-    a2.set_xlabel("CM code (f0 held by vtune)")
-    a1.set_title("F2 sweep: CM 2nd harmonic and phase noise, DM 16")
-    for ax in (a1, a2):
+        c = np.asarray(r["codes"])
+        for ax, key, best in ((axs[0], "a_h2_mv", None), (axs[1], "pn100k_dbc", "best_code_100k"),
+                              (axs[2], "pn1m_dbc", "best_code")):
+            y = np.asarray(r[key])
+            line, = ax.plot(c, y, "o-", ms=3, lw=1, label=name)
+            k = list(c).index(r["peak_code"])
+            ax.plot([c[k]], [y[k]], "v", color=line.get_color(), ms=7)
+            if best:
+                k = list(c).index(r[best])
+                ax.plot([c[k]], [y[k]], "*", color="k", ms=9)
+            if r.get("kept_code") is not None:
+                k = list(c).index(r["kept_code"])
+                ax.plot([c[k]], [y[k]], "o", mfc="none", mec="k", ms=9)
+    axs[0].set_ylabel("A_H2 (mV)")
+    axs[1].set_ylabel("L(100 kHz) (dBc/Hz)")
+    axs[2].set_ylabel("L(1 MHz) (dBc/Hz)")
+    axs[2].set_xlabel("CM code")
+    axs[0].set_title(title + ": peak v, lowest L *, kept o", fontsize=9)
+    for ax in axs:
         ax.grid(True, lw=0.3)
         ax.legend(fontsize=7)
     fig.tight_layout()
@@ -593,6 +907,7 @@ def main(argv=None):
     ap.add_argument("--dm", type=int, default=16)
     ap.add_argument("--codes", default="0-31", help="e.g. 0-31 or 0,8,16")
     ap.add_argument("--plot", default=None, help="PNG of A_H2 and PN against the code")
+    ap.add_argument("--no-header", action="store_true", help="leave vddo's noise out of L(f) (no header runs)")
     a = ap.parse_args(argv)
     if "-" in a.codes:
         lo, hi = map(int, a.codes.split("-"))
@@ -601,7 +916,14 @@ def main(argv=None):
         codes = [int(x) for x in a.codes.split(",")]
     wd = spice.workdir(f"build/core/f2_{spice.corner()['name']}")
     try:
-        r = cm_sweep(wd, spice.header(wd), spice.netlist(wd, leaves()), a.dm, codes)
+        h, nl = spice.header(wd), spice.netlist(wd, leaves())
+        vn = None
+        if not a.no_header:
+            import model_run
+            w = pathlib.Path(wd) / "header"
+            w.mkdir(exist_ok=True)
+            vn = tuple(np.asarray(x) for x in model_run.header_pn(w, h, nl)["spectrum"])
+        r = cm_sweep(wd, h, nl, a.dm, codes, vddo_noise=vn)
     except spice.SimError as e:
         (pathlib.Path(wd) / "f2_error.txt").write_text(str(e) + "\n")
         print(f"f2sweep: {e}", file=sys.stderr)
@@ -609,19 +931,15 @@ def main(argv=None):
     keep = dict(r, isf=[[list(map(float, p)), list(map(float, h))] for p, h in r["isf"]],
                 f_cm_hz={f"{c} {v}": f for (c, v), f in r["f_cm_hz"].items()})
     (pathlib.Path(wd) / "f2_result.json").write_text(json.dumps(keep, default=float, indent=0) + "\n")
-    print(f"{'code':>4} {'vtune':>7} {'f0_GHz':>9} {'A_H2_mV':>8} {'gateCM_mV':>9} {'PN1M':>8} {'P_mW':>6} "
-          f"{'FOM':>7} {'vd_V':>6} {'pair%':>5} {'tail%':>5} {'Gtank_mS':>8}")
-    for i, c in enumerate(r["codes"]):
-        print(f"{c:4d} {r['vtune'][i]:7.4f} {r['f0_hz'][i]/1e9:9.5f} {r['a_h2_mv'][i]:8.2f} "
-              f"{r['gate_cm_mv'][i]:9.2f} {r['pn1m_dbc'][i]:8.2f} {r['power_mw'][i]:6.2f} {r['fom_db'][i]:7.2f} "
-              f"{r['vd_amp_v'][i]:6.3f} {100*r['parts'][i]['pair_share']:5.1f} {100*r['parts'][i]['tail_share']:5.1f} {r['parts'][i]['g_tank_ms']:8.3f}")
+    for line in table(r):
+        print(line)
     for (c, v), f in sorted(r["f_cm_hz"].items()):
         print(f"# F_CM code {c} vtune {v}: {f/1e9:.4f} GHz")
-    for k in ("best_code", "peak_code", "a_h2_peak_over_edge", "cal_gain_db", "pn_best_dbc", "pn_worst_dbc",
-              "f0_error_hz", "kvco_hz_v", "sim_s", "total_s"):
+    for k in ("best_code", "best_code_100k", "peak_code", "peak_to_best_codes", "peak_to_best_100k_codes",
+              "a_h2_peak_over_edge", "cal_gain_db", "pn_best_dbc", "pn_worst_dbc", "f0_error_hz", "kvco_hz_v",
+              "sim_s", "total_s"):
         print(f"f2_{k} = {r[k]:.6g}")
     print(f"f2_fom_best_db = {r['fom_db'][r['codes'].index(r['best_code'])]:.6g}")
-    print(f"f2_best_to_peak_codes = {abs(r['best_code'] - r['peak_code'])}")
     if a.plot:
         plot({spice.corner()["name"]: r}, a.plot)
     return 0

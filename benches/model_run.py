@@ -10,43 +10,51 @@ its kicked and reference transients run one after the other):
  1. bands  : the oscillator (tuning bench's deck) at vmid = vdd/2, every band, CM 16: f(band) at vmid,
              the band step to the neighbours, the bands in use (within half a step of 4.00-4.15 GHz) and
              the band nearest 4.0625 GHz (DM_F2), where the F2 sweep runs.
- 2. f2     : benches/f2sweep.py cm_sweep at DM_F2, codes 0..31, f0 held by vtune: A_H2, L(1 MHz), power
-             and f0 per CM code.
- 3. kvco   : the bands in use at the tuning bench's seven vtune points (CM 16), and the temperature drift
+ 2. header : the header's L(1 MHz) through kvddo, as benches/header.py computes it (header_pn below:
+             its two vddo runs and its noise deck), and its noise spectrum on ct, which the F2 sweep
+             counts through each code's K_vddo.
+ 3. f2     : benches/f2sweep.py cm_sweep at DM_F2 (the band that band search picks for 4.0625 GHz),
+             codes 0..31, f0 held by vtune: A_H2, power, f0, and L(f) with flicker (white part from the
+             kicks, each slow source's K = df0/dv from its stepped run and its noise from .noise; vddo's
+             from part 2) per CM code: L(100 kHz), L(1 MHz), the 1/f^3 corner, K per source.
+ 4. kvco   : the bands in use at the tuning bench's seven vtune points (CM 16), and the temperature drift
              (tuning.drift_hz_per_k). The control window is the tuning bench's (architecture, "Loop"):
              vmid +- max over the bands in use of (half a band step + CM pull + drift) / Kvco(vmid); the
              CM pull is the F2 sweep's pass 1 (all 32 codes at vtune 0.6 V, band DM_F2) instead of the
              tuning bench's nine fully swept bands. Kvco set: every 0.1 V segment of a band in use that
              overlaps the window. This is lighter than run_tuning (no CM-code and stress points, no
              power-up, no feed pole, no F_CM scan), not another method.
- 4. pump   : benches/pump.py's runs that feed the model (pump_figures below: C3, Icp at the seven vctrl
+ 5. pump   : benches/pump.py's runs that feed the model (pump_figures below: C3, Icp at the seven vctrl
              points (Icp inside the window is the BW/PM set's pump gain), filter values, the
              charge-versus-timing curves at three vctrl); not its locked loop, whose reference spur is
              the pump bench's row.
- 5. pnoise : the pump's output current noise at 1 MHz (.noise, vctrl held at vmid) idle (bleed only),
+ 6. pnoise : the pump's output current noise at 1 MHz (.noise, vctrl held at vmid) idle (bleed only),
              UP on, DN on, both on; averaged over a locked reference cycle:
                  i_n^2 = S_idle + (S_one - S_idle) |t_lock| / T_ref + (S_both - S_idle) t_reset / T_ref
              (S_one: UP's state when t_lock > 0, the divider late, else DN's; t_reset: the pump bench's
              reset_ps). White at the 1 MHz density (flicker below 1 MHz is not counted).
- 6. header : the header's L(1 MHz) through kvddo, as benches/header.py computes it (header_pn below:
-             its two vddo runs and its noise deck).
  7. cal    : benches/calfe.py: the DAC's 64 levels; the gain the logic picks at CM 16 (auto_gain, on the
              sweep's A_H2 at code 16); vpd at N_VPD amplitudes evenly over the sweep's A_H2 range in one
              transient; vpd per code by linear interpolation in A_H2 (the front end's response is smooth
              and monotonic over a range of ~10 %; 32 holds of 55 ns would cost ~5x more); then
              rtl/cm_cal.sv in Icarus against that table: the kept code.
-             cal_loss_db = L(1 MHz)[kept] - min L(1 MHz); cal_gain_db = max L(1 MHz) - L(1 MHz)[kept].
+             cal_loss_db = L(1 MHz)[kept] - min L(1 MHz); cal_gain_db = max L(1 MHz) - L(1 MHz)[kept],
+             with flicker (cal_loss_100k_db the same at 100 kHz, printed).
  8. model  : benches/model_bench.py run_model on the figures above at the kept code: BW and PM over
              (Icp in the window) x (Kvco set) x ratios, jitter 10 kHz-40 MHz by source at the worst ratio
-             and pump curve, FOM with the header and feed, fractional spur.
+             and pump curve with the oscillator as its L(f) table at the kept code (header included), FOM
+             at 1 MHz and at 100 kHz with the varactor feed added, fractional spur.
 
 Not measured by any bench: the dividers' phase-noise floor. The jitter here is the specification's
 (simulated oscillator and pump noise, MASH included); the divider term is excluded (its floor passed as
 DIV_EXCLUDED_DBC, i.e. nothing) and the JSON says so.
 
-Printed: bw_min_mhz bw_max_mhz pm_min_deg jitter_ps fom_db cal_loss_db cal_gain_db frac_spur_dbc, and
-icp_ua kvco_min_mhz_v kvco_max_mhz_v pn1m_best_dbc kept_code best_code pn_hdr_1m_dbc run_s, and the
-parts' times t_<part>_s.
+Printed: bw_min_mhz bw_max_mhz pm_min_deg jitter_ps fom_db fom_100k_db cal_loss_db cal_gain_db
+frac_spur_dbc, and icp_ua kvco_min_mhz_v kvco_max_mhz_v pn1m_best_dbc kept_code best_code pn_hdr_1m_dbc,
+pn1m_kept_dbc pn100k_kept_dbc pn100k_best_dbc best_code_100k peak_code peak_to_best_codes
+peak_to_best_100k_codes cal_loss_100k_db corner_kept_khz k_<source>_kept_mhz_v dm_f2 run_s, and the
+parts' times t_<part>_s; the `model` mode of benches/vioquad.py prints the F2 sweep's table per code
+before them ('# f2' lines).
 
 By hand: VIOQUAD_CORNER=tt .venv/bin/python benches/model_run.py   (folder build/model/run_<corner>)
 """
@@ -229,7 +237,7 @@ def header_pn(wd, header, netlist):
     pn = 20 * math.log10(abs(kvddo) * vn / (math.sqrt(2) * 1e6))
     stamp("header: noise", ts)
     return dict(pn_hdr_1m_dbc=pn, vn_ct_nv_1m=vn * 1e9, kvddo_mhz_per_v=kvddo / 1e6, vct_v=v0, ict_ma=i0 * 1e3,
-                load_g_ms=g * 1e3, dvct_mv=dvct * 1e3)
+                load_g_ms=g * 1e3, dvct_mv=dvct * 1e3, spectrum=(list(d[:, 0]), list(d[:, 1] ** 2)))
 
 
 # ------------------------------------------------------------------ the bench
@@ -253,7 +261,9 @@ def run(wd, header, netlist):
 
     bands = part("bands", lambda w: bands_at_vmid(w, header, netlist, vmid))
     dm = bands["dm_f2"]
-    f2 = part("f2", lambda w: f2sweep.cm_sweep(w, header, netlist, dm, range(32)))
+    hf = part("header", lambda w: header_pn(w, header, netlist))
+    f2 = part("f2", lambda w: f2sweep.cm_sweep(w, header, netlist, dm, range(32),
+                                               vddo_noise=tuple(np.asarray(x) for x in hf["spectrum"])))
     codes = list(f2["codes"])
     pn = np.array(f2["pn1m_dbc"])
     f1 = np.array(f2["f_pass1_hz"])
@@ -281,8 +291,6 @@ def run(wd, header, netlist):
     if not i_n2 > 0:
         raise spice.SimError(f"pump noise average {i_n2:.3g} A^2/Hz is not positive")
 
-    hf = part("header", lambda w: header_pn(w, header, netlist))
-
     a_h2 = np.array(f2["a_h2_mv"]) * 1e-3
 
     def cal(w):
@@ -306,6 +314,7 @@ def run(wd, header, netlist):
     ik = codes.index(kept)
     cal_loss = float(pn[ik] - pn.min())
     cal_gain = float(pn.max() - pn[ik])
+    p100 = np.array(f2["pn100k_dbc"])
 
     params = dict(
         icp_ua=pr["icp_ua"], icp_ua_set=icp_set, pump_curves=curves,
@@ -315,6 +324,7 @@ def run(wd, header, netlist):
         if dm in kvw["kvco_mid_hz_v"] else float(np.median(kvw["kvco_hz_v"])) / 1e6,
         ratios=list(model_bench.SPEC_RATIOS), f_ref_hz=pump.F_REF, temp_c=float(c["temp"]),
         i_n_pa_rthz=math.sqrt(i_n2) * 1e12, pn1m_dbc=float(pn[ik]), pn_hdr_1m_dbc=hf["pn_hdr_1m_dbc"],
+        osc_pn=dict(f_hz=f2["f_l_hz"], l_dbc=f2["l_dbc"][ik]),
         div_floor_dbc=DIV_EXCLUDED_DBC, f0_hz=float(f2["f0_hz"][ik]), osc_power_mw=float(f2["power_mw"][ik]),
         cal_loss_db=cal_loss, cal_gain_db=cal_gain, t_q_ps=max(pr["t_lock_ps"], 0.0))
     t0 = time.time()
@@ -322,11 +332,17 @@ def run(wd, header, netlist):
     times["model"] = time.time() - t0
     times["all"] = time.time() - t_all
 
-    out = {k: res[k] for k in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps", "fom_db",
+    out = {k: res[k] for k in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps", "fom_db", "fom_100k_db",
                                "cal_loss_db", "cal_gain_db", "frac_spur_dbc")}
     out.update(icp_ua=pr["icp_ua"], kvco_min_mhz_v=min(kvw["kvco_hz_v"]) / 1e6,
                kvco_max_mhz_v=max(kvw["kvco_hz_v"]) / 1e6, pn1m_best_dbc=float(pn.min()), kept_code=kept,
-               best_code=int(f2["best_code"]), pn_hdr_1m_dbc=hf["pn_hdr_1m_dbc"], run_s=times["all"])
+               best_code=int(f2["best_code"]), pn_hdr_1m_dbc=hf["pn_hdr_1m_dbc"],
+               pn1m_kept_dbc=float(pn[ik]), pn100k_kept_dbc=float(p100[ik]), pn100k_best_dbc=float(p100.min()),
+               best_code_100k=int(f2["best_code_100k"]), peak_code=int(f2["peak_code"]),
+               peak_to_best_codes=int(f2["peak_to_best_codes"]), peak_to_best_100k_codes=int(f2["peak_to_best_100k_codes"]),
+               cal_loss_100k_db=float(p100[ik] - p100.min()), corner_kept_khz=float(f2["corner_hz"][ik]) / 1e3,
+               dm_f2=dm, run_s=times["all"])
+    out.update({f"k_{s}_kept_mhz_v": float(f2["k_hz_v"][s][ik]) / 1e6 for s in f2["k_hz_v"]})
     out.update({f"t_{k}_s": v for k, v in times.items() if k != "all"})
     detail = dict(
         corner=c, date_utc=time.strftime("%Y-%m-%d %H:%M", time.gmtime()), folder=str(wd), params=params,
@@ -335,8 +351,12 @@ def run(wd, header, netlist):
                    step_mhz={d: bands["step_hz"][d] / 1e6 for d in bands["use"]}),
         kvco=dict(window_v=[w_lo, w_hi], curves_ghz=kvw["curves_ghz"], pull_mhz=pull_hz / 1e6,
                   drift_mhz=kvw["drift_hz"] / 1e6, kvco_mid_mhz_v={d: k / 1e6 for d, k in kvw["kvco_mid_hz_v"].items()}),
-        f2={k: f2[k] for k in ("codes", "vtune", "f0_hz", "a_h2_mv", "pn1m_dbc", "power_mw", "fom_db",
-                               "best_code", "peak_code", "kvco_hz_v", "f0_error_hz", "sim_s", "total_s")},
+        f2={k: f2[k] for k in ("codes", "vtune", "f0_hz", "a_h2_mv", "gate_cm_mv", "pn1m_dbc", "pn100k_dbc",
+                               "pn1m_white_dbc", "pn100k_core_dbc", "best_code_100k_core", "corner_hz", "corner_in_table", "k_hz_v", "pn_by_source_dbc",
+                               "f_l_hz", "l_dbc", "vddo_counted", "bias_pair_v", "bias_tail_v", "power_mw", "fom_db",
+                               "fom100k_db", "best_code", "best_code_100k", "peak_code", "peak_to_best_codes",
+                               "peak_to_best_100k_codes", "kvco_hz_v", "f0_error_hz", "sim_s", "total_s")},
+        f2_parts=f2["parts"],
         pump={k: v for k, v in pr.items()}, pump_icp_window_ua=icp_set,
         pump_noise_a2_hz=sn, pump_i_n_pa_rthz=math.sqrt(i_n2) * 1e12,
         header=hf,

@@ -5,6 +5,8 @@
                                          phase error of the `loop` bench's run; prints the lock
                                          verdict and exits 1 unless the loop locked
     plots.py tuning RUN_DIR [--out PNG]  plots/tuning_<corner>.png: every band's tuning curve
+    plots.py f2 RUN_DIR [--out PNG]      plots/f2_sweep_<corner>.png: A_H2, L(100 kHz) and L(1 MHz) with
+                                         flicker against the CM code, from a `model` run's model.json
 
 `lock` reads loop.json (the bench's verdict, release and step times) and loop.txt (its record).
 It fails (exit 1) when either is missing or can't be read, or when the loop did not lock: that is
@@ -83,15 +85,26 @@ def tuning(run_dir, out):
     return 0
 
 
+def f2(run_dir, out):
+    """The model run's F2 sweep (model.json, detail f2), with the kept code of its calibration."""
+    import f2sweep
+    d = json.loads((run_dir / "model.json").read_text())
+    r = dict(d["detail"]["f2"], kept_code=d["figures"]["kept_code"])
+    c = d["detail"]["corner"]
+    f2sweep.plot({c["name"]: r}, out, title=f"F2 sweep, {c['name']}, DM {d['detail']['bands']['dm_f2']}")
+    print(f"wrote {out}")
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser()
-    ap.add_argument("kind", choices=["lock", "tuning"])
+    ap.add_argument("kind", choices=["lock", "tuning", "f2"])
     ap.add_argument("run_dir", type=pathlib.Path)
     ap.add_argument("--out", type=pathlib.Path, default=None)
     args = ap.parse_args(argv)
     out = args.out or ROOT / "plots" / f"{args.kind}_{args.run_dir.name}.png"
     try:
-        return {"lock": lock, "tuning": tuning}[args.kind](args.run_dir, out)
+        return {"lock": lock, "tuning": tuning, "f2": f2}[args.kind](args.run_dir, out)
     except (OSError, ValueError, KeyError) as e:      # missing or unreadable run: never a pass
         print(f"plots.py {args.kind}: cannot read the run in {args.run_dir}: {e}", file=sys.stderr)
         return 1

@@ -729,6 +729,9 @@ def mode_model(args, wd, header, netlist):
     """The `model` bench: benches/model_run.py measures every block at the corner and runs the model."""
     import model_run
     r = model_run.run(wd, header, netlist)
+    import f2sweep
+    for line in f2sweep.table(r["detail"]["f2"]):
+        print(f"# f2 {line}")
     for k, v in r.items():
         if k != "detail":
             print(f"{k} = {v:.6g}")

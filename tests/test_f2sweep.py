@@ -57,3 +57,52 @@ def test_isf_reads_known_kicks():
     fit = f2sweep.fourier_fit(p, h)
     q = np.linspace(0, 2 * np.pi, 50)
     assert np.allclose(fit(q), h_true(q), atol=5e9)
+
+
+def test_corner_of_a_known_profile():
+    """a/f^2 + b/f^3 has its 1/f^3 corner at f = b/a, inside the table and below it."""
+    f = f2sweep.F_L
+    for fc in (3e3, 47e3, 2.2e6):
+        l = 10 * np.log10(1e-12 / f ** 2 * (1 + fc / f))
+        c, inside = f2sweep.corner_1f3(f, l)
+        assert inside and c == pytest.approx(fc, rel=0.02)
+    c, inside = f2sweep.corner_1f3(f, 10 * np.log10(1e-12 / f ** 2 * (1 + 300.0 / f)))
+    assert not inside and c == pytest.approx(300.0, rel=0.05)
+
+
+def test_pn_with_flicker_adds_k_squared_s_over_2f2():
+    f = f2sweep.F_L
+    s = 1e-17 * 1e5 / f                      # (3.2 nV/rtHz at 100 kHz) flicker on a node
+    l = f2sweep.pn_with_flicker(f, -300.0, [(80e6, s)])
+    assert np.allclose(10 ** (l / 10), 80e6 ** 2 * s / (2 * f ** 2), rtol=1e-9)
+    l2 = f2sweep.pn_with_flicker(f, -120.0, [(80e6, s), (-40e6, 4 * s)])
+    want = 1e-12 * (1e6 / f) ** 2 + (80e6 ** 2 + 40e6 ** 2 * 4) * s / (2 * f ** 2)
+    assert np.allclose(10 ** (l2 / 10), want, rtol=1e-9)
+
+
+def test_step_sources_in_the_netlist():
+    core = """.subckt vco_core la lb ct vg vt vss
+XM1 la ga s vss sg13_lv_nmos w=320u l=0.13u ng=80
+XM2 lb gb s vss sg13_lv_nmos w=320u l=0.13u ng=80
+XMT s vt vss vss sg13_lv_nmos w=300u l=0.25u ng=60
+.ends vco_core
+"""
+    ports, pair = f2sweep.pair_info(core)
+    out = f2sweep.flicker_netlist(core, pair)
+    assert "XM1 la fl_g1n s vss" in out and "vfl_m1 fl_g1n ga dc {fl_g1+fl_vg}" in out
+    assert "XM2 lb fl_g2n s vss" in out and "vfl_m2 fl_g2n gb dc {fl_vg}" in out
+    assert "XMT s fl_vtn vss vss" in out and "vfl_mt fl_vtn vt dc {fl_vt}" in out
+    lv = f2sweep.flicker_level("XHDR vdd ib_hdr en ct rdy vss vco_header\n")
+    assert "XHDR vdd ib_hdr en fl_cth rdy vss vco_header" in lv and "vfl_dd ct fl_cth dc {fl_dd}" in lv
+    assert f2sweep.fl_params("vdd") == f".param fl_g1=0 fl_vg=0 fl_vt=0 fl_dd={f2sweep.FL_DV:g}"
+    with pytest.raises(spice.SimError):
+        f2sweep.flicker_level("* no header here\n")
+
+
+def test_freq_lsq_reads_a_known_frequency():
+    t = steps(20e-9, 5e-12, 4)
+    vd = 0.8 * np.sin(2 * np.pi * F0 * t + 0.4)
+    tc, sg = f2sweep.crossings(t, vd)
+    assert f2sweep.freq_lsq(tc, sg, 5e-9, 7e-9) == pytest.approx(F0, rel=2e-6)
+    with pytest.raises(spice.SimError):
+        f2sweep.freq_lsq(tc, sg, 5e-9, 5.5e-9)
