@@ -1,16 +1,18 @@
 # Vioquad
 
 Vioquad is clock IP for a network switch chip on IHP SG13G2 at 1.2 V ± 5 %, −40 to 125 °C: a
-4.00–4.15 GHz fractional-N charge-pump PLL from a 156.25 MHz reference, whose NMOS LC oscillator
-has a 5-bit common-mode bank meant to hold its common-mode resonance at 2·f0 by an automatic
-calibration, and whose quadrature divide-by-2 gives four phases at 2.000–2.075 GHz to each of the
-four lanes of a half-rate serial-link macro. This is release 0.2: every block repaired after the
-review of release 0.1, the logic in SystemVerilog with its cocotb bench (the calibration's gain
-pick included, run on the transistor front end's vpd tables), the sampled loop model, and benches
-for the pump, the divider, the header, start-up, stress and the model at every corner. The
-transistor loop is let go with a release preset (the divider's first period cut short or made long
-by the model's pick for the residue band search leaves) and locks at tt, ss_hot and ff_cold; at
-ff_cold without margin (signoff/pending, lock-ff-cold-tail).
+4.00–4.15 GHz fractional-N charge-pump PLL from a 156.25 MHz reference, whose quadrature
+divide-by-2 gives four phases at 2.000–2.075 GHz to each of the four lanes of a half-rate serial-link
+macro. Its oscillator is a tail-biased, current-limited NMOS LC core with AC-coupled gates, a 5-bit
+differential band bank, a differential-mode varactor and a 5-bit common-mode bank that an automatic
+calibration sets, meant to hold the common-mode resonance at 2·f0 (F2); the specification names a
+class-D/F2 core, which release 0.2 does not have yet. Release 0.2 holds every block on transistors,
+the logic in SystemVerilog (sequencer, band search, lock detector, calibration, registers, MASH)
+with its cocotb bench, the sampled loop model fitted at each corner, and benches at every corner for
+tuning, start-up, stress, the header, the pump, the divider, the model and the whole loop, which
+locks at tt, ss_hot and ff_cold (at ff_cold without margin). The release 0.2 close-out is under way:
+flicker counted in the F2 sweep, then the class-D core on a coupled coil, then a calibration that
+finds the lowest phase noise, with every noise source in the jitter as a spectrum.
 
 ```
  refclk 156.25 MHz                                          coil (pi model, Q 10-12, not drawn)

@@ -2,8 +2,9 @@
 
 The findings of the design review of the plan (the design-review page beside the specification),
 the cases of the second review of the plan, the review of release 0.1 (R-1..R-16) and of the revised
-plan (RP-1..RP-5), each with the test or run that now shows it, or plainly that it is not built yet
-and the release it belongs to. A finding counts as shown only
+plan (RP-1..RP-5), the review of release 0.2 (R3-1..R3-10) and of the plan revised for it
+(P3-1..P3-5), each with the test or run that now shows it, or plainly that it is not built yet and
+the release, or the part of the release 0.2 close-out, it belongs to. A finding counts as shown only
 by a run that exists in this repository and runs in CI.
 
 ## Design review of the plan
@@ -12,9 +13,9 @@ by a run that exists in this repository and runs in CI.
 |---|---|---|---|
 | DR-1 | bandwidth is the closed-loop −3 dB frequency; the filter and gain spread set 1.65–2.70 MHz, PM ≥ 53° | `model` bench, rows bandwidth_low, bandwidth_high, phase_margin (benches/model_run.py, model/loop.py) | shown: CI run of f6da96a, BW 1.74-2.32 MHz, PM >= 52.3 deg over bands, window and ratios at every corner |
 | DR-2 | Icp must be a V/R current on an rppd matched to R1, not a beta-multiplier current | `pfd` rows pump_icp_r1 (Icp*R1 within +-10 %) and `pump` bench; `model` bench's BW set over Icp in the window and Kvco over the window | shown: Icp*R1 1.152/1.091/1.213 V (signoff sim pfd, 2026-12-21); the Kvco window row kvco_window is missed (signoff/pending) |
-| DR-3 | a single-ended varactor hides the CM bank from the detector | `model` bench's calibration sweep (benches/f2sweep.py, vtune re-solved per CM code) and cm_cal run on it | shown: CI run of f6da96a, cal_accuracy 0.37 / 0.16 / 0.37 dB (the PN is flat over the codes, so this shows little of F2) |
+| DR-3 | a single-ended varactor hides the CM bank from the detector | `model` bench's calibration sweep (benches/f2sweep.py, vtune re-solved per CM code) and cm_cal run on it | shown: CI run of f6da96a, cal_accuracy 0.37 / 0.16 / 0.37 dB (the PN is flat over the codes, so this shows little of F2). R3-4 (review of release 0.2): cal_accuracy is met only because the white-only L(1 MHz) is flat, and the kept code follows the search's direction, not vpd |
 | DR-4 | CM bank pulls f0 beyond what the window absorbs | `tuning` bench, `cm_pull_frac` over codes 0–31, every band, every corner (row cm_pull) | shown: `tuning` in every `signoff run` |
-| DR-5 | CM range must cover the MIM corners and the target's spread | `model` bench: the kept and best codes of the sweep | built; F2 sweeps by hand put the A_H2 peak at 20/16/24 (tt/ss_hot/ff_cold), inside 1-30 |
+| DR-5 | CM range must cover the MIM corners and the target's spread | `model` bench: the kept and best codes of the sweep | built; F2 sweeps by hand put the A_H2 peak at 20/16/24 (tt/ss_hot/ff_cold), inside 1-30. R3-3 (review of release 0.2): in the bands in use the model bench keeps code 24 / 31 / 31 and the CM range misses 2 f0 there |
 | DR-6 | K_PD too large puts vpd above the supply | `model` bench (vpd per code, DAC levels, cal_error); `logic` test with a saturated front end | shown by the logic test (test_cal_saturated_front_end); vpd <= 0.65 V by hand at every corner (benches/calfe.py) |
 | DR-7 | pump mismatch folds MASH noise; bleed needed; model must run the MASH through the measured pump | `pump` bench (charge-versus-timing, row pump_curve), `model` bench (jitter, frac_spur through the measured curve) | built: the bleed is 15 % of the pump's own V/R reference (row pump_bleed, met at every corner and -40/125 C); the MASH runs bit-true through the curve in model/timedomain.py |
 | DR-8 | lock detector too coarse; a dead div stalled it | `logic` tests: 10 MHz offset, stopped div, slipping loop (row logic_tests) | shown: tests/logic/test_vioquad_logic.py, 0 failures (benches/logic.py, 2026-12-21) |
@@ -38,7 +39,7 @@ Both cases were checked against the plan and held; each is entered here in the p
 
 | id | finding, in short | what was done | shown by | state |
 |---|---|---|---|---|
-| R-1 | the CM resonance did not show: A_H2 flat over the codes, the pair diode-connected for the CM | F2 sweep first on the release-0.1 core (rising 57.5 -> 63.2 mV, no peak), then five designs: AC-coupled gates, a tail on its own bias from `vco_gbias` (docs/notes/vco-f2-attempts.md) | `model` bench's sweep (benches/f2sweep.py); plots/f2_sweep_tt.png | partly: A_H2 has an interior peak at every corner (4-7 %); the 1 MHz PN is flat within +-0.5 dB (f2-pn-minimum on signoff/pending) |
+| R-1 | the CM resonance did not show: A_H2 flat over the codes, the pair diode-connected for the CM | F2 sweep first on the release-0.1 core (rising 57.5 -> 63.2 mV, no peak), then five designs: AC-coupled gates, a tail on its own bias from `vco_gbias` (docs/notes/vco-f2-attempts.md) | `model` bench's sweep (benches/f2sweep.py); plots/f2_sweep_tt.png | partly: A_H2 has an interior peak at every corner (4-7 %); the 1 MHz PN is flat within +-0.5 dB (f2-pn-minimum on signoff/pending). R3-3: in the model bench's sweep in the bands in use A_H2 still rises at code 31 at tt and ff_cold |
 | R-2 | slow silicon did not start cold | gate and tail bias from `vco_gbias`, not vddo | `startup` bench, row startup at -40, 27, 125 C | CI run of f6da96a: 0 fails at 8 of 9 corner-temperatures, ff_cold at 125 C stopped on ngspice's singular-matrix warning in a plain-Newton pass that never converges on these decks; the bench now starts from gmin stepping (docs/notes/vco-startup-ff125-singular.md): 0 fails at ff_cold 125 C, tt 27/-40/125 C and ss_hot -40 C by hand; the whole row in CI (README) |
 | R-3 | the header's own noise (22.6 nV/rtHz) | filtered reference (2 MOhm rhigh, 40 pF), low-noise OTA | `header` bench rows header_pn, header_pn_hot; the model's FOM counts it | met: -150.3 tt, -159.0 ss_hot, -156.2 ff_cold; at 125 C -150.8, -159.0, -140.0 (signoff sim header, 2026-12-21) |
 | R-4 | ct overshoot at enable | precharge timer as soft start, a clamp for the start from DC | row header_overshoot; row osc_stress_hot (`stress` bench) | overshoot 0.006-0.019 mV by hand; osc_stress_hot 1.377-1.442 V at 125 C by hand on the stress bench (runs s1, s2 of the tuning branch, 2026-12-21, before the gate-bias change; the whole row in CI) |
@@ -47,11 +48,11 @@ Both cases were checked against the plan and held; each is entered here in the p
 | R-7 | Kvco 100-500 MHz/V; varactor node on C3 | three-slice varactor (staggered gate bias), filter with the node as C3 (R3 1.0 kOhm + feed, C2 2.2 pF) | row kvco_window; `model` BW/PM over the window | CI run of f6da96a: spread 1.313 tt (met), 1.383 ss_hot, 1.440 ff_cold (signoff/pending); model BW 1.74-2.32 MHz, PM >= 52.3 deg at every corner |
 | R-8 | bleed from the beta multiplier | bleed 3 of the sink's 20 fingers (15 % of the V/R current) | rows pump_bleed (-40, 27, 125 C), pump_curve | met: 0.152-0.154 at every corner and temperature (signoff sim pfd, 2026-12-21) |
 | R-9 | the divider stopped at ss_hot | own tail and clock pair per CML latch, rail-to-rail converter, full-swing p latch | row mmd_moduli at 4.85 GHz | 0 wrong at three corners by hand (build/mmd2/c5_<corner>); 126 devices against 70 (signoff/pending) |
-| R-10 | the phase-aligned release stood for a restart the product lacked; a dead divider printed no power; readers did not check the stop time | `restart` in the divider and the logic, released on refclk's falling edge; precheck prints div_edges and power; readers take tstop; a release preset (mmd_ctrl, register REL_K) cuts the first period short or long for band search's residue (docs/notes/loop-release-preset.md) | `loop` bench; tests/test_measure.py (records cut at 90 %); tests/test_rtl.py (the preset) | by hand (build/lead/lk2_*): tt locked 0.47 us after release, ss_hot 0.34 us; ff_cold not locked with the model's pick (lock on signoff/pending); CI figures in the README |
+| R-10 | the phase-aligned release stood for a restart the product lacked; a dead divider printed no power; readers did not check the stop time | `restart` in the divider and the logic, released on refclk's falling edge; precheck prints div_edges and power; readers take tstop; a release preset (mmd_ctrl, register REL_K) cuts the first period short or long for band search's residue (docs/notes/loop-release-preset.md) | `loop` bench; tests/test_measure.py (records cut at 90 %); tests/test_rtl.py (the preset) | by hand (build/lead/lk2_*): tt locked 0.47 us after release, ss_hot 0.34 us; ff_cold not locked with the model's pick (lock on signoff/pending); CI figures in the README. The review of release 0.2 saw ff_cold lock too, 0.36 us after release in its rerun of CI (lock-ff-cold-tail on signoff/pending) |
 | R-11 | the whole deck cost ~3 s a simulated ns | loop deck of RP-4 (lane 0 only, front end behind its buffer left out), PFD 33 devices | docs/notes/loop-deck-cost.md, docs/notes/loop-sim-cost.md | 5.33 -> 3.05 s/ns at the same load; 355 devices, not ~250; 3.9-4.7 s/ns under CI's load (loop-bench-time on signoff/pending) |
 | R-12 | lane buffers never reach the rails at ss_hot | not in this release | `quad` bench | release 1.0 |
 | R-13 | the /2's clock-gate bias; lanes never checked | the loop bench checks lane 0's four phases toggle at f/2 in order (lanes_ok) | `loop` bench | bias from a replica and the quad bench: release 1.0 |
-| R-14 | pending hid failures behind "not built" | every reason states its measured figure and run | this file and signoff/pending, read at review | done in this release's rows |
+| R-14 | pending hid failures behind "not built" | every reason states its measured figure and run | this file and signoff/pending, read at review | done in this release's rows. R3-10: the logic's reset test was neither built nor listed; it is listed now (logic-reset-test) |
 | R-15 | truncated input did not always fail | every waveform reader takes the stop time | tests/test_measure.py: a record cut at 90 % fails in each reader | shown (pytest) |
 | R-16 | `make lock` failed on a fresh clone | the lock target draws the plot and prints the verdict whatever other rows say; fails only when not locked or a simulation fails | tests/test_lock_target.py | shown by the test; `make lock` on a clean clone not run in this session |
 | RP-1 | band search started on a dead oscillator | header precharge and a vddo-ready output; seq waits for it | `logic` test test_power_up_to_ready (with the header's measured settling) | shown (0 failures) |
@@ -59,3 +60,45 @@ Both cases were checked against the plan and held; each is entered here in the p
 | RP-3 | a DAC from ib_cal moves x2.2 over temperature; one pedestal too coarse | DAC from a V/R reference of the pump's ratio; cal_pga gain range picked by the logic | benches/calfe.py by hand; `logic` tests test_cal_gain_every_trip, test_cal_gain_trips_at_3 | DAC full scale/vdd 0.580-0.618 over the corners; the RTL keeps the model bench's gain at three corners (3 / 3 / 2) |
 | RP-4 | ~350 devices remain | the loop deck of the plan's Verification section | docs/notes/loop-deck-cost.md; the `loop` bench's time in CI | 355 devices (the divider, 126, and the header, 52, over the plan) |
 | RP-5 | coupling caps pass 2 f0 | gates' 2 f0 CM measured in the sweep: 0.79-0.86 of the drains' | benches/f2sweep.py | measured (docs/notes/vco-f2-attempts.md) |
+
+## Review of release 0.2
+
+The review read commit e25b2b3 and reran CI on a clean clone of it (the circuits and benches of
+8f81277; "the review's rerun" below); "CI of 8f81277" is that landing's own CI run (2026-12-21). Its
+work is the release 0.2 close-out: part 1 counts flicker in the F2 sweep, part 2 builds the class-D
+core on a coupled coil and puts the CM range on the bands in use, part 3 makes the calibration find the
+optimum, carries every noise source into the jitter as a spectrum, closes the model's gap to the
+transistors, and adds the logic's reset test and the crossing runs. Part 1
+is under way: it adds to the `model` bench's F2 sweep, for each slow source (a pair device's gate,
+counted twice by symmetry; the tail's gate, which is the vt node; vg; vddo), K = df0/dv per CM code
+from one stepped run a source against one shared unstepped run, the sources' flicker from .noise and
+the drains' common half by a CM kick train, and prints per code L(100 kHz), L(1 MHz) and the 1/f^3
+corner, the A_H2 peak code, the lowest-L code and their distance; rows osc_fom, cal_accuracy and
+cal_gain are taken from that L. No CI run of it exists yet.
+
+| id | finding, in short | shown by | state |
+|---|---|---|---|
+| R3-1 | flicker is counted nowhere: the F2 sweep, the pump's noise (one flat density in the model), the header (its 1 MHz figure on a 1/f^2 slope) and the model's oscillator (1/f^2 from its 1 MHz figure) leave it out; at tt the tail's and a pair device's flicker give about -114 and -108 dBc/Hz at 100 kHz against the white part's -97.5 (computed by the review), and F2 exists to remove exactly this upconversion | oscillator: the `model` bench's F2 sweep with K per source and L(100 kHz), L(1 MHz) and the 1/f^3 corner per code at every corner, a model test on a known 1/f^3 profile; jitter: jitter by source with flicker | oscillator: being built in close-out part 1; figures follow from its CI run. Jitter: not built; the pump (the bleed at full duty), the filter's resistors, the header and the dividers as spectra from 1 kHz to 100 MHz with flicker are close-out part 3 (jitter-spectra on signoff/pending) |
+| R3-2 | the coil's halves are uncoupled (k about 0), leaving about 1.1 pF a drain single-ended, no room for a class-D pair in this kit, so the core runs current-limited on a tail with AC-coupled gates and A_H2 peaks only 4-7 % over the range edges; the specification names a class-D/F2 core | the F2 sweep at every corner on a class-D core on a coupled coil; `startup` bench; rows osc_stress, osc_stress_hot | not built: close-out part 2 (a centre-tapped coil with k about 0.3, a class-D pair adopted only on part 1's evidence with flicker, else three recorded designs and the tail core stays; core-class-d on signoff/pending). The README's opening now calls today's core what it is |
+| R3-3 | the CM range misses 2 f0 in the bands in use: the model bench keeps code 24 / 31 / 31 (tt / ss_hot / ff_cold) and A_H2 still rises at code 31 at tt and ff_cold; at ff_cold F_CM / 2 f0 at code 16 is 1.04 at band 0, 1.11 at band 16, 1.16 at band 31, against the bank's +-7.5 % | the F2 sweep in the bands in use at every corner: kept and best codes inside 4-27 | missed: kept codes in the review's rerun; the F_CM ratios by hand (note "vco: the CM bank pulls f0 by more than a sixth of the band's span"). Not built: close-out part 2 (the range centred on the bands band search can pick, with the MIM spread, or the CM code offset by band in the logic; cm-range-bands on signoff/pending) |
+| R3-4 | the calibration does not resolve the peak: one DAC step covers the top 6 (ff_cold) to 31 (ss_hot) codes, so the kept code follows the search's direction, not vpd; the front end moves 0.71-0.98 LSB for +20 mV of vdd (limit 1/4); cal_accuracy is met (0.14 / 0.89 / 0.40 dB, CI of 8f81277) only because the white-only L(1 MHz) is flat | `model` bench: the RTL's cm_cal on the transistor front end's vpd, kept code against the best code with flicker; row cal_accuracy | missed: cal-dac-resolution, cal-fe-supply and cal-fe-small-a on signoff/pending. cal_accuracy and cal_gain from L with flicker are being built in close-out part 1; figures follow from its CI run. Gain and pedestal set so that the DAC's LSB is <= 1/3 of the vpd drop to a code 1 dB worse in L(100 kHz), and supply sensitivity < 1/4 LSB, are close-out part 3 |
+| R3-5 | CI took 83, 111 and 108 min at the last three landings against its 120-minute limit; at 8f81277 the ff_cold loop waited 25 min for a slot; the review's rerun took 54 min on a lightly loaded machine, its loop benches 2 008-2 485 s against 3 857-4 345 s in the landing's CI | CI time of each landing in the README | the lock rows stand first and the model's next in the locked limits and in the project's equal copy (no limit changed). CI <= 90 min on eight cores with the flicker steps in: being built in close-out part 1; figures follow from its CI run |
+| R3-6 | the model agrees with the transistors on the phase step only just: the model's slow tail after the preset runs at half the transistors' rate (0.32 against 0.65 ps a cycle), a term is missing | row step_agreement at every corner, against the review's target of 10 % | met against the row's 20 %, missed against 10 %: 4.32 / 16.18 / 19.84 % in the review's rerun (tt and ss_hot the same in CI of 8f81277; ff_cold 19.56 by hand in the landing of 8f81277). The missing term, from the residual's time constant, is close-out part 3 (step-agreement-10 on signoff/pending) |
+| R3-7 | the /2 with its sixteen real lane buffers gives no edges at ss_hot; the loop deck hides it with twelve stand-ins | `quad` bench at every corner | not built: the quad bench of release 1.0 (qdiv-fixture-ss-hot, bench-quad on signoff/pending) |
+| R3-8 | the crossings (slow and cold, fast and hot at low supply, passives against transistors) were run for the PFD and start-up only | each block's shortest bench once at each crossing, in a table of crossing runs in this file | not built: close-out part 3 (crossing-runs on signoff/pending) |
+| R3-9 | block files open with paragraphs of ports and history, ruled comment lines and run folders the repository does not hold; the README read as a run log; a generated table names a temporary path as its source | read at review | open. The README's opening paragraph reads as a manual's; the rest of the README, the block files and the generated table follow in close-out part 2 (coil and core files) and part 3 (pump, header and calibration files, the front end's vpd tables, regenerated by their generator) |
+| R3-10 | a reset test in Icarus that fails on any unknown output is neither built nor listed; the cocotb tests catch an unknown only on the signals they read (a bench of the review saw every output known in reset and over 20 000 refclk cycles after it) | a pytest test that holds reset, releases it and checks every output of the logic's top for X or Z on every refclk edge until ready | not built: close-out part 3 (logic-reset-test on signoff/pending) |
+
+## Review of the plan revised for R3
+
+One reader built a bare class-D core of its own (coupled coil k 0.3, 580/0.13 um pair, sources
+grounded, gates tied to the other drain, vddo 0.45 V from a source, ideal capacitors and CM cells, no
+varactor, bank or header); its numbers show sizes and mechanisms, not the final core's figures.
+
+| id | finding, in short | shown by | state |
+|---|---|---|---|
+| P3-1 | the A_H2 peak need not be the flicker optimum: in that core A_H2 peaks within -4..0 % of the F2 single-ended capacitance while a pair gate's K and K_vddo cross zero near -37 % and -30 %, outside the bank's +-15 %; L from gate flicker at 100 kHz -102.3 dBc/Hz at the A_H2 code, -105.3 at the bank's edge | the F2 sweep with K per source and L(100 kHz), L(1 MHz) per code, the A_H2 peak code, the lowest-L code and their distance, at every corner | being built in close-out part 1; figures follow from its CI run. Accepting the core on the lowest L is close-out part 2; the kept code within 1 dB of it, part 3 |
+| P3-2 | CM cells are f0-neutral in small signal only: on a class-D drain ideal cells pull f0 62 / 56 / 68 MHz over +-7.5 % of F_CM, 0.40-0.57 of a band's span against 0.1667 | row cm_pull on the class-D core | not built: close-out part 2 (each cell's off-state differential share from class-D transients, about 0.64 of its single-ended C) |
+| P3-3 | at k 0.5 the pair and the bands do not fit: about 3.0 fF a drain per um of class-D width, and the top of the range reaches 4.13 GHz with the tap's 15 pH lead; at k 0.3 a pair up to about 650 um fits | `tuning` bench rows osc_high, band_overlap on the class-D core | not built: close-out part 2 (k about 0.3, C_se/C_d 0.35-0.40, the pair's drain-to-drain capacitance in the differential budget, the top band checked with the pair in place; core-class-d on signoff/pending) |
+| P3-4 | a voltage-biased class-D core takes vddo as its bias: with tied gates it does not start at ss -40 C, 1.14 V, vddo 0.45 V; K_vddo about -380 MHz/V makes the header's 1.7-2.8 nV/rtHz at 1 MHz worth -127 to -122 dBc/Hz | `startup` bench at ss -40 C; `header` bench's noise on ct against the measured K_vddo | not built: close-out part 2 (vddo >= 0.5 V from the quiet reference or AC-coupled gates with their own bias; header <= 1.4 nV/rtHz at 1 MHz; core-class-d on signoff/pending) |
+| P3-5 | with the lock rows first and the flicker steps added, the ff_cold model run becomes CI's critical path: about 4 more runs of about 580 s take it from 2 439 s to about 4 760 s, CI about 105-110 min against 90 (computed by the reader) | CI time of each landing in the README | the model's rows follow the lock rows in the locked limits. One stepped run a source against a shared unstepped run, the pair's two devices as one source: being built in close-out part 1; figures follow from its CI run |
