@@ -58,7 +58,7 @@ Method
    from the header's noise deck (VDDO_NOISE, the model bench's header part).  Then
        L(f) = L_white(1 MHz) (1 MHz / f)^2 + sum_k K_k^2 S_k(f) / (2 f^2)
    (the pair twice, the tail's own flicker and vt's noise both through K_vt), on F_L; L(100 kHz), L(1 MHz)
-   and the 1/f^3 corner (where L's slope passes -25 dB a decade) per code; L100k_core, the same without
+   and the 1/f^3 corner (where the slow sources' part of L meets the white part) per code; L100k_core, without
    vg's and vt's bias-network noise, shows the core's own upconversion.  FOM = L - 20 log10(f0/f_off)
    + 10 log10(P/1 mW) at 1 MHz and at 100 kHz.
 7. F_CM against vtune: the peak of |Z_cm| (equal AC currents into la and lb) at CM codes 0, 16, 31 and
@@ -580,23 +580,25 @@ def pn_with_flicker(f, l_white_1m, terms):
     return 10 * np.log10(l)
 
 
-def corner_1f3(f, l_dbc):
-    """The 1/f^3 corner: where L(f)'s local slope passes -25 dB a decade (a/f^2 + b/f^3 has it at f = b/a),
-    the highest such offset; below the table's first offset it is extended by the first decade's mix
-    (returned as an estimate, flagged False)."""
-    lf = np.log10(f)
-    slope = np.gradient(np.asarray(l_dbc), lf)
-    steep = np.nonzero(slope <= -25.0)[0]
-    if steep.size and steep[-1] < len(f) - 1:
-        k = steep[-1]
-        x = lf[k] + (-25.0 - slope[k]) * (lf[k + 1] - lf[k]) / (slope[k + 1] - slope[k])
-        return float(10 ** x), True
-    if steep.size:
-        return float(f[-1]), True
-    # shallower than -25 dB/dec everywhere: split L at the first two offsets' geometric mean into a/f^2 + b/f^3
-    # by their secant slope s (2 .. 2.5 decades of L a decade): (b/f)/a = (s - 2)/(3 - s)
-    s0 = (l_dbc[1] - l_dbc[0]) / (lf[1] - lf[0]) / -10.0
-    return float(np.sqrt(f[0] * f[1]) * max((s0 - 2.0) / (3.0 - s0), 1e-6)), False
+def corner_1f3(f, l_white, l_slow):
+    """The 1/f^3 corner: the highest offset where the slow sources' part of L (dBc/Hz, L_SLOW) reaches the
+    white part (L_WHITE), interpolated in log f.  Returns (f_c, where): where is "in" inside the table,
+    "above" when the slow part is still on top at its last offset (f_c is then that offset, a bound), and
+    "below" when it never reaches the white part: f_c is then extended below the table with the gap's
+    slope over the first decade (-10 dB a decade for a pure 1/f source)."""
+    lf = np.log10(np.asarray(f, dtype=float))
+    d = np.asarray(l_slow, dtype=float) - np.asarray(l_white, dtype=float)
+    up = np.nonzero(d >= 0)[0]
+    if up.size and up[-1] == len(d) - 1:
+        return float(10 ** lf[-1]), "above"
+    if up.size:
+        k = up[-1]
+        return float(10 ** (lf[k] + d[k] * (lf[k + 1] - lf[k]) / (d[k] - d[k + 1]))), "in"
+    k1 = int(np.argmin(abs(lf - (lf[0] + 1.0))))
+    slope = (d[k1] - d[0]) / (lf[k1] - lf[0])                 # dB a decade, < 0 for flicker
+    if not slope < 0:
+        return float(10 ** lf[0]), "below"
+    return float(10 ** (lf[0] - d[0] / slope)), "below"
 
 
 # ---------------------------------------------------------------------------------------- ISF
@@ -803,12 +805,13 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32), vddo_noise=None):
         if s_dd is not None:
             terms["vddo"] = (k_fl["vdd"][i], s_dd)
         l = pn_with_flicker(F_L, pn_white[i], list(terms.values()))
+        l_slow = pn_with_flicker(F_L, -400.0, list(terms.values()))
         l_core = pn_with_flicker(F_L, pn_white[i], [v for k, v in terms.items() if k not in ("vg", "vt")])
         l100k_core.append(float(np.interp(5.0, np.log10(F_L), l_core)))
         l_tab.append(l)
         l100k.append(float(np.interp(5.0, np.log10(F_L), l)))
         l1m.append(float(np.interp(6.0, np.log10(F_L), l)))
-        fc_, inside = corner_1f3(F_L, l)
+        fc_, inside = corner_1f3(F_L, pn_with_flicker(F_L, pn_white[i], []), l_slow)
         corner.append(fc_)
         corner_in.append(inside)
         by_src.append({k: [float(10 * np.log10(kk ** 2 * np.interp(x, np.log10(F_L), ss) / (2 * 10 ** (2 * x))))
@@ -840,14 +843,14 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32), vddo_noise=None):
 
 def table(r):
     """The sweep per code, as text lines: f0 held, A_H2, L with flicker at 100 kHz and 1 MHz, the white part,
-    the 1/f^3 corner (kHz; '<' where it lies below the table and is extended), K of each slow source."""
+    the 1/f^3 corner (kHz; '<' below the table, extended; '>' above it, a bound), K of each slow source."""
     srcs = list(r["k_hz_v"])
     head = (f"{'code':>4} {'vtune':>7} {'f0_GHz':>8} {'A_H2_mV':>7} {'gCM_mV':>6} {'L100k':>7} {'L1M':>7} "
             f"{'L1M_wh':>7} {'L100k_core':>10} {'corner_kHz':>10} " + " ".join(f"{'K_' + s:>7}" for s in srcs) + f" {'P_mW':>6} "
             f"{'FOM1M':>7} {'FOM100k':>7}")
     out = [head + "   (K in MHz/V; L100k_core leaves out vg's and vt's bias-network noise)"]
     for i, c in enumerate(r["codes"]):
-        cn = ("" if r["corner_in_table"][i] else "<") + f"{r['corner_hz'][i] / 1e3:.1f}"
+        cn = {"in": "", "below": "<", "above": ">"}[r["corner_in_table"][i]] + f"{r['corner_hz'][i] / 1e3:.1f}"
         out.append(f"{c:4d} {r['vtune'][i]:7.4f} {r['f0_hz'][i] / 1e9:8.5f} {r['a_h2_mv'][i]:7.2f} "
                    f"{r['gate_cm_mv'][i]:6.2f} {r['pn100k_dbc'][i]:7.2f} {r['pn1m_dbc'][i]:7.2f} "
                    f"{r['pn1m_white_dbc'][i]:7.2f} {r['pn100k_core_dbc'][i]:10.2f} {cn:>10} "

@@ -60,14 +60,16 @@ def test_isf_reads_known_kicks():
 
 
 def test_corner_of_a_known_profile():
-    """a/f^2 + b/f^3 has its 1/f^3 corner at f = b/a, inside the table and below it."""
+    """White a/f^2 and a slow part b/f^3 meet at f = b/a: inside the table, below it (extended), above it."""
     f = f2sweep.F_L
+    white = 10 * np.log10(1e-12 / f ** 2)
     for fc in (3e3, 47e3, 2.2e6):
-        l = 10 * np.log10(1e-12 / f ** 2 * (1 + fc / f))
-        c, inside = f2sweep.corner_1f3(f, l)
-        assert inside and c == pytest.approx(fc, rel=0.02)
-    c, inside = f2sweep.corner_1f3(f, 10 * np.log10(1e-12 / f ** 2 * (1 + 300.0 / f)))
-    assert not inside and c == pytest.approx(300.0, rel=0.05)
+        c, where = f2sweep.corner_1f3(f, white, 10 * np.log10(1e-12 * fc / f ** 3))
+        assert where == "in" and c == pytest.approx(fc, rel=1e-3)
+    c, where = f2sweep.corner_1f3(f, white, 10 * np.log10(1e-12 * 300.0 / f ** 3))
+    assert where == "below" and c == pytest.approx(300.0, rel=1e-3)
+    c, where = f2sweep.corner_1f3(f, white, 10 * np.log10(1e-12 * 1e9 / f ** 3))
+    assert where == "above" and c == pytest.approx(1e8)
 
 
 def test_pn_with_flicker_adds_k_squared_s_over_2f2():
