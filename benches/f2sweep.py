@@ -268,21 +268,27 @@ def freq_lsq(tc, sg, t0, t1):
 
 
 # ---------------------------------------------------------------------------------------- noise
+def device_fixture(params, ac):
+    """One sg13_lv_nmos of PARAMS, source and bulk grounded, gate on vg (its AC input AC), drain on vd; its
+    drain current through vm appears as the voltage v(out) (1 V/A)."""
+    p = " ".join(f"{k}={v}" for k, v in params.items())
+    return f"""vg g 0 0.5 ac {ac}
+vd d 0 0.5
+vm d dd 0
+xm dd g 0 0 sg13_lv_nmos {p}
+hm out 0 vm 1
+rl out 0 1meg"""
+
+
 def noise_table(header, wd, params, name="pair"):
     """Drain current noise PSD (A^2/Hz at 4 GHz) and drain current of one device over (vgs, vds)."""
     vgs = np.round(np.arange(-0.2, 1.21, 0.1), 3)
     vds = np.round(np.arange(0.0, 1.81, 0.1), 3)
     vds[0] = 0.01
-    p = " ".join(f"{k}={v}" for k, v in params.items())
     deck = f"""* pair device drain noise over bias
 .include {header}
 .include {wd}/cells_plain.spice
-vg g 0 0.5 ac 0
-vd d 0 0.5
-vm d dd 0
-xm dd g 0 0 sg13_lv_nmos {p}
-hm out 0 vm 1
-rl out 0 1meg
+{device_fixture(params, ac=0)}
 .control
 foreach vgv {' '.join(map(str, vgs))}
  foreach vdv {' '.join(map(str, vds))}
@@ -503,7 +509,6 @@ def flicker_steps(wd, header, ntext, pair, codes, vtunes, dm):
 def input_noise(header, wd, params, biases, name):
     """Input-referred gate noise (V^2/Hz) of one device at each (vgs, vds) of BIASES over FL_FREQ:
     (f, [S_in per bias])."""
-    p = " ".join(f"{k}={v}" for k, v in params.items())
     ctl = []
     for k, (vgs, vds) in enumerate(biases):
         ctl += [f"alter vg dc = {vgs:.5f}", f"alter vd dc = {max(vds, 0.01):.5f}", f"noise v(out) vg {FL_FREQ}",
@@ -511,12 +516,7 @@ def input_noise(header, wd, params, biases, name):
     deck = f"""* {name}: input-referred gate noise at the device's mean bias over the cycle
 .include {header}
 .include {wd}/cells_plain.spice
-vg g 0 0.5 ac 1
-vd d 0 0.5
-vm d dd 0
-xm dd g 0 0 sg13_lv_nmos {p}
-hm out 0 vm 1
-rl out 0 1meg
+{device_fixture(params, ac=1)}
 .control
 {chr(10).join(ctl)}
 .endc
