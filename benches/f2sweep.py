@@ -54,10 +54,11 @@ Method
    source between the header's output and the tap).  Their spectra over 1 kHz-100 MHz: a device's
    input-referred gate noise from .noise at its mean bias over the cycle, less its white floor (the
    white part is in step 5); vg's and vt's noise from .noise on vco_gbias alone (fed from the benches'
-   ideal 20 uA line; vt's part of vg's noise, through the replica, is counted as independent); vddo's
+   ideal 20 uA line), with their cross-spectrum, since vt's noise reaches vg through the replica; vddo's
    from the header's noise deck (VDDO_NOISE, the model bench's header part).  Then
        L(f) = L_white(1 MHz) (1 MHz / f)^2 + sum_k K_k^2 S_k(f) / (2 f^2)
-   (the pair twice, the tail's own flicker and vt's noise both through K_vt), on F_L; L(100 kHz), L(1 MHz)
+   (the pair twice; the tail's own flicker through K_vt; the bias network as K_vg^2 S_vg + K_vt^2 S_vt
+   + 2 K_vg K_vt Re S_vg,vt), on F_L; L(100 kHz), L(1 MHz)
    and the 1/f^3 corner (where the slow sources' part of L meets the white part) per code; L100k_core, without
    vg's and vt's bias-network noise, shows the core's own upconversion.  FOM = L - 20 log10(f0/f_off)
    + 10 log10(P/1 mW) at 1 MHz and at 100 kHz.
@@ -534,7 +535,9 @@ def input_noise(header, wd, params, biases, name):
 
 def bias_noise(header, wd):
     """Noise voltage (V^2/Hz) on vg and vt from vco_gbias alone, fed from the benches' ideal 20 uA line
-    through its diode as in the decks (the line's own noise is not counted): (f, {vg: S, vt: S})."""
+    through its diode as in the decks (the line's own noise is not counted), and their cross-spectrum's
+    real part from the noise of their sum: (f, {vg: S, vt: S, x: (S_sum - S_vg - S_vt) / 2}).  They are
+    correlated: vg = Vgs(replica pair) + v(sr), and vt sets the replica tail under sr."""
     deck = f"""* gate and tail bias noise: vco_gbias alone
 .include {header}
 .include {wd}/cells_plain.spice
@@ -542,6 +545,7 @@ vdd vdd 0 {{vdd}} ac 1
 iref vdd ib 20u
 xdib ib ib 0 0 sg13_lv_nmos w=4u l=1u
 xgb ib vdd vg vt 0 vco_gbias
+bsum vsum 0 v = v(vg) + v(vt)
 .control
 noise v(vg) vdd dec 20 1k 100meg
 setplot noise1
@@ -549,16 +553,20 @@ wrdata {wd}/fl_bias_vg.txt onoise_spectrum
 noise v(vt) vdd dec 20 1k 100meg
 setplot noise3
 wrdata {wd}/fl_bias_vt.txt onoise_spectrum
+noise v(vsum) vdd dec 20 1k 100meg
+setplot noise5
+wrdata {wd}/fl_bias_vsum.txt onoise_spectrum
 .endc
 .end
 """
     spice.run(deck, wd, "f2_fl_bias")
     out = {}
-    for n in ("vg", "vt"):
+    for n in ("vg", "vt", "vsum"):
         d = np.loadtxt(pathlib.Path(wd) / f"fl_bias_{n}.txt")
         if d.ndim != 2 or d[-1, 0] < 1e8 * (1 - 1e-6):
             raise spice.SimError(f"noise on {n} does not reach 100 MHz")
         out[n] = d[:, 1] ** 2
+    out["x"] = (out.pop("vsum") - out["vg"] - out["vt"]) / 2
     return d[:, 0], out
 
 
@@ -599,6 +607,47 @@ def corner_1f3(f, l_white, l_slow):
     if not slope < 0:
         return float(10 ** lf[0]), "below"
     return float(10 ** (lf[0] - d[0] / slope)), "below"
+
+
+def flicker_profiles(k_fl, pn_white, fd, s_pair, s_tail, fb, s_bias, vddo_noise):
+    """L(f) with flicker at each code on F_L, from the sources' K (flicker_steps), the white part's
+    L(1 MHz) per code, the devices' input-referred noise (fd; s_pair, s_tail per code, s_tail None
+    without a tail), the bias network's spectra (fb; s_bias from bias_noise) and vddo's (f, S) or None.
+    Returns lists per code: l_dbc (on F_L), l100k, l1m, l100k_core (without the bias network),
+    corner_hz and corner_where (corner_1f3), by_source ({source: [L at 100 kHz, L at 1 MHz]})."""
+    k_w = int(np.argmin(abs(np.asarray(fd) - F_WHITE)))
+
+    def excess(s):                       # a device's flicker: its input-referred noise over its white floor
+        return loglog(F_L, fd, np.maximum(s - s[k_w], 1e-60))
+    s_vg, s_vt = loglog(F_L, fb, s_bias["vg"]), loglog(F_L, fb, s_bias["vt"])
+    s_x = np.interp(np.log(F_L), np.log(fb), s_bias["x"])          # may be negative: linear in log f
+    s_dd = loglog(F_L, *vddo_noise) if vddo_noise is not None else None
+    out = {k: [] for k in ("l_dbc", "l100k", "l1m", "l100k_core", "corner_hz", "corner_where", "by_source")}
+    at = lambda l, x: float(np.interp(x, np.log10(F_L), l))          # noqa: E731
+    for i in range(len(pn_white)):
+        terms = {"pair": (k_fl["g1"][i], 2 * excess(s_pair[i]))}     # two devices, one K by symmetry
+        if s_tail is not None:
+            terms["tail"] = (k_fl["vt"][i], excess(s_tail[i]))
+            # the bias network: vg and vt correlated, K_vg^2 S_vg + K_vt^2 S_vt + 2 K_vg K_vt Re(S_x)
+            kg, kt = k_fl["vg"][i], k_fl["vt"][i]
+            terms["bias"] = (1.0, np.maximum(kg ** 2 * s_vg + kt ** 2 * s_vt + 2 * kg * kt * s_x, 1e-60))
+        else:
+            terms["bias"] = (k_fl["vg"][i], s_vg)
+        if s_dd is not None:
+            terms["vddo"] = (k_fl["vdd"][i], s_dd)
+        l = pn_with_flicker(F_L, pn_white[i], list(terms.values()))
+        l_slow = pn_with_flicker(F_L, -400.0, list(terms.values()))
+        l_core = pn_with_flicker(F_L, pn_white[i], [v for k, v in terms.items() if k != "bias"])
+        fc_, where = corner_1f3(F_L, pn_with_flicker(F_L, pn_white[i], []), l_slow)
+        out["l_dbc"].append([float(x) for x in l])
+        out["l100k"].append(at(l, 5.0))
+        out["l1m"].append(at(l, 6.0))
+        out["l100k_core"].append(at(l_core, 5.0))
+        out["corner_hz"].append(fc_)
+        out["corner_where"].append(where)
+        out["by_source"].append({k: [at(pn_with_flicker(F_L, -400.0, [v]), x) for x in (5.0, 6.0)]
+                                 for k, v in terms.items()})
+    return out
 
 
 # ---------------------------------------------------------------------------------------- ISF
@@ -786,36 +835,13 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32), vddo_noise=None):
 
     # flicker: each slow source's spectrum on its node, through its K (the sources as flicker_steps reads them)
     fd, s_pair = input_noise(header, wd, prm, bias_pair, "pair")
-    k_w = int(np.argmin(abs(fd - F_WHITE)))
-
-    def excess(s):                       # a device's flicker: its input-referred noise over its white floor
-        return loglog(F_L, fd, np.maximum(s - s[k_w], 1e-60))
     s_tail = input_noise(header, wd, prm_t, bias_tail, "tail")[1] if "XMT" in pair else None
     fb, s_bias = bias_noise(header, wd)
-    s_vg, s_vt = loglog(F_L, fb, s_bias["vg"]), loglog(F_L, fb, s_bias["vt"])
-    s_dd = loglog(F_L, *vddo_noise) if vddo_noise is not None else None
+    fl = flicker_profiles(k_fl, pn_white, fd, s_pair, s_tail, fb, s_bias, vddo_noise)
     ts = stamp("flicker noise", ts)
-    l_tab, l100k, l1m, corner, corner_in, by_src, l100k_core = [], [], [], [], [], [], []
-    for i in range(len(codes)):
-        terms = {"pair": (k_fl["g1"][i], 2 * excess(s_pair[i])),     # two devices, one K by symmetry
-                 "vg": (k_fl["vg"][i], s_vg)}
-        if "XMT" in pair:
-            terms["tail"] = (k_fl["vt"][i], excess(s_tail[i]))
-            terms["vt"] = (k_fl["vt"][i], s_vt)
-        if s_dd is not None:
-            terms["vddo"] = (k_fl["vdd"][i], s_dd)
-        l = pn_with_flicker(F_L, pn_white[i], list(terms.values()))
-        l_slow = pn_with_flicker(F_L, -400.0, list(terms.values()))
-        l_core = pn_with_flicker(F_L, pn_white[i], [v for k, v in terms.items() if k not in ("vg", "vt")])
-        l100k_core.append(float(np.interp(5.0, np.log10(F_L), l_core)))
-        l_tab.append(l)
-        l100k.append(float(np.interp(5.0, np.log10(F_L), l)))
-        l1m.append(float(np.interp(6.0, np.log10(F_L), l)))
-        fc_, inside = corner_1f3(F_L, pn_with_flicker(F_L, pn_white[i], []), l_slow)
-        corner.append(fc_)
-        corner_in.append(inside)
-        by_src.append({k: [float(10 * np.log10(kk ** 2 * np.interp(x, np.log10(F_L), ss) / (2 * 10 ** (2 * x))))
-                           for x in (5.0, 6.0)] for k, (kk, ss) in terms.items()})
+    l_tab, l100k, l1m, corner, corner_in, by_src, l100k_core = (fl[k] for k in (
+        "l_dbc", "l100k", "l1m", "corner_hz", "corner_where", "by_source", "l100k_core"))
+    s_dd = vddo_noise
     pn = np.array(l1m)
     p100 = np.array(l100k)
     fom = [L - 20 * np.log10(f / DF_PN) + 10 * np.log10(P) for L, f, P in zip(pn, f0s, pw)]
@@ -831,7 +857,7 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32), vddo_noise=None):
                 pn100k_dbc=list(p100), pn1m_white_dbc=list(pn_white), pn100k_core_dbc=l100k_core,
                 best_code_100k_core=codes[int(np.argmin(l100k_core))], corner_hz=corner, corner_in_table=corner_in,
                 k_hz_v=k_fl, f_fl_ref_hz=f_fl_ref, pn_by_source_dbc=by_src, f_l_hz=list(F_L),
-                l_dbc=[list(map(float, x)) for x in l_tab], vddo_counted=s_dd is not None,
+                l_dbc=l_tab, vddo_counted=s_dd is not None,
                 bias_pair_v=bias_pair, bias_tail_v=bias_tail,
                 power_mw=pw, fom_db=fom, fom100k_db=fom100, best_code=best, best_code_100k=best100, peak_code=peak,
                 peak_to_best_codes=abs(peak - best), peak_to_best_100k_codes=abs(peak - best100),
@@ -848,7 +874,7 @@ def table(r):
     head = (f"{'code':>4} {'vtune':>7} {'f0_GHz':>8} {'A_H2_mV':>7} {'gCM_mV':>6} {'L100k':>7} {'L1M':>7} "
             f"{'L1M_wh':>7} {'L100k_core':>10} {'corner_kHz':>10} " + " ".join(f"{'K_' + s:>7}" for s in srcs) + f" {'P_mW':>6} "
             f"{'FOM1M':>7} {'FOM100k':>7}")
-    out = [head + "   (K in MHz/V; L100k_core leaves out vg's and vt's bias-network noise)"]
+    out = [head + "   (K in MHz/V; L100k_core leaves out the bias network's noise on vg and vt)"]
     for i, c in enumerate(r["codes"]):
         cn = {"in": "", "below": "<", "above": ">"}[r["corner_in_table"][i]] + f"{r['corner_hz'][i] / 1e3:.1f}"
         out.append(f"{c:4d} {r['vtune'][i]:7.4f} {r['f0_hz'][i] / 1e9:8.5f} {r['a_h2_mv'][i]:7.2f} "
