@@ -917,6 +917,9 @@ def plot(results, path, title="F2 sweep, f0 held by vtune"):
             if r.get("kept_code") is not None:
                 k = list(c).index(r["kept_code"])
                 ax.plot([c[k]], [y[k]], "o", mfc="none", mec="k", ms=9)
+        if "pn100k_core_dbc" in r:
+            axs[1].plot(c, r["pn100k_core_dbc"], "--", lw=1, color=line.get_color(),
+                        label=f"{name}, without the bias network")
     axs[0].set_ylabel("A_H2 (mV)")
     axs[1].set_ylabel("L(100 kHz) (dBc/Hz)")
     axs[2].set_ylabel("L(1 MHz) (dBc/Hz)")
