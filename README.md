@@ -31,61 +31,78 @@ finds the lowest phase noise, with every noise source in the jitter as a spectru
 
 ## Results
 
-"CI" is `.ci/run` on a clean clone of commit 8f81277 (2026-12-21, started 14:03, on eight cores, beside a
-copy of shared/); its verdict and times are in the section "Simulation cost". The loop's rows are
-from that run where it says "CI", else by hand (build/lead/g4_*, commit 2c19191: the same blocks and
-loop bench). Bold figures miss their limit.
+Every figure below is from "CI": `.ci/run` on a clean clone of commit 1381908 (2026-12-21, started
+20:27 UTC, eight cores, beside a copy of shared/, HOME empty): exit 0 in 4642 s (77.4 min), pytest
+116 passed, `signoff run` ending SIGNOFF OPEN (30 of 42 spec items met, the planted faults 4 of 4
+caught, every miss on `signoff/pending`). Bold figures miss their limit.
 
 | row (limit) | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| osc_low, fmin (≤ 4.00 GHz) | 3.657 | 3.550 | 3.785 | `tuning` |
-| osc_high, fmax (≥ 4.15 GHz) | 4.542 | 4.426 | 4.666 | `tuning` |
-| band_overlap (≥ 0.333) | 0.743 | 0.624 | 0.779 | `tuning` |
-| cm_pull (≤ 0.1667) | **0.202** | 0.148 | **0.285** | `tuning` |
-| osc_stress (≤ 1.65 V) / at 125 °C, own | 1.451 / 1.413 | 1.342 / 1.376 | 1.549 / 1.437 | `tuning` / `stress` (the CI run of f2a9ae0's 1.49-1.58 V came from zero-time code edges, docs/notes/tuning-pwl-zero-edge.md) |
-| varactor_feed_pole, own (≥ 20 MHz) | 63.5 | 62.6 | 71.1 | `tuning` |
-| kvco_window, own (spread ≤ 1.353) | 1.333 (167–223 MHz/V) | **1.385** (179–248) | **1.395** (151–211) | `tuning` |
-| varactor_fcm_shift, own (< 1 LSB) | **1.70** | **1.35** | **2.01** | `tuning` |
-| startup, own (0 fails at −40/27/125 °C) | 0/0/0 (smallest swing 0.57 V) | 0/0/0 (0.48 V at 125 °C) | 0/0/0 (0.70 V at 125 °C) | `startup` |
+| lock (locked = 1), time after release | 1, 0.480 µs (k_rel −4) | 1, 0.339 µs (k_rel +2) | 1, 0.365 µs (k_rel +1) | `loop` |
+| step_agreement (≤ 20 %) | 4.32 | 16.18 | 19.84 | `loop` |
+| power (≤ 90 mW, tt) | 35.6 mW in lock (deck plus twelve lane buffers' measured power) | | | `loop` |
 | bandwidth (1.5–3 MHz, over bands, window, ratios) | 1.75–2.31 | 1.80–2.23 | 1.79–2.29 | `model` |
 | phase_margin (≥ 50°) | 54.3 | 54.7 | 52.4 | `model` |
-| jitter, 10 kHz–40 MHz (≤ 1.5 ps; stretch 1.2) | 1.191 | 0.774 | 1.156 | `model` |
-| osc_fom after calibration (≤ −172 dB) | −176.2 | −174.2 | −177.8 | `model` |
-| cal_accuracy (≤ 1 dB) / cal_gain (stretch) | 0.14 / 0.44 | 0.89 / 0.10 | 0.40 / 0.37 | `model` (the 1 MHz PN is flat within the sweep's scatter; cal-dac-resolution on pending) |
+| jitter, 10 kHz–40 MHz (≤ 1.5 ps; stretch 1.2) | **1.687** | 0.824 | **1.780** | `model` (flicker counted: gate-bias noise, below) |
+| osc_fom after calibration (≤ −172 dB) | **−156.0** | **−168.2** | **−154.5** | `model` (the white part alone −180.2 / −176.5 / −182.2) |
+| FOM at 100 kHz (printed beside it) | −146.6 | −160.7 | −145.1 | `model` |
+| cal_accuracy (≤ 1 dB) / cal_gain (stretch) | **1.99** / 4.74 | 0.06 / 8.61 | 0.43 / 6.64 | `model` |
 | frac_spur (stretch ≤ −45 dBc) | −47.3 | −67.0 | −46.7 | `model` |
 | ref_spur (≤ −42 dBc) | −45.6 | −47.9 | −43.3 | `pump` |
-| pump_curve, own (no zero crossing) | 0 (477 ps margin) | 0 (444) | 0 (477) | `pump` |
+| osc_low (≤ 4.00 GHz) / osc_high (≥ 4.15 GHz) | 3.657 / 4.542 | 3.550 / 4.426 | 3.785 / 4.666 | `tuning` |
+| band_overlap (≥ 0.333) | 0.743 | 0.624 | 0.779 | `tuning` |
+| cm_pull (≤ 0.1667) | **0.202** | 0.148 | **0.285** | `tuning` |
+| osc_stress (≤ 1.65 V) / at 125 °C, own | 1.451 / 1.413 | 1.342 / 1.376 | 1.549 / 1.437 | `tuning` / `stress` |
+| varactor_feed_pole, own (≥ 20 MHz) | 63.5 | 62.6 | 71.1 | `tuning` |
+| kvco_window, own (spread ≤ 1.353) | 1.333 | **1.385** | **1.395** | `tuning` |
+| varactor_fcm_shift, own (< 1 LSB) | **1.70** | **1.35** | **2.01** | `tuning` |
+| startup, own (0 fails at −40 / 27 / 125 °C) | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | `startup` |
 | pfd_reset (150–250 ps) | 199.5 / 194.5 | 248 / 241.5 | 155 / 152 | `pfd` |
 | pump_mismatch (≤ 5 %) / Icp·R1 (1.035–1.265 V) | 0.56 / 1.152 | 2.40 / 1.091 | 0.48 / 1.213 | `pfd` |
-| pump_bleed (≥ 0.12 at −40/27/125 °C) | 0.152–0.153 | 0.153–0.154 | 0.152 | `pfd` |
-| mmd_moduli (0 wrong at 4.85 GHz) / mmd_power (≤ 5 mW) / mmdq_wrong, own (0 of 12) | 0 / 2.48 / 0 | 0 / 2.14 / 0 | 0 / 2.91 / 0 | `mmd`, `mmdq` (126 devices) |
-| header_pn, own (≤ −120 dBc/Hz) / at 125 °C | −151.7 / −149.8 | −161.9 / −161.9 | −152.4 / (CI) | `header` |
+| pump_bleed (≥ 0.12 at −40 / 27 / 125 °C) / pump_curve, own (0) | 0.152–0.154 / 0 | 0.152–0.154 / 0 | 0.152–0.154 / 0 | `pfd` / `pump` |
+| mmd_moduli (0 wrong) / mmd_power (≤ 5 mW) / mmdq_wrong, own | 0 / 2.48 / 0 | 0 / 2.14 / 0 | 0 / 2.91 / 0 | `mmd`, `mmdq` |
+| header_pn, own (≤ −120 dBc/Hz) / at 125 °C | −151.7 / −149.8 | −161.9 / −161.9 | −152.4 / −139.4 | `header` |
 | header_ready (≤ 5 µs) / overshoot (≤ 10 mV) | 2.40 µs / 0.007 mV | 2.74 / 0.006 | 2.00 / 0.018 | `header` |
 | logic_tests (0 failures) | 0 of 17 | | | `logic` |
-| lock (locked = 1) | 1: 0.48 µs after release (k_rel −4 for −12.4 MHz), CI | 1: 0.34 µs (k_rel +2, +2.6 MHz), CI | 1: 0.36 µs (k_rel +1, +5.6 MHz), judged window +89.8 ppm against 100 (lock-ff-cold-tail on pending), by hand | `loop` |
-| step_agreement (≤ 20 %) | 4.32 (CI) | 16.18 (CI) | 19.56 (by hand) | `loop` |
-| power (≤ 90 mW, tt) | 35.6 mW in lock (deck 25.2 + twelve lane buffers 10.4), CI | 27.8 (the lane fixture's /2 idle: qdiv-fixture-ss-hot) | 41.5 | `loop` |
-| planted faults (UP/DN swapped, reset delay removed, cm_cal ignoring the comparator, the divider's p latched on the wrong edge) | (CI) | | | faults |
+| planted faults (UP/DN swapped, reset delay removed, cm_cal ignoring the comparator, p latched on the wrong edge) | 4 of 4 caught | | | faults |
 | quad, flow rows | release 1.0 | | | |
 
-The F2 sweep (A_H2 at (la+lb)/2 over the CM codes, f0 held by vtune; by hand, build/core/d7_tt,
-d9_ss_hot, d10_ff_cold) peaks inside the codes at every corner: 69.4 / 77.2 (code 20) / 74.4 mV at tt,
-38.1 / 41.2 (16) / 38.6 at ss_hot, 99.5 / 106.4 (24) / 105.3 at ff_cold; the release-0.1 core rose
-57.5 → 63.2 mV with no peak. The 1 MHz phase noise is flat within ±0.5 dB over the codes, so its
-minimum is not shown near the peak (signoff/pending, f2-pn-minimum; docs/notes/vco-f2-attempts.md).
+### The F2 sweep with flicker counted
 
-The loop model on the architecture's start values (C1 41 pF, R1 11.5 kΩ, C2 2.4 pF, R3 1.6 kΩ + 2 kΩ
-feed, C3 1.4 pF, Icp 100 µA, 200 MHz/V, N = 26) gives 2.10 MHz and 55.3° (`benches/model_bench.py
-start`, docs/notes/model-start-values.md); with stand-ins for the pump's noise and curve it gives
-516 fs at ratio 25.6 (MASH 349 fs, pump 327 fs).
+The `model` bench sweeps the 32 CM codes in the band that band search picks at the corner (DM 15 /
+10 / 20 at tt / ss_hot / ff_cold, the loop bench's own picks in the same run), f0 held by vtune, and
+prints per code A_H2, L(100 kHz), L(1 MHz), the white part, the 1/f³ corner and K = df0/dv of each slow
+source ('# f2' lines of its log). L(f) is the white part from the charge kicks (the drains' common half
+counted by a CM kick train, which lowered it 0.2–3.3 dB over the codes and corners) plus Σ K²·S_v(f)/(2f²) over one pair device's
+gate (twice), the tail's gate, the gate and tail bias network (vg, vt, correlated) and vddo. In CI:
 
-Plots: plots/tuning_tt.png and tuning_ss_hot.png (tuning curves with the control window, by hand),
-plots/f2_sweep_tt.png (A_H2 and L(1 MHz) against CM code at three corners and on the first core),
-plots/pn_sources_tt.png (phase noise by source, start values), plots/lock_tt.png,
-plots/lock_ss_hot.png and plots/lock_ff_cold.png (by hand with the gate-bias fix, build/lead/g4_*,
-commit 2c19191, 2026-12-21: vctrl, vtune and the divider's phase error through the preset release,
-lock and the 100 ps step; drawn by `benches/plots.py lock` from those runs' folders; `make lock`
-redraws tt).
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| A_H2 peak code / lowest L(1 MHz) / lowest L(100 kHz) | 30 / 31 / 31 | 24 / 30 / 31 | 31 / 28 / 28 |
+| peak to lowest L, codes (1 MHz / 100 kHz) | 1 / 1 | 6 / 7 | 3 / 3 |
+| kept code (the RTL's cm_cal on the front end's vpd) | 24 | 31 | 31 |
+| L(100 kHz) / L(1 MHz) at the kept code, dBc/Hz | −66.5 / −95.8 | −79.9 / −107.7 | −65.4 / −94.8 |
+| of which the white part at 1 MHz | −120.0 | −115.7 | −122.5 |
+| L(100 kHz) without the bias network, kept code | −99.6 | −95.3 | −102.0 |
+| K at the kept code, MHz/V: gate g1 / vg / vt / vddo | −59 / −120 / −1 / 16 | −32 / −63 / −107 / −8 | −60 / −126 / 31 / 5 |
+
+The pair's and the tail's own flicker add only 0.4–0.5 dB to the white part at 100 kHz at the kept
+codes, and the 1/f³ corner there is 82 MHz (tt), 32 MHz (ss_hot) and above 100 MHz (ff_cold): the gate and
+tail bias (vco_gbias: a 0.28 µm² diode and small replica devices, vt's noise reaching vg amplified)
+puts 191 nV/√Hz on vg at 1 MHz (tt), and through K_vg it sets L at every code, falling toward the top
+codes as K_vg shrinks. That costs osc_fom at every corner, the jitter at tt and ff_cold and cal_accuracy
+at tt (note "The pair's gate and tail bias sets the oscillator's phase noise"; an RC filter on vg and vt, measured on the noise alone,
+brings L(1 MHz) within 0.3 dB of the white part). The quiet gate bias comes with the class-D core
+(release 0.2 close-out, part 2; gate-bias-noise on `signoff/pending`). The slow sources' K and the
+step size are argued in the note "The slow sources' K in the F2 sweep".
+
+Plots: plots/f2_sweep_tt.png, f2_sweep_ss_hot.png, f2_sweep_ff_cold.png (A_H2, L(100 kHz) with and
+without the bias network, L(1 MHz) against the CM code; the peak, the lowest L and the kept code
+marked; drawn by `benches/plots.py f2` from the CI run's model.json), plots/tuning_tt.png and
+tuning_ss_hot.png (tuning curves with the control window, by hand), plots/pn_sources_tt.png (phase
+noise by source on the architecture's start values), plots/lock_tt.png, lock_ss_hot.png and
+lock_ff_cold.png (the loop through the preset release, lock and the 100 ps step; by hand at commit
+2c19191 with the same blocks and bench; `make lock` redraws tt).
 
 Only the last line of `signoff run signoff/vioquad.toml`, SIGNOFF PASS, is a sign-off. Release 0.2
 ends SIGNOFF OPEN: every row not met, not yet run whole, or not built yet is listed, with its
@@ -111,42 +128,34 @@ ideal blocks, plots/lock_behavioural.png), `make time100` (100 ns of the whole d
 
 ## Simulation cost
 
-Release 0.2's loop deck is the architecture's (section "Verification", RP-4): bias, PFD (33 devices,
-own dynamic flops), pump, filter, coil, the vco level (core on a tail, gate bias, three-slice
-varactor, header), the divider with its restart (126 devices), the /2 with lane 0's four buffers on
-lane loads, the calibration front end's input buffer (off), the MASH and the divider control in
-Icarus through d_cosim; the other twelve lane buffers stand as the input load the bench measures on
-one of them, and power adds their measured power and the front end's off current. 355 PSP devices
-(bias 20, PFD 33, pump 44, vco level 88 with a 52-device header, divider 126, /2 and lane 0 38,
-cal_buf 6; 419 in release 0.1).
+The loop deck is the architecture's (section "Verification"): bias, PFD (33 devices), pump, filter,
+coil, the vco level (core on a tail, gate bias, three-slice varactor, header), the divider with its
+restart (126 devices), the /2 with lane 0's four buffers on lane loads, the calibration front end's
+input buffer (off), the MASH and the divider control in Icarus through d_cosim; the other twelve lane
+buffers stand as the input load the bench measures on one of them, and power adds their measured
+power and the front end's off current. 355 PSP devices (plan ~250: loop-bench-time on pending).
 
-| run | what | figure |
-|---|---|---|
-| build/loop/before_time100b, tt, 2026-12-21, load ~8 | 100 ns of release 0.1's whole deck (commit 42b70f0) | 5.33 s a simulated ns |
-| build/loop/run4_t100, tt, 2026-12-21, load ~8 | 100 ns of the release 0.2 loop deck | 3.05 s/ns, 20 810 time points, 69 564 Newton iterations |
-| by hand, build/lead/lk2_*, load ~8 (commit 01a6604) | band search ~4 min, lane fixture ~1 min, loop figures ~2 min, precheck ~3 min, 1.045 µs of the deck | 4843 s tt, 4629 s ss_hot, 5589 s ff_cold (3.9-4.7 s/ns) |
-| CI (f2a9ae0), `loop` | band search, lane fixture, loop figures, precheck (~7 min), 0.962 µs of the deck | 3617 s tt, 3460 s ss_hot, 4345 s ff_cold (3.19-3.99 s/ns) |
-| CI (f2a9ae0), whole | pytest (91 tests, 103 s) and `signoff run` with the planted faults (192 s) | 100 minutes (6024 s) |
-| by hand, build/lead/g4_*, load 8-12 (commit 2c19191) | the loop bench with the gate-bias fix, three corners side by side | 6064 s tt, 5563 s ss_hot, 6907 s ff_cold (4.59-5.77 s/ns) |
-| CI (8f81277), `model` | bands, F2 sweep (13 ns a code, was 37), Kvco, pump (no locked loop), pump noise, header (two runs), front end and cm_cal, model | 2128 s tt, 1964 s ss_hot, 2439 s ff_cold |
-| CI (8f81277), `tuning` / `stress` | the tuning bench as before (PWL times fixed) / stress alone at 125 C | 1574 / 1473 / 1832 s; 401 / 388 / 379 s |
-| CI (8f81277), `startup`, `pump`, `mmd`, `mmdq`, `header`, `pfd`, `logic` | nine start-ups; the pump's loop 32 cycles; the divider at 25 steps a cycle | 107-155 s a run; 360-409 s; 175-204 s; 59-60 s; 165-249 s; 11-15 s; 184 s (17 tests) |
-| CI (8f81277), `loop` | as above, with the gate-bias fix | 4027 s tt (3.64 s/ns), 3857 s ss_hot (3.46 s/ns); ff_cold started 25 minutes in and had not ended 96 minutes after the start, when this was written |
+Bench times in CI (commit 1381908, eight runs side by side; wall seconds a run):
 
-CI's queue follows the specification's row order (tuning, model, pump, mmd, loop, then the own
-rows), eight runs at a time: six slots hold the tuning and model runs for their first 25-40
-minutes, so the third loop run (ff_cold, the longest) waits for a tuning run to end; the tuning
-bench's time (tuning-bench-time on pending) sets when the critical path starts.
+| bench | tt | ss_hot | ff_cold | what |
+|---|---|---|---|---|
+| `loop` | 3694 | 3510 | 4398 | band search, lane fixture, loop figures, precheck, 0.962 µs of the deck (3.20–3.6 s a simulated ns) |
+| `model` | 2976 | 2748 | 3470 | bands, header, F2 sweep (passes 1 and 2, the CM kicks, five flicker runs: 2150–2620 s), Kvco, pump, front end and cm_cal, model |
+| `tuning` / `stress` | 1398 / 334 | 1325 / 339 | 1593 / 345 | every band and the CM pull / stress alone at 125 °C |
+| `pump` / `mmd` / `mmdq` | 220 / 171 / 52 | 210 / 174 / 48 | 408 / 168 / 51 | |
+| `startup` (three temperatures) / `header` (and 125 °C) | 94–116 / 184–194 | 102–122 / 175–178 | 114–134 / 188–217 | |
+| `pfd` (four temperatures) / `logic` | 8–12 / 148 | 9–14 | 10–13 | |
 
-The loop bench's schedule is cut to fit CI: 0.72 µs after the release to lock, judged on the last
-32 reference cycles (from 0.51 µs), then a 100 ps reference step and 0.22 µs of record. Without
-the release preset the loop needs 1.0-1.4 µs from band search's worst residue (model), which CI
-cannot run at this cost; with it tt, ss_hot and ff_cold locked 0.48, 0.34 and 0.36 µs after release by hand (build/lead/g4_*). The
-bench is longer than the plan's 45-60 minutes a corner (loop-bench-time on signoff/pending). The
-step is pinned at 5 ps (49 a cycle) with trap and `xtrtol = 7` (docs/notes/loop-sim-cost.md;
-by hand, 100 ns at tt: a 7 ps pin saved 7 % of the points, a looser truncation error 22-32 % of the time but moved the
-oscillator by 9-12 MHz and changed the trajectory, so neither was taken); the d_cosim outputs pass
-through digital buffers (docs/notes/loop-dcosim-iterations.md).
+CI: 4642 s (77.4 min) on a clean clone, within its 90 minutes: setup and pytest ~1 min, the benches
+4385 s, the planted faults 189 s. The lock rows stand first in the locked limits and the model's next,
+so the three loop and three model runs start at once; the loop at ff_cold (4398 s) is the critical
+path, and the other benches fill the two free slots and those the model runs leave after 46–58 min.
+
+The loop bench's schedule: 0.72 µs after the release to lock, judged on the last 32 reference cycles
+(from 0.51 µs), then a 100 ps reference step and 0.22 µs of record; the release preset (the divider's
+first period cut short or made long by the model's pick for band search's residue) makes the lock fit.
+The step is pinned at 5 ps (49 a cycle) with trap and `xtrtol = 7` (docs/notes/loop-sim-cost.md); the
+d_cosim outputs pass through digital buffers (docs/notes/loop-dcosim-iterations.md).
 
 ## Layout of the repository
 

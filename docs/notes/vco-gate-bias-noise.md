@@ -20,6 +20,14 @@ where the white part alone gives −178.7, against the specification's −172. f
 against −121.7 at code 16). The pair's and the tail's own flicker, which the review of release 0.2
 estimated at −108 and −114 dBc/Hz at 100 kHz, are where it said; the bias network is 40 dB above them.
 
+The whole sweep, by hand (the model bench, build/hand/model_*, 32 codes in band search's band at
+vmid, DM 15 / 10 / 20 at tt / ss_hot / ff_cold, re-read with vg and vt correlated): at the kept code
+L(1 MHz) is −95.8 / −107.7 / −94.8 dBc/Hz against the white part's −120.0 / −115.7 / −122.5, so
+osc_fom reads −156.0 / −168.2 / −154.5 dB, the jitter 1.687 / 0.824 / 1.780 ps (the oscillator's share
+1199 / 318 / 1356 fs) and cal_accuracy 1.99 / 0.06 / 0.43 dB. K_vg runs −184 → −101 MHz/V over codes
+0-31 at tt (−125 → −63 at ss_hot, −246 → −126 at ff_cold), so L falls toward the top codes whatever F2
+does there.
+
 ## Cause
 .noise on vco_gbias alone (fed from the benches' ideal 20 µA line through its diode): vg carries
 561 nV/√Hz at 100 kHz and 191 nV/√Hz at 1 MHz, vt 94 and 34 nV/√Hz. Per device, vg's noise at
@@ -46,7 +54,8 @@ well as the filter.
 Not built in this part: a 16 µs time constant on the gate and tail bias must not meet the sequencer's
 2 µs bias settling or a power-up with a dead tail, so the filter needs a bypass while the bias comes up
 (the header's precharge window, or a timer of its own in vco_gbias), and the slow recovery after the
-start-up burst's charge on the gates (docs/notes/loop-gate-bias-settling.md) must be measured again in
+start-up burst's charge on the gates (note "loop: the slow lock tail at ff_cold was the oscillator's gate
+bias settling after start-up") must be measured again in
 the loop at ff_cold, whose lock passes without margin. The class-D core of the release 0.2 close-out,
 part 2, changes this bias anyway (no tail; the gates tied to the drains or AC-coupled with their own
 bias), so the quiet bias is built with it, with this sweep as its measure.
