@@ -82,7 +82,7 @@ at tt and ff_cold and cal_accuracy at tt now miss (on signoff/pending, with gate
 |---|---|---|---|
 | R3-1 | flicker is counted nowhere: the F2 sweep, the pump's noise (one flat density in the model), the header (its 1 MHz figure on a 1/f^2 slope) and the model's oscillator (1/f^2 from its 1 MHz figure) leave it out; at tt the tail's and a pair device's flicker give about -114 and -108 dBc/Hz at 100 kHz against the white part's -97.5 (computed by the review), and F2 exists to remove exactly this upconversion | oscillator: the `model` bench's F2 sweep with K per source and L(100 kHz), L(1 MHz) and the 1/f^3 corner per code at every corner, a model test on a known 1/f^3 profile; jitter: jitter by source with flicker | oscillator: shown in the CI run of 1381908: per code at every corner in band search's band (DM 15 / 10 / 20), L(1 MHz) at the kept code −95.8 / −107.7 / −94.8 dBc/Hz against the white part's −120.0 / −115.7 / −122.5, set by the gate and tail bias's noise (vg 191 nV/rtHz at 1 MHz, tt); the pair's and tail's own flicker add 0.4-0.5 dB at 100 kHz; tests/test_model.py on 1/f^3 and mixed profiles of known integral. The model's jitter takes that L(f) at the kept code. Jitter, other sources: not built; the pump (the bleed at full duty), the filter's resistors, the header and the dividers as spectra from 1 kHz to 100 MHz with flicker are close-out part 3 (jitter-spectra on signoff/pending) |
 | R3-2 | the coil's halves are uncoupled (k about 0), leaving about 1.1 pF a drain single-ended, no room for a class-D pair in this kit, so the core runs current-limited on a tail with AC-coupled gates and A_H2 peaks only 4-7 % over the range edges; the specification names a class-D/F2 core | the F2 sweep at every corner on a class-D core on a coupled coil; `startup` bench; rows osc_stress, osc_stress_hot | not built: close-out part 2 (a centre-tapped coil with k about 0.3, a class-D pair adopted only on part 1's evidence with flicker, else three recorded designs and the tail core stays; core-class-d on signoff/pending). The README's opening now calls today's core what it is |
-| R3-3 | the CM range misses 2 f0 in the bands in use: the model bench keeps code 24 / 31 / 31 (tt / ss_hot / ff_cold) and A_H2 still rises at code 31 at tt and ff_cold; at ff_cold F_CM / 2 f0 at code 16 is 1.04 at band 0, 1.11 at band 16, 1.16 at band 31, against the bank's +-7.5 % | the F2 sweep in the bands in use at every corner: kept and best codes inside 4-27 | missed: kept codes in the review's rerun; the F_CM ratios by hand (note "vco: the CM bank pulls f0 by more than a sixth of the band's span"). Not built: close-out part 2 (the range centred on the bands band search can pick, with the MIM spread, or the CM code offset by band in the logic; cm-range-bands on signoff/pending) |
+| R3-3 | the CM range misses 2 f0 in the bands in use: the model bench keeps code 24 / 31 / 31 (tt / ss_hot / ff_cold) and A_H2 still rises at code 31 at tt and ff_cold; at ff_cold F_CM / 2 f0 at code 16 is 1.04 at band 0, 1.11 at band 16, 1.16 at band 31, against the bank's +-7.5 % | the F2 sweep in the bands in use at every corner: kept and best codes inside 4-27 | missed: kept codes in the review's rerun, and in the CI run of 1381908 kept 24 / 31 / 31 with the A_H2 peak at 30 / 24 / 31 (ff_cold at the range's edge) in band search's bands; the F_CM ratios by hand (note "vco: the CM bank pulls f0 by more than a sixth of the band's span"). Not built: close-out part 2 (the range centred on the bands band search can pick, with the MIM spread, or the CM code offset by band in the logic; cm-range-bands on signoff/pending) |
 | R3-4 | the calibration does not resolve the peak: one DAC step covers the top 6 (ff_cold) to 31 (ss_hot) codes, so the kept code follows the search's direction, not vpd; the front end moves 0.71-0.98 LSB for +20 mV of vdd (limit 1/4); cal_accuracy is met (0.14 / 0.89 / 0.40 dB, CI of 8f81277) only because the white-only L(1 MHz) is flat | `model` bench: the RTL's cm_cal on the transistor front end's vpd, kept code against the best code with flicker; row cal_accuracy | missed: cal-dac-resolution, cal-fe-supply and cal-fe-small-a on signoff/pending. cal_accuracy and cal_gain from L with flicker: the CI run of 1381908, 1.99 / 0.06 / 0.43 dB (tt missed) and 4.74 / 8.61 / 6.64 dB, kept code 24 / 31 / 31 against the lowest L(1 MHz) at 31 / 30 / 28. Gain and pedestal set so that the DAC's LSB is <= 1/3 of the vpd drop to a code 1 dB worse in L(100 kHz), and supply sensitivity < 1/4 LSB, are close-out part 3 |
 | R3-5 | CI took 83, 111 and 108 min at the last three landings against its 120-minute limit; at 8f81277 the ff_cold loop waited 25 min for a slot; the review's rerun took 54 min on a lightly loaded machine, its loop benches 2 008-2 485 s against 3 857-4 345 s in the landing's CI | CI time of each landing in the README | the lock rows stand first and the model's next in the locked limits and in the project's equal copy (no limit changed). CI <= 90 min on eight cores with the flicker steps in: shown, the CI run of 1381908 took 4642 s (77.4 min) on a clean clone; the critical path is the loop at ff_cold (4398 s), the model runs take 2748-3470 s (README, "Simulation cost") |
 | R3-6 | the model agrees with the transistors on the phase step only just: the model's slow tail after the preset runs at half the transistors' rate (0.32 against 0.65 ps a cycle), a term is missing | row step_agreement at every corner, against the review's target of 10 % | met against the row's 20 %, missed against 10 %: 4.32 / 16.18 / 19.84 % in the review's rerun (tt and ss_hot the same in CI of 8f81277; ff_cold 19.56 by hand in the landing of 8f81277). The missing term, from the residual's time constant, is close-out part 3 (step-agreement-10 on signoff/pending) |
