@@ -35,3 +35,8 @@ The tail's gate K falls from +220 MHz/V at code 0 through zero near code 27 and 
 shrinks toward the high codes: the slow sources' upconversion depends on the CM code, which is what
 the F2 calibration is meant to use. Where its minimum lies is read per code in the sweep with the
 sources' spectra (the model bench's table).
+
+## A check from the CI run of 1381908
+By symmetry one gate's K is half of both gates' (vg) K; the two are read in separate stepped runs. At
+the kept codes: −58.9 against −119.6 MHz/V (tt), −31.6 against −62.6 (ss_hot), −59.6 against −126.1
+(ff_cold): ratios 0.49, 0.50, 0.47.
