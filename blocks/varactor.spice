@@ -62,7 +62,12 @@ XL2 vbc vbb vss rhigh w=0.5u l=81.2u
 XL3 vbb vss vss rhigh w=0.5u l=284u
 XDC vbc vss cap_cmim w=81.6u l=81.6u
 XDB vbb vss cap_cmim w=81.6u l=81.6u
-* --- fixed differential MIM 160 fF: holds the drains' load near the first varactor's at vtune 0.6 V, so the
-* core's band plan stands (old core, tt, band 16: 4.089 GHz first varactor, 4.072 GHz with v3)
-XCX la lb cap_cmim w=10.3u l=10.3u
+* --- F_CM compensator (row varactor_fcm_shift, note "vco: the varactor moves F_CM"): the fixed 320 fF a
+* drain of differential load goes from each drain to vc (DM-neutral: vc is a DM virtual ground), so vc follows
+* the drains' CM and its own capacitance is what the CM sees; a thick-oxide gate on vc, whose capacitance
+* rises with vtune, cancels slices B and C's CM fall (~17 fF a drain over the window). F_CM moved 0.6-0.8
+* CM LSB of release 0.2 over the window with it, against 1.3-2.0 without (attempts F1, P2 of that note).
+XCXA la vc cap_cmim w=14.5u l=14.5u
+XCXB lb vc cap_cmim w=14.5u l=14.5u
+XK vss vc vss vss sg13_hv_nmos w=30u l=0.5u ng=6
 .ends varactor
