@@ -1,7 +1,7 @@
 * vco_core: thin-oxide NMOS pair on a tail with AC-coupled gates; 5-bit band (DM) bank with its CM share,
 * 5-bit CM bank, fixed single-ended and differential trims. Coil, header (vddo on ct), varactor and the
 * gate and tail bias (vg, vt) are outside. The pair runs current-limited, not class-D: note "vco: the core
-* runs as a sine oscillator, not class-D"; F2 with flicker in note "The slow sources' K in the F2 sweep".
+* runs current-limited (near sine), not class-D"; F2 with flicker in note "The slow sources' K in the F2 sweep".
 * Budget a drain at 4.06 GHz (L_half 0.35 nH, k ~ 0): C_d ~ 4.4 pF, C_se ~ 1.2 pF for F_CM = 2 f0.
 .subckt vco_core la lb ct dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 vg vt vss
 * pair: ~4.5 mA a device at 14 uA/um, gm ~ 50 mS against the tank's ~12 mS (x4 start-up margin); Ron*W 711
@@ -9,7 +9,7 @@
 XM1 la ga s vss sg13_lv_nmos w=320u l=0.13u ng=80
 XM2 lb gb s vss sg13_lv_nmos w=320u l=0.13u ng=80
 * gate coupling 1.94 pF from the other drain: with ~0.65 pF of gate, the gates swing 0.75 of the drains;
-* direct cross-coupling made the pair a CM diode (CM Q ~ 1, no F2 peak: note "vco: F2 attempts")
+* direct cross-coupling made the pair a CM diode (CM Q ~ 1, no F2 peak: note "vco: making F2 measurable")
 XCA ga lb cap_cmim w=36u l=36u
 XCB gb la cap_cmim w=36u l=36u
 * gate bias through 5.2 kohm (>> 20 ohm of the coupling cap at f0); gates settle in ~14 ns

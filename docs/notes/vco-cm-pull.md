@@ -113,3 +113,24 @@ l=0.5u ng=6) are in build/core/att/P2 (not committed: build/ is ignored).
   large-signal resonance sits: the model bench's F2 sweep must show the A_H2 peak inside the codes at every
   corner before a narrow bank is merged (P2 puts it at the low codes at ff_cold: V2 falls with the code at
   bands 0-20 in p13_p2). Not run here: the model bench (60-70 min a corner).
+
+## Attempt P3 (release 0.2 close-out, part 2; committed): the range the calibration needs, no wider
+The CM range must hold the A_H2 peak inside codes 4-27 at every corner (design review R3-3), and the
+pull grows with the range, so P3 makes the range as narrow as that allows (note "vco: the CM range on the
+bands in use"): the CM bank at 0.6 of the old LSB, a CM share on the band bank (0.4 old LSB a band LSB)
+so that the bands in use need fewer codes, 101 fF single-ended a drain to centre it, and F1's
+compensator on the varactor. Tuning bench by hand on the committed blocks (2026-12-22,
+build/hand/tun_{tt,ss_hot,ff_cold}, the bench as in CI):
+
+| corner | cm_pull (worst band) | bands over 1/6 | bands in use | F_CM shift LSB | Kvco spread | stress V | fmin-fmax GHz |
+|---|---|---|---|---|---|---|---|
+| tt | 0.204 (band 0, 26.2 MHz) | 0-2 | 11-17: 0.08-0.10 | 0.611 | 1.349 | 1.473 | 3.655-4.524 |
+| ss_hot | 0.155 (band 16, the bench's first point after 15 -> 16) | none | 0.04-0.07 | 0.531 | 1.422 | 1.353 | 3.549-4.415 |
+| ff_cold | 0.248 (band 0, 33.4 MHz) | 0-6, 8 | 16-23: 0.09-0.14 | 0.654 | 1.358 | 1.554 | 3.781-4.641 |
+
+The pull falls with the band everywhere; only the top bands (f0 4.35-4.64 GHz, never picked for
+4.00-4.15 GHz) exceed a sixth, where V2/V1 is largest and, with the CM share, the resonance sits inside
+the code range too. varactor_fcm_shift is met at every corner (with the compensator, at the smaller
+LSB). Status: three attempts judged by the whole bench (F1, P2, P3); the row stays missed at tt and
+ff_cold, best figure P2's 0.179 at ff_cold with the range's peak at the low codes; with a range that
+holds the peak inside 4-27 at every corner, ~0.2-0.25 at the top bands is the tank's own.
