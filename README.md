@@ -4,15 +4,19 @@ Vioquad is clock IP for a network switch chip on IHP SG13G2 at 1.2 V ± 5 %, −
 4.00–4.15 GHz fractional-N charge-pump PLL from a 156.25 MHz reference, whose quadrature
 divide-by-2 gives four phases at 2.000–2.075 GHz to each of the four lanes of a half-rate serial-link
 macro. Its oscillator is a tail-biased, current-limited NMOS LC core with AC-coupled gates, a 5-bit
-differential band bank, a differential-mode varactor and a 5-bit common-mode bank that an automatic
-calibration sets, meant to hold the common-mode resonance at 2·f0 (F2); the specification names a
-class-D/F2 core, which release 0.2 does not have yet. Release 0.2 holds every block on transistors,
-the logic in SystemVerilog (sequencer, band search, lock detector, calibration, registers, MASH)
-with its cocotb bench, the sampled loop model fitted at each corner, and benches at every corner for
-tuning, start-up, stress, the header, the pump, the divider, the model and the whole loop, which
-locks at tt, ss_hot and ff_cold (at ff_cold without margin). The release 0.2 close-out is under way:
-flicker counted in the F2 sweep, then the class-D core on a coupled coil, then a calibration that
-finds the lowest phase noise, with every noise source in the jitter as a spectrum.
+differential band bank that carries a small common-mode share, a differential-mode varactor with an
+F_CM compensator, and a 5-bit common-mode bank that an automatic calibration sets, meant to hold the
+common-mode resonance at 2·f0 (F2). The specification names a class-D/F2 core: three class-D designs on
+a coupled coil were measured with flicker counted, and the best beats this core's figure of merit and
+starts everywhere, but its A_H2 has no peak to calibrate on, so this core stays (note "vco: a class-D
+core on a coupled coil (k 0.3) -- three designs, measured with flicker"). Release 0.2 holds every block
+on transistors, the logic in SystemVerilog (sequencer, band search, lock detector, calibration,
+registers, MASH) with its cocotb bench, the sampled loop model fitted at each corner, and benches at
+every corner for tuning, start-up, stress, the header, the pump, the divider, the model and the whole
+loop, which locks at tt, ss_hot and ff_cold (at ff_cold without margin). The release 0.2 close-out is
+under way: flicker counted in the F2 sweep (part 1), the CM range re-centred on the bands in use and
+the class-D designs measured (part 2, open: the gate bias's noise still sets the phase noise), then a
+calibration that finds the lowest phase noise, with every noise source in the jitter as a spectrum.
 
 ```
  refclk 156.25 MHz                                          coil (pi model, Q 10-12, not drawn)
