@@ -544,8 +544,7 @@ def bias_noise(header, wd):
 vdd vdd 0 {{vdd}} ac 1
 iref vdd ib 20u
 xdib ib ib 0 0 sg13_lv_nmos w=4u l=1u
-* rdy tied to vdd: the filters' bypass open, as in lock
-xgb ib vdd vdd vg vt 0 vco_gbias
+xgb ib vdd vg vt 0 vco_gbias
 bsum vsum 0 v = v(vg) + v(vt)
 .control
 noise v(vg) vdd dec 20 1k 100meg
