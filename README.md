@@ -13,10 +13,12 @@ core on a coupled coil (k 0.3) -- three designs, measured with flicker"). Releas
 on transistors, the logic in SystemVerilog (sequencer, band search, lock detector, calibration,
 registers, MASH) with its cocotb bench, the sampled loop model fitted at each corner, and benches at
 every corner for tuning, start-up, stress, the header, the pump, the divider, the model and the whole
-loop, which locks at tt, ss_hot and ff_cold (at ff_cold without margin). The release 0.2 close-out is
-under way: flicker counted in the F2 sweep (part 1), the CM range re-centred on the bands in use and
-the class-D designs measured (part 2, open: the gate bias's noise still sets the phase noise), then a
-calibration that finds the lowest phase noise, with every noise source in the jitter as a spectrum.
+loop, which locks at tt, ss_hot and ff_cold, and a reset test of the logic in Icarus. The release 0.2
+close-out is under way: flicker counted in the F2 sweep (part 1); the CM range re-centred on the bands
+in use and the class-D designs measured (part 2, open: the gate bias's noise still sets the phase
+noise; a filtered-follower gate bias that takes the figure of merit to -177.6 / -179.4 dB at tt /
+ff_cold by hand is recorded and not yet in CI); then a calibration that finds the lowest phase noise,
+with every noise source in the jitter as a spectrum (part 3).
 
 ```
  refclk 156.25 MHz                                          coil (pi model, Q 10-12, not drawn)
@@ -35,70 +37,77 @@ calibration that finds the lowest phase noise, with every noise source in the ji
 
 ## Results
 
-Every figure below is from "CI": `.ci/run` on a clean clone of commit 1381908 (2026-12-21, started
-20:27 UTC, eight cores, beside a copy of shared/, HOME empty): exit 0 in 4642 s (77.4 min), pytest
-116 passed, `signoff run` ending SIGNOFF OPEN (30 of 42 spec items met, the planted faults 4 of 4
+Every figure below is from "CI": `.ci/run` on a clean clone of commit 6ff5e10 (2026-12-22, started
+05:54 UTC, eight cores, beside a copy of shared/, HOME empty): exit 0 in CI2_S s (CI2_M min), pytest
+118 passed, `signoff run` ending SIGNOFF OPEN (31 of 42 spec items met, the planted faults 4 of 4
 caught, every miss on `signoff/pending`). Bold figures miss their limit.
 
 | row (limit) | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| lock (locked = 1), time after release | 1, 0.480 µs (k_rel −4) | 1, 0.339 µs (k_rel +2) | 1, 0.365 µs (k_rel +1) | `loop` |
-| step_agreement (≤ 20 %) | 4.32 | 16.18 | 19.84 | `loop` |
+| lock (locked = 1), time after release, error in the judged window | 1, 0.422 µs (k_rel +2), +48.6 ppm | 1, 0.333 µs (k_rel 0), +23.1 ppm | 1, 0.429 µs (k_rel −1), +67.1 ppm | `loop` |
+| step_agreement (≤ 20 %) | 18.32 | 5.72 | 3.32 | `loop` |
 | power (≤ 90 mW, tt) | 35.6 mW in lock (deck plus twelve lane buffers' measured power) | | | `loop` |
-| bandwidth (1.5–3 MHz, over bands, window, ratios) | 1.75–2.31 | 1.80–2.23 | 1.79–2.29 | `model` |
-| phase_margin (≥ 50°) | 54.3 | 54.7 | 52.4 | `model` |
-| jitter, 10 kHz–40 MHz (≤ 1.5 ps; stretch 1.2) | **1.687** | 0.824 | **1.780** | `model` (flicker counted: gate-bias noise, below) |
-| osc_fom after calibration (≤ −172 dB) | **−156.0** | **−168.2** | **−154.5** | `model` (the white part alone −180.2 / −176.5 / −182.2) |
-| FOM at 100 kHz (printed beside it) | −146.6 | −160.7 | −145.1 | `model` |
-| cal_accuracy (≤ 1 dB) / cal_gain (stretch) | **1.99** / 4.74 | 0.06 / 8.61 | 0.43 / 6.64 | `model` |
-| frac_spur (stretch ≤ −45 dBc) | −47.3 | −67.0 | −46.7 | `model` |
-| ref_spur (≤ −42 dBc) | −45.6 | −47.9 | −43.3 | `pump` |
-| osc_low (≤ 4.00 GHz) / osc_high (≥ 4.15 GHz) | 3.657 / 4.542 | 3.550 / 4.426 | 3.785 / 4.666 | `tuning` |
-| band_overlap (≥ 0.333) | 0.743 | 0.624 | 0.779 | `tuning` |
-| cm_pull (≤ 0.1667) | **0.202** | 0.148 | **0.285** | `tuning` |
-| osc_stress (≤ 1.65 V) / at 125 °C, own | 1.451 / 1.413 | 1.342 / 1.376 | 1.549 / 1.437 | `tuning` / `stress` |
-| varactor_feed_pole, own (≥ 20 MHz) | 63.5 | 62.6 | 71.1 | `tuning` |
-| kvco_window, own (spread ≤ 1.353) | 1.333 | **1.385** | **1.395** | `tuning` |
-| varactor_fcm_shift, own (< 1 LSB) | **1.70** | **1.35** | **2.01** | `tuning` |
+| bandwidth (1.5–3 MHz, over bands, window, ratios) | 1.70–2.19 | 1.79–2.15 | 1.73–2.25 | `model` |
+| phase_margin (≥ 50°) | 51.4 | 51.5 | 50.2 | `model` |
+| jitter, 10 kHz–40 MHz (≤ 1.5 ps; stretch 1.2) | **1.852** | 0.801 | 1.451 | `model` (flicker counted: gate-bias noise, below) |
+| osc_fom after calibration (≤ −172 dB) | **−154.9** | **−169.0** | **−158.5** | `model` (the white part alone −179.3 / −177.0 / −182.7) |
+| FOM at 100 kHz (printed beside it) | −145.6 | −161.8 | −149.2 | `model` |
+| cal_accuracy (≤ 1 dB) / cal_gain (stretch) | **4.93** / 0.57 | 0 / 5.61 | 0 / 7.43 | `model` |
+| frac_spur (stretch ≤ −45 dBc) | −47.1 | −66.7 | −46.5 | `model` |
+| ref_spur (≤ −42 dBc) | −46.2 | −48.3 | −44.0 | `pump` |
+| osc_low (≤ 4.00 GHz) / osc_high (≥ 4.15 GHz) | 3.655 / 4.524 | 3.549 / 4.415 | 3.781 / 4.641 | `tuning` |
+| band_overlap (≥ 0.333) | 0.736 | 0.609 | 0.765 | `tuning` |
+| cm_pull (≤ 0.1667) | **0.204** | 0.155 | **0.248** | `tuning` |
+| osc_stress (≤ 1.65 V) / at 125 °C, own | 1.473 / 1.406 | 1.353 / 1.393 | 1.554 / 1.463 | `tuning` / `stress` |
+| varactor_feed_pole, own (≥ 20 MHz) | 40.8 | 37.7 | 49.1 | `tuning` |
+| kvco_window, own (spread ≤ 1.353) | 1.349 | **1.422** | **1.358** | `tuning` |
+| varactor_fcm_shift, own (< 1 LSB) | 0.611 | 0.531 | 0.654 | `tuning` |
 | startup, own (0 fails at −40 / 27 / 125 °C) | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | `startup` |
 | pfd_reset (150–250 ps) | 199.5 / 194.5 | 248 / 241.5 | 155 / 152 | `pfd` |
 | pump_mismatch (≤ 5 %) / Icp·R1 (1.035–1.265 V) | 0.56 / 1.152 | 2.40 / 1.091 | 0.48 / 1.213 | `pfd` |
 | pump_bleed (≥ 0.12 at −40 / 27 / 125 °C) / pump_curve, own (0) | 0.152–0.154 / 0 | 0.152–0.154 / 0 | 0.152–0.154 / 0 | `pfd` / `pump` |
 | mmd_moduli (0 wrong) / mmd_power (≤ 5 mW) / mmdq_wrong, own | 0 / 2.48 / 0 | 0 / 2.14 / 0 | 0 / 2.91 / 0 | `mmd`, `mmdq` |
-| header_pn, own (≤ −120 dBc/Hz) / at 125 °C | −151.7 / −149.8 | −161.9 / −161.9 | −152.4 / −139.4 | `header` |
+| header_pn, own (≤ −120 dBc/Hz) / at 125 °C | −151.3 / −150.6 | −153.2 / −153.2 | −151.4 / −138.8 | `header` |
 | header_ready (≤ 5 µs) / overshoot (≤ 10 mV) | 2.40 µs / 0.007 mV | 2.74 / 0.006 | 2.00 / 0.018 | `header` |
 | logic_tests (0 failures) | 0 of 17 | | | `logic` |
+| the logic's reset test (no X or Z on any output of the top, reset to ready) | pass, 15 outputs on 78 325 refclk edges; its planted patch caught | | | pytest |
 | planted faults (UP/DN swapped, reset delay removed, cm_cal ignoring the comparator, p latched on the wrong edge) | 4 of 4 caught | | | faults |
 | quad, flow rows | release 1.0 | | | |
 
 ### The F2 sweep with flicker counted
 
-The `model` bench sweeps the 32 CM codes in the band that band search picks at the corner (DM 15 /
+The `model` bench sweeps the 32 CM codes in the band that band search picks at the corner (DM 14 /
 10 / 20 at tt / ss_hot / ff_cold, the loop bench's own picks in the same run), f0 held by vtune, and
 prints per code A_H2, L(100 kHz), L(1 MHz), the white part, the 1/f³ corner and K = df0/dv of each slow
 source ('# f2' lines of its log). L(f) is the white part from the charge kicks (the drains' common half
-counted by a CM kick train, which lowered it 0.2–3.3 dB over the codes and corners) plus Σ K²·S_v(f)/(2f²) over one pair device's
-gate (twice), the tail's gate, the gate and tail bias network (vg, vt, correlated) and vddo. In CI:
+counted by a CM kick train) plus Σ K²·S_v(f)/(2f²) over one pair device's gate (twice), the tail's
+gate, the gate and tail bias network (vg, vt, correlated) and vddo. In CI:
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| A_H2 peak code / lowest L(1 MHz) / lowest L(100 kHz) | 30 / 31 / 31 | 24 / 30 / 31 | 31 / 28 / 28 |
-| peak to lowest L, codes (1 MHz / 100 kHz) | 1 / 1 | 6 / 7 | 3 / 3 |
-| kept code (the RTL's cm_cal on the front end's vpd) | 24 | 31 | 31 |
-| L(100 kHz) / L(1 MHz) at the kept code, dBc/Hz | −66.5 / −95.8 | −79.9 / −107.7 | −65.4 / −94.8 |
-| of which the white part at 1 MHz | −120.0 | −115.7 | −122.5 |
-| L(100 kHz) without the bias network, kept code | −99.6 | −95.3 | −102.0 |
-| K at the kept code, MHz/V: gate g1 / vg / vt / vddo | −59 / −120 / −1 / 16 | −32 / −63 / −107 / −8 | −60 / −126 / 31 / 5 |
+| A_H2 peak code / lowest L(1 MHz) / lowest L(100 kHz) | 18 / 30 / 30 | 8 / 31 / 31 | 28 / 31 / 31 |
+| peak to lowest L, codes | 12 | 23 | 3 |
+| kept code (the RTL's cm_cal on the front end's vpd) | 3 | 31 | 31 |
+| L(100 kHz) / L(1 MHz) at the kept code, dBc/Hz | −65.4 / −94.7 | −81.1 / −108.5 | −69.5 / −98.8 |
+| of which the white part at 1 MHz | −119.3 | −116.5 | −123.1 |
+| L(100 kHz) without the bias network, kept code | −98.9 | −95.9 | −102.3 |
+| K at the kept code, MHz/V: gate g1 / vg / vt / vddo | −65 / −131 / 35 / 14 | −28 / −56 / −125 / −5 | −51 / −88 / −82 / 17 |
+| 1/f³ corner at the kept code | 80 MHz | 36.5 MHz | ≥ 100 MHz (the table's end) |
 
-The pair's and the tail's own flicker add only 0.4–0.5 dB to the white part at 100 kHz at the kept
-codes, and the 1/f³ corner there is 82 MHz (tt), 32 MHz (ss_hot) and above 100 MHz (ff_cold): the gate and
-tail bias (vco_gbias: a 0.28 µm² diode and small replica devices, vt's noise reaching vg amplified)
-puts 191 nV/√Hz on vg at 1 MHz (tt), and through K_vg it sets L at every code, falling toward the top
-codes as K_vg shrinks. That costs osc_fom at every corner, the jitter at tt and ff_cold and cal_accuracy
-at tt (note "The pair's gate and tail bias sets the oscillator's phase noise"; an RC filter on vg and vt, measured on the noise alone,
-brings L(1 MHz) within 0.3 dB of the white part). The quiet gate bias comes with the class-D core
-(release 0.2 close-out, part 2; gate-bias-noise on `signoff/pending`). The slow sources' K and the
-step size are argued in the note "The slow sources' K in the F2 sweep".
+The pair's and the tail's own flicker (−109.5 and −118.6 dBc/Hz at 100 kHz at tt) are far below what
+the gate and tail bias puts there (−65.4): vco_gbias's 0.28 µm² diode and small replica devices, with
+vt's noise reaching vg amplified, put 561 nV/√Hz on vg at 100 kHz and 191 at 1 MHz (tt), and through
+K_vg (falling toward the top codes) they set L at every code and the lowest L at the top of the range.
+That costs osc_fom at every corner, the jitter and cal_accuracy at tt (note "The pair's gate and tail
+bias sets the oscillator's phase noise"). A PMOS follower of the replica behind an 8 MΩ / 20 pF filter
+for vg, and vt through 200 kΩ into 52 pF, measured by hand with the model bench at tt and ff_cold
+(note "The pair's gate bias from a filtered PMOS follower, the tail bias through an RC"), takes
+L(1 MHz) to within 0.5 dB of the white part: osc_fom −177.6 / −179.4 dB, jitter 1.186 / 1.126 ps,
+cal_accuracy 0.08 / 0.31 dB, the A_H2 peak at 16 / 22 and the lowest L(100 kHz) at 15 / 27, and the
+tail's K_vt crossing zero at code 9-10 at tt; it pulls f0 more at the top bands (cm_pull 0.217 / 0.190
+/ 0.270) and is not in this release until its whole set of rows is run (gate-bias-noise on
+`signoff/pending`). The slow sources' K and the step size are argued in the note "The slow sources' K
+in the F2 sweep".
 
 Plots: plots/f2_sweep_tt.png, f2_sweep_ss_hot.png, f2_sweep_ff_cold.png (A_H2, L(100 kHz) with and
 without the bias network, L(1 MHz) against the CM code; the peak, the lowest L and the kept code

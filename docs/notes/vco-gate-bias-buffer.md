@@ -151,7 +151,11 @@ ff silicon), against 1.406 / 1.393 / 1.463 in the CI run of dd4bd1a. Start-up of
   A rerun with v5 and the option (build/hand/g5_model_ss_hot) had not finished when this note was
   written.
 - The loop bench at tt and ss_hot, the header bench, and the model at tt and ff_cold with v5's sizes.
-  The loop at ff_cold with v4 was running (build/hand/g4_loop_ff_cold; release preset k_rel = -2).
+
+The loop bench at ff_cold with v4 (build/hand/g4_loop_ff_cold, the bench as in CI): locked 0.422 us
+after the release (preset k_rel -2), +15.0 ppm and 4.1 ps peak to peak in the judged window,
+step_agreement 9.41 %, power 42.26 mW, against the CI run of dd4bd1a's 0.429 us (k_rel -1), +67.1 ppm,
+13.6 ps, 3.32 % and 41.51 mW.
 
 ## What goes with the block
 
