@@ -16,8 +16,8 @@ every corner for tuning, start-up, stress, the header, the pump, the divider, th
 loop, which locks at tt, ss_hot and ff_cold, and a reset test of the logic in Icarus. The release 0.2
 close-out is under way: flicker counted in the F2 sweep (part 1); the CM range re-centred on the bands
 in use and the class-D designs measured (part 2, open: the gate bias's noise still sets the phase
-noise; a filtered-follower gate bias that takes the figure of merit to -177.6 / -179.4 dB at tt /
-ff_cold by hand is recorded and not yet in CI); then a calibration that finds the lowest phase noise,
+noise; a filtered-follower gate bias that takes the figure of merit to -177.6 / -175.3 / -179.4 dB
+at tt / ss_hot / ff_cold by hand is recorded and not yet in CI); then a calibration that finds the lowest phase noise,
 with every noise source in the jitter as a spectrum (part 3).
 
 ```
@@ -100,11 +100,12 @@ vt's noise reaching vg amplified, put 561 nV/√Hz on vg at 100 kHz and 191 at 1
 K_vg (falling toward the top codes) they set L at every code and the lowest L at the top of the range.
 That costs osc_fom at every corner, the jitter and cal_accuracy at tt (note "The pair's gate and tail
 bias sets the oscillator's phase noise"). A PMOS follower of the replica behind an 8 MΩ / 20 pF filter
-for vg, and vt through 200 kΩ into 52 pF, measured by hand with the model bench at tt and ff_cold
+for vg, and vt through 200 kΩ into 52 pF, measured by hand with the model bench at the three corners
 (note "The pair's gate bias from a filtered PMOS follower, the tail bias through an RC"), takes
-L(1 MHz) to within 0.5 dB of the white part: osc_fom −177.6 / −179.4 dB, jitter 1.186 / 1.126 ps,
-cal_accuracy 0.08 / 0.31 dB, the A_H2 peak at 16 / 22 and the lowest L(100 kHz) at 15 / 27, and the
-tail's K_vt crossing zero at code 9-10 at tt; it pulls f0 more at the top bands (cm_pull 0.217 / 0.190
+L(1 MHz) to within 0.5 dB of the white part: osc_fom −177.6 / −175.3 / −179.4 dB, jitter 1.186 /
+0.753 / 1.126 ps, cal_accuracy 0.08 / 0.85 / 0.31 dB, the A_H2 peak at 16 / 8 / 22 and the lowest
+L(100 kHz) at 15 / 6 / 27 (the lowest L(1 MHz), a floor flat within 0.2-0.9 dB, at 28 / 18 / 29),
+and the tail's K_vt crossing zero at code 9-10 at tt; it pulls f0 more at the top bands (cm_pull 0.217 / 0.190
 / 0.270) and is not in this release until its whole set of rows is run (gate-bias-noise on
 `signoff/pending`). The slow sources' K and the step size are argued in the note "The slow sources' K
 in the F2 sweep".

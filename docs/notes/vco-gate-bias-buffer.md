@@ -7,9 +7,10 @@ named here are by hand, under build/ (not committed).
 Status: the block below met what it was built for (FOM, jitter and cal_accuracy at tt and ff_cold by
 hand), but it is not the vco_gbias of this landing. Sign-off fails a pending row under which nothing
 fails, so the rows osc_fom, jitter and cal_accuracy can only leave signoff/pending on a whole set of
-runs, and these were not all made: the model bench at ss_hot stopped (section "Not run
-yet"), and the loop at tt and ss_hot (step_agreement was 18.3 % of 20 at tt in the CI run of dd4bd1a),
-the header bench and the model at tt and ff_cold with the final device sizes were not run. The landing
+runs, and these were not all made: the loop at tt and ss_hot (step_agreement was 18.3 % of 20 at tt
+in the CI run of dd4bd1a), the header bench and the model at tt and ff_cold with the final device
+sizes were not run, and the model at ss_hot needed a change to the F2 sweep's decks (section "The
+model at ss_hot, and what was not run"). The landing
 keeps the previous vco_gbias (the CI run of dd4bd1a); this note holds the block, the two bench changes
 that go with it and its figures, for adoption once those runs stand.
 
@@ -141,16 +142,22 @@ Stress at 125 C (vioquad.py stress, build/hand/g4_stress125_*; v4): 1.408 / 1.39
 ff silicon), against 1.406 / 1.393 / 1.463 in the CI run of dd4bd1a. Start-up of v5 at ss_hot: 0 fails,
 0.500 V, 4.5 ns (build/hand/g5_startup_ss_hot).
 
-## Not run yet
+## The model at ss_hot, and what was not run
 
-- The model bench at ss_hot: stopped at its tank deck (v4, build/hand/g4_model_ss_hot) on "singular
-  matrix: check node xvco.xcore.xca.1", met by ngspice's plain Newton pass before it stepped gmin, which
-  benches/spice.py refuses, as in the note "vco: the start-up bench stopped at ff silicon, 125 C
-  (singular matrix at the header's vraw)". The same deck with `.options noopiter` ran all 32 codes with
-  no singular matrix (f2_tank_noop.log there). The F2 sweep's decks take the option in the change below.
-  A rerun with v5 and the option (build/hand/g5_model_ss_hot) had not finished when this note was
-  written.
-- The loop bench at tt and ss_hot, the header bench, and the model at tt and ff_cold with v5's sizes.
+- The model bench at ss_hot first stopped at its tank deck (v4, build/hand/g4_model_ss_hot) on
+  "singular matrix: check node xvco.xcore.xca.1", met by ngspice's plain Newton pass before it stepped
+  gmin, which benches/spice.py refuses, as in the note "vco: the start-up bench stopped at ff silicon,
+  125 C (singular matrix at the header's vraw)". The same deck with `.options noopiter` ran all 32
+  codes with no singular matrix (f2_tank_noop.log there). The F2 sweep's decks take the option in the
+  change below. Rerun with v5 and the option (a copy of the tree with this note's block and bench
+  changes, /work/gb5/build/g5_model_ss_hot, 3687 s): osc_fom -175.3 dB (CI run of dd4bd1a: -169.0),
+  FOM at 100 kHz -174.2, jitter 0.753 ps (0.801), cal_accuracy 0.85 dB (0) with the kept code at 0
+  against the lowest L(1 MHz) at 18, A_H2 peak 8, lowest L(100 kHz) 6; L(1 MHz) -115.9 to -116.8 and
+  L(100 kHz) -92.9 to -94.6 dBc/Hz over the 32 codes; bandwidth 1.76-2.17 MHz, phase margin 51.4°.
+  So at every corner with the follower bias, osc_fom, jitter and cal_accuracy meet their limits (tt and
+  ff_cold at v4 sizes, ss_hot at v5), and the A_H2 peak and the lowest L(100 kHz) lie inside codes
+  4-27 (16 / 8 / 22 and 15 / 6 / 27); the lowest L(1 MHz) lies at 28 / 18 / 29.
+- Not run: the loop bench at tt and ss_hot, the header bench, and the model at tt and ff_cold with v5's sizes.
 
 The loop bench at ff_cold with v4 (build/hand/g4_loop_ff_cold, the bench as in CI): locked 0.422 us
 after the release (preset k_rel -2), +15.0 ppm and 4.1 ps peak to peak in the judged window,
