@@ -38,8 +38,9 @@ with every noise source in the jitter as a spectrum (part 3).
 ## Results
 
 Every figure below is from "CI": `.ci/run` on a clean clone of commit 6ff5e10 (2026-12-22, started
-05:54 UTC, eight cores, beside a copy of shared/, HOME empty): exit 0 in CI2_S s (CI2_M min), pytest
-118 passed, `signoff run` ending SIGNOFF OPEN (31 of 42 spec items met, the planted faults 4 of 4
+05:54 UTC, eight cores, beside a copy of shared/, HOME empty): exit 0 in 5582 s (93.0 min, over the
+90-minute budget; a by-hand model run shared the eight cores for its first 62 minutes), pytest 118
+passed, `signoff run` ending SIGNOFF OPEN (31 of 42 spec items met, the planted faults 4 of 4
 caught, every miss on `signoff/pending`). Bold figures miss their limit.
 
 | row (limit) | tt | ss_hot | ff_cold | bench |
@@ -149,21 +150,23 @@ input buffer (off), the MASH and the divider control in Icarus through d_cosim; 
 buffers stand as the input load the bench measures on one of them, and power adds their measured
 power and the front end's off current. 355 PSP devices (plan ~250: loop-bench-time on pending).
 
-Bench times in CI (commit 1381908, eight runs side by side; wall seconds a run):
+Bench times in CI (commit 6ff5e10, eight runs side by side and one by-hand model run for the first
+62 minutes; wall seconds a run):
 
 | bench | tt | ss_hot | ff_cold | what |
 |---|---|---|---|---|
-| `loop` | 3694 | 3510 | 4398 | band search, lane fixture, loop figures, precheck, 0.962 µs of the deck (3.20–3.6 s a simulated ns) |
-| `model` | 2976 | 2748 | 3470 | bands, header, F2 sweep (passes 1 and 2, the CM kicks, five flicker runs: 2150–2620 s), Kvco, pump, front end and cm_cal, model |
-| `tuning` / `stress` | 1398 / 334 | 1325 / 339 | 1593 / 345 | every band and the CM pull / stress alone at 125 °C |
-| `pump` / `mmd` / `mmdq` | 220 / 171 / 52 | 210 / 174 / 48 | 408 / 168 / 51 | |
-| `startup` (three temperatures) / `header` (and 125 °C) | 94–116 / 184–194 | 102–122 / 175–178 | 114–134 / 188–217 | |
-| `pfd` (four temperatures) / `logic` | 8–12 / 148 | 9–14 | 10–13 | |
+| `loop` | 4600 | 4186 | 5309 | band search, lane fixture, loop figures, precheck, 0.962 µs of the deck |
+| `model` | 3415 | 3199 | 4043 | bands, header, F2 sweep (passes 1 and 2, the CM kicks, five flicker runs), Kvco, pump, front end and cm_cal, model |
+| `tuning` / `stress` | 1641 / 336 | 1598 / 347 | 1760 / 393 | every band and the CM pull / stress alone at 125 °C |
+| `pump` / `mmd` / `mmdq` | 376 / 170 / 59 | 352 / 181 / 56 | 389 / 252 / 55 | |
+| `startup` (three temperatures) / `header` (and 125 °C) | 116–136 / 241–247 | 138–143 / 228–233 | 126–164 / 202–286 | |
+| `pfd` (four temperatures) / `logic` | 13–14 / 141 | 13–16 | 13–14 | |
 
-CI: 4642 s (77.4 min) on a clean clone, within its 90 minutes: setup and pytest ~1 min, the benches
-4385 s, the planted faults 189 s. The lock rows stand first in the locked limits and the model's next,
-so the three loop and three model runs start at once; the loop at ff_cold (4398 s) is the critical
-path, and the other benches fill the two free slots and those the model runs leave after 46–58 min.
+CI: 5582 s (93.0 min) on a clean clone: setup and pytest ~2 min (the reset test's two runs in it), the
+benches 5310 s, the planted faults 169 s. The lock rows stand first in the locked limits and the
+model's next, so the three loop and three model runs start at once; the loop at ff_cold (5309 s) is the
+critical path. The same loop took 4398 s in the CI run of 1381908 on a machine with nothing else
+running; the CI run of dd4bd1a, beside more by-hand runs, took 98 min (loop-bench-time on pending).
 
 The loop bench's schedule: 0.72 µs after the release to lock, judged on the last 32 reference cycles
 (from 0.51 µs), then a 100 ps reference step and 0.22 µs of record; the release preset (the divider's

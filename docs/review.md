@@ -84,7 +84,7 @@ at tt and ff_cold and cal_accuracy at tt now miss (on signoff/pending, with gate
 | R3-2 | the coil's halves are uncoupled (k about 0), leaving about 1.1 pF a drain single-ended, no room for a class-D pair in this kit, so the core runs current-limited on a tail with AC-coupled gates and A_H2 peaks only 4-7 % over the range edges; the specification names a class-D/F2 core | the F2 sweep at every corner on a class-D core on a coupled coil; `startup` bench; rows osc_stress, osc_stress_hot | three class-D designs on a coupled coil (k 0.3, 0.70 nH, pair 500/0.13 um, no tail) recorded by hand in note "vco: a class-D core on a coupled coil (k 0.3) -- three designs, measured with flicker" (files in docs/notes/class-d/; by hand in a separate copy, not in CI): A (tied gates) does not start at ss -40 C; B (AC-coupled gates, vg 0.60 V) overshoots to 1.79 V at start; C (vg 0.52 V) beats the tail core's FOM at 100 kHz and 1 MHz at every corner (-186.6 / -184.1 / -187.8 dB at 100 kHz at its best code) and starts at all nine silicon and temperature points, but A_H2 has no interior peak (it rises to code 31 at every corner) and a calibration on it lands 6.1-7.6 dB above the lowest L(100 kHz); by the adoption rule the tail core stays (core-class-d on signoff/pending: the candidate needs a calibration that reads the flicker optimum) |
 | R3-3 | the CM range misses 2 f0 in the bands in use: the model bench keeps code 24 / 31 / 31 (tt / ss_hot / ff_cold) and A_H2 still rises at code 31 at tt and ff_cold; at ff_cold F_CM / 2 f0 at code 16 is 1.04 at band 0, 1.11 at band 16, 1.16 at band 31, against the bank's +-7.5 % | the F2 sweep in the bands in use at every corner: kept and best codes inside 4-27 | partly: the CM bank at 0.6 of its LSB with a CM share on the band bank and 101 fF single-ended a drain (note "vco: the CM range on the bands in use"; blocks/vco_core.spice). CI runs of dd4bd1a and 6ff5e10: A_H2 peaks at codes 18 / 8 / 28 in band search's bands (tt / ss_hot / ff_cold; ff_cold's top is flat, 103.10 mV at 24 and 103.13 at 28), against 30 / 24 / 31 in the CI run of 1381908; the lowest L stays at 30 / 31 / 31, set by the gate bias's noise; with the filtered-follower bias (note "The pair's gate bias from a filtered PMOS follower, the tail bias through an RC", by hand, not in this landing) the peak is at 16 / 8 / 22 and the lowest L(100 kHz) at 15 / 6 / 27, inside 4-27, and the lowest L(1 MHz), the white part's floor flat within 0.2-0.9 dB, at 28 / 18 / 29; 20 fF more single-ended moves the A_H2 top 4 codes down and leaves ss_hot without a peak; over every band band search can pick with the MIM at -10 / 0 / +10 % the code of 2 f0 spans 0-25 (AC): missed, f2-pn-minimum and cm-range-bands on signoff/pending |
 | R3-4 | the calibration does not resolve the peak: one DAC step covers the top 6 (ff_cold) to 31 (ss_hot) codes, so the kept code follows the search's direction, not vpd; the front end moves 0.71-0.98 LSB for +20 mV of vdd (limit 1/4); cal_accuracy is met (0.14 / 0.89 / 0.40 dB, CI of 8f81277) only because the white-only L(1 MHz) is flat | `model` bench: the RTL's cm_cal on the transistor front end's vpd, kept code against the best code with flicker; row cal_accuracy | missed: cal-dac-resolution, cal-fe-supply and cal-fe-small-a on signoff/pending. cal_accuracy and cal_gain from L with flicker, CI runs of dd4bd1a and 6ff5e10: 4.93 / 0 / 0 dB (tt missed) and 0.57 / 5.61 / 7.43 dB, kept code 3 / 31 / 31 against the lowest L(1 MHz) at 30 / 31 / 31; with the filtered-follower bias by hand 0.08 / 0.85 / 0.31 dB. Gain and pedestal set so that the DAC's LSB is <= 1/3 of the vpd drop to a code 1 dB worse in L(100 kHz), and supply sensitivity < 1/4 LSB, are close-out part 3 |
-| R3-5 | CI took 83, 111 and 108 min at the last three landings against its 120-minute limit; at 8f81277 the ff_cold loop waited 25 min for a slot; the review's rerun took 54 min on a lightly loaded machine, its loop benches 2 008-2 485 s against 3 857-4 345 s in the landing's CI | CI time of each landing in the README | the lock rows stand first and the model's next in the locked limits and in the project's equal copy (no limit changed). CI <= 90 min on eight cores with the flicker steps in: shown, the CI run of 1381908 took 4642 s (77.4 min) on a clean clone; the critical path is the loop at ff_cold (4398 s), the model runs take 2748-3470 s (README, "Simulation cost") |
+| R3-5 | CI took 83, 111 and 108 min at the last three landings against its 120-minute limit; at 8f81277 the ff_cold loop waited 25 min for a slot; the review's rerun took 54 min on a lightly loaded machine, its loop benches 2 008-2 485 s against 3 857-4 345 s in the landing's CI | CI time of each landing in the README | the lock rows stand first and the model's next in the locked limits and in the project's equal copy (no limit changed). CI <= 90 min on eight cores: shown on a quiet machine by the CI run of 1381908 (77.4 min, loop at ff_cold 4398 s); missed by the CI runs of dd4bd1a (98 min) and 6ff5e10 (93.0 min, loop at ff_cold 5309 s), each beside by-hand runs on the same cores (README, "Simulation cost"; loop-bench-time on signoff/pending) |
 | R3-6 | the model agrees with the transistors on the phase step only just: the model's slow tail after the preset runs at half the transistors' rate (0.32 against 0.65 ps a cycle), a term is missing | row step_agreement at every corner, against the review's target of 10 % | met against the row's 20 %, missed against 10 %: 18.32 / 5.72 / 3.32 % in the CI runs of dd4bd1a and 6ff5e10 (4.32 / 16.18 / 19.84 in the review's rerun). The missing term, from the residual's time constant, is close-out part 3 (step-agreement-10 on signoff/pending) |
 | R3-7 | the /2 with its sixteen real lane buffers gives no edges at ss_hot; the loop deck hides it with twelve stand-ins | `quad` bench at every corner | not built: the quad bench of release 1.0 (qdiv-fixture-ss-hot, bench-quad on signoff/pending) |
 | R3-8 | the crossings (slow and cold, fast and hot at low supply, passives against transistors) were run for the PFD and start-up only | each block's shortest bench once at each crossing, in a table of crossing runs in this file | not built: close-out part 3 (crossing-runs on signoff/pending) |
@@ -103,4 +103,4 @@ varactor, bank or header); its numbers show sizes and mechanisms, not the final 
 | P3-2 | CM cells are f0-neutral in small signal only: on a class-D drain ideal cells pull f0 62 / 56 / 68 MHz over +-7.5 % of F_CM, 0.40-0.57 of a band's span against 0.1667 | row cm_pull on the class-D core | measured on the class-D designs by hand (note "vco: a class-D core on a coupled coil"): their CM cells at the small-signal share pull f0 37-66 MHz over codes 0-31 at tt (0.36 of the span for design C); not fixed, since the class-D core is not adopted. On the tail core the pull is the tank's own (Groszkowski), row cm_pull on signoff/pending with three attempts |
 | P3-3 | at k 0.5 the pair and the bands do not fit: about 3.0 fF a drain per um of class-D width, and the top of the range reaches 4.13 GHz with the tap's 15 pH lead; at k 0.3 a pair up to about 650 um fits | `tuning` bench rows osc_high, band_overlap on the class-D core | by hand on the class-D designs (same note): k 0.3 with the 15 pH lead gives C_se/C_d 0.40; a 500 um pair fits with the DM bank and its bands cover 4.00-4.15 GHz at every corner (start-up records); the tuning bench was not run on them; not adopted (R3-2) |
 | P3-4 | a voltage-biased class-D core takes vddo as its bias: with tied gates it does not start at ss -40 C, 1.14 V, vddo 0.45 V; K_vddo about -380 MHz/V makes the header's 1.7-2.8 nV/rtHz at 1 MHz worth -127 to -122 dBc/Hz | `startup` bench at ss -40 C; `header` bench's noise on ct against the measured K_vddo | by hand on the class-D designs (same note): tied gates with vddo 0.50 V (header divider at 0.44 vdd) do not start at ss -40 C, 1.14 V (16 of 18 points fail, design A), as found; AC-coupled gates on their own bias start everywhere (design C) and bring K_vddo to +13..+63 MHz/V, so the header's noise on ct lies 9-19 dB under the white part at 100 kHz; not adopted (R3-2) |
-| P3-5 | with the lock rows first and the flicker steps added, the ff_cold model run becomes CI's critical path: about 4 more runs of about 580 s take it from 2 439 s to about 4 760 s, CI about 105-110 min against 90 (computed by the reader) | CI time of each landing in the README | the model's rows follow the lock rows in the locked limits. One stepped run a source against a shared unstepped run (five runs of 190 ns a corner, 10 mV steps, f by a line through the crossings), the pair's two devices as one source, and one CM kick run: the CI run of 1381908, model runs 2976 / 2748 / 3470 s, CI 77.4 min |
+| P3-5 | with the lock rows first and the flicker steps added, the ff_cold model run becomes CI's critical path: about 4 more runs of about 580 s take it from 2 439 s to about 4 760 s, CI about 105-110 min against 90 (computed by the reader) | CI time of each landing in the README | the model's rows follow the lock rows in the locked limits. One stepped run a source against a shared unstepped run (five runs of 190 ns a corner, 10 mV steps, f by a line through the crossings), the pair's two devices as one source, and one CM kick run: the CI run of 6ff5e10, model runs 3415 / 3199 / 4043 s, below the loop runs (4600 / 4186 / 5309 s), CI 93.0 min beside a by-hand run (77.4 min on a quiet machine, the CI run of 1381908) |
