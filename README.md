@@ -171,8 +171,9 @@ running; the CI run of dd4bd1a, beside more by-hand runs, took 98 min (loop-benc
 The loop bench's schedule: 0.72 µs after the release to lock, judged on the last 32 reference cycles
 (from 0.51 µs), then a 100 ps reference step and 0.22 µs of record; the release preset (the divider's
 first period cut short or made long by the model's pick for band search's residue) makes the lock fit.
-The step is pinned at 5 ps (49 a cycle) with trap and `xtrtol = 7` (docs/notes/loop-sim-cost.md); the
-d_cosim outputs pass through digital buffers (docs/notes/loop-dcosim-iterations.md).
+The step is pinned at 5 ps (49 a cycle) with trap and `xtrtol = 7` (note "loop: the whole transistor
+deck costs about three seconds a nanosecond"); the d_cosim outputs pass through digital buffers (note
+"loop: d_cosim made every time point cost five times as much").
 
 ## Layout of the repository
 
