@@ -116,8 +116,8 @@ without the bias network, L(1 MHz) against the CM code; the peak, the lowest L a
 marked; drawn by `benches/plots.py f2` from the CI run's model.json), plots/tuning_tt.png and
 tuning_ss_hot.png (tuning curves with the control window, by hand), plots/pn_sources_tt.png (phase
 noise by source on the architecture's start values), plots/lock_tt.png, lock_ss_hot.png and
-lock_ff_cold.png (the loop through the preset release, lock and the 100 ps step; by hand at commit
-2c19191 with the same blocks and bench; `make lock` redraws tt).
+lock_ff_cold.png (the loop through the preset release, lock and the 100 ps step; drawn by
+`benches/plots.py lock` from the CI run of 6ff5e10's loop runs; `make lock` redraws tt).
 
 Only the last line of `signoff run signoff/vioquad.toml`, SIGNOFF PASS, is a sign-off. Release 0.2
 ends SIGNOFF OPEN: every row not met, not yet run whole, or not built yet is listed, with its
