@@ -145,6 +145,10 @@ def pair_info(netlist_text):
 
 
 LEVEL = ROOT / "blocks/levels/vco.spice"     # the vco level the decks include (a by-hand run may point elsewhere)
+# The oscillator decks' operating point goes straight to gmin stepping: with the follower-biased vco_gbias the
+# plain Newton pass of the tank deck ended on a singular matrix at ss_hot (xvco.xcore.xca.1), which
+# benches/spice.py refuses; the start-up bench takes the same option for the same reason.
+OP_OPTIONS = ".options noopiter"
 
 
 def level_core_map():
@@ -197,6 +201,7 @@ def deck_tran(header, netlist, sched, tstop, saves, kicks=(), title="f2 sweep", 
 .include {netlist}
 .include {level or LEVEL}
 {params}
+{OP_OPTIONS}
 vdd vdd 0 {{vdd}}
 vtune vtune 0 pwl({pwl(vt, edge=50e-12)})
 {src}
@@ -358,6 +363,7 @@ setplot const""")
 .include {header}
 .include {wd}/cells_nopair.spice
 .include {LEVEL}
+{OP_OPTIONS}
 vdd vdd 0 {{vdd}}
 vtune vtune 0 0.6
 {dmsrc}
@@ -398,6 +404,7 @@ setplot const""")
 .include {header}
 .include {wd}/cells_plain.spice
 .include {LEVEL}
+{OP_OPTIONS}
 vdd vdd 0 {{vdd}}
 vtune vtune 0 0.6
 {dmsrc}
@@ -535,8 +542,8 @@ def input_noise(header, wd, params, biases, name):
 
 def bias_noise(header, wd):
     """Noise voltage (V^2/Hz) on vg and vt from vco_gbias alone, fed from the benches' ideal 20 uA line
-    through its diode as in the decks (the line's own noise is not counted), and their cross-spectrum's
-    real part from the noise of their sum: (f, {vg: S, vt: S, x: (S_sum - S_vg - S_vt) / 2}).  They are
+    through its diode as in the decks (the line's own noise is not counted), rdy high (its filters on, as in
+    lock), and their cross-spectrum's real part from the noise of their sum: (f, {vg: S, vt: S, x: (S_sum - S_vg - S_vt) / 2}).  They are
     correlated: vg = Vgs(replica pair) + v(sr), and vt sets the replica tail under sr."""
     deck = f"""* gate and tail bias noise: vco_gbias alone
 .include {header}
@@ -544,7 +551,7 @@ def bias_noise(header, wd):
 vdd vdd 0 {{vdd}} ac 1
 iref vdd ib 20u
 xdib ib ib 0 0 sg13_lv_nmos w=4u l=1u
-xgb ib vdd vg vt 0 vco_gbias
+xgb ib vdd vdd vg vt 0 vco_gbias
 bsum vsum 0 v = v(vg) + v(vt)
 .control
 noise v(vg) vdd dec 20 1k 100meg
