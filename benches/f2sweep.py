@@ -96,7 +96,7 @@ T2_SETTLE, T2_READ = 3e-9, 2e-9          # pass 2 per code: settling, then the r
 #                         code (the steps between codes are 0.1-0.5 mV) and f within 0.11 MHz. With 13 ns
 #                         a code, not 37, the codes are read earlier in the start-up's slow settling (a few
 #                         hundred ns): A_H2 +0.5 mV (tt) and +0.9 mV (ff_cold) at codes 5-10, < 0.3 mV at
-#                         the top codes (docs/notes/model-bench-time.md)
+#                         the top codes (note "model bench: its time cut, and the figures that moved (2026-12-21)")
 N_KICK = 10
 KICK_Q = 80e-15         # C
 KICK_W = 10e-12         # s

@@ -38,7 +38,7 @@ Runs (each one ngspice process, one thread; a failed run or reader raises):
     give vtune's f_ref component V1 (peak). The loop counts as locked when vtune's mean is within 20 mV
     of 0.6 V and its drift, scaled to 16 cycles, is under 5 mV; else the bench fails. ref_spur_dbc =
     20 log10(Kvco * V1 / (2 f_ref)), narrow-band FM, from the locked loop. vtune_drift_mv is that
-    scaled drift (docs/notes/pump-bench-time.md has the run length's reasons).
+    scaled drift (note "pump: the bench's time" has the run length's reasons).
  5. ac: the filter's R1, C1, C2, R3 and the varactor feed's series resistance, small signal (run_ac).
  Also (not rows): loop_bw_mhz and loop_pm_deg from python-control on those measured values with the
  measured Icp, Kvco and C3 (closed-loop -3 dB and phase margin), and vtune_lock_v.
@@ -72,7 +72,7 @@ VCTRL_CURVE = (0.35, 0.6, 0.85)
 DT_CURVE = np.round(np.arange(-1.5e-9, 1.5e-9 + 1e-13, 100e-12), 13)
 EDGE = 20e-12
 KV_LO, KV_HI = 0.55, 0.65
-# The locked loop's run (docs/notes/pump-bench-time.md): it starts in the filter's periodic steady state,
+# The locked loop's run (note "pump: the bench's time"): it starts in the filter's periodic steady state,
 # so what is left to settle is the filter's fast pole, R1 C2 = 25 ns (16 cycles = 4 R1 C2), and the
 # divider's lag, which the curve gives only to ~15 ps (the pump's own slow state): vtune's mean makes a
 # ~3 mV excursion over ~30 cycles, and V1 over 4 cycles ending at cycle 20, 28, 32, 40 is -0.082,

@@ -79,7 +79,7 @@ VTUNES = (0.3, 0.9)
 # throws ib to 8.6 V in the first step; PSP through OSDI has no step limiting, and Newton's basin here is
 # ~0.1 V on every node, so no nodeset of a few known nodes converged at every corner.  Once, at ff silicon,
 # 125 C, DM 12, vtune 0.9 V, that doomed pass ended on a singular matrix, which benches/spice.py refuses
-# (docs/notes/vco-startup-ff125-singular.md).  A singular matrix met by the stepping itself still fails.
+# (note "vco: the start-up bench stopped at ff silicon, 125 C (singular matrix at the header's vraw)").  A singular matrix met by the stepping itself still fails.
 OP_OPTIONS = ".options noopiter"
 
 

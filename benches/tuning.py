@@ -62,7 +62,7 @@ T_BAND = 1.0e-9          # settle after a DM (band) change (also the model bench
 T_MEAS = 1.2e-9          # frequency window at CM 16 (~5 cycles): the Kvco points (also the model bench's)
 # Band changes keep the binary order and the 1 ns settle of the CI run of f2a9ae0, so the Kvco points and
 # the range are measured as they were: a Gray order (one DM bit a change) moved them by 0.8 MHz rms and up
-# to 3.5 MHz (build/h1_tt, tt, 2026-12-21), more than their resolution (docs/notes/tuning-bench-time.md).
+# to 3.5 MHz (build/h1_tt, tt, 2026-12-21), more than their resolution (note "tuning: the bench stays above its 12 min a corner").
 T_CM = 0.5e-9            # settle after a CM-code change at 0.6 V, the pull (as in the CI run of f2a9ae0)
 T_MEAS_CM = 1.0e-9       # frequency window at the other CM codes at 0.6 V, the pull (as in that run).  0.25 and
                          # 0.9 ns moved cm_pull_frac from 0.194 to 0.206 at tt (build/h3_tt): band 0's codes
@@ -562,7 +562,7 @@ def stress_schedule():
     (build/s2_tt27), ff_cold 125 C 1.439 V (build/s2_ff125: 3 mV under s1_ff125, the events at 0.8 V met
     other phases); ss_hot and tt at 125 C were not run again with it.
     The CI run of f2a9ae0 printed 1.487, 1.408 and 1.559 V for these three: zero-time code edges past 1 us
-    (docs/notes/tuning-pwl-zero-edge.md), which no corrected bench reproduces."""
+    (note "tuning: code edges of zero time after 1 us gave the stress figure"), which no corrected bench reproduces."""
     pts, t = [], T_S_START
     first = True
     for vt in STRESS_VTS:

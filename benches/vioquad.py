@@ -68,7 +68,7 @@ T_LOCK = 0.72e-6                  # the loop has this long after release to lock
 #                                   tt locked 0.47 us and ss_hot 0.34 us after release; ff_cold,
 #                                   judged on the window 0.60-0.80 us, did not (+128 ppm) with the
 #                                   model's pick, and passes this window at +91 ppm while still
-#                                   settling (docs/notes/loop-release-preset.md)
+#                                   settling (note "loop: lock from band search's residue takes longer than CI can simulate; the release preset")
 JUDGE_CYCLES = 32
 STEP_PS = 100.0                   # reference phase step (the reference moves later)
 T_AFTER = 0.22e-6                 # record after the step, for the model comparison (~2 time
@@ -382,10 +382,10 @@ xcalbuf la lb 0 vcalb ib_cal vdd 0 cal_buf
 {mash_lines(vdd, k_rel)}
 * no .ic: hold ties vctrl to vmid, so the operating point puts vctrl, z (behind R1) and vtune (behind
 * R3) at the corner's vmid, as band search leaves them (an .ic of 0.6 V at every corner had pulled
-* vmid's buffer 47 mV off at ss_hot before the release: docs/notes/loop-release-state.md)
+* vmid's buffer 47 mV off at ss_hot before the release: note "loop: the filter did not start at vmid; the deck's .ic fought the hold")
 * trap, the step pinned at 5 ps (49 a cycle at 4.06 GHz). XSPICE devices force trtol = 1 on the
 * whole deck; xtrtol = 7 gives back ngspice's default truncation-error control
-* (docs/notes/loop-sim-cost.md).
+* (note "loop: the whole transistor deck costs about three seconds a nanosecond").
 .options method=trap xtrtol=7
 .tran {tstep:.3e} {tstop:.4e} 0 {tstep:.3e}
 .control

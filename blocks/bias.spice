@@ -34,7 +34,7 @@ XMA da vmid tail vss sg13_lv_nmos w=8u l=0.5u       ; feedback input on the diod
 XMB o1 vdiv tail vss sg13_lv_nmos w=8u l=0.5u       ; reference input; Vgs ~0.35 V leaves the tail 0.25 V
 XLA da da vdd vdd sg13_lv_pmos w=5u l=0.5u          ; mirror load, 10 uA a side
 XLB o1 da vdd vdd sg13_lv_pmos w=5u l=0.5u
-XMO vmid o1 vdd vdd sg13_lv_pmos w=10u l=0.5u m=8      ; output PMOS, 16x the load at 160 uA (fingers <= 10u: docs/notes/bias-wide-finger.md)
+XMO vmid o1 vdd vdd sg13_lv_pmos w=10u l=0.5u m=8      ; output PMOS, 16x the load at 160 uA (fingers <= 10u: note "bias: single 80 um finger in the vmid buffer's output stage")
 XMS vmid nb vss vss sg13_lv_nmos w=4u l=1u m=8      ; 160 uA class-A sink: holds vctrl against UP fully on
 XCC o1 vmid cap_cmim w=44.7u l=44.7u                 ; 3 pF Miller: GBW ~10 MHz, below gm2/(C_vmid + C2 in hold)
 XCM vmid vss cap_cmim w=36.5u l=36.5u                ; 2 pF: takes the pump's kicks in hold

@@ -37,7 +37,7 @@ xam pg vref as vss sg13_lv_nmos w=4u l=1u          ; - input; Vgs ~0.45 V leaves
 xal ad ad vdd vdd sg13_lv_pmos w=10u l=1u          ; mirror load, 10 uA a side
 xar pg ad vdd vdd sg13_lv_pmos w=10u l=1u
 xmr xv pg vdd vdd sg13_lv_pmos w=10u l=2u m=4      ; 13.7 uA into R_V; VDS = vdd - 0.8 V, as the copy below
-xcc pg vdd cap_cmim w=36u l=36u                    ; 1.9 pF on pg: dominant pole of the V/R loop. 55 fF oscillated at ~63 MHz (vdac 74-159 mV p-p at code 46; 1.0 pF decays, 1.9 pF steady from ~200 ns at every corner: build/calfe/dacosc*, docs/notes/cal-dac-oscillation.md)
+xcc pg vdd cap_cmim w=36u l=36u                    ; 1.9 pF on pg: dominant pole of the V/R loop. 55 fF oscillated at ~63 MHz (vdac 74-159 mV p-p at code 46; 1.0 pF decays, 1.9 pF steady from ~200 ns at every corner: build/calfe/dacosc*, note "cal_dac: the V/R reference loop oscillates at ~63 MHz; vdac swings 74-159 mV p-p")
 xmc nb pg vdd vdd sg13_lv_pmos w=10u l=2u m=4      ; 1:1 copy of I_ref into the NMOS diode
 xrc nb nbd vss rppd w=1u l=62u                     ; 16 kOhm: drops the copy's drain ~0.2 V toward 0.8 V, so its VDS ~ xmr's
 xnd nbd nbd vss vss sg13_lv_nmos w=0.4u l=1u m=10  ; diode: ten fingers of the unit sink, so I_lsb = I_ref/10 by construction

@@ -12,7 +12,7 @@ XCkb  ckb ckbi cap_cmim w=5.6u l=5.6u
 * gate self-bias vck ~0.78 V (rhigh divider, ~7 uA): high enough that at a clock crossing both
 * switches carry half the tail with node t above the tail's saturation, low enough that the
 * off switch is cut when the on switch lifts t.  Measured window is narrow at ss_hot (see
-* docs/notes/qdiv-clock-bias-window.md).  65 kohm into each gate: high-pass ~40 MHz
+* note "qdiv: the clock-gate bias has a narrow window").  65 kohm into each gate: high-pass ~40 MHz
 XRt   vdd vck  vss rhigh w=0.5u l=14u
 XRbt  vck vss  vss rhigh w=0.5u l=26u
 XRg1  vck cki  vss rhigh w=0.5u l=20u

@@ -5,7 +5,7 @@
 * through MR; MP copies it x2 (100 uA UP source). R_V is rppd w=1u like the filter's R1
 * (blocks/lpf.spice), so Icp*R1 = (2/3*vdd)*(R1/R_V)*2 holds the rppd corner out; what is left is vdd
 * (+-5 %) and the mirrors.
-* DN matching (docs/notes/pump-mismatch-window.md): a quarter-size replica of the UP source, both
+* DN matching (note "pump: UP/DN mismatch over the control window"): a quarter-size replica of the UP source, both
 * switches (held on) and the DN sink meet at node r; A3 (an NMOS pair mirrored into ng and a PMOS 5T OTA, inputs r and
 * vctrl, 0.3-0.9 V) sets the sinks' gate ng so that v(r) = vctrl. The replica's source and sink then
 * carry equal currents at the very VDS the main ones see in a pulse, so Idn = Iup over the window

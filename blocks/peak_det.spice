@@ -7,7 +7,7 @@
 .subckt peak_det vb en vpk ib vdd vss
 xcc vb g cap_cmim w=6.2u l=6.2u          ; Cc 59 fF: >> ~3 fF at g (bootstrapped Cgs), 0.95 of vb reaches g
 * the divider hangs from en (a rail-to-rail logic level; 8 uA here, 8 uA in cal_amp): with en low g is at 0, so vpk is never
-* precharged high while off (it was: see docs/notes/cal-peak-precharge.md)
+* precharged high while off (it was: see note "peak_det: 150 ns to settle after enable, ~50 ns after a step")
 xrt en g vss rhigh w=0.5u l=18.5u        ; 60 kOhm top of divider, Thevenin 35 kOhm: Cc*R = 2 ns, so g recovers
 *                                          from the -0.5 V kick of vb at enable in ~15 ns
 xrf g vss vss rhigh w=0.5u l=26u        ; 84 kOhm foot of divider (Vg = 0.70 V at en = vdd = 1.2 V): vpk0 ~0.3 V

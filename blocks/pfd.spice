@@ -12,7 +12,7 @@
 * (OAI, a falls, ub rises, output inverter) spreads 1.8x from ff_cold to ss_hot; the R-C part spreads
 * only 1.17x (rhigh's -2300 ppm/K offsets its wcs/bcs sheet at 125/-40 C; the gate cap moves little),
 * which is what holds the overlap inside 150-250 ps at every corner (measured with the cp as load:
-* docs/notes/pump-pfd-reset-width.md, benches/pump.py reset_ps).
+* note "pfd: reset pulse width over the corners", benches/pump.py reset_ps).
 * upb and dnb are one inverter after up and dn (the pump's complementary steering switches).
 * PSP devices: 2 x 12 (arm 3, state 3, keeper 2, up 2, upb 2) + reset 8 + R-C gate 1 = 33 (budget 40);
 * plus one rhigh resistor.

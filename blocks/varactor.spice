@@ -18,7 +18,7 @@
 * vtune 0.6, build/tuning/h_*, h2_*, 2026-12-20) and a least-squares/minimax fit of the three weights for a
 * flat dC/dvtune over vmid +- 0.15 V at tt, ss_hot and ff_cold (+-8.7 % predicted before the f^3 of the
 * bands), then scaled on the oscillator's measured Kvco (coil + vco level, bands 12/16/20, 7 vtune points:
-* build/tuning/v1..v4; docs/notes/vco-varactor-slices.md).  The CM capacitance reaches the drains only
+* build/tuning/v1..v4; note "vco: the varactor's Kvco over the control window (review finding R-7)").  The CM capacitance reaches the drains only
 * through vc's junctions and the gates' couplings: F_CM moves 1.7 CM LSB over the window at tt (tuning bench,
 * AC at the DC point, build/tuning/bench_tt), against < 1 planned: still open.
 * Each slice device: w 10 um (ng 2, 5 um fingers) at L 0.3 um: C ratio ~3.5 (12 -> 45 fF, tt) at Q ~15 at 4 GHz.

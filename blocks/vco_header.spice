@@ -2,11 +2,11 @@
 * vddo = 0.43 vdd from an rppd divider filtered to a ~2 kHz pole (2 Mohm rhigh, 40 pF MIM), so the
 * divider's noise is gone at 1 MHz (design review R-3); a low-noise OTA (PMOS pair, 1.2 mA tail) drives the
 * PMOS pass device, whose gate carries the loop's dominant pole.  The core runs current-limited near a sine
-* (docs/notes/vco-sine-regime.md): its drains peak at ~2.4-2.9 vddo, so vddo stays at 0.43 vdd
-* (docs/notes/vco-varactor-window.md, vco-ffcold-stress.md).
+* (note "vco: the core runs current-limited (near sine), not class-D"): its drains peak at ~2.4-2.9 vddo, so vddo stays at 0.43 vdd
+* (note "vco: varactor saturates toward vtune 0.9 V", note "vco: drains reached 1.65-1.68 V at ff_cold with vddo = 0.46 vdd").
 * Noise on ct at 1 MHz is the OTA's input noise (the loop holds ct there): thermal and flicker of the
 * pair, its gate current, the mirror: 1.7-2.8 nV/rtHz over the corners, 2.6 nV at ff, 125 C
-* (benches/header.py; docs/notes/vco-header-noise.md).
+* (benches/header.py; note "vco header: noise on ct at 1 MHz against the third of the oscillator's own").
 * Enable (design review R-4, RP-1): en low holds the pass gate at vdd (ct at 0 V), the OTA, clamp, timer
 * and comparator off, and the filter at 0 V.  At en a ~3 us timer ties the filter to the divider through
 * 1 kohm (tau ~0.4 us with the divider: a soft start that the loop follows, so the core starts at a low
@@ -89,7 +89,7 @@ XIPC pcb pc vdd vss sg13g2_inv_1
 * --- clamp: a core started from its DC point at full vddo (a bench's operating point, not the soft start)
 * may drop its current faster than the loop's 100 pF gate can follow.  The first core (gates on the drains,
 * 21 -> 13 mA at ff, 125 C) took ct up 147 mV and the drains to 1.84 V without a clamp
-* (docs/notes/vco-header-start-spike.md); the tail-biased core draws about the same current before and
+* (note "vco header: ct spikes when the core starts from its DC point at full vddo (ff, 125 C)"); the tail-biased core draws about the same current before and
 * after it starts (ct +15-29 mV, drains <= 1.22 V at every corner, band 16).  A PMOS pair (0.2 mA) compares ct with
 * vhi; its 2:1 mirror holds sg at 0.07-0.10 V (the shunt off, no noise) until ct passes vhi.  The 1:1
 * mirror, whose sg rested at 0.26-0.40 V, clamped 2 ns sooner but its half-on shunt put 3.8 nV/rtHz on ct

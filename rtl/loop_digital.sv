@@ -4,7 +4,7 @@
 //
 // din[31:0]  = {k_rel[3:0], frac[23:5], n_int[4:0], int_mode, restart, rst, div}
 //              (the deck lists din[31] first). d_cosim's Icarus shim passes at most 32 input bits
-//              a vector (with a 37-bit din, k_rel in its top bits read unknown: docs/notes/loop-release-preset.md),
+//              a vector (with a 37-bit din, k_rel in its top bits read unknown: note "loop: lock from band search's residue takes longer than CI can simulate; the release preset"),
 //              so the fraction's 5 LSBs are 0 here: 19 bits, steps of 2^-19 of f_ref.
 // dout[7:0]  = {p[3:0], y[3:0]}                               (the deck lists p[3] first)
 // Settings tied in the deck: frac = 0, n_int = 26, int_mode = 1, so p = 10 once running; k_rel is

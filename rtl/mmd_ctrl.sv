@@ -12,7 +12,7 @@
 // first div edge after it lets go, p is N_int - 16 - k_rel instead, so the first whole divider
 // period after the release is k_rel oscillator cycles short (k_rel > 0) or long (k_rel < 0). That
 // places the loop's first phase error ahead of band search's frequency residue, so the filter's
-// integrator starts charging toward the lock voltage at once (docs/notes/loop-release-preset.md).
+// integrator starts charging toward the lock voltage at once (note "loop: lock from band search's residue takes longer than CI can simulate; the release preset").
 // k_rel = 0 releases plainly.
 
 `timescale 1ps / 1ps

@@ -114,7 +114,7 @@ module vioquad_logic (
     // input cycles later (3.0-5.9 over the corners, benches/mmd.py restart_cycles), 0.8-1.5 ns,
     // beside the lock offset the bleed sets (0.94-0.98 ns, benches/pump.py). The PFD, out of reset
     // already, takes that same rising edge as its first reference edge, so the loop starts nearly
-    // aligned (docs/notes/loop-restart-alignment.md); held in reset through band search it never
+    // aligned (note "loop: the MMD's restart aligns the loop only if its latency is about N input cycles"); held in reset through band search it never
     // sees the reference alone. seq's restart_r falls on edge k-1; pfd_rst follows on the falling
     // edge after it, restart and hold on edge k.
     always_ff @(negedge refclk or posedge rst_ref) begin

@@ -105,7 +105,7 @@ def detector(wd):
     report("k_pd_slope_0p25_0p35", slope)
     report("k_pd_slope_0p20_0p30", (curve[0.30] - curve[0.20]) / 0.10)
     report("vpd_ripple_v", final(*bounds[2][:2])[1])
-    # the VCO's own run (docs/notes/vco-sine-regime.md) shows a 20-30 mV CM 2nd harmonic
+    # the VCO's own run (note "vco: the core runs current-limited (near sine), not class-D") shows a 20-30 mV CM 2nd harmonic
     report("vpd_rise_0p03_mv", (curve[0.03] - curve[0.0]) * 1e3)
     ts_en = settle(2e-9, bounds[0][1], tol)
     ts_dn = settle(*bounds[1][:2], tol)

@@ -27,7 +27,7 @@ import spice  # noqa: E402
 ROOT = spice.ROOT
 LANES = [f"l{k}{p}" for k in range(4) for p in ("i", "q", "ib", "qb")]
 VPK = 1.35            # class-D drain peak (architecture: drains swing 0 to ~1.35 V)
-SINE = (0.02, 0.85)   # the 0.1 core's near-sine drains (docs/notes/vco-sine-regime.md)
+SINE = (0.02, 0.85)   # the 0.1 core's near-sine drains (note "vco: the core runs current-limited (near sine), not class-D")
 N_SETTLE = 40         # input cycles before the window (coupling and self-bias settle)
 N_MEAS = 16           # input cycles measured (8 output periods)
 STEPS = 100           # time steps per input cycle
