@@ -31,7 +31,7 @@ Runs (each one ngspice process, one thread; a failed run or reader raises):
     /N = 26 (a square from that phase). It starts at the locked state: the filter's periodic steady
     state computed from runs 1, 2 and 5 (filter_pss; vtune's cycle mean at 0.6 V), vctrl and vtune held
     there for four feed time constants while the drains' swing starts on the varactors, the divider's
-    phase at the curve's lock offset, the PFD reset until 0.5 ns before the first reference edge. It
+    phase at the curve's lock offset, the PFD reset until half a cycle before the first reference edge. It
     runs LOOP_CYCLES = 32 reference cycles (what settles: the filter's fast pole R1 C2 = 25 ns, and the
     loop's tail from the divider's lag, which the curve gives to ~15 ps); the
     last LOOP_MEAS = 4, the drift taken out as the change of the cycle mean from the first to the last,
@@ -411,11 +411,16 @@ def run_loop(wd, header, netlist, kvco, drain_mean, drain_pp, t_lock, pss, i_var
         raise spice.SimError(f"varactor ports {ports}: unknown to this bench")
     var = "Xv " + " ".join(conn[p] for p in ports) + " varactor"
     a = drain_pp / 2
-    t_ref0 = t_hold + 0.5e-9              # first reference edge; the PFD leaves reset 0.5 ns before it
+    # the PFD leaves reset half a reference cycle before the first reference edge, as the logic releases
+    # pfd_rst on ref's falling edge: with 0.5 ns, ss silicon at -40 C and 1.14 V lost that first UP (the
+    # UP side's arm node reached 0.63 V of the ~0.7 it needs) and the loop ran off one cycle slipped
+    # (note "pump: the locked-loop run lost its first UP at ss silicon, -40 C")
+    lead = T_REF / 2
+    t_ref0 = t_hold + lead                # first reference edge
     tstop = t_ref0 + n_cycles * T_REF
-    # the filter's locked state 0.5 ns before a reference edge: vctrl and vtune are held there by stiff
+    # the filter's locked state that long before a reference edge: vctrl and vtune are held there by stiff
     # conductances until t_hold while the drains' swing starts on the varactors; z starts there
-    vctrl_h, z_h, vcn_h, _ = pss[int(round((T_REF - 0.5e-9) / T_REF * len(pss))) % len(pss)]
+    vctrl_h, z_h, vcn_h, _ = pss[int(round((T_REF - lead) / T_REF * len(pss))) % len(pss)]
     vt_h = vcn_h + i_var * rfeed          # the pin held so that the varactors' node sits at vcn_h
     # divider phase in cycles of the oscillator; its first rising edge (phase = N/2 mod N) at t_ref0 + t_lock
     # div = high while sin(2 pi ph / N) < 0 ... written as a smooth square: the edge at ph = k N + N/2
@@ -426,7 +431,7 @@ def run_loop(wd, header, netlist, kvco, drain_mean, drain_pp, t_lock, pss, i_var
 .include {netlist}
 vdd vdd 0 {vdd}
 {_ib()}{_pump(vdd)}Xp ref div rst up upb dn dnb vdd 0 pfd
-* the PFD held in reset until 0.5 ns before the first reference edge: its operating point is a latch's
+* the PFD held in reset until half a cycle before the first reference edge: its operating point is a latch's
 vrst rst 0 pwl(0 {vdd} {t_hold:.5e} {vdd} {t_hold + EDGE:.5e} 0)
 vref ref 0 pulse(0 {vdd} {t_ref0:.5e} {EDGE} {EDGE} {T_REF / 2 - EDGE:.5e} {T_REF:.5e})
 Xf vctrl vtune 0 lpf
