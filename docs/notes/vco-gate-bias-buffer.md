@@ -1,18 +1,15 @@
-# The pair's gate bias from a filtered PMOS follower, the tail bias through an RC (measured by hand 2026-12-22; not in this landing)
+# The pair's gate bias from a filtered PMOS follower, the tail bias through an RC
 
 Follows the notes "The pair's gate and tail bias sets the oscillator's phase noise" and "The pair's gate
 and tail bias through RC filters with a bypass". IHP SG13G2 models, one thread a run; the run folders
 named here are by hand, under build/ (not committed).
 
-Status: the block below met what it was built for (FOM, jitter and cal_accuracy at tt and ff_cold by
-hand), but it is not the vco_gbias of this landing. Sign-off fails a pending row under which nothing
-fails, so the rows osc_fom, jitter and cal_accuracy can only leave signoff/pending on a whole set of
-runs, and these were not all made: the loop at tt and ss_hot (step_agreement was 18.3 % of 20 at tt
-in the CI run of dd4bd1a), the header bench and the model at tt and ff_cold with the final device
-sizes were not run, and the model at ss_hot needed a change to the F2 sweep's decks (section "The
-model at ss_hot, and what was not run"). The landing
-keeps the previous vco_gbias (the CI run of dd4bd1a); this note holds the block, the two bench changes
-that go with it and its figures, for adoption once those runs stand.
+Status: adopted (v5, commit 4e055c0) once its whole set of runs stood (section "The runs of the adopted
+block"). The first landing after it was measured kept the previous vco_gbias: sign-off fails a pending
+row under which nothing fails, so the rows osc_fom, jitter and cal_accuracy could only leave
+signoff/pending on runs of every bench the block touches at every corner, and the loop at tt and
+ss_hot, the header bench and the model at tt and ff_cold at the final sizes had not been run. The
+history below is in the order it was made.
 
 ## Cause
 
@@ -157,12 +154,42 @@ ff silicon), against 1.406 / 1.393 / 1.463 in the CI run of dd4bd1a. Start-up of
   So at every corner with the follower bias, osc_fom, jitter and cal_accuracy meet their limits (tt and
   ff_cold at v4 sizes, ss_hot at v5), and the A_H2 peak and the lowest L(100 kHz) lie inside codes
   4-27 (16 / 8 / 22 and 15 / 6 / 27); the lowest L(1 MHz) lies at 28 / 18 / 29.
-- Not run: the loop bench at tt and ss_hot, the header bench, and the model at tt and ff_cold with v5's sizes.
+- Not run then: the loop bench at tt and ss_hot, the header bench, and the model at tt and ff_cold with v5's
+  sizes (section "The runs of the adopted block").
 
 The loop bench at ff_cold with v4 (build/hand/g4_loop_ff_cold, the bench as in CI): locked 0.422 us
 after the release (preset k_rel -2), +15.0 ppm and 4.1 ps peak to peak in the judged window,
 step_agreement 9.41 %, power 42.26 mW, against the CI run of dd4bd1a's 0.429 us (k_rel -1), +67.1 ppm,
 13.6 ps, 3.32 % and 41.51 mW.
+
+## The runs of the adopted block (commit 4e055c0, by hand 2026-12-22, build/hand, one thread a run)
+
+Every bench that holds vco_gbias, at the three corners, on the committed block and bench changes:
+
+| run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| model: osc_fom at the kept code (<= -172 dB) / FOM at 100 kHz | -177.2 / -175.3 | -175.3 / -174.2 | -179.1 / -176.2 |
+| model: jitter (<= 1.5 ps) | 1.187 | 0.753 | 1.135 |
+| model: kept code, cal_accuracy (<= 1 dB) | 5, **1.02** | 0, 0.85 | 7, **1.44** |
+| model: A_H2 peak / lowest L(1 MHz) / lowest L(100 kHz), code | 16 / 23 / 16 | 8 / 18 / 6 | 24 / 26 / 26 |
+| model: L(1 MHz) over the 32 codes, dBc/Hz | -118.0 to -119.7 | -115.9 to -116.8 | -119.9 to -122.7 |
+| model: bandwidth, MHz / phase margin | 1.70-2.19 / 51.5 | 1.76-2.17 / 51.4 | 1.72-2.30 / 50.2 |
+| loop: lock after release, error in the judged window | 0.422 us (k_rel +2), +40.5 ppm | 0.282 us (k_rel 0), -10.2 ppm | 0.474 us (k_rel -1), +82.6 ppm |
+| loop: step_agreement (<= 20 %), power in lock | 17.08 %, 35.9 mW | 1.15 % | 6.20 % |
+| header: L(1 MHz) from ct / at 125 C, ready, overshoot | -151.5 / -157.0, 2.40 us, 0.007 mV | -148.5 / -148.5, 2.74 us, 0.006 mV | -149.6 / -139.8, 2.00 us, 0.018 mV |
+| stress at 125 C (<= 1.65 V) | 1.417 | 1.395 | 1.483 |
+| start-up at -40 / 27 / 125 C: fails | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| pump: ref_spur (<= -42 dBc) | -46.1 | -48.3 | -44.1 |
+
+The model's A_H2 peak and its lowest L(1 MHz) and L(100 kHz) now lie inside codes 4-27 at every corner
+(7 / 10 / 2 codes apart at 1 MHz). The lowest L(1 MHz) moved from code 28 (v4) to 23 at tt: L(1 MHz) is
+within 0.25 dB of its lowest over codes 16-31 there, so its lowest code moves with small changes. The
+calibration's kept code is not the A_H2 peak: vpd at the picked gain spans 7.9 / 4.1 / 14.8 mV over
+the codes against a DAC LSB of 7.9 / 7.4 / 8.7 mV, so the kept code follows the search (note
+"Calibration on the transistor tables: one DAC step covers the top 6-31 CM codes"); with v4 it had
+landed at 22 / 0 / 31, with v5 at 5 / 0 / 7, and cal_accuracy is missed at tt and ff_cold.
+The tuning bench's figures are those of v5 above (cm_pull and the Kvco window worse than on the
+previous bias).
 
 ## What goes with the block
 
