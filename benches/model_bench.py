@@ -177,16 +177,23 @@ def step_agreement(params, step, t_window, curve=0, ratio=26.0):
 
     step: the loop bench's step.json as a dict: t (s, reference edges after the step, from the
     step's instant), err_ps (t_div - t_ref against the moved reference), step_ps (> 0: the reference
-    later), baseline_ps (the lock offset before the step). Times are taken from the first reference
-    edge after the step. T_WINDOW (s) must lie inside the record (the loop bench records 0.5 us
-    after the step today), else ValueError. The model runs at RATIO (the loop bench's integer
-    mode, 26) with kvco_nom_mhz_v, which the loop bench fills with Kvco at its own band."""
+    later), baseline_ps (the lock offset before the step), and t_pre, err_pre_ps: the lock window's
+    edges before the step, from which the model takes the loop's state at the step (a record
+    without them gives the model at rest, as loop benches before 2026-12-22 wrote it). Times are
+    taken from the first reference edge after the step. T_WINDOW (s) must lie inside the record
+    (the loop bench records 0.22 us after the step today), else ValueError. The model runs at RATIO
+    (the loop bench's integer mode, 26) with kvco_nom_mhz_v, which the loop bench fills with Kvco at
+    its own band."""
     t = np.asarray(step["t"], dtype=float)
     e = np.asarray(step["err_ps"], dtype=float) * 1e-12
     base = float(step["baseline_ps"])
     if t.size < 2 or not np.isfinite(base):
         raise ValueError("step.json holds no response or no lock offset: the loop did not lock")
-    return timedomain.step_err_pct(dict(model_params(params), n=float(ratio)), t - t[0], e, float(step["step_ps"]) * 1e-12, t_window,
+    t0 = t[0]
+    if step.get("t_pre"):
+        t = np.concatenate([np.asarray(step["t_pre"], dtype=float), t])
+        e = np.concatenate([np.asarray(step["err_pre_ps"], dtype=float) * 1e-12, e])
+    return timedomain.step_err_pct(dict(model_params(params), n=float(ratio)), t - t0, e, float(step["step_ps"]) * 1e-12, t_window,
                                    curves(params)[curve], e_pre=base * 1e-12)
 
 

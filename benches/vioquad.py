@@ -484,13 +484,21 @@ def judge_loop(wd, vdd, tstop, t_step, load):
         k, off = phase_error(da, ra)
         keep = np.r_[True, np.diff(k) > 0]             # one divider edge a reference edge
         base = r.offset_ps if r.locked else float("nan")
+        # the last edges before the step too: the model takes the loop's state at the step from them
+        # (model/timedomain.py, observe_state), a loop still finishing its acquisition
+        t_pre = r.t_edge[-JUDGE_CYCLES:] - t_step
+        e_pre = r.offset[-JUDGE_CYCLES:] * 1e12
         step = dict(t_step=t_step, step_ps=STEP_PS, baseline_ps=base,
                     about="t: reference edge after the step, from the step (s); err_ps: t_div - "
                           "t_ref against the moved reference (ps); err_norm: (err_ps - baseline_ps)"
-                          " / -step_ps, 1 at the step, 0 when settled",
+                          " / -step_ps, 1 at the step, 0 when settled; t_pre, err_pre_ps: the last "
+                          f"{JUDGE_CYCLES} reference edges before the step, from the step (s), and "
+                          "the lateness at each (ps)",
                     t=[float(x) for x in ra[k[keep]] - t_step],
                     err_ps=[float(x) for x in off[keep] * 1e12],
-                    err_norm=[float(x) for x in (off[keep] * 1e12 - base) / -STEP_PS])
+                    err_norm=[float(x) for x in (off[keep] * 1e12 - base) / -STEP_PS],
+                    t_pre=[float(x) for x in t_pre] if r.locked else [],
+                    err_pre_ps=[float(x) for x in e_pre] if r.locked else [])
     else:
         step = dict(t_step=t_step, step_ps=STEP_PS, t=[], err_ps=[], err_norm=[],
                     about="no divider or reference edges after the step")

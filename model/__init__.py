@@ -6,8 +6,8 @@
                    crossover_hz, with_gain, sweep (min/max BW and min PM over (Icp*R1, Kvco, N) points)
     mash.py        rtl/mash111.sv bit-true (LFSR dither and all): mash111, frac_word, divider_phase
     timedomain.py  the sampled loop run in time through the pump's charge-versus-timing curve
-                   (PumpCurve): run, step_response, step_err_pct (row step_agreement), mash_run,
-                   phase_psd, frac_spur
+                   (PumpCurve): run, observe_state (the loop's state from the edges before a step),
+                   step_response, step_err_pct (row step_agreement), mash_run, phase_psd, frac_spur
     noise.py       phase noise by source through the closed loop, jitter_by_source, osc_pn_dbc,
                    resistor_fm_pn_dbc, fom_db
     plant.py       (the logic helper's) a behavioural plant for the logic bench

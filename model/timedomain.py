@@ -12,7 +12,8 @@ q[k] = curve(e[k]) into the filter (bleed, mismatch and dead zone all inside the
 
     x[k+1] = Ad x[k] + Bd q[k]                             (model/loop.py, `sampled`)
 
-The loop starts at its lock point: e = e_lock, the curve's zero, with the filter at rest.
+The loop starts at its lock point: e = e_lock, the curve's zero, with the filter at rest, or from a
+given state about it (a loop still finishing its acquisition: observe_state).
 """
 import bisect
 
@@ -75,15 +76,21 @@ class PumpCurve:
             return float(self.dt[i])
         return float(self.dt[i] - self.q[i] * (self.dt[i + 1] - self.dt[i]) / (self.q[i + 1] - self.q[i]))
 
+    def shifted(self, d):
+        """The same curve moved D (s) later in dt: its lock point moves by D, its shape stays."""
+        return PumpCurve(self.dt + float(d), self.q)
+
     def slope(self, e, half=20e-12):
         """dq/dt (A) over [e - half, e + half]: the pump gain a small signal sees there."""
         return (self(e + half) - self(e - half)) / (2 * half)
 
 
-def run(p, cycles, curve=None, q_mash=None, tau=None):
+def run(p, cycles, curve=None, q_mash=None, tau=None, x0=None):
     """The loop in time for CYCLES reference cycles from its lock point.
     curve: a PumpCurve (default: linear, p['icp'], no bleed). q_mash: Q[k] in oscillator periods
     (default 0: integer mode). tau: the reference's delay at each edge (s), default 0.
+    x0: the state at edge 0 as its departure from lock, (v1, v2, v3) in V and phi in rad (default 0:
+    at rest), so that e[0] = e_lock - T_vco x0[3]/(2 pi) - tau[0].
     Returns dict(e, phi, e_lock): the divider's lateness and the oscillator's excess phase at each
     edge, and the lock point."""
     loop.check(p)
@@ -100,6 +107,10 @@ def run(p, cycles, curve=None, q_mash=None, tau=None):
     a = ad.tolist()
     b = bd.tolist()
     x = [0.0, 0.0, 0.0, -2 * np.pi * e_lock / t_vco]       # at rest, divider late by e_lock
+    if x0 is not None:
+        if len(x0) != 4:
+            raise ValueError("x0: four values, (v1, v2, v3) in V and phi in rad")
+        x = [float(a) + float(b) for a, b in zip(x, x0)]
     e_out = np.empty(cycles)
     phi_out = np.empty(cycles)
     two_pi = 2 * np.pi
@@ -189,24 +200,78 @@ def release_preset(p, df_hz, ks, curve=None, gains=(0.8, 1.0, 1.25), cycles=400,
 
 
 # ------------------------------------------------------------------ reference phase step
-def step_response(p, step_s, cycles, curve=None):
+OBSERVE = 32             # edges before the step that give the loop's state there (the lock window)
+
+
+def observe_state(p, e_before, curve=None):
+    """The loop's state at a reference edge, from the divider's lateness E_BEFORE (s) at the edges
+    just before it, one a reference cycle, the last one cycle before it.
+
+    A loop judged locked may still be finishing its acquisition: the oscillator some tens of ppm off
+    and C1 not yet at its final charge, so that the record goes on moving after a step as it would
+    have without one. Near lock that record is the closed loop's free response, linearised about its
+    lock offset e_eq (the pump curve's slope g at its lock point, c the lateness a radian of the
+    oscillator's phase gives):
+
+        x[k+1] = Acl x[k],   Acl = Ad + Bd g c,   e[k] = e_eq + c x[k],   c = -T_vco/(2 pi) C_phi
+
+    and least squares over the M edges gives e_eq and x at the first of them; x at the edge after
+    the last is Acl^M times that. e_eq is the loop's own lock offset: the deck's divider edges and
+    PFD are not the pump bench's ideal sources, and its curve is read at one vctrl, so the two lock
+    offsets differ by some ps; the dynamics take only the curve's slope.
+    Returns (x, e_eq): x as run's x0 (v1, v2, v3 in V and phi in rad from lock), e_eq in s."""
+    loop.check(p)
+    e = np.asarray(e_before, dtype=float)
+    if e.ndim != 1 or e.size < 8 or not np.all(np.isfinite(e)):
+        raise ValueError(f"observe_state: {e.size} edges before the step; 8 finite ones are needed")
+    if curve is None:
+        curve = PumpCurve.linear(float(p["icp"]), 0.0, 1 / float(p["f_ref"]))
+    ad, bd = loop.sampled(p)
+    t_vco = 1 / (float(p["n"]) * float(p["f_ref"]))
+    c = -t_vco / (2 * np.pi) * loop.C_PHI
+    acl = ad + np.outer(bd, curve.slope(curve.lock_point()) * c)
+    rows, a_k = [], np.eye(4)
+    for _ in range(e.size):
+        rows.append(np.r_[1.0, c @ a_k])
+        a_k = acl @ a_k
+    m = np.array(rows)
+    scale = np.linalg.norm(m, axis=0)
+    scale[scale == 0] = 1.0
+    sol = np.linalg.lstsq(m / scale, e, rcond=None)[0] / scale
+    return a_k @ sol[1:], float(sol[0])
+
+
+def step_response(p, step_s, cycles, curve=None, state=None):
     """The divider's phase error after the reference's edges are delayed by STEP_S from edge 0 on,
     normalised: r[k] = -(e[k] - e_lock)/step_s, so r[0] = 1 and r -> 0 as the loop settles.
+    state: (x0, e_eq) from observe_state, the loop's state at edge 0 and its lock offset (the curve
+    is moved so that its zero is e_eq, and r is taken from e_eq); default at rest at the curve's zero.
     Returns (t, r) with t[k] = k T_ref, the time since the first delayed reference edge."""
+    if curve is None:
+        curve = PumpCurve.linear(float(p["icp"]), 0.0, 1 / float(p["f_ref"]))
+    x0 = None
+    if state is not None:
+        x0, e_eq = state
+        curve = curve.shifted(e_eq - curve.lock_point())
     tau = np.full(int(cycles), float(step_s))
-    res = run(p, cycles, curve, tau=tau)
+    res = run(p, cycles, curve, tau=tau, x0=x0)
     t = np.arange(int(cycles)) / float(p["f_ref"])
     return t, -(res["e"] - res["e_lock"]) / float(step_s)
 
 
-def step_err_pct(p, t_meas, e_meas, step_s, t_window=3e-6, curve=None, e_pre=None):
+def step_err_pct(p, t_meas, e_meas, step_s, t_window=3e-6, curve=None, e_pre=None, observe=OBSERVE):
     """Agreement of the model with a measured reference phase step (row step_agreement).
 
-    t_meas: reference edge times (s), 0 at the first delayed reference edge; edges before 0 give the
-    measured lock offset e_pre (at least 8 are required) unless E_PRE (s) is given. e_meas: the
-    divider's lateness t_div - t_ref at those edges (s). step_s: the reference's delay (s, > 0: edges later).
-    Both responses are normalised as r = -(e - e_pre)/step_s (1 at the step, 0 settled); the
-    measured one is interpolated at the model's edge instants k T_ref in [0, t_window], and
+    t_meas: reference edge times (s), 0 at the first delayed reference edge; e_meas: the divider's
+    lateness t_div - t_ref at those edges (s). step_s: the reference's delay (s, > 0: edges later).
+    Edges before 0, one a reference cycle up to the one before the step (at least 8), give the
+    measured lock offset e_pre, the mean of the last 32 (unless E_PRE (s) is given), and, the last
+    OBSERVE of them, the loop's state at the step (observe_state): the model runs from there, so a
+    loop still finishing its acquisition is compared with a model doing the same. Without edges
+    before 0 (E_PRE then required), or with OBSERVE = 0, the model starts at rest at its lock point.
+    Both responses are normalised as r = -(e - e_pre)/step_s (1 at the step, 0 settled; the model's
+    from rest on its own lock point); the measured one is interpolated at the model's edge instants
+    k T_ref in [0, t_window], and
 
         step_err_pct = 100 * sqrt(mean_k (r_model[k] - r_meas[k])^2)
 
@@ -216,17 +281,29 @@ def step_err_pct(p, t_meas, e_meas, step_s, t_window=3e-6, curve=None, e_pre=Non
     e_meas = np.asarray(e_meas, dtype=float)
     if t_meas.shape != e_meas.shape or t_meas.ndim != 1 or np.any(np.diff(t_meas) <= 0):
         raise ValueError("step_err_pct: t and e must be matching 1-D arrays, t increasing")
-    pre = t_meas < 0
-    if e_pre is None and pre.sum() < 8:
-        raise ValueError(f"step_err_pct: {pre.sum()} divider edges before the step; 8 are needed for the lock offset")
     t_ref = 1 / float(p["f_ref"])
+    pre = t_meas < -0.5 * t_ref
+    n_pre = int(pre.sum())
+    if n_pre < 8 and (e_pre is None or (observe and n_pre > 0)):
+        raise ValueError(f"step_err_pct: {n_pre} divider edges before the step; 8 are needed for the lock offset "
+                         f"and the loop's state")
     if t_meas[-1] < t_window - 0.5 * t_ref:
         raise ValueError(f"step_err_pct: the measured response ends at {t_meas[-1] * 1e6:.3f} us, short of "
                          f"the window {t_window * 1e6:.3f} us")
     e_pre = float(np.mean(e_meas[pre][-32:])) if e_pre is None else float(e_pre)
     r_meas = -(e_meas - e_pre) / float(step_s)
     cycles = int(np.floor(t_window / t_ref + 1e-9)) + 1
-    t, r_model = step_response(p, step_s, cycles, curve)
+    state = None
+    if observe and pre.any():
+        t_b, e_b = t_meas[pre][-int(observe):], e_meas[pre][-int(observe):]
+        k = np.round(t_b / t_ref)
+        if not (k[-1] == -1 and np.all(np.diff(k) == 1) and np.all(np.abs(t_b / t_ref - k) < 0.25)):
+            raise ValueError("step_err_pct: the edges before the step must come one a reference cycle, the "
+                             "last one cycle before the step")
+        state = observe_state(p, e_b, curve)
+    t, r_model = step_response(p, step_s, cycles, curve, state)
+    if state is not None:
+        r_model = r_model - (state[1] - e_pre) / float(step_s)
     post = t_meas >= -0.5 * t_ref
     r_at = np.interp(t, t_meas[post], r_meas[post])
     return float(100 * np.sqrt(np.mean((r_model - r_at) ** 2)))

@@ -479,7 +479,8 @@ def test_model_bench_osc_table():
 def test_step_agreement_on_a_loop_bench_record():
     """benches/model_bench.py's step_agreement on a step.json as the loop bench writes it (t from the
     step's instant, err_ps against the moved reference, baseline_ps): the model's own response, with
-    the reference edge 0.25 T_ref after the step's instant, agrees to 0 %; cut at 90 % it raises."""
+    the reference edge 0.25 T_ref after the step's instant, agrees to 0 %, from rest and from the edges
+    before the step; cut at 90 % it raises."""
     import sys
     sys.path.insert(0, str(ROOT / "benches"))
     import model_bench
@@ -489,6 +490,9 @@ def test_step_agreement_on_a_loop_bench_record():
     base = model_bench.curves(prm)[0].lock_point() * 1e12
     step = dict(t=(t + 0.25 / F_REF).tolist(), err_ps=(base - 100 * r).tolist(), step_ps=100.0, baseline_ps=base)
     assert model_bench.step_agreement(prm, step, 0.45e-6) < 1e-6
+    # with the 32 edges before the step, as the bench writes them since 2026-12-22: a loop at rest there
+    settled = dict(step, t_pre=((np.arange(-32, 0) + 0.25) / F_REF).tolist(), err_pre_ps=[base] * 32)
+    assert model_bench.step_agreement(prm, settled, 0.45e-6) < 1e-6
     short = dict(step, t=step["t"][:72], err_ps=step["err_ps"][:72])
     with pytest.raises(ValueError, match="short"):
         model_bench.step_agreement(prm, short, 0.5e-6)
@@ -519,3 +523,48 @@ def test_release_preset_leads_the_residue():
         pick = timedomain.release_preset(p, df, range(-5, 8), curve, gains=(0.85, 1.0, 1.2))
         assert np.sign(pick["k_rel"]) == sign
         assert pick["t_lock"] < pick["table"][0]
+
+
+def test_free_response_from_a_charged_c1():
+    """run's start state: C1, C2 and C3 all dv above lock, the phase at lock, so the oscillator runs
+    2 pi Kvco dv fast. The second-order loop's phase then goes as phi'' + 2 zeta wn phi' + wn^2 phi = 0
+    with phi(0) = 0, phi'(0) = 2 pi Kvco dv: phi = phi'(0)/wd exp(-zeta wn t) sin(wd t)."""
+    p = second_order(icp=10e-6, kvco=40e6, r1=30e3)
+    cf = closed_form(p)
+    dv = 1e-3
+    res = timedomain.run(p, 3000, x0=(dv, dv, dv, 0.0))
+    t = np.arange(3000) / F_REF
+    wd = cf["wn"] * np.sqrt(1 - cf["zeta"] ** 2)
+    phi = 2 * np.pi * p["kvco"] * dv / wd * np.exp(-cf["zeta"] * cf["wn"] * t) * np.sin(wd * t)
+    e_want = -phi / (2 * np.pi * p["n"] * F_REF)
+    assert np.sqrt(np.mean((res["e"] - e_want) ** 2)) < 0.01 * np.max(np.abs(e_want))
+
+
+def test_observe_state_of_a_loop_still_settling():
+    """A loop judged locked with its oscillator 100 ppm fast and C1 not yet at its final charge (the
+    start values, an ideal pump whose lock offset is 600 ps): from the 32 edges before a 100 ps step,
+    observe_state gives its lock offset and its state at the step, and the model run from there
+    agrees with the record to 0 %. From rest the model misses the loop's own free response: by
+    superposition the figure is then that response's rms, as a share of the step, about e_pre."""
+    p = dict(START)
+    curve = timedomain.PumpCurve.linear(p["icp"], 0.0, 1 / F_REF).shifted(600e-12)
+    dv = 100e-6 * p["n"] * F_REF / p["kvco"]                      # 100 ppm fast: 2.03 mV on C3
+    x_a = (0.5 * dv, dv, dv, 2 * np.pi * 20e-12 * p["n"] * F_REF)   # 20 ps early, 32 edges before the step
+    pre, post, step = 32, 200, 100e-12
+    tau = np.r_[np.zeros(pre), np.full(post, step)]
+    rec = timedomain.run(p, pre + post, curve, tau=tau, x0=x_a)["e"]
+    free = timedomain.run(p, pre + post, curve, x0=x_a)["e"]
+    x_step, e_eq = timedomain.observe_state(p, rec[:pre], curve)
+    assert e_eq == pytest.approx(600e-12, abs=1e-16)
+    ad, bd = loop.sampled(p)
+    acl = ad + np.outer(bd, p["icp"] * -loop.C_PHI / (2 * np.pi * p["n"] * F_REF))
+    want = np.linalg.matrix_power(acl, pre) @ np.array(x_a)
+    assert np.allclose(x_step, want, rtol=1e-6, atol=1e-9 * dv)
+    tm = (np.arange(pre + post) - pre) / F_REF
+    assert timedomain.step_err_pct(p, tm, rec, step, t_window=1e-6, curve=curve) < 1e-6
+    e_pre = np.mean(rec[:pre])
+    k = np.arange(int(np.floor(1e-6 * F_REF + 1e-9)) + 1)
+    want_pct = 100 * np.sqrt(np.mean(((free[pre + k] - e_pre) / step) ** 2))
+    got = timedomain.step_err_pct(p, tm, rec, step, t_window=1e-6, curve=curve, observe=0)
+    assert got == pytest.approx(want_pct, rel=1e-6)
+    assert got > 10
