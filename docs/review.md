@@ -15,7 +15,7 @@ by a run that exists in this repository and runs in CI.
 | DR-2 | Icp must be a V/R current on an rppd matched to R1, not a beta-multiplier current | `pfd` rows pump_icp_r1 (Icp*R1 within +-10 %) and `pump` bench; `model` bench's BW set over Icp in the window and Kvco over the window | shown: Icp*R1 1.152/1.091/1.213 V (signoff sim pfd, 2026-12-21); the Kvco window row kvco_window is missed (signoff/pending) |
 | DR-3 | a single-ended varactor hides the CM bank from the detector | `model` bench's calibration sweep (benches/f2sweep.py, vtune re-solved per CM code) and cm_cal run on it | shown: CI run of f6da96a, cal_accuracy 0.37 / 0.16 / 0.37 dB (the PN is flat over the codes, so this shows little of F2). R3-4 (review of release 0.2): cal_accuracy is met only because the white-only L(1 MHz) is flat, and the kept code follows the search's direction, not vpd |
 | DR-4 | CM bank pulls f0 beyond what the window absorbs | `tuning` bench, `cm_pull_frac` over codes 0–31, every band, every corner (row cm_pull) | shown: `tuning` in every `signoff run` |
-| DR-5 | CM range must cover the MIM corners and the target's spread | `model` bench: the kept and best codes of the sweep | built; F2 sweeps by hand put the A_H2 peak at 20/16/24 (tt/ss_hot/ff_cold), inside 1-30. R3-3 (review of release 0.2): in the bands in use the model bench kept code 24 / 31 / 31 and the CM range missed 2 f0 there; re-centred in the close-out, part 2 (R3-3 below): peaks 18 / 8 / 28 in the CI runs of dd4bd1a and 6ff5e10, and over the MIM spread and the bands in use 2 f0 needs codes 0-25 (cm-range-bands on signoff/pending) |
+| DR-5 | CM range must cover the MIM corners and the target's spread | `model` bench: the kept and best codes of the sweep | built; F2 sweeps by hand put the A_H2 peak at 20/16/24 (tt/ss_hot/ff_cold), inside 1-30. R3-3 (review of release 0.2): in the bands in use the model bench kept code 24 / 31 / 31 and the CM range missed 2 f0 there; re-centred in the close-out, part 2 (R3-3 below): peaks 16 / 8 / 24 in the CI run of 324b9bc (18 / 8 / 28 in those of dd4bd1a and 6ff5e10 before the quiet gate bias), and over the MIM spread and the bands in use 2 f0 needs codes 0-25 (cm-range-bands on signoff/pending) |
 | DR-6 | K_PD too large puts vpd above the supply | `model` bench (vpd per code, DAC levels, cal_error); `logic` test with a saturated front end | shown by the logic test (test_cal_saturated_front_end); vpd <= 0.65 V by hand at every corner (benches/calfe.py) |
 | DR-7 | pump mismatch folds MASH noise; bleed needed; model must run the MASH through the measured pump | `pump` bench (charge-versus-timing, row pump_curve), `model` bench (jitter, frac_spur through the measured curve) | built: the bleed is 15 % of the pump's own V/R reference (row pump_bleed, met at every corner and -40/125 C); the MASH runs bit-true through the curve in model/timedomain.py |
 | DR-8 | lock detector too coarse; a dead div stalled it | `logic` tests: 10 MHz offset, stopped div, slipping loop (row logic_tests) | shown: tests/logic/test_vioquad_logic.py, 0 failures (benches/logic.py, 2026-12-21) |
@@ -80,12 +80,12 @@ at tt and ff_cold and cal_accuracy at tt now miss (on signoff/pending, with gate
 
 | id | finding, in short | shown by | state |
 |---|---|---|---|
-| R3-1 | flicker is counted nowhere: the F2 sweep, the pump's noise (one flat density in the model), the header (its 1 MHz figure on a 1/f^2 slope) and the model's oscillator (1/f^2 from its 1 MHz figure) leave it out; at tt the tail's and a pair device's flicker give about -114 and -108 dBc/Hz at 100 kHz against the white part's -97.5 (computed by the review), and F2 exists to remove exactly this upconversion | oscillator: the `model` bench's F2 sweep with K per source and L(100 kHz), L(1 MHz) and the 1/f^3 corner per code at every corner, a model test on a known 1/f^3 profile; jitter: jitter by source with flicker | oscillator: shown in the CI runs of dd4bd1a and 6ff5e10: per code at every corner in band search's band (DM 14 / 10 / 20), L(1 MHz) at the kept code −94.7 / −108.5 / −98.8 dBc/Hz against the white part's −119.3 / −116.5 / −123.1, set by the gate and tail bias's noise (vg 191 nV/rtHz at 1 MHz, tt); the pair's and tail's own flicker give −109.5 and −118.6 dBc/Hz at 100 kHz at tt against the bias network's −65.4; tests/test_model.py on 1/f^3 and mixed profiles of known integral. The model's jitter takes that L(f) at the kept code. A filtered-follower gate bias takes L(1 MHz) to within 0.5 dB of the white part by hand at every corner (note "The pair's gate bias from a filtered PMOS follower, the tail bias through an RC"; not in this landing, gate-bias-noise on signoff/pending). Jitter, other sources: not built; the pump (the bleed at full duty), the filter's resistors, the header and the dividers as spectra from 1 kHz to 100 MHz with flicker are close-out part 3 (jitter-spectra on signoff/pending) |
+| R3-1 | flicker is counted nowhere: the F2 sweep, the pump's noise (one flat density in the model), the header (its 1 MHz figure on a 1/f^2 slope) and the model's oscillator (1/f^2 from its 1 MHz figure) leave it out; at tt the tail's and a pair device's flicker give about -114 and -108 dBc/Hz at 100 kHz against the white part's -97.5 (computed by the review), and F2 exists to remove exactly this upconversion | oscillator: the `model` bench's F2 sweep with K per source and L(100 kHz), L(1 MHz) and the 1/f^3 corner per code at every corner, a model test on a known 1/f^3 profile; jitter: jitter by source with flicker | oscillator: shown in the CI run of 324b9bc: per code at every corner in band search's band (DM 14 / 10 / 20), L(1 MHz) at the kept code −118.7 / −115.9 / −121.2 dBc/Hz against the white part's −119.6 / −116.4 / −122.4, with the filtered-follower gate bias (note "The pair's gate bias from a filtered PMOS follower, the tail bias through an RC"; before it the bias network's noise set L: −94.7 / −108.5 / −98.8 in the CI runs of dd4bd1a and 6ff5e10); L(100 kHz) at the kept code 3.0 / 1.6 / 4.0 dB above the core's own; tests/test_model.py on 1/f^3 and mixed profiles of known integral. The model's jitter takes that L(f) at the kept code: 1.187 / 0.753 / 1.135 ps. Jitter, other sources: the pump (the bleed at full duty), the filter's resistors and the dividers as spectra from 1 kHz to 100 MHz with flicker are close-out part 3 (jitter-spectra on signoff/pending) |
 | R3-2 | the coil's halves are uncoupled (k about 0), leaving about 1.1 pF a drain single-ended, no room for a class-D pair in this kit, so the core runs current-limited on a tail with AC-coupled gates and A_H2 peaks only 4-7 % over the range edges; the specification names a class-D/F2 core | the F2 sweep at every corner on a class-D core on a coupled coil; `startup` bench; rows osc_stress, osc_stress_hot | three class-D designs on a coupled coil (k 0.3, 0.70 nH, pair 500/0.13 um, no tail) recorded by hand in note "vco: a class-D core on a coupled coil (k 0.3) -- three designs, measured with flicker" (files in docs/notes/class-d/; by hand in a separate copy, not in CI): A (tied gates) does not start at ss -40 C; B (AC-coupled gates, vg 0.60 V) overshoots to 1.79 V at start; C (vg 0.52 V) beats the tail core's FOM at 100 kHz and 1 MHz at every corner (-186.6 / -184.1 / -187.8 dB at 100 kHz at its best code) and starts at all nine silicon and temperature points, but A_H2 has no interior peak (it rises to code 31 at every corner) and a calibration on it lands 6.1-7.6 dB above the lowest L(100 kHz); by the adoption rule the tail core stays (core-class-d on signoff/pending: the candidate needs a calibration that reads the flicker optimum) |
-| R3-3 | the CM range misses 2 f0 in the bands in use: the model bench keeps code 24 / 31 / 31 (tt / ss_hot / ff_cold) and A_H2 still rises at code 31 at tt and ff_cold; at ff_cold F_CM / 2 f0 at code 16 is 1.04 at band 0, 1.11 at band 16, 1.16 at band 31, against the bank's +-7.5 % | the F2 sweep in the bands in use at every corner: kept and best codes inside 4-27 | partly: the CM bank at 0.6 of its LSB with a CM share on the band bank and 101 fF single-ended a drain (note "vco: the CM range on the bands in use"; blocks/vco_core.spice). CI runs of dd4bd1a and 6ff5e10: A_H2 peaks at codes 18 / 8 / 28 in band search's bands (tt / ss_hot / ff_cold; ff_cold's top is flat, 103.10 mV at 24 and 103.13 at 28), against 30 / 24 / 31 in the CI run of 1381908; the lowest L stays at 30 / 31 / 31, set by the gate bias's noise; with the filtered-follower bias (note "The pair's gate bias from a filtered PMOS follower, the tail bias through an RC", by hand, not in this landing) the peak is at 16 / 8 / 22 and the lowest L(100 kHz) at 15 / 6 / 27, inside 4-27, and the lowest L(1 MHz), the white part's floor flat within 0.2-0.9 dB, at 28 / 18 / 29; 20 fF more single-ended moves the A_H2 top 4 codes down and leaves ss_hot without a peak; over every band band search can pick with the MIM at -10 / 0 / +10 % the code of 2 f0 spans 0-25 (AC): missed, f2-pn-minimum and cm-range-bands on signoff/pending |
-| R3-4 | the calibration does not resolve the peak: one DAC step covers the top 6 (ff_cold) to 31 (ss_hot) codes, so the kept code follows the search's direction, not vpd; the front end moves 0.71-0.98 LSB for +20 mV of vdd (limit 1/4); cal_accuracy is met (0.14 / 0.89 / 0.40 dB, CI of 8f81277) only because the white-only L(1 MHz) is flat | `model` bench: the RTL's cm_cal on the transistor front end's vpd, kept code against the best code with flicker; row cal_accuracy | missed: cal-dac-resolution, cal-fe-supply and cal-fe-small-a on signoff/pending. cal_accuracy and cal_gain from L with flicker, CI runs of dd4bd1a and 6ff5e10: 4.93 / 0 / 0 dB (tt missed) and 0.57 / 5.61 / 7.43 dB, kept code 3 / 31 / 31 against the lowest L(1 MHz) at 30 / 31 / 31; with the filtered-follower bias by hand 0.08 / 0.85 / 0.31 dB. Gain and pedestal set so that the DAC's LSB is <= 1/3 of the vpd drop to a code 1 dB worse in L(100 kHz), and supply sensitivity < 1/4 LSB, are close-out part 3 |
-| R3-5 | CI took 83, 111 and 108 min at the last three landings against its 120-minute limit; at 8f81277 the ff_cold loop waited 25 min for a slot; the review's rerun took 54 min on a lightly loaded machine, its loop benches 2 008-2 485 s against 3 857-4 345 s in the landing's CI | CI time of each landing in the README | the lock rows stand first and the model's next in the locked limits and in the project's equal copy (no limit changed). CI <= 90 min on eight cores: shown on a quiet machine by the CI run of 1381908 (77.4 min, loop at ff_cold 4398 s); missed by the CI runs of dd4bd1a (98 min) and 6ff5e10 (93.0 min, loop at ff_cold 5309 s), each beside by-hand runs on the same cores (README, "Simulation cost"; loop-bench-time on signoff/pending) |
-| R3-6 | the model agrees with the transistors on the phase step only just: the model's slow tail after the preset runs at half the transistors' rate (0.32 against 0.65 ps a cycle), a term is missing | row step_agreement at every corner, against the review's target of 10 % | met against the row's 20 %, missed against 10 %: 18.32 / 5.72 / 3.32 % in the CI runs of dd4bd1a and 6ff5e10 (4.32 / 16.18 / 19.84 in the review's rerun). The missing term, from the residual's time constant, is close-out part 3 (step-agreement-10 on signoff/pending) |
+| R3-3 | the CM range misses 2 f0 in the bands in use: the model bench keeps code 24 / 31 / 31 (tt / ss_hot / ff_cold) and A_H2 still rises at code 31 at tt and ff_cold; at ff_cold F_CM / 2 f0 at code 16 is 1.04 at band 0, 1.11 at band 16, 1.16 at band 31, against the bank's +-7.5 % | the F2 sweep in the bands in use at every corner: kept and best codes inside 4-27 | partly: the CM bank at 0.6 of its LSB with a CM share on the band bank and 101 fF single-ended a drain (note "vco: the CM range on the bands in use"; blocks/vco_core.spice). CI run of 324b9bc: A_H2 peaks at codes 16 / 8 / 24 in band search's bands (tt / ss_hot / ff_cold), the lowest L(1 MHz) at 23 / 18 / 26 and the lowest L(100 kHz) at 16 / 6 / 26, all inside 4-27, with the quiet gate bias (before it the lowest L sat at 30 / 31 / 31, set by the bias's noise); the kept codes 5 / 0 / 7 follow the calibration's search (R3-4); over every band band search can pick with the MIM at -10 / 0 / +10 % the code of 2 f0 spans 0-25 (AC): missed, cm-range-bands on signoff/pending |
+| R3-4 | the calibration does not resolve the peak: one DAC step covers the top 6 (ff_cold) to 31 (ss_hot) codes, so the kept code follows the search's direction, not vpd; the front end moves 0.71-0.98 LSB for +20 mV of vdd (limit 1/4); cal_accuracy is met (0.14 / 0.89 / 0.40 dB, CI of 8f81277) only because the white-only L(1 MHz) is flat | `model` bench: the RTL's cm_cal on the transistor front end's vpd, kept code against the best code with flicker; row cal_accuracy | missed: cal-dac-resolution, cal-fe-supply, cal-fe-small-a and cal-fe-enable-cold on signoff/pending. CI run of 324b9bc: cal_accuracy 1.02 / 0.85 / 1.44 dB (tt and ff_cold missed), cal_gain 0.71 / 0.04 / 1.30 dB, kept codes 5 / 0 / 7 against the lowest L(1 MHz) at 23 / 18 / 26: vpd at the picked gain spans 7.9 / 4.1 / 14.8 mV over the 32 codes against a DAC LSB of 7.9 / 7.4 / 8.7 mV. Gain and pedestal set so that the DAC's LSB is <= 1/3 of the vpd drop to a code 1 dB worse in L(100 kHz), and supply sensitivity < 1/4 LSB, are close-out part 3 |
+| R3-5 | CI took 83, 111 and 108 min at the last three landings against its 120-minute limit; at 8f81277 the ff_cold loop waited 25 min for a slot; the review's rerun took 54 min on a lightly loaded machine, its loop benches 2 008-2 485 s against 3 857-4 345 s in the landing's CI | CI time of each landing in the README | the lock rows stand first and the model's next in the locked limits and in the project's equal copy (no limit changed). CI <= 90 min on eight cores: shown by the CI run of 324b9bc (32.3 min on a machine with nothing else running, loop at ff_cold 1812 s the critical path); the CI runs of dd4bd1a (98 min) and 6ff5e10 (93.0 min) ran beside by-hand runs on the same cores (README, "Simulation cost") |
+| R3-6 | the model agrees with the transistors on the phase step only just: the model's slow tail after the preset runs at half the transistors' rate (0.32 against 0.65 ps a cycle), a term is missing | row step_agreement at every corner, against the review's target of 10 % | met against the row's 20 % in the CI run of 324b9bc: 17.08 / 1.15 / 6.20 % with the model from rest. The missing term is the loop's own state at the step: the loop passes its lock judgement while still finishing its acquisition (tt +85 ppm, the lateness falling 0.5 ps a cycle before the step), and the model started at rest; the model now starts from the state read off the 32 edges before the step (note "loop: the phase step met a loop still finishing its acquisition; the model starts where the loop is"): the CI run of 324b9bc's loop records re-judged with it give 1.47 / 1.52 / 4.89 %, to be shown by the next CI run |
 | R3-7 | the /2 with its sixteen real lane buffers gives no edges at ss_hot; the loop deck hides it with twelve stand-ins | `quad` bench at every corner | not built: the quad bench of release 1.0 (qdiv-fixture-ss-hot, bench-quad on signoff/pending) |
 | R3-8 | the crossings (slow and cold, fast and hot at low supply, passives against transistors) were run for the PFD and start-up only | each block's shortest bench once at each crossing, in a table of crossing runs in this file | run by hand, not in CI: the section "Crossing runs (R3-8)" below (seven benches at four crossings, on commit 4e055c0); its misses are on signoff/pending (pfd-reset-temperature, cal-fe-supply, cal-fe-enable-cold), and the one bench failure it found, the pump bench's first UP lost at ss silicon, −40 °C, was the bench's and is fixed |
 | R3-9 | block files open with paragraphs of ports and history, ruled comment lines and run folders the repository does not hold; the README read as a run log; a generated table names a temporary path as its source | read at review | partly: the coil and core files restyled (close-out part 2); comments in blocks, benches, RTL and the sign-off configuration cite notes by title; the front end's vpd tables regenerated by model/vpd_table.py, which now names its run inside the project (build/...), from the model runs of commit 4e055c0. Open: the README's opening paragraph, and the pump, header and calibration files' style (close-out part 3) |
@@ -99,11 +99,11 @@ varactor, bank or header); its numbers show sizes and mechanisms, not the final 
 
 | id | finding, in short | shown by | state |
 |---|---|---|---|
-| P3-1 | the A_H2 peak need not be the flicker optimum: in that core A_H2 peaks within -4..0 % of the F2 single-ended capacitance while a pair gate's K and K_vddo cross zero near -37 % and -30 %, outside the bank's +-15 %; L from gate flicker at 100 kHz -102.3 dBc/Hz at the A_H2 code, -105.3 at the bank's edge | the F2 sweep with K per source and L(100 kHz), L(1 MHz) per code, the A_H2 peak code, the lowest-L code and their distance, at every corner | shown by the `model` bench's F2 sweep (K per source and L(100 kHz), L(1 MHz) per code, the peak and lowest-L codes and their distance). CI runs of dd4bd1a and 6ff5e10: A_H2 peak 18 / 8 / 28, lowest L 30 / 31 / 31 (12 / 23 / 3 codes apart), the gate bias's noise setting L; with the filtered-follower bias by hand the peak and the lowest L(100 kHz) lie 1 / 2 / 5 codes apart (16 and 15; 8 and 6; 22 and 27) and the tail's K_vt crosses zero at code 9-10 at tt; on the class-D designs (note "vco: a class-D core on a coupled coil") the flicker optimum is the zero of the gates' K, which the gate bias moves, while A_H2 has no maximum in the range. The kept code within 1 dB of the lowest L is part 3 (cal_accuracy on signoff/pending) |
+| P3-1 | the A_H2 peak need not be the flicker optimum: in that core A_H2 peaks within -4..0 % of the F2 single-ended capacitance while a pair gate's K and K_vddo cross zero near -37 % and -30 %, outside the bank's +-15 %; L from gate flicker at 100 kHz -102.3 dBc/Hz at the A_H2 code, -105.3 at the bank's edge | the F2 sweep with K per source and L(100 kHz), L(1 MHz) per code, the A_H2 peak code, the lowest-L code and their distance, at every corner | shown by the `model` bench's F2 sweep (K per source and L(100 kHz), L(1 MHz) per code, the peak and lowest-L codes and their distance). CI run of 324b9bc: A_H2 peak 16 / 8 / 24, lowest L(1 MHz) 23 / 18 / 26 (7 / 10 / 2 codes apart), lowest L(100 kHz) 16 / 6 / 26 (0 / 2 / 2 apart); on the class-D designs (note "vco: a class-D core on a coupled coil") the flicker optimum is the zero of the gates' K, which the gate bias moves, while A_H2 has no maximum in the range. The kept code within 1 dB of the lowest L is part 3 (cal_accuracy on signoff/pending: 1.02 / 0.85 / 1.44 dB) |
 | P3-2 | CM cells are f0-neutral in small signal only: on a class-D drain ideal cells pull f0 62 / 56 / 68 MHz over +-7.5 % of F_CM, 0.40-0.57 of a band's span against 0.1667 | row cm_pull on the class-D core | measured on the class-D designs by hand (note "vco: a class-D core on a coupled coil"): their CM cells at the small-signal share pull f0 37-66 MHz over codes 0-31 at tt (0.36 of the span for design C); not fixed, since the class-D core is not adopted. On the tail core the pull is the tank's own (Groszkowski), row cm_pull on signoff/pending with three attempts |
 | P3-3 | at k 0.5 the pair and the bands do not fit: about 3.0 fF a drain per um of class-D width, and the top of the range reaches 4.13 GHz with the tap's 15 pH lead; at k 0.3 a pair up to about 650 um fits | `tuning` bench rows osc_high, band_overlap on the class-D core | by hand on the class-D designs (same note): k 0.3 with the 15 pH lead gives C_se/C_d 0.40; a 500 um pair fits with the DM bank and its bands cover 4.00-4.15 GHz at every corner (start-up records); the tuning bench was not run on them; not adopted (R3-2) |
 | P3-4 | a voltage-biased class-D core takes vddo as its bias: with tied gates it does not start at ss -40 C, 1.14 V, vddo 0.45 V; K_vddo about -380 MHz/V makes the header's 1.7-2.8 nV/rtHz at 1 MHz worth -127 to -122 dBc/Hz | `startup` bench at ss -40 C; `header` bench's noise on ct against the measured K_vddo | by hand on the class-D designs (same note): tied gates with vddo 0.50 V (header divider at 0.44 vdd) do not start at ss -40 C, 1.14 V (16 of 18 points fail, design A), as found; AC-coupled gates on their own bias start everywhere (design C) and bring K_vddo to +13..+63 MHz/V, so the header's noise on ct lies 9-19 dB under the white part at 100 kHz; not adopted (R3-2) |
-| P3-5 | with the lock rows first and the flicker steps added, the ff_cold model run becomes CI's critical path: about 4 more runs of about 580 s take it from 2 439 s to about 4 760 s, CI about 105-110 min against 90 (computed by the reader) | CI time of each landing in the README | the model's rows follow the lock rows in the locked limits. One stepped run a source against a shared unstepped run (five runs of 190 ns a corner, 10 mV steps, f by a line through the crossings), the pair's two devices as one source, and one CM kick run: the CI run of 6ff5e10, model runs 3415 / 3199 / 4043 s, below the loop runs (4600 / 4186 / 5309 s), CI 93.0 min beside a by-hand run (77.4 min on a quiet machine, the CI run of 1381908) |
+| P3-5 | with the lock rows first and the flicker steps added, the ff_cold model run becomes CI's critical path: about 4 more runs of about 580 s take it from 2 439 s to about 4 760 s, CI about 105-110 min against 90 (computed by the reader) | CI time of each landing in the README | the model's rows follow the lock rows in the locked limits. One stepped run a source against a shared unstepped run (five runs of 190 ns a corner, 10 mV steps, f by a line through the crossings), the pair's two devices as one source, and one CM kick run: the CI run of 324b9bc, model runs 1342 / 1258 / 1607 s, below the loop runs (1510 / 1355 / 1812 s), CI 32.3 min |
 
 ## Crossing runs (R3-8)
 
