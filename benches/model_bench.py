@@ -23,6 +23,11 @@ params (measured figures; units in the names):
     f_ref_hz            reference frequency
     temp_c              the corner's temperature (resistor noise)
     i_n_pa_rthz         pump input-referred current noise density (pA/rtHz, averaged over the cycle)
+    i_n2_table          (optional) {"f_hz": [...], "a2_hz": [...]}: the pump's cycle-averaged i_n^2(f),
+                        1 kHz..100 MHz with its flicker; when given it replaces i_n_pa_rthz in the jitter
+    r1_noise_table, r3_noise_table   (optional) {"f_hz": [...], "a2_hz": [...]}: the Norton noise current
+                        of R1 and of R3 in series with the feed, from .noise on the kit's resistors; when
+                        given they replace 4kT/R
     pn1m_dbc            the oscillator core's L(1 MHz) at the calibrated CM code (without header and feed)
     pn_hdr_1m_dbc       the header's L(1 MHz) (its vddo noise through the pushing)
     osc_pn              (optional) {"f_hz": [...], "l_dbc": [...]}: the free-running oscillator's whole
@@ -32,6 +37,8 @@ params (measured figures; units in the names):
                         pn_hdr_1m_dbc (then not needed) for the jitter's oscillator source and the FOMs,
                         and must cover the jitter band
     div_floor_dbc       the dividers' phase-noise floor at the divider output (dBc/Hz)
+    div_pn              (optional) {"f_hz": [...], "l_dbc": [...]}: the dividers' added L(f) at their
+                        output (the reference side); when given it replaces div_floor_dbc
     f0_hz, osc_power_mw the oscillator's frequency and whole supply power (core + header) for the FOM
     cal_loss_db, cal_gain_db   (optional) from the calibration sweep, passed through
     t_q_ps              (optional) the instant after the reference edge at which a change of timing
@@ -116,6 +123,18 @@ def run_model(params):
 
     nz = dict(i_n=float(params["i_n_pa_rthz"]) * 1e-12, temp_k=float(params["temp_c"]) + T_ZERO_C,
               div_floor_dbc=float(params["div_floor_dbc"]))
+    for key, name, what in (("i_n2_table", "i_n2_f", "pump i_n^2(f)"), ("r1_noise_table", "i_r1_n2_f", "R1 noise"),
+                            ("r3_noise_table", "i_r3_n2_f", "R3 + feed noise")):
+        if params.get(key) is not None:
+            t = dict(f_hz=[float(x) for x in params[key]["f_hz"]], s=[float(x) for x in params[key]["a2_hz"]])
+            noise.density(1e6, t, what)                                       # a bad table raises here
+            covers(t, what)
+            nz[name] = t
+    if params.get("div_pn") is not None:
+        t = dict(f_hz=[float(x) for x in params["div_pn"]["f_hz"]], l_dbc=[float(x) for x in params["div_pn"]["l_dbc"]])
+        noise.interp_loglog(1e6, t["f_hz"], t["l_dbc"], "divider L(f)")
+        covers(t, "div_pn")
+        nz["div_table"] = t
     if params.get("osc_pn") is not None:
         table = dict(f_hz=[float(x) for x in params["osc_pn"]["f_hz"]],
                      l_dbc=[float(x) for x in params["osc_pn"]["l_dbc"]])
@@ -138,6 +157,7 @@ def run_model(params):
             per.append(j)
     worst = max(per, key=lambda j: j["total"])
     spur = max(per, key=lambda j: j["frac_spur_dbc"])
+    s_phi = spectra(p, nz, worst["ratio"], curves(params)[worst["curve"]], cycles)
 
     f0 = float(params["f0_hz"])
     p_w = float(params["osc_power_mw"]) * 1e-3
@@ -152,6 +172,8 @@ def run_model(params):
     out = dict(bw_min_mhz=dyn["bw_min_hz"] / 1e6, bw_max_mhz=dyn["bw_max_hz"] / 1e6, pm_min_deg=dyn["pm_min_deg"],
                jitter_ps=worst["total"] * 1e12, fom_db=fom[1e6], fom_100k_db=fom[1e5],
                frac_spur_dbc=spur["frac_spur_dbc"])
+    out.update(jitter_pump_ps=worst["pump"] * 1e12, jitter_r_ps=float(np.hypot(worst["r1"], worst["r3"])) * 1e12,
+               jitter_osc_ps=worst["osc"] * 1e12, jitter_div_ps=worst["div"] * 1e12, jitter_mash_ps=worst["mash"] * 1e12)
     for k in ("cal_loss_db", "cal_gain_db"):
         if k in params:
             out[k] = float(params[k])
@@ -160,6 +182,9 @@ def run_model(params):
         icp_r1_v=icp_r1_set, points=dyn["points"],
         jitter_fs_worst={k: worst[k] * 1e15 for k in ("pump", "r1", "r3", "osc", "div", "mash", "total")},
         jitter_worst_at=dict(ratio=worst["ratio"], curve=worst["curve"]),
+        s_phi_worst=s_phi,
+        noise_from={k: ("spectrum" if n in nz else "single figure") for k, n in
+                    (("pump", "i_n2_f"), ("r1", "i_r1_n2_f"), ("r3", "i_r3_n2_f"), ("div", "div_table"))},
         jitter_fs_by_ratio=[dict(ratio=j["ratio"], curve=j["curve"], total=j["total"] * 1e15, mash=j["mash"] * 1e15,
                                  e_min_ps=j["e_min"] * 1e12, e_max_ps=j["e_max"] * 1e12, e_lock_ps=j["e_lock"] * 1e12)
                             for j in per],
@@ -169,6 +194,26 @@ def run_model(params):
         pn1m_with_header_and_feed_dbc=pn[1e6]["all"], pn_feed_1m_dbc=pn[1e6]["feed"],
         pn100k_with_header_and_feed_dbc=pn[1e5]["all"], pn_feed_100k_dbc=pn[1e5]["feed"])
     return out
+
+
+def covers(table, what, f_lo=noise.F_LO, f_hi=noise.F_HI):
+    """ValueError unless TABLE's offsets cover the jitter band: a spectrum is measured, not extended."""
+    if table["f_hz"][0] > f_lo * (1 + 1e-9) or table["f_hz"][-1] < f_hi * (1 - 1e-9):
+        raise ValueError(f"{what} covers {table['f_hz'][0]:.4g}..{table['f_hz'][-1]:.4g} Hz, not the jitter "
+                         f"band {f_lo:.4g}..{f_hi:.4g} Hz")
+
+
+def spectra(p, nz, ratio, curve, cycles, f_lo=1e3, f_hi=1e8):
+    """S_phi (rad^2/Hz) by source at RATIO through CURVE over F_LO..F_HI (the plot's span): the stationary
+    sources on a log grid (noise.sources), the MASH run's Welch PSD on its own grid up to f_ref/2."""
+    q = dict(p, n=float(ratio))
+    f = noise.offsets(f_lo, f_hi)
+    out = {k: v.tolist() for k, v in noise.sources(q, nz, f).items()}
+    run = timedomain.mash_run(q, float(ratio), cycles, curve)
+    fw, sw = timedomain.phase_psd(run["phi"], float(q["f_ref"]))
+    keep = (fw >= f_lo) & (fw <= f_hi)
+    return dict(ratio=float(ratio), f0_hz=float(ratio) * float(q["f_ref"]), f_hz=f.tolist(), **out,
+                mash_f_hz=fw[keep].tolist(), mash=sw[keep].tolist())
 
 
 def step_agreement(params, step, t_window, curve=0, ratio=26.0):

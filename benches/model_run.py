@@ -57,10 +57,13 @@ parts' times t_<part>_s; the `model` mode of benches/vioquad.py prints the F2 sw
 before them ('# f2' lines).
 
 By hand: VIOQUAD_CORNER=tt .venv/bin/python benches/model_run.py   (folder build/model/run_<corner>)
+    VIOQUAD_CORNER=tt .venv/bin/python benches/model_run.py spectra BASE/model.json   parts 6 and 6b alone,
+    and part 8 on BASE's figures with the spectra in place of its single figures (spectra_by_hand)
 """
 import json
 import math
 import pathlib
+import re
 import sys
 import time
 
@@ -146,30 +149,99 @@ def kvco_window(wd, header, netlist, bands, vmid, pull_hz, drift_hz):
     return dict(curves_ghz=curves, kvco_hz_v=ks, window=(w_lo, w_hi), kvco_mid_hz_v=kmid)
 
 
-# ------------------------------------------------------------------ 5: pump noise
+# ------------------------------------------------------------------ 6: pump noise
 def pump_noise(wd, header, netlist, vmid):
+    """The pump's output current noise, .noise over 1 kHz..100 MHz (spice.NOISE_SWEEP), vctrl held at
+    VMID by a source whose current is read through a 1 ohm CCVS, in four static states: idle (UP's and
+    DN's currents steered to the idle node; the bleed, the buffer and the references all on), UP on,
+    DN on, both on. Returns {state: (f, S (A^2/Hz))}; a state missing or short raises."""
     vdd = spice.corner()["vdd"]
+    f_lo, f_hi, per_dec = spice.NOISE_SWEEP
     states = dict(idle=(0, 0), up=(1, 0), dn=(0, 1), both=(1, 1))
     ctl = []
-    for name, (u, d) in states.items():
+    for k, (name, (u, d)) in enumerate(states.items()):
+        # each noise analysis makes two plots: noise<2k+1> (the spectra) and noise<2k+2> (integrated)
         ctl += [f"alter vup dc={u * vdd}", f"alter vupb dc={(1 - u) * vdd}",
                 f"alter vdn dc={d * vdd}", f"alter vdnb dc={(1 - d) * vdd}",
-                f"noise v(out) vdum lin 1 {F_NOISE:g} {F_NOISE:g}", "let s = onoise_spectrum",
-                f"echo PNOISE {name} $&s", "setplot const"]
-    deck = (f"* model bench: pump output current noise at {F_NOISE:g} Hz, vctrl held at {vmid} V\n"
+                f"noise v(out) vdum dec {per_dec} {f_lo:g} {f_hi:g}",
+                f"wrdata {wd}/pnoise_{name}.txt noise{2 * k + 1}.onoise_spectrum", "setplot const"]
+    deck = (f"* model bench: pump output current noise {f_lo:g}..{f_hi:g} Hz, vctrl held at {vmid} V\n"
             f".include {header}\n.include {netlist}\nvdd vdd 0 {vdd}\n{pump._ib()}{pump._pump(vdd)}"
             f"vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
             f"vc vctrl 0 {vmid}\nhm out 0 vc 1\nrl out 0 1meg\nvdum dum 0 0 ac 1\nrdum dum 0 1k\n"
             ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
-    log = spice.run(deck, wd, "model_pump_noise")
-    s = {}
-    for line in log.splitlines():
-        f = line.split()
-        if f[:1] == ["PNOISE"] and len(f) == 3:
-            s[f[1]] = float(f[2]) ** 2
-    if set(s) != set(states):
-        raise spice.SimError(f"pump noise: states read {sorted(s)}, four wanted")
-    return s
+    spice.run(deck, wd, "model_pump_noise")
+    return {name: spice.noise_record(pathlib.Path(wd) / f"pnoise_{name}.txt") for name in states}
+
+
+def pump_i_n2(sn, t_lock_s, t_reset_s, f_ref=pump.F_REF):
+    """The cycle average of the pump's noise at every offset of the states' spectra SN:
+        i_n^2(f) = S_idle + (S_one - S_idle) |t_lock| / T_ref + (S_both - S_idle) t_reset / T_ref
+    (S_one: UP's state when t_lock > 0, the divider late, else DN's). Each state's noise is taken as
+    stationary while the state lasts and the state's duty weighs it; valid at offsets well below f_ref,
+    where the noise's own correlation time is short against the offset's period (the switched noise's
+    images around f_ref and its harmonics fold down as white and are not counted). The bleed and the
+    idle path are on all cycle (duty 1), so their flicker is counted whole. ValueError for a state
+    missing, offsets that differ between states, or an average that is not positive."""
+    if set(sn) != {"idle", "up", "dn", "both"}:
+        raise ValueError(f"pump noise: states read {sorted(sn)}, four wanted")
+    f = np.asarray(sn["idle"][0], dtype=float)
+    if any(not np.array_equal(np.asarray(sn[k][0], dtype=float), f) for k in sn):
+        raise ValueError("pump noise: the states' spectra are not on one set of offsets")
+    s = {k: np.asarray(v[1], dtype=float) for k, v in sn.items()}
+    s_one = s["up"] if t_lock_s > 0 else s["dn"]
+    i_n2 = s["idle"] + (s_one - s["idle"]) * abs(t_lock_s) * f_ref + (s["both"] - s["idle"]) * t_reset_s * f_ref
+    if not np.all(i_n2 > 0):
+        raise ValueError("pump noise: the cycle average is not positive at every offset")
+    return f, i_n2
+
+
+# ------------------------------------------------------------------ 6b: the filter's resistors
+R_PROBE_A = 5e-6      # a DC current through each resistor for the flicker check (lock itself: none)
+
+
+def block_device(cell, name):
+    """The model and parameters of device NAME in blocks/CELL.spice ("rppd w=1u l=44.5u"), so the noise
+    decks run the block's own resistor, not a copy that could drift from it."""
+    text = (ROOT / "blocks" / f"{cell}.spice").read_text()
+    m = re.search(rf"^{re.escape(name)}\s+\S+\s+\S+\s+\S+\s+([^;\n]+)", text, re.M | re.I)
+    if not m:
+        raise spice.SimError(f"no device {name} in blocks/{cell}.spice")
+    return m.group(1).strip()
+
+
+def resistor_noise(wd, header, netlist, i_probe=R_PROBE_A):
+    """The Norton noise currents of R1 (lpf XR1) and of R3 (lpf XR3) in series with the varactor feed
+    (varactor XR), each on the kit's r3_cmc model (rppd), .noise over 1 kHz..100 MHz: one end held by a
+    0 V source whose current a 1 ohm CCVS reads, the other by a source at the DC voltage that sets the
+    current. In lock neither carries DC (R1 meets C1; R3 and the feed carry only the varactors' leakage,
+    nA), so the model takes the 0 A run; the kit's flicker term (kfn |I|^afn / f^bfn) goes with the DC
+    current, and a second run at I_PROBE (a few uA: the order of R1's share of the pump's pulses as C2
+    hands their charge on to C1) shows how much it would add. Returns {name: {bias: (f, S (A^2/Hz))}} with
+    names r1, r3 (R3 + feed) and bias "lock" (0 A) and "probe"."""
+    f_lo, f_hi, per_dec = spice.NOISE_SWEEP
+    r1 = block_device("lpf", "XR1")
+    r3 = block_device("lpf", "XR3")
+    rf = block_device("varactor", "XR")
+    r_nom = dict(r1=11.5e3, r3=1.0e3 + 2.2e3)       # the volts that set I_PROBE: the blocks' own values
+    out = {}
+    for name, body in (("r1", f"XR1 a b 0 {r1}\n"), ("r3", f"XR3 a m 0 {r3}\nXRF m b 0 {rf}\n")):
+        out[name] = {}
+        for bias, v in (("lock", 0.0), ("probe", i_probe * r_nom[name])):
+            tag = f"rnoise_{name}_{bias}"
+            deck = (f"* model bench: Norton noise current of {name}, {v * 1e3:.1f} mV across\n"
+                    f".include {header}\n.include {netlist}\n{body}"
+                    f"vm a 0 0\nvb b 0 dc {v:.6g} ac 1\nhm out 0 vm 1\nrl out 0 1meg\n"
+                    f".control\nop\nlet idc = i(vb)\necho RDC {name} {bias} $&idc\n"
+                    f"noise v(out) vb dec {per_dec} {f_lo:g} {f_hi:g}\n"
+                    f"wrdata {wd}/{tag}.txt noise1.onoise_spectrum\n.endc\n.end\n")
+            log = spice.run(deck, wd, tag)
+            idc = [float(l.split()[3]) for l in log.splitlines() if l.split()[:3] == ["RDC", name, bias]]
+            if len(idc) != 1:
+                raise spice.SimError(f"{tag}: no operating point")
+            f, s = spice.noise_record(pathlib.Path(wd) / f"{tag}.txt")
+            out[name][bias] = dict(f=f, s=s, i_dc=idc[0])
+    return out
 
 
 # ------------------------------------------------------------------ 4: pump (what the model reads)
@@ -284,12 +356,9 @@ def run(wd, header, netlist):
     icp_set = [float(np.interp(v, vin, icp_v)) * 1e6 for v in grid]
 
     sn = part("pnoise", lambda w: pump_noise(w, header, netlist, vmid))
-    t_lock = abs(pr["t_lock_ps"]) * 1e-12
-    t_rst = pr["reset_ps"] * 1e-12
-    s_one = sn["up"] if pr["t_lock_ps"] > 0 else sn["dn"]
-    i_n2 = sn["idle"] + (s_one - sn["idle"]) * t_lock * pump.F_REF + (sn["both"] - sn["idle"]) * t_rst * pump.F_REF
-    if not i_n2 > 0:
-        raise spice.SimError(f"pump noise average {i_n2:.3g} A^2/Hz is not positive")
+    f_pn, i_n2_f = pump_i_n2(sn, pr["t_lock_ps"] * 1e-12, pr["reset_ps"] * 1e-12)
+    i_n2 = float(np.exp(np.interp(np.log(F_NOISE), np.log(f_pn), np.log(i_n2_f))))    # the 1 MHz figure
+    rn = part("rnoise", lambda w: resistor_noise(w, header, netlist))
 
     a_h2 = np.array(f2["a_h2_mv"]) * 1e-3
 
@@ -325,6 +394,9 @@ def run(wd, header, netlist):
         ratios=list(model_bench.SPEC_RATIOS), f_ref_hz=pump.F_REF, temp_c=float(c["temp"]),
         i_n_pa_rthz=math.sqrt(i_n2) * 1e12, pn1m_dbc=float(pn[ik]), pn_hdr_1m_dbc=hf["pn_hdr_1m_dbc"],
         osc_pn=dict(f_hz=f2["f_l_hz"], l_dbc=f2["l_dbc"][ik]),
+        i_n2_table=dict(f_hz=list(f_pn), a2_hz=list(i_n2_f)),
+        r1_noise_table=dict(f_hz=list(rn["r1"]["lock"]["f"]), a2_hz=list(rn["r1"]["lock"]["s"])),
+        r3_noise_table=dict(f_hz=list(rn["r3"]["lock"]["f"]), a2_hz=list(rn["r3"]["lock"]["s"])),
         div_floor_dbc=DIV_EXCLUDED_DBC, f0_hz=float(f2["f0_hz"][ik]), osc_power_mw=float(f2["power_mw"][ik]),
         cal_loss_db=cal_loss, cal_gain_db=cal_gain, t_q_ps=max(pr["t_lock_ps"], 0.0))
     t0 = time.time()
@@ -358,7 +430,10 @@ def run(wd, header, netlist):
                                "peak_to_best_100k_codes", "kvco_hz_v", "f0_error_hz", "sim_s", "total_s")},
         f2_parts=f2["parts"],
         pump={k: v for k, v in pr.items()}, pump_icp_window_ua=icp_set,
-        pump_noise_a2_hz=sn, pump_i_n_pa_rthz=math.sqrt(i_n2) * 1e12,
+        pump_noise_a2_hz={k: dict(f_hz=f, a2_hz=v) for k, (f, v) in sn.items()},
+        pump_noise_1m_a2_hz={k: float(np.exp(np.interp(np.log(F_NOISE), np.log(f), np.log(v)))) for k, (f, v) in sn.items()},
+        pump_i_n_pa_rthz=math.sqrt(i_n2) * 1e12,
+        resistor_noise={k: {b: dict(f_hz=x["f"], a2_hz=x["s"], i_dc_a=x["i_dc"]) for b, x in d.items()} for k, d in rn.items()},
         header=hf,
         cal=dict(gain=cr["gain"], vpd_by_gain_v=cr["vpd_by_gain_v"], amps_v=cr["amps_v"], vpd_v=cr["vpd_v"],
                  vpd_codes_v=cr["vpd_codes_v"], vpd_monotonic=cr["vpd_monotonic"], result=cr["cal"],
@@ -381,7 +456,53 @@ def _json(x):
     return str(x)
 
 
+def spectra_by_hand(base_json, wd, header, netlist):
+    """The noise spectra's decks alone (parts 6 and 6b) at the corner, and the model (part 8) rerun on the
+    figures of an earlier model run BASE_JSON with the spectra put in place of its single figures: the
+    jitter by source before (BASE_JSON's own, as it stands) and after. Writes WD/model.json (figures and
+    detail as a model run's, detail["by_hand"] naming the base) for `plots.py pn`. By hand only: the
+    figures are those of BASE_JSON's blocks, not of a model run of this commit."""
+    base = json.loads(pathlib.Path(base_json).read_text())
+    params = dict(base["detail"]["params"])
+    fig = base["figures"]
+    pr = base["detail"]["pump"]
+    vmid = float(spice.corner()["vdd"]) / 2
+    sn = pump_noise(wd, header, netlist, vmid)
+    f_pn, i_n2_f = pump_i_n2(sn, pr["t_lock_ps"] * 1e-12, pr["reset_ps"] * 1e-12)
+    rn = resistor_noise(wd, header, netlist)
+    params.update(i_n2_table=dict(f_hz=list(f_pn), a2_hz=list(i_n2_f)),
+                  r1_noise_table=dict(f_hz=list(rn["r1"]["lock"]["f"]), a2_hz=list(rn["r1"]["lock"]["s"])),
+                  r3_noise_table=dict(f_hz=list(rn["r3"]["lock"]["f"]), a2_hz=list(rn["r3"]["lock"]["s"])))
+    res = model_bench.run_model(params)
+    before = base["detail"]["model"]["jitter_fs_worst"]
+    after = res["detail"]["jitter_fs_worst"]
+    i1m = float(np.exp(np.interp(np.log(F_NOISE), np.log(f_pn), np.log(i_n2_f))))
+    out = {k: v for k, v in res.items() if k != "detail"}
+    out["i_n_1m_pa_rthz"] = math.sqrt(i1m) * 1e12
+    detail = dict(corner=spice.corner(), date_utc=time.strftime("%Y-%m-%d %H:%M", time.gmtime()), folder=str(wd),
+                  by_hand=dict(base=str(base_json), base_jitter_ps=fig["jitter_ps"], jitter_fs_before=before,
+                               jitter_fs_after=after, base_i_n_pa_rthz=base["detail"]["params"]["i_n_pa_rthz"]),
+                  params=params, model=res["detail"],
+                  pump_noise_a2_hz={k: dict(f_hz=f, a2_hz=v) for k, (f, v) in sn.items()},
+                  resistor_noise={k: {b: dict(f_hz=x["f"], a2_hz=x["s"], i_dc_a=x["i_dc"]) for b, x in d.items()}
+                                  for k, d in rn.items()})
+    (pathlib.Path(wd) / "model.json").write_text(json.dumps(dict(figures=out, detail=detail), indent=1, default=_json) + "\n")
+    return out, before, after
+
+
 def main():
+    if sys.argv[1:2] == ["spectra"]:
+        wd = spice.workdir("build/model/spectra_" + spice.corner()["name"])
+        try:
+            out, before, after = spectra_by_hand(sys.argv[2], wd, spice.header(wd), spice.netlist(wd, cells()))
+        except (spice.SimError, ValueError, OSError, KeyError) as e:
+            print(f"model spectra by hand failed: {type(e).__name__}: {e}", file=sys.stderr)
+            return 1
+        for k in ("pump", "r1", "r3", "osc", "div", "mash", "total"):
+            print(f"# jitter {k:5s}: {before[k]:8.1f} fs before, {after[k]:8.1f} fs after")
+        for k, v in out.items():
+            print(f"{k} = {v:.6g}")
+        return 0
     wd = spice.workdir("build/model/run_" + spice.corner()["name"])
     try:
         r = run(wd, spice.header(wd), spice.netlist(wd, cells()))

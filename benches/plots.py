@@ -7,6 +7,9 @@
     plots.py tuning RUN_DIR [--out PNG]  plots/tuning_<corner>.png: every band's tuning curve
     plots.py f2 RUN_DIR [--out PNG]      plots/f2_sweep_<corner>.png: A_H2, L(100 kHz) and L(1 MHz) with
                                          flicker against the CM code, from a `model` run's model.json
+    plots.py pn RUN_DIR [--out PNG]      plots/pn_sources_<corner>.png: L(f) by source and their total at
+                                         the worst ratio, 1 kHz..100 MHz, from a `model` run's model.json
+                                         (detail model s_phi_worst), the jitter by source in the legend
 
 `lock` reads loop.json (the bench's verdict, release and step times) and loop.txt (its record).
 It fails (exit 1) when either is missing or can't be read, or when the loop did not lock: that is
@@ -96,15 +99,63 @@ def f2(run_dir, out):
     return 0
 
 
+def pn(run_dir, out):
+    """L(f) = S_phi / 2 by source at the model run's worst ratio and pump curve, and the total (the
+    stationary sources on their grid, the MASH's Welch PSD interpolated onto it below f_ref/2)."""
+    import numpy as np
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    d = json.loads((run_dir / "model.json").read_text())
+    m = d["detail"]["model"]
+    sp, jit = m["s_phi_worst"], m["jitter_fs_worst"]
+    f = np.asarray(sp["f_hz"], dtype=float)
+    fw, sw = np.asarray(sp["mash_f_hz"], dtype=float), np.asarray(sp["mash"], dtype=float)
+    names = ("pump", "r1", "r3", "osc", "div")
+    total = sum(np.asarray(sp[k], dtype=float) for k in names)
+    total = total + np.interp(f, fw, sw, left=0.0, right=0.0)
+    fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=100)
+    for k in names:
+        s = np.asarray(sp[k], dtype=float)
+        if np.all(s < 1e-22):          # a floor passed as "excluded" (e.g. -300 dBc/Hz)
+            ax.plot([], [], lw=1, label=f"{k}: excluded")
+            continue
+        ax.semilogx(f, 10 * np.log10(s / 2), lw=1, label=f"{k} {jit[k]:.0f} fs")
+    ax.semilogx(fw, 10 * np.log10(sw / 2), lw=0.8, label=f"mash {jit['mash']:.0f} fs")
+    ax.semilogx(f, 10 * np.log10(total / 2), "k", lw=1.4, label=f"total {jit['total']:.0f} fs")
+    ax.axvspan(1e4, 4e7, color="0.93", zorder=0)
+    ax.set_xlim(1e3, 1e8)
+    ax.set_ylim(-175, -70)
+    ax.set_xlabel("offset from the carrier (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    c = d["detail"]["corner"]
+    hand = " (by hand: spectra on an earlier run's figures)" if "by_hand" in d["detail"] else ""
+    ax.set_title(f"phase noise by source, {c['name']}, N = {sp['ratio']:g}{hand}\n"
+                 f"jitter 10 kHz-40 MHz (shaded), rms", fontsize=8)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+    print(f"wrote {out}")
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser()
-    ap.add_argument("kind", choices=["lock", "tuning", "f2"])
+    ap.add_argument("kind", choices=["lock", "tuning", "f2", "pn"])
     ap.add_argument("run_dir", type=pathlib.Path)
     ap.add_argument("--out", type=pathlib.Path, default=None)
     args = ap.parse_args(argv)
     out = args.out or ROOT / "plots" / f"{args.kind}_{args.run_dir.name}.png"
+    if args.kind == "pn" and args.out is None:
+        try:
+            corner = json.loads((args.run_dir / "model.json").read_text())["detail"]["corner"]["name"]
+            out = ROOT / "plots" / f"pn_sources_{corner}.png"
+        except (OSError, ValueError, KeyError):
+            pass                                     # the reader below reports the run it cannot read
     try:
-        return {"lock": lock, "tuning": tuning, "f2": f2}[args.kind](args.run_dir, out)
+        return {"lock": lock, "tuning": tuning, "f2": f2, "pn": pn}[args.kind](args.run_dir, out)
     except (OSError, ValueError, KeyError) as e:      # missing or unreadable run: never a pass
         print(f"plots.py {args.kind}: cannot read the run in {args.run_dir}: {e}", file=sys.stderr)
         return 1

@@ -10,6 +10,8 @@ import pathlib
 import re
 import subprocess
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = f"{PDK_ROOT}/ihp-sg13g2"
@@ -117,3 +119,32 @@ def meas(log, name):
     if not m:
         raise SimError(f"measure {name} missing or failed")
     return float(m.group(1))
+
+
+NOISE_SWEEP = (1e3, 100e6, 20)      # .noise sweeps of the jitter's sources: 1 kHz..100 MHz, 20 points a decade
+
+
+def noise_sweep(f_lo=NOISE_SWEEP[0], f_hi=NOISE_SWEEP[1], per_dec=NOISE_SWEEP[2]):
+    """The offsets an ngspice `dec PER_DEC F_LO F_HI` sweep gives (the points a whole record holds)."""
+    n = int(round(np.log10(f_hi / f_lo) * per_dec)) + 1
+    return f_lo * 10 ** (np.arange(n) / per_dec)
+
+
+def noise_record(path, f_lo=NOISE_SWEEP[0], f_hi=NOISE_SWEEP[1], per_dec=NOISE_SWEEP[2]):
+    """A .noise spectrum written by `wrdata FILE onoise_spectrum`: (f (Hz), S (unit^2/Hz)), S the square
+    of ngspice's density. SimError unless the record holds the whole sweep, each offset where the sweep
+    puts it, with finite, positive densities: a run that stopped short or failed is never read as a result."""
+    try:
+        d = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as e:
+        raise SimError(f"noise record {path}: cannot read it ({e})") from e
+    want = noise_sweep(f_lo, f_hi, per_dec)
+    if d.ndim != 2 or d.shape[1] < 2 or d.shape[0] != want.size:
+        raise SimError(f"noise record {path}: {d.shape[0] if d.ndim == 2 else 0} points, the sweep "
+                       f"{f_lo:g}..{f_hi:g} Hz holds {want.size}")
+    f, v = d[:, 0], d[:, 1]
+    if not np.allclose(f, want, rtol=1e-6):
+        raise SimError(f"noise record {path}: offsets are not the sweep's {f_lo:g}..{f_hi:g} Hz")
+    if not (np.all(np.isfinite(v)) and np.all(v > 0)):
+        raise SimError(f"noise record {path}: a density is not finite and positive")
+    return f, v ** 2

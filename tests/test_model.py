@@ -178,6 +178,105 @@ def test_known_jitter_integral():
     assert noise.jitter_s(f, s, f0, f[0], f[-1]) == pytest.approx(want, rel=2e-3)
 
 
+def test_spectrum_source_of_known_integral():
+    """A divider spectrum (noise["div_table"]) that is flat over 1 kHz..100 MHz, extended beyond its ends
+    by its end decades' slope (0 dB), gives the closed form N^2 S0 B_L of the flat floor; a white pump
+    table gives the single figure's jitter exactly, and a pump table i0^2 (1 + f_c/f) (flicker, table of
+    21 points) gives the integral of |T_icp|^2 i0^2 (1 + f_c/f) taken by quadrature on the function."""
+    import scipy.integrate
+    p = second_order()
+    cf = closed_form(p)
+    l_div = -150.0
+    nz = dict(i_n=0.0, temp_k=300.0, pn1m_dbc=-300.0, pn_hdr_1m_dbc=None, div_floor_dbc=-300.0,
+              div_table=dict(f_hz=[1e3, 1e5, 1e8], l_dbc=[l_div] * 3))
+    f = np.geomspace(1.0, 1e11, 4001)
+    s = noise.sources(p, nz, f)["div"]
+    f0 = p["n"] * F_REF
+    bl = cf["wn"] / 2 * (cf["zeta"] + 1 / (4 * cf["zeta"]))
+    tail = (2 * cf["zeta"] * cf["wn"]) ** 2 / (4 * np.pi ** 2 * f[-1])
+    want = np.sqrt(p["n"] ** 2 * 2 * 10 ** (l_div / 10) * (bl - f[0] - tail)) / (2 * np.pi * f0)
+    assert noise.jitter_s(f, s, f0, f[0], f[-1]) == pytest.approx(want, rel=2e-3)
+
+    q = dict(START)
+    i0, f_c = 3e-12, 200e3
+    ft = np.geomspace(1e3, 1e8, 21)
+    white = dict(i_n=i0, temp_k=300.0, pn1m_dbc=-300.0, pn_hdr_1m_dbc=None, div_floor_dbc=-300.0)
+    table = dict(white, i_n=0.0, i_n2_f=dict(f_hz=ft.tolist(), s=[i0 ** 2] * ft.size))
+    fj = noise.offsets()
+    f0 = q["n"] * F_REF
+    j_white = noise.jitter_s(fj, noise.sources(q, white, fj)["pump"], f0)
+    assert noise.jitter_s(fj, noise.sources(q, table, fj)["pump"], f0) == pytest.approx(j_white, rel=1e-9)
+    flick = dict(table, i_n2_f=dict(f_hz=ft.tolist(), s=(i0 ** 2 * (1 + f_c / ft)).tolist()))
+    got = noise.jitter_s(fj, noise.sources(q, flick, fj)["pump"], f0)
+    t2 = lambda x: float(np.abs(loop.transfer(q, np.array([x]), "i_cp"))[0] ** 2) * i0 ** 2 * (1 + f_c / x)  # noqa: E731
+    area = sum(scipy.integrate.quad(lambda u: t2(np.exp(u)) * np.exp(u), np.log(a), np.log(b), epsabs=0,
+                                    epsrel=1e-8)[0] for a, b in zip(fj[:-1:200], fj[200::200]))
+    assert got == pytest.approx(np.sqrt(area) / (2 * np.pi * f0), rel=2e-3)
+    assert got > 1.05 * j_white                               # the flicker counts in the band
+
+
+def test_density_table_interpolates_log_log():
+    """A table of a power law gives that law between its points and beyond its ends (its end decades'
+    slopes); a density that is zero or negative, a table of one point or offsets out of order raise."""
+    ft = [1e3, 1e4, 1e6, 1e8]
+    law = lambda f: 1e-22 * (1e3 / np.asarray(f)) ** 0.8                 # noqa: E731
+    t = dict(f_hz=ft, s=law(ft).tolist())
+    fq = np.array([300.0, 2e3, 5.5e4, 3.3e7, 1e9])
+    assert np.allclose(noise.density(fq, t, "test"), law(fq), rtol=1e-9)
+    two = dict(f_hz=[1e3, 1e5, 1e8], s=[1e-20, 1e-22, 1e-22])             # -20 dB a decade, then flat
+    assert noise.density(1e4, two, "test") == pytest.approx(1e-21, rel=1e-9)
+    assert noise.density(1e2, two, "test") == pytest.approx(1e-19, rel=1e-9)
+    assert noise.density(1e9, two, "test") == pytest.approx(1e-22, rel=1e-9)
+    for bad in (dict(f_hz=ft, s=[1e-22, 0.0, 1e-22, 1e-22]), dict(f_hz=ft, s=[1e-22, -1e-22, 1e-22, 1e-22]),
+                dict(f_hz=[1e3], s=[1e-22]), dict(f_hz=[1e4, 1e3], s=[1e-22, 1e-22])):
+        with pytest.raises(ValueError):
+            noise.density(1e6, bad, "test")
+
+
+def test_incomplete_noise_record_fails(tmp_path):
+    """spice.noise_record reads a whole .noise sweep; a record cut short, one with a zero or NaN density,
+    one on other offsets, or no file at all raises SimError: a check that can't run fails, never a zero."""
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import spice
+    f = spice.noise_sweep()
+    d = np.column_stack([f, np.full(f.size, 3e-12)])
+    good = tmp_path / "good.txt"
+    np.savetxt(good, d)
+    fr, s = spice.noise_record(good)
+    assert np.allclose(fr, f) and np.allclose(s, 9e-24)
+    cases = dict(short=d[: f.size - 5], zero=np.where(np.arange(f.size)[:, None] == 7, [f[7], 0.0], d),
+                 nan=np.where(np.arange(f.size)[:, None] == 3, [f[3], np.nan], d),
+                 other=np.column_stack([f * 1.5, d[:, 1]]), empty=np.zeros((0, 2)))
+    for name, rec in cases.items():
+        path = tmp_path / f"{name}.txt"
+        np.savetxt(path, rec)
+        with pytest.raises(spice.SimError):
+            spice.noise_record(path)
+    with pytest.raises(spice.SimError):
+        spice.noise_record(tmp_path / "missing.txt")
+
+
+def test_pump_cycle_average_per_offset():
+    """benches/model_run.py's pump_i_n2: the four states' spectra averaged by duty at every offset; a
+    state missing or a negative average raises."""
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model_run
+    f = np.array([1e3, 1e6, 1e8])
+    sn = dict(idle=(f, np.array([4.0, 1.0, 1.0])), up=(f, np.array([40.0, 10.0, 10.0])),
+              dn=(f, np.array([80.0, 20.0, 20.0])), both=(f, np.array([100.0, 30.0, 30.0])))
+    t_ref = 1 / F_REF
+    fo, s = model_run.pump_i_n2(sn, 0.15 * t_ref, 0.03 * t_ref)
+    assert np.allclose(s, [4 + 36 * 0.15 + 96 * 0.03, 1 + 9 * 0.15 + 29 * 0.03, 1 + 9 * 0.15 + 29 * 0.03])
+    _, s_dn = model_run.pump_i_n2(sn, -0.15 * t_ref, 0.0)
+    assert np.allclose(s_dn, [4 + 76 * 0.15, 1 + 19 * 0.15, 1 + 19 * 0.15])
+    with pytest.raises(ValueError):
+        model_run.pump_i_n2({k: v for k, v in sn.items() if k != "both"}, 0.1 * t_ref, 0.0)
+    with pytest.raises(ValueError):
+        model_run.pump_i_n2(dict(sn, both=(f, np.array([-1e3, 0.0, 0.0]))), 0.1 * t_ref, 0.5 * t_ref)
+
+
 def test_oscillator_noise_is_high_passed():
     """Far above the bandwidth the oscillator's own phase noise passes unchanged; far below it is
     suppressed by |1 + G|^2."""
