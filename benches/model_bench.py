@@ -52,7 +52,7 @@ worst taken; BW and PM over every (Icp*R1, Kvco, N) point of the sets, in the z 
 
 By hand: `benches/model_bench.py start` computes the architecture's start values (section
 "Blocks, ports and budgets", lpf row, and "Loop") with stated stand-ins for the figures the pump
-bench will measure, and draws plots/pn_sources_tt.png.
+bench will measure, and draws plots/pn_sources_start.png.
 """
 import json
 import pathlib
@@ -250,7 +250,7 @@ def start_params():
                 f0_hz=4.0625e9, osc_power_mw=16)
 
 
-def start(plot=ROOT / "plots" / "pn_sources_tt.png"):
+def start(plot=ROOT / "plots" / "pn_sources_start.png"):
     sp = start_params()
     p = model_params(sp)
     p["n"] = 26.0

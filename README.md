@@ -115,7 +115,9 @@ Plots: plots/f2_sweep_tt.png, f2_sweep_ss_hot.png, f2_sweep_ff_cold.png (A_H2, L
 without the bias network, L(1 MHz) against the CM code; the peak, the lowest L and the kept code
 marked; drawn by `benches/plots.py f2` from the CI run's model.json), plots/tuning_tt.png and
 tuning_ss_hot.png (tuning curves with the control window, by hand), plots/pn_sources_tt.png (phase
-noise by source on the architecture's start values), plots/lock_tt.png, lock_ss_hot.png and
+noise by source at the worst ratio, 1 kHz-100 MHz, drawn by `benches/plots.py pn`; today by hand from
+the pump's and the filter resistors' spectra on the figures of the by-hand model run at tt, not from a CI
+run), plots/pn_sources_start.png (the same on the architecture's start values), plots/lock_tt.png, lock_ss_hot.png and
 lock_ff_cold.png (the loop through the preset release, lock and the 100 ps step; drawn by
 `benches/plots.py lock` from the CI run of 6ff5e10's loop runs; `make lock` redraws tt).
 

@@ -1,7 +1,7 @@
 # The loop model on the architecture's start values
 
 Run: `benches/model_bench.py start`, 2026-12-20 23:41 UTC, output in build/model/start.txt, plot
-plots/pn_sources_tt.png. No simulator: the sampled loop model of model/ on the start values of the
+plots/pn_sources_start.png (was pn_sources_tt.png, which now holds the model run's spectra by source). No simulator: the sampled loop model of model/ on the start values of the
 architecture (section "Blocks, ports and budgets", lpf row): C1 41 pF, R1 11.5 kOhm, C2 2.4 pF,
 R3 1.6 kOhm plus the 2 kOhm varactor feed, C3 1.4 pF (the varactors' common node), Icp 100 uA,
 Kvco 200 MHz/V, N 26, f_ref 156.25 MHz. The charge enters at the reference edge (t_q = 0).
