@@ -28,11 +28,18 @@ its kicked and reference transients run one after the other):
              points (Icp inside the window is the BW/PM set's pump gain), filter values, the
              charge-versus-timing curves at three vctrl); not its locked loop, whose reference spur is
              the pump bench's row.
- 6. pnoise : the pump's output current noise at 1 MHz (.noise, vctrl held at vmid) idle (bleed only),
-             UP on, DN on, both on; averaged over a locked reference cycle:
-                 i_n^2 = S_idle + (S_one - S_idle) |t_lock| / T_ref + (S_both - S_idle) t_reset / T_ref
+ 6. pnoise : the pump's output current noise over 1 kHz-100 MHz (.noise, 100 points a decade, vctrl held at
+             vmid) idle (the bleed, the idle buffer and the references: on all cycle), UP on, DN on, both on;
+             averaged over a locked reference cycle at every offset (pump_i_n2):
+                 i_n^2(f) = S_idle + (S_one - S_idle) |t_lock| / T_ref + (S_both - S_idle) t_reset / T_ref
              (S_one: UP's state when t_lock > 0, the divider late, else DN's; t_reset: the pump bench's
-             reset_ps). White at the 1 MHz density (flicker below 1 MHz is not counted).
+             reset_ps). Flicker included; the 1 MHz value is printed in the record as before (i_n_pa_rthz).
+ 6b. rnoise: the Norton noise currents of R1 and of R3 + the varactor feed, .noise on the blocks' own rppd
+             over 1 kHz-100 MHz at 0 A (lock: R1 meets C1, R3 and the feed carry only the varactors'
+             leakage) and at a 5 uA probe (the kit's r3_cmc flicker goes with the DC current).
+ 6c. dnoise: the dividers' added L(f) at div, 1 kHz-100 MHz: each node the div rising edge passes from the
+             c2m converter to div, its noise current at its crossing (.noise, quasi-static) over its
+             charging current and window, sampled once per div edge (divider_noise has the method).
  7. cal    : benches/calfe.py: the DAC's 64 levels; the gain the logic picks at CM 16 (auto_gain, on the
              sweep's A_H2 at code 16); vpd at N_VPD amplitudes evenly over the sweep's A_H2 range in one
              transient; vpd per code by linear interpolation in A_H2 (the front end's response is smooth
@@ -45,19 +52,21 @@ its kicked and reference transients run one after the other):
              and pump curve with the oscillator as its L(f) table at the kept code (header included), FOM
              at 1 MHz and at 100 kHz with the varactor feed added, fractional spur.
 
-Not measured by any bench: the dividers' phase-noise floor. The jitter here is the specification's
-(simulated oscillator and pump noise, MASH included); the divider term is excluded (its floor passed as
-DIV_EXCLUDED_DBC, i.e. nothing) and the JSON says so.
+The jitter here is the specification's (the oscillator's L(f) with flicker, the pump's, the filter
+resistors' and the dividers' spectra, MASH included). Not counted: the first MMD cell's CML master (its
+edge is the input of the first counted node); the JSON says so.
 
-Printed: bw_min_mhz bw_max_mhz pm_min_deg jitter_ps fom_db fom_100k_db cal_loss_db cal_gain_db
-frac_spur_dbc, and icp_ua kvco_min_mhz_v kvco_max_mhz_v pn1m_best_dbc kept_code best_code pn_hdr_1m_dbc,
+Printed: bw_min_mhz bw_max_mhz pm_min_deg jitter_ps jitter_pump_ps jitter_r_ps jitter_osc_ps jitter_div_ps
+jitter_mash_ps (by source at the worst ratio and pump curve; r: R1 and R3 + feed in rss) fom_db fom_100k_db cal_loss_db cal_gain_db
+frac_spur_dbc, and icp_ua i_n_1m_pa_rthz (the pump's cycle-averaged noise at 1 MHz, its single figure of
+before) kvco_min_mhz_v kvco_max_mhz_v pn1m_best_dbc kept_code best_code pn_hdr_1m_dbc,
 pn1m_kept_dbc pn100k_kept_dbc pn100k_best_dbc best_code_100k peak_code peak_to_best_codes
 peak_to_best_100k_codes cal_loss_100k_db corner_kept_khz k_<source>_kept_mhz_v dm_f2 run_s, and the
 parts' times t_<part>_s; the `model` mode of benches/vioquad.py prints the F2 sweep's table per code
 before them ('# f2' lines).
 
 By hand: VIOQUAD_CORNER=tt .venv/bin/python benches/model_run.py   (folder build/model/run_<corner>)
-    VIOQUAD_CORNER=tt .venv/bin/python benches/model_run.py spectra BASE/model.json   parts 6 and 6b alone,
+    VIOQUAD_CORNER=tt .venv/bin/python benches/model_run.py spectra BASE/model.json   parts 6, 6b, 6c alone,
     and part 8 on BASE's figures with the spectra in place of its single figures (spectra_by_hand)
 """
 import json
@@ -80,17 +89,18 @@ import pump  # noqa: E402
 import header as hdr  # noqa: E402
 import calfe  # noqa: E402
 import model_bench  # noqa: E402
+import mmd  # noqa: E402
 
 F_TARGET = 4.0625e9              # integer mode, N = 26
 N_VPD = 6                        # front-end amplitudes over the sweep's A_H2 range
-DIV_EXCLUDED_DBC = -300.0        # the dividers' floor: not measured, excluded (see the docstring)
-F_NOISE = 1e6                    # pump noise density read here
+DIV_EXCLUDED_DBC = -300.0        # the dividers' flat floor, unused when div_pn (part 6c) is given
+F_NOISE = 1e6                    # the pump's i_n printed at this offset (its single figure of before)
 
 
 def cells():
     """Every leaf the parts use (by hand; under signoff $SIGNOFF_NETLIST holds them all)."""
     out = []
-    for c in pump.CELLS + f2sweep.leaves() + hdr.LEAVES + calfe.CELLS:
+    for c in pump.CELLS + f2sweep.leaves() + hdr.LEAVES + calfe.CELLS + mmd.CELLS:
         if c not in out:
             out.append(c)
     return out
@@ -244,6 +254,200 @@ def resistor_noise(wd, header, netlist, i_probe=R_PROBE_A):
     return out
 
 
+# ------------------------------------------------------------------ 6c: the dividers' timing noise
+DIV_P = (1, 0, 1, 0)            # p3..p0 = 10: modulus 26, integer mode at 4.0625 GHz
+DIV_STEPS = 50                  # transient steps an input cycle
+DIV_CYCLES = 3                  # div periods after the restart latency; the last rising edge is read
+# The nodes the div rising edge passes, first to last, from the tank drains' clipped sines to div:
+# (node in the transient, its edge, the devices that drive it as (cell, instance, the cell's node -> role)).
+# Roles: "o" the node itself (held at vdd/2 in the noise deck), "vdd"/"0" the rails, "=NET" held at NET's
+# voltage in the transient at the node's crossing, "~NAME" a free node of the deck (a stack's middle).
+# Gates of the next stage load a node but inject no noise into it: only their transient counts (its slew).
+DIV_PATH = (
+    ("xmmd.xc.d1", "rise", "mmd_c2m", dict(
+        XN1=dict(d1="o", inn="=inn", t="~t"), XN2=dict(d2="~d2", inp="=inp", t="~t"),
+        XP2=dict(d2="~d2"), XP1=dict(d1="o", d2="~d2"), XT=dict(t="~t", ib="=ib")),
+        dict(inp="xmmd.a0p", inn="xmmd.a0n", ib="ib")),
+    ("xmmd.xc.d1b", "fall", "mmd_c2m", dict(XPA=dict(d1b="o", d1="=d1"), XNA=dict(d1b="o", d1="=d1")),
+        dict(d1="xmmd.xc.d1")),
+    ("xmmd.ck1", "rise", "mmd_c2m", dict(XPO=dict(out="o", d1b="=d1b"), XNO=dict(out="o", d1b="=d1b")),
+        dict(d1b="xmmd.xc.d1b")),
+    ("xmmd.x1.ab", "fall", "mmd_cell23", dict(
+        XPA3=dict(ab="o", n2a="=n2a"), XNA6=dict(ab="o", ck="=ck", za="~za"), XNA7=dict(za="~za", n2a="=n2a")),
+        dict(n2a="xmmd.x1.n2a", ck="xmmd.ck1")),
+    ("xmmd.ck2", "rise", "mmd_cell23", dict(XPO=dict(out="o", ab="=ab"), XNO=dict(out="o", ab="=ab")),
+        dict(ab="xmmd.x1.ab")),
+    ("xmmd.x2.n2a", "fall", "mmd_cell23ab", dict(
+        XPA2=dict(n2a="o", ck="=ck"), XNA4=dict(n2a="o", n1a="=n1a", y="~y"), XN5=dict(y="~y", ck="=ck"),
+        XNM4=dict(n2m="=n2m", n1m="=n1m", y="~y")),
+        dict(ck="xmmd.ck2", n1a="xmmd.x2.n1a", n2m="xmmd.x2.n2m", n1m="xmmd.x2.n1m")),
+    ("xmmd.ck3", "rise", "mmd_cell23ab", dict(
+        XPA3=dict(out="o", n2a="=n2a"), XNA6=dict(out="o", ck="=ck", za="~za"), XNA7=dict(za="~za", n2a="=n2a"),
+        XNR1=dict(out="o", restart="=restart")),
+        dict(n2a="xmmd.x2.n2a", ck="xmmd.ck2", restart="restart")),
+    ("xmmd.x3.mb", "fall", "mmd_cell23l", dict(
+        XPM3=dict(mb="o", n2m="=n2m"), XNM6=dict(mb="o", ck="=ck", zm="~zm"), XNM7=dict(zm="~zm", n2m="=n2m"),
+        XPR2=dict(mb="o", restartb="=restartb")),
+        dict(n2m="xmmd.x3.n2m", ck="xmmd.ck3", restartb="xmmd.rstb")),
+    ("div", "rise", "mmd_cell23l", dict(XPM8=dict(modout="o", mb="=mb"), XNM8=dict(modout="o", mb="=mb")),
+        dict(mb="xmmd.x3.mb")),
+)
+
+
+def block_line(cell, name):
+    """(terminals, model and parameters) of instance NAME in blocks/CELL.spice."""
+    text = (ROOT / "blocks" / f"{cell}.spice").read_text()
+    m = re.search(rf"^{re.escape(name)}\s+([^;\n]+)", text, re.M)
+    if not m:
+        raise spice.SimError(f"no device {name} in blocks/{cell}.spice")
+    tok = m.group(1).split()
+    k = next(i for i, t in enumerate(tok) if t.startswith("sg13_") or t in ("rppd", "rhigh", "cap_cmim"))
+    return tok[:k], " ".join(tok[k:])
+
+
+def divider_edges(wd, header, netlist, f_in):
+    """The MMD (blocks/levels/mmd.spice) at modulus 26 on the tank drains' clipped sines at F_IN, loaded
+    by the PFD, from restart; every node of DIV_PATH and the nets its devices' gates see, recorded.
+    Returns (t, {net: v}) and the last div rising edge's time."""
+    vdd = spice.corner()["vdd"]
+    nets = sorted({n for node, *_ in DIV_PATH for n in [node]} |
+                  {v for *_, held in DIV_PATH for v in held.values()} | {"xmmd.x2.n2m", "xmmd.x2.n1m"})
+    t_rel = 1e-9
+    tstop = t_rel + (mmd.LAT_MAX + 26 * DIV_CYCLES) / f_in
+    bits = "\n".join(f"vp{3 - i} p{3 - i} 0 {b * vdd}" for i, b in enumerate(DIV_P))
+    deck = f"""* model bench: the divider's edges at {f_in / 1e9:.4f} GHz, modulus 26
+.include {header}
+.include {netlist}
+.include {mmd.LEVEL}
+vdd vdd 0 {vdd}
+iib vdd ib 20u
+xnd ib ib 0 0 sg13_lv_nmos w=4u l=1u
+bp inp 0 v = max(0, min({mmd.VCLIP}, {mmd.VCM} + {mmd.VPK_FULL}*sin(2*pi*{f_in}*time)))
+bn inn 0 v = max(0, min({mmd.VCLIP}, {mmd.VCM} - {mmd.VPK_FULL}*sin(2*pi*{f_in}*time)))
+vrst restart 0 pwl(0 {vdd} {t_rel:.4e} {vdd} {t_rel + 50e-12:.4e} 0)
+{bits}
+xmmd inp inn p3 p2 p1 p0 restart div ib vdd 0 mmd
+vref ref 0 pulse(0 {vdd} 2n 20p 20p 3.2n 6.4n)
+vpr rst 0 0
+Xp ref div rst up upb dn dnb vdd 0 pfd
+.options method=trap xtrtol=7
+.tran {1 / (DIV_STEPS * f_in):.4e} {tstop:.6e}
+.control
+run
+wrdata {wd}/div_edges.txt {" ".join(f"v({n})" for n in nets)}
+.endc
+.end
+"""
+    spice.run(deck, wd, "div_edges")
+    d = np.loadtxt(pathlib.Path(wd) / "div_edges.txt", ndmin=2)
+    if d[-1, 0] < tstop * (1 - 1e-6):
+        raise spice.SimError(f"divider edges: record ends at {d[-1, 0]:.4g} s, before {tstop:.4g} s")
+    t = d[:, 0]
+    v = {n: d[:, 1 + 2 * i] for i, n in enumerate(nets)}
+    td = mmd.edges(t, v["div"], vdd / 2)
+    if len(td) < DIV_CYCLES or abs((td[-1] - td[-2]) * f_in - 26) > mmd.TOL:
+        raise spice.SimError(f"divider edges: {len(td)} div edges, the last period not 26 input cycles")
+    return t, v, td[-1]
+
+
+def edge_at(t, v, vdd, rising, t_before, t_span):
+    """The crossing of vdd/2 on the given edge last before T_BEFORE: its time, slew (V/s) and window
+    t_w (s), the time the node took from leaving its start level (10 % of its own swing, the swing the
+    extremes within T_SPAN of the crossing) to the crossing."""
+    tc = mmd.edges(t, v, vdd / 2, rising)
+    tc = tc[tc <= t_before]
+    if not tc.size:
+        raise spice.SimError("divider edges: a node of the path makes no crossing before div's")
+    tc = tc[-1]
+    w = (t >= tc - t_span) & (t <= tc + t_span)
+    lo, hi = float(v[w].min()), float(v[w].max())
+    t10 = mmd.edges(t, v, lo + 0.1 * (hi - lo) if rising else hi - 0.1 * (hi - lo), rising)
+    t10 = t10[t10 <= tc]
+    if not t10.size or hi - lo < 0.3 * vdd:
+        raise spice.SimError("divider edges: a node of the path does not leave its level, or swings under 0.3 vdd")
+    sr = abs(np.interp(tc + 2e-12, t, v) - np.interp(tc - 2e-12, t, v)) / 4e-12
+    return tc, sr, tc - t10[-1]
+
+
+def edge_timing_psd(s_i, t_w, i_sw, f_div):
+    """S_t (s^2/Hz, one-sided) of an edge's timing from the noise current S_i (A^2/Hz, on the .noise
+    sweep, its last point the white part S_w) into a node that a current I_SW moves through its window
+    T_W, once per edge at F_DIV: (S_i - S_w) t_w^2 / I^2 (slow: one value over the window) plus
+    S_w t_w / (I^2 f_div) (white: each edge's own charge, its variance S_w t_w / (2 I^2), spread over
+    0..f_div/2)."""
+    s_i = np.asarray(s_i, dtype=float)
+    s_w = s_i[-1]
+    return np.clip(s_i - s_w, 0, None) * t_w ** 2 / i_sw ** 2 + s_w * t_w / (i_sw ** 2 * f_div)
+
+
+def divider_noise(wd, header, netlist, f_in=pump.F_LOCK, f_div=pump.F_REF):
+    """The dividers' added phase noise at div (the reference side), L_div(f) in dBc/Hz, 1 kHz..100 MHz,
+    from the timing noise of each node the div rising edge passes (DIV_PATH), counted once per div edge.
+
+    Method, per node: a transient of the MMD (divider_edges) gives the node's crossing of vdd/2 on the
+    edge, its slew SR there and its window t_w (from leaving its start level to the crossing). A .noise deck
+    holds the node at vdd/2 with the gates of its own devices at their transient values at that crossing
+    (quasi-static) and reads the noise current into the node, S_i(f), flicker included, and the DC
+    current I = C SR that moves it. The edge moves by dt = q_n / I, q_n the noise charge the node takes
+    in the window. A slow part (flicker, S_i(f) - S_w, S_w the 100 MHz value) stays one value over the
+    window: S_t = (S_i(f) - S_w) t_w^2 / I^2. The white part S_w is sampled once per div edge, its
+    band (to ~1/t_w) folded into 0..f_div/2: per-edge variance S_w t_w / (2 I^2), a white S_t =
+    S_w t_w / (I^2 f_div). L_div(f) = (2 pi f_div)^2 sum over nodes of S_t(f) / 2.
+    Approximations: quasi-static bias (the devices' noise at the crossing's voltages, the whole window);
+    the window's noise current taken as the crossing's (it grows through the window: the count is high
+    for the pull-down, low for the device turning off); the next stages' gates load the node through
+    its slew only; S_w is S_i at 100 MHz (any flicker left there counts as white, so high); the nodes are
+    independent (no device drives two); the tank drains, the bias line (ib) and the PFD add no noise here;
+    the CML cell (mmd_cml23, the first cell's master on the drains) is not counted: its a0p/a0n edge is
+    the input of the first node (c2m's d1). Modulus 26; only the rising edge the PFD takes.
+    Returns dict(f, l_dbc, nodes={node: dict(f, s_i, sr, t_w, i_sw, c_eff, l_dbc)})."""
+    vdd = spice.corner()["vdd"]
+    f_lo, f_hi, per_dec = spice.NOISE_SWEEP
+    t, v, t_div = divider_edges(wd, header, netlist, f_in)
+    t_next = t_div
+    nodes = {}
+    for node, edge, cell, devs, held in reversed(DIV_PATH):
+        tc, sr, t_w = edge_at(t, v[node], vdd, edge == "rise", t_next, 1 / f_in)
+        t_next = tc
+        lines, srcs = [], {}
+        for inst, roles in devs.items():
+            terms, model = block_line(cell, inst)
+            net = []
+            for term in terms:
+                r = roles.get(term, {"vdd": "vdd", "vss": "0"}.get(term))
+                if r is None:
+                    raise spice.SimError(f"{cell} {inst}: terminal {term} has no role")
+                if r.startswith("="):
+                    name = r[1:]
+                    srcs[name] = float(np.interp(tc, t, v[held[name]]))
+                    net.append(f"h_{name}")
+                elif r.startswith("~"):
+                    net.append(f"n_{r[1:]}")
+                else:
+                    net.append(r)
+            lines.append(f"X{inst} {' '.join(net)} {model}")
+        tag = "dnoise_" + node.replace(".", "_")
+        deck = (f"* model bench: noise current into {node} at its {edge} crossing of {vdd / 2} V\n"
+                f".include {header}\n.include {netlist}\nvdd vdd 0 {vdd}\n"
+                + "".join(f"vh_{k} h_{k} 0 {x:.6g}\n" for k, x in srcs.items())
+                + "\n".join(lines) + f"\nvo o 0 {vdd / 2}\nhm out 0 vo 1\nrl out 0 1meg\n"
+                f"vdum dum 0 0 ac 1\nrdum dum 0 1k\n"
+                f".control\nop\nlet iq = i(vo)\necho IQ $&iq\n"
+                f"noise v(out) vdum dec {per_dec} {f_lo:g} {f_hi:g}\n"
+                f"wrdata {wd}/{tag}.txt noise1.onoise_spectrum\n.endc\n.end\n")
+        log = spice.run(deck, wd, tag)
+        iq = [float(l.split()[1]) for l in log.splitlines() if l.split()[:1] == ["IQ"]]
+        if len(iq) != 1 or not abs(iq[0]) > 0:
+            raise spice.SimError(f"{tag}: no operating point, or no current moves the node")
+        f, s_i = spice.noise_record(pathlib.Path(wd) / f"{tag}.txt")
+        i_sw = abs(iq[0])
+        s_t = edge_timing_psd(s_i, t_w, i_sw, f_div)
+        nodes[node] = dict(f=f, s_i=s_i, s_t=s_t, sr=sr, t_w=t_w, i_sw=i_sw, c_eff=i_sw / sr, t_cross=tc - t_div,
+                           held=srcs, l_dbc=10 * np.log10((2 * np.pi * f_div) ** 2 * s_t / 2))
+    s_t = sum(x["s_t"] for x in nodes.values())
+    return dict(f=f, l_dbc=10 * np.log10((2 * np.pi * f_div) ** 2 * s_t / 2), nodes=nodes, f_in=f_in, f_div=f_div)
+
+
 # ------------------------------------------------------------------ 4: pump (what the model reads)
 def stamp(what, t0):
     """Wall-clock seconds of a stage, to stderr (not a figure); returns the time now."""
@@ -359,6 +563,7 @@ def run(wd, header, netlist):
     f_pn, i_n2_f = pump_i_n2(sn, pr["t_lock_ps"] * 1e-12, pr["reset_ps"] * 1e-12)
     i_n2 = float(np.exp(np.interp(np.log(F_NOISE), np.log(f_pn), np.log(i_n2_f))))    # the 1 MHz figure
     rn = part("rnoise", lambda w: resistor_noise(w, header, netlist))
+    dn = part("dnoise", lambda w: divider_noise(w, header, netlist))
 
     a_h2 = np.array(f2["a_h2_mv"]) * 1e-3
 
@@ -397,6 +602,7 @@ def run(wd, header, netlist):
         i_n2_table=dict(f_hz=list(f_pn), a2_hz=list(i_n2_f)),
         r1_noise_table=dict(f_hz=list(rn["r1"]["lock"]["f"]), a2_hz=list(rn["r1"]["lock"]["s"])),
         r3_noise_table=dict(f_hz=list(rn["r3"]["lock"]["f"]), a2_hz=list(rn["r3"]["lock"]["s"])),
+        div_pn=dict(f_hz=list(dn["f"]), l_dbc=list(dn["l_dbc"])),
         div_floor_dbc=DIV_EXCLUDED_DBC, f0_hz=float(f2["f0_hz"][ik]), osc_power_mw=float(f2["power_mw"][ik]),
         cal_loss_db=cal_loss, cal_gain_db=cal_gain, t_q_ps=max(pr["t_lock_ps"], 0.0))
     t0 = time.time()
@@ -404,9 +610,10 @@ def run(wd, header, netlist):
     times["model"] = time.time() - t0
     times["all"] = time.time() - t_all
 
-    out = {k: res[k] for k in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps", "fom_db", "fom_100k_db",
+    out = {k: res[k] for k in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps", "jitter_pump_ps", "jitter_r_ps",
+                               "jitter_osc_ps", "jitter_div_ps", "jitter_mash_ps", "fom_db", "fom_100k_db",
                                "cal_loss_db", "cal_gain_db", "frac_spur_dbc")}
-    out.update(icp_ua=pr["icp_ua"], kvco_min_mhz_v=min(kvw["kvco_hz_v"]) / 1e6,
+    out.update(icp_ua=pr["icp_ua"], i_n_1m_pa_rthz=math.sqrt(i_n2) * 1e12, kvco_min_mhz_v=min(kvw["kvco_hz_v"]) / 1e6,
                kvco_max_mhz_v=max(kvw["kvco_hz_v"]) / 1e6, pn1m_best_dbc=float(pn.min()), kept_code=kept,
                best_code=int(f2["best_code"]), pn_hdr_1m_dbc=hf["pn_hdr_1m_dbc"],
                pn1m_kept_dbc=float(pn[ik]), pn100k_kept_dbc=float(p100[ik]), pn100k_best_dbc=float(p100.min()),
@@ -438,10 +645,19 @@ def run(wd, header, netlist):
         cal=dict(gain=cr["gain"], vpd_by_gain_v=cr["vpd_by_gain_v"], amps_v=cr["amps_v"], vpd_v=cr["vpd_v"],
                  vpd_codes_v=cr["vpd_codes_v"], vpd_monotonic=cr["vpd_monotonic"], result=cr["cal"],
                  dac_levels_v=cr["levels"]),
-        not_measured=dict(div_floor="no bench measures the dividers' noise: excluded from the jitter "
-                                    f"(floor passed as {DIV_EXCLUDED_DBC} dBc/Hz)"))
+        divider_noise=_div_detail(dn),
+        not_measured=dict(div_cml="the first cell's CML master (mmd_cml23) adds timing noise to the div edge "
+                                  "that part 6c does not count (its a0p/a0n edge is the first counted node's input)"))
     (wd / "model.json").write_text(json.dumps(dict(figures=out, detail=detail), indent=1, default=_json) + "\n")
     return dict(out, detail=detail)
+
+
+def _div_detail(dn):
+    """Part 6c's record for model.json: L_div(f) and each node's figures and spectra."""
+    return dict(f_hz=dn["f"], l_dbc=dn["l_dbc"], f_in_hz=dn["f_in"], f_div_hz=dn["f_div"],
+                nodes={k: dict(t_cross_ps=x["t_cross"] * 1e12, slew_v_ns=x["sr"] / 1e9, t_w_ps=x["t_w"] * 1e12,
+                               i_sw_ua=x["i_sw"] * 1e6, c_eff_ff=x["c_eff"] * 1e15, held_v=x["held"],
+                               s_i_a2_hz=x["s_i"], l_dbc=x["l_dbc"]) for k, x in dn["nodes"].items()})
 
 
 def _json(x):
@@ -457,7 +673,7 @@ def _json(x):
 
 
 def spectra_by_hand(base_json, wd, header, netlist):
-    """The noise spectra's decks alone (parts 6 and 6b) at the corner, and the model (part 8) rerun on the
+    """The noise spectra's decks alone (parts 6, 6b and 6c) at the corner, and the model (part 8) rerun on the
     figures of an earlier model run BASE_JSON with the spectra put in place of its single figures: the
     jitter by source before (BASE_JSON's own, as it stands) and after. Writes WD/model.json (figures and
     detail as a model run's, detail["by_hand"] naming the base) for `plots.py pn`. By hand only: the
@@ -470,7 +686,8 @@ def spectra_by_hand(base_json, wd, header, netlist):
     sn = pump_noise(wd, header, netlist, vmid)
     f_pn, i_n2_f = pump_i_n2(sn, pr["t_lock_ps"] * 1e-12, pr["reset_ps"] * 1e-12)
     rn = resistor_noise(wd, header, netlist)
-    params.update(i_n2_table=dict(f_hz=list(f_pn), a2_hz=list(i_n2_f)),
+    dn = divider_noise(wd, header, netlist)
+    params.update(div_pn=dict(f_hz=list(dn["f"]), l_dbc=list(dn["l_dbc"])), i_n2_table=dict(f_hz=list(f_pn), a2_hz=list(i_n2_f)),
                   r1_noise_table=dict(f_hz=list(rn["r1"]["lock"]["f"]), a2_hz=list(rn["r1"]["lock"]["s"])),
                   r3_noise_table=dict(f_hz=list(rn["r3"]["lock"]["f"]), a2_hz=list(rn["r3"]["lock"]["s"])))
     res = model_bench.run_model(params)
@@ -485,7 +702,8 @@ def spectra_by_hand(base_json, wd, header, netlist):
                   params=params, model=res["detail"],
                   pump_noise_a2_hz={k: dict(f_hz=f, a2_hz=v) for k, (f, v) in sn.items()},
                   resistor_noise={k: {b: dict(f_hz=x["f"], a2_hz=x["s"], i_dc_a=x["i_dc"]) for b, x in d.items()}
-                                  for k, d in rn.items()})
+                                  for k, d in rn.items()},
+                  divider_noise=_div_detail(dn))
     (pathlib.Path(wd) / "model.json").write_text(json.dumps(dict(figures=out, detail=detail), indent=1, default=_json) + "\n")
     return out, before, after
 

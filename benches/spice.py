@@ -121,7 +121,10 @@ def meas(log, name):
     return float(m.group(1))
 
 
-NOISE_SWEEP = (1e3, 100e6, 20)      # .noise sweeps of the jitter's sources: 1 kHz..100 MHz, 20 points a decade
+# .noise sweeps of the jitter's sources: 1 kHz..100 MHz, 100 points a decade. The pump's noise has a narrow
+# peak near 10.6 MHz (tt; its DN sink's gate loop): 20 points a decade read it 2.6 dB low (26.7 against
+# 35.9 pA/rtHz in the cycle average), 200 agree with 100; the decks cost well under a second each.
+NOISE_SWEEP = (1e3, 100e6, 100)
 
 
 def noise_sweep(f_lo=NOISE_SWEEP[0], f_hi=NOISE_SWEEP[1], per_dec=NOISE_SWEEP[2]):

@@ -277,6 +277,30 @@ def test_pump_cycle_average_per_offset():
         model_run.pump_i_n2(dict(sn, both=(f, np.array([-1e3, 0.0, 0.0]))), 0.1 * t_ref, 0.5 * t_ref)
 
 
+def test_divider_edge_and_timing_psd():
+    """benches/model_run.py's edge_at on a ramp of known slope (0 to 1.2 V in 100 ps: 12 V/ns, the
+    crossing at 50 ps, 40 ps after leaving 10 % of the swing), a node that does not swing raising; and
+    edge_timing_psd: a white S_i gives S_w t_w / (I^2 f_div), a flicker excess adds (S_i - S_w) t_w^2 / I^2."""
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model_run
+    import spice
+    t = np.linspace(0, 400e-12, 4001)
+    v = np.clip((t - 100e-12) * 12e9, 0, 1.2)
+    tc, sr, t_w = model_run.edge_at(t, v, 1.2, True, 400e-12, 200e-12)
+    assert tc == pytest.approx(150e-12, abs=1e-15) and sr == pytest.approx(12e9, rel=1e-6)
+    assert t_w == pytest.approx(40e-12, rel=1e-6)
+    with pytest.raises(spice.SimError):
+        model_run.edge_at(t, 0.55 + 0.1 * v, 1.2, True, 400e-12, 200e-12)
+    with pytest.raises(spice.SimError):
+        model_run.edge_at(t, v, 1.2, False, 400e-12, 200e-12)           # no falling edge
+    s_w, t_w, i_sw, f_div = 1e-22, 30e-12, 400e-6, F_REF
+    white = model_run.edge_timing_psd(np.full(5, s_w), t_w, i_sw, f_div)
+    assert np.allclose(white, s_w * t_w / (i_sw ** 2 * f_div))
+    fl = model_run.edge_timing_psd(np.array([1e-18, 1e-20, s_w]), t_w, i_sw, f_div)
+    assert fl[0] == pytest.approx((1e-18 - s_w) * t_w ** 2 / i_sw ** 2 + white[0])
+
+
 def test_oscillator_noise_is_high_passed():
     """Far above the bandwidth the oscillator's own phase noise passes unchanged; far below it is
     suppressed by |1 + G|^2."""
