@@ -38,7 +38,7 @@ its kicked and reference transients run one after the other):
              over 1 kHz-100 MHz at 0 A (lock: R1 meets C1, R3 and the feed carry only the varactors'
              leakage) and at a 5 uA probe (the kit's r3_cmc flicker goes with the DC current).
  6c. dnoise: the dividers' added L(f) at div, 1 kHz-100 MHz: each node the div rising edge passes from the
-             c2m converter to div, its noise current at its crossing (.noise, quasi-static) over its
+             first cell's CML master to div, its noise current at its crossing (.noise, quasi-static) over its
              charging current and window, sampled once per div edge (divider_noise has the method).
  7. cal    : benches/calfe.py: the DAC's 64 levels; the gain the logic picks at CM 16 (auto_gain, on the
              sweep's A_H2 at code 16); vpd at N_VPD amplitudes evenly over the sweep's A_H2 range in one
@@ -53,8 +53,8 @@ its kicked and reference transients run one after the other):
              at 1 MHz and at 100 kHz with the varactor feed added, fractional spur.
 
 The jitter here is the specification's (the oscillator's L(f) with flicker, the pump's, the filter
-resistors' and the dividers' spectra, MASH included). Not counted: the first MMD cell's CML master (its
-edge is the input of the first counted node); the JSON says so.
+resistors' and the dividers' spectra, MASH included). Not counted: the PFD's own timing noise (part 6 holds
+UP and DN static); the JSON says so.
 
 Printed: bw_min_mhz bw_max_mhz pm_min_deg jitter_ps jitter_pump_ps jitter_r_ps jitter_osc_ps jitter_div_ps
 jitter_mash_ps (by source at the worst ratio and pump curve; r: R1 and R3 + feed in rss) fom_db fom_100k_db cal_loss_db cal_gain_db
@@ -260,10 +260,19 @@ DIV_STEPS = 50                  # transient steps an input cycle
 DIV_CYCLES = 3                  # div periods after the restart latency; the last rising edge is read
 # The nodes the div rising edge passes, first to last, from the tank drains' clipped sines to div:
 # (node in the transient, its edge, the devices that drive it as (cell, instance, the cell's node -> role)).
-# Roles: "o" the node itself (held at vdd/2 in the noise deck), "vdd"/"0" the rails, "=NET" held at NET's
+# Roles: "o" the node itself (held at vdd/2 in the noise deck; a differential node, the first cell's A master
+# ap/an, has "op" and "on", each held at its own voltage at the crossing of ap - an through 0), "vdd"/"0" the rails, "=NET" held at NET's
 # voltage in the transient at the node's crossing, "~NAME" a free node of the deck (a stack's middle).
 # Gates of the next stage load a node but inject no noise into it: only their transient counts (its slew).
 DIV_PATH = (
+    (("xmmd.a0p", "xmmd.a0n"), "rise", "mmd_cml23", dict(
+        XRMA1=dict(ap="op"), XRMA2=dict(an="on"), XDMA4=dict(ap="op", vref="=vref", ta1="~ta"),
+        XHMA2=dict(ap="op", an="on", ha1="~ha"), XHMA1=dict(an="on", ap="op", ha1="~ha"),
+        XDMA1=dict(an="on", ab="=ab", ta1="~ta"), XDMA2=dict(an="on", mp="=mp", ta1="~ta"),
+        XDMA3=dict(an="on", restart="=restart", ta1="~ta"), XCA1=dict(ta1="~ta", ckn="=ckn", sa1="~sa"),
+        XCA2=dict(ha1="~ha", ckp="=ckp", sa1="~sa"), XTA1=dict(sa1="~sa", ib="=ib")),
+        dict(vref="xmmd.x0.vref", ab="xmmd.x0.ab", mp="xmmd.x0.mp", restart="restart", ckn="xmmd.x0.ckn",
+             ckp="xmmd.x0.ckp", ib="ib")),
     ("xmmd.xc.d1", "rise", "mmd_c2m", dict(
         XN1=dict(d1="o", inn="=inn", t="~t"), XN2=dict(d2="~d2", inp="=inp", t="~t"),
         XP2=dict(d2="~d2"), XP1=dict(d1="o", d2="~d2"), XT=dict(t="~t", ib="=ib")),
@@ -310,7 +319,7 @@ def divider_edges(wd, header, netlist, f_in):
     by the PFD, from restart; every node of DIV_PATH and the nets its devices' gates see, recorded.
     Returns (t, {net: v}) and the last div rising edge's time."""
     vdd = spice.corner()["vdd"]
-    nets = sorted({n for node, *_ in DIV_PATH for n in [node]} |
+    nets = sorted({n for node, *_ in DIV_PATH for n in (node if isinstance(node, tuple) else [node])} |
                   {v for *_, held in DIV_PATH for v in held.values()} | {"xmmd.x2.n2m", "xmmd.x2.n1m"})
     t_rel = 1e-9
     tstop = t_rel + (mmd.LAT_MAX + 26 * DIV_CYCLES) / f_in
@@ -350,11 +359,13 @@ wrdata {wd}/div_edges.txt {" ".join(f"v({n})" for n in nets)}
     return t, v, td[-1]
 
 
-def edge_at(t, v, vdd, rising, t_before, t_span):
-    """The crossing of vdd/2 on the given edge last before T_BEFORE: its time, slew (V/s) and window
-    t_w (s), the time the node took from leaving its start level (10 % of its own swing, the swing the
-    extremes within T_SPAN of the crossing) to the crossing."""
-    tc = mmd.edges(t, v, vdd / 2, rising)
+def edge_at(t, v, vdd, rising, t_before, t_span, level=None):
+    """The crossing of LEVEL (default vdd/2) on the given edge last before T_BEFORE: its time, slew (V/s)
+    and window t_w (s), the time the node took from leaving its start level (10 % of its own swing, the
+    swing the extremes within T_SPAN of the crossing) to the crossing. SimError when there is no such
+    crossing or the node swings less than 0.3 vdd."""
+    level = vdd / 2 if level is None else level
+    tc = mmd.edges(t, v, level, rising)
     tc = tc[tc <= t_before]
     if not tc.size:
         raise spice.SimError("divider edges: a node of the path makes no crossing before div's")
@@ -397,9 +408,11 @@ def divider_noise(wd, header, netlist, f_in=pump.F_LOCK, f_div=pump.F_REF):
     the window's noise current taken as the crossing's (it grows through the window: the count is high
     for the pull-down, low for the device turning off); the next stages' gates load the node through
     its slew only; S_w is S_i at 100 MHz (any flicker left there counts as white, so high); the nodes are
-    independent (no device drives two); the tank drains, the bias line (ib) and the PFD add no noise here;
-    the CML cell (mmd_cml23, the first cell's master on the drains) is not counted: its a0p/a0n edge is
-    the input of the first node (c2m's d1). Modulus 26; only the rising edge the PFD takes.
+    independent (no device drives two); the tank drains, the bias line (ib) and the PFD add no noise here.
+    The first cell's A master (mmd_cml23: rppd loads, CML) is a differential node: ap and an are held at
+    their own voltages where ap - an crosses 0, S_i is that of i_p - i_n (the tail's common noise
+    cancels) and I = |I_p - I_n|, its window that of ap - an. Modulus 26 (the spectrum serves every
+    ratio); only the rising edge the PFD takes.
     Returns dict(f, l_dbc, nodes={node: dict(f, s_i, sr, t_w, i_sw, c_eff, l_dbc)})."""
     vdd = spice.corner()["vdd"]
     f_lo, f_hi, per_dec = spice.NOISE_SWEEP
@@ -407,8 +420,12 @@ def divider_noise(wd, header, netlist, f_in=pump.F_LOCK, f_div=pump.F_REF):
     t_next = t_div
     nodes = {}
     for node, edge, cell, devs, held in reversed(DIV_PATH):
-        tc, sr, t_w = edge_at(t, v[node], vdd, edge == "rise", t_next, 1 / f_in)
+        diff = isinstance(node, tuple)
+        wave = v[node[0]] - v[node[1]] if diff else v[node]
+        tc, sr, t_w = edge_at(t, wave, vdd, edge == "rise", t_next, 1 / f_in, 0.0 if diff else None)
         t_next = tc
+        outs = {"op": float(np.interp(tc, t, v[node[0]])), "on": float(np.interp(tc, t, v[node[1]]))} if diff \
+            else {"o": vdd / 2}
         lines, srcs = [], {}
         for inst, roles in devs.items():
             terms, model = block_line(cell, inst)
@@ -426,14 +443,16 @@ def divider_noise(wd, header, netlist, f_in=pump.F_LOCK, f_div=pump.F_REF):
                 else:
                     net.append(r)
             lines.append(f"X{inst} {' '.join(net)} {model}")
-        tag = "dnoise_" + node.replace(".", "_")
-        deck = (f"* model bench: noise current into {node} at its {edge} crossing of {vdd / 2} V\n"
+        name = "_".join(node) if diff else node
+        tag = "dnoise_" + name.replace(".", "_")
+        hold = "".join(f"v{o} {o} 0 {x:.6g}\nh{o} i{o} 0 v{o} 1\nr{o} i{o} 0 1meg\n" for o, x in outs.items())
+        meas = "i(vop) - i(von)" if diff else "i(vo)"
+        deck = (f"* model bench: noise current into {name} at its {edge} crossing\n"
                 f".include {header}\n.include {netlist}\nvdd vdd 0 {vdd}\n"
                 + "".join(f"vh_{k} h_{k} 0 {x:.6g}\n" for k, x in srcs.items())
-                + "\n".join(lines) + f"\nvo o 0 {vdd / 2}\nhm out 0 vo 1\nrl out 0 1meg\n"
-                f"vdum dum 0 0 ac 1\nrdum dum 0 1k\n"
-                f".control\nop\nlet iq = i(vo)\necho IQ $&iq\n"
-                f"noise v(out) vdum dec {per_dec} {f_lo:g} {f_hi:g}\n"
+                + "\n".join(lines) + f"\n{hold}vdum dum 0 0 ac 1\nrdum dum 0 1k\n"
+                f".control\nop\nlet iq = {meas}\necho IQ $&iq\n"
+                f"noise {'v(iop, ion)' if diff else 'v(io)'} vdum dec {per_dec} {f_lo:g} {f_hi:g}\n"
                 f"wrdata {wd}/{tag}.txt noise1.onoise_spectrum\n.endc\n.end\n")
         log = spice.run(deck, wd, tag)
         iq = [float(l.split()[1]) for l in log.splitlines() if l.split()[:1] == ["IQ"]]
@@ -442,8 +461,8 @@ def divider_noise(wd, header, netlist, f_in=pump.F_LOCK, f_div=pump.F_REF):
         f, s_i = spice.noise_record(pathlib.Path(wd) / f"{tag}.txt")
         i_sw = abs(iq[0])
         s_t = edge_timing_psd(s_i, t_w, i_sw, f_div)
-        nodes[node] = dict(f=f, s_i=s_i, s_t=s_t, sr=sr, t_w=t_w, i_sw=i_sw, c_eff=i_sw / sr, t_cross=tc - t_div,
-                           held=srcs, l_dbc=10 * np.log10((2 * np.pi * f_div) ** 2 * s_t / 2))
+        nodes[name] = dict(f=f, s_i=s_i, s_t=s_t, sr=sr, t_w=t_w, i_sw=i_sw, c_eff=i_sw / sr, t_cross=tc - t_div,
+                           held=dict(srcs, **{f"node_{o}": x for o, x in outs.items()}), l_dbc=10 * np.log10((2 * np.pi * f_div) ** 2 * s_t / 2))
     s_t = sum(x["s_t"] for x in nodes.values())
     return dict(f=f, l_dbc=10 * np.log10((2 * np.pi * f_div) ** 2 * s_t / 2), nodes=nodes, f_in=f_in, f_div=f_div)
 
@@ -646,8 +665,7 @@ def run(wd, header, netlist):
                  vpd_codes_v=cr["vpd_codes_v"], vpd_monotonic=cr["vpd_monotonic"], result=cr["cal"],
                  dac_levels_v=cr["levels"]),
         divider_noise=_div_detail(dn),
-        not_measured=dict(div_cml="the first cell's CML master (mmd_cml23) adds timing noise to the div edge "
-                                  "that part 6c does not count (its a0p/a0n edge is the first counted node's input)"))
+        not_measured=dict(pfd="the PFD's own timing noise (ref and div to up/dn): part 6 holds UP and DN static"))
     (wd / "model.json").write_text(json.dumps(dict(figures=out, detail=detail), indent=1, default=_json) + "\n")
     return dict(out, detail=detail)
 
