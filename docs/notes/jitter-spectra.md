@@ -10,7 +10,7 @@ sources(); all .noise sweeps 1 kHz-100 MHz at 100 points a decade):
   are not counted (as before).
 - **R1, R3 + feed** (part 6b): .noise on the blocks' own rppd lines (lpf XR1, XR3, varactor XR), one end
   on a 0 V source read through a CCVS. The kit's r3_cmc has a flicker term (res_rppd kfn 4.6e-11,
-  afn 1.89, bfn 1.0) that goes with the DC current; in lock neither carries DC, so the model takes
+  afn 1.89, bfn 0.996) that goes with the DC current; in lock neither carries DC, so the model takes
   the 0 A run: flat 4kT/R (R1 1.200 pA/rtHz = 4kT/11.50 kOhm; R3 + feed 2.400 pA/rtHz = 4kT/2.88 kOhm,
   the rppd alone; the model's old 4kT/(R3 + R_feed) used 3.23 kOhm, the feed as measured small signal
   with the varactor channels' series part). At a 5 uA probe the flicker adds 3.6 % (R1) and 10.7 %
@@ -41,8 +41,8 @@ pump curve 1, before and after. Not a model run of this commit: the other parts 
 | total | 1187.0 | 1210.4 |
 
 - Pump, cycle average: 47.0 / 15.7 / 7.0 / 5.42 pA/rtHz at 1 kHz / 10 kHz / 100 kHz / 1 MHz (5.42 is the
-  old single figure), and a narrow peak of 35.9 pA/rtHz at 10.6 MHz, strongest in the DN and both states
-  (113 pA/rtHz at 10 MHz against 18.8 at 1 MHz): the DN sink's gate loop (A3, R_Z and the sink gates).
+  old single figure), and a narrow peak of 35.8 pA/rtHz at 10.5 MHz (35.9 at 10.6 MHz at 200 points a decade), strongest in the DN and both states
+  (113 pA/rtHz at 10 MHz against 18.8 at 1 MHz): likely the DN sink's gate loop (A3, R_Z and the sink gates), not looked into here.
   Of the +38.7 fs, the flicker below 1 MHz gives +29.7 and the table above 1 MHz (the peak) +9.5. 20
   points a decade read the peak 2.6 dB low (jitter 614.3 against 615.5 fs).
 - Dividers: L_div at div -126.3 / -136.2 / -144.6 / -148.6 / -149.4 dBc/Hz at 1 kHz / 10 kHz / 100 kHz /
