@@ -122,7 +122,7 @@ def meas(log, name):
 
 
 # .noise sweeps of the jitter's sources: 1 kHz..100 MHz, 100 points a decade. The pump's noise has a narrow
-# peak near 10.6 MHz (tt; its DN sink's gate loop): 20 points a decade read it 2.6 dB low (26.7 against
+# peak near 10.5 MHz (tt, strongest with DN on): 20 points a decade read it 2.6 dB low (26.7 against
 # 35.9 pA/rtHz in the cycle average), 200 agree with 100; the decks cost well under a second each.
 NOISE_SWEEP = (1e3, 100e6, 100)
 

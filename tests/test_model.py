@@ -561,6 +561,34 @@ def test_model_bench_runs_on_measured_figures():
     assert r["fom_db"] == pytest.approx(noise.fom_db(pn, 1e6, 4.0625e9, 16e-3), abs=1e-9)
 
 
+def test_model_bench_noise_tables():
+    """run_model with the pump's, the resistors' and the dividers' spectra: white tables equal to the
+    single figures give the same jitter; the jitter by source comes out (jitter_<source>_ps, S_phi by
+    source in detail) and adds up to jitter_ps; a table short of the jitter band raises."""
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model_bench
+    prm = model_bench.start_params()
+    prm.update(ratios=[25.6], mash_cycles=1 << 15)
+    ref = model_bench.run_model(prm)
+    ft = np.geomspace(1e3, 1e8, 51).tolist()
+    kt4 = 4 * noise.K_B * (prm["temp_c"] + model_bench.T_ZERO_C)
+    tab = dict(prm, i_n2_table=dict(f_hz=ft, a2_hz=[(prm["i_n_pa_rthz"] * 1e-12) ** 2] * 51),
+               r1_noise_table=dict(f_hz=ft, a2_hz=[kt4 / prm["r1_ohm"]] * 51),
+               r3_noise_table=dict(f_hz=ft, a2_hz=[kt4 / (prm["r3_ohm"] + prm["r_feed_ohm"])] * 51),
+               div_pn=dict(f_hz=ft, l_dbc=[prm["div_floor_dbc"]] * 51))
+    r = model_bench.run_model(tab)
+    assert r["jitter_ps"] == pytest.approx(ref["jitter_ps"], rel=1e-9)
+    assert set(r["detail"]["noise_from"].values()) == {"spectrum"}
+    parts = [r[f"jitter_{k}_ps"] for k in ("pump", "r", "osc", "div", "mash")]
+    assert np.sqrt(sum(x ** 2 for x in parts)) == pytest.approx(r["jitter_ps"], rel=1e-9)
+    sp = r["detail"]["s_phi_worst"]
+    assert sp["f_hz"][0] == pytest.approx(1e3) and sp["f_hz"][-1] == pytest.approx(1e8)
+    assert all(len(sp[k]) == len(sp["f_hz"]) for k in ("pump", "r1", "r3", "osc", "div"))
+    with pytest.raises(ValueError, match="jitter band"):
+        model_bench.run_model(dict(tab, i_n2_table=dict(f_hz=ft[:30], a2_hz=[1e-23] * 30)))
+
+
 def test_model_bench_osc_table():
     """run_model with osc_pn. A table that is the 1/f^2 extension of the core's and the header's 1 MHz
     figures (added in power) gives the old path's fom_db, fom_100k_db and jitter; without flicker the
