@@ -43,11 +43,22 @@ L(100 kHz). In A_H2: tt 0.947 mV (so an LSB of 0.32 mV of A_H2, 5.4 times today'
 L(100 kHz) is 2.5 dB above the lowest. At ff_cold the criterion cannot be met by any front end on this
 observable; it needs a sweep whose L per code is steadier than the 1 dB it is judged on.
 
+## The sweep's repeatability at ff_cold (by hand, build/hand/f2rep/dv5, 2026-12-22)
+
+The F2 sweep at ff_cold rerun on the CI run's header and cells with the flicker steps at 5 mV instead
+of 10 (FL_DV; the note "The slow sources' K in the F2 sweep" had found 5 and 10 mV within 1-3 % at
+tt): the white part is the same to the digit, and L(1 MHz) moves by -0.39 to +0.77 dB per code (rms
+0.44 dB over the 32 codes): code 22 goes from -121.59 to -121.98 dBc/Hz, 23 from -121.59 to -120.82,
+15 from -121.09 to -120.62; the lowest stays at code 26 (-122.66 / -122.64). So at ff_cold the flicker
+part of L(1 MHz) per code, through the slow sources' K read by 10 mV steps over 190 ns, carries about
++-0.4 dB of scatter, and whether codes 22 and 23 lie more than 1 dB above the lowest is inside it.
+
 ## What follows
 
-1. The sweep's repeatability at ff_cold first: rerun the F2 sweep's pass 2 at ff_cold with a longer
-   window and more kicks, and see whether codes 22 and 23 stay 1 dB above code 26 (a measurement
-   question, to be settled before any circuit is sized on it).
+1. The K reading at ff_cold first: the scatter above comes from the flicker steps' K, not the white
+   part; longer step runs or a fit of K over neighbouring codes (K is smooth in the CM capacitance)
+   would settle it, at a cost in the model bench's time (a measurement question, to be settled before
+   any circuit is sized on it).
 2. At tt the front end needs about 2.2 times today's resolution (LSB at most 0.8 mV of A_H2), with a
    margin 3 times; at the picked gain (x6, vpd 431-439 mV) that is an LSB of about 2.5 mV of vpd, or a
    pedestal-subtracted gain stage with the DAC as it is.
