@@ -37,19 +37,23 @@ a calibration that finds the lowest phase noise, with every noise source in the 
 
 ## Results
 
-Every figure below is from "CI": `.ci/run` on a clean clone of commit 324b9bc (2026-12-22, started
-14:12 UTC, eight cores, beside a copy of shared/, HOME empty, nothing else running): exit 0 in 1936 s
-(32.3 min), pytest 118 passed, `signoff run` ending SIGNOFF OPEN (33 of 42 spec items met, the planted
-faults 4 of 4 caught, every miss on `signoff/pending`). Bold figures miss their limit.
+Every figure below is from "CI": `.ci/run` on a clean clone of commit b0e59db (2026-12-22, started
+15:40 UTC, eight cores, beside a copy of shared/, HOME empty; two by-hand F2 sweeps shared the cores
+for its first 40 minutes): exit 0 in 2726 s (45.4 min), pytest 126 passed, `signoff run` ending
+SIGNOFF OPEN (33 of 42 spec items met, the planted faults 4 of 4 caught, every miss on
+`signoff/pending`). Its figures equal those of the CI run of 324b9bc (32.3 min on a quiet machine)
+except the jitter, which now takes the pump, the filter's resistors and the dividers as spectra, and
+step_agreement, whose model now starts from the loop's state before the step. Bold figures miss their
+limit.
 
 | row (limit) | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
 | lock (locked = 1), time after release, error in the judged window | 1, 0.422 µs (k_rel +2), +40.5 ppm | 1, 0.282 µs (k_rel 0), −10.2 ppm | 1, 0.474 µs (k_rel −1), +82.6 ppm | `loop` |
-| step_agreement (≤ 20 %) | 17.08 | 1.15 | 6.20 | `loop` |
+| step_agreement (≤ 20 %; the review's target 10) | 1.47 | 1.52 | 4.89 | `loop` |
 | power (≤ 90 mW, tt) | 35.9 mW in lock (deck plus twelve lane buffers' measured power) | | | `loop` |
 | bandwidth (1.5–3 MHz, over bands, window, ratios) | 1.70–2.19 | 1.76–2.17 | 1.72–2.30 | `model` |
 | phase_margin (≥ 50°) | 51.5 | 51.4 | 50.2 | `model` |
-| jitter, 10 kHz–40 MHz (≤ 1.5 ps; stretch 1.2) | 1.187 | 0.753 | 1.135 | `model` (flicker counted in the oscillator) |
+| jitter, 10 kHz–40 MHz (≤ 1.5 ps; stretch 1.2) | 1.210 (stretch missed) | 0.811 | 1.151 | `model` (every source a spectrum with flicker; below) |
 | osc_fom after calibration (≤ −172 dB) | −177.2 | −175.3 | −179.1 | `model` |
 | FOM at 100 kHz (printed beside it) | −175.3 | −174.2 | −176.2 | `model` |
 | cal_accuracy (≤ 1 dB) / cal_gain (stretch) | **1.02** / 0.71 | 0.85 / 0.04 | **1.44** / 1.30 | `model` |
@@ -73,6 +77,24 @@ faults 4 of 4 caught, every miss on `signoff/pending`). Bold figures miss their 
 | the logic's reset test (no X or Z on any output of the top, reset to ready) | pass, 15 outputs on 78 325 refclk edges; its planted patch caught | | | pytest |
 | planted faults (UP/DN swapped, reset delay removed, cm_cal ignoring the comparator, p latched on the wrong edge) | 4 of 4 caught | | | faults |
 | quad, flow rows | release 1.0 | | | |
+
+### Jitter by source
+
+At the worst ratio (25.6 at tt and ff_cold, the MASH's largest), 10 kHz–40 MHz, in CI (fs rms; each
+source a spectrum from 1 kHz to 100 MHz through its closed-loop transfer, note "jitter: the loop's
+other sources as spectra, 1 kHz-100 MHz with flicker (R3-1, jitter part)"):
+
+| source | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| pump (the bleed at full duty, flicker and a 10.5 MHz peak in it) | 616 | 732 | 503 |
+| filter resistors R1, R3 and the varactor feed | 133 | 170 | 103 |
+| oscillator with its header and gate bias (the F2 sweep's L(f) at the kept code) | 93 | 130 | 71 |
+| dividers (the div edge's nodes, once per edge) | 98 | 135 | 80 |
+| MASH through the measured pump curve | 1025 | 240 | 1024 |
+| total | 1210 | 811 | 1151 |
+
+The MASH's quantisation noise through the pump's curve leads at tt and ff_cold; the PFD's own timing
+noise is not counted (jitter-pfd-noise on `signoff/pending`). The plots by source are listed below.
 
 ### The F2 sweep with flicker counted
 
@@ -112,12 +134,13 @@ the note "The slow sources' K in the F2 sweep".
 Plots: plots/f2_sweep_tt.png, f2_sweep_ss_hot.png, f2_sweep_ff_cold.png (A_H2, L(100 kHz) with and
 without the bias network, L(1 MHz) against the CM code; the peak, the lowest L and the kept code
 marked; drawn by `benches/plots.py f2` from the CI run's model.json), plots/tuning_tt.png and
-tuning_ss_hot.png (tuning curves with the control window, by hand), plots/pn_sources_tt.png (phase
-noise by source at the worst ratio, 1 kHz-100 MHz, drawn by `benches/plots.py pn`; today by hand from
-the pump's and the filter resistors' spectra on the figures of the by-hand model run at tt, not from a CI
-run), plots/pn_sources_start.png (the same on the architecture's start values), plots/lock_tt.png, lock_ss_hot.png and
-lock_ff_cold.png (the loop through the preset release, lock and the 100 ps step; drawn by
-`benches/plots.py lock` from the CI run of 324b9bc's loop runs; `make lock` redraws tt).
+tuning_ss_hot.png (tuning curves with the control window, by hand), plots/pn_sources_tt.png,
+pn_sources_ss_hot.png and pn_sources_ff_cold.png (phase noise by source at the worst ratio, 1 kHz-100
+MHz, drawn by `benches/plots.py pn` from the CI run of b0e59db's model runs), plots/pn_sources_start.png
+(the same on the architecture's start values), plots/lock_tt.png, lock_ss_hot.png and lock_ff_cold.png
+(the loop through the preset release, lock and the 100 ps step; drawn by `benches/plots.py lock` from
+the CI run of 324b9bc's loop runs, whose deck and records the CI run of b0e59db repeats; `make lock`
+redraws tt).
 
 Only the last line of `signoff run signoff/vioquad.toml`, SIGNOFF PASS, is a sign-off. Release 0.2
 ends SIGNOFF OPEN: every row not met, not yet run whole, or not built yet is listed, with its
@@ -148,7 +171,7 @@ coil, the vco level (core on a tail, gate bias, three-slice varactor, header), t
 restart (126 devices), the /2 with lane 0's four buffers on lane loads, the calibration front end's
 input buffer (off), the MASH and the divider control in Icarus through d_cosim; the other twelve lane
 buffers stand as the input load the bench measures on one of them, and power adds their measured
-power and the front end's off current. 355 PSP devices (plan ~250: loop-bench-time on pending).
+power and the front end's off current. 355 PSP devices (plan ~250; the divider's 126 are mmd-device-budget on pending).
 
 Bench times in CI (commit 324b9bc, the eight cores shared by signoff's own runs and nothing else;
 wall seconds a run):
@@ -166,7 +189,9 @@ CI: 1936 s (32.3 min) on a clean clone: setup and pytest ~1 min, the benches 181
 faults 86 s. The lock rows stand first in the locked limits and the model's next, so the three loop
 and three model runs start at once; the loop at ff_cold (1812 s) is the critical path. Earlier CI runs
 took 77–98 min with the same loop deck because by-hand runs shared the cores (the CI run of 6ff5e10:
-loop 4600 / 4186 / 5309 s, 93.0 min).
+loop 4600 / 4186 / 5309 s, 93.0 min). The CI run of b0e59db, beside two by-hand F2 sweeps for its first
+40 minutes and with the model's new noise spectra (about 15 s a corner), took 2726 s (45.4 min): loop
+2312 / 2162 / 2596 s, model 1765 / 1658 / 2083 s.
 
 The loop bench's schedule: 0.72 µs after the release to lock, judged on the last 32 reference cycles
 (from 0.51 µs), then a 100 ps reference step and 0.22 µs of record; the release preset (the divider's

@@ -22,7 +22,7 @@ by a run that exists in this repository and runs in CI.
 | DR-9 | calibration had no exits | `logic` tests: dead, saturated, offset front ends; loss of lock; ratio write (row logic_tests); planted fault cm_cal_ignores_trip | shown: 0 failures; the planted fault cm_cal_ignores_trip is caught (CI run of f6da96a) |
 | DR-10 | stress judged at one CM code in steady state only | `tuning` bench, `vstress_v` over every band, CM codes 0/15/16/31, both window ends, power-up (row osc_stress); at 125 C the `stress` bench (row osc_stress_hot) | shown: `tuning` and `stress` in every `signoff run`. Until commit f1045a4 the tuning bench's code edges past 1 us were zero-time (PWL times printed to 0.1 ns), and that artefact set vstress_v at every corner (1.487 V at tt 125 C against 1.229 V with the 20 ps edge, by hand; docs/notes/tuning-pwl-zero-edge.md); fixed |
 | DR-11 | the MMD reads p late and can divide by a wrong modulus | `mmd` bench: MASH-like p sequence at the latest p timing, modulus 22, 4.85 GHz (row mmd_moduli); `mmdq` bench (p changing every div cycle, row mmdq_wrong) with the planted fault mmd_p_wrong_edge (the p latch capturing on the other edge) | shown: 0 wrong at three corners by hand (build/mmd/bench_<corner>); the late-write run by hand only; mmdq 0 of 12 wrong on the divider, 12 of 12 with the planted fault at three corners (build/mmdfault, by hand); CI figures in the README |
-| DR-12 | the whole transistor loop may not fit CI | `loop` bench's run time | measured: 3.05-3.71 s a simulated ns at 338 devices (docs/notes/loop-deck-cost.md); loop-bench-time on signoff/pending |
+| DR-12 | the whole transistor loop may not fit CI | `loop` bench's run time | measured: 3.05-3.71 s a simulated ns at 338 devices beside other runs (note "loop: the loop deck of release 0.2 and its cost"); on eight cores shared only by signoff's own runs 1.24-1.58 s a simulated ns at 355 devices, the loop bench 1355-1812 s a corner (CI run of 324b9bc), inside the plan's 45-60 min |
 
 ## Second review of the plan (cases filed as an issue)
 
@@ -39,7 +39,7 @@ Both cases were checked against the plan and held; each is entered here in the p
 
 | id | finding, in short | what was done | shown by | state |
 |---|---|---|---|---|
-| R-1 | the CM resonance did not show: A_H2 flat over the codes, the pair diode-connected for the CM | F2 sweep first on the release-0.1 core (rising 57.5 -> 63.2 mV, no peak), then five designs: AC-coupled gates, a tail on its own bias from `vco_gbias` (docs/notes/vco-f2-attempts.md) | `model` bench's sweep (benches/f2sweep.py); plots/f2_sweep_tt.png | partly: A_H2 has an interior peak at every corner (4-7 %); the 1 MHz PN is flat within +-0.5 dB (f2-pn-minimum on signoff/pending). R3-3: in the model bench's sweep in the bands in use A_H2 still rises at code 31 at tt and ff_cold |
+| R-1 | the CM resonance did not show: A_H2 flat over the codes, the pair diode-connected for the CM | F2 sweep first on the release-0.1 core (rising 57.5 -> 63.2 mV, no peak), then five designs: AC-coupled gates, a tail on its own bias from `vco_gbias` (docs/notes/vco-f2-attempts.md) | `model` bench's sweep (benches/f2sweep.py); plots/f2_sweep_tt.png | partly: A_H2 has an interior peak at every corner (4-7 %); the 1 MHz PN is flat within +-0.5 dB (then f2-pn-minimum on signoff/pending; with flicker and the quiet gate bias the A_H2 peak and the lowest L lie inside codes 4-27, CI run of 324b9bc, R3-3). R3-3: in the model bench's sweep in the bands in use A_H2 still rises at code 31 at tt and ff_cold |
 | R-2 | slow silicon did not start cold | gate and tail bias from `vco_gbias`, not vddo | `startup` bench, row startup at -40, 27, 125 C | CI run of f6da96a: 0 fails at 8 of 9 corner-temperatures, ff_cold at 125 C stopped on ngspice's singular-matrix warning in a plain-Newton pass that never converges on these decks; the bench now starts from gmin stepping (docs/notes/vco-startup-ff125-singular.md): 0 fails at ff_cold 125 C, tt 27/-40/125 C and ss_hot -40 C by hand; the whole row in CI (README) |
 | R-3 | the header's own noise (22.6 nV/rtHz) | filtered reference (2 MOhm rhigh, 40 pF), low-noise OTA | `header` bench rows header_pn, header_pn_hot; the model's FOM counts it | met: -150.3 tt, -159.0 ss_hot, -156.2 ff_cold; at 125 C -150.8, -159.0, -140.0 (signoff sim header, 2026-12-21) |
 | R-4 | ct overshoot at enable | precharge timer as soft start, a clamp for the start from DC | row header_overshoot; row osc_stress_hot (`stress` bench) | overshoot 0.006-0.019 mV by hand; osc_stress_hot 1.377-1.442 V at 125 C by hand on the stress bench (runs s1, s2 of the tuning branch, 2026-12-21, before the gate-bias change; the whole row in CI) |
@@ -76,16 +76,16 @@ the drains' common half by a CM kick train, and prints per code L(100 kHz), L(1 
 corner, the A_H2 peak code, the lowest-L code and their distance; rows osc_fom, cal_accuracy and
 cal_gain are taken from that L. Part 1 stands in the CI run of 1381908 (2026-12-21, 77.4 min, SIGNOFF OPEN): with
 flicker counted the pair's gate and tail bias (vco_gbias) sets L at every code, and osc_fom, the jitter
-at tt and ff_cold and cal_accuracy at tt now miss (on signoff/pending, with gate-bias-noise for part 2).
+at tt and ff_cold and cal_accuracy at tt now miss (on signoff/pending, with gate-bias-noise for part 2). Part 2's quiet gate bias (CI run of 324b9bc) meets osc_fom and the jitter at every corner; cal_accuracy misses at tt and ff_cold.
 
 | id | finding, in short | shown by | state |
 |---|---|---|---|
-| R3-1 | flicker is counted nowhere: the F2 sweep, the pump's noise (one flat density in the model), the header (its 1 MHz figure on a 1/f^2 slope) and the model's oscillator (1/f^2 from its 1 MHz figure) leave it out; at tt the tail's and a pair device's flicker give about -114 and -108 dBc/Hz at 100 kHz against the white part's -97.5 (computed by the review), and F2 exists to remove exactly this upconversion | oscillator: the `model` bench's F2 sweep with K per source and L(100 kHz), L(1 MHz) and the 1/f^3 corner per code at every corner, a model test on a known 1/f^3 profile; jitter: jitter by source with flicker | oscillator: shown in the CI run of 324b9bc: per code at every corner in band search's band (DM 14 / 10 / 20), L(1 MHz) at the kept code −118.7 / −115.9 / −121.2 dBc/Hz against the white part's −119.6 / −116.4 / −122.4, with the filtered-follower gate bias (note "The pair's gate bias from a filtered PMOS follower, the tail bias through an RC"; before it the bias network's noise set L: −94.7 / −108.5 / −98.8 in the CI runs of dd4bd1a and 6ff5e10); L(100 kHz) at the kept code 3.0 / 1.6 / 4.0 dB above the core's own; tests/test_model.py on 1/f^3 and mixed profiles of known integral. The model's jitter takes that L(f) at the kept code: 1.187 / 0.753 / 1.135 ps. Jitter, other sources: the pump (the bleed at full duty), the filter's resistors and the dividers as spectra from 1 kHz to 100 MHz with flicker are close-out part 3 (jitter-spectra on signoff/pending) |
+| R3-1 | flicker is counted nowhere: the F2 sweep, the pump's noise (one flat density in the model), the header (its 1 MHz figure on a 1/f^2 slope) and the model's oscillator (1/f^2 from its 1 MHz figure) leave it out; at tt the tail's and a pair device's flicker give about -114 and -108 dBc/Hz at 100 kHz against the white part's -97.5 (computed by the review), and F2 exists to remove exactly this upconversion | oscillator: the `model` bench's F2 sweep with K per source and L(100 kHz), L(1 MHz) and the 1/f^3 corner per code at every corner, a model test on a known 1/f^3 profile; jitter: jitter by source with flicker | oscillator: shown in the CI runs of 324b9bc and b0e59db: per code at every corner in band search's band (DM 14 / 10 / 20), L(1 MHz) at the kept code −118.7 / −115.9 / −121.2 dBc/Hz against the white part's −119.6 / −116.4 / −122.4, with the filtered-follower gate bias (note "The pair's gate bias from a filtered PMOS follower, the tail bias through an RC"; before it the bias network's noise set L: −94.7 / −108.5 / −98.8 in the CI runs of dd4bd1a and 6ff5e10); tests/test_model.py on 1/f^3 and mixed profiles of known integral. Jitter: shown in the CI run of b0e59db, every source as a spectrum from 1 kHz to 100 MHz with flicker (the pump in its four states averaged over the cycle, the bleed at full duty; the filter's resistors from .noise on the kit's rppd; the dividers from the div edge's nodes; the oscillator's L(f) from the F2 sweep; the MASH in time), jitter by source at the worst ratio printed and plotted (plots/pn_sources_*.png): total 1.210 / 0.811 / 1.151 ps, the MASH 1.025 / 0.240 / 1.024 and the pump 0.616 / 0.732 / 0.503 leading (note "jitter: the loop's other sources as spectra, 1 kHz-100 MHz with flicker (R3-1, jitter part)"); the PFD's own timing noise is not counted (jitter-pfd-noise on signoff/pending) |
 | R3-2 | the coil's halves are uncoupled (k about 0), leaving about 1.1 pF a drain single-ended, no room for a class-D pair in this kit, so the core runs current-limited on a tail with AC-coupled gates and A_H2 peaks only 4-7 % over the range edges; the specification names a class-D/F2 core | the F2 sweep at every corner on a class-D core on a coupled coil; `startup` bench; rows osc_stress, osc_stress_hot | three class-D designs on a coupled coil (k 0.3, 0.70 nH, pair 500/0.13 um, no tail) recorded by hand in note "vco: a class-D core on a coupled coil (k 0.3) -- three designs, measured with flicker" (files in docs/notes/class-d/; by hand in a separate copy, not in CI): A (tied gates) does not start at ss -40 C; B (AC-coupled gates, vg 0.60 V) overshoots to 1.79 V at start; C (vg 0.52 V) beats the tail core's FOM at 100 kHz and 1 MHz at every corner (-186.6 / -184.1 / -187.8 dB at 100 kHz at its best code) and starts at all nine silicon and temperature points, but A_H2 has no interior peak (it rises to code 31 at every corner) and a calibration on it lands 6.1-7.6 dB above the lowest L(100 kHz); by the adoption rule the tail core stays (core-class-d on signoff/pending: the candidate needs a calibration that reads the flicker optimum) |
 | R3-3 | the CM range misses 2 f0 in the bands in use: the model bench keeps code 24 / 31 / 31 (tt / ss_hot / ff_cold) and A_H2 still rises at code 31 at tt and ff_cold; at ff_cold F_CM / 2 f0 at code 16 is 1.04 at band 0, 1.11 at band 16, 1.16 at band 31, against the bank's +-7.5 % | the F2 sweep in the bands in use at every corner: kept and best codes inside 4-27 | partly: the CM bank at 0.6 of its LSB with a CM share on the band bank and 101 fF single-ended a drain (note "vco: the CM range on the bands in use"; blocks/vco_core.spice). CI run of 324b9bc: A_H2 peaks at codes 16 / 8 / 24 in band search's bands (tt / ss_hot / ff_cold), the lowest L(1 MHz) at 23 / 18 / 26 and the lowest L(100 kHz) at 16 / 6 / 26, all inside 4-27, with the quiet gate bias (before it the lowest L sat at 30 / 31 / 31, set by the bias's noise); the kept codes 5 / 0 / 7 follow the calibration's search (R3-4); over every band band search can pick with the MIM at -10 / 0 / +10 % the code of 2 f0 spans 0-25 (AC): missed, cm-range-bands on signoff/pending |
 | R3-4 | the calibration does not resolve the peak: one DAC step covers the top 6 (ff_cold) to 31 (ss_hot) codes, so the kept code follows the search's direction, not vpd; the front end moves 0.71-0.98 LSB for +20 mV of vdd (limit 1/4); cal_accuracy is met (0.14 / 0.89 / 0.40 dB, CI of 8f81277) only because the white-only L(1 MHz) is flat | `model` bench: the RTL's cm_cal on the transistor front end's vpd, kept code against the best code with flicker; row cal_accuracy | missed: cal-dac-resolution, cal-fe-supply, cal-fe-small-a and cal-fe-enable-cold on signoff/pending. CI run of 324b9bc: cal_accuracy 1.02 / 0.85 / 1.44 dB (tt and ff_cold missed), cal_gain 0.71 / 0.04 / 1.30 dB, kept codes 5 / 0 / 7 against the lowest L(1 MHz) at 23 / 18 / 26: vpd at the picked gain spans 7.9 / 4.1 / 14.8 mV over the 32 codes against a DAC LSB of 7.9 / 7.4 / 8.7 mV. Gain and pedestal set so that the DAC's LSB is <= 1/3 of the vpd drop to a code 1 dB worse in L(100 kHz), and supply sensitivity < 1/4 LSB, are close-out part 3 |
 | R3-5 | CI took 83, 111 and 108 min at the last three landings against its 120-minute limit; at 8f81277 the ff_cold loop waited 25 min for a slot; the review's rerun took 54 min on a lightly loaded machine, its loop benches 2 008-2 485 s against 3 857-4 345 s in the landing's CI | CI time of each landing in the README | the lock rows stand first and the model's next in the locked limits and in the project's equal copy (no limit changed). CI <= 90 min on eight cores: shown by the CI run of 324b9bc (32.3 min on a machine with nothing else running, loop at ff_cold 1812 s the critical path); the CI runs of dd4bd1a (98 min) and 6ff5e10 (93.0 min) ran beside by-hand runs on the same cores (README, "Simulation cost") |
-| R3-6 | the model agrees with the transistors on the phase step only just: the model's slow tail after the preset runs at half the transistors' rate (0.32 against 0.65 ps a cycle), a term is missing | row step_agreement at every corner, against the review's target of 10 % | met against the row's 20 % in the CI run of 324b9bc: 17.08 / 1.15 / 6.20 % with the model from rest. The missing term is the loop's own state at the step: the loop passes its lock judgement while still finishing its acquisition (tt +85 ppm, the lateness falling 0.5 ps a cycle before the step), and the model started at rest; the model now starts from the state read off the 32 edges before the step (note "loop: the phase step met a loop still finishing its acquisition; the model starts where the loop is"): the CI run of 324b9bc's loop records re-judged with it give 1.47 / 1.52 / 4.89 %, to be shown by the next CI run |
+| R3-6 | the model agrees with the transistors on the phase step only just: the model's slow tail after the preset runs at half the transistors' rate (0.32 against 0.65 ps a cycle), a term is missing | row step_agreement at every corner, against the review's target of 10 % | shown in the CI run of b0e59db: step_agreement 1.47 / 1.52 / 4.89 % (tt / ss_hot / ff_cold) against the review's 10 (17.08 / 1.15 / 6.20 in the CI run of 324b9bc with the model from rest). The missing term was the loop's own state at the step: the loop passes its lock judgement while still finishing its acquisition (tt +85 ppm, the lateness falling 0.5 ps a cycle before the step), and the model started at rest; the model now starts from the state read off the 32 edges before the step (note "loop: the phase step met a loop still finishing its acquisition; the model starts where the loop is"); the residual's time constants (186 / 260 / 84 ns) are the loop's own modes |
 | R3-7 | the /2 with its sixteen real lane buffers gives no edges at ss_hot; the loop deck hides it with twelve stand-ins | `quad` bench at every corner | not built: the quad bench of release 1.0 (qdiv-fixture-ss-hot, bench-quad on signoff/pending) |
 | R3-8 | the crossings (slow and cold, fast and hot at low supply, passives against transistors) were run for the PFD and start-up only | each block's shortest bench once at each crossing, in a table of crossing runs in this file | run by hand, not in CI: the section "Crossing runs (R3-8)" below (seven benches at four crossings, on commit 4e055c0); its misses are on signoff/pending (pfd-reset-temperature, cal-fe-supply, cal-fe-enable-cold), and the one bench failure it found, the pump bench's first UP lost at ss silicon, −40 °C, was the bench's and is fixed |
 | R3-9 | block files open with paragraphs of ports and history, ruled comment lines and run folders the repository does not hold; the README read as a run log; a generated table names a temporary path as its source | read at review | partly: the coil and core files restyled (close-out part 2); comments in blocks, benches, RTL and the sign-off configuration cite notes by title; the front end's vpd tables regenerated by model/vpd_table.py, which now names its run inside the project (build/...), from the model runs of commit 4e055c0. Open: the README's opening paragraph, and the pump, header and calibration files' style (close-out part 3) |

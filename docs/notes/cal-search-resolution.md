@@ -53,12 +53,19 @@ tt): the white part is the same to the digit, and L(1 MHz) moves by -0.39 to +0.
 part of L(1 MHz) per code, through the slow sources' K read by 10 mV steps over 190 ns, carries about
 +-0.4 dB of scatter, and whether codes 22 and 23 lie more than 1 dB above the lowest is inside it.
 
+The same sweep with the flicker steps read over 8 ns a code instead of 2 (T3_READ; runs of 382 ns
+instead of 190; build/hand/f2rep/r8_*): 10 against 5 mV steps now differ by 0.24 dB rms (0.65 at most)
+instead of 0.44 (0.86), and the 8 ns read at 10 mV lies 0.18 dB rms from the CI run's 2 ns read. With
+the 8 ns read at 10 mV every code from 16 to 31 lies within 1 dB of the lowest (-122.56 at code 28;
+codes 22 and 23 at -121.96 and -121.64), so the figure the row judges against at ff_cold is steadier and
+its lowest code moves to 28. Not adopted in this landing: it changes the model bench's figures at every
+corner (five flicker runs of 382 ns instead of 190, about +5 min a corner), to be taken with the
+calibration's redesign.
+
 ## What follows
 
-1. The K reading at ff_cold first: the scatter above comes from the flicker steps' K, not the white
-   part; longer step runs or a fit of K over neighbouring codes (K is smooth in the CM capacitance)
-   would settle it, at a cost in the model bench's time (a measurement question, to be settled before
-   any circuit is sized on it).
+1. The K reading first: the scatter comes from the flicker steps' K, not the white part; the 8 ns read
+   halves it at ff_cold (above) for about 5 min more of the model bench a corner.
 2. At tt the front end needs about 2.2 times today's resolution (LSB at most 0.8 mV of A_H2), with a
    margin 3 times; at the picked gain (x6, vpd 431-439 mV) that is an LSB of about 2.5 mV of vpd, or a
    pedestal-subtracted gain stage with the DAC as it is.

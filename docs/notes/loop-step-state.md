@@ -54,3 +54,8 @@
 - **Stands in CI when** the loop bench has run again at the three corners with this judge_loop
   (step.json with t_pre): the row's figure is then the model from the observed state. No new
   simulation and no new figure in step_params; the deck and its run time are unchanged.
+
+## In CI
+
+The CI run of b0e59db (the loop bench with this judge_loop, the same deck): step_agreement 1.47 /
+1.52 / 4.89 % at tt / ss_hot / ff_cold, the figures of the re-judged records above.
