@@ -16,9 +16,9 @@ every corner for tuning, start-up, stress, the header, the pump, the divider, th
 loop, which locks at tt, ss_hot and ff_cold, and a reset test of the logic in Icarus. The release 0.2
 close-out is under way: flicker counted in the F2 sweep (part 1); the CM range re-centred on the bands
 in use, the class-D designs measured and the pair's gate bias made quiet with a filtered PMOS follower,
-which takes the figure of merit to −177.2 / −175.3 / −179.1 dB at tt / ss_hot / ff_cold (part 2); then
-a calibration that finds the lowest phase noise, with every noise source in the jitter as a spectrum
-(part 3).
+which takes the figure of merit to −177.2 / −175.3 / −179.1 dB at tt / ss_hot / ff_cold (part 2); part 3
+has every noise source in the jitter as a spectrum, the model's phase step within 5 % of the
+transistors' and the crossing runs, and is open on a calibration that finds the lowest phase noise.
 
 ```
  refclk 156.25 MHz                                          coil (pi model, Q 10-12, not drawn)
