@@ -42,7 +42,7 @@ pump curve 1, before and after. Not a model run of this commit: the other parts 
 
 - Pump, cycle average: 47.0 / 15.7 / 7.0 / 5.42 pA/rtHz at 1 kHz / 10 kHz / 100 kHz / 1 MHz (5.42 is the
   old single figure), and a narrow peak of 35.8 pA/rtHz at 10.5 MHz (35.9 at 10.6 MHz at 200 points a decade), strongest in the DN and both states
-  (113 pA/rtHz at 10 MHz against 18.8 at 1 MHz): likely the DN sink's gate loop (A3, R_Z and the sink gates), not looked into here.
+  (113 pA/rtHz at 10 MHz against 18.8 at 1 MHz): the DN sink's gate loop (A3, R_Z and the sink gates) with 6-14 degrees of phase margin, found after this note (note "pump: the DN sink's gate loop has 6-14 degrees of phase margin (a 7-15 MHz noise peak)").
   Of the +38.7 fs, the flicker below 1 MHz gives +29.7 and the table above 1 MHz (the peak) +9.5. 20
   points a decade read the peak 2.6 dB low (jitter 614.3 against 615.5 fs).
 - Dividers: L_div at div -126.3 / -136.2 / -144.6 / -148.6 / -149.4 dBc/Hz at 1 kHz / 10 kHz / 100 kHz /
