@@ -210,16 +210,6 @@ def pump_i_n2(sn, t_lock_s, t_reset_s, f_ref=pump.F_REF):
 R_PROBE_A = 5e-6      # a DC current through each resistor for the flicker check (lock itself: none)
 
 
-def block_device(cell, name):
-    """The model and parameters of device NAME in blocks/CELL.spice ("rppd w=1u l=44.5u"), so the noise
-    decks run the block's own resistor, not a copy that could drift from it."""
-    text = (ROOT / "blocks" / f"{cell}.spice").read_text()
-    m = re.search(rf"^{re.escape(name)}\s+\S+\s+\S+\s+\S+\s+([^;\n]+)", text, re.M | re.I)
-    if not m:
-        raise spice.SimError(f"no device {name} in blocks/{cell}.spice")
-    return m.group(1).strip()
-
-
 def resistor_noise(wd, header, netlist, i_probe=R_PROBE_A):
     """The Norton noise currents of R1 (lpf XR1) and of R3 (lpf XR3) in series with the varactor feed
     (varactor XR), each on the kit's r3_cmc model (rppd), .noise over 1 kHz..100 MHz: one end held by a
@@ -230,9 +220,10 @@ def resistor_noise(wd, header, netlist, i_probe=R_PROBE_A):
     hands their charge on to C1) shows how much it would add. Returns {name: {bias: (f, S (A^2/Hz))}} with
     names r1, r3 (R3 + feed) and bias "lock" (0 A) and "probe"."""
     f_lo, f_hi, per_dec = spice.NOISE_SWEEP
-    r1 = block_device("lpf", "XR1")
-    r3 = block_device("lpf", "XR3")
-    rf = block_device("varactor", "XR")
+    # the blocks' own resistor lines, so the decks cannot drift from them
+    r1 = block_line("lpf", "XR1")[1]
+    r3 = block_line("lpf", "XR3")[1]
+    rf = block_line("varactor", "XR")[1]
     r_nom = dict(r1=11.5e3, r3=1.0e3 + 2.2e3)       # the volts that set I_PROBE: the blocks' own values
     out = {}
     for name, body in (("r1", f"XR1 a b 0 {r1}\n"), ("r3", f"XR3 a m 0 {r3}\nXRF m b 0 {rf}\n")):
