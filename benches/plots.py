@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Plots of a bench run, from what the run left in its folder.
 
-    plots.py lock RUN_DIR [--out PNG]    plots/lock_<corner>.png: vctrl, vtune and the divider's
-                                         phase error of the `loop` bench's run; prints the lock
-                                         verdict and exits 1 unless the loop locked
+    plots.py lock RUN_DIR [--out PNG]    plots/lock_<corner>.png: vctrl and the divider's phase
+                                         error of the `loop` bench's run; prints the lock verdict
+                                         and exits 1 unless the loop locked
     plots.py tuning RUN_DIR [--out PNG]  plots/tuning_<corner>.png: every band's tuning curve
     plots.py f2 RUN_DIR [--out PNG]      plots/f2_sweep_<corner>.png: A_H2, L(100 kHz) and L(1 MHz) with
                                          flicker against the CM code, from a `model` run's model.json
@@ -12,6 +12,8 @@
                                          (detail model s_phi_worst), the jitter by source in the legend
 
 `lock` reads loop.json (the bench's verdict, release and step times) and loop.txt (its record).
+It draws vctrl, the pump's output: vtune, behind the filter's R3 at the varactors' feed, carries the
+core's 2 f0 ripple, which hides the loop's settling at the plot's scale.
 It fails (exit 1) when either is missing or can't be read, or when the loop did not lock: that is
 what `make lock` reports. Other rows of the bench (a figure another bench has not made yet) play
 no part here.
@@ -46,10 +48,8 @@ def lock(run_dir, out):
     div = div[div > t_rel]
     t = w.time * 1e6
     fig, (a, b) = plt.subplots(2, 1, sharex=True, figsize=(5.5, 4.2), dpi=100)
-    a.plot(t, w["v(vctrl)"], lw=0.6, label="vctrl")
-    a.plot(t, w["v(vtune)"], lw=0.8, label="vtune")
-    a.set_ylabel("V")
-    a.legend(loc="lower right", fontsize=8)
+    a.plot(t, w["v(vctrl)"], lw=0.6)
+    a.set_ylabel("vctrl (V)")
     pre = f", k_rel {info['k_rel']:+d}" if "k_rel" in info else ""
     a.set_title(f"loop deck, {info.get('corner', '?')}, N = 26, band {info.get('band')}{pre}: "
                 f"{'locked' if info['locked'] else 'NOT locked'}", fontsize=9)

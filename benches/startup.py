@@ -25,7 +25,8 @@ record falls short of its stop time.  The corner's silicon, supply and temperatu
 Cost (the CI run of f2a9ae0): 18 runs of 30 ns, ~1 s of wall a simulated ns (~85 PSP devices, ~3.3 Newton
 iterations a time point, ~6 ps steps set by the truncation error), 420-558 s a corner-temperature.  Now one
 ngspice session runs the 18 points to T_JUDGE at J_STEP (one parse of the deck, an operating point per
-point) and a second one the T_RUN runs: 18 x 6-8 ns + 30 ns instead of 18 x 30 ns.
+point) and a second one the T_RUN runs: 18 x 6-8 ns + 30 ns instead of 18 x 30 ns.  On the class-D core each
+point runs in a deck of its own (session()), from a fresh operating point.
 Not seen any more: a point whose swing, steady at 6-8 ns, collapses later; the CI runs show none (the droop
 after the start is 1.3-7.2 % by 30 ns), and the smallest swing is still followed to 30 ns.
 """
@@ -171,8 +172,13 @@ def judge(wd, dm, vt, t_stop, step, stops=()):
 
 
 def session(header, netlist, wd, pts, t_stop, step, tag, stops=()):
+    """Each point in a deck of its own: on the class-D core the operating point solved after the previous
+    point's transient in one session failed (gmin and source stepping both; tt, 27 C, the second point of
+    a 30 ns session, 2026-12-22), while every point solves from a fresh start (note "vco: a class-D core on
+    a coupled coil (k 0.3) -- three designs, measured with flicker", start-up)."""
     t0 = time.monotonic()
-    spice.run(deck(header, netlist, pts, t_stop, step, wd, stops), wd, tag)
+    for dm, vt in pts:
+        spice.run(deck(header, netlist, [(dm, vt)], t_stop, step, wd, stops), wd, f"{tag}_dm{dm}_vt{vt}")
     res = {(dm, vt): judge(wd, dm, vt, t_stop, step, stops) for dm, vt in pts}
     print(f"startup: {tag}: {len(pts)} points, {sum(r['t_stop'] for r in res.values())*1e9:g} ns simulated,"
           f" in {time.monotonic() - t0:.1f} s", file=sys.stderr)

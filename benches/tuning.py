@@ -147,15 +147,12 @@ def stress_pairs():
     """Terminal pairs of every thin-oxide device in the oscillator (core, varactor, header)."""
     c, v, h = "xvco.xcore.", "xvco.xvar.", "xvco.xhdr."
     pairs = [("la", "lb"), ("la", "0"), ("lb", "0")]                      # pair: drains
-    pairs += [(f"{c}ga", f"{c}s"), (f"{c}gb", f"{c}s"), (f"{c}ga", "la"), (f"{c}gb", "lb"),   # its gates
-              ("la", f"{c}s"), ("lb", f"{c}s"), (f"{c}s", "0")]           # and the tail's drain
+    pairs += [(f"{c}ga", "0"), (f"{c}gb", "0"), (f"{c}ga", "la"), (f"{c}gb", "lb")]   # its gates (sources on vss)
     for i in range(5):                                                    # DM switches, pull-downs
         na, nb = f"{c}na{i}", f"{c}nb{i}"
         pairs += [(na, nb), (na, f"dm{i}"), (nb, f"dm{i}"), (na, "0"), (nb, "0"), (f"dm{i}", "0")]
     for j in range(5):                                                    # CM switches
         pairs += [(f"{c}nc{j}", f"cm{j}"), (f"{c}nc{j}", "0"), (f"cm{j}", "0")]
-    for i in range(5):                                                    # the band bank's CM share
-        pairs += [(f"{c}nt{i}", f"dm{i}"), (f"{c}nt{i}", "0")]
     pairs += [("la", f"{v}vc"), ("lb", f"{v}vc"), (f"{v}vc", "0")]        # varactor slice A (gates on drains)
     for g in ("gba", "gbb", "gca", "gcb"):                                # slices B, C: AC-coupled gates
         pairs += [(f"{v}{g}", f"{v}vc"), (f"{v}{g}", "0")]

@@ -1,9 +1,9 @@
 * vco_header: quiet regulated centre-tap supply vddo (ct) for the oscillator core, with enable and ready.
-* vddo = 0.43 vdd from an rppd divider filtered to a ~2 kHz pole (2 Mohm rhigh, 40 pF MIM), so the
-* divider's noise is gone at 1 MHz (design review R-3); a low-noise OTA (PMOS pair, 1.2 mA tail) drives the
-* PMOS pass device, whose gate carries the loop's dominant pole.  The core runs current-limited near a sine
-* (note "vco: the core runs current-limited (near sine), not class-D"): its drains peak at ~2.4-2.9 vddo, so vddo stays at 0.43 vdd
-* (note "vco: varactor saturates toward vtune 0.9 V", note "vco: drains reached 1.65-1.68 V at ff_cold with vddo = 0.46 vdd").
+* vddo = 0.44 vdd (>= 0.50 V at 1.14 V for the class-D core, design review P3-4) from an rppd divider
+* filtered to a ~2 kHz pole (2 Mohm rhigh, 40 pF MIM), so the divider's noise is gone at 1 MHz (design
+* review R-3); a low-noise OTA (PMOS pair, 1.2 mA tail) drives the PMOS pass device, whose gate carries the
+* loop's dominant pole. The class-D drains swing to ~2.5 vddo; the pair's gates sit on vg, not on vddo, so
+* K_vddo is small and positive (+13 to +63 MHz/V on design C, not the tied-gate -380: P4-4).
 * Noise on ct at 1 MHz is the OTA's input noise (the loop holds ct there): thermal and flicker of the
 * pair, its gate current, the mirror: 1.7-2.8 nV/rtHz over the corners, 2.6 nV at ff, 125 C
 * (benches/header.py; note "vco header: noise on ct at 1 MHz against the third of the oscillator's own").
@@ -16,9 +16,9 @@
 .subckt vco_header vdd ib_hdr en ct rdy vss
 *
 * --- reference: divider, taps, precharge switch, filter -------------------------------------------------
-* one resistor type, so the ratios hold over corners and temperature: vraw = 0.43 vdd, vth = 0.95 vraw
+* one resistor type, so the ratios hold over corners and temperature: vraw = 0.44 vdd (XRT 22.2 um), vth = 0.95 vraw
 * (ready), vhi = 1.045 vraw (clamp).  ~22 kohm, 55 uA.
-XRT vdd vhi vss rppd w=0.5u l=23.2u
+XRT vdd vhi vss rppd w=0.5u l=22.2u
 XRH vhi vraw vss rppd w=2u l=3.2u
 XRM vraw vth vss rppd w=2u l=3.6u
 XRB vth vss vss rppd w=0.5u l=17.2u

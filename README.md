@@ -3,28 +3,25 @@
 Vioquad is clock IP for a network switch chip on IHP SG13G2 at 1.2 V ± 5 %, −40 to 125 °C: a
 4.00–4.15 GHz fractional-N charge-pump PLL from a 156.25 MHz reference, whose quadrature
 divide-by-2 gives four phases at 2.000–2.075 GHz to each of the four lanes of a half-rate serial-link
-macro. Its oscillator is a tail-biased, current-limited NMOS LC core with AC-coupled gates, a 5-bit
-differential band bank that carries a small common-mode share, a differential-mode varactor with an
-F_CM compensator, and a 5-bit common-mode bank that an automatic calibration sets, meant to hold the
-common-mode resonance at 2·f0 (F2). The specification names a class-D/F2 core: three class-D designs on
-a coupled coil were measured with flicker counted, and the best beats this core's figure of merit and
-starts everywhere, but its A_H2 has no peak to calibrate on, so this core stays (note "vco: a class-D
-core on a coupled coil (k 0.3) -- three designs, measured with flicker"). Release 0.2 holds every block
-on transistors, the logic in SystemVerilog (sequencer, band search, lock detector, calibration,
-registers, MASH) with its cocotb bench, the sampled loop model fitted at each corner, and benches at
-every corner for tuning, start-up, stress, the header, the pump, the divider, the model and the whole
-loop, which locks at tt, ss_hot and ff_cold, and a reset test of the logic in Icarus. The release 0.2
-close-out is under way: flicker counted in the F2 sweep (part 1); the CM range re-centred on the bands
-in use, the class-D designs measured and the pair's gate bias made quiet with a filtered PMOS follower,
-which takes the figure of merit to −177.2 / −175.3 / −179.1 dB at tt / ss_hot / ff_cold (part 2); part 3
-has every noise source in the jitter as a spectrum, the model's phase step within 5 % of the
-transistors' and the crossing runs, and is open on a calibration that finds the lowest phase noise.
+macro. Its oscillator is a class-D/F2 LC core: a tailless NMOS pair with AC-coupled gates biased on
+vg, on a centre-tapped coil whose halves couple at k 0.3, a 5-bit differential band bank, a
+differential-mode varactor with an F_CM compensator, and a 5-bit common-mode bank that an automatic
+calibration sets to hold the common-mode resonance at 2·f0 (F2). The class-D core is design C of the
+note "vco: a class-D core on a coupled coil (k 0.3) -- three designs, measured with flicker", adopted
+by design review R4-1 in place of the tail-biased core; its bench figures come with its first CI run.
+Release 0.2 holds every block on transistors, the logic in SystemVerilog (sequencer, band search, lock
+detector, calibration, registers, MASH) with its cocotb bench, the sampled loop model fitted at each
+corner, benches at every corner for tuning, start-up, stress, the header, the pump, the divider, the
+model and the whole loop, and a reset test of the logic in Icarus. The history of the release 0.2
+close-out is in docs/notes/release-0.2-closeout-history.md.
+
+## Block diagram
 
 ```
- refclk 156.25 MHz                                          coil (pi model, Q 10-12, not drawn)
+ refclk 156.25 MHz                                          coil (pi model, k 0.3, Q 10-12, not drawn)
    |    +-----+ up  +-------+ vctrl +-----+ vtune  +------------------------------+   |
-   +--->| PFD |---->|  CP   |------>| LPF |------->| VCO: pair, DM bank, CM bank, |<--+
-   +--->|     |---->| +UGB  |       +-----+        | DM-only varactor, header     |
+   +--->| PFD |---->|  CP   |------>| LPF |------->| class-D VCO: pair, vg bias,  |<--+
+   +--->|     |---->| +UGB  |       +-----+        | DM, CM banks, varactor, hdr  |
    |div +-----+ dn  | bleed |                      +--+-----------+-----------+---+
    |                +-------+                AC couple|  | tank p/n  |CM node    |
    |    +--------------------+  p[3:0]  +---------v--+-+   +-----v---+  +----v-----------------+
@@ -35,16 +32,31 @@ transistors' and the crossing runs, and is open on a calibration that finds the 
    bias: beta multiplier -> ib_cp, ib_cml, ib_hdr, ib_cal, vmid   v 4 lanes x 4 phases
 ```
 
+## Two commands
+
+```
+make lock     # sets up .venv, runs the transistor loop at tt, draws plots/lock_tt.png, says if it locked
+make test     # sets up .venv, runs pytest and `signoff run signoff/vioquad.toml`
+```
+
+Both set up everything on a fresh machine of this project's kind (`make setup`: a Python venv with
+the pinned packages of `requirements.txt`). The project needs these tools on the machine:
+`signoff`, the project's sign-off tool, of whose output only the last line, SIGNOFF PASS, is a
+sign-off; ngspice 45 with its XSPICE code models and `ivlng` (d_cosim under Icarus); Icarus Verilog 13
+(the `iverilog` beside ngspice; cocotb runs the logic bench on it); Yosys (the tests synthesise the
+logic); and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages it uses and
+runs `make test`.
+
+Other targets: `make tuning` (the tuning bench at tt and its plot), `make behavioural` (the loop on
+ideal blocks, plots/lock_behavioural.png), `make time100` (100 ns of the whole deck, timed).
+
 ## Results
 
-Every figure below is from "CI": `.ci/run` on a clean clone of commit b0e59db (2026-12-22, started
-15:40 UTC, eight cores, beside a copy of shared/, HOME empty; two by-hand F2 sweeps shared the cores
-for its first 40 minutes): exit 0 in 2726 s (45.4 min), pytest 126 passed, `signoff run` ending
-SIGNOFF OPEN (33 of 42 spec items met, the planted faults 4 of 4 caught, every miss on
-`signoff/pending`). Its figures equal those of the CI run of 324b9bc (32.3 min on a quiet machine)
-except the jitter, which now takes the pump, the filter's resistors and the dividers as spectra, and
-step_agreement, whose model now starts from the loop's state before the step. Bold figures miss their
-limit.
+Source of every figure below: the CI run of commit b0e59db (`.ci/run` on a clean clone, 2026-12-22,
+eight cores), on the tail-biased core, before the class-D core's adoption: exit 0 in 2726 s (45.4
+min), pytest 126 passed, `signoff run` ending SIGNOFF OPEN (33 of 42 spec items met, the planted faults
+4 of 4 caught, every miss on `signoff/pending`). The class-D core's figures replace them from its first
+CI run. Bold figures miss their limit.
 
 | row (limit) | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
@@ -80,7 +92,8 @@ limit.
 
 ### Jitter by source
 
-At the worst ratio (25.6 at tt and ff_cold, the MASH's largest), 10 kHz–40 MHz, in CI (fs rms; each
+At the worst ratio (25.6 at tt and ff_cold, the MASH's largest), 10 kHz–40 MHz, in the CI run of
+b0e59db on the tail-biased core (fs rms; each
 source a spectrum from 1 kHz to 100 MHz through its closed-loop transfer, note "jitter: the loop's
 other sources as spectra, 1 kHz-100 MHz with flicker (R3-1, jitter part)"):
 
@@ -98,12 +111,13 @@ noise is not counted (jitter-pfd-noise on `signoff/pending`). The plots by sourc
 
 ### The F2 sweep with flicker counted
 
-The `model` bench sweeps the 32 CM codes in the band that band search picks at the corner (DM 14 /
-10 / 20 at tt / ss_hot / ff_cold, the loop bench's own picks in the same run), f0 held by vtune, and
-prints per code A_H2, L(100 kHz), L(1 MHz), the white part, the 1/f³ corner and K = df0/dv of each slow
-source ('# f2' lines of its log). L(f) is the white part from the charge kicks (the drains' common half
-counted by a CM kick train) plus Σ K²·S_v(f)/(2f²) over one pair device's gate (twice), the tail's
-gate, the gate and tail bias network (vg, vt, correlated) and vddo. In CI:
+On the tail-biased core, CI run of b0e59db. The `model` bench sweeps the 32 CM codes in the band that
+band search picks at the corner (DM 14 / 10 / 20 at tt / ss_hot / ff_cold, the loop bench's own picks in
+the same run), f0 held by vtune, and prints per code A_H2, L(100 kHz), L(1 MHz), the white part, the
+1/f³ corner and K = df0/dv of each slow source ('# f2' lines of its log). L(f) is the white part from
+the charge kicks (the drains' common half counted by a CM kick train) plus Σ K²·S_v(f)/(2f²) over one
+pair device's gate (twice), the tail's gate, the gate and tail bias network (vg, vt, correlated) and
+vddo (the class-D core has no tail). In that run:
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -117,19 +131,17 @@ gate, the gate and tail bias network (vg, vt, correlated) and vddo. In CI:
 | K at the kept code, MHz/V: gate g1 / vg / vt / vddo | −66 / −131 / 22 / 13 | −52 / −106 / −30 / 21 | −83 / −129 / 52 / −32 |
 | 1/f³ corner at the kept code | 118 kHz | 62 kHz | 194 kHz |
 
-The pair's gate bias vg is a PMOS follower of the core's replica behind an 8 MΩ / 20 pF filter, and
-the tail bias vt reaches the tail through 200 kΩ into 52 pF; both filters are bypassed until the
-header's ready (note "The pair's gate bias from a filtered PMOS follower, the tail bias through an
-RC"). Before it, the replica's small devices put 561 nV/√Hz on vg at 100 kHz (tt) and set L at every
-code (L(1 MHz) −94.7 / −108.5 / −98.8 dBc/Hz at the kept code in the CI runs of dd4bd1a and 6ff5e10;
-note "The pair's gate and tail bias sets the oscillator's phase noise"); now L(1 MHz) lies within
-0.4–1.2 dB of its white part and the A_H2 peak and both lowest-L codes lie inside codes 4–27 at every
-corner. L(1 MHz) is flat within 0.25 dB over codes 16–31 at tt, so its lowest code is a weak mark. The
-calibration does not yet find the optimum: vpd at the picked gain spans about one DAC step over the 32
-codes, so the kept code follows the search's direction (cal_accuracy 1.02 / 0.85 / 1.44 dB; part 3).
-The quiet bias costs CM pull at the top bands (cm_pull 0.217 / 0.190 / 0.270 against 0.204 / 0.155 /
-0.248 before) and through it a wider Kvco window. The slow sources' K and the step size are argued in
-the note "The slow sources' K in the F2 sweep".
+On that core the pair's gate bias vg was a PMOS follower of the core's replica behind an 8 MΩ / 20 pF
+filter, and the tail bias vt reached the tail through 200 kΩ into 52 pF; both filters were bypassed
+until the header's ready (note "The pair's gate bias from a filtered PMOS follower, the tail bias
+through an RC"; before it, note "Release 0.2 close-out, parts 1-3: where it stood, as the README told
+it"). L(1 MHz) lies within 0.4–1.2 dB of its white part and the A_H2 peak and both lowest-L codes lie
+inside codes 4–27 at every corner. L(1 MHz) is flat within 0.25 dB over codes 16–31 at tt, so its lowest
+code is a weak mark. The calibration does not yet find the optimum: vpd at the picked gain spans about
+one DAC step over the 32 codes, so the kept code follows the search's direction (cal_accuracy 1.02 /
+0.85 / 1.44 dB; part 3). The quiet bias costs CM pull at the top bands and through it a wider Kvco
+window. The slow sources' K and the step size are argued in the note "The slow sources' K in the F2
+sweep".
 
 Plots: plots/f2_sweep_tt.png, f2_sweep_ss_hot.png, f2_sweep_ff_cold.png (A_H2, L(100 kHz) with and
 without the bias network, L(1 MHz) against the CM code; the peak, the lowest L and the kept code
@@ -139,39 +151,23 @@ pn_sources_ss_hot.png and pn_sources_ff_cold.png (phase noise by source at the w
 MHz, drawn by `benches/plots.py pn` from the CI run of b0e59db's model runs), plots/pn_sources_start.png
 (the same on the architecture's start values), plots/lock_tt.png, lock_ss_hot.png and lock_ff_cold.png
 (the loop through the preset release, lock and the 100 ps step; drawn by `benches/plots.py lock` from
-the CI run of 324b9bc's loop runs, whose deck and records the CI run of b0e59db repeats; `make lock`
-redraws tt).
+the CI run of 324b9bc's loop runs, whose deck and records the CI run of b0e59db repeats, with vctrl and
+vtune; `make lock` redraws tt, now with vctrl only: vtune carries the core's 2 f0 ripple).
 
 Only the last line of `signoff run signoff/vioquad.toml`, SIGNOFF PASS, is a sign-off. Release 0.2
 ends SIGNOFF OPEN: every row not met, not yet run whole, or not built yet is listed, with its
 measured figure and reason, in `signoff/pending`, which CI prints.
 
-## Two commands
-
-```
-make lock     # sets up .venv, runs the transistor loop at tt, draws plots/lock_tt.png, says if it locked
-make test     # sets up .venv, runs pytest and `signoff run signoff/vioquad.toml`
-```
-
-Both set up everything on a fresh machine of this project's kind (`make setup`: a Python venv with
-the pinned packages of `requirements.txt`). The project needs these tools on the machine:
-`signoff` (the project's sign-off command: its last line, and only SIGNOFF PASS, is a sign-off),
-ngspice 45 with its XSPICE code models and `ivlng` (d_cosim under Icarus), Icarus Verilog 13 (the
-`iverilog` beside ngspice; cocotb runs the logic bench on it), Yosys (the tests synthesise the
-logic), and the IHP SG13G2 kit under `$PDK_ROOT`.
-`.ci/run` installs the Debian packages it uses and runs `make test`.
-
-Other targets: `make tuning` (the tuning bench at tt and its plot), `make behavioural` (the loop on
-ideal blocks, plots/lock_behavioural.png), `make time100` (100 ns of the whole deck, timed).
-
 ## Simulation cost
 
 The loop deck is the architecture's (section "Verification"): bias, PFD (33 devices), pump, filter,
-coil, the vco level (core on a tail, gate bias, three-slice varactor, header), the divider with its
+coil, the vco level (core, gate bias, three-slice varactor, header), the divider with its
 restart (126 devices), the /2 with lane 0's four buffers on lane loads, the calibration front end's
 input buffer (off), the MASH and the divider control in Icarus through d_cosim; the other twelve lane
 buffers stand as the input load the bench measures on one of them, and power adds their measured
-power and the front end's off current. 355 PSP devices (plan ~250; the divider's 126 are mmd-device-budget on pending).
+power and the front end's off current. 355 PSP devices with the tail-biased core (plan ~250; the
+divider's 126 are mmd-device-budget on pending); the class-D core's count and times come with its
+first CI run.
 
 Bench times in CI (commit 324b9bc, the eight cores shared by signoff's own runs and nothing else;
 wall seconds a run):
@@ -209,7 +205,7 @@ deck costs about three seconds a nanosecond"); the d_cosim outputs pass through 
 | `benches/` | `vioquad.py` (benches `tuning`, `stress`, `model`, `loop`), `tuning.py`, `startup.py`, `pump.py` (`pump` and `pfd`), `mmd.py`, `header.py`, `f2sweep.py`, `calfe.py`, `model_run.py`, `model_bench.py`, `logic.py`, `spice.py`, fixtures; `benches/checks/` design checks of single blocks (not sign-off benches) |
 | `model/` | the sampled z-domain loop model (`loop.py`), the MASH bit-true (`mash.py`), the time-domain run through the pump's curve (`timedomain.py`), noise by source (`noise.py`), the logic bench's plant (`plant.py`, `tables/`) |
 | `measure/` | edge times, frequency, phase error, lock judgement, spectra and jitter; every reader takes the stop time; tested in `tests/` |
-| `tests/` | pytest: measurement, model, RTL, logic (cocotb) and the lock target; `tests/faults/` the planted faults (patches) |
+| `tests/` | pytest: measurement, model, RTL, logic (cocotb), the logic's reset, the coil's AC figures against its file's statement and the lock target; `tests/faults/` the planted faults (patches) |
 | `signoff/` | `vioquad.toml` (cells, benches, own rows, faults), the locked `vioquad.limits.toml` and `vco_core.limits.toml`, `pending` |
-| `docs/` | `review.md` (design-review findings and what shows each), `notes/` (design failures, cause and fix) |
+| `docs/` | `review.md` (design-review findings and what shows each), `notes/` (design failures, cause and fix; the release 0.2 close-out's history) |
 | `plots/` | tuning curves, F2 sweep, phase noise by source, lock transients |
