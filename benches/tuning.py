@@ -58,7 +58,17 @@ T_START = 40e-9          # start-up from a small kick: f is within 0.3 MHz by 12
 T_VT = 20e-9             # vtune settling after each 0.1 V step.  The feed pole alone is 2.5 ns, but f still
                          # moves 0.2 MHz 19 ns after the 0.3 -> 0.4 V step (slices B, C's gate-bias doublets;
                          # CI run of f2a9ae0, tt, band 31): not cut
-T_BAND = 1.0e-9          # settle after a DM (band) change (also the model bench's, benches/model_run.py)
+T_BAND = 1.0e-9          # settle after a DM (band) change whose highest changed bit is 0 or 1
+# Settle after a band change by its highest changed bit (band_settle; also the model bench's Kvco points).  On
+# the class-D core f reaches its settled value slowly after the high bits switch (by hand, tt, vtune 0.4 V,
+# build/lead/bset, 2026-12-22; error of f in 1.2 ns windows k ns after the change): 15 -> 16 (bit 4 on, bits
+# 0-3 off) -39.5 / -18.2 / -5.4 / -2.5 / -1.7 MHz at 0 / 2 / 5 / 8 / 10 ns; 7 -> 8 -10.5 / -4.2 / -1.1 / -0.7
+# at 0 / 2 / 5 / 10 ns; 3 -> 4 -5.7 / -0.6 / -0.2 at 0 / 2 / 5 ns; 1 -> 2 within 0.2 MHz from 0 ns.  The fast
+# part (~2.6 ns) is the bit-4 nodes' discharge through their 1 um pull-downs, the tail (~1 MHz, tau ~30 ns)
+# the off bits' nodes rising to vddo through 50 kohm.  With T_BAND alone (1 ns) the tuning bench read band 16
+# 17-26 MHz low and band 8 6 MHz low, and Kvco over the window -34 to 439 MHz/V at tt (build/signoff/
+# vioquad.sim.tuning, tt, 2026-12-22).  Residual errors with these settles: <= 2 / 1 / 0.6 MHz.
+T_BAND_HIGH = {4: 10e-9, 3: 5e-9, 2: 2e-9}
 T_MEAS = 1.2e-9          # frequency window at CM 16 (~5 cycles): the Kvco points (also the model bench's)
 # Band changes keep the binary order and the 1 ns settle of the CI run of f2a9ae0, so the Kvco points and
 # the range are measured as they were: a Gray order (one DM bit a change) moved them by 0.8 MHz rms and up
@@ -88,9 +98,16 @@ PRINTED = ("fmin_ghz", "fmax_ghz", "overlap_min", "cm_pull_frac", "vstress_v", "
            "kvco_min_mhz_v", "kvco_max_mhz_v", "kvco_spread", "window_lo_v", "window_hi_v", "fcm_shift_lsb")
 
 
+def band_settle(prev_dm, dm):
+    """Settle time after a band change from PREV_DM to DM: by the highest DM bit that changed (T_BAND_HIGH)."""
+    changed = (prev_dm ^ dm) & 31
+    return T_BAND_HIGH.get(changed.bit_length() - 1, T_BAND) if changed else T_BAND
+
+
 def schedule():
     """Operating points in time order: (vtune, dm, cm, settle) with kinds for the readers."""
     pts = []
+    prev_dm = 31
     for vt in VTS:
         for dm in range(32):
             if vt == 0.6:
@@ -101,9 +118,10 @@ def schedule():
                 codes = [16]
             for i, cm in enumerate(codes):
                 meas = T_MEAS if cm == 16 else (T_MEAS_CM if vt == 0.6 else T_MEAS_STRESS)
-                settle = T_BAND if i == 0 else (T_CM if vt == 0.6 else T_CM_STRESS)
+                settle = band_settle(prev_dm, dm) if i == 0 else (T_CM if vt == 0.6 else T_CM_STRESS)
                 pts.append(dict(vt=vt, dm=dm, cm=cm, settle=settle, meas=meas,
                                 min_cross=3))
+            prev_dm = dm
     t = T_START
     prev_vt = 0.3
     for p in pts:

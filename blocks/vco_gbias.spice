@@ -1,57 +1,62 @@
-* vco_gbias: the oscillator pair's gate bias vg and tail bias vt from the ib_hdr line (not from vddo: R-2),
-* held quiet from 1 kHz up: vg from a PMOS follower whose gate and bias are RC-filtered, vt through an RC.
-* The running core sends a DC current out of its gates into vg (90-170 nA) and its tail's gate into vt
-* (15-35 nA), so vg needs a driver and cannot sit behind a large R (note "The pair's gate and tail bias
-* through RC filters with a bypass"); vt's current is small enough for 200 kohm.  rdy low (power-up, the
-* header's window) closes a transmission gate across each filter resistor.
-.subckt vco_gbias ib vdd rdy vg vt vss
-* ib_hdr mirrored x2 (w 8u l 1u: 40 uA at tt) and folded through a PMOS diode
+* vco_gbias: the class-D pair's gate bias vg from a diode of the pair's type at a fixed current (not from
+* vddo: R-2, P3-4), so the start-up drive tracks silicon and temperature: the diode's voltage filtered
+* (40 Mohm, ~60 pF) into a unity-gain NMOS-input OTA that drives vg (design review P4-1, P4-2).
+* A passive filter cannot carry the running pair's gate current: 13-74 nA (3 nA once) flow out of the
+* two gates into vg at the corners and at -40 / 125 C (benches/gbias.py; note "vco gbias: the class-D
+* pair's gate bias and its gate current"), so I*R <= 5 mV needs R <= ~70 kohm, whose own noise at
+* 100 kHz would need ~0.5 nF.  The OTA carries that current at ~40 ohm: vg moves < 0.01 mV.
+* Noise on vg (.noise, rdy high): 2.33 / 2.84 / 2.02 nV/rtHz at 100 kHz and 1.29 / 1.67 / 1.03 at 1 MHz
+* (tt / ss_hot / ff_cold) at 2 mA of tail, 2.8-3.2 mW: over the review's 2 / 1 nV (open: see the note).
+* vg against the diodes: +1.6 / +0.1 / +3.7 mV, +27.5 mV at ff, 125 C (leakage into vf, the OTA's
+* systematic offset).  rdy low (power-up, the header's window) closes a switch across each filter resistor.
+* Ports: vco_gbias ib vdd rdy vg vss.
+.subckt vco_gbias ib vdd rdy vg vss
+*
+* --- reference: ib_hdr (20 uA, 4/1 diode line) mirrored x2 and folded through a PMOS diode, then x4 into
+* four 4/0.13 um diodes (160 uA): the pair's device at the density of design C's replica (40 uA a 4 um
+* finger), 0.54 V tt.  Four, so that 160 uA charges the filter's ~60 pF by 1.5 us after vdd is up.
 XN0 pd0 ib vss vss sg13_lv_nmos w=8u l=1u
 XP0 pd0 pd0 vdd vdd sg13_lv_pmos w=16u l=1u
-* vt: a diode of the tail's geometry at 40 uA, 1/265 of the core's tail (300u at L 0.25 um, ~10.6 mA at tt)
-XP1 vts pd0 vdd vdd sg13_lv_pmos w=16u l=1u
-XD1 vts vts vss vss sg13_lv_nmos w=1.13u l=0.25u
-* the diode's 94 nV/rtHz at 100 kHz (its 0.28 um2 flicker) through 200 kohm rhigh (147 sq of 0.5 um) into
-* ~52 pF, pole ~16 kHz: 14 nV/rtHz at 100 kHz, 3.5 at 1 MHz (tt); the tail's 35 nA leaves <= 7 mV of
-* offset, reached with 10 us, i.e. <= 70 kHz/us of drift after start-up
-XRT vts vt vss rhigh w=0.5u l=73.5u
-* thick-oxide NMOS as the capacitor (3.1 fF/um2 at 0.6 V, no gate leakage; thin oxide leaks nA here)
-XCT vss vt vss vss sg13_hv_nmos w=100u l=40u m=4
-XCT2 vt vss cap_cmim w=36u l=36u
-* replica of one half of the core's DC point, x1/265: pair device 320u/132 at L 0.13 um on a tail device
-* 300u/265 at 0.25 um with its gate at vt, fed 4 x 34 uA, so vgs = Vgs(pair) + v(sr) tracks silicon and
-* temperature (the replica tail just below saturation puts sr where the core's common source sits)
-XP2 vgs pd0 vdd vdd sg13_lv_pmos w=13.6u l=1u m=5
-XR2 sr vt vss vss sg13_lv_nmos w=1.13u l=0.25u m=4
-XR1 vgs vgs sr vss sg13_lv_nmos w=2.42u l=0.13u m=4
-* level shift down by one PMOS Vsg: XMR (bulk on its source) at 34 uA, the fifth 34 uA of XP2, into a sink
-* of low current density (27.2/1 at 34 uA) that stays saturated at vin ~0.2 V
-XMR vgs vin vin vgs sg13_lv_pmos w=50u l=0.5u
-XP4 vnd pd0 vdd vdd sg13_lv_pmos w=13.6u l=1u
-XND vnd vnd vss vss sg13_lv_nmos w=27.2u l=1u
-XNR vin vnd vss vss sg13_lv_nmos w=27.2u l=1u
-* vin carries the replica's own flicker (561 nV/rtHz at 100 kHz on the replica alone): 8 Mohm rhigh (5880 sq)
-* and 20 pF MIM (115 x 115 um), pole ~1 kHz; vinf draws only the follower's gate leakage (~0.3-0.5 nA at
-* 100 um2: vg within 3.3 mV of vgs; at 400 um2 it sat 2-16 mV above)
-XRG vin vinf vss rhigh w=0.5u l=2940u
-XCGF vinf vss cap_cmim w=115u l=115u
-* the follower's current source takes pd0 through the same filter, to vdd: the ib line's and the mirrors'
-* noise would reach vg as i_n / gm of the follower
-XRP pd0 pdf vss rhigh w=0.5u l=2940u
-XCPF pdf vdd cap_cmim w=115u l=115u
-XP3 vg pdf vdd vdd sg13_lv_pmos w=13.6u l=1u m=4
-* the follower: XMR x4 at 4 x 34 uA (same density, bulk on its source), so vg = vinf + Vsg = vgs; 100 um2
-* (its flicker against its gate leakage), ~250 ohm out; it takes the gates' 90-170 nA in its 136 uA.
-* 11.7 / 5.2 nV/rtHz on vg at 100 kHz / 1 MHz (tt)
-XMF vg vinf vss vg sg13_lv_pmos w=50u l=0.5u m=4
-* 2 pF MIM (36 x 36 um): vg quiet at f0 and 2 f0; the pair's gates see vg through 5 kohm
-XCG vg vss cap_cmim w=36u l=36u
-* bypass until rdy: small switches (1u/2u at 0.13 um); with them closed vt slews its 52 pF on 40 uA (<1 us)
+XP1 vd pd0 vdd vdd sg13_lv_pmos w=16u l=1u m=4
+XD1 vd vd vss vss sg13_lv_nmos w=4u l=0.13u m=4
+* filter: 40 Mohm rhigh (24 000 squares of 0.5 um) into ~50 pF of thick-oxide NMOS (16 000 um2, no gate
+* leakage) and XM1's ~10 pF gate: pole ~70 Hz; the resistor's own noise on vf 0.75-0.8 nV/rtHz at 100 kHz
+* (10 Mohm with 9 pF gave 7.5), the diodes' flicker gone.  2 um channels: the first cut's 40 um channels
+* left their own resistance's noise, a flat ~3 nV/rtHz at 1 MHz, on vg.  XM1's gate (~0.1 nA at tt) and
+* other leakage (at 125 C) flow through 40 Mohm: vf sits -3.4 / -1.4 / -4.8 mV from vd (tt / ss_hot /
+* ff_cold), +6.7 mV at ff, 125 C, and after rdy vg walks those mV from vd's value with RC ~2.4 ms.
+XRF vd vf vss rhigh w=0.5u l=12000u
+XCF vss vf vss vss sg13_hv_nmos w=20u l=2u m=400
+*
+* --- bypass while rdy is low.  Across XRF a PMOS 10/0.13 um with its n-well on vd: no body effect, so it
+* conducts at vd ~0.6 V where a 1/2 um transmission gate at ss, -40 C, 1.14 V took ~3 us to charge vf
+* (vg 20 mV short at rdy, build/gbias/v2_ss_m40), and its drain junction on vf sits at ~0 V, so it leaks
+* nothing into the 40 Mohm at 125 C (the n-well's leakage goes to vd, a diode).
+XBP vd rdy vf vd sg13_lv_pmos w=10u l=0.13u
+* across XRT an NMOS switch (ib sits at 0.38-0.47 V, well under vdd - Vt)
 XIRB rdyb rdy vdd vss sg13g2_inv_1
-XBTN vts rdyb vt vss sg13_lv_nmos w=1u l=0.13u
-XBTP vts rdy vt vdd sg13_lv_pmos w=2u l=0.13u
-XBGN vin rdyb vinf vss sg13_lv_nmos w=1u l=0.13u
-XBGP vin rdy vinf vdd sg13_lv_pmos w=2u l=0.13u
-XBPN pd0 rdyb pdf vss sg13_lv_nmos w=1u l=0.13u
-XBPP pd0 rdy pdf vdd sg13_lv_pmos w=2u l=0.13u
+XBTN ib rdyb tg vss sg13_lv_nmos w=1u l=0.13u
+*
+* --- OTA tail: 2 mA (100 x the 20 uA line); its gate through 10 Mohm and ~25 pF of thick-oxide NMOS (pole
+* ~600 Hz): unfiltered, the ib line's noise reached vg at 5.6 nV/rtHz (100 kHz); 4 Mohm with 6 pF left 3.9.
+XRT ib tg vss rhigh w=0.5u l=3000u
+XCT vss tg vss vss sg13_hv_nmos w=20u l=2u m=200
+XT tail tg vss vss sg13_lv_nmos w=10u l=1u m=40
+*
+* --- OTA: NMOS pair in weak inversion (2400/0.5 um, 1 mA a side), its tail node at 0.25-0.30 V:
+* a PMOS pair could not sit at 0.42-0.61 V on 1.14 V, nor a PMOS follower, and an NMOS follower would need
+* its gate at ~2 Vgs.  Thermal and flicker of the four devices set the noise: tail 1.5 / 2 / 3 mA gave
+* 3.05 / 2.67 / 2.44 nV at 100 kHz and 1.45 / 1.25 / 1.08 at 1 MHz (tt, PMOS 280/2 um); L 1 um in the pair
+* lowered 100 kHz and raised 1 MHz.
+XM1 n1 vf tail vss sg13_lv_nmos w=2400u l=0.5u ng=240
+XM2 vg vg tail vss sg13_lv_nmos w=2400u l=0.5u ng=240
+* PMOS mirror 1120/2 um: Vsg 0.58 V at 1 mA at ss, 125 C, XM1 at Vds 0.27 V (280/2 um left XM1 at Vds
+* 36 mV there and vg 45 mV under the diode); 4x the gate area of 280/2 for its flicker
+* (ss_hot 3.41 -> 2.84 nV at 100 kHz against 560/1 um).
+XP3 n1 n1 vdd vdd sg13_lv_pmos w=1120u l=2u ng=112
+XP4 vg n1 vdd vdd sg13_lv_pmos w=1120u l=2u ng=112
+* output: 30 pF MIM (141 x 141 um): the OTA's dominant pole, ~100 MHz with gm ~20 mS, under the mirror's
+* pole (~20 pF of PMOS gate on n1); |Zout| 39 ohm at 10 MHz, peaking at 53 ohm (tt).  It also takes the
+* gates' 2 f0 common-mode current through their 5.2 kohm.
+XCO vg vss cap_cmim w=141u l=141u
 .ends vco_gbias
