@@ -1,7 +1,8 @@
 """Vioquad F2 sweep: the oscillator core over its 32 CM codes with f0 held, as the closed loop holds it.
 
-cm_sweep(wd, header, netlist, dm_code=16, codes=range(32), vddo_noise=None) -> dict(codes, vtune, f0_hz,
-a_h2_mv, gate_cm_mv, pn1m_dbc, pn100k_dbc, corner_hz, k_hz_v, l_dbc, power_mw, fom_db, best_code, ...)
+cm_sweep(wd, header, netlist, dm_code=16, codes=range(32), vddo_noise=None, repeat=16) -> dict(codes, vtune,
+f0_hz, a_h2_mv, gate_cm_mv, pn1m_dbc, pn100k_dbc, corner_hz, k_hz_v, l_dbc, power_mw, fom_db, best_code, ...,
+repeat_code, repeat_l1m_db, repeat_l100k_db)
 
 Deck: the coil and the `vco` level (core, varactor, header, gate bias) with the tuning bench's loads
 (benches/tuning.py oscillator(): 60 fF a drain, ib_hdr from an ideal 20 uA line), vdd at the corner.
@@ -12,8 +13,9 @@ Method
    vtune 0.65 V after 15 ns (5 tau of the varactor feed) gives Kvco at the band.
 2. vtune(code) = 0.6 - (f(code) - f(16)) / Kvco: the closed loop's re-tuning, so that f0 stays at the
    CM 16 frequency.  The residual f0 error per code is printed (f0_hz is the measured f0 of pass 2).
-3. Pass 2: every code again at its vtune (3 ns to settle, then 10 kicks; the 2 ns read window of the
-   reference run lies under the first kicks), run twice, one after the other: once with 10 small
+3. Pass 2: every code again at its vtune (3 ns to settle, T_KV after a vtune step > VT_BIG: the first
+   code and the repeat; then 10 kicks; the 2 ns read window of the reference run lies under the first
+   kicks), run twice, one after the other: once with 10 small
    differential charge kicks per code (+80 fC into la, -80 fC out of lb, 10 ps
    wide: ~3 % of the drain's charge swing q_max, so the response is linear; differential, so that no
    charge reaches ct and the header), spaced 4.1 periods (~1 ns) so that they fall at 10 phases 1/10
@@ -47,8 +49,8 @@ Method
      weighted by h_d^2 (the switching pair's mixing of the tail noise near 2 f0).
    L_white(1 MHz) = 10 log10( sum over sources of mean_phi[h^2 S] / (2 (2 pi 1 MHz)^2) )  (Hajimiri & Lee).
 6. Flicker (architecture, "Noise, spur and power budgets"): each slow source k is stepped by FL_DV in a run
-   of its own (pass 3: every code at its vtune, 3 ns to settle, f read over 2 ns by a line through the
-   crossings) against one shared unstepped run of the same schedule, so that the numerical error
+   of its own (pass 3: every code at its vtune, 3 ns to settle as in pass 2, f read over 2 ns by a line
+   through the crossings) against one shared unstepped run of the same schedule, so that the numerical error
    cancels: K_k = df0/dv_k per code, f0 held.  Sources: one pair device's gate (a source in series with
    it; the other device counts the same by symmetry), vg (both gates), vt (the tail's gate) and vddo (a
    source between the header's output and the tap).  Their spectra over 1 kHz-100 MHz: a device's
@@ -64,9 +66,17 @@ Method
    + 10 log10(P/1 mW) at 1 MHz and at 100 kHz.
 7. F_CM against vtune: the peak of |Z_cm| (equal AC currents into la and lb) at CM codes 0, 16, 31 and
    vtune 0.3/0.6/0.9 V, at the DC point with the pair in place.
+8. The repeat (design review R4-5): code REPEAT_CODE (16) is read a second time at the end of every
+   pass's schedule (pass 1: after code 31, before the Kvco point; passes 2 and 3: after code 31), a
+   separate read by the same method: its own vtune from pass 1, its own kicks, bias, tank admittance and
+   K per source.  repeat_l1m_db and repeat_l100k_db are the |differences| of L(1 MHz) and L(100 kHz)
+   between the code's two reads (repeat_figures); the review wants <= 0.15 dB.  The per-code lists,
+   the best codes and the table are of the first reads; `repeat` holds both reads' figures.
 best_code and best_code_100k are the codes of the lowest L(1 MHz) and L(100 kHz) with flicker; peak_code
 that of the largest A_H2, and peak_to_best_codes their distance; cal_gain_db the worst code's L(1 MHz)
-less the best's.  A run that fails, a dead code or a record short of its stop time raises.
+less the best's.  kept_figures(r, kept) gives the calibration's kept code against the sweep (the model
+bench's figures): its distance from the best codes in codes and in dB, and the gain over the worst code.
+A run that fails, a dead code or a record short of its stop time raises.
 """
 import json
 import math
@@ -89,6 +99,12 @@ F_STEP = 5e-12          # max time step: 50 a cycle at 4 GHz
 T_START = 30e-9         # start-up and header settling at CM 16, vtune 0.6
 T1_SETTLE, T1_READ = 2e-9, 2e-9          # pass 1 per code
 T_KV = 15e-9            # varactor feed settling for the Kvco point
+VT_BIG = 0.02           # V: a read whose vtune steps by more than this from the read before it (the first
+#                         code, ~0.1 V from the start-up's 0.6 V, and the repeat, ~0.1 V from code 31's)
+#                         settles T_KV, not T2_SETTLE / T3_SETTLE: 3 ns is one tau of the varactor feed,
+#                         and at tt the repeat of code 16 after code 31 read f0 9.4 MHz off (code 0: 7.6 MHz)
+#                         and L(1 MHz) 0.64 dB above its first read (build/f2print/tt, 2026-12-22); the
+#                         other codes step by ~7 mV and follow the feed's lag as a ramp
 T2_SETTLE, T2_READ = 3e-9, 2e-9          # pass 2 per code: settling, then the read window (in the
 #                         reference run, which has no kicks, so the kicks start with it). 3 ns, not 5: in
 #                         the reference run of the CI run of f2a9ae0 at tt (model/tt/f2, 2026-12-21) A_H2
@@ -110,6 +126,7 @@ KICK_GAP = 4.1          # periods between kicks (~1 ns; 4.1 keeps the 10 phases 
 #                         the 32 codes' mean L(1 MHz) moved +0.065, +0.14, -0.013 dB, and their scatter
 #                         about a cubic over the codes fell from 0.19-0.29 dB rms to 0.03-0.13 dB
 DF_PN = 1e6
+REPEAT_CODE = 16        # read a second time at the end of every pass's schedule (design review R4-5)
 
 
 def leaves():
@@ -288,7 +305,7 @@ rl out 0 1meg"""
 
 def noise_table(header, wd, params, name="pair"):
     """Drain current noise PSD (A^2/Hz at 4 GHz) and drain current of one device over (vgs, vds)."""
-    vgs = np.round(np.arange(-0.2, 1.21, 0.1), 3)
+    vgs = np.round(np.arange(-0.2, 1.61, 0.1), 3)     # a class-D gate peaks at 1.2-1.45 V
     vds = np.round(np.arange(0.0, 1.81, 0.1), 3)
     vds[0] = 0.01
     deck = f"""* pair device drain noise over bias
@@ -350,14 +367,14 @@ def tank_admittance(header, wd, netlist_text, codes, vts, f0s, dm):
     dmsrc = "\n".join(f"vudm{i} udm{i} 0 {(dm >> i) & 1}" for i in range(5))
     cmsrc = "\n".join(f"vucm{i} ucm{i} 0 0" for i in range(5))
     loop = []
-    for c, v, f in zip(codes, vts, f0s):
+    for k, (c, v, f) in enumerate(zip(codes, vts, f0s)):        # k: the read's place (a code may come twice)
         alts = "\n".join(f"alter vucm{i} dc = {(c >> i) & 1}" for i in range(5))
         loop.append(f"""{alts}
 alter vtune dc = {v:.5f}
 ac lin 1 {f:.6e} {f:.6e}
 let y = 1/(v(la)-v(lb))
 let g = real(y)
-echo TANK {c} $&g
+echo TANK {k} $&g
 setplot const""")
     deck = f"""* tank admittance between la and lb, pair removed
 .include {header}
@@ -381,9 +398,9 @@ iac lb la dc 0 ac 1
         if line.startswith("TANK"):
             _, c, v = line.split()
             g[int(c)] = float(v)
-    if len(g) != len(codes):
+    if sorted(g) != list(range(len(codes))):
         raise spice.SimError("tank admittance incomplete")
-    return [g[c] for c in codes]
+    return [g[k] for k in range(len(codes))]
 
 
 def f_cm(header, wd, dm, codes=(0, 16, 31), vts=(0.3, 0.6, 0.9)):
@@ -442,7 +459,11 @@ iacb 0 lb dc 0 ac 1
 FL_DV = 10e-3            # V: at tt (codes 0, 8, 16, 24, 31, by hand) 5 and 10 mV give K within 1-3 %, with f
 #                          from a line through the crossings; 20 mV reads the gates' K 3-5 % low and vt's 4-9 %
 #                          high (the second-order term), and end-point frequencies scatter K by 10-40 % at 10 mV
-T3_SETTLE, T3_READ = 3e-9, 2e-9          # pass 3 per code: the pass-2 reference's settling and read window
+T3_SETTLE, T3_READ = 3e-9, 2e-9          # pass 3 per code: the pass-2 reference's settling and read window.
+#                          The read sets K's numerical scatter: at tt (class-D core, build/f2print/tt_v1, tt_v3,
+#                          2026-12-22; from second differences over the codes) 6-7 MHz/V a read at 2 ns and
+#                          3-4 MHz/V at 4 ns, i.e. L(100 kHz) 0.29 and 0.14 dB a read where vg's noise leads
+#                          (K_vg ~ -65 MHz/V); 4 ns adds 66 ns to each of pass 3's four runs
 F_L = np.geomspace(1e3, 1e8, 101)        # offsets of L(f), 20 a decade
 F_WHITE = 1e9            # a device's input-referred noise here is its white floor (its flicker corner is
 #                          at 4-30 MHz: the flicker part is the excess over this floor)
@@ -492,15 +513,16 @@ def fl_params(src=None):
 
 def flicker_steps(wd, header, ntext, pair, codes, vtunes, dm):
     """K (Hz/V) of each slow source at each code, f0 held: one stepped run a source against one
-    unstepped run, each code at its vtune for T3_SETTLE, then f read over T3_READ."""
+    unstepped run, each code at its vtune for T3_SETTLE (settle()), then f read over T3_READ."""
     wd = pathlib.Path(wd)
     (wd / "cells_flicker.spice").write_text(flicker_netlist(ntext, pair))
     (wd / "vco_flicker.spice").write_text(flicker_level(pathlib.Path(LEVEL).read_text()))
     sched, reads, t = [], [], T_START
-    for c, v in zip(codes, vtunes):
+    for c, v, v0 in zip(codes, vtunes, [0.6] + list(vtunes[:-1])):
         sched.append((t, c, v))
-        reads.append((t + T3_SETTLE, t + T3_SETTLE + T3_READ))
-        t += T3_SETTLE + T3_READ
+        ts3 = settle(v, v0, T3_SETTLE)
+        reads.append((t + ts3, t + ts3 + T3_READ))
+        t += ts3 + T3_READ
     tstop = t + 0.1e-9
     f = {}
     for src in [None] + flicker_sources(pair):
@@ -541,39 +563,45 @@ def input_noise(header, wd, params, biases, name):
 
 
 def bias_noise(header, wd):
-    """Noise voltage (V^2/Hz) on vg and vt from vco_gbias alone, fed from the benches' ideal 20 uA line
-    through its diode as in the decks (the line's own noise is not counted), rdy high (its filters on, as in
-    lock), and their cross-spectrum's real part from the noise of their sum: (f, {vg: S, vt: S, x: (S_sum - S_vg - S_vt) / 2}).  They are
-    correlated: vg = Vgs(replica pair) + v(sr), and vt sets the replica tail under sr."""
-    deck = f"""* gate and tail bias noise: vco_gbias alone
+    """Noise voltage (V^2/Hz) on vg from vco_gbias alone, fed from the benches' ideal 20 uA line through its
+    diode as in the decks (the line's own noise is not counted), rdy high (its filters on, as in lock):
+    (f, {vg: S}).  A gate bias with a tail port vt (a tail-biased core) adds vt's spectrum and the real part
+    of their cross-spectrum from the noise of their sum, {vt: S, x: (S_sum - S_vg - S_vt) / 2}: vg and vt
+    were correlated through the replica."""
+    cells = (pathlib.Path(wd) / "cells_plain.spice").read_text()
+    m = re.search(r"^\.subckt\s+vco_gbias\s+([^\n]*)", cells, re.M | re.I)
+    if not m:
+        raise spice.SimError("vco_gbias not found in the cells' netlist")
+    ports = m.group(1).split()
+    tail = "vt" in ports
+    conn = {"ib": "ib", "vdd": "vdd", "rdy": "vdd", "vg": "vg", "vt": "vt", "vss": "0"}
+    if set(ports) - set(conn):
+        raise spice.SimError(f"vco_gbias: unexpected ports {sorted(set(ports) - set(conn))}")
+    names = ("vg", "vt", "vsum") if tail else ("vg",)
+    runs = "\n".join(f"noise v({n}) vdd dec 20 1k 100meg\nsetplot noise{2 * k + 1}\n"
+                     f"wrdata {wd}/fl_bias_{n}.txt onoise_spectrum" for k, n in enumerate(names))
+    deck = f"""* gate bias noise: vco_gbias alone
 .include {header}
 .include {wd}/cells_plain.spice
 vdd vdd 0 {{vdd}} ac 1
 iref vdd ib 20u
 xdib ib ib 0 0 sg13_lv_nmos w=4u l=1u
-xgb ib vdd vdd vg vt 0 vco_gbias
-bsum vsum 0 v = v(vg) + v(vt)
+xgb {' '.join(conn[p] for p in ports)} vco_gbias
+{"bsum vsum 0 v = v(vg) + v(vt)" if tail else ""}
 .control
-noise v(vg) vdd dec 20 1k 100meg
-setplot noise1
-wrdata {wd}/fl_bias_vg.txt onoise_spectrum
-noise v(vt) vdd dec 20 1k 100meg
-setplot noise3
-wrdata {wd}/fl_bias_vt.txt onoise_spectrum
-noise v(vsum) vdd dec 20 1k 100meg
-setplot noise5
-wrdata {wd}/fl_bias_vsum.txt onoise_spectrum
+{runs}
 .endc
 .end
 """
     spice.run(deck, wd, "f2_fl_bias")
     out = {}
-    for n in ("vg", "vt", "vsum"):
+    for n in names:
         d = np.loadtxt(pathlib.Path(wd) / f"fl_bias_{n}.txt")
         if d.ndim != 2 or d[-1, 0] < 1e8 * (1 - 1e-6):
             raise spice.SimError(f"noise on {n} does not reach 100 MHz")
         out[n] = d[:, 1] ** 2
-    out["x"] = (out.pop("vsum") - out["vg"] - out["vt"]) / 2
+    if tail:
+        out["x"] = (out.pop("vsum") - out["vg"] - out["vt"]) / 2
     return d[:, 0], out
 
 
@@ -626,8 +654,10 @@ def flicker_profiles(k_fl, pn_white, fd, s_pair, s_tail, fb, s_bias, vddo_noise)
 
     def excess(s):                       # a device's flicker: its input-referred noise over its white floor
         return loglog(F_L, fd, np.maximum(s - s[k_w], 1e-60))
-    s_vg, s_vt = loglog(F_L, fb, s_bias["vg"]), loglog(F_L, fb, s_bias["vt"])
-    s_x = np.interp(np.log(F_L), np.log(fb), s_bias["x"])          # may be negative: linear in log f
+    s_vg = loglog(F_L, fb, s_bias["vg"])
+    if s_tail is not None:
+        s_vt = loglog(F_L, fb, s_bias["vt"])
+        s_x = np.interp(np.log(F_L), np.log(fb), s_bias["x"])      # may be negative: linear in log f
     s_dd = loglog(F_L, *vddo_noise) if vddo_noise is not None else None
     out = {k: [] for k in ("l_dbc", "l100k", "l1m", "l100k_core", "corner_hz", "corner_where", "by_source")}
     at = lambda l, x: float(np.interp(x, np.log10(F_L), l))          # noqa: E731
@@ -694,19 +724,58 @@ def fourier_fit(phi, h, nh=3):
     return f
 
 
+# ---------------------------------------------------------------------------------------- figures
+def repeat_figures(l1m, l100k, i_first, i_second):
+    """One code read twice: |L(1 MHz)| and |L(100 kHz)| differences (dB) between its reads at places
+    I_FIRST and I_SECOND of the per-read lists L1M, L100K (dBc/Hz). A read that is not a number raises."""
+    out = dict(l1m_db=abs(float(l1m[i_second]) - float(l1m[i_first])),
+               l100k_db=abs(float(l100k[i_second]) - float(l100k[i_first])))
+    if not all(math.isfinite(v) for v in out.values()):
+        raise spice.SimError(f"repeat read: L is not a number ({out})")
+    return out
+
+
+def kept_figures(r, kept):
+    """The calibration's kept code against the sweep R (cm_sweep's dict): its distance from the codes of
+    the lowest L(1 MHz) and L(100 kHz), in codes (kept_to_best_codes, kept_to_best_100k_codes) and in dB
+    (cal_loss_db, cal_loss_100k_db: the kept code's L less the lowest), and what the calibration gains over
+    the worst code (cal_gain_db, cal_gain_100k_db: the worst code's L less the kept code's)."""
+    codes = list(r["codes"])
+    if kept not in codes:
+        raise spice.SimError(f"the kept code {kept} is not among the codes swept")
+    k = codes.index(kept)
+    l1, l100 = np.asarray(r["pn1m_dbc"], dtype=float), np.asarray(r["pn100k_dbc"], dtype=float)
+    out = dict(kept_to_best_codes=abs(kept - int(r["best_code"])),
+               kept_to_best_100k_codes=abs(kept - int(r["best_code_100k"])),
+               cal_loss_db=float(l1[k] - l1.min()), cal_loss_100k_db=float(l100[k] - l100.min()),
+               cal_gain_db=float(l1.max() - l1[k]), cal_gain_100k_db=float(l100.max() - l100[k]))
+    if not (np.all(np.isfinite(l1)) and np.all(np.isfinite(l100))):
+        raise spice.SimError("kept code: the sweep's L is not a number at every code")
+    return out
+
+
 # ---------------------------------------------------------------------------------------- sweep
+def settle(v, v_before, t_settle):
+    """Settling time of a read at vtune V after one at V_BEFORE: T_SETTLE, or T_KV after a step > VT_BIG."""
+    return T_KV if abs(v - v_before) > VT_BIG else t_settle
+
+
 def stamp(what, t0):
     """Wall-clock seconds of a stage, to stderr (not a figure)."""
     print(f"# f2 {what}: {time.time() - t0:.0f} s", file=sys.stderr, flush=True)
     return time.time()
 
 
-def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32), vddo_noise=None):
+def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32), vddo_noise=None, repeat=REPEAT_CODE):
     """VDDO_NOISE: (f, S) the header's noise on ct (V^2/Hz) over 1 kHz-100 MHz; None leaves vddo's term
-    out of L(f) (its K is still read and printed)."""
+    out of L(f) (its K is still read and printed).  REPEAT: a code of CODES read a second time at the end
+    of every pass's schedule (None: no repeat, by hand only)."""
     wd = pathlib.Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     codes = list(codes)
+    if repeat is not None and repeat not in codes:
+        raise spice.SimError(f"the repeat code {repeat} is not among the codes swept")
+    sc = codes + ([repeat] if repeat is not None else [])    # the schedule's reads: the repeat last
     t_begin = time.time()
     ntext = pathlib.Path(netlist).read_text()
     (wd / "cells_plain.spice").write_text(ntext)
@@ -723,7 +792,7 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32), vddo_noise=None):
 
     # ---- pass 1: fixed vtune 0.6, every code; then Kvco at CM 16
     sched, reads, t = [], [], T_START
-    for c in codes:
+    for c in sc:
         sched.append((t, c, 0.6))
         reads.append((t + T1_SETTLE, t + T1_SETTLE + T1_READ))
         t += T1_SETTLE + T1_READ
@@ -736,7 +805,7 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32), vddo_noise=None):
     vd1 = c1["v(la)"] - c1["v(lb)"]
     tc1, sg1 = crossings(tA, vd1)
     f1 = np.array([freq(tc1, sg1, a, b) for a, b in reads])
-    f16 = f1[codes.index(16)] if 16 in codes else np.median(f1)
+    f16 = f1[codes.index(16)] if 16 in codes else np.median(f1[:len(codes)])
     kvco = (freq(tc1, sg1, *kv_read) - f16) / 0.05
     if not kvco > 1e6:
         raise spice.SimError(f"Kvco at the band {kvco/1e6:.1f} MHz/V: cannot hold f0")
@@ -745,9 +814,10 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32), vddo_noise=None):
     # ---- pass 2: codes at their vtune, settle, then kicks (the reference's read window under the first
     # kicks); kicked and reference runs one after the other (a bench has one core)
     sched, reads, kicks, t = [], [], [], T_START
-    for c, v, fc in zip(codes, vtunes, f1):
+    for c, v, v0 in zip(sc, vtunes, [0.6] + vtunes[:-1]):
         sched.append((t, c, v))
-        r = (t + T2_SETTLE, t + T2_SETTLE + T2_READ)
+        ts2 = settle(v, v0, T2_SETTLE)
+        r = (t + ts2, t + ts2 + T2_READ)
         reads.append(r)
         ks = [r[0] + k * KICK_GAP / f16 for k in range(N_KICK)]      # f0 is held at f16
         kicks.append(ks)
@@ -761,7 +831,7 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32), vddo_noise=None):
     tC, cC = run_tran(header, netlist, wd, "f2_pass2_cmkick", sched, tstop2, ["v(la)", "v(lb)"], dm_code, allk,
                       kick_mode="cm")
     ts = stamp(f"pass 2 CM kicks ({tstop2 * 1e9:.0f} ns)", ts)
-    k_fl, f_fl_ref = flicker_steps(wd, header, ntext, pair, codes, vtunes, dm_code)
+    k_fl, f_fl_ref = flicker_steps(wd, header, ntext, pair, sc, vtunes, dm_code)
     ts = time.time()
     t_sim = time.time() - t_begin
 
@@ -774,7 +844,7 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32), vddo_noise=None):
     f0s, a_h2, g_h2, pw, amp, hfun = [], [], [], [], [], []
     vsup = float(re.search(r"\.param vdd=([0-9.]+)", pathlib.Path(header).read_text()).group(1)) \
         if re.search(r"\.param vdd=", pathlib.Path(header).read_text()) else spice.corner()["vdd"]
-    for c, (a, b), ks in zip(codes, reads, kicks):
+    for c, (a, b), ks in zip(sc, reads, kicks):
         fc = freq(tcR, sgR, a, b)
         f0s.append(fc)
         tt, vv = window(tR, cm, a, b, fc)
@@ -789,11 +859,11 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32), vddo_noise=None):
     vgs_t, vds_t, tab, gmt = noise_table(header, wd, prm, "pair")
     if "XMT" in pair:
         tail_tab = noise_table(header, wd, prm_t, "tail")
-    g_tank = tank_admittance(header, wd, ntext, codes, vtunes, f0s, dm_code)
+    g_tank = tank_admittance(header, wd, ntext, sc, vtunes, f0s, dm_code)
     ts = stamp("noise tables and tank admittance", ts)
     pn, parts, bias_pair, bias_tail = [], [], [], []
     kT = K_B * (273.15 + spice_temp(header))
-    for c, (a, b), ks, fc, gt in zip(codes, reads, kicks, f0s, g_tank):
+    for c, (a, b), ks, fc, gt in zip(sc, reads, kicks, f0s, g_tank):
         ph_t, h = isf(tcK, tcR, ks, fc)
         rise = tcR[(sgR > 0) & (tcR < ks[0])][-1]
         phi = (2 * np.pi * fc * (ph_t - rise)) % (2 * np.pi)
@@ -848,6 +918,22 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32), vddo_noise=None):
     ts = stamp("flicker noise", ts)
     l_tab, l100k, l1m, corner, corner_in, by_src, l100k_core = (fl[k] for k in (
         "l_dbc", "l100k", "l1m", "corner_hz", "corner_where", "by_source", "l100k_core"))
+    # the repeat read (the schedule's last) against the code's own read, then the codes' reads alone
+    n_c = len(codes)
+    rep = None
+    if repeat is not None:
+        i1 = codes.index(repeat)
+        rep = dict(repeat_figures(l1m, l100k, i1, n_c), code=repeat, places=[i1, n_c])
+        for k, x in (("pn1m_dbc", l1m), ("pn100k_dbc", l100k), ("pn1m_white_dbc", pn_white), ("vtune", vtunes),
+                     ("f0_hz", f0s), ("a_h2_mv", a_h2), ("power_mw", pw), ("g_tank_s", g_tank)):
+            rep[k] = [float(x[i1]), float(x[n_c])]
+        rep["k_hz_v"] = {src: [float(v[i1]), float(v[n_c])] for src, v in k_fl.items()}
+        rep["parts"] = [parts[i1], parts[n_c]]
+    vtunes, f1, f0s, a_h2, g_h2, pw, amp, parts, hfun, f_fl_ref = (
+        x[:n_c] for x in (vtunes, f1, f0s, a_h2, g_h2, pw, amp, parts, hfun, f_fl_ref))
+    bias_pair, bias_tail, pn_white, l_tab, l100k, l1m, corner, corner_in, by_src, l100k_core = (
+        x[:n_c] for x in (bias_pair, bias_tail, pn_white, l_tab, l100k, l1m, corner, corner_in, by_src, l100k_core))
+    k_fl = {src: v[:n_c] for src, v in k_fl.items()}
     s_dd = vddo_noise
     pn = np.array(l1m)
     p100 = np.array(l100k)
@@ -871,7 +957,9 @@ def cm_sweep(wd, header, netlist, dm_code=16, codes=range(32), vddo_noise=None):
                 a_h2_peak_over_edge=float(a.max() / edge), cal_gain_db=float(pn.max() - pn.min()),
                 pn_best_dbc=float(pn.min()), pn_worst_dbc=float(pn.max()),
                 f0_error_hz=float(max(f0s) - min(f0s)), kvco_hz_v=kvco, f_pass1_hz=list(f1),
-                vd_amp_v=amp, parts=parts, isf=hfun, f_cm_hz=fcm, sim_s=t_sim, total_s=time.time() - t_begin)
+                vd_amp_v=amp, parts=parts, isf=hfun, f_cm_hz=fcm, repeat=rep,
+                repeat_code=None if rep is None else repeat, repeat_l1m_db=None if rep is None else rep["l1m_db"],
+                repeat_l100k_db=None if rep is None else rep["l100k_db"], sim_s=t_sim, total_s=time.time() - t_begin)
 
 
 def table(r):
@@ -894,6 +982,14 @@ def table(r):
                f"({r['peak_to_best_100k_codes']} codes apart); lowest L100k_core at code {r['best_code_100k_core']}"
                + ("" if r["vddo_counted"] else
                                                                  "; vddo's noise not counted (no header spectrum)"))
+    q = r.get("repeat")
+    if q:
+        out.append(f"code {q['code']} read again at the end of the schedule: L100k {q['pn100k_dbc'][1]:.2f} "
+                   f"(first {q['pn100k_dbc'][0]:.2f}), L1M {q['pn1m_dbc'][1]:.2f} ({q['pn1m_dbc'][0]:.2f}), "
+                   f"L1M_wh {q['pn1m_white_dbc'][1]:.2f} ({q['pn1m_white_dbc'][0]:.2f}), "
+                   f"A_H2 {q['a_h2_mv'][1]:.2f} ({q['a_h2_mv'][0]:.2f}) mV, vtune {q['vtune'][1]:.4f} "
+                   f"({q['vtune'][0]:.4f}), K " + " ".join(f"{src} {v[1] / 1e6:.1f} ({v[0] / 1e6:.1f})"
+                                                           for src, v in q["k_hz_v"].items()) + " MHz/V")
     return out
 
 
@@ -947,6 +1043,7 @@ def main(argv=None):
     ap.add_argument("--codes", default="0-31", help="e.g. 0-31 or 0,8,16")
     ap.add_argument("--plot", default=None, help="PNG of A_H2 and PN against the code")
     ap.add_argument("--no-header", action="store_true", help="leave vddo's noise out of L(f) (no header runs)")
+    ap.add_argument("--repeat", default=str(REPEAT_CODE), help="the code read twice, or 'none'")
     a = ap.parse_args(argv)
     if "-" in a.codes:
         lo, hi = map(int, a.codes.split("-"))
@@ -958,11 +1055,11 @@ def main(argv=None):
         h, nl = spice.header(wd), spice.netlist(wd, leaves())
         vn = None
         if not a.no_header:
-            import model_run
+            import header as hdr          # benches/header.py (the model bench's header part)
             w = pathlib.Path(wd) / "header"
             w.mkdir(exist_ok=True)
-            vn = tuple(np.asarray(x) for x in model_run.header_pn(w, h, nl)["spectrum"])
-        r = cm_sweep(wd, h, nl, a.dm, codes, vddo_noise=vn)
+            vn = tuple(np.asarray(x) for x in hdr.header_pn(w, h, nl)["spectrum"])
+        r = cm_sweep(wd, h, nl, a.dm, codes, vddo_noise=vn, repeat=None if a.repeat == "none" else int(a.repeat))
     except spice.SimError as e:
         (pathlib.Path(wd) / "f2_error.txt").write_text(str(e) + "\n")
         print(f"f2sweep: {e}", file=sys.stderr)
@@ -979,6 +1076,9 @@ def main(argv=None):
               "sim_s", "total_s"):
         print(f"f2_{k} = {r[k]:.6g}")
     print(f"f2_fom_best_db = {r['fom_db'][r['codes'].index(r['best_code'])]:.6g}")
+    if r["repeat"]:
+        for k in ("repeat_code", "repeat_l1m_db", "repeat_l100k_db"):
+            print(f"f2_{k} = {r[k]:.6g}")
     if a.plot:
         plot({spice.corner()["name"]: r}, a.plot)
     return 0

@@ -3,6 +3,8 @@ the enable transient and the header's power, at the corner (design review R-3, R
 
 header_figures(wd, header, netlist) -> dict(vn_ct_nv_1m, kvddo_mhz_per_v, kpush_vdd_mhz_per_v,
 pn_hdr_1m_dbc, t_ready_us, overshoot_mv, power_mw, osc_start_over_mv, osc_start_vdrain_v, detail)
+header_pn(wd, header, netlist) -> dict(pn_hdr_1m_dbc, ..., spectrum)   runs 1 (vddo only) and 2: the model
+bench's header part and the F2 sweep's vddo noise by hand
 
 1. Oscillator runs (coil + vco level as benches/tuning.py's oscillator(), band 16, CM 16, vtune 0.6 V,
    en tied to vdd): T_OSC from the operating point, a kick at 0.1 ns; frequency from the rising zero
@@ -190,25 +192,62 @@ def enable_run(wd, header, netlist, vdd, i0, v0, g):
                 vct_before_en=float(np.interp(T_EN - 10e-9, t, ct)), rdy_drops=int(np.sum(late < vdd / 2)))
 
 
-def header_figures(wd, header, netlist):
-    wd = pathlib.Path(wd)
-    c = spice.corner()
-    vdd = c["vdd"]
+def vddo_runs(wd, header, netlist):
+    """Run 1's two oscillator runs with vddo moved +-DV through the reference: (hi, lo, dvct, kvddo, g),
+    kvddo = df / d<v(ct)> and g the core's load slope d<i(ct)> / d<v(ct)>."""
     di = DV / R_FILTER
-    nom = osc_run(wd, header, netlist, "header_osc_nom")
     hi = osc_run(wd, header, netlist, "header_osc_vref_hi", i_ref=+di)
     lo = osc_run(wd, header, netlist, "header_osc_vref_lo", i_ref=-di)
     dvct = hi["vct"] - lo["vct"]
     if abs(dvct) < 5e-3:
         raise spice.SimError(f"the reference moved vddo by only {dvct * 1e3:.2f} mV")
-    kvddo = (hi["f"] - lo["f"]) / dvct
+    return hi, lo, dvct, (hi["f"] - lo["f"]) / dvct, (hi["ict"] - lo["ict"]) / dvct
+
+
+def noise_run(wd, header, netlist, i0, v0, g):
+    """Run 2's noise deck with the core as its load (I0 at V0, slope G): (its log, the spectrum's rows
+    (f, V/rtHz on ct), vn at 1 MHz (V/rtHz))."""
+    log = spice.run(deck_noise(header, netlist, wd, i0, v0, g), wd, "header_noise")
+    d = np.loadtxt(pathlib.Path(wd) / "header_noise.txt")
+    if d.ndim != 2 or d[-1, 0] < 1e8 * (1 - 1e-6):
+        raise spice.SimError("noise deck: spectrum does not reach 100 MHz")
+    vn = float(np.exp(np.interp(np.log(1e6), np.log(d[:, 0]), np.log(d[:, 1]))))
+    return log, d, vn
+
+
+def pn_1m(kvddo, vn):
+    """The header's L(1 MHz): narrow-band FM of its noise vn (V/rtHz) on ct through kvddo (Hz/V)."""
+    return 20 * math.log10(abs(kvddo) * vn / (math.sqrt(2) * 1e6))
+
+
+def header_pn(wd, header, netlist):
+    """pn_hdr_1m_dbc as header_figures computes it, from its runs that feed it (the model bench's header
+    part, and the F2 sweep's vddo spectrum by hand): the two oscillator runs with vddo moved +-10 mV
+    through the reference (kvddo; the core's load slope g) and the noise deck. The core's load line is
+    taken through the two runs' mean point instead of a third, nominal run: in the CI run of f2a9ae0 the
+    line from the mean point gave the nominal run's own ct current within 0.03 % (3.5 uA of 11.4 mA) at
+    every corner. Not run: the vdd +-10 mV runs (kpush) and the enable run, which feed rows of the header
+    bench, not the model bench."""
+    hi, lo, dvct, kvddo, g = vddo_runs(wd, header, netlist)
+    v0, i0 = (hi["vct"] + lo["vct"]) / 2, (hi["ict"] + lo["ict"]) / 2
+    _, d, vn = noise_run(wd, header, netlist, i0, v0, g)
+    return dict(pn_hdr_1m_dbc=pn_1m(kvddo, vn), vn_ct_nv_1m=vn * 1e9, kvddo_mhz_per_v=kvddo / 1e6, vct_v=v0,
+                ict_ma=i0 * 1e3, load_g_ms=g * 1e3, dvct_mv=dvct * 1e3,
+                spectrum=(list(d[:, 0]), list(d[:, 1] ** 2)))
+
+
+def header_figures(wd, header, netlist):
+    wd = pathlib.Path(wd)
+    c = spice.corner()
+    vdd = c["vdd"]
+    nom = osc_run(wd, header, netlist, "header_osc_nom")
+    hi, lo, dvct, kvddo, g = vddo_runs(wd, header, netlist)
     phi = osc_run(wd, header, netlist, "header_osc_vdd_hi", dvdd=+DV)
     plo = osc_run(wd, header, netlist, "header_osc_vdd_lo", dvdd=-DV)
     kpush = (phi["f"] - plo["f"]) / (2 * DV)
     # the core's load while it oscillates: I0 at v0, slope g
     v0, i0 = nom["vct"], nom["ict"]
-    g = (hi["ict"] - lo["ict"]) / dvct
-    log = spice.run(deck_noise(header, netlist, wd, i0, v0, g), wd, "header_noise")
+    log, d, vn = noise_run(wd, header, netlist, i0, v0, g)
     op = {}
     for line in log.splitlines():
         if line.startswith("OP "):
@@ -216,17 +255,13 @@ def header_figures(wd, header, netlist):
             op[key] = float(val)
     if set(op) != {"vct", "idd", "rdy"}:
         raise spice.SimError(f"noise deck: operating point incomplete ({sorted(op)})")
-    d = np.loadtxt(wd / "header_noise.txt")
-    if d.ndim != 2 or d[-1, 0] < 1e8 * (1 - 1e-6):
-        raise spice.SimError("noise deck: spectrum does not reach 100 MHz")
-    vn = float(np.exp(np.interp(np.log(1e6), np.log(d[:, 0]), np.log(d[:, 1]))))
     a = np.loadtxt(wd / "header_psrr.txt")
     if a.ndim != 2 or a[-1, 0] < 1e8 * (1 - 1e-6):
         raise spice.SimError("noise deck: the supply's AC response does not reach 100 MHz")
     h1m = float(np.exp(np.interp(np.log(1e6), np.log(a[:, 0]), np.log(a[:, 1]))))
     i_load = max(i0 + g * (op["vct"] - v0), 0) * min(max(op["vct"], 0) / V_KNEE, 1)
     power_mw = vdd * (-op["idd"] - i_load) * 1e3
-    pn = 20 * math.log10(abs(kvddo) * vn / (math.sqrt(2) * 1e6))
+    pn = pn_1m(kvddo, vn)
     en = enable_run(wd, header, netlist, vdd, i0, v0, g)
     if en["rdy_drops"]:
         raise spice.SimError(f"enable: rdy fell again after rising ({en['rdy_drops']} points)")

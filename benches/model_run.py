@@ -10,7 +10,7 @@ its kicked and reference transients run one after the other):
  1. bands  : the oscillator (tuning bench's deck) at vmid = vdd/2, every band, CM 16: f(band) at vmid,
              the band step to the neighbours, the bands in use (within half a step of 4.00-4.15 GHz) and
              the band nearest 4.0625 GHz (DM_F2), where the F2 sweep runs.
- 2. header : the header's L(1 MHz) through kvddo, as benches/header.py computes it (header_pn below:
+ 2. header : the header's L(1 MHz) through kvddo, as benches/header.py computes it (its header_pn:
              its two vddo runs and its noise deck), and its noise spectrum on ct, which the F2 sweep
              counts through each code's K_vddo.
  3. f2     : benches/f2sweep.py cm_sweep at DM_F2 (the band that band search picks for 4.0625 GHz),
@@ -46,7 +46,9 @@ its kicked and reference transients run one after the other):
              and monotonic over a range of ~10 %; 32 holds of 55 ns would cost ~5x more); then
              rtl/cm_cal.sv in Icarus against that table: the kept code.
              cal_loss_db = L(1 MHz)[kept] - min L(1 MHz); cal_gain_db = max L(1 MHz) - L(1 MHz)[kept],
-             with flicker (cal_loss_100k_db the same at 100 kHz, printed).
+             with flicker (cal_loss_100k_db and cal_gain_100k_db the same at 100 kHz, printed), and
+             kept_to_best_codes, kept_to_best_100k_codes the kept code's distance in codes from best_code
+             and best_code_100k (f2sweep.kept_figures).
  8. model  : benches/model_bench.py run_model on the figures above at the kept code: BW and PM over
              (Icp in the window) x (Kvco set) x ratios, jitter 10 kHz-40 MHz by source at the worst ratio
              and pump curve with the oscillator as its L(f) table at the kept code (header included), FOM
@@ -61,7 +63,9 @@ jitter_mash_ps (by source at the worst ratio and pump curve; r: R1 and R3 + feed
 frac_spur_dbc, and icp_ua i_n_1m_pa_rthz (the pump's cycle-averaged noise at 1 MHz, its single figure of
 before) kvco_min_mhz_v kvco_max_mhz_v pn1m_best_dbc kept_code best_code pn_hdr_1m_dbc,
 pn1m_kept_dbc pn100k_kept_dbc pn100k_best_dbc best_code_100k peak_code peak_to_best_codes
-peak_to_best_100k_codes cal_loss_100k_db corner_kept_khz k_<source>_kept_mhz_v dm_f2 run_s, and the
+peak_to_best_100k_codes cal_loss_100k_db cal_gain_100k_db kept_to_best_codes kept_to_best_100k_codes
+f2_repeat_code f2_repeat_l1m_db f2_repeat_l100k_db (the F2 sweep's code read twice: |L(1 MHz)| and
+|L(100 kHz)| differences of its two reads, dB) corner_kept_khz k_<source>_kept_mhz_v dm_f2 run_s, and the
 parts' times t_<part>_s; the `model` mode of benches/vioquad.py prints the F2 sweep's table per code
 before them ('# f2' lines).
 
@@ -496,36 +500,6 @@ def pump_figures(wd, header, netlist):
     return fig, dc, curves
 
 
-# ------------------------------------------------------------------ 6: header (its L(1 MHz))
-def header_pn(wd, header, netlist):
-    """pn_hdr_1m_dbc as benches/header.py header_figures computes it, from its runs that feed it: the two
-    oscillator runs with vddo moved +-10 mV through the reference (kvddo; the core's load slope g) and the
-    noise deck. The core's load line is taken through the two runs' mean point instead of a third,
-    nominal run: in the CI run of f2a9ae0 the line from the mean point gave the nominal run's own ct
-    current within 0.03 % (3.5 uA of 11.4 mA) at every corner. Not run: the vdd +-10 mV runs (kpush)
-    and the enable run, which feed rows of the header bench, not this one."""
-    ts = time.time()
-    di = hdr.DV / hdr.R_FILTER
-    hi = hdr.osc_run(wd, header, netlist, "header_osc_vref_hi", i_ref=+di)
-    lo = hdr.osc_run(wd, header, netlist, "header_osc_vref_lo", i_ref=-di)
-    ts = stamp("header: two oscillator runs", ts)
-    dvct = hi["vct"] - lo["vct"]
-    if abs(dvct) < 5e-3:
-        raise spice.SimError(f"the reference moved vddo by only {dvct * 1e3:.2f} mV")
-    kvddo = (hi["f"] - lo["f"]) / dvct
-    v0, i0 = (hi["vct"] + lo["vct"]) / 2, (hi["ict"] + lo["ict"]) / 2
-    g = (hi["ict"] - lo["ict"]) / dvct
-    spice.run(hdr.deck_noise(header, netlist, wd, i0, v0, g), wd, "header_noise")
-    d = np.loadtxt(pathlib.Path(wd) / "header_noise.txt")
-    if d.ndim != 2 or d[-1, 0] < 1e8 * (1 - 1e-6):
-        raise spice.SimError("noise deck: spectrum does not reach 100 MHz")
-    vn = float(np.exp(np.interp(np.log(1e6), np.log(d[:, 0]), np.log(d[:, 1]))))
-    pn = 20 * math.log10(abs(kvddo) * vn / (math.sqrt(2) * 1e6))
-    stamp("header: noise", ts)
-    return dict(pn_hdr_1m_dbc=pn, vn_ct_nv_1m=vn * 1e9, kvddo_mhz_per_v=kvddo / 1e6, vct_v=v0, ict_ma=i0 * 1e3,
-                load_g_ms=g * 1e3, dvct_mv=dvct * 1e3, spectrum=(list(d[:, 0]), list(d[:, 1] ** 2)))
-
-
 # ------------------------------------------------------------------ the bench
 def run(wd, header, netlist):
     wd = pathlib.Path(wd)
@@ -547,9 +521,10 @@ def run(wd, header, netlist):
 
     bands = part("bands", lambda w: bands_at_vmid(w, header, netlist, vmid))
     dm = bands["dm_f2"]
-    hf = part("header", lambda w: header_pn(w, header, netlist))
+    hf = part("header", lambda w: hdr.header_pn(w, header, netlist))
     f2 = part("f2", lambda w: f2sweep.cm_sweep(w, header, netlist, dm, range(32),
-                                               vddo_noise=tuple(np.asarray(x) for x in hf["spectrum"])))
+                                               vddo_noise=tuple(np.asarray(x) for x in hf["spectrum"]),
+                                               repeat=f2sweep.REPEAT_CODE))
     codes = list(f2["codes"])
     pn = np.array(f2["pn1m_dbc"])
     f1 = np.array(f2["f_pass1_hz"])
@@ -596,8 +571,7 @@ def run(wd, header, netlist):
     cr = part("cal", cal)
     kept = int(cr["cal"]["code"])
     ik = codes.index(kept)
-    cal_loss = float(pn[ik] - pn.min())
-    cal_gain = float(pn.max() - pn[ik])
+    kf = f2sweep.kept_figures(f2, kept)
     p100 = np.array(f2["pn100k_dbc"])
 
     params = dict(
@@ -614,7 +588,7 @@ def run(wd, header, netlist):
         r3_noise_table=dict(f_hz=list(rn["r3"]["lock"]["f"]), a2_hz=list(rn["r3"]["lock"]["s"])),
         div_pn=dict(f_hz=list(dn["f"]), l_dbc=list(dn["l_dbc"])),
         div_floor_dbc=DIV_EXCLUDED_DBC, f0_hz=float(f2["f0_hz"][ik]), osc_power_mw=float(f2["power_mw"][ik]),
-        cal_loss_db=cal_loss, cal_gain_db=cal_gain, t_q_ps=max(pr["t_lock_ps"], 0.0))
+        cal_loss_db=kf["cal_loss_db"], cal_gain_db=kf["cal_gain_db"], t_q_ps=max(pr["t_lock_ps"], 0.0))
     t0 = time.time()
     res = model_bench.run_model(params)
     times["model"] = time.time() - t0
@@ -629,8 +603,11 @@ def run(wd, header, netlist):
                pn1m_kept_dbc=float(pn[ik]), pn100k_kept_dbc=float(p100[ik]), pn100k_best_dbc=float(p100.min()),
                best_code_100k=int(f2["best_code_100k"]), peak_code=int(f2["peak_code"]),
                peak_to_best_codes=int(f2["peak_to_best_codes"]), peak_to_best_100k_codes=int(f2["peak_to_best_100k_codes"]),
-               cal_loss_100k_db=float(p100[ik] - p100.min()), corner_kept_khz=float(f2["corner_hz"][ik]) / 1e3,
-               dm_f2=dm, run_s=times["all"])
+               cal_loss_100k_db=kf["cal_loss_100k_db"], cal_gain_100k_db=kf["cal_gain_100k_db"],
+               kept_to_best_codes=kf["kept_to_best_codes"], kept_to_best_100k_codes=kf["kept_to_best_100k_codes"],
+               f2_repeat_code=int(f2["repeat_code"]), f2_repeat_l1m_db=f2["repeat_l1m_db"],
+               f2_repeat_l100k_db=f2["repeat_l100k_db"],
+               corner_kept_khz=float(f2["corner_hz"][ik]) / 1e3, dm_f2=dm, run_s=times["all"])
     out.update({f"k_{s}_kept_mhz_v": float(f2["k_hz_v"][s][ik]) / 1e6 for s in f2["k_hz_v"]})
     out.update({f"t_{k}_s": v for k, v in times.items() if k != "all"})
     detail = dict(
@@ -644,7 +621,7 @@ def run(wd, header, netlist):
                                "pn1m_white_dbc", "pn100k_core_dbc", "best_code_100k_core", "corner_hz", "corner_in_table", "k_hz_v", "pn_by_source_dbc",
                                "f_l_hz", "l_dbc", "vddo_counted", "bias_pair_v", "bias_tail_v", "power_mw", "fom_db",
                                "fom100k_db", "best_code", "best_code_100k", "peak_code", "peak_to_best_codes",
-                               "peak_to_best_100k_codes", "kvco_hz_v", "f0_error_hz", "sim_s", "total_s")},
+                               "peak_to_best_100k_codes", "kvco_hz_v", "f0_error_hz", "repeat", "sim_s", "total_s")},
         f2_parts=f2["parts"],
         pump={k: v for k, v in pr.items()}, pump_icp_window_ua=icp_set,
         pump_noise_a2_hz={k: dict(f_hz=f, a2_hz=v) for k, (f, v) in sn.items()},

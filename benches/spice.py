@@ -76,8 +76,13 @@ def netlist(wd, cells):
     return p
 
 
-SPICEINIT = f"""* written by benches/spice.py: the kit's OSDI models, one thread a run
+# rshunt: 1 Tohm from every node to ground (1 pA at 1 V).  On the class-D core gmin stepping met singular
+# matrices at the header's zero resistor's inner node (start-up at ss, -40 / 27 C; the header's oscillator
+# runs at ff_cold, 2026-12-22): the off CM cells' nodes have no DC path but junctions.  It moves no figure:
+# the smallest currents read here are the pair's gate currents, tens of nA.
+SPICEINIT = f"""* written by benches/spice.py: the kit's OSDI models, one thread a run, rshunt 1 Tohm
 set num_threads=1
+option rshunt=1e12
 osdi '{OSDI}/psp103.osdi'
 osdi '{OSDI}/psp103_nqs.osdi'
 osdi '{OSDI}/r3_cmc.osdi'

@@ -108,3 +108,49 @@ def test_freq_lsq_reads_a_known_frequency():
     assert f2sweep.freq_lsq(tc, sg, 5e-9, 7e-9) == pytest.approx(F0, rel=2e-6)
     with pytest.raises(spice.SimError):
         f2sweep.freq_lsq(tc, sg, 5e-9, 5.5e-9)
+
+
+def test_repeat_figures_are_the_reads_differences():
+    """The code read twice: |L(1 MHz)| and |L(100 kHz)| differences between its two reads, either order."""
+    l1m = [-120.0, -121.30, -121.05, -121.42]          # three codes, then the repeat of the second
+    l100k = [-95.0, -96.10, -95.70, -96.01]
+    r = f2sweep.repeat_figures(l1m, l100k, 1, 3)
+    assert r["l1m_db"] == pytest.approx(0.12) and r["l100k_db"] == pytest.approx(0.09)
+    assert f2sweep.repeat_figures(l1m, l100k, 3, 1) == pytest.approx(r)
+    with pytest.raises(spice.SimError):
+        f2sweep.repeat_figures(l1m[:3] + [float("nan")], l100k, 1, 3)
+
+
+def test_kept_figures_distances_and_gains():
+    """The kept code against a sweep whose lowest L(1 MHz) is at code 20 and lowest L(100 kHz) at 10."""
+    codes = list(range(32))
+    c = np.array(codes, dtype=float)
+    r = dict(codes=codes, pn1m_dbc=list(-120.0 + 0.01 * (c - 20) ** 2),
+             pn100k_dbc=list(-95.0 + 0.02 * (c - 10) ** 2), best_code=20, best_code_100k=10)
+    k = f2sweep.kept_figures(r, 16)
+    assert k["kept_to_best_codes"] == 4 and k["kept_to_best_100k_codes"] == 6
+    assert k["cal_loss_db"] == pytest.approx(0.16) and k["cal_loss_100k_db"] == pytest.approx(0.72)
+    assert k["cal_gain_db"] == pytest.approx(4.0 - 0.16)           # the worst L(1 MHz) at code 0
+    assert k["cal_gain_100k_db"] == pytest.approx(8.82 - 0.72)     # the worst L(100 kHz) at code 31
+    k = f2sweep.kept_figures(r, 20)
+    assert k["kept_to_best_codes"] == 0 and k["cal_loss_db"] == 0.0
+    with pytest.raises(spice.SimError):
+        f2sweep.kept_figures(r, 40)
+    with pytest.raises(spice.SimError):
+        f2sweep.kept_figures(dict(r, pn100k_dbc=[float("nan")] * 32), 16)
+
+
+def test_f2sweep_does_not_import_the_model_bench():
+    """One way down (design review R4-7): model_run uses f2sweep, never the reverse."""
+    import ast
+    tree = ast.parse(pathlib.Path(f2sweep.__file__).read_text())
+    names = {a.name.split(".")[0] for n in ast.walk(tree) if isinstance(n, (ast.Import, ast.ImportFrom))
+             for a in n.names} | {(n.module or "").split(".")[0] for n in ast.walk(tree) if isinstance(n, ast.ImportFrom)}
+    assert "f2sweep" not in names and "model_run" not in names
+
+
+def test_a_big_vtune_step_settles_longer():
+    """The first code and the repeat step vtune by ~0.1 V: they settle T_KV (5 tau of the varactor feed)."""
+    assert f2sweep.settle(0.607, 0.600, f2sweep.T2_SETTLE) == f2sweep.T2_SETTLE
+    assert f2sweep.settle(0.600, 0.708, f2sweep.T2_SETTLE) == f2sweep.T_KV
+    assert f2sweep.settle(0.503, 0.600, f2sweep.T3_SETTLE) == f2sweep.T_KV
