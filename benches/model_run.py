@@ -113,12 +113,14 @@ def cells():
 # ------------------------------------------------------------------ 1, 3: bands and Kvco (tuning deck)
 def osc_points(wd, header, netlist, pts_in, name):
     """f at each (vt, dm, cm=16) of PTS_IN in one transient of the tuning bench's deck."""
-    pts, t, prev = [], tuning.T_START, 0.3
+    pts, t, prev, prev_dm = [], tuning.T_START, 0.3, None
     for i, (vt, dm) in enumerate(pts_in):
         if vt != prev:
             t += tuning.T_VT
             prev = vt
-        p = dict(vt=vt, dm=dm, cm=16, settle=tuning.T_BAND, tsw=t)
+        settle = tuning.band_settle(prev_dm, dm) if prev_dm is not None else tuning.T_BAND
+        prev_dm = dm
+        p = dict(vt=vt, dm=dm, cm=16, settle=settle, tsw=t)
         p["t0"] = t + p["settle"]
         p["t1"] = p["t0"] + tuning.T_MEAS
         t = p["t1"]

@@ -39,9 +39,9 @@ source into the same diode.
 | pfd | `pfd ref div rst up upb dn dnb vdd vss` |
 | cp | `cp up upb dn dnb ib trim1 trim0 hold vmid vctrl vdd vss` |
 | lpf | `lpf vctrl vtune vss` |
-| coil | `coil la lb ct` (param `qcoil`) |
-| vco_core | `vco_core la lb ct dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 vg vt vss` (AC-coupled pair on a tail: vg its gates' bias, vt the tail's) |
-| vco_gbias | `vco_gbias ib vdd vg vt vss` (the core's gate and tail bias from ib_hdr, not vddo: R-2) |
+| coil | `coil la lb ct` (param `qcoil`; halves coupled k 0.3) |
+| vco_core | `vco_core la lb ct dm4 dm3 dm2 dm1 dm0 cm4 cm3 cm2 cm1 cm0 vg vss` (class-D: a tailless pair, gates AC-coupled and biased on vg) |
+| vco_gbias | `vco_gbias ib vdd rdy vg vss` (the pair's gate bias from ib_hdr, not vddo: R-2; its filter bypassed while rdy is low) |
 | varactor | `varactor la lb vtune vdd vss` (three slices; vdd feeds the slices' gate-bias ladder) |
 | vco_header | `vco_header vdd ib_hdr en ct rdy vss` (en from the sequencer; rdy: vddo ready, RP-1) |
 | mmd_cml23 | `mmd_cml23 inp inn p0 modin outp outn modout ib vdd vss` |
