@@ -169,8 +169,9 @@ def stress_pairs():
     for i in range(5):                                                    # DM switches, pull-downs
         na, nb = f"{c}na{i}", f"{c}nb{i}"
         pairs += [(na, nb), (na, f"dm{i}"), (nb, f"dm{i}"), (na, "0"), (nb, "0"), (f"dm{i}", "0")]
-    for j in range(5):                                                    # CM switches
-        pairs += [(f"{c}nc{j}", f"cm{j}"), (f"{c}nc{j}", "0"), (f"cm{j}", "0")]
+    for j in range(5):                                                    # CM switches, and the f0 share's
+        pairs += [(f"{c}nc{j}", f"cm{j}"), (f"{c}nc{j}", "0"), (f"cm{j}", "0"),   # MOS (gate on a drain,
+                  ("la", f"cm{j}"), ("lb", f"cm{j}")]                            # channel on cm_j)
     pairs += [("la", f"{v}vc"), ("lb", f"{v}vc"), (f"{v}vc", "0")]        # varactor slice A (gates on drains)
     for g in ("gba", "gbb", "gca", "gcb"):                                # slices B, C: AC-coupled gates
         pairs += [(f"{v}{g}", f"{v}vc"), (f"{v}{g}", "0")]

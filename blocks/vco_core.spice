@@ -21,13 +21,17 @@ XCB gb la cap_cmim w=36.5u l=36.5u
 XRA ga vg vss rppd w=0.5u l=10u
 XRB gb vg vss rppd w=0.5u l=10u
 *
-* --- fixed caps, set with the A_H2 screen at tt, DM 16, vtune 0.6 V: with design A's 0.37 pF single-ended
-* and 90 fF drain to drain, f0 was 4.157 GHz and A_H2 fell over the codes (216 -> 195 mV, build/classd/B/
-* scr1_tt): F_CM below 2 f0.  Less single-ended (0.18 pF, 11 um square), more drain to drain (0.33 pF,
-* 14.9 um square) for f0 ~4.07 GHz (0.28 pF gave 4.115 GHz, A_H2 peak at code 12, +1.5 % over the ends: scr2_tt).
-XSA la vss cap_cmim w=11u l=11u
-XSB lb vss cap_cmim w=11u l=11u
-XCF la lb cap_cmim w=14.9u l=14.9u
+* --- fixed caps.  Design C had 0.18 pF single-ended (11 um square) and 0.33 pF drain to drain (14.9 um):
+* A_H2 (f0 held) rose to code 31 at every corner, no maximum inside the range (note "vco: the class-D
+* core's CM bank -- range and f0 pull").  The range moved toward more single-ended capacitance (the CM
+* cells' x1.3 below add most of it, ~0.15 pF a drain at code 16) and the drain-to-drain cap trimmed against
+* it for f0 ~4.07 GHz at DM 16, CM 16, vtune 0.6 V (tt: 4.0705 GHz, build/cmrange/fin2_tt).  Class-D weights
+* measured at tt, DM 16: +1 fF single-ended -0.52 MHz, +1 fF drain to drain -0.90 MHz (small signal would be
+* 2:1, here 1.73:1).  A_H2's maximum (f0 held) at code 8 / 16 / 24 (ss_hot DM 12 / tt DM 16 / ff_cold DM 21,
+* build/cmrange/fin2_*).  0.20 pF single-ended (11.52 um square), 0.10 pF drain to drain (8.11 um square).
+XSA la vss cap_cmim w=11.52u l=11.52u
+XSB lb vss cap_cmim w=11.52u l=11.52u
+XCF la lb cap_cmim w=8.11u l=8.11u
 *
 * --- DM (band) bank: bit i = MIM caps la-na_i, lb-nb_i and a series switch na_i-nb_i (x 2^i) ---------
 * LSB cap 6.2x6.2 um = 59 fF a drain when on; off, in series with the open switch's ~8 fF
@@ -79,29 +83,57 @@ XPB4 nb4 dm4 vss vss sg13_lv_nmos w=1u l=0.13u
 XRA4 na4 ct vss rhigh w=0.5u l=18u
 XRB4 nb4 ct vss rhigh w=0.5u l=18u
 *
-* --- CM bank: bit j = MIM caps la-nc_j and lb-nc_j to one node, one switch nc_j-vss (x 2^j) ----------
-* The cells of release 0.2 scaled x1.78 with C_se (1.75 against 1.0 pF), so that 31 LSB still move F_CM
-* ~+-7.5 %: LSB cap 3.6 x 3.6 um = 20 fF a drain, switch 9 um per LSB (cell Q ~7 at 8 GHz as before).
-* Off, a cell leaves C_j/2 drain to drain (the small-signal share); on a class-D drain the share that keeps
-* it f0-neutral is ~0.64 C_j (design review P3-2): the pull over the codes is measured (f2 sweep's pass 1).
+* --- CM bank: bit j = MIM caps la-nc_j and lb-nc_j to one node, one switch nc_j-vss (x 2^j), and the
+* f0 share: two NMOS with the gate on a drain and source/drain on cm_j (x 2^j) ------------------------
+* Release 0.2's cells scaled x1.78 with C_se and then x1.3, so that the corners' A_H2 maxima (F_CM = 2 f0
+* moves ~+-5 % with the MIM's +-10 % and the band) fit inside codes 4-27: at x1.0 they spanned codes 4-28
+* (ss_hot / ff_cold, build/cmrange/c2_*), at x1.3 8-24 (fin2_*).  LSB cap 3.6 x 4.68 um = 26 fF a drain,
+* switch 11.7 um per LSB (the x1.78 cell's Ron*C kept).
+* f0 share.  On, a cell adds C_j single-ended; off, it leaves C_j/2 drain to drain (a little less: nc_j's
+* junctions).  On a class-D drain a drain-to-drain fF is worth 1.73 single-ended fF, not 2, so the cells
+* pulled f0 down by 1.26 MHz an LSB (39 MHz over codes 0-31 at tt, DM 16, vtune 0.6 V: design C,
+* build/cmrange/base_tt).  An ideal switched drain-to-drain share (present while the bit is off) nulls it at
+* +0.069 C_j (0.57 C_j in all, not P3-2's 0.64: +0.14 C_j gave +40 MHz, +0.28 C_j +116 MHz, ideal14_tt,
+* ideal28_tt); a switch that opens when cm_j rises needs an inverted, vdd-high gate the core has no port
+* for (inverters on ct made it several to 45 ns slow, and lossy: note, attempts 1-2).  Instead the share is
+* single-ended and driven by cm_j itself: XVA_j/XVB_j invert while cm_j is low and their drain is above
+* threshold (the half cycle a class-D drain carries), a cap of ~W L Cox on the drain; with cm_j high the
+* channel never forms (Vgs = la - vdd <= 0.12 V at ff_cold).  5.85/0.13 um per LSB a drain, set from
+* transients: pull over codes 0-31 at vtune 0.6 V 3.1 / 1.4 / 6.8 MHz (tt / ss_hot / ff_cold, fin2_*) on the
+* bands in use; tuning bench cm_pull_frac 0.136 / 0.214 / 0.152 (tun_fin2_*): a fixed cap, the share tracks the
+* cells' deficit less steeply over the bands, under on band 4 (-10 MHz at tt), over on band 31 (+16 MHz at ss_hot).
+* It takes ~10 % of the cells' CM step (the off state keeps it), hence part of the x1.3.  Gate to
+* source/drain at most the drain's peak (1.38 V at ff_cold) with cm_j low, vdd with the drain at 0.
+* In silicon cm_j carries the shares' 2 f0 charge (the two drains' halves add): its driver needs a low
+* impedance at 8 GHz (a local MIM to vss); the benches drive cm_j from ideal sources.
 * bit 0: x1
-XMA0 la nc0 cap_cmim w=3.6u l=3.6u
-XMB0 lb nc0 cap_cmim w=3.6u l=3.6u
-XN0 nc0 cm0 vss vss sg13_lv_nmos w=9u l=0.13u ng=1
+XMA0 la nc0 cap_cmim w=3.6u l=4.68u
+XMB0 lb nc0 cap_cmim w=3.6u l=4.68u
+XN0 nc0 cm0 vss vss sg13_lv_nmos w=11.7u l=0.13u ng=1
+XVA0 cm0 la cm0 vss sg13_lv_nmos w=5.85u l=0.13u ng=1
+XVB0 cm0 lb cm0 vss sg13_lv_nmos w=5.85u l=0.13u ng=1
 * bit 1: x2
-XMA1 la nc1 cap_cmim w=3.6u l=7.2u
-XMB1 lb nc1 cap_cmim w=3.6u l=7.2u
-XN1 nc1 cm1 vss vss sg13_lv_nmos w=18u l=0.13u ng=2
+XMA1 la nc1 cap_cmim w=3.6u l=9.36u
+XMB1 lb nc1 cap_cmim w=3.6u l=9.36u
+XN1 nc1 cm1 vss vss sg13_lv_nmos w=23.4u l=0.13u ng=2
+XVA1 cm1 la cm1 vss sg13_lv_nmos w=11.7u l=0.13u ng=2
+XVB1 cm1 lb cm1 vss sg13_lv_nmos w=11.7u l=0.13u ng=2
 * bit 2: x4
-XMA2 la nc2 cap_cmim w=3.6u l=14.4u
-XMB2 lb nc2 cap_cmim w=3.6u l=14.4u
-XN2 nc2 cm2 vss vss sg13_lv_nmos w=36u l=0.13u ng=4
+XMA2 la nc2 cap_cmim w=3.6u l=18.72u
+XMB2 lb nc2 cap_cmim w=3.6u l=18.72u
+XN2 nc2 cm2 vss vss sg13_lv_nmos w=46.8u l=0.13u ng=4
+XVA2 cm2 la cm2 vss sg13_lv_nmos w=23.4u l=0.13u ng=4
+XVB2 cm2 lb cm2 vss sg13_lv_nmos w=23.4u l=0.13u ng=4
 * bit 3: x8
-XMA3 la nc3 cap_cmim w=3.6u l=28.8u
-XMB3 lb nc3 cap_cmim w=3.6u l=28.8u
-XN3 nc3 cm3 vss vss sg13_lv_nmos w=72u l=0.13u ng=8
+XMA3 la nc3 cap_cmim w=3.6u l=37.44u
+XMB3 lb nc3 cap_cmim w=3.6u l=37.44u
+XN3 nc3 cm3 vss vss sg13_lv_nmos w=93.6u l=0.13u ng=8
+XVA3 cm3 la cm3 vss sg13_lv_nmos w=46.8u l=0.13u ng=8
+XVB3 cm3 lb cm3 vss sg13_lv_nmos w=46.8u l=0.13u ng=8
 * bit 4: x16
-XMA4 la nc4 cap_cmim w=3.6u l=57.6u
-XMB4 lb nc4 cap_cmim w=3.6u l=57.6u
-XN4 nc4 cm4 vss vss sg13_lv_nmos w=144u l=0.13u ng=16
+XMA4 la nc4 cap_cmim w=3.6u l=74.88u
+XMB4 lb nc4 cap_cmim w=3.6u l=74.88u
+XN4 nc4 cm4 vss vss sg13_lv_nmos w=187.2u l=0.13u ng=16
+XVA4 cm4 la cm4 vss sg13_lv_nmos w=93.6u l=0.13u ng=16
+XVB4 cm4 lb cm4 vss sg13_lv_nmos w=93.6u l=0.13u ng=16
 .ends vco_core
