@@ -1,21 +1,26 @@
 * lpf: third-order passive loop filter, rppd and cap_cmim (1.5 fF/um^2); C3 is the varactors' node.
 *
-* Type II, 4th-order loop (architecture, "Loop"; design review RP-2): zero at 1/(2*pi*R1*C1) = 338 kHz,
-* C2 the first pole, R3 + the varactor's feed with the varactors' common node the second. That node
-* (1.55 pF while oscillating, band 16, tt: benches/pump.py c3_pf) is C3 itself: no MIM on vtune, which
-* would only add to it. R3 + feed = 1.0 kOhm + 2.58 kOhm (the feed's series resistance measured small
-* signal, pump.py feed_kohm) = 3.58 kOhm.
-* Sized with python-control on the measured Icp 100 uA and Kvco 196 MHz/V (build/pump/dev_tt, tt,
-* 2026-12-21; benches/pump.py loop_bw_pm), N = 26: closed-loop -3 dB 2.06 MHz at 55.3 deg; 1.58 MHz at
-* 55.5 deg for gain /1.33, 2.61 MHz at 53.9 deg for x1.29. C2 2.2 pF rather than the review's 2.4 pF buys
-* 0.7 deg at x1.29 (2.0 pF: +1.4 deg, but more ripple at f_ref for the spur).
+* Type II, 4th-order loop (architecture, "Loop"; design review RP-2, P4-4): zero at 1/(2*pi*R1*C1) = 154 kHz,
+* C2 the first pole, R3 + the varactor's feed with the varactors' common node the second. That node is C3
+* itself: on the class-D core's varactor (more slices for its swing: note "vco: the varactor on the class-D
+* swing") it is ~3.3 pF while oscillating (the loop bench's c3, tt, band 14, build/lead/loop1), against
+* 1.55 pF before, so R3 + feed (0.5 + 2.58 kOhm) with C3 puts the third pole near 16 MHz, and the old values
+* (C1 41 pF, C2 2.2 pF, R3 1 kOhm) read 45-48 deg of phase margin on it.
+* Sized with model/loop.py (the sampled z-domain loop, as the model bench reads PM) on Icp 100 uA, R1 fixed
+* (Icp*R1 is the pump's resistor ratio), N 25.6-26.56, C3 3.3 pF and each corner's Kvco over the window in
+* use from the tuning bench on the class-D core (tt 179-228, ss_hot 162-247, ff_cold 154-220 MHz/V,
+* build/varstress/t5_tt, t4_ss_hot, t4_ff_cold), Icp*R1 +-3 % about each corner's (by hand, build/lead/
+* lpf_cmp.py, 2026-12-22): PM 54.7 / 55.1 / 54.8 deg (tt / ss_hot / ff_cold), closed-loop -3 dB 1.51-2.46 MHz.
+* A larger C1 buys PM (the zero falls further below the 1.25 MHz crossover) at the cost of a slower
+* pole-zero tail; a smaller C2 buys PM but lets more of the pump's pulse reach vtune: |v(vtune)/i| at
+* 156.25 MHz is 78 ohm here against 81 ohm of the release 0.2 filter on its 1.55 pF (reference spur held).
 * R1 is rppd w=1u, the same type and width as the pump's R_V (blocks/cp.spice), so Icp*R1 is a
 * resistor ratio. rppd w=1u measures 257 Ohm/um + 60 Ohm of heads at tt.
 * The MIM bottom plates go to vss (cap_cmim has no substrate model; the drawn cell puts the bottom
 * plate, the noisier one, on the ground side).
 .subckt lpf vctrl vtune vss
 XR1 vctrl z vss rppd w=1u l=44.5u          ; R1 = 11.5 kOhm: zero with C1
-XC1 z vss cap_cmim w=165.3u l=165.3u        ; C1 = 41 pF (27330 um^2)
-XC2 vctrl vss cap_cmim w=38.3u l=38.3u      ; C2 = 2.2 pF (1467 um^2)
-XR3 vctrl vtune vss rppd w=1u l=3.66u      ; R3 = 1.0 kOhm: with the 2.58 kOhm feed and C3 = the varactor node
+XC1 z vss cap_cmim w=245u l=245u            ; C1 = 90 pF (60025 um^2)
+XC2 vctrl vss cap_cmim w=28.3u l=28.3u      ; C2 = 1.2 pF (801 um^2)
+XR3 vctrl vtune vss rppd w=1u l=1.71u      ; R3 = 0.5 kOhm: with the 2.58 kOhm feed and C3 = the varactor node
 .ends lpf
