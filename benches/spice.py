@@ -94,28 +94,44 @@ class SimError(RuntimeError):
     pass
 
 
+# Operating-point methods, tried in this order when a deck's operating point fails (the first is the deck as
+# written: ngspice's Newton pass, then its gmin and source stepping).  On the class-D core each method
+# failed somewhere the others did not (start-up at ss silicon, the loop deck's precheck at ff_cold,
+# 2026-12-22; note "vco: the class-D core's operating point"), so a deck whose operating point fails, or
+# meets a singular matrix, runs again with the next line after its title.  The run that is read is one
+# with no error and no singular matrix in its log, as before.
+OP_TRIES = ("", ".options noopiter", ".options noopiter gminsteps=0")
+OP_FAILS = ("operating point", "initial timepoint", "Transient op failed", "singular matrix")
+
+
 def run(deck_text, wd, name, timeout=None):
     """Write DECK to WD/NAME.cir with a .spiceinit beside it, run ngspice in batch, return the log.
 
     Any ngspice error, a non-zero exit or a time-out raises SimError: a run that can't
-    finish is never read as a result."""
+    finish is never read as a result.  An operating point that fails is tried again with the next of
+    OP_TRIES (the deck's own .options stay; the added line comes after them in effect)."""
     wd = pathlib.Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     (wd / ".spiceinit").write_text(SPICEINIT)
     deck = wd / f"{name}.cir"
-    deck.write_text(deck_text)
     log = wd / f"{name}.log"
-    try:
-        r = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=wd,
-                           capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise SimError(f"{name}: ngspice timed out after {timeout} s") from e
-    text = log.read_text() if log.exists() else ""
-    bad = [l for l in text.splitlines()
-           if re.search(r"^\s*(Error|error:|ERROR)|Timestep too small|singular matrix|aborted", l)]
-    if r.returncode != 0 or bad:
-        raise SimError(f"{name}: ngspice exit {r.returncode}: " + "; ".join(bad[:5] or [r.stderr[-300:]]))
-    return text
+    first, _, rest = deck_text.partition("\n")
+    for k, opts in enumerate(OP_TRIES):
+        deck.write_text(deck_text if not opts else f"{first}\n{opts}\n{rest}")
+        try:
+            r = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=wd,
+                               capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired as e:
+            raise SimError(f"{name}: ngspice timed out after {timeout} s") from e
+        text = log.read_text() if log.exists() else ""
+        bad = [l for l in text.splitlines()
+               if re.search(r"^\s*(Error|error:|ERROR)|Timestep too small|singular matrix|aborted", l)]
+        if r.returncode == 0 and not bad:
+            return text
+        msg = f"{name}: ngspice exit {r.returncode}: " + "; ".join(bad[:5] or [r.stderr[-300:]])
+        if k == len(OP_TRIES) - 1 or not any(s in l for l in bad for s in OP_FAILS):
+            raise SimError(msg)
+        (wd / f"{name}.op{k}.log").write_text(text)       # the failed try's log, kept beside the run
 
 
 def meas(log, name):

@@ -83,17 +83,11 @@ VTUNES = (0.3, 0.9)
 # (note "vco: the start-up bench stopped at ff silicon, 125 C (singular matrix at the header's vraw)").  A singular matrix met by the stepping itself still fails.
 # On the class-D core no one method finds every point's operating point (ss silicon, 1.14 V, 2026-12-22,
 # build/signoff/vioquad.sim.startup and build/lead/op*): gmin stepping met a singular matrix (the header's zero
-# resistor's inner node) at -40 and 27 C, DM 0 and 8, and source stepping then found the point; source stepping
-# alone failed at 27 C, DM 12, and at -40 C, DM 0, where the plain Newton pass followed by gmin stepping found it.
-# With the gate bias's OTA (2026-12-22) all three failed at ss, -40 C, DM 16, vtune 0.9 V ("trouble with node
-# ib"); with rshunt = 1 Tohm on every node (1 pA at 1 V, against the gates' 13-74 nA: it leaves the circuit
-# as it is and gives the CM cells' floating nodes a DC path) each of the three found it (build/lead/op3).
-# So a point whose operating point fails (or meets a singular matrix, which benches/spice.py never reads past)
-# is run again with the next of OP_TRIES; a point that fails all three fails the bench.
-OP_TRIES = (".options noopiter rshunt=1e12", ".options rshunt=1e12",
-            ".options noopiter gminsteps=0 rshunt=1e12")
-OP_OPTIONS = OP_TRIES[0]
-OP_FAILS = ("singular matrix", "operating point", "initial timepoint")
+# resistor's inner node) at -40 and 27 C, DM 0 and 8; source stepping alone failed at 27 C, DM 12, where the
+# plain Newton pass followed by gmin stepping found it; with rshunt (benches/spice.py's start-up file) each
+# method found ss, -40 C, DM 16, vtune 0.9 V (build/lead/op3).  benches/spice.py run() tries the next method
+# when one fails (OP_TRIES there).
+OP_OPTIONS = ".options noopiter"
 
 
 def stem(dm, vt, t_stop):
@@ -121,7 +115,7 @@ def t_ns(t):
     return f"{t*1e9:g}"
 
 
-def deck(header, netlist, pts, t_stop, step, wd, stops=(), op_options=OP_OPTIONS):
+def deck(header, netlist, pts, t_stop, step, wd, stops=()):
     """One deck for the points PTS [(dm, vt), ...]: each point's codes and vtune set by `alter`, then its own
     operating point and transient to T_STOP, paused at each of STOPS and ended there once steady (one parse
     of the netlist for all of them)."""
@@ -146,7 +140,7 @@ vdd vdd 0 {{vdd}}
 vtune vtune 0 0.6
 {srcs}
 {tuning.oscillator()}
-{op_options}
+{OP_OPTIONS}
 ikick 0 la pulse(0 0.2m 0.1n 20p 20p 100p)
 .control
 {body}
@@ -190,15 +184,7 @@ def session(header, netlist, wd, pts, t_stop, step, tag, stops=()):
     a coupled coil (k 0.3) -- three designs, measured with flicker", start-up)."""
     t0 = time.monotonic()
     for dm, vt in pts:
-        for k, opts in enumerate(OP_TRIES):
-            try:
-                spice.run(deck(header, netlist, [(dm, vt)], t_stop, step, wd, stops, opts), wd, f"{tag}_dm{dm}_vt{vt}")
-                break
-            except spice.SimError as e:
-                if k == len(OP_TRIES) - 1 or not any(s in str(e) for s in OP_FAILS):
-                    raise
-                print(f"startup: {tag} DM {dm} vtune {vt}: operating point failed with {opts!r}; next method",
-                      file=sys.stderr)
+        spice.run(deck(header, netlist, [(dm, vt)], t_stop, step, wd, stops), wd, f"{tag}_dm{dm}_vt{vt}")
     res = {(dm, vt): judge(wd, dm, vt, t_stop, step, stops) for dm, vt in pts}
     print(f"startup: {tag}: {len(pts)} points, {sum(r['t_stop'] for r in res.values())*1e9:g} ns simulated,"
           f" in {time.monotonic() - t0:.1f} s", file=sys.stderr)
