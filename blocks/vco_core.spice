@@ -28,10 +28,16 @@ XRB gb vg vss rppd w=0.5u l=10u
 * it for f0 ~4.07 GHz at DM 16, CM 16, vtune 0.6 V (tt: 4.0705 GHz, build/cmrange/fin2_tt).  Class-D weights
 * measured at tt, DM 16: +1 fF single-ended -0.52 MHz, +1 fF drain to drain -0.90 MHz (small signal would be
 * 2:1, here 1.73:1).  A_H2's maximum (f0 held) at code 8 / 16 / 24 (ss_hot DM 12 / tt DM 16 / ff_cold DM 21,
-* build/cmrange/fin2_*).  0.20 pF single-ended (11.52 um square), 0.10 pF drain to drain (8.11 um square).
-XSA la vss cap_cmim w=11.52u l=11.52u
-XSB lb vss cap_cmim w=11.52u l=11.52u
-XCF la lb cap_cmim w=8.11u l=8.11u
+* build/cmrange/fin2_*), with the varactor of before its class-D resizing.  The resized varactor (its F_CM
+* compensator lowers F_CM ~1.7 of its LSBs, its slices add capacitance, note "vco: the varactor on the
+* class-D swing") moved the maximum to code 10 / 2 / 16 in the bands the model bench's band search then
+* picks (tt DM 14, ss_hot DM 10, ff_cold DM 18; signoff run by hand, build/signoff/vioquad/spec/model,
+* 2026-12-22): ss_hot's out of codes 4-27.  Six CM LSBs (156 fF a drain) of single-ended trim taken out,
+* 90 fF drain to drain put in for f0 (the weights above: +81 and -81 MHz) (not re-measured before CI):
+* 0.044 pF single-ended (5.42 um square), 0.19 pF drain to drain (11.26 um square).
+XSA la vss cap_cmim w=5.42u l=5.42u
+XSB lb vss cap_cmim w=5.42u l=5.42u
+XCF la lb cap_cmim w=11.26u l=11.26u
 *
 * --- DM (band) bank: bit i = MIM caps la-na_i, lb-nb_i and a series switch na_i-nb_i (x 2^i) ---------
 * LSB cap 6.2x6.2 um = 59 fF a drain when on; off, in series with the open switch's ~8 fF
