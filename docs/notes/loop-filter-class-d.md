@@ -20,8 +20,17 @@ the feed 0.8-2.58 kOhm, reading the worst PM over the three corners' sets, the b
 - a smaller C2 buys PM and costs spur: C1 90 pF, C2 1.0 pF, R3 0: 56.1-56.5 deg, 105 ohm (+2.5 dB);
 - a larger C1 buys PM and costs a slower pole-zero tail (the zero falls to 154 kHz at 90 pF);
 - a smaller feed (1.3 kOhm) buys 1.5-1.7 deg with the same filter and costs spur.
-Adopted: C1 90 pF, C2 1.2 pF, R3 0.5 kOhm, feed as it is: 54.7 / 55.1 / 54.8 deg (tt / ss_hot / ff_cold),
-closed-loop 1.51-2.46 MHz, 78 ohm at f_ref (-0.1 dB against release 0.2). By hand this script read the
-release 0.2 filter 2.1-3.6 deg above the model bench's CI figures (53.6-53.8 against 50.2-51.5 in the CI run of
-b0e59db, on Kvco sets guessed here), so ~3 deg of the 55 are this script's optimism: the model bench's
-pm_min_deg is the judge.
+First cut: C1 90 pF, C2 1.2 pF, R3 0.5 kOhm, feed as it is: 54.7 / 55.1 / 54.8 deg by this script; the model bench
+read 56.1 / 55.4 / 55.3 deg and 1.80-2.31 MHz (signoff run by hand, build/signoff/vioquad/spec/model), but the
+pump bench read the reference spur at -40.3 / -42.5 / -39.2 dBc (limit -42; build/signoff/vioquad/spec/pump):
+the small C2 lets the 15 % bleed's sawtooth through to vtune (15.5 mV at tt against ~8 mV before). The impedance
+at f_ref that this note first compared treated the pump's charge as an impulse; the bleed is a constant current
+and UP returns it in a pulse of ~15 % of the cycle, so the ripple is C2's sawtooth.
+
+Adopted (second cut): C1 160 pF, C2 1.8 pF, R3 2.0 kOhm. Read with the model bench's own Kvco sets (tt 187-215,
+ss_hot 200-229, ff_cold 169-213 MHz/V) and each corner's measured C3 and feed (2.3 kOhm), which reproduce the
+model bench's tt PM of the first cut within 0.01 deg, and the ripple from benches/pump.py's filter_pss
+(build/lead/joint.py): PM 54.2 deg at the worst corner, 1.69-2.20 MHz, reference spur ~-45.3 dBc at the worst
+(an estimate; the pump bench is the judge). PM and spur trade against each other through C2 and R3 at this C3:
+no value met both 55 deg and -44 dBc. The model's release preset locks within 0.44-0.45 us after release on
+these values (0.53 us on the first cut; build/lead/locktime.py). C1 160 pF of MIM is 327 um square.
