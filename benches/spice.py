@@ -97,10 +97,24 @@ class SimError(RuntimeError):
 # Operating-point methods, tried in this order when a deck's operating point fails (the first is the deck as
 # written: ngspice's Newton pass, then its gmin and source stepping).  On the class-D core each method
 # failed somewhere the others did not (start-up at ss silicon, the loop deck's precheck at ff_cold,
-# 2026-12-22; note "vco: the class-D core's operating point"), so a deck whose operating point fails, or
+# 2026-12-22; note "vco: the class-D core's operating point fails with one method or another"), so a deck whose operating point fails, or
 # meets a singular matrix, runs again with the next line after its title.  The run that is read is one
 # with no error and no singular matrix in its log, as before.
 OP_TRIES = ("", ".options noopiter", ".options noopiter gminsteps=0")
+
+
+def op_variants(deck_text):
+    """The deck as written, then the deck with its own `noopiter` taken out (the plain Newton pass first),
+    then each of OP_TRIES added after the title; texts that repeat an earlier one are dropped."""
+    first, _, rest = deck_text.partition("\n")
+    plain = re.sub(r"(?im)^(\s*\.options\b.*?)\bnoopiter\b", r"\1", deck_text)
+    plain = re.sub(r"(?im)^\s*\.options\s*$", "* .options: noopiter taken out", plain)
+    has = bool(re.search(r"(?im)^\s*\.options\b.*\bnoopiter\b", deck_text))
+    out = []
+    for text in [deck_text, plain] + [f"{first}\n{o}\n{rest}" for o in OP_TRIES if o and not (has and o == ".options noopiter")]:
+        if text not in out:
+            out.append(text)
+    return out
 OP_FAILS = ("operating point", "initial timepoint", "Transient op failed", "singular matrix")
 
 
@@ -109,15 +123,15 @@ def run(deck_text, wd, name, timeout=None):
 
     Any ngspice error, a non-zero exit or a time-out raises SimError: a run that can't
     finish is never read as a result.  An operating point that fails is tried again with the next of
-    OP_TRIES (the deck's own .options stay; the added line comes after them in effect)."""
+    op_variants (the deck's own noopiter taken out, then OP_TRIES' lines after the title)."""
     wd = pathlib.Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
     (wd / ".spiceinit").write_text(SPICEINIT)
     deck = wd / f"{name}.cir"
     log = wd / f"{name}.log"
-    first, _, rest = deck_text.partition("\n")
-    for k, opts in enumerate(OP_TRIES):
-        deck.write_text(deck_text if not opts else f"{first}\n{opts}\n{rest}")
+    tries = op_variants(deck_text)
+    for k, text in enumerate(tries):
+        deck.write_text(text)
         try:
             r = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=wd,
                                capture_output=True, text=True, timeout=timeout)
@@ -129,7 +143,7 @@ def run(deck_text, wd, name, timeout=None):
         if r.returncode == 0 and not bad:
             return text
         msg = f"{name}: ngspice exit {r.returncode}: " + "; ".join(bad[:5] or [r.stderr[-300:]])
-        if k == len(OP_TRIES) - 1 or not any(s in l for l in bad for s in OP_FAILS):
+        if k == len(tries) - 1 or not any(s in l for l in bad for s in OP_FAILS):
             raise SimError(msg)
         (wd / f"{name}.op{k}.log").write_text(text)       # the failed try's log, kept beside the run
 

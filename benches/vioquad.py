@@ -59,7 +59,13 @@ T_CK2Q = 100e-12                  # its flop's clock-to-q later, and the PFD's r
 #                                   input cycles after restart, lands near the lock offset
 T_REL = T_REF0 + K_REL * T_REF + T_CK2Q   # 20.3 ns: the loop's release
 T_PFD = T_REL - T_REF / 2                 # 17.1 ns: the PFD leaves reset
-T_LOCK = 0.72e-6                  # the loop has this long after release to lock; judged on the
+T_LOCK = 1.05e-6                  # the loop has this long after release to lock; judged on the
+#                                   last 32 reference cycles before the step (0.205 us).  1.05 us on the
+#                                   class-D core: with its filter (C1 160 pF, zero 86 kHz) the model's
+#                                   release preset locks from +9.4 MHz of residue at ff_cold in 0.774 us
+#                                   (window not counted), and 0.72 us left that corner 400 ppm off (CI
+#                                   run of 2ebfb16); 0.774 + 0.205 us of window + ~0.07 us of margin.
+#                                   Before (0.72 us, the release 0.2 filter):
 #                                   last 32 reference cycles before the step (from 0.51 us after the
 #                                   release). With the release preset the model locks from band
 #                                   search's worst residue (+-14 MHz) 0.52-0.85 us after release,

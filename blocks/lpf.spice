@@ -2,7 +2,7 @@
 *
 * Type II, 4th-order loop (architecture, "Loop"; design review RP-2, P4-4): zero at 1/(2*pi*R1*C1) = 86 kHz,
 * C2 the first pole, R3 + the varactor's feed with the varactors' common node the second. That node is C3
-* itself: on the class-D core's varactor (more slices for its swing: note "vco: the varactor on the class-D
+* itself: on the class-D core's varactor (more slices for its swing: note "vco: the varactor under the class-D
 * swing") it is 3.4 / 3.2 / 3.8 pF while oscillating (tt / ss_hot / ff_cold, the pump bench's c3, signoff run
 * by hand, build/signoff/vioquad/spec/pump, 2026-12-22), against 1.55 pF before, and the feed measures
 * 2.3 kOhm. On it the release 0.2 filter (C1 41 pF, C2 2.2 pF, R3 1 kOhm) reads 45-48 deg (note "loop: the

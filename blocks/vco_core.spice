@@ -29,7 +29,7 @@ XRB gb vg vss rppd w=0.5u l=10u
 * measured at tt, DM 16: +1 fF single-ended -0.52 MHz, +1 fF drain to drain -0.90 MHz (small signal would be
 * 2:1, here 1.73:1).  A_H2's maximum (f0 held) at code 8 / 16 / 24 (ss_hot DM 12 / tt DM 16 / ff_cold DM 21,
 * build/cmrange/fin2_*), with the varactor of before its class-D resizing.  The resized varactor (its F_CM
-* compensator lowers F_CM ~1.7 of its LSBs, its slices add capacitance, note "vco: the varactor on the
+* compensator lowers F_CM ~1.7 of its LSBs, its slices add capacitance, note "vco: the varactor under the
 * class-D swing") moved the maximum to code 10 / 2 / 16 in the bands the model bench's band search then
 * picks (tt DM 14, ss_hot DM 10, ff_cold DM 18; signoff run by hand, build/signoff/vioquad/spec/model,
 * 2026-12-22): ss_hot's out of codes 4-27.  Six CM LSBs (156 fF a drain) of single-ended trim taken out,
