@@ -3,7 +3,7 @@
 Release 0.2 close-out, part 4 (design review P4-4). By hand, 2026-12-22.
 
 ## What failed
-The varactor, enlarged for the class-D swing (note "vco: the varactor on the class-D swing"), puts ~3.3 pF on
+The varactor, enlarged for the class-D swing (note "vco: the varactor under the class-D swing"), puts ~3.3 pF on
 its common node vc (the loop bench's c3 at tt, band 14, build/lead/loop1; 3.2 pF at ss_hot, 3.8 pF at
 ff_cold, build/lead/loop1_ss_hot, loop1_ff_cold), against the 1.55 pF the filter was sized on. vc is the
 filter's C3, behind R3 + the 2.58 kohm feed, so the third pole fell from ~29 to ~13.5 MHz. In the sampled
