@@ -28,10 +28,8 @@ vg_noise_1m_nv, power_mw, detail)
    I_OFF) at rdy, its step across the rdy edge (charge injection: mean 20-40 ns after rdy against
    the mean 40-20 ns before), and its error T_AFTER after rdy (the loop bench runs ~1 us after rdy).
 
---igate-na X skips the transient (2) and takes X as the gate current: by-hand sizing only.
 Any failed simulation, missing measure, short record or a core that does not oscillate exits non-zero.
 """
-import argparse
 import pathlib
 import re
 import sys
@@ -121,14 +119,6 @@ wrdata {wd}/gbias_gate.txt v(la) v(lb) i(vga) i(vgb)
 """
 
 
-def cycle_mean(t, y, t1, t2):
-    """Mean of Y over [t1, t2] by the trapezoid rule on the record's points, the ends interpolated."""
-    m = (t > t1) & (t < t2)
-    tt = np.concatenate(([t1], t[m], [t2]))
-    yy = np.concatenate(([np.interp(t1, t, y)], y[m], [np.interp(t2, t, y)]))
-    return float(np.trapezoid(yy, tt) / (t2 - t1))
-
-
 def gate_current(wd, header, netlist, vg):
     """Each gate's DC current out of its ideal source: the mean over the whole oscillation cycles in the last
     T_WIN, between the first and the last rising zero crossing of v(la)-v(lb) there.  A plain mean over the
@@ -152,7 +142,8 @@ def gate_current(wd, header, netlist, vg):
     tc = t[k] - vd[k] * (t[k + 1] - t[k]) / (vd[k + 1] - vd[k])
     t1, t2 = tc[0], tc[-1]
     # i(vgX) is the current into the source's + node; out of it into the gate branch is its negative
-    ia, ib = -cycle_mean(t, w["i(vga)"], t1, t2), -cycle_mean(t, w["i(vgb)"], t1, t2)
+    ia = -average(t, w["i(vga)"], t1, t2, tstop=T_OSC)
+    ib = -average(t, w["i(vgb)"], t1, t2, tstop=T_OSC)
     plain = -average(t, w["i(vga)"] + w["i(vgb)"], T_OSC - T_WIN, T_OSC, tstop=T_OSC)
     return dict(ia=ia, ib=ib, swing=swing, cycles=int(k.size - 1), f_ghz=(k.size - 1) / (t2 - t1) / 1e9,
                 plain_sum=plain)
@@ -213,7 +204,7 @@ wrdata {wd}/gbias_settle.txt v(vg) v(rdy)
 """
 
 
-def gbias_figures(wd, header, netlist, igate=None):
+def gbias_figures(wd, header, netlist):
     wd = pathlib.Path(wd)
     c = spice.corner()
     vdd = c["vdd"]
@@ -221,10 +212,8 @@ def gbias_figures(wd, header, netlist, igate=None):
     log0 = spice.run(deck_dc(header, netlist, wd, 0.0), wd, "gbias_dc0")
     op0 = _ops(log0, ("vg0", "idd", "vg1"))
     vg = op0["vg0"]
-    gate = None
-    if igate is None:
-        gate = gate_current(wd, header, netlist, vg)
-        igate = gate["ia"] if abs(gate["ia"]) >= abs(gate["ib"]) else gate["ib"]
+    gate = gate_current(wd, header, netlist, vg)
+    igate = gate["ia"] if abs(gate["ia"]) >= abs(gate["ib"]) else gate["ib"]
     i_off = 2 * igate
     log = spice.run(deck_dc(header, netlist, wd, i_off), wd, "gbias_dc")
     op = _ops(log, ("vg0", "idd", "vg1"))
@@ -233,10 +222,9 @@ def gbias_figures(wd, header, netlist, igate=None):
     st = settle(wd, header, netlist, vdd, i_off, op["vg1"])
     detail = dict(corner=c, i_off_na=i_off * 1e9, vg_with_i=op["vg1"], settle=st,
                   noise_nv={fx: vn(fx) * 1e9 for fx in (1e3, 1e4, 1e5, 1e6, 1e7)})
-    if gate:
-        detail.update(gate_a_na=gate["ia"] * 1e9, gate_b_na=gate["ib"] * 1e9, gate_sum_na=(gate["ia"] + gate["ib"]) * 1e9,
-                      swing_v=gate["swing"], cycles=gate["cycles"], f_ghz=gate["f_ghz"],
-                      plain_sum_na=gate["plain_sum"] * 1e9)
+    detail.update(gate_a_na=gate["ia"] * 1e9, gate_b_na=gate["ib"] * 1e9, gate_sum_na=(gate["ia"] + gate["ib"]) * 1e9,
+                  swing_v=gate["swing"], cycles=gate["cycles"], f_ghz=gate["f_ghz"],
+                  plain_sum_na=gate["plain_sum"] * 1e9)
     return dict(gate_current_na=igate * 1e9, vg_v=op["vg0"], vg_offset_mv=abs(op["vg1"] - op["vg0"]) * 1e3,
                 vg_noise_100k_nv=vn(1e5) * 1e9, vg_noise_1m_nv=vn(1e6) * 1e9, power_mw=-op["idd"] * vdd * 1e3,
                 vg_rdy_err_mv=st["err_rdy_mv"], vg_rdy_step_mv=st["step_mv"], vg_after_err_mv=st["err_after_mv"],
@@ -273,13 +261,9 @@ def settle(wd, header, netlist, vdd, i_off, vg_final):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--igate-na", type=float, default=None, help="skip the oscillator run; take this gate current")
-    a = ap.parse_args()
     wd = spice.workdir("build/gbias/bench").resolve()
     try:
-        r = gbias_figures(wd, spice.header(wd).resolve(), spice.netlist(wd, LEAVES).resolve(),
-                          None if a.igate_na is None else a.igate_na * 1e-9)
+        r = gbias_figures(wd, spice.header(wd).resolve(), spice.netlist(wd, LEAVES).resolve())
         bad = [k for k, v in r.items() if k != "detail" and not np.isfinite(v)]
         if bad:
             raise spice.SimError(f"not finite: {bad}")
