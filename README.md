@@ -65,7 +65,7 @@ miss their limit; every miss is on `signoff/pending` with its reason.
 
 | row (limit) | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| lock (locked = 1), time after release, error in the judged window | 1, 0.384 µs (k_rel −1, band 14), +82.1 ppm | 1, 0.358 µs (k_rel −1, band 10), +95.9 ppm | 1, 0.634 µs (k_rel +6, band 18), −60.2 ppm | `loop` |
+| lock (locked = 1), time after release, error in the judged window (the time is where the criteria first hold; at tt and ss_hot the phase still walks there, ~50 ps at tt up to the step, in the slow tail of the filter's 86 kHz zero) | 1, 0.384 µs (k_rel −1, band 14), +82.1 ppm | 1, 0.358 µs (k_rel −1, band 10), +95.9 ppm | 1, 0.634 µs (k_rel +6, band 18), −60.2 ppm | `loop` |
 | step_agreement (≤ 20 %; the review's target 10) | 5.05 | 1.86 | 2.54 | `loop` |
 | power (≤ 90 mW, tt) | 39.9 mW in lock (deck plus twelve lane buffers' measured power) | | | `loop` |
 | bandwidth (1.5–3 MHz, over bands, window, ratios) | 1.90–2.24 | 1.90–2.17 | 1.82–2.26 | `model` |
