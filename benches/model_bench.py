@@ -3,7 +3,8 @@
 the pump, tuning, oscillator, header and calibration benches at one corner.
 
     run_model(params) -> dict    bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps, fom_db, fom_100k_db,
-                                 frac_spur_dbc (+ cal_loss_db, cal_gain_db passed through) and detail
+                                 frac_spur_dbc (+ cal_loss_db, cal_gain_db passed through), the jitter
+                                 by source (jitter_<source>_ps) with jitter_mash_straight_ps, and detail
     step_agreement(params, t_s, e_s, step_s) -> step_err_pct   the loop bench's phase step against
                                  the model (model/timedomain.py, step_err_pct, defines it)
     model_params(params) -> dict the model's SI parameter dict at the nominal loop point
@@ -49,6 +50,9 @@ params (measured figures; units in the names):
 
 Jitter is judged at the nominal loop point (icp_ua, kvco_nom) at every ratio and pump curve, the
 worst taken; BW and PM over every (Icp*R1, Kvco, N) point of the sets, in the z domain.
+jitter_mash_straight_ps is the MASH term at the worst point run again through the straight curve of
+that pump curve's slope and lock offset (mash_straight): beside jitter_mash_ps it shows what the
+curve's bend folds into the band (design review R4-2).
 
 By hand: `benches/model_bench.py start` computes the architecture's start values (section
 "Blocks, ports and budgets", lpf row, and "Loop") with stated stand-ins for the figures the pump
@@ -114,7 +118,11 @@ def run_model(params):
         fom_100k_db  = L(100 kHz) - 20 log10(f0 / 100 kHz) + 10 log10(P / 1 mW)
 
     detail holds the oscillator's own L at both offsets (osc_l1m_dbc, osc_l100k_dbc), where it came
-    from (osc_pn_from: "table" or "1/f^2"), the feed's terms and the sums the FOMs use."""
+    from (osc_pn_from: "table" or "1/f^2"), the feed's terms and the sums the FOMs use.
+    Every fractional (ratio, curve) point runs the MASH a second time through its straight curve
+    (mash_straight): jitter_mash_straight_ps at the worst point, mash_straight in
+    jitter_fs_by_ratio, and mash_fold_at_worst_ratio, per curve at the worst ratio, the pair with
+    the fitted slope, the local slopes' range and the span."""
     p = model_params(params)
     icp_set = [float(i) * 1e-6 for i in params.get("icp_ua_set", [params["icp_ua"]])]
     icp_r1_set = [i * p["r1"] for i in icp_set]
@@ -153,7 +161,7 @@ def run_model(params):
     for ratio in ratios:
         for k, c in enumerate(curves(params)):
             j = noise.jitter_by_source(p, nz, ratio, c, cycles)
-            j.update(ratio=ratio, curve=k)
+            j.update(ratio=ratio, curve=k, **mash_straight(p, nz, ratio, c, cycles, j))
             per.append(j)
     worst = max(per, key=lambda j: j["total"])
     spur = max(per, key=lambda j: j["frac_spur_dbc"])
@@ -173,7 +181,8 @@ def run_model(params):
                jitter_ps=worst["total"] * 1e12, fom_db=fom[1e6], fom_100k_db=fom[1e5],
                frac_spur_dbc=spur["frac_spur_dbc"])
     out.update(jitter_pump_ps=worst["pump"] * 1e12, jitter_r_ps=float(np.hypot(worst["r1"], worst["r3"])) * 1e12,
-               jitter_osc_ps=worst["osc"] * 1e12, jitter_div_ps=worst["div"] * 1e12, jitter_mash_ps=worst["mash"] * 1e12)
+               jitter_osc_ps=worst["osc"] * 1e12, jitter_div_ps=worst["div"] * 1e12, jitter_mash_ps=worst["mash"] * 1e12,
+               jitter_mash_straight_ps=worst["mash_straight"] * 1e12)
     for k in ("cal_loss_db", "cal_gain_db"):
         if k in params:
             out[k] = float(params[k])
@@ -186,14 +195,38 @@ def run_model(params):
         noise_from={k: ("spectrum" if n in nz else "single figure") for k, n in
                     (("pump", "i_n2_f"), ("r1", "i_r1_n2_f"), ("r3", "i_r3_n2_f"), ("div", "div_table"))},
         jitter_fs_by_ratio=[dict(ratio=j["ratio"], curve=j["curve"], total=j["total"] * 1e15, mash=j["mash"] * 1e15,
+                                 mash_straight=j["mash_straight"] * 1e15,
                                  e_min_ps=j["e_min"] * 1e12, e_max_ps=j["e_max"] * 1e12, e_lock_ps=j["e_lock"] * 1e12)
                             for j in per],
+        mash_fold_at_worst_ratio=[dict(curve=j["curve"], mash_fs=j["mash"] * 1e15, mash_straight_fs=j["mash_straight"] * 1e15,
+                                       slope_fit_ua=j["slope_fit"] * 1e6, slope_min_ua=j["slope_min"] * 1e6,
+                                       slope_max_ua=j["slope_max"] * 1e6, span_ps=[j["e_min"] * 1e12, j["e_max"] * 1e12],
+                                       e_lock_ps=j["e_lock"] * 1e12)
+                                  for j in per if j["ratio"] == worst["ratio"]],
         frac_spur=dict(ratio=spur["ratio"], curve=spur["curve"], f_hz=spur["f_spur"], found=spur["spur_found"]),
         osc_pn_from="table" if "osc_table" in nz else "1/f^2",
         osc_l1m_dbc=pn[1e6]["osc"], osc_l100k_dbc=pn[1e5]["osc"],
         pn1m_with_header_and_feed_dbc=pn[1e6]["all"], pn_feed_1m_dbc=pn[1e6]["feed"],
         pn100k_with_header_and_feed_dbc=pn[1e5]["all"], pn_feed_100k_dbc=pn[1e5]["feed"])
     return out
+
+
+def mash_straight(p, nz, ratio, curve, cycles, j, bend_half=50e-12):
+    """The MASH term at RATIO through the straight curve of CURVE's slope and lock offset
+    (PumpCurve.straight over the lateness range e_min..e_max of the run through CURVE, J's), the same
+    dither and cycles: what the MASH gives when the curve folds nothing. In integer mode there is no
+    MASH and no span: the term is J's own. Also the curve's fitted slope and the least and largest
+    slope over 2 BEND_HALF-wide windows, BEND_HALF apart, inside the span (the bend). One more MASH
+    run a point: about 0.5 s at 2^18 cycles, 4-5 s for run_model's nine fractional points."""
+    if not mash.frac_word(ratio)[1] or not j["e_max"] > j["e_min"]:
+        g = curve.slope(j["e_lock"])
+        return dict(mash_straight=j["mash"], slope_fit=g, slope_min=g, slope_max=g)
+    line = curve.straight(j["e_min"], j["e_max"])
+    s = noise.jitter_by_source(p, nz, ratio, line, cycles)
+    e = np.arange(j["e_min"] + bend_half, j["e_max"] - bend_half + 1e-15, bend_half)
+    local = [curve.slope(x, bend_half) for x in e] or [curve.slope(j["e_lock"], bend_half)]
+    return dict(mash_straight=s["mash"], slope_fit=line.slope(j["e_lock"]), slope_min=float(min(local)),
+                slope_max=float(max(local)))
 
 
 def covers(table, what, f_lo=noise.F_LO, f_hi=noise.F_HI):

@@ -59,7 +59,9 @@ resistors' and the dividers' spectra, MASH included). Not counted: the PFD's own
 UP and DN static); the JSON says so.
 
 Printed: bw_min_mhz bw_max_mhz pm_min_deg jitter_ps jitter_pump_ps jitter_r_ps jitter_osc_ps jitter_div_ps
-jitter_mash_ps (by source at the worst ratio and pump curve; r: R1 and R3 + feed in rss) fom_db fom_100k_db cal_loss_db cal_gain_db
+jitter_mash_ps (by source at the worst ratio and pump curve; r: R1 and R3 + feed in rss) jitter_mash_straight_ps
+(the same MASH run through the straight curve of that pump curve's slope and lock offset: what the curve's
+bend folds shows as its distance from jitter_mash_ps; jitter_mash_fold is their ratio) fom_db fom_100k_db cal_loss_db cal_gain_db
 frac_spur_dbc, and icp_ua i_n_1m_pa_rthz (the pump's cycle-averaged noise at 1 MHz, its single figure of
 before) kvco_min_mhz_v kvco_max_mhz_v pn1m_best_dbc kept_code best_code pn_hdr_1m_dbc,
 pn1m_kept_dbc pn100k_kept_dbc pn100k_best_dbc best_code_100k peak_code peak_to_best_codes
@@ -597,8 +599,10 @@ def run(wd, header, netlist):
     times["all"] = time.time() - t_all
 
     out = {k: res[k] for k in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps", "jitter_pump_ps", "jitter_r_ps",
-                               "jitter_osc_ps", "jitter_div_ps", "jitter_mash_ps", "fom_db", "fom_100k_db",
+                               "jitter_osc_ps", "jitter_div_ps", "jitter_mash_ps", "jitter_mash_straight_ps",
+                               "fom_db", "fom_100k_db",
                                "cal_loss_db", "cal_gain_db", "frac_spur_dbc")}
+    out["jitter_mash_fold"] = res["jitter_mash_ps"] / res["jitter_mash_straight_ps"]
     out.update(icp_ua=pr["icp_ua"], i_n_1m_pa_rthz=math.sqrt(i_n2) * 1e12, kvco_min_mhz_v=min(kvw["kvco_hz_v"]) / 1e6,
                kvco_max_mhz_v=max(kvw["kvco_hz_v"]) / 1e6, pn1m_best_dbc=float(pn.min()), kept_code=kept,
                best_code=int(f2["best_code"]), pn_hdr_1m_dbc=hf["pn_hdr_1m_dbc"],

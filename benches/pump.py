@@ -24,7 +24,17 @@ Runs (each one ngspice process, one thread; a failed run or reader raises):
     left. reset_ps: the overlap of up and dn (both above vdd/2) in the same run, the larger of the
     two cases dt = +-1 ns (the lock offset's side and its mirror); reset_min_ps the smaller;
     reset_inphase_ps at dt = 0. slope_zero: the curve's smallest slope over |dt| <= 100 ps against Icp
-    (1 = no dead zone).
+    (1 = no dead zone). curve_bend_pct: the worst |local slope / fitted slope - 1| over the MASH span
+    of any curve (curve_bend; design review R4-2), and curve_bend_035_pct ... per vctrl; the run's time
+    step is 5 ps at most (20 ps left a +-0.5 % zigzag between neighbouring slopes; note "pump: the charge
+    curve's bend").
+ 2b. loops: each of the pump's three local loops (A3's DN replica loop, A1's V/R loop, A2's idle
+    buffer) by double injection at vctrl 0.3, 0.6, 0.9 V in the four static states (run_loops):
+    dn_pm_deg, vr_pm_deg, idle_pm_deg, the smallest margin of each with its crossover, and
+    local_pm_deg the smallest of the three; every point in pump_loops.json.
+ 6. noise: the pump's output noise by static state and device group at 100 kHz and 1 MHz, and its
+    cycle average by group at the curve's lock offset and reset overlap (run_noise_groups; R4-4):
+    pn_<group>_100k_pa, pn_<group>_1m_pa (cycle average), the per-state table in pump_noise_groups.json.
  4. loop: PFD, pump and filter on transistors, vtune loaded by the varactor block itself with la/lb
     driven by a 4 GHz differential sine of the drains' measured mean and peak-to-peak, a behavioural
     oscillator f = N*f_ref + Kvco*(vtune - 0.6 V) (phase integrated on a capacitor) and a behavioural
@@ -249,6 +259,160 @@ echo ACFD $&zfr $&zfi
     return dict(r1=r1, c1=c1, c2=c2, r3=r3, rfeed=got["ACFD"][0])
 
 
+# ---------------------------------------------------------------- 2b. the pump's local loops
+LOOP_VCTRL = (0.3, 0.6, 0.9)
+LOOP_STATES = dict(idle=(0, 0), up=(1, 0), dn=(0, 1), both=(1, 1))      # (up, dn) held by DC sources
+LOOP_SWEEP = (10.0, 3e9, 40)                                             # ac dec: f_lo, f_hi, points a decade
+# Each loop's break: (net, cut, pins, pin_from, pin_to): the device pins are moved from net pin_from to the
+# new net pin_to. The loop's signal runs from NET (the side it is sensed on) around the loop back to CUT; a
+# source in series, v(NET) - v(CUT) = v_z, and a current into NET (the source then an ammeter) are the two
+# injections.
+LOOP_BREAKS = dict(
+    dn=("ng", "ngz", (("XRZ", 1),), "ng", "ngz"),           # A3's line: R_Z's end from the sink gates
+    vr=("x", "xmr", (("XMR", 0),), "x", "xmr"),             # V/R: MR's drain from x (R_V, A1's input)
+    idle=("vfb", "vidle", (("XBNM", 1), ("XBPM", 1)), "vidle", "vfb"),  # A2: followers' gates from vidle
+)
+
+
+def _loop_cell(netlist, wd):
+    """The netlist with a copy of cp, `cp_loops`, whose loops are cut as LOOP_BREAKS says; each break's
+    net and cut are ports after cp's own. SimError if a device or pin is not where LOOP_BREAKS puts it."""
+    text = pathlib.Path(netlist).read_text()
+    m = re.search(r"^\.subckt\s+cp\s+(.*?)$(.*?)^\.ends\b.*?$", text, re.M | re.S | re.I)
+    if not m:
+        raise spice.SimError("loops: no .subckt cp in the netlist")
+    ports, body = m.group(1).split(), m.group(2).splitlines()
+    extra = []
+    for net, cut, pins, p_from, p_to in LOOP_BREAKS.values():
+        extra += [net, cut]
+        for dev, k in pins:
+            hit = [i for i, l in enumerate(body) if l.split()[:1] == [dev]]
+            if len(hit) != 1:
+                raise spice.SimError(f"loops: device {dev} not found once in cp")
+            tok = body[hit[0]].split(";")[0].split()
+            if tok[1 + k] != p_from:
+                raise spice.SimError(f"loops: {dev} pin {k} is {tok[1 + k]}, not {p_from}")
+            tok[1 + k] = p_to
+            body[hit[0]] = " ".join(tok)
+    out = pathlib.Path(wd) / "loops_cells.spice"
+    out.write_text(text + "\n.subckt cp_loops " + " ".join(ports + extra) + "\n" + "\n".join(body)
+                   + "\n.ends cp_loops\n")
+    return out, extra
+
+
+def loop_margin(f, t):
+    """Crossover and phase margin of a loop gain T(f) (negative feedback: T > 0 well below crossover):
+    at each frequency where |T| crosses 1 (log-f interpolation), PM = 180 deg + the phase of T unwrapped
+    from the lowest frequency; the smallest margin and its crossover. SimError when |T| <= 1 at the lowest
+    frequency, when the phase there is not within 100 deg of 0 (positive feedback), or when |T| never falls
+    below 1 in the sweep."""
+    f, t = np.asarray(f), np.asarray(t)
+    g = np.log(np.abs(t))
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    if g[0] <= 0:
+        raise spice.SimError(f"loops: |T| = {np.exp(g[0]):.3g} <= 1 at {f[0]:g} Hz, no loop gain")
+    if abs(ph[0]) > 100:
+        raise spice.SimError(f"loops: phase {ph[0]:.0f} deg at {f[0]:g} Hz, not negative feedback")
+    i = np.nonzero(np.sign(g[:-1]) != np.sign(g[1:]))[0]
+    if not i.size:
+        raise spice.SimError(f"loops: |T| = {np.exp(g[-1]):.3g} at {f[-1]:g} Hz, no crossover in the sweep")
+    pts = []
+    for k in i:
+        a = g[k] / (g[k] - g[k + 1])
+        fc = np.exp(np.log(f[k]) + a * (np.log(f[k + 1]) - np.log(f[k])))
+        pts.append((180.0 + ph[k] + a * (ph[k + 1] - ph[k]), fc))
+    return min(pts)
+
+
+def run_loops(wd, header, netlist, vctrls=LOOP_VCTRL, states=LOOP_STATES):
+    """Crossover and phase margin of each of the pump's three local loops, vctrl held by a source at each
+    of VCTRLS, in each static state (up/upb/dn/dnb from DC sources, as model_run.pump_noise):
+      dn   : A3's replica loop r -> A3 -> ngo -> R_Z -> ng -> replica sink -> r,
+      vr   : V/R, x -> A1 -> pg -> MR -> x,
+      idle : A2's unity-gain buffer, vidle -> the followers' gates -> vidle.
+    Middlebrook's double injection at one break a loop (LOOP_BREAKS), in a copy of cp whose break nets are
+    ports: an AC run with a source in series (v(net) - v(cut) = v_z; Tv = -v(cut)/v(net)), one with a
+    current into the net (Ti = -i_cut/i_net, the currents from the cut side into the net and from the net
+    into its pins), T = (Tv Ti - 1)/(Tv + Ti + 2), exact for a single loop whatever the impedances on
+    either side; each break still lies where one side is far lower than the other, so Tv (or Ti) alone
+    is already close and the two runs check each other:
+      dn   : in series with the gate line, between R_Z's end (A3's current output behind R_Z: high) and the
+             sink gates ng (~12 pF: low above a few hundred kHz). Every path from ng back to r runs
+             through the replica sink's gate, so the whole loop passes the break; R_Z stays on A3's side,
+             where its zero is (note "pump: the DN sink's gate loop").
+      vr   : in series with MR's drain: MR (a current source: high) against x (R_V, 16 kOhm: low).
+      idle : in series with the followers' gates (XBNM, XBPM: a few fF, high) against A2's output vidle
+             (1 pF CI and the output's ~1/gm: low); both halves' gates are cut together (one loop).
+    The DC point is the uncut pump's (the sources are 0 V and 0 A at DC). Writes WD/pump_loops.json and
+    returns dn_pm_deg, dn_fc_mhz, vr_pm_deg, vr_fc_mhz, idle_pm_deg, idle_fc_mhz (each loop's smallest
+    margin over states and vctrl levels, and the crossover there), *_pm_state and *_pm_vctrl of those
+    points (state as an index into LOOP_STATES' order), and loop_table: one row a loop, state and vctrl.
+    A run that fails, or a loop whose margin is not found, raises SimError."""
+    wd = pathlib.Path(wd)
+    wd.mkdir(parents=True, exist_ok=True)
+    vdd = corner_vdd()
+    cells, extra = _loop_cell(netlist, wd)
+    f_lo, f_hi, per_dec = LOOP_SWEEP
+    src = ""
+    for name, (net, cut, *_) in LOOP_BREAKS.items():
+        src += f"vz_{name} {net} {cut} dc 0 ac 0\niz_{name} 0 {net} dc 0 ac 0\n"
+    ctl, files = [], []
+    for vc in vctrls:
+        for st, (u, d) in states.items():
+            ctl += [f"alter vc dc={vc}", f"alter vup dc={u * vdd}", f"alter vupb dc={(1 - u) * vdd}",
+                    f"alter vdn dc={d * vdd}", f"alter vdnb dc={(1 - d) * vdd}"]
+            for name, (net, cut, *_) in LOOP_BREAKS.items():
+                stem = f"{wd}/loop_{name}_{st}_{vc:.2f}"
+                ctl += [f"alter @vz_{name}[acmag]=1", f"ac dec {per_dec} {f_lo:g} {f_hi:g}",
+                        f"wrdata {stem}_v.txt v({net}) v({cut})", f"alter @vz_{name}[acmag]=0",
+                        f"alter @iz_{name}[acmag]=1", f"ac dec {per_dec} {f_lo:g} {f_hi:g}",
+                        f"wrdata {stem}_i.txt i(vz_{name})", f"alter @iz_{name}[acmag]=0", "destroy all"]
+                files.append((name, st, vc, stem))
+    deck = (f"* pump bench, local loops by double injection, vctrl {tuple(vctrls)}\n.include {header}\n"
+            f".include {cells}\nvdd vdd 0 {vdd}\n{_ib()}"
+            "vt1 t1 0 0\nvt0 t0 0 0\nvhold hold 0 0\n"
+            f"vmid vmid 0 {vdd / 2}\n"
+            f"Xc up upb dn dnb ib t1 t0 hold vmid vctrl vdd 0 {' '.join(extra)} cp_loops\n"
+            f"vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\nvc vctrl 0 0.6\n{src}"
+            ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
+    spice.run(deck, wd, "pump_loops")
+    table = []
+    for name, st, vc, stem in files:
+        try:
+            dv = np.loadtxt(f"{stem}_v.txt", ndmin=2)
+            di = np.loadtxt(f"{stem}_i.txt", ndmin=2)
+        except (OSError, ValueError) as e:
+            raise spice.SimError(f"loops: {name} {st} {vc} V: record missing ({e})") from e
+        n = int(round(np.log10(f_hi / f_lo) * per_dec)) + 1
+        if dv.shape[0] < n - 1 or di.shape[0] != dv.shape[0]:
+            raise spice.SimError(f"loops: {name} {st} {vc} V: record short")
+        f = dv[:, 0]
+        v_net, v_cut = dv[:, 1] + 1j * dv[:, 2], dv[:, 4] + 1j * dv[:, 5]
+        i_z = di[:, 1] + 1j * di[:, 2]          # through vz from net to cut: minus the cut side's current in
+        tv = -v_cut / v_net
+        ti = i_z / (1 - i_z)                     # cut side -i_z in, 1 A injected, 1 - i_z into the net's pins
+        t = (tv * ti - 1) / (tv + ti + 2)
+        try:
+            pm, fc = loop_margin(f, t)
+        except spice.SimError as e:
+            raise spice.SimError(f"{e} ({name} loop, {st}, vctrl {vc} V)") from e
+        table.append(dict(loop=name, state=st, vctrl=vc, pm_deg=float(pm), fc_mhz=float(fc / 1e6),
+                          t_dc_db=float(20 * np.log10(abs(t[0])))))
+    (wd / "pump_loops.json").write_text(json.dumps(dict(
+        corner=spice.corner()["name"], rows=table,
+        about="local loops of cp by Middlebrook double injection (benches/pump.py run_loops): crossover, "
+              f"phase margin and |T| at {f_lo:g} Hz; vctrl held by a source, static states by DC sources"),
+        indent=1) + "\n")
+    out = {}
+    order = list(states)
+    for name in LOOP_BREAKS:
+        w = min((r for r in table if r["loop"] == name), key=lambda r: r["pm_deg"])
+        out.update({f"{name}_pm_deg": w["pm_deg"], f"{name}_fc_mhz": w["fc_mhz"],
+                    f"{name}_pm_state": order.index(w["state"]), f"{name}_pm_vctrl": w["vctrl"]})
+    out["loop_table"] = table
+    return out
+
+
 # ---------------------------------------------------------------- 3. charge against timing
 def _curve_schedule(vctrls=VCTRL_CURVE, dts=DT_CURVE):
     """(vctrl, dt, t_ref) for each measured cycle; one settling cycle before each vctrl's block."""
@@ -299,7 +463,7 @@ vrst rst 0 pwl({' '.join(pw_rst)})
 vref ref 0 pwl({' '.join(pw_ref)})
 vdiv div 0 pwl({' '.join(pw_div)})
 vc vctrl 0 pwl({' '.join(pw_vc)})
-.tran 5p {tstop:.5e} 0 20p
+.tran 5p {tstop:.5e} 0 5p
 .control
 run
 wrdata {wd}/{name}.txt i(vc) v(up) v(dn)
@@ -341,6 +505,31 @@ def curve_figures(curve, icp):
         near = np.abs(dt) <= 100e-12 + 1e-15
         slope = np.polyfit(dt[near], qs[near], 1)[0]
         out["deadzone"].append(slope / icp)
+    return out
+
+
+def curve_bend(curve, t_vco=T_VCO):
+    """The bend of each curve over the MASH's span (R4-2; note "pump: the charge curve's bend"): per
+    vctrl, the worst |local slope / fitted slope - 1|, as a fraction. The span is t_lock +- 2 t_vco, t_lock
+    the curve's zero crossing; the fitted slope is the least-squares line through the points in the span;
+    a local slope is (q[i+1] - q[i]) / (dt[i+1] - dt[i]) of two neighbours both in the span (the slope the
+    model's PumpCurve, linear between table points, gives the MASH's errors there)."""
+    dt = np.asarray(curve["dt"], dtype=float)
+    out = {}
+    for vc, qs in curve["q"].items():
+        qs = np.asarray(qs, dtype=float)
+        s = np.nonzero(np.sign(qs[:-1]) != np.sign(qs[1:]))[0]
+        if len(s) != 1:
+            raise spice.SimError(f"curve at {vc} V: {len(s)} zero crossings of the charge, not one")
+        i = s[0]
+        t_lock = dt[i] - qs[i] * (dt[i + 1] - dt[i]) / (qs[i + 1] - qs[i])
+        inside = np.abs(dt - t_lock) <= 2 * t_vco + 1e-15
+        pair = inside[:-1] & inside[1:]
+        if inside.sum() < 3:
+            raise spice.SimError(f"curve at {vc} V: {inside.sum()} points in t_lock +- 2 T_vco, too few")
+        fit = np.polyfit(dt[inside], qs[inside], 1)[0]
+        local = np.diff(qs) / np.diff(dt)
+        out[vc] = float(np.max(np.abs(local[pair] / fit - 1)))
     return out
 
 
@@ -511,6 +700,9 @@ def measure_pump(wd, header, netlist):
     dc = run_dc(wd, header, netlist)
     ac = run_ac(wd, header, netlist)
     t0 = _stamp("dc and ac", t0)
+    loops = {k: v for k, v in run_loops(wd, header, netlist).items() if k != "loop_table"}
+    loops["local_pm_deg"] = min(loops[f"{n}_pm_deg"] for n in LOOP_BREAKS)
+    t0 = _stamp("local loops", t0)
     i6 = VCTRL_DC.index(0.6)
     icp = (dc["iup"][i6] + dc["idn"][i6]) / 2
     mism = (dc["iup"] - dc["idn"]) / ((dc["iup"] + dc["idn"]) / 2)
@@ -519,6 +711,7 @@ def measure_pump(wd, header, netlist):
     curve = run_curve(wd, header, netlist)
     t0 = _stamp("curve", t0)
     cf = curve_figures(curve, icp)
+    cb = curve_bend(curve)
     t_lock = cf["t_lock"][VCTRL_CURVE.index(0.6)]
     (wd / "pump_curve.json").write_text(json.dumps(dict(
         corner=spice.corner()["name"], dt_ps=[round(x * 1e12, 3) for x in curve["dt"]],
@@ -535,10 +728,22 @@ def measure_pump(wd, header, netlist):
                     t_lock + osc["i_var"] * T_REF / icp, pss, osc["i_var"], ac["rfeed"],
                     n_cycles=LOOP_CYCLES, n_meas=LOOP_MEAS, t_hold=HOLD_TAUS * ac["rfeed"] * osc["c3_f"])
     t0 = _stamp("loop", t0)
+    ov = curve["overlap"]
+    ng = run_noise_groups(wd, header, netlist, corner_vdd() / 2, t_lock,
+                          max(ov[1000], ov[-1000]))
+    if ng["unassigned"]:
+        raise spice.SimError(f"pump noise groups: cp instances in no group: {ng['unassigned']}")
+    (wd / "pump_noise_groups.json").write_text(json.dumps(dict(
+        corner=spice.corner()["name"], f_hz=ng["f_hz"], unit="pA/rtHz", state=ng["state"], cycle=ng["cycle"],
+        cycle_share=ng["cycle_share"], weights=ng["weights"], devices=ng["devices"],
+        about="the pump's output current noise by static state and device group, vctrl at vdd/2, and the cycle "
+              "average by group (benches/pump.py run_noise_groups)"), indent=1) + "\n")
+    pn_groups = {f"pn_{g}_{tag}_pa": v[k] for g, v in ng["cycle"].items() if g not in ("other", "bench")
+                 for k, tag in enumerate(("100k", "1m"))}
+    t0 = _stamp("noise by group", t0)
     spur = 20 * np.log10(osc["kvco_hz_v"] * loop["v1"] / (2 * F_REF))
     bw, pm, fc = loop_bw_pm(icp, osc["kvco_hz_v"], ac["r1"], ac["c1"], ac["c2"], ac["r3"] + ac["rfeed"],
                             osc["c3_f"])
-    ov = curve["overlap"]
     return dict(
         icp_ua=icp * 1e6, icp_up_ua=dc["iup"][i6] * 1e6, icp_dn_ua=dc["idn"][i6] * 1e6,
         icp_r1=icp * ac["r1"], r1_kohm=ac["r1"] / 1e3, c1_pf=ac["c1"] * 1e12, c2_pf=ac["c2"] * 1e12,
@@ -551,9 +756,169 @@ def measure_pump(wd, header, netlist):
         kvco_mhz_v=osc["kvco_hz_v"] / 1e6, f06_ghz=osc["f06"] / 1e9, c3_pf=osc["c3_f"] * 1e12,
         curve_zero_cross=cf["zero_cross"], curve_margin_ps=cf["margin"] * 1e12,
         t_lock_ps=t_lock * 1e12, slope_zero=min(cf["deadzone"]),
+        curve_bend_pct=max(cb.values()) * 100, **{f"curve_bend_{round(vc * 100):03d}_pct": b * 100 for vc, b in cb.items()},
         ref_spur_dbc=float(spur), ripple_uv=loop["v1"] * 1e6, vtune_lock_v=loop["vtune_mean"],
         vtune_drift_mv=loop["vtune_drift"] * 1e3,
-        loop_bw_mhz=bw / 1e6, loop_pm_deg=pm, loop_fc_mhz=fc / 1e6)
+        loop_bw_mhz=bw / 1e6, loop_pm_deg=pm, loop_fc_mhz=fc / 1e6, **loops, **pn_groups)
+
+
+# ---------------------------------------------------------------- the pump's noise by state and device group
+# (design review R4-4; note "pump: its in-band noise by state and device group"). The deck is the model
+# bench's (benches/model_run.py pump_noise: vctrl held at vmid, its current read through a 1 ohm CCVS, four
+# static states), with pts_per_summary = 1 on each noise line, so ngspice writes every device's share of the
+# output density (and each of its generators'; the kit's OSDI PSP and r3_cmc devices included) into the
+# spectra plot. Groups, by the cp instance that carries the noise:
+NOISE_GROUPS = dict(
+    up_src=("xmp",),                                                     # the UP source
+    pg_ref=("xmr", "xa1t", "xa1p", "xa1m", "xa1l", "xa1r", "xcg",        # what sets pg: MR, A1 and C_G, the
+            "xrt", "xrb", "xrt1", "xmt1", "xrt0", "xmt0"),               # vref divider, the trims (R_V apart)
+    r_v=("xrv",),                                                        # the V/R resistor
+    dn_sink=("xmn",),                                                    # the DN sink
+    bleed=("xbl",),                                                      # the bleed, on all cycle
+    ng_loop=("xmpr", "xsur", "xsdr", "xmnr", "xrz",                      # ng's drivers: the replica, R_Z,
+             "xant", "xanp", "xanm", "xanl", "xanr", "xans",             # A3 and the DN loop's R-C from
+             "xapt", "xapp", "xapm", "xapl", "xapr", "xrl", "xcl"),      # r to vctrl (R_L, C_L; R4-2)
+    idle_buf=("xbnt", "xbnp", "xbnm", "xbnl", "xbnr",                    # A2 and CI
+              "xbpt", "xbpp", "xbpm", "xbpl", "xbpr", "xci"),
+    steer=("xsup", "xsui", "xsdn", "xsdi", "xudp", "xudn", "xudm"),      # the steering switches, upd's inverter
+    hold=("xhi", "xhip", "xhn", "xhp"))                                  # the hold gate (off)
+# and, outside the groups: other (a cp instance not listed above: named in the result), bias (the bench's
+# 20 uA line's diode XIB, which feeds A1's, A2's and A3's tails; on the chip the bias block's), bench (the
+# deck's own resistors, ~0).
+F_GROUPS = (100e3, 1e6)
+NOISE_STATES = dict(idle=(0, 0), up=(1, 0), dn=(0, 1), both=(1, 1))
+
+
+def _noise_raw(path):
+    """An ngspice ascii raw file of one plot: (names, data[point, vector])."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    head = {l.split(":", 1)[0]: l.split(":", 1)[1].strip() for l in lines[:8] if ":" in l}
+    nv, npt = int(head["No. Variables"]), int(head["No. Points"])
+    k = lines.index("Variables:")
+    names = [lines[k + 1 + i].split("\t")[2] for i in range(nv)]
+    tok = " ".join(lines[k + 2 + nv:]).split()
+    if lines[k + 1 + nv].strip() != "Values:" or len(tok) != npt * (nv + 1):
+        raise spice.SimError(f"noise raw {path}: {len(tok)} numbers, {npt} x {nv + 1} wanted")
+    data = np.array(tok, dtype=float).reshape(npt, nv + 1)[:, 1:]
+    return names, data
+
+
+def _noise_devices(names, data):
+    """From one noise plot: {device: S (A^2/Hz) per point} from the device totals (a device total is a vector
+    whose name, plus '_', begins another's: its generators), the generators' sum per device, and the total
+    S. SimError when a device's generators do not add up to its total within 2 %."""
+    out = [n[len("onoise_"):] for n in names if n.startswith("onoise_") and n != "onoise_spectrum"]
+    dev = [n for n in out if not any(m != n and n.startswith(m + "_") for m in out)]
+    col = {n: data[:, i] ** 2 for i, n in enumerate(names)}
+    gen = {d: np.zeros(data.shape[0]) for d in dev}
+    for i, n in enumerate(names):                 # by index: PSP names two generators `flicker`
+        if n.startswith("onoise_") and n != "onoise_spectrum" and n[7:] not in gen:
+            d = max((d for d in dev if n[7:].startswith(d + "_")), key=len)
+            gen[d] += data[:, i] ** 2
+    s = {d: col["onoise_" + d] for d in dev}
+    for d in dev:
+        if np.any(gen[d] > 0) and np.any(np.abs(gen[d] - s[d]) > 0.02 * s[d]):
+            raise spice.SimError(f"pump noise groups: {d}'s generators do not add up to its total")
+    return s, gen, col["onoise_spectrum"]
+
+
+def _noise_instance(dev):
+    """The instance a device's noise belongs to: cp's (n.xc.xmp.nsg13_lv_pmos -> ('cp', 'xmp')) or the
+    deck's top level (n.xib.nsg13_lv_nmos -> ('top', 'xib'), rl -> ('top', 'rl'))."""
+    p = dev.lower().split(".")
+    if len(p) >= 3 and p[1] == "xc":
+        return "cp", p[2]
+    return "top", p[1] if len(p) >= 2 else p[0]
+
+
+def run_noise_groups(wd, header, netlist, vmid, t_lock_s, t_reset_s, sweep=(F_GROUPS[0], F_GROUPS[1], 1)):
+    """The pump's output current noise by state and device group (NOISE_GROUPS) at F_GROUPS (100 kHz, 1 MHz),
+    and its cycle average by group with the model bench's weights (model_run.pump_i_n2): idle all cycle,
+    the one state (UP when t_lock > 0, else DN) for |t_lock|, both for t_reset, i.e.
+        S_g = (1 - |t_lock|/T - t_reset/T) S_g,idle + |t_lock|/T S_g,one + t_reset/T S_g,both.
+    SWEEP = (f_lo, f_hi, points a decade) of the noise lines; it must hold F_GROUPS (the default: just those).
+    Returns dict:
+        f_hz       F_GROUPS
+        groups     the group names in order (NOISE_GROUPS, then other, bias, bench)
+        state      {idle, up, dn, both: {group or 'total': [pA/rtHz at each of F_GROUPS]}}
+        cycle      {group or 'total': [pA/rtHz]}, the cycle average; cycle_share: each group's fraction of
+                   the average's power
+        devices    {state: {cp instance (or top-level name): [pA/rtHz]}}
+        weights    {idle, one, both, one_state}
+        unassigned the cp instances that fell in `other`
+        spectra    {'f_hz': the sweep, state: {group or 'total': S (A^2/Hz)}, 'cycle': {...}} (numpy arrays)
+    SimError for a failed run, a device whose generators, a group whose devices or the groups whose sum do
+    not add up to the .noise total within 2 %, or a sweep without F_GROUPS."""
+    wd = pathlib.Path(wd).resolve()
+    vdd = spice.corner()["vdd"]
+    f_lo, f_hi, per_dec = sweep
+    ctl = ["set filetype=ascii"]
+    for k, (name, (u, d)) in enumerate(NOISE_STATES.items()):
+        # each noise analysis makes two plots: noise<2k+1> (the spectra, every device's) and noise<2k+2>
+        ctl += [f"alter vup dc={u * vdd}", f"alter vupb dc={(1 - u) * vdd}",
+                f"alter vdn dc={d * vdd}", f"alter vdnb dc={(1 - d) * vdd}",
+                f"noise v(out) vdum dec {per_dec} {f_lo:g} {f_hi:g} 1",
+                f"setplot noise{2 * k + 1}", f"write {wd}/pgroups_{name}.raw", "setplot const"]
+    deck = (f"* pump noise by device group {f_lo:g}..{f_hi:g} Hz, vctrl held at {vmid} V\n"
+            f".include {header}\n.include {netlist}\nvdd vdd 0 {vdd}\n{_ib()}{_pump(vdd)}"
+            f"vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
+            f"vc vctrl 0 {vmid}\nhm out 0 vc 1\nrl out 0 1meg\nvdum dum 0 0 ac 1\nrdum dum 0 1k\n"
+            ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
+    spice.run(deck, wd, "pump_noise_groups")
+    groups = list(NOISE_GROUPS) + ["other", "bias", "bench"]
+    where = {i: g for g, insts in NOISE_GROUPS.items() for i in insts}
+    spectra, devices, unassigned, f = {}, {}, set(), None
+    for name in NOISE_STATES:
+        names, data = _noise_raw(wd / f"pgroups_{name}.raw")
+        f_s = data[:, names.index("frequency")]
+        if f is not None and not np.allclose(f_s, f, rtol=1e-9):
+            raise spice.SimError("pump noise groups: the states' sweeps differ")
+        f = f_s
+        s, gen, total = _noise_devices(names, data)
+        by = {g: np.zeros(f.size) for g in groups}
+        by_gen = {g: np.zeros(f.size) for g in groups}
+        devices[name] = {}
+        for d, v in s.items():
+            scope, inst = _noise_instance(d)
+            g = where.get(inst, "other") if scope == "cp" else ("bias" if inst == "xib" else "bench")
+            if g == "other":
+                unassigned.add(inst)
+            by[g] += v
+            by_gen[g] += np.where(gen[d] > 0, gen[d], v)
+            key = inst if scope == "cp" else f"top.{inst}"
+            devices[name][key] = devices[name].get(key, 0) + v
+        for g in groups:
+            if np.any(np.abs(by_gen[g] - by[g]) > 0.02 * np.maximum(by[g], 1e-6 * total)):
+                raise spice.SimError(f"pump noise groups: {name}, {g}: its devices' generators do not add up")
+        if np.any(np.abs(sum(by.values()) - total) > 0.02 * total):
+            raise spice.SimError(f"pump noise groups: {name}: the groups do not add up to the .noise total")
+        by["total"] = total
+        spectra[name] = by
+    idx = []
+    for fg in F_GROUPS:
+        i = int(np.argmin(np.abs(np.log(f / fg))))
+        if abs(f[i] / fg - 1) > 1e-3:
+            raise spice.SimError(f"pump noise groups: the sweep holds no point at {fg:g} Hz")
+        idx.append(i)
+    one = "up" if t_lock_s > 0 else "dn"
+    w = dict(one=abs(t_lock_s) / T_REF, both=t_reset_s / T_REF)
+    w["idle"] = 1 - w["one"] - w["both"]
+    if w["idle"] < 0:
+        raise spice.SimError("pump noise groups: |t_lock| + t_reset exceed the reference period")
+    spectra["cycle"] = {g: w["idle"] * spectra["idle"][g] + w["one"] * spectra[one][g] + w["both"] * spectra["both"][g]
+                        for g in groups + ["total"]}
+    if np.any(np.abs(sum(spectra["cycle"][g] for g in groups) - spectra["cycle"]["total"])
+              > 0.02 * spectra["cycle"]["total"]):
+        raise spice.SimError("pump noise groups: the cycle average's groups do not add up to its total")
+    pa = lambda s: [float(np.sqrt(s[i]) * 1e12) for i in idx]                # noqa: E731
+    return dict(
+        f_hz=F_GROUPS, groups=groups,
+        state={st: {g: pa(spectra[st][g]) for g in groups + ["total"]} for st in NOISE_STATES},
+        cycle={g: pa(spectra["cycle"][g]) for g in groups + ["total"]},
+        cycle_share={g: [float(spectra["cycle"][g][i] / spectra["cycle"]["total"][i]) for i in idx] for g in groups},
+        devices={st: {d: pa(v) for d, v in devices[st].items()} for st in NOISE_STATES},
+        weights=dict(w, one_state=one), unassigned=sorted(unassigned),
+        spectra=dict(f_hz=f, **spectra))
 
 
 # ---------------------------------------------------------------- the short bench `pfd`

@@ -19,8 +19,9 @@
 * trim1 trim0: 00 is nominal (100 uA); 01 = +10 % (R_T0 parallel to R_V), 10 = -20 % (R_T1 parallel
 * to the divider's lower leg), 11 = -12 %; the bleed follows the trim.
 * hold high ties vctrl to vmid through a transmission gate (about 100 Ohm at 0.6 V).
-* PSP devices: A1 5, reference and sources 3, replica 4, A3 11, steering 4, A2 10, bleed 1, hold 4, trim 2 = 44 (plus rppd
-* R_V and R_Z, rhigh R_T, R_B, R_T0, R_T1, MIM CI).
+* PSP devices: A1 5, reference and sources 3, replica 4, A3 11, steering 4 and its make-before-break inverter and
+* dummy 3, A2 10, bleed 1, hold 4, trim 2 = 47 (plus rppd
+* R_V, R_Z and R_L, rhigh R_T, R_B, R_T0, R_T1, MIM CI, C_L and C_G).
 .subckt cp up upb dn dnb ib trim1 trim0 hold vmid vctrl vdd vss
 * --- vref = 2/3*vdd (0.533*vdd with trim1): rhigh divider, a ratio only ---
 XRT vdd vref vss rhigh w=1u l=74u                 ; R_T ~ 110 kOhm, 4 uA
@@ -37,6 +38,7 @@ XA1M pg vref a1s vss sg13_lv_nmos w=4u l=1u       ; - input; Vgs ~0.45 V leaves 
 XA1L a1d a1d vdd vdd sg13_lv_pmos w=10u l=1u      ; mirror load, 10 uA a side
 XA1R pg a1d vdd vdd sg13_lv_pmos w=10u l=1u
 XMR x pg vdd vdd sg13_lv_pmos w=10u l=2u m=8      ; reference 50 uA; VDS = vdd - vref = 0.4 V, as MP's at mid window
+XCG pg vdd cap_cmim w=45u l=45u                   ; ~3 pF on pg (to vdd, as the gates): A1's loop 58.8 -> 67.6 deg at ff_cold, 0.3 V
 * --- sources: PMOS 10u/2u fingers at 6.25 uA (Vdsat ~0.1 V: MP stays saturated to vctrl = 0.9 V);
 * NMOS 8u/8u fingers at 5 uA; the kit's NMOS gains ~2.5 %/100 mV of VDS even so, hence the replica ---
 XMP sp pg vdd vdd sg13_lv_pmos w=10u l=2u m=16    ; UP source, 100 uA = 2 x MR
@@ -47,10 +49,12 @@ XSUR r vss spr vdd sg13_lv_pmos w=1u l=0.13u      ; a quarter of XSUP, gate low:
 XSDR r vdd snr vss sg13_lv_nmos w=0.5u l=0.13u    ; a quarter of XSDN, gate high: on
 XMNR snr ng vss vss sg13_lv_nmos w=8u l=8u m=5    ; a quarter of XMN
 * --- A3 sets ng so that v(r) = vctrl, from 0.3 to 0.9 V: two small transconductors into ngo, then R_Z to
-* the ~12 pF of sink gates on ng. The plant from ng to r has a gain of ~70 (replica gm times ~100 kOhm at r)
-* and a pole at r near 15 MHz (the replica's drain capacitance); with gm ~ 5-10 uS and R_Z the loop is
-* an integrator up to the zero 1/(2 pi R_Z C_ng) ~ 2 MHz and one pole above it, so it settles without
-* ringing (release 0.2's first A3, 2.5-6.25 uA tails and no R_Z, rang at ~15 MHz: docs/notes).
+* the ~12 pF of sink gates on ng. A3's output is a current, so ng is that current over s C_ng: the loop is
+* an integrator whatever R_Z is (R_Z's zero shows at ngo, which nothing senses). The plant from ng to r
+* has a gain of ~160 (replica gm times r's ~0.5 MOhm) with a pole at r near 5 MHz; alone that left
+* 6-14 deg at a 7-14 MHz crossover (note "pump: the DN sink's gate loop"). R_L + C_L on r make r's load
+* resistive (R_L) above 1/(2 pi R_L C_L): the loop crosses at 1.8-6.3 MHz with 66-77 deg, every state,
+* vctrl 0.3-0.9 V, all corners (benches/pump.py run_loops).
 *  - NMOS pair (works from vctrl ~0.55 V up): the r side's drain current is mirrored by PMOS into ngo,
 *    against a 0.19 uA sink; this path never needs ngo above its input (ng sits at ~0.34 V)
 *  - PMOS 5T OTA (works from ~0.65 V down): diode side r, output ngo. Where the NMOS pair is off it
@@ -66,20 +70,25 @@ XAPP apd r aps vdd sg13_lv_pmos w=8u l=0.5u       ; + input (r) on the diode sid
 XAPM ngo vctrl aps vdd sg13_lv_pmos w=8u l=0.5u
 XAPL apd apd vss vss sg13_lv_nmos w=2u l=1u
 XAPR ngo apd vss vss sg13_lv_nmos w=2u l=1u
-XRZ ngo ng vss rppd w=1u l=25.4u                  ; R_Z = 6.6 kOhm: the zero with the sink gates (~2 MHz)
+XRZ ngo ng vss rppd w=1u l=25.4u                  ; R_Z = 6.6 kOhm: in series with A3's current output, no zero in the loop (kept)
+XRL r rl vss rppd w=0.5u l=250u                   ; R_L ~130 kOhm: fc = A3 gm x replica gm x R_L / C_ng; R_L x r's ~60 fF >= 2 fc
+XCL rl vctrl cap_cmim w=85u l=85u                 ; C_L ~10.5 pF: R_L C_L zero ~0.12 MHz; no DC (A3's offset stays off Idn); larger C_L, less 1 MHz noise
 * --- steering switches: minimum L; widths pass 100 uA with ~50 mV in triode and cascode in saturation ---
 XSUP vctrl upb sp vdd sg13_lv_pmos w=4u l=0.13u  ; UP on: upb low
-XSUI vidle up sp vdd sg13_lv_pmos w=4u l=0.13u   ; UP off: current to the idle node
+XSUI vidle upd sp vdd sg13_lv_pmos w=4u l=0.13u  ; UP off: current to the idle node; gate upd, after upb (make before break)
+XUDP upd upb vdd vdd sg13_lv_pmos w=1u l=0.13u    ; upd = !upb: XSUI opens only once XSUP conducts, so sp takes no
+XUDN upd upb vss vss sg13_lv_nmos w=0.5u l=0.13u  ;  break-before-make bump into vctrl (UP's start bent the curve at ss_hot)
+XUDM vdd up vdd vdd sg13_lv_pmos w=4u l=0.13u     ; dummy gate for the XSUI gate taken off up: the PFD's load and overlap stay
 XSDN vctrl dn sn vss sg13_lv_nmos w=2u l=0.13u   ; DN on: dn high
 XSDI vidle dnb sn vss sg13_lv_nmos w=2u l=0.13u  ; DN off: current from the idle node
-XCI vidle vss cap_cmim w=25.8u l=25.8u            ; 1 pF: holds vidle through a pulse while A2 catches up
+XCI vidle vss cap_cmim w=44.7u l=44.7u            ; 3 pF: vidle droops ~3x less and nearly linearly in a lone UP or DN pulse
 * --- A2: unity-gain buffer vidle = vctrl, NMOS and PMOS 5T OTAs in parallel (0.3-0.9 V input) ---
-XBNT bns ib vss vss sg13_lv_nmos w=4u l=1u m=4    ; 80 uA: works from vctrl ~0.55 V up
+XBNT bns ib vss vss sg13_lv_nmos w=4u l=1u m=6    ; 120 uA: works from vctrl ~0.55 V up; > Icp, else DN on at 0.9 V rails A2 (no loop)
 XBNP bnd vctrl bns vss sg13_lv_nmos w=8u l=0.5u   ; + input on the diode side
 XBNM vidle vidle bns vss sg13_lv_nmos w=8u l=0.5u ; - input = output (follower)
-XBNL bnd bnd vdd vdd sg13_lv_pmos w=10u l=0.5u m=2    ; 40 uA a side
+XBNL bnd bnd vdd vdd sg13_lv_pmos w=10u l=0.5u m=2    ; 60 uA a side
 XBNR vidle bnd vdd vdd sg13_lv_pmos w=10u l=0.5u m=2
-XBPT bps pg vdd vdd sg13_lv_pmos w=10u l=2u m=12  ; 75 uA, a copy of MR: works from vctrl ~0.65 V down
+XBPT bps pg vdd vdd sg13_lv_pmos w=10u l=2u m=18  ; 112 uA, a copy of MR: works from vctrl ~0.65 V down; > Icp, else UP on at 0.3 V rails A2
 XBPP bpd vctrl bps vdd sg13_lv_pmos w=10u l=0.5u m=2  ; + input on the diode side
 XBPM vidle vidle bps vdd sg13_lv_pmos w=10u l=0.5u m=2
 XBPL bpd bpd vss vss sg13_lv_nmos w=8u l=0.5u     ; NMOS mirror load

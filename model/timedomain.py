@@ -84,6 +84,39 @@ class PumpCurve:
         """dq/dt (A) over [e - half, e + half]: the pump gain a small signal sees there."""
         return (self(e + half) - self(e - half)) / (2 * half)
 
+    def fit_slope(self, e_lo, e_hi, points=1001):
+        """The slope (A) of the least-squares line through the curve over [E_LO, E_HI], the curve
+        taken as the piecewise-linear function it is (sampled evenly, POINTS points), so the figure
+        does not hang on how many table points fall inside the span."""
+        e_lo, e_hi = float(e_lo), float(e_hi)
+        if not e_hi > e_lo:
+            raise ValueError(f"pump curve: empty fit span {e_lo * 1e12:.1f}..{e_hi * 1e12:.1f} ps")
+        if e_lo < self.dt[0] or e_hi > self.dt[-1]:
+            raise ValueError(f"pump curve: fit span {e_lo * 1e12:.1f}..{e_hi * 1e12:.1f} ps leaves the table "
+                             f"({self.dt[0] * 1e12:.0f}..{self.dt[-1] * 1e12:.0f} ps)")
+        e = np.linspace(e_lo, e_hi, int(points))
+        return float(np.polyfit(e, np.interp(e, self.dt, self.q), 1)[0])
+
+    def straight(self, e_lo, e_hi):
+        """The straight curve of this one's slope and lock offset, on the same dt grid:
+
+            q_s(dt) = g (dt - e_lock),   g = fit_slope(e_lo, e_hi)
+
+        A straight curve folds none of the MASH's shaped noise into the band (the loop is then
+        linear in the lateness), so the MASH term through it is the MASH's own, and its distance
+        from the term through this curve is what the curve's bend folds.
+        The span [E_LO, E_HI] is the lateness range the MASH run through this curve saw, e_min..e_max
+        (mash_run), not a fixed e_lock +- 2 T_vco: it is the part of the curve the MASH used at that
+        ratio, so g is the gain the loop saw there; it needs no T_vco (the curve does not know N),
+        and it moves with the ratio as a fixed window would not (the MASH 1-1-1 spans +-1.8 to
+        +-2.0 T_vco at 25.6..26.56, and nothing in integer mode, where there is nothing to fold and
+        no span to fit)."""
+        g = self.fit_slope(e_lo, e_hi)
+        if not g > 0:
+            raise ValueError(f"pump curve: fitted slope {g * 1e6:.3g} uA over the span: not a pump gain")
+        e_lock = self.lock_point()
+        return PumpCurve(self.dt, g * (self.dt - e_lock))
+
 
 def run(p, cycles, curve=None, q_mash=None, tau=None, x0=None):
     """The loop in time for CYCLES reference cycles from its lock point.
