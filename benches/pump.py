@@ -13,8 +13,8 @@ Runs (each one ngspice process, one thread; a failed run or reader raises):
     (each: the change of the current into vctrl when its switch is on), the bleed (with both off),
     icp_ua = mean of UP and DN at 0.6 V; mismatch_pct = the worst (Iup - Idn)/mean over 0.3-0.9 V;
     bleed_frac = the worst (smallest) bleed/Icp over 0.3-0.9 V; icp_r1 = Icp * R1 in V (R1 from run 5).
- 3. curve: PFD + pump, vctrl held at 0.35, 0.6, 0.85 V; ref at 156.25 MHz, div offset by dt = t_div -
-    t_ref from -1.5 to +1.5 ns in 100 ps steps, one reference cycle each after a cycle of settling;
+ 3. curve: PFD + pump, vctrl held at 0.35, 0.6, 0.85 V (one deck a level, each from its operating point); ref at 156.25 MHz, div offset by dt = t_div -
+    t_ref from -1.0 to +2.0 ns in 100 ps steps (DT_CURVE), one reference cycle each after a cycle of settling;
     the PFD's rst is pulsed (0.5 ns) half a cycle before each reference edge, so no cycle inherits the
     pairing of edges of the one before (a tristate PFD's state at |dt| near T/2 depends on history).
     The net charge into vctrl over each cycle (bleed included) against dt goes to pump_curve.json.
@@ -79,7 +79,11 @@ PUMP_CELLS = ["pfd", "cp", "lpf", "varactor"]
 CELLS = sorted(set(PUMP_CELLS + tuning.LEAVES), key=(PUMP_CELLS + tuning.LEAVES).index)
 VCTRL_DC = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
 VCTRL_CURVE = (0.35, 0.6, 0.85)
-DT_CURVE = np.round(np.arange(-1.5e-9, 1.5e-9 + 1e-13, 100e-12), 13)
+# -1.0..+2.0 ns: the MASH's span around the lock offset (t_lock + -2 T_vco at ratio 25.6, up to t_lock + 0.52 ns)
+# must lie inside the table; with the curve straightened (note "pump: the charge curve's bend") t_lock moved
+# to 1.00-1.03 ns and the model's MASH run left a -1.5..+1.5 ns table at 1.50-1.53 ns (the CI run of 549b222).
+# The early side keeps dt = -1 ns (reset overlap), 0 (the PFD's zero) and +-100 ps (dead zone).
+DT_CURVE = np.round(np.arange(-1.0e-9, 2.0e-9 + 1e-13, 100e-12), 13)
 EDGE = 20e-12
 KV_LO, KV_HI = 0.55, 0.65
 # The locked loop's run (note "pump: the bench's time"): it starts in the filter's periodic steady state,
@@ -427,6 +431,21 @@ def _curve_schedule(vctrls=VCTRL_CURVE, dts=DT_CURVE):
 
 
 def run_curve(wd, header, netlist, vctrls=VCTRL_CURVE, dts=DT_CURVE, name="pump_curve"):
+    """The charge-versus-timing curves, one deck a control level, each from its own operating point.
+    One deck for all three levels stepped vctrl by 0.25 V a cycle before each block; the DN replica loop,
+    with its R-C on r (a pole-zero pair near 0.1 MHz), then settled through the next block's sweep and
+    bent the ss_hot 0.6 V curve by 0.96 % in one run and 0.53 % in another, the figure moving with the
+    sweep's start (build/lead/p6_ss_hot, CI run of 549b222; note "pump: the charge curve's bend").
+    In lock vctrl does not step; each level now starts settled."""
+    out = dict(dt=np.asarray(dts), q={}, overlap={})
+    for vc in vctrls:
+        c = _curve_deck(wd, header, netlist, (vc,), dts, f"{name}_{round(vc * 100):03d}")
+        out["q"].update(c["q"])
+        out["overlap"].update(c["overlap"])
+    return out
+
+
+def _curve_deck(wd, header, netlist, vctrls, dts, name):
     vdd = corner_vdd()
     sched, tstop = _curve_schedule(vctrls, dts)
     tr = 2e-9 + np.arange(int(round((tstop - 2e-9) / T_REF)) + 1) * T_REF
@@ -448,7 +467,7 @@ def run_curve(wd, header, netlist, vctrls=VCTRL_CURVE, dts=DT_CURVE, name="pump_
     for vc in vctrls:
         pw_vc.append(f"{t - 1e-9:.5e} {pw_vc[-1].split()[-1]} {t - 0.9e-9:.5e} {vc}")
         t += T_REF * (1 + len(dts))
-    # rst high for 0.5 ns at each cycle's start (no pulse can be on then, |dt| <= 1.5 ns): every cycle
+    # rst high for 0.5 ns at each cycle's start (no pulse can be on then, -1.0 <= dt <= 2.0 ns): every cycle
     # starts from the PFD's idle state, so the curve holds no history of the cycle before
     pw_rst = ["0 0"]
     for t0 in tr[:-1]:
