@@ -10,7 +10,8 @@ trip table from its CM-code sweep:
     auto_gain(wd, header, netlist, a_h2, levels) -> (gain, vpd by gain) for A_H2 at CM code 16
     gain_table(vpd_per_code, gain, vpd16_by_gain) -> 4 x 32 vpd (row = gain code) for run_cm_cal
     run_cm_cal(vpd_table, dac_levels, comp_offset_v=0) -> dict(code, dac, gain, sat, notrip, lost):
-        rtl/cm_cal.sv in Icarus, its gain pick at CM code 16 and then its sweep
+        rtl/cm_cal.sv in Icarus, its gain pick at CM code 16, its sweep to the first trip and its
+        climb from code 0 one DAC level lower (the first code that trips there is kept)
 
 The signal: the drains' common mode (v(la)+v(lb))/2 carries A_H2*sin(2 w0 t) on top of the drains'
 differential swing (each drain VDM_PK*sin(w0 t), opposite phases) about VCM_DC; the front end sees the
@@ -282,7 +283,9 @@ def gain_table(vpd_per_code, gain, vpd16_by_gain):
 
 def run_cm_cal(vpd_per_code, dac_levels, comp_offset_v=0.0, wd=None):
     """rtl/cm_cal.sv in Icarus against trip(gain, code, dac) = vpd[gain][code] > vdac[dac] + offset:
-    the gain pick at code 16 (gains 3, 2, 1, 0 at DAC level PICK_LEVEL), then the sweep.
+    the gain pick at code 16 (gains 3, 2, 1, 0 at DAC level PICK_LEVEL), then the sweep to the
+    first trip at level L_top and the climb at L_top - BACKOFF (model/plant.py expected_cal is the
+    same rule in Python; dac in the result is the level the kept code tripped at).
 
     vpd_per_code: 32 values (every gain alike) or 4 rows of 32 (row = gain code; gain_table).
     Returns dict(code, dac, gain, sat, notrip, lost). A missing tool, a compile error, a time-out or

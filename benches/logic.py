@@ -33,7 +33,8 @@ TESTS = ["test_registers", "test_power_up_to_ready", "test_band_search_fractiona
          "test_offset_10mhz_not_locked", "test_slipping_loop", "test_cal_dead_front_end",
          "test_cal_saturated_front_end", "test_cal_offset_front_end", "test_cal_loss_of_lock",
          "test_ratio_write_while_ready", "test_cal_transistor_tt", "test_cal_transistor_ss_hot",
-         "test_cal_transistor_ff_cold", "test_cal_gain_every_trip", "test_cal_gain_trips_at_3"]
+         "test_cal_transistor_ff_cold", "test_cal_gain_every_trip", "test_cal_gain_trips_at_3",
+         "test_cal_flat_top_low_edge"]
 
 
 def log(msg):

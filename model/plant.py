@@ -59,8 +59,11 @@ scale above every vpd); a table of 32 values is the same at every gain.
 
 What the logic should find (expected_cal) is cm_cal's rule run here without noise: the gain pick
 at CM code 16 (gains 3, 2, 1, 0 at DAC level PICK_LEVEL, the first without a trip; gain 0 when
-all trip), then the DAC from 63 down, a serpentine over the codes at each level, the first trip
-kept; a trip at 63 is "saturated" and none down to 0 "no trip", both keeping code 16.
+all trip), then the DAC from 63 down, a serpentine over the codes at each level, to the first trip
+at level L_top; a trip at 63 is "saturated" and none down to 0 "no trip", both keeping code 16.
+Then the climb: at DAC level L_top - BACKOFF the codes 0..31 upward, the first that trips kept
+(the low edge of A_H2's flat top, where L(1 MHz) is lowest); none through 31 keeps the first
+trip's code at L_top; a first trip at L_top < BACKOFF is kept at once.
 """
 import csv
 import json
@@ -82,6 +85,7 @@ HDR_TAU = 0.31e-6                   # header enable transient (header bench, tt)
 HDR_T_RDY = 2.39e-6                 # vddo-ready after enable (header bench, tt)
 DAC_FS = 0.75
 PICK_LEVEL = 48                   # the gain pick's DAC level (rtl/cm_cal.sv PICK_DAC)
+BACKOFF = 1                       # the climb's level under the first trip's (rtl/cm_cal.sv BACKOFF)
 SIGMA_CMP = 1e-3                  # comparator noise, below LSB/4 = 3 mV (architecture)
 CM_MID = 16
 
@@ -221,33 +225,50 @@ class Plant:
         return int(np.argmin(np.abs(f - f_t)))
 
     def expected_cal(self):
-        """cm_cal's result without comparator noise: dict(code, dac, gain, status), status one of
-        ok, sat, notrip (the module's docstring)."""
+        """cm_cal's result without comparator noise: dict(code, dac, gain, status, first_code,
+        first_dac), status one of ok, sat, notrip (the module's docstring); first_code and
+        first_dac are the sweep's first trip (L_top), code and dac what is kept."""
         trips = lambda g, c, k: self.vpd[g][c] + self.v_os > self.dac[k]
         gain = next((g for g in (3, 2, 1, 0) if not trips(g, CM_MID, PICK_LEVEL)), 0)
         up = True
         for k in range(63, -1, -1):
             for c in (range(32) if up else range(31, -1, -1)):
                 if trips(gain, c, k):
-                    ok = k < 63
-                    return dict(code=c if ok else CM_MID, dac=k, gain=gain, status="ok" if ok else "sat")
+                    out = dict(code=c, dac=k, gain=gain, status="ok", first_code=c, first_dac=k)
+                    if k == 63:
+                        out.update(code=CM_MID, status="sat")
+                    elif k >= BACKOFF:                      # the climb from code 0
+                        low = next((c2 for c2 in range(32) if trips(gain, c2, k - BACKOFF)), None)
+                        if low is not None:
+                            out.update(code=low, dac=k - BACKOFF)
+                    return out
             up = not up
-        return dict(code=CM_MID, dac=0, gain=gain, status="notrip")
+        return dict(code=CM_MID, dac=0, gain=gain, status="notrip", first_code=None, first_dac=None)
 
     def expected_cm(self):
         return self.expected_cal()["code"]
 
     def expected_dac(self):
-        """The DAC level at which the first trip comes (noise aside)."""
+        """The DAC level the search ends on (noise aside): the kept code's, L_top - BACKOFF after
+        a climb."""
         return self.expected_cal()["dac"]
 
     def cal_found(self, code, dac, gain, n_sigma=3.0):
-        """Whether a calibration's result is one the search can give with the comparator's noise:
-        the gain is the pick's, the kept code trips at the level where the search stopped, and no
-        code trips at the level above (each within n_sigma of the noise). With a DAC step larger
-        than the vpd differences near the peak (the transistor tables), several codes pass."""
+        """Whether a calibration's result is one the search can give with the comparator's noise
+        (each comparison within n_sigma of it): the gain is the pick's; the sweep's first trip can
+        come at L_top (some code trips there, none a level higher); and either the climb kept CODE
+        at dac = L_top - BACKOFF (it trips there, no lower code does), or the climb found no trip
+        and the first trip's code is kept at dac = L_top, or L_top < BACKOFF kept it at once. With
+        a DAC step larger than the vpd differences near the edge (the transistor tables), several
+        codes pass."""
         e = self.expected_cal()
         v = self.vpd[gain] + self.v_os
         tol = n_sigma * SIGMA_CMP
-        return (gain == e["gain"] and abs(dac - e["dac"]) <= 1 and v[code] + tol > self.dac[dac]
-                and (dac == 63 or v.max() - tol < self.dac[dac + 1]))
+        lv = self.dac
+
+        def top(k):                    # a first trip can come at level k < 63
+            return 0 <= k < 63 and v.max() + tol > lv[k] and v.max() - tol < lv[k + 1]
+        trips_here = v[code] + tol > lv[dac]
+        climbed = top(dac + BACKOFF) and trips_here and bool(np.all(v[:code] - tol < lv[dac]))
+        no_climb = top(dac) and trips_here and (dac < BACKOFF or bool(np.all(v - tol < lv[dac - BACKOFF])))
+        return gain == e["gain"] and (climbed or no_climb)

@@ -206,14 +206,15 @@ def _calfe():
 
 
 def test_cm_cal_synthesis():
-    """cm_cal maps to flops with asynchronous reset and gates, no latches; 41 flops: state 3,
+    """cm_cal maps to flops with asynchronous reset and gates, no latches; 47 flops: state 3,
     timer 7, phase 4, step count 5, direction 1, trip synchroniser 2, CM code 5, DAC 6, gain 2,
-    pick done 1, cal_clk 1, done 1, errors 3. Before the gain pick it was 37: state bit 1 was
-    constant (IDLE, SETTLE, SWEEP), and gain and pick-done did not exist."""
+    pick done 1, climb 1, first trip's code 5, cal_clk 1, done 1, errors 3. Before the gain pick
+    it was 37: state bit 1 was constant (IDLE, SETTLE, SWEEP), and gain and pick-done did not
+    exist; before the climb 41."""
     script = f"read_slang {RTL / 'cm_cal.sv'} --top cm_cal; synth -top cm_cal; check -assert; stat"
     cells = synth_cells(script, r"_(DFFE?_PP[01]P?|AND|NAND|OR|NOR|XOR|XNOR|ANDNOT|ORNOT|NOT|MUX|BUF)_")
     flops = sum(n for c, n in cells.items() if c.startswith("_DFF"))
-    assert flops == 41, f"{flops} flops, expected 41"
+    assert flops == 47, f"{flops} flops, expected 47"
 
 
 def test_cm_cal_pick_level_agrees():
@@ -229,15 +230,18 @@ def test_cm_cal_pick_level_agrees():
 def test_cm_cal_on_transistor_table(tmp_path, corner):
     """The RTL (Icarus, no comparator noise) on the transistor front end's table at a corner
     (model/tables/vpd_CORNER.csv): its own gain pick keeps the gain the model bench's run picked,
-    and the sweep keeps the run's code and DAC level, as the plant's search says too."""
+    and it keeps the code and DAC level the plant's search keeps. The run's own result is that, or
+    the sweep's first trip for a run of the RTL before the climb (the CI run of 1609c93, which the
+    tables are from)."""
     calfe, plant = _calfe()
     need("iverilog")
     fe = plant.load_vpd_table(corner)
     r = calfe.run_cm_cal(fe["vpd"], fe["dac"], 0.0, tmp_path)
     assert not (r["sat"] or r["notrip"] or r["lost"]), r
-    assert (r["gain"], r["code"], r["dac"]) == (fe["gain"], fe["kept_code"], fe["kept_dac"]), r
     e = plant.Plant(corner=corner).expected_cal()
     assert (e["gain"], e["code"], e["dac"]) == (r["gain"], r["code"], r["dac"]), (e, r)
+    assert (fe["gain"], fe["kept_code"], fe["kept_dac"]) in (
+        (r["gain"], r["code"], r["dac"]), (r["gain"], e["first_code"], e["first_dac"])), (fe, e, r)
 
 
 @pytest.mark.parametrize("vpd16, gain", [
@@ -249,9 +253,9 @@ def test_cm_cal_on_transistor_table(tmp_path, corner):
 def test_cm_cal_gain_pick(tmp_path, vpd16, gain):
     """The RTL's gain pick on the ideal DAC (pick level 48: 0.571 V): gains 3, 2, 1, 0 at CM code
     16, the first without a trip kept, the same as benches/calfe.py pick_gain; then the sweep at
-    that gain keeps what the plant's search (model/plant.py expected_cal) keeps: a code within one
-    DAC step (11.9 mV) of the table's peak. Each live gain's table peaks 40 mV over its code-16
-    value at code 20 (3 codes wide)."""
+    that gain and the climb keep what the plant's search (model/plant.py expected_cal) keeps: the
+    lowest code that trips BACKOFF DAC steps (11.9 mV each) under the first trip's level. Each live
+    gain's table peaks 40 mV over its code-16 value at code 20 (3 codes wide)."""
     calfe, plant = _calfe()
     need("iverilog")
     levels = [0.75 * k / 63 for k in range(64)]
@@ -263,7 +267,10 @@ def test_cm_cal_gain_pick(tmp_path, vpd16, gain):
     assert r["gain"] == gain == e["gain"], (r, e)
     assert (r["code"], r["dac"]) == (e["code"], e["dac"]), (r, e)
     if vpd16[gain] > 0:
-        v = table[gain]                  # kept: a code that trips where no code trips a level higher
-        assert not (r["sat"] or r["notrip"]) and v[r["code"]] > levels[r["dac"]] and v.max() <= levels[r["dac"] + 1], r
+        v, k = table[gain], r["dac"] + plant.BACKOFF     # k: the first trip's level
+        # kept: the lowest code that trips BACKOFF levels under a level where some code trips and
+        # none a level higher
+        assert not (r["sat"] or r["notrip"]) and v[r["code"]] > levels[r["dac"]] >= v[:r["code"]].max(initial=0), r
+        assert v.max() > levels[k] and v.max() <= levels[k + 1], r
     else:
         assert r["notrip"] and r["code"] == 16 and e["status"] == "notrip", r

@@ -12,6 +12,7 @@ import pathlib
 import sys
 
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, SimTimeoutError, Timer, with_timeout
 from cocotb.utils import get_sim_time
@@ -484,13 +485,15 @@ async def test_ratio_write_while_ready(dut):
 
 async def cal_on_transistor_table(dut, corner):
     """The calibration on the transistor front end's table at CORNER (model/tables/vpd_CORNER.csv,
-    from the `model` bench's run): the noise-free search on the table keeps the code the model
-    bench's own cm_cal run kept, and the logic, closed around the plant with the comparator's
-    noise, picks the same gain and keeps a code the search cannot tell from it at the DAC's
-    resolution (check_cal)."""
+    from the `model` bench's run): the noise-free search on the table agrees with the model bench's
+    own cm_cal run, and the logic, closed around the plant with the comparator's noise, picks the
+    same gain and keeps a code the search cannot tell from it at the DAC's resolution (check_cal).
+    The run's kept code is the search's kept code, or its first trip for a run of the RTL before
+    the climb (the CI run of 1609c93, which the tables are from, kept the sweep's first trip)."""
     plant = pl.Plant(corner=corner)
     fe, e = plant.fe, plant.expected_cal()
-    assert (e["code"], e["dac"], e["gain"]) == (fe["kept_code"], fe["kept_dac"], fe["gain"]), \
+    run = (fe["kept_code"], fe["kept_dac"], fe["gain"])
+    assert run in ((e["code"], e["dac"], e["gain"]), (e["first_code"], e["first_dac"], e["gain"])), \
         f"{corner}: the plant's search gives {e}, the model bench kept {fe['kept_code']} at " \
         f"{fe['kept_dac']}, gain {fe['gain']}"
     b = Bench(dut, plant)
@@ -498,8 +501,9 @@ async def cal_on_transistor_table(dut, corner):
     err = await to_ready(b, 500)
     assert err == 0, f"{corner}: errors {err:#04x}"
     code, dac, gain = await check_cal(b)
-    dut._log.info("%s: gain %d, kept CM %d at DAC %d (the model bench's %d at %d); L(1 MHz) %.2f dBc/Hz "
-                  "there, lowest %.2f at code %d", corner, gain, code, dac, fe["kept_code"], fe["kept_dac"],
+    dut._log.info("%s: gain %d, kept CM %d at DAC %d (noise-free %d at %d, first trip %d at %d; the model "
+                  "bench's %d at %d); L(1 MHz) %.2f dBc/Hz there, lowest %.2f at code %d", corner, gain, code,
+                  dac, e["code"], e["dac"], e["first_code"], e["first_dac"], fe["kept_code"], fe["kept_dac"],
                   fe["pn1m"][code], fe["pn1m"].min(), fe["pn_best_code"])
 
 
@@ -567,3 +571,25 @@ async def test_cal_gain_trips_at_3(dut):
     assert steps == [3, 2], f"gain codes during the pick {steps}, expected 3, 2"
     code, dac, gain = await check_cal(b)
     assert gain == 2 and code == 19, f"gain {gain}, CM {code}: expected gain 2, the peak at 19"
+
+
+@cocotb.test()
+async def test_cal_flat_top_low_edge(dut):
+    """R3-4: a front end with a flat top (vpd 0.504-0.508 V over codes 4..31, highest at code 20,
+    as A_H2 on the class-D core) and a low edge (0.400, 0.440, 0.475, 0.497 V at codes 0..3), on
+    the ideal DAC (LSB 11.9 mV): the sweep's first trip comes at level 42 (0.500 V) on code 31,
+    the serpentine running 31..0 there; the climb at level 41 (0.488 V) from code 0 keeps code 3,
+    the plateau's low edge, not the first trip's code (the first-trip rule kept 31)."""
+    c = np.arange(32)
+    vpd = np.where(c < 4, np.array([0.400, 0.440, 0.475, 0.497, 0.0])[np.minimum(c, 4)],
+                   0.504 + 0.004 * np.exp(-((c - 20) / 8.0) ** 2))
+    plant = pl.Plant(vpd=vpd)
+    e = plant.expected_cal()
+    assert (e["first_code"], e["first_dac"], e["code"], e["dac"]) == (31, 42, 3, 41), \
+        f"the synthetic table does not give a first trip at 31 (level 42) and the edge at 3: {e}"
+    b = Bench(dut, plant)
+    await b.start()
+    err = await to_ready(b, 400)
+    assert err == 0, f"errors {err:#04x}"
+    code, dac, gain = await check_cal(b)
+    assert (code, dac, gain) == (3, 41, 3), f"kept CM {code} at DAC {dac}, gain {gain}: expected 3 at 41, gain 3"
