@@ -459,14 +459,14 @@ iacb 0 lb dc 0 ac 1
 FL_DV = 10e-3            # V: at tt (codes 0, 8, 16, 24, 31, by hand) 5 and 10 mV give K within 1-3 %, with f
 #                          from a line through the crossings; 20 mV reads the gates' K 3-5 % low and vt's 4-9 %
 #                          high (the second-order term), and end-point frequencies scatter K by 10-40 % at 10 mV
-T3_SETTLE, T3_READ = 3e-9, 4e-9          # pass 3 per code: the pass-2 reference's settling and read window.
+T3_SETTLE, T3_READ = 3e-9, 2e-9          # pass 3 per code: the pass-2 reference's settling and read window.
 #                          The read sets K's numerical scatter: at tt (class-D core, build/f2print/tt_v1, tt_v3,
 #                          2026-12-22; from second differences over the codes) 6-7 MHz/V a read at 2 ns and
 #                          3-4 MHz/V at 4 ns, i.e. L(100 kHz) 0.29 and 0.14 dB a read where vg's noise leads
-#                          (K_vg ~ -65 MHz/V); 4 ns adds 66 ns to each of pass 3's four runs. 4 ns since
-#                          release 0.2 close-out, part 3 (R4-5): with 2 ns the repeat of code 16 read 0.333 dB
-#                          at 1 MHz at tt in the CI run of 2ebfb16 (row f2_repeat, 0.15); with 4 ns 0.008 dB by
-#                          hand at tt (build/f2print/tt_v3, f2 part 1560 s against 1473 s at 2 ns, tt_v1)
+#                          (K_vg ~ -65 MHz/V); 4 ns adds 66 ns to each of pass 3's four runs. 4 ns was tried
+#                          for row f2_repeat (R4-5): 0.008 dB at tt by hand (build/f2print/tt_v3), but the CI run
+#                          of 88c573c read 0.218 / 0.410 / 0.729 dB (tt / ss_hot / ff_cold) against 0.333 / 0.071 /
+#                          0.093 at 2 ns (CI run of 2ebfb16): the repeat's difference is not the read's length
 F_L = np.geomspace(1e3, 1e8, 101)        # offsets of L(f), 20 a decade
 F_WHITE = 1e9            # a device's input-referred noise here is its white floor (its flicker corner is
 #                          at 4-30 MHz: the flicker part is the excess over this floor)

@@ -83,3 +83,18 @@ mostly from the sp bump's sharp edge), but a 5 ps maximum step is what separates
 - Holding pg (A1's loop) ideal at ss_hot 0.35 V: no change (ci3sup12pg_ss_hot, 0.87 %).
 - Make-before-break with the inverter's load only (no dummy on up, 2u / 1u inverter; ci3mbb_*): the curves
   as straight, but the reset overlap at ss_hot rose to 252.5 ps, over the 250 ps budget.
+
+## In the block and the bench (2026-12-23)
+The fix went into blocks/cp.spice with the DN loop's repair (87593a3). The pump bench prints the bend
+(curve_bend_pct, row pump_curve_bend <= 1 %) and runs the curve at a 5 ps maximum step. Two more bench
+changes came from the first CI run with it (549b222):
+- The model's MASH run left the curve's table: the straightened curve's lock offset is 1.00-1.03 ns, and
+  at ratio 25.6 the MASH reaches t_lock + 0.52 ns, past the table's +1.5 ns end (1500.1 / 1526.7 /
+  1507.8 ps). The table is now -1.0..+2.0 ns; -1 ns, 0 and +-100 ps, which the reset overlap, the PFD's
+  zero and the dead zone read, are kept.
+- With that table the ss_hot 0.6 V curve read 0.96 % by hand (build/lead/p6_ss_hot), against 0.53 % with
+  the old one: the three levels shared one deck, and each 0.25 V step of vctrl set the repaired DN loop
+  (its R-C's pole-zero pair near 0.1 MHz) settling through the next block, so the figure followed the
+  sweep's start. Each level now runs in its own deck from its own operating point, as vctrl sits in
+  lock: 0.08 / 0.07 / 0.25 % (tt), 0.37 / 0.21 / 0.14 % (ss_hot), 0.24 / 0.23 / 0.02 % (ff_cold) at
+  0.35 / 0.6 / 0.85 V (build/lead/p7_*, by hand on the tree of 88c573c), for the same run time.
