@@ -59,24 +59,32 @@ eight cores, HOME empty, nothing else running. The class-D core's first CI run w
 0.72 µs its bench then gave it, the start-up bench stopped on one operating point at ss −40 °C, and
 vg_offset needed its `as_printed`); commit 1609c93 gives the loop 1.05 µs and the operating point
 one more method, and its CI run (2026-12-22, started 23:35 UTC: exit 0 in 42.9 min, pytest 143
-passed, SIGNOFF OPEN, 34 of 46 spec items met, the planted faults 4 of 4 caught) is the source of the lock, step, power and bench-time
-figures; every other figure is from the CI run of 2ebfb16, whose circuits 1609c93 keeps. Bold figures
-miss their limit; every miss is on `signoff/pending` with its reason.
+passed, SIGNOFF OPEN, 34 of 46 spec items met, the planted faults 4 of 4 caught). Release 0.2 close-out,
+part 5 (the pump's replica loop and its charge curve) was run by the CI run of 88c573c (2026-12-23,
+started 03:31 UTC: exit 0 in 45.6 min, pytest 147 passed, SIGNOFF OPEN, 38 of 50 spec items met, the
+planted faults 4 of 4 caught): it is the source of the loop, pump, pfd and model figures below
+(the F2 sweep's read 4 ns there; its figures are from the CI runs of 2ebfb16 and 1609c93, whose 2 ns
+reads the project keeps); the oscillator's benches (tuning, stress, start-up, header, gbias) and the
+divider's are from the CI run of 2ebfb16, whose circuits later commits keep. Bold figures miss their
+limit; every miss is on `signoff/pending` with its reason.
 
 | row (limit) | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| lock (locked = 1), time after release, error in the judged window (the time is where the criteria first hold; at tt and ss_hot the phase still walks there, ~50 ps at tt up to the step, in the slow tail of the filter's 86 kHz zero) | 1, 0.384 µs (k_rel −1, band 14), +82.1 ppm | 1, 0.358 µs (k_rel −1, band 10), +95.9 ppm | 1, 0.634 µs (k_rel +6, band 18), −60.2 ppm | `loop` |
-| step_agreement (≤ 20 %; the review's target 10) | 5.05 | 1.86 | 2.54 | `loop` |
+| lock (locked = 1), time after release, error in the judged window (the time is where the criteria first hold; at tt and ss_hot the phase still walks there, in the slow tail of the filter's 86 kHz zero) | 1, 0.320 µs (k_rel −2, band 14), +83.5 ppm | 1, 0.384 µs (k_rel −1, band 10), +97.4 ppm | 1, 0.627 µs (k_rel +5, band 18), −68.2 ppm | `loop` |
+| step_agreement (≤ 20 %; the review's target 10) | 3.44 | 0.12 | 1.47 | `loop` |
 | power (≤ 90 mW, tt) | 39.9 mW in lock (deck plus twelve lane buffers' measured power) | | | `loop` |
 | bandwidth (1.5–3 MHz, over bands, window, ratios) | 1.90–2.24 | 1.90–2.17 | 1.82–2.26 | `model` |
 | phase_margin (≥ 50°; the plan's 52 in the sampled model) | 54.0 | 52.9 | 54.4 | `model` |
-| jitter, 10 kHz–40 MHz (≤ 1.5 ps; stretch 1.2) | 1.133 | 0.773 | 1.048 | `model` (every source a spectrum with flicker; below) |
+| jitter, 10 kHz–40 MHz (≤ 1.5 ps; stretch 1.2) | 0.681 | 0.849 | 0.550 | `model` (every source a spectrum with flicker; below) |
+| mash_fold, own (≤ 1.2: the MASH term through the measured pump curve over the same through a straight one) | 1.00 (211 / 211 fs) | 1.02 (193 / 188) | 1.01 (215 / 213) | `model` |
 | osc_fom at 1 MHz after calibration (≤ −172 dB) | −178.6 | −176.8 | −180.6 | `model` |
 | FOM at 100 kHz (printed beside it) | −176.1 | −174.4 | −178.0 | `model` |
 | cal_accuracy (≤ 1 dB) / cal_gain (stretch) | **2.83** / 0 | **2.88** / 0.81 | **2.78** / 0 | `model` |
 | f2_repeat, own (≤ 0.15 dB; code 16 read twice, L(1 MHz)) | **0.333** | 0.071 | 0.093 | `model` |
-| frac_spur (stretch ≤ −45 dBc) | −48.5 | −67.3 | −48.3 | `model` |
-| ref_spur (≤ −42 dBc) | −46.8 | −49.3 | −45.3 | `pump` |
+| frac_spur (stretch ≤ −45 dBc) | −70.5 | −71.3 | −70.6 | `model` |
+| ref_spur (≤ −42 dBc) | −46.8 | −49.3 | −45.4 | `pump` |
+| pump_dn_pm / pump_local_pm, own (≥ 60°: the DN replica loop / the smallest of the pump's three local loops, every static state, vctrl 0.3–0.9 V) | 71.9 / 71.6 | 76.7 / 76.5 | 65.9 / 65.9 | `pump` |
+| pump_curve_bend, own (≤ 1 %: the charge curves' local slope against their fit over the MASH span) | 0.25 | 0.37 | 0.24 | `pump` |
 | osc_low (≤ 4.00 GHz) / osc_high (≥ 4.15 GHz) | 3.650 / 4.470 | 3.539 / 4.391 | 3.763 / 4.547 | `tuning` |
 | band_overlap (≥ 0.333) | 0.767 | 0.731 | 0.798 | `tuning` |
 | cm_pull (≤ 0.1667) | 0.126 | **0.207** | 0.134 | `tuning` |
@@ -88,7 +96,7 @@ miss their limit; every miss is on `signoff/pending` with its reason.
 | vg_offset, own (≤ 5 mV at the pair's gate current, −40 / 27 / 125 °C) | 0.002 / 0.001 / 0.001 | 0.001 / 0.002 / 0.002 | 0 / 0.002 / 0.004 | `gbias` |
 | the pair's gate current into vg (nA, −40 / 27 / 125 °C) | −26.7 / −12.6 / −13.5 | −18.5 / −16.7 / −27.8 | −3.2 / −23.9 / −40.7 | `gbias` |
 | vg_noise at 100 kHz / 1 MHz, own (≤ 2 / ≤ 1 nV/√Hz) | **2.33** / **1.29** | **2.84** / **1.67** | 2.02 / **1.03** | `gbias` |
-| pfd_reset (150–250 ps) | 199.5 | 248 | 155 | `pfd` |
+| pfd_reset (150–250 ps) | 196 | 244.5 | 152.5 | `pfd` |
 | pump_mismatch (≤ 5 %) / Icp·R1 (1.035–1.265 V) | 0.56 / 1.152 | 2.40 / 1.091 | 0.48 / 1.213 | `pfd` |
 | mmd_moduli (0 wrong) / mmd_power (≤ 5 mW) | 0 / 2.48 | 0 / 2.14 | 0 / 2.91 | `mmd` |
 | header_pn, own (≤ −120 dBc/Hz) / K_vddo (MHz/V) | −140.6 / −67 | −142.3 / −36 | −140.8 / −81 | `header` |
@@ -106,21 +114,47 @@ with its header and gate bias (the F2 sweep's P at the kept code), of which the 
 
 ### Jitter by source
 
-At the worst ratio, 10 kHz–40 MHz, in the CI run of 2ebfb16 (fs rms; each source a spectrum from 1 kHz
-to 100 MHz through its closed-loop transfer, note "jitter: the loop's other sources as spectra,
-1 kHz-100 MHz with flicker (R3-1, jitter part)"):
+At the worst ratio (25.6), 10 kHz–40 MHz, in the CI run of 88c573c (fs rms; each source a spectrum from
+1 kHz to 100 MHz through its closed-loop transfer, note "jitter: the loop's other sources as spectra,
+1 kHz-100 MHz with flicker (R3-1, jitter part)"; plots/pn_sources_*.png); the CI run of 2ebfb16, before
+part 5, in brackets:
 
 | source | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| pump (the bleed at full duty, flicker and its 7-15 MHz peak) | 583 | 707 | 466 |
-| filter resistors R1, R3 and the varactor feed | 142 | 182 | 110 |
-| oscillator with its header and gate bias (the F2 sweep's L(f) at the kept code) | 49 | 67 | 38 |
-| dividers (the div edge's nodes, once per edge) | 93 | 131 | 75 |
-| MASH through the measured pump curve | 956 | 208 | 928 |
-| total | 1133 | 773 | 1048 |
+| pump (the bleed at full duty, flicker; by device group below) | 623 (583) | 793 (707) | 487 (466) |
+| filter resistors R1, R3 and the varactor feed | 142 (142) | 182 (182) | 110 (110) |
+| oscillator with its header and gate bias (the F2 sweep's L(f) at the kept code) | 49 (49) | 67 (67) | 38 (38) |
+| dividers (the div edge's nodes, once per edge) | 93 (93) | 131 (131) | 75 (75) |
+| MASH through the measured pump curve | 211 (956) | 193 (208) | 215 (928) |
+| MASH through a straight curve of the same slope and lock offset | 211 | 188 | 213 |
+| total | 681 (1133) | 849 (773) | 550 (1048) |
 
-The MASH through the pump's curve leads at tt and ff_cold (its bend, design review R4-2, is part 5);
-the PFD's own timing noise is not counted (jitter-pfd-noise on `signoff/pending`).
+Part 5 straightened the pump's charge curves to within 0.25 / 0.37 / 0.24 % of their slope over the
+MASH's span (row pump_curve_bend): the 0.6 V curve had stepped by 8 %, the DN replica loop ringing
+through the sweep, the idle node drooping in a lone UP pulse, and UP's switch edge (note "pump: the
+charge curve's bend at 0.6 V was the DN loop ringing through the sweep; the idle node and UP's switch
+edge bent the rest"), so the MASH term is now its straight-curve figure (row mash_fold). The DN loop's
+repair (66-77° at every corner and state, rows pump_dn_pm and pump_local_pm) raised the pump's in-band
+noise (pump-dn-loop-noise on `signoff/pending`), and the pump now leads at every corner, against the
+plan's 230 / 260 fs (pump-noise-budget). Its cycle-averaged output noise by device group, the `pump`
+bench in the CI run of 88c573c (the states' tables in note "pump: its in-band noise by state and device
+group"):
+
+| group (cycle average, pA/rtHz at 100 kHz / 1 MHz; share of the power at 1 MHz) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| UP source MP | 2.95 / 2.22 (14 %) | 2.85 / 2.24 (12 %) | 3.02 / 2.20 (16 %) |
+| pg's drivers: MR, A1, vref divider, trims | 4.57 / 3.52 (36 %) | 4.64 / 4.06 (40 %) | 4.54 / 3.31 (36 %) |
+| R_V | 0.75 / 0.77 (2 %) | 0.81 / 0.94 (2 %) | 0.71 / 0.70 (2 %) |
+| DN sink MN | 0.68 / 0.64 (1 %) | 0.70 / 0.68 (1 %) | 0.63 / 0.58 (1 %) |
+| bleed XBL | 1.56 / 1.45 (6 %) | 1.45 / 1.36 (5 %) | 1.64 / 1.51 (8 %) |
+| ng's drivers: replica, A3, R_Z, R_L, C_L | 4.29 / 3.70 (40 %) | 4.59 / 4.02 (39 %) | 4.05 / 3.36 (37 %) |
+| idle buffer A2, CI | 0.01 / 0.03 (0 %) | 0.01 / 0.04 (0 %) | 0.01 / 0.02 (0 %) |
+| steering switches | 0.35 / 0.11 (0 %) | 0.42 / 0.14 (0 %) | 0.29 / 0.09 (0 %) |
+| hold gate | 0.00 / 0.00 (0 %) | 0.03 / 0.03 (0 %) | 0.00 / 0.00 (0 %) |
+| bias line (bench's diode) | 0.06 / 0.03 (0 %) | 0.07 / 0.04 (0 %) | 0.05 / 0.02 (0 %) |
+| total | 7.18 / 5.84 | 7.36 / 6.39 | 7.06 / 5.49 |
+
+The PFD's own timing noise is not counted (jitter-pfd-noise on `signoff/pending`).
 
 ### The F2 sweep with flicker counted
 

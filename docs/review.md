@@ -113,14 +113,16 @@ and 5: part 4 adopts the class-D core (design C) and restyles the README; part 5
 loop, its curve's bend, its noise by group). The calibration on the adopted core (R4-5) and the crossings
 (R4-6) are part 3's. "CI run of 2ebfb16" is the class-D core's first `.ci/run` on a clean clone
 (2026-12-22, SIGNOFF FAIL: the ff_cold loop unlocked in its then 0.72 µs, one start-up operating point,
-vg_offset's unit); "CI run of 1609c93" the next (42.9 min, SIGNOFF OPEN, 34 of 46 spec items met, the planted faults 4 of 4).
+vg_offset's unit); "CI run of 1609c93" the next (42.9 min, SIGNOFF OPEN, 34 of 46 spec items met, the planted faults 4 of 4);
+"CI run of 88c573c" is part 5's (2026-12-23, 45.6 min, SIGNOFF OPEN, 38 of 50 spec items met, the planted faults 4 of 4; its
+first try, on 549b222, ended SIGNOFF FAIL: the model's MASH run left the pump curve's table, note "pump: the charge curve's bend").
 
 | id | finding, in short | shown by | state |
 |---|---|---|---|
 | R4-1 | the core is not the specification's class-D, though design C (500/0.13 um pair, AC-coupled gates at vg about 0.52 V, coil k 0.3, vddo 0.44 vdd) starts at all nine silicon and temperature points and beats the tail core's FOM at 1 MHz by about 10 dB; the adoption test (kept code within 1 dB of the lowest L(100 kHz)) was stricter than row cal_accuracy (1 MHz) and kept it out | the F2 sweep, `startup` at nine points, rows osc_stress and osc_stress_hot, the tuning rows and the loop at three corners on the adopted core; tests/test_coil.py | adopted in part 4: blocks/coil.spice (k 0.3, tap lead 15 pH; its L_diff 0.702 nH, CM 0.219 nH a drain and Q = qcoil at 4 GHz checked against the file by tests/test_coil.py), blocks/vco_core.spice (design C, no tail; CM range moved, an f0 share), blocks/vco_gbias.spice (P4-1, P4-2), blocks/vco_header.spice (0.44 vdd), blocks/varactor.spice (under 1.65 V), the tail core's last figures in note "vco: the tail-biased core leaves blocks/ (where its last figures stand)". CI run of 2ebfb16: osc_fom -178.6 / -176.8 / -180.6 dB, jitter 1.133 / 0.773 / 1.048 ps, A_H2's maximum at codes 20 / 12 / 24 (inside 4-27), osc_stress 1.495 / 1.444 / 1.582 V and 1.436 / 1.392 / 1.533 V at 125 C, start-up 0 fails at eight of nine points (ss -40 C stopped on an operating point; 0 fails at all nine in the CI run of 1609c93, where a deck that fails its operating point tries the next method), cm_pull 0.126 / **0.207** / 0.134 (three attempts, pending), kvco_window 1.277 / 1.316 / **1.375**; lock at all three corners in the CI run of 1609c93 (0.384 / 0.358 / 0.634 us after release, +82.1 / +95.9 / -60.2 ppm in the judged window, step_agreement 5.05 / 1.86 / 2.54 %, power 39.9 mW at tt). Found here: on this core L falls toward the CM range's low end at both offsets (lowest L(1 MHz) at codes 1 / 2 / 0), not beside the A_H2 maximum; cal_accuracy 2.83 / 2.88 / 2.78 dB (part 3) |
-| R4-2 | the MASH term of the jitter is the pump curve's bend, not the MASH: 1.025 / 0.240 / 1.024 ps of 1.210 / 0.811 / 1.151 ps; through a straight curve of the same slope and lock offset 256 (tt) and 266 fs (ff_cold) | `model` bench at three corners: jitter_mash_ps beside the straight-curve figure; row jitter_stretch | not done: issue "Release 0.2 close-out, part 5". On the class-D core (CI run of 2ebfb16) the MASH term is 956 / 208 / 928 fs of 1133 / 773 / 1048 |
-| R4-3 | the pump's DN replica loop has 7.2 / 14.0 / 6.4 deg of phase margin; ng rings after each DN pulse, the pump's noise peaks at 10.5 MHz; the R-C repair measured on a copy (69-74 deg) is not in blocks/cp.spice | a `pump` bench figure of the DN loop's phase margin at each corner (every local loop >= 60 deg in every static state) | not done: issue "Release 0.2 close-out, part 5" (pump-dn-loop-margin on pending) |
-| R4-4 | the pump's noise is 616 / 732 / 503 fs of the jitter against the plan's 230 / 260; its make-up by state and device group is not printed | `pump` bench (or the model bench's noise part): in-band noise by state and group at 100 kHz and 1 MHz | not done: issue "Release 0.2 close-out, part 5"; on the class-D core 583 / 707 / 466 fs (CI run of 2ebfb16) |
+| R4-2 | the MASH term of the jitter is the pump curve's bend, not the MASH: 1.025 / 0.240 / 1.024 ps of 1.210 / 0.811 / 1.151 ps; through a straight curve of the same slope and lock offset 256 (tt) and 266 fs (ff_cold) | `model` bench at three corners: jitter_mash_ps beside the straight-curve figure; row jitter_stretch | done in part 5: the bend was the DN replica loop ringing through the curve's sweep (the R-C of R4-3 removes it), the idle node drooping in a lone UP pulse (CI 1 -> 3 pF) and UP's switch edge (XSUI's gate from a local inverter of upb: make before break), note "pump: the charge curve's bend at 0.6 V was the DN loop ringing through the sweep; the idle node and UP's switch edge bent the rest"; the pump bench prints the bend (row pump_curve_bend <= 1 %: 0.25 / 0.37 / 0.24 %, each level in its own deck) and the model bench the MASH term through a straight curve (jitter_mash_straight_ps; row mash_fold <= 1.2). CI run of 88c573c: MASH 211 / 193 / 215 fs against 211 / 188 / 213 straight (fold 1.00 / 1.02 / 1.01), jitter 0.681 / 0.849 / 0.550 ps (was 1.133 / 0.773 / 1.048); tests/test_mash_fold.py: a bent curve folds more than twice the straight figure, a straight one equals it |
+| R4-3 | the pump's DN replica loop has 7.2 / 14.0 / 6.4 deg of phase margin; ng rings after each DN pulse, the pump's noise peaks at 10.5 MHz; the R-C repair measured on a copy (69-74 deg) is not in blocks/cp.spice | a `pump` bench figure of the DN loop's phase margin at each corner (every local loop >= 60 deg in every static state) | done in part 5: blocks/cp.spice has R_L ~130 kOhm + C_L ~10.5 pF from r to vctrl (no DC), C_G ~3 pF on pg (A1's loop), A2's tails above Icp (it had no loop with UP held on at 0.3 V or DN at 0.9 V); the pump bench measures all three local loops by double injection at 0.3 / 0.6 / 0.9 V in the four static states (run_loops): CI run of 88c573c DN loop 71.9 / 76.7 / 65.9 deg (rows pump_dn_pm and pump_local_pm >= 60: smallest of the three 71.6 / 76.5 / 65.9), no noise peak; the loop bench locked at every corner on it (step_agreement 3.44 / 0.12 / 1.47 %) and ref_spur -46.8 / -49.3 / -45.4 dBc; note "pump: the DN sink's gate loop has 6-14 degrees of phase margin (a 7-15 MHz noise peak)", section "Repair in the block" |
+| R4-4 | the pump's noise is 616 / 732 / 503 fs of the jitter against the plan's 230 / 260; its make-up by state and device group is not printed | `pump` bench (or the model bench's noise part): in-band noise by state and group at 100 kHz and 1 MHz | printed in part 5: the pump bench's run_noise_groups (every device's share from .noise with pts_per_summary, grouped and checked to add up) prints the cycle average by group at 100 kHz and 1 MHz at every corner; the states' tables in note "pump: its in-band noise by state and device group" and the README's jitter section. CI run of 88c573c: pg's drivers (MR, A1, the vref divider) 36-40 % and ng's (the replica, A3, R_L) 37-40 % of the power at 1 MHz, the UP source 12-16 %, the bleed 5-8 %; the pump's term 623 / 793 / 487 fs, **not** within the plan's 230 / 260 (pump-noise-budget on pending, with the note's estimates of what a fix would take) |
 | R4-5 | the calibration keeps codes by the search's direction (cal_accuracy 1.02 / 0.85 / 1.44 dB on the tail core); the F2 sweep's own code-to-code scatter biases the best code it is judged against | `model` bench: gain and pedestal so that the DAC's LSB resolves A_H2's top; one code read twice repeats within 0.15 dB, the repeat printed (row f2_repeat); row cal_accuracy | the repeat is printed and judged in part 4 (row f2_repeat; benches/f2sweep.py reads code 16 again at the end of its schedule): CI run of 2ebfb16 **0.333** / 0.071 / 0.093 dB at 1 MHz (0.74 / 0.40 / 0.17 at 100 kHz), on pending; 4 ns flicker reads gave 0.008 dB at tt by hand. The calibration on the class-D core is issue "Release 0.2 close-out, part 3" (cal_accuracy 2.83 / 2.88 / 2.78 dB, kept 31 / 25 / 31) |
 | R4-6 | crossing runs found the PFD's reset 285 ps at ss silicon -40 C and the front end's vpd still settling 80 ns after enable at ss -40 C, while nothing judges vpd at the logic's first strobe | the calibration front end's bench at ss -40 C, vpd judged at the logic's first strobe; the `pfd` bench at -40 and 125 C | not done: the crossings of issue "Release 0.2 close-out, part 3" (pfd-reset-temperature and cal-fe-enable-cold on pending; the reset still 285.5 ps at ss -40 C in the CI run of 2ebfb16) |
 | R4-7 | style: f2sweep.py and model_run.py import each other; the README opens with the close-out's history before the block diagram and results | read at review; tests/test_f2sweep.py checks the one-way import | done in part 4: model_run imports f2sweep, f2sweep's by-hand run takes the vddo spectrum from benches/header.py (header_pn) and never imports model_run (a test reads the imports); the README opens with what the IP is, its block diagram, the two commands and the results table; the history is note "Release 0.2 close-out, parts 1-3: where it stood, as the README told it" |
@@ -131,7 +133,7 @@ vg_offset's unit); "CI run of 1609c93" the next (42.9 min, SIGNOFF OPEN, 34 of 4
 |---|---|---|---|
 | P4-1 | the plan's passive 10 MOhm / 40 pF filter on vg cannot carry the running pair's gate current; the review read -4.7 nA (tt) to +3.2 nA on design C with an ideal vddo | the gate current at the corners; vg's offset (<= 5 mV at the measured current); lock held through calibration in the logic bench | the `gbias` bench (benches/gbias.py) measures the gate current with an ideal vg on the running oscillator at each corner at -40 / 27 / 125 C and vg's move with it drawn (row vg_offset): the gates send 3-41 nA into vg in the CI run of 2ebfb16 (13-74 by hand, the figure moving with the core's slightly asymmetric states), so no passive filter holds 5 mV; vco_gbias buffers a filtered replica with a unity-gain OTA: offset <= 0.004 mV at every corner and temperature (note "vco gbias: the class-D pair's gate bias and its gate current"). Lock held through calibration in the logic bench: not built (part 3) |
 | P4-2 | vg's noise was set at 100 kHz only; K_vg is -80 to -180 MHz/V at the A_H2 code; a buffer's floor lifts L(1 MHz) | the F2 sweep's K_vg and vg's spectrum per corner; row cal_accuracy | rows vg_noise_100k and vg_noise_1m (`gbias` bench, .noise with flicker): 2.33 / 2.84 / 2.02 and 1.29 / 1.67 / 1.03 nV/rtHz (CI run of 2ebfb16), **not met** at every corner but ff_cold at 100 kHz, on pending with the OTA's tail swept; the OTA costs 2.8-3.2 mW against the plan's ~0.9 (gbias-power). K_vg at the kept code is -343 to -394 MHz/V, larger than the review's figure, and L(1 MHz) there lies 3.3 dB above its white part at tt |
-| P4-3 | the DN loop's repair measured on a copy raises the pump's 1 MHz noise by 14 % | `pump` bench's loop margin and noise by group; jitter by source | not done: issue "Release 0.2 close-out, part 5" |
+| P4-3 | the DN loop's repair measured on a copy raises the pump's 1 MHz noise by 14 % | `pump` bench's loop margin and noise by group; jitter by source | in part 5 the repair is sized for margin with the noise measured: the 1 MHz cycle average 5.42 / 5.52 / 5.42 -> 5.84 / 6.39 / 5.49 pA/rtHz (CI run of 88c573c): the in-band suppression is **not** kept; three recorded attempts (R_L and C_L grids, A3's tails x0.5-x4, a feed-forward capacitor from r to ng) in note "pump: the DN sink's gate loop has 6-14 degrees of phase margin (a 7-15 MHz noise peak)"; pump-dn-loop-noise on pending |
 | P4-4 | the plan's PM >= 53 deg is continuous time, the sampled model reads 50.2-51.5 deg; K_vddo of design C is +13 to +63 MHz/V, not -380; core and header take 17.0-17.2 mW | `model` bench's pm_min_deg at three corners (filter re-centred for >= 52 deg in the z domain); the header budget on the measured K_vddo | the class-D varactor's node (C3) is 3.2-3.8 pF, on which the release 0.2 filter reads 45-48 deg; blocks/lpf.spice re-centred (C1 160 pF, C2 1.8 pF, R3 2 kOhm; a first cut with C2 1.2 pF held 55 deg but put the reference spur at -39 to -42 dBc): pm_min_deg 54.0 / 52.9 / 54.4 deg, ref_spur -46.8 / -49.3 / -45.3 dBc in the CI run of 2ebfb16 (note "loop: the filter lost its phase margin on the class-D core's varactor node"). K_vddo on the adopted core -36 to -81 MHz/V (`header`), the header's L(1 MHz) -140.6 / -142.3 / -140.8 dBc/Hz; the oscillator with header and gate bias 18.3-21.2 mW (the F2 sweep's P) |
 
 ## Crossing runs (R3-8)

@@ -102,3 +102,10 @@ not touch it.
 - R_L's and C_L's values are from the kit's nominal sheet and area figures, not measured. C_L is
   ~7200 um2 of MIM. Not run yet with the repair: the whole pump bench (curve, locked loop), the loop bench,
   and the model's jitter.
+
+### In the CI run of 88c573c
+The pump bench runs run_loops at every corner (rows pump_dn_pm and pump_local_pm, >= 60 deg): DN loop
+71.9 / 76.7 / 65.9 deg (tt / ss_hot / ff_cold, crossover 3.56 / 1.76 / 6.27 MHz), the smallest of the three
+loops 71.6 / 76.5 / 65.9 deg; with the curve's fix (CI 3 pF) A2 reads 90.7 / 91.8 / 89.8 deg. The 1 MHz
+cycle average 5.84 / 6.39 / 5.49 pA/rtHz and the pump's term 623 / 793 / 487 fs (pump-dn-loop-noise and
+pump-noise-budget on pending).

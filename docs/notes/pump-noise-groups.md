@@ -178,3 +178,59 @@ The larger C_L takes back about half of what the copy's R-C cost (tt 5.42 -> 5.8
 against 6.19 on the copy); the make-up is the same: the reference and the replica lead, the bleed's own
 channel is the smallest part, and the plan's 230 / 260 fs stays out of reach without the changes above.
 
+
+## In the CI run of 88c573c (the pump bench's own run_noise_groups)
+The pump bench now runs run_noise_groups at every corner after its curve (t_lock and the reset overlap from
+that run) and prints the cycle average by group (pn_<group>_100k_pa, pn_<group>_1m_pa); the tables are its
+pump_noise_groups.json of the CI run of 88c573c, pA/rtHz at 100 kHz / 1 MHz. The block is the repaired one
+(R_L, C_L, C_G, A2's tails) with the curve's fix (CI 3 pF, upd's make-before-break). The pump's term of the
+jitter in that run: 623 / 793 / 487 fs (tt / ss_hot / ff_cold).
+
+tt (weights: idle 0.811, UP alone 0.159, both 0.031)
+
+| group | idle | UP on | DN on | both on | cycle average |
+|---|---|---|---|---|---|
+| up_src | 0.00 / 0.01 | 6.78 / 5.11 | 0.01 / 0.05 | 6.78 / 5.11 | 2.95 / 2.22 |
+| pg_ref | 2.04 / 1.63 | 10.46 / 7.87 | 14.76 / 10.87 | 2.28 / 3.62 | 4.57 / 3.52 |
+| r_v | 0.34 / 0.36 | 1.72 / 1.72 | 2.43 / 2.38 | 0.37 / 0.79 | 0.75 / 0.77 |
+| dn_sink | 0.01 / 0.12 | 0.01 / 0.12 | 3.86 / 3.59 | 3.86 / 3.59 | 0.68 / 0.64 |
+| bleed | 1.56 / 1.45 | 1.56 / 1.45 | 1.56 / 1.45 | 1.56 / 1.45 | 1.56 / 1.45 |
+| ng_loop | 2.75 / 2.55 | 2.75 / 2.55 | 18.97 / 15.51 | 18.97 / 15.50 | 4.29 / 3.70 |
+| idle_buf | 0.00 / 0.01 | 0.01 / 0.06 | 0.02 / 0.08 | 0.00 / 0.03 | 0.01 / 0.03 |
+| steer | 0.00 / 0.01 | 0.70 / 0.23 | 0.93 / 0.32 | 1.16 / 0.38 | 0.35 / 0.11 |
+| hold | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 |
+| bias | 0.02 / 0.01 | 0.13 / 0.06 | 0.17 / 0.07 | 0.02 / 0.03 | 0.06 / 0.03 |
+| total | 3.78 / 3.38 | 12.99 / 9.98 | 24.53 / 19.48 | 20.73 / 17.19 | 7.18 / 5.84 |
+
+ss_hot (weights: idle 0.802, UP alone 0.160, both 0.038)
+
+| group | idle | UP on | DN on | both on | cycle average |
+|---|---|---|---|---|---|
+| up_src | 0.00 / 0.01 | 6.41 / 5.03 | 0.01 / 0.06 | 6.41 / 5.05 | 2.85 / 2.24 |
+| pg_ref | 2.13 / 1.87 | 10.50 / 8.70 | 15.17 / 10.52 | 2.59 / 6.35 | 4.64 / 4.06 |
+| r_v | 0.37 / 0.43 | 1.83 / 2.01 | 2.64 / 2.43 | 0.45 / 1.47 | 0.81 / 0.94 |
+| dn_sink | 0.02 / 0.21 | 0.02 / 0.21 | 3.60 / 3.35 | 3.60 / 3.35 | 0.70 / 0.68 |
+| bleed | 1.45 / 1.36 | 1.45 / 1.36 | 1.45 / 1.35 | 1.45 / 1.35 | 1.45 / 1.36 |
+| ng_loop | 2.86 / 2.85 | 2.86 / 2.86 | 18.58 / 14.75 | 18.58 / 14.74 | 4.59 / 4.02 |
+| idle_buf | 0.00 / 0.02 | 0.02 / 0.09 | 0.02 / 0.10 | 0.00 / 0.06 | 0.01 / 0.04 |
+| steer | 0.01 / 0.02 | 0.83 / 0.27 | 0.99 / 0.37 | 1.29 / 0.45 | 0.42 / 0.14 |
+| hold | 0.03 / 0.03 | 0.03 / 0.03 | 0.03 / 0.03 | 0.03 / 0.03 | 0.03 / 0.03 |
+| bias | 0.03 / 0.01 | 0.16 / 0.08 | 0.20 / 0.08 | 0.03 / 0.06 | 0.07 / 0.04 |
+| total | 3.87 / 3.70 | 12.87 / 10.73 | 24.46 / 18.64 | 20.25 / 17.28 | 7.36 / 6.39 |
+
+ff_cold (weights: idle 0.819, UP alone 0.158, both 0.024)
+
+| group | idle | UP on | DN on | both on | cycle average |
+|---|---|---|---|---|---|
+| up_src | 0.00 / 0.01 | 7.09 / 5.16 | 0.02 / 0.04 | 7.09 / 5.16 | 3.02 / 2.20 |
+| pg_ref | 2.00 / 1.51 | 10.46 / 7.54 | 14.60 / 10.63 | 2.14 / 2.37 | 4.54 / 3.31 |
+| r_v | 0.31 / 0.32 | 1.65 / 1.59 | 2.30 / 2.24 | 0.34 / 0.50 | 0.71 / 0.70 |
+| dn_sink | 0.01 / 0.07 | 0.01 / 0.07 | 4.08 / 3.74 | 4.08 / 3.74 | 0.63 / 0.58 |
+| bleed | 1.64 / 1.51 | 1.64 / 1.51 | 1.65 / 1.51 | 1.65 / 1.51 | 1.64 / 1.51 |
+| ng_loop | 2.74 / 2.37 | 2.74 / 2.37 | 19.49 / 15.58 | 19.49 / 15.58 | 4.05 / 3.36 |
+| idle_buf | 0.01 / 0.01 | 0.01 / 0.03 | 0.02 / 0.07 | 0.01 / 0.01 | 0.01 / 0.02 |
+| steer | 0.00 / 0.01 | 0.61 / 0.20 | 0.82 / 0.27 | 1.02 / 0.34 | 0.29 / 0.09 |
+| hold | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 |
+| bias | 0.02 / 0.01 | 0.12 / 0.05 | 0.15 / 0.06 | 0.02 / 0.01 | 0.05 / 0.02 |
+| total | 3.78 / 3.20 | 13.16 / 9.70 | 24.87 / 19.42 | 21.34 / 17.08 | 7.06 / 5.49 |
+
