@@ -65,8 +65,12 @@ started 03:31 UTC: exit 0 in 45.6 min, pytest 147 passed, SIGNOFF OPEN, 38 of 50
 planted faults 4 of 4 caught): it is the source of the loop, pump, pfd and model figures below
 (the F2 sweep's read 4 ns there; its figures are from the CI runs of 2ebfb16 and 1609c93, whose 2 ns
 reads the project keeps); the oscillator's benches (tuning, stress, start-up, header, gbias) and the
-divider's are from the CI run of 2ebfb16, whose circuits later commits keep. Bold figures miss their
-limit; every miss is on `signoff/pending` with its reason.
+divider's are from the CI run of 2ebfb16, whose circuits later commits keep. The calibration's climb
+(release 0.2 close-out, part 3) was run by the CI run of 1b6a75a (2026-12-23, started 04:19 UTC: exit 0
+in 52.3 min with a helper's crossing runs on the machine for half of it, pytest 147 passed, SIGNOFF
+OPEN, 39 of 50 spec items met, the planted faults 4 of 4 caught): the calibration and FOM rows and the
+F2 table's climb rows are from it. Bold figures miss their limit; every miss is on `signoff/pending`
+with its reason.
 
 | row (limit) | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
@@ -77,9 +81,9 @@ limit; every miss is on `signoff/pending` with its reason.
 | phase_margin (≥ 50°; the plan's 52 in the sampled model) | 54.0 | 52.9 | 54.4 | `model` |
 | jitter, 10 kHz–40 MHz (≤ 1.5 ps; stretch 1.2) | 0.681 | 0.849 | 0.550 | `model` (every source a spectrum with flicker; below) |
 | mash_fold, own (≤ 1.2: the MASH term through the measured pump curve over the same through a straight one) | 1.00 (211 / 211 fs) | 1.02 (193 / 188) | 1.01 (215 / 213) | `model` |
-| osc_fom at 1 MHz after calibration (≤ −172 dB) | −178.6 | −176.8 | −180.6 | `model` |
-| FOM at 100 kHz (printed beside it) | −176.1 | −174.4 | −178.0 | `model` |
-| cal_accuracy (≤ 1 dB) / cal_gain (stretch) | **2.83** / 0 | **2.88** / 0.81 | **2.78** / 0 | `model` |
+| osc_fom at 1 MHz after calibration (≤ −172 dB; CI run of 1b6a75a) | −179.3 | −177.6 | −181.2 | `model` |
+| FOM at 100 kHz (printed beside it; CI run of 1b6a75a) | −178.9 | −177.3 | −180.7 | `model` |
+| cal_accuracy (≤ 1 dB) / cal_gain (stretch), CI run of 1b6a75a (cm_cal's climb to the low edge of A_H2's plateau) | 0.12 / 2.70 | 0.15 / 3.54 | 0.44 / 2.33 | `model` |
 | f2_repeat, own (≤ 0.15 dB; code 16 read twice, L(1 MHz)) | **0.333** | 0.071 | 0.093 | `model` |
 | frac_spur (stretch ≤ −45 dBc) | −70.5 | −71.3 | −70.6 | `model` |
 | ref_spur (≤ −42 dBc) | −46.8 | −49.3 | −45.4 | `pump` |
@@ -110,20 +114,22 @@ The class-D core (note "vco: a class-D core on a coupled coil (k 0.3) -- three d
 flicker", design C; the repairs of this part in notes "vco gbias: the class-D pair's gate bias and its
 gate current", "vco: the varactor under the class-D swing", "vco: the class-D core's CM bank -- range and
 f0 pull", "loop: the filter lost its phase margin on the class-D core's varactor node") draws 18.3–21.2 mW
-with its header and gate bias (the F2 sweep's P at the kept code), of which the gate bias's OTA ~3 mW.
+with its header and gate bias (the F2 sweep's P at the kept code; 19.9 / 18.3 / 21.2 mW at the climb's
+codes, CI run of 1b6a75a), of which the gate bias's OTA ~3 mW.
 
 ### Jitter by source
 
 At the worst ratio (25.6), 10 kHz–40 MHz, in the CI run of 88c573c (fs rms; each source a spectrum from
 1 kHz to 100 MHz through its closed-loop transfer, note "jitter: the loop's other sources as spectra,
-1 kHz-100 MHz with flicker (R3-1, jitter part)"; plots/pn_sources_*.png); the CI run of 2ebfb16, before
+1 kHz-100 MHz with flicker (R3-1, jitter part)"; plots/pn_sources_*.png are drawn from the CI run of
+1b6a75a, the same but for the oscillator's term at the climb's kept codes); the CI run of 2ebfb16, before
 part 5, in brackets:
 
 | source | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | pump (the bleed at full duty, flicker; by device group below) | 623 (583) | 793 (707) | 487 (466) |
 | filter resistors R1, R3 and the varactor feed | 142 (142) | 182 (182) | 110 (110) |
-| oscillator with its header and gate bias (the F2 sweep's L(f) at the kept code) | 49 (49) | 67 (67) | 38 (38) |
+| oscillator with its header and gate bias (the F2 sweep's L(f) at the kept code; 35 / 48 / 29 at the kept codes of the CI run of 1b6a75a) | 49 (49) | 67 (67) | 38 (38) |
 | dividers (the div edge's nodes, once per edge) | 93 (93) | 131 (131) | 75 (75) |
 | MASH through the measured pump curve | 211 (956) | 193 (208) | 215 (928) |
 | MASH through a straight curve of the same slope and lock offset | 211 | 188 | 213 |
@@ -166,13 +172,16 @@ vddo. In the CI run of 2ebfb16:
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | A_H2's maximum / lowest L(1 MHz) / lowest L(100 kHz), code | 20 / 1 / 1 | 12 / 2 / 0 | 24 / 0 / 0 |
-| kept code (the RTL's cm_cal on the front end's vpd) | 31 | 25 | 31 |
-| kept to lowest L(1 MHz): codes, dB / to lowest L(100 kHz): codes, dB | 30, 2.83 / 30, 6.82 | 23, 2.88 / 25, 6.29 | 31, 2.78 / 31, 6.33 |
+| kept code (the RTL's cm_cal on the front end's vpd; CI run of 2ebfb16, the first trip) | 31 | 25 | 31 |
+| kept code with the climb (CI run of 1b6a75a, the same sweep): code, DAC level, gain | 2, 35, 3 | 0, 9, 3 | 1, 37, 2 |
+| kept to lowest L(1 MHz): codes, dB / to lowest L(100 kHz): codes, dB (CI run of 2ebfb16) | 30, 2.83 / 30, 6.82 | 23, 2.88 / 25, 6.29 | 31, 2.78 / 31, 6.33 |
+| the same with the climb (CI run of 1b6a75a) | 1, 0.12 / 1, 0.35 | 2, 0.15 / 0, 0 | 1, 0.44 / 1, 0.51 |
 | A_H2 over the 32 codes, mV | 87.1–90.6 | 61.0–63.2 | 110.8–115.3 |
 | L(100 kHz) / L(1 MHz) at the kept code, dBc/Hz | −98.9 / −124.3 | −96.8 / −121.6 | −101.0 / −126.5 |
 | lowest L(100 kHz) / L(1 MHz), dBc/Hz | −105.8 / −127.1 | −103.1 / −124.5 | −107.4 / −129.3 |
 | K at the kept code, MHz/V: gate g1 / vg / vddo | −195 / −390 / −54 | −203 / −394 / −53 | −176 / −343 / −76 |
-| 1/f³ corner at the kept code | 1.38 MHz | 0.90 MHz | 0.91 MHz |
+| the same at the climb's kept code (CI run of 1b6a75a) | −40 / −65 / −78 | −31 / −61 / −76 | −32 / −68 / −83 |
+| 1/f³ corner at the kept code (2ebfb16 / 1b6a75a) | 1.38 MHz / 66 kHz | 0.90 MHz / 53 kHz | 0.91 MHz / 82 kHz |
 | code 16 read twice: L(1 MHz) / L(100 kHz) repeat, dB | 0.33 / 0.74 | 0.07 / 0.40 | 0.09 / 0.17 |
 
 A_H2 has its maximum inside codes 4–27 at every corner now, but on this core L falls toward the range's
@@ -181,9 +190,15 @@ lowest noise here, against the architecture's reading of design C (L flat within
 and lowest beside the A_H2 maximum). The calibration keeps the top codes (the search's direction, as on
 the tail core: cal-dac-resolution), where K_vg is −340 to −390 MHz/V and the gate bias's noise (vg_noise
 rows) and the pair's flicker lift L(1 MHz) 3.3 dB above its white part at tt. Part 3 of the close-out
-takes the calibration on this core.
+gives rtl/cm_cal.sv a climb: after the first trip at DAC level L_top it steps the DAC one level lower
+and tries the codes upward from 0, keeping the first that trips, the low edge of A_H2's plateau (note
+"cm_cal on the class-D core: the first trip lands anywhere on A_H2's flat top"). In the CI run of
+1b6a75a it keeps codes 2 / 0 / 1, 0.12 / 0.15 / 0.44 dB above the lowest L(1 MHz). At ss_hot one LSB is
+4.2 mV of A_H2, more than its span over the codes, so there the climb reaches code 0 whatever A_H2
+does (cal-dac-resolution).
 
-Plots (from the CI run of 2ebfb16, drawn by `benches/plots.py`): plots/f2_sweep_tt.png, f2_sweep_ss_hot.png,
+Plots (drawn by `benches/plots.py`; the F2 and phase-noise plots from the CI run of 1b6a75a, the lock plots
+from the CI run of 88c573c, the tuning plots from the CI run of 2ebfb16): plots/f2_sweep_tt.png, f2_sweep_ss_hot.png,
 f2_sweep_ff_cold.png (A_H2, L(100 kHz) with and without the bias network, L(1 MHz) against the CM code; the
 maximum, the lowest L and the kept code marked), plots/tuning_tt.png, tuning_ss_hot.png and
 tuning_ff_cold.png (every band's tuning curve), plots/pn_sources_tt.png, pn_sources_ss_hot.png and
