@@ -184,9 +184,7 @@ def pump_noise(wd, header, netlist, vmid):
                 f"noise v(out) vdum dec {per_dec} {f_lo:g} {f_hi:g}",
                 f"wrdata {wd}/pnoise_{name}.txt noise{2 * k + 1}.onoise_spectrum", "setplot const"]
     deck = (f"* model bench: pump output current noise {f_lo:g}..{f_hi:g} Hz, vctrl held at {vmid} V\n"
-            f".include {header}\n.include {netlist}\nvdd vdd 0 {vdd}\n{pump._ib()}{pump._pump(vdd)}"
-            f"vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
-            f"vc vctrl 0 {vmid}\nhm out 0 vc 1\nrl out 0 1meg\nvdum dum 0 0 ac 1\nrdum dum 0 1k\n"
+            f".include {header}\n.include {netlist}\n{pump.noise_fixture(vdd, vmid)}"
             ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
     spice.run(deck, wd, "model_pump_noise")
     return {name: spice.noise_record(pathlib.Path(wd) / f"pnoise_{name}.txt") for name in states}

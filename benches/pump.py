@@ -850,6 +850,16 @@ def _noise_instance(dev):
     return "top", p[1] if len(p) >= 2 else p[0]
 
 
+def noise_fixture(vdd, vmid):
+    """The pump's output-noise fixture, shared by run_noise_groups and the model bench's pump_noise:
+    the supply, the bias line and the pump, up/upb/dn/dnb from DC sources (set by `alter` per state),
+    vctrl held at VMID by a source whose current a 1 ohm CCVS turns into v(out), and the dummy input
+    source vdum that a .noise line needs."""
+    return (f"vdd vdd 0 {vdd}\n{_ib()}{_pump(vdd)}"
+            f"vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
+            f"vc vctrl 0 {vmid}\nhm out 0 vc 1\nrl out 0 1meg\nvdum dum 0 0 ac 1\nrdum dum 0 1k\n")
+
+
 def run_noise_groups(wd, header, netlist, vmid, t_lock_s, t_reset_s, sweep=(F_GROUPS[0], F_GROUPS[1], 1)):
     """The pump's output current noise by state and device group (NOISE_GROUPS) at F_GROUPS (100 kHz, 1 MHz),
     and its cycle average by group with the model bench's weights (model_run.pump_i_n2): idle all cycle,
@@ -879,9 +889,7 @@ def run_noise_groups(wd, header, netlist, vmid, t_lock_s, t_reset_s, sweep=(F_GR
                 f"noise v(out) vdum dec {per_dec} {f_lo:g} {f_hi:g} 1",
                 f"setplot noise{2 * k + 1}", f"write {wd}/pgroups_{name}.raw", "setplot const"]
     deck = (f"* pump noise by device group {f_lo:g}..{f_hi:g} Hz, vctrl held at {vmid} V\n"
-            f".include {header}\n.include {netlist}\nvdd vdd 0 {vdd}\n{_ib()}{_pump(vdd)}"
-            f"vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
-            f"vc vctrl 0 {vmid}\nhm out 0 vc 1\nrl out 0 1meg\nvdum dum 0 0 ac 1\nrdum dum 0 1k\n"
+            f".include {header}\n.include {netlist}\n{noise_fixture(vdd, vmid)}"
             ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
     spice.run(deck, wd, "pump_noise_groups")
     groups = list(NOISE_GROUPS) + ["other", "bias", "bench"]
