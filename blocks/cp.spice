@@ -78,7 +78,7 @@ XSUP vctrl upb sp vdd sg13_lv_pmos w=4u l=0.13u  ; UP on: upb low
 XSUI vidle upd sp vdd sg13_lv_pmos w=4u l=0.13u  ; UP off: current to the idle node; gate upd, after upb (make before break)
 XUDP upd upb vdd vdd sg13_lv_pmos w=1u l=0.13u    ; upd = !upb: XSUI opens only once XSUP conducts, so sp takes no
 XUDN upd upb vss vss sg13_lv_nmos w=0.5u l=0.13u  ;  break-before-make bump into vctrl (UP's start bent the curve at ss_hot)
-*                                                   1u / 0.5u: it drives one 4u gate; a 2u / 1u one loaded upb and put
+*                                                   1u / 0.5u: it drives one 4u gate; a 2u / 1u one, without XUDM, put
 *                                                   the reset overlap at 252.5 ps at ss_hot (note "pump: the charge curve's bend")
 XUDM vdd up vdd vdd sg13_lv_pmos w=4u l=0.13u     ; dummy gate for the XSUI gate taken off up: the PFD's load and overlap stay
 XSDN vctrl dn sn vss sg13_lv_nmos w=2u l=0.13u   ; DN on: dn high
