@@ -230,9 +230,8 @@ def test_cm_cal_pick_level_agrees():
 def test_cm_cal_on_transistor_table(tmp_path, corner):
     """The RTL (Icarus, no comparator noise) on the transistor front end's table at a corner
     (model/tables/vpd_CORNER.csv): its own gain pick keeps the gain the model bench's run picked,
-    and it keeps the code and DAC level the plant's search keeps. The run's own result is that, or
-    the sweep's first trip for a run of the RTL before the climb (the CI run of 1609c93, which the
-    tables are from)."""
+    and it keeps the code and DAC level the plant's search keeps, which is the run's own result (the
+    CI run of 1b6a75a, which the tables are from, ran the climb)."""
     calfe, plant = _calfe()
     need("iverilog")
     fe = plant.load_vpd_table(corner)
@@ -240,8 +239,7 @@ def test_cm_cal_on_transistor_table(tmp_path, corner):
     assert not (r["sat"] or r["notrip"] or r["lost"]), r
     e = plant.Plant(corner=corner).expected_cal()
     assert (e["gain"], e["code"], e["dac"]) == (r["gain"], r["code"], r["dac"]), (e, r)
-    assert (fe["gain"], fe["kept_code"], fe["kept_dac"]) in (
-        (r["gain"], r["code"], r["dac"]), (r["gain"], e["first_code"], e["first_dac"])), (fe, e, r)
+    assert (fe["gain"], fe["kept_code"], fe["kept_dac"]) == (r["gain"], r["code"], r["dac"]), (fe, e, r)
 
 
 @pytest.mark.parametrize("vpd16, gain", [

@@ -488,12 +488,12 @@ async def cal_on_transistor_table(dut, corner):
     from the `model` bench's run): the noise-free search on the table agrees with the model bench's
     own cm_cal run, and the logic, closed around the plant with the comparator's noise, picks the
     same gain and keeps a code the search cannot tell from it at the DAC's resolution (check_cal).
-    The run's kept code is the search's kept code, or its first trip for a run of the RTL before
-    the climb (the CI run of 1609c93, which the tables are from, kept the sweep's first trip)."""
+    The run's kept code is the search's kept code (the CI run of 1b6a75a, which the tables are from,
+    ran the climb)."""
     plant = pl.Plant(corner=corner)
     fe, e = plant.fe, plant.expected_cal()
     run = (fe["kept_code"], fe["kept_dac"], fe["gain"])
-    assert run in ((e["code"], e["dac"], e["gain"]), (e["first_code"], e["first_dac"], e["gain"])), \
+    assert run == (e["code"], e["dac"], e["gain"]), \
         f"{corner}: the plant's search gives {e}, the model bench kept {fe['kept_code']} at " \
         f"{fe['kept_dac']}, gain {fe['gain']}"
     b = Bench(dut, plant)
