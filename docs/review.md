@@ -84,7 +84,7 @@ at tt and ff_cold and cal_accuracy at tt now miss (on signoff/pending, with gate
 | R3-1 | flicker is counted nowhere: the F2 sweep, the pump's noise (one flat density in the model), the header (its 1 MHz figure on a 1/f^2 slope) and the model's oscillator (1/f^2 from its 1 MHz figure) leave it out; at tt the tail's and a pair device's flicker give about -114 and -108 dBc/Hz at 100 kHz against the white part's -97.5 (computed by the review), and F2 exists to remove exactly this upconversion | oscillator: the `model` bench's F2 sweep with K per source and L(100 kHz), L(1 MHz) and the 1/f^3 corner per code at every corner, a model test on a known 1/f^3 profile; jitter: jitter by source with flicker | oscillator: shown in the CI runs of 324b9bc and b0e59db: per code at every corner in band search's band (DM 14 / 10 / 20), L(1 MHz) at the kept code −118.7 / −115.9 / −121.2 dBc/Hz against the white part's −119.6 / −116.4 / −122.4, with the filtered-follower gate bias (note "The pair's gate bias from a filtered PMOS follower, the tail bias through an RC"; before it the bias network's noise set L: −94.7 / −108.5 / −98.8 in the CI runs of dd4bd1a and 6ff5e10); tests/test_model.py on 1/f^3 and mixed profiles of known integral. Jitter: shown in the CI run of b0e59db, every source as a spectrum from 1 kHz to 100 MHz with flicker (the pump in its four states averaged over the cycle, the bleed at full duty; the filter's resistors from .noise on the kit's rppd; the dividers from the div edge's nodes; the oscillator's L(f) from the F2 sweep; the MASH in time), jitter by source at the worst ratio printed and plotted (plots/pn_sources_*.png): total 1.210 / 0.811 / 1.151 ps, the MASH 1.025 / 0.240 / 1.024 and the pump 0.616 / 0.732 / 0.503 leading (note "jitter: the loop's other sources as spectra, 1 kHz-100 MHz with flicker (R3-1, jitter part)"); the PFD's own timing noise is not counted (jitter-pfd-noise on signoff/pending) |
 | R3-2 | the coil's halves are uncoupled (k about 0), leaving about 1.1 pF a drain single-ended, no room for a class-D pair in this kit, so the core runs current-limited on a tail with AC-coupled gates and A_H2 peaks only 4-7 % over the range edges; the specification names a class-D/F2 core | the F2 sweep at every corner on a class-D core on a coupled coil; `startup` bench; rows osc_stress, osc_stress_hot | three class-D designs on a coupled coil (k 0.3, 0.70 nH, pair 500/0.13 um, no tail) recorded by hand in note "vco: a class-D core on a coupled coil (k 0.3) -- three designs, measured with flicker" (files in docs/notes/class-d/; by hand in a separate copy, not in CI): A (tied gates) does not start at ss -40 C; B (AC-coupled gates, vg 0.60 V) overshoots to 1.79 V at start; C (vg 0.52 V) beats the tail core's FOM at 100 kHz and 1 MHz at every corner (-186.6 / -184.1 / -187.8 dB at 100 kHz at its best code) and starts at all nine silicon and temperature points, but A_H2 has no interior peak (it rises to code 31 at every corner) and a calibration on it lands 6.1-7.6 dB above the lowest L(100 kHz); by the adoption rule the tail core stays (core-class-d on signoff/pending: the candidate needs a calibration that reads the flicker optimum) |
 | R3-3 | the CM range misses 2 f0 in the bands in use: the model bench keeps code 24 / 31 / 31 (tt / ss_hot / ff_cold) and A_H2 still rises at code 31 at tt and ff_cold; at ff_cold F_CM / 2 f0 at code 16 is 1.04 at band 0, 1.11 at band 16, 1.16 at band 31, against the bank's +-7.5 % | the F2 sweep in the bands in use at every corner: kept and best codes inside 4-27 | partly: the CM bank at 0.6 of its LSB with a CM share on the band bank and 101 fF single-ended a drain (note "vco: the CM range on the bands in use"; blocks/vco_core.spice). CI run of 324b9bc: A_H2 peaks at codes 16 / 8 / 24 in band search's bands (tt / ss_hot / ff_cold), the lowest L(1 MHz) at 23 / 18 / 26 and the lowest L(100 kHz) at 16 / 6 / 26, all inside 4-27, with the quiet gate bias (before it the lowest L sat at 30 / 31 / 31, set by the bias's noise); the kept codes 5 / 0 / 7 follow the calibration's search (R3-4); over every band band search can pick with the MIM at -10 / 0 / +10 % the code of 2 f0 spans 0-25 (AC): missed, cm-range-bands on signoff/pending |
-| R3-4 | the calibration does not resolve the peak: one DAC step covers the top 6 (ff_cold) to 31 (ss_hot) codes, so the kept code follows the search's direction, not vpd; the front end moves 0.71-0.98 LSB for +20 mV of vdd (limit 1/4); cal_accuracy is met (0.14 / 0.89 / 0.40 dB, CI of 8f81277) only because the white-only L(1 MHz) is flat | `model` bench: the RTL's cm_cal on the transistor front end's vpd, kept code against the best code with flicker; row cal_accuracy | missed: cal-dac-resolution, cal-fe-supply, cal-fe-small-a and cal-fe-enable-cold on signoff/pending. CI run of 324b9bc: cal_accuracy 1.02 / 0.85 / 1.44 dB (tt and ff_cold missed), cal_gain 0.71 / 0.04 / 1.30 dB, kept codes 5 / 0 / 7 against the lowest L(1 MHz) at 23 / 18 / 26: vpd at the picked gain spans 7.9 / 4.1 / 14.8 mV over the 32 codes against a DAC LSB of 7.9 / 7.4 / 8.7 mV. Gain and pedestal set so that the DAC's LSB is <= 1/3 of the vpd drop to a code 1 dB worse in L(100 kHz), and supply sensitivity < 1/4 LSB, are close-out part 3 |
+| R3-4 | the calibration does not resolve the peak: one DAC step covers the top 6 (ff_cold) to 31 (ss_hot) codes, so the kept code follows the search's direction, not vpd; the front end moves 0.71-0.98 LSB for +20 mV of vdd (limit 1/4); cal_accuracy is met (0.14 / 0.89 / 0.40 dB, CI of 8f81277) only because the white-only L(1 MHz) is flat | `model` bench: the RTL's cm_cal on the transistor front end's vpd, kept code against the best code with flicker; row cal_accuracy | missed: cal-dac-resolution, cal-fe-supply, cal-fe-small-a and cal-fe-enable-cold on signoff/pending. CI run of 324b9bc: cal_accuracy 1.02 / 0.85 / 1.44 dB (tt and ff_cold missed), cal_gain 0.71 / 0.04 / 1.30 dB, kept codes 5 / 0 / 7 against the lowest L(1 MHz) at 23 / 18 / 26: vpd at the picked gain spans 7.9 / 4.1 / 14.8 mV over the 32 codes against a DAC LSB of 7.9 / 7.4 / 8.7 mV. On the class-D core with the climb (close-out part 3; CI run of 1b6a75a): kept codes 2 / 0 / 1, cal_accuracy 0.12 / 0.15 / 0.44 dB (met). The LSB criterion, taken from the best code (lowest L(100 kHz), codes 1 / 0 / 0) to the nearest code 1 dB worse (6 / 6 / 5), reads LSB / drop = **1.07 / 2.58 / 0.71** (by hand on that run's records, build/lsb); three recorded attempts (cal_pga's Rout x2; with a finer DAC on a 40-unit pedestal; Rout x4) read at best 1.07 / 1.05 / 0.71, and analysis puts the fix outside the customer's search on a fixed DAC (note "Calibration on the transistor tables: one DAC step covers the top 6-31 CM codes", section on the class-D core): missed, cal-dac-resolution on signoff/pending. Supply sensitivity: cal-fe-supply (three attempts recorded) |
 | R3-5 | CI took 83, 111 and 108 min at the last three landings against its 120-minute limit; at 8f81277 the ff_cold loop waited 25 min for a slot; the review's rerun took 54 min on a lightly loaded machine, its loop benches 2 008-2 485 s against 3 857-4 345 s in the landing's CI | CI time of each landing in the README | the lock rows stand first and the model's next in the locked limits and in the project's equal copy (no limit changed). CI <= 90 min on eight cores: shown by the CI run of 324b9bc (32.3 min on a machine with nothing else running, loop at ff_cold 1812 s the critical path); the CI runs of dd4bd1a (98 min) and 6ff5e10 (93.0 min) ran beside by-hand runs on the same cores (README, "Simulation cost") |
 | R3-6 | the model agrees with the transistors on the phase step only just: the model's slow tail after the preset runs at half the transistors' rate (0.32 against 0.65 ps a cycle), a term is missing | row step_agreement at every corner, against the review's target of 10 % | shown in the CI run of b0e59db: step_agreement 1.47 / 1.52 / 4.89 % (tt / ss_hot / ff_cold) against the review's 10 (17.08 / 1.15 / 6.20 in the CI run of 324b9bc with the model from rest). The missing term was the loop's own state at the step: the loop passes its lock judgement while still finishing its acquisition (tt +85 ppm, the lateness falling 0.5 ps a cycle before the step), and the model started at rest; the model now starts from the state read off the 32 edges before the step (note "loop: the phase step met a loop still finishing its acquisition; the model starts where the loop is"); the residual's time constants (186 / 260 / 84 ns) are the loop's own modes |
 | R3-7 | the /2 with its sixteen real lane buffers gives no edges at ss_hot; the loop deck hides it with twelve stand-ins | `quad` bench at every corner | not built: the quad bench of release 1.0 (qdiv-fixture-ss-hot, bench-quad on signoff/pending) |
@@ -123,7 +123,7 @@ first try, on 549b222, ended SIGNOFF FAIL: the model's MASH run left the pump cu
 | R4-2 | the MASH term of the jitter is the pump curve's bend, not the MASH: 1.025 / 0.240 / 1.024 ps of 1.210 / 0.811 / 1.151 ps; through a straight curve of the same slope and lock offset 256 (tt) and 266 fs (ff_cold) | `model` bench at three corners: jitter_mash_ps beside the straight-curve figure; row jitter_stretch | done in part 5: the bend was the DN replica loop ringing through the curve's sweep (the R-C of R4-3 removes it), the idle node drooping in a lone UP pulse (CI 1 -> 3 pF) and UP's switch edge (XSUI's gate from a local inverter of upb: make before break), note "pump: the charge curve's bend at 0.6 V was the DN loop ringing through the sweep; the idle node and UP's switch edge bent the rest"; the pump bench prints the bend (row pump_curve_bend <= 1 %: 0.25 / 0.37 / 0.24 %, each level in its own deck) and the model bench the MASH term through a straight curve (jitter_mash_straight_ps; row mash_fold <= 1.2). CI run of 88c573c: MASH 211 / 193 / 215 fs against 211 / 188 / 213 straight (fold 1.00 / 1.02 / 1.01), jitter 0.681 / 0.849 / 0.550 ps (was 1.133 / 0.773 / 1.048); tests/test_mash_fold.py: a bent curve folds more than twice the straight figure, a straight one equals it |
 | R4-3 | the pump's DN replica loop has 7.2 / 14.0 / 6.4 deg of phase margin; ng rings after each DN pulse, the pump's noise peaks at 10.5 MHz; the R-C repair measured on a copy (69-74 deg) is not in blocks/cp.spice | a `pump` bench figure of the DN loop's phase margin at each corner (every local loop >= 60 deg in every static state) | done in part 5: blocks/cp.spice has R_L ~130 kOhm + C_L ~10.5 pF from r to vctrl (no DC), C_G ~3 pF on pg (A1's loop), A2's tails above Icp (it had no loop with UP held on at 0.3 V or DN at 0.9 V); the pump bench measures all three local loops by double injection at 0.3 / 0.6 / 0.9 V in the four static states (run_loops): CI run of 88c573c DN loop 71.9 / 76.7 / 65.9 deg (rows pump_dn_pm and pump_local_pm >= 60: smallest of the three 71.6 / 76.5 / 65.9), no noise peak; the loop bench locked at every corner on it (step_agreement 3.44 / 0.12 / 1.47 %) and ref_spur -46.8 / -49.3 / -45.4 dBc; note "pump: the DN sink's gate loop has 6-14 degrees of phase margin (a 7-15 MHz noise peak)", section "Repair in the block" |
 | R4-4 | the pump's noise is 616 / 732 / 503 fs of the jitter against the plan's 230 / 260; its make-up by state and device group is not printed | `pump` bench (or the model bench's noise part): in-band noise by state and group at 100 kHz and 1 MHz | printed in part 5: the pump bench's run_noise_groups (every device's share from .noise with pts_per_summary, grouped and checked to add up) prints the cycle average by group at 100 kHz and 1 MHz at every corner; the states' tables in note "pump: its in-band noise by state and device group" and the README's jitter section. CI run of 88c573c: pg's drivers (MR, A1, the vref divider) 36-40 % and ng's (the replica, A3, R_L) 37-40 % of the power at 1 MHz, the UP source 12-16 %, the bleed 5-8 %; the pump's term 623 / 793 / 487 fs, **not** within the plan's 230 / 260 (pump-noise-budget on pending, with the note's estimates of what a fix would take) |
-| R4-5 | the calibration keeps codes by the search's direction (cal_accuracy 1.02 / 0.85 / 1.44 dB on the tail core); the F2 sweep's own code-to-code scatter biases the best code it is judged against | `model` bench: gain and pedestal so that the DAC's LSB resolves A_H2's top; one code read twice repeats within 0.15 dB, the repeat printed (row f2_repeat); row cal_accuracy | part 3 (begun): rtl/cm_cal.sv climbs after the first trip (one DAC level lower, codes upward from 0, the first that trips kept: the low edge of A_H2's plateau, where L is lowest on this core; note "cm_cal on the class-D core: the first trip lands anywhere on A_H2's flat top"): CI run of 1b6a75a keeps 2 / 0 / 1, cal_accuracy 0.12 / 0.15 / 0.44 dB (met; was 2.83 / 2.88 / 2.78 at 31 / 25 / 31); the LSB criterion is not met at ss_hot (one LSB is 4.2 mV of A_H2, more than its 2.2 mV span: the climb reaches code 0 whatever A_H2 does; cal-dac-resolution). The repeat (row f2_repeat): **0.333** / 0.071 / 0.093 dB at 2 ns reads; 4 ns reads gave 0.218 / 0.410 / 0.729 in the CI run of 88c573c, so the read's length is not the cause (on pending) |
+| R4-5 | the calibration keeps codes by the search's direction (cal_accuracy 1.02 / 0.85 / 1.44 dB on the tail core); the F2 sweep's own code-to-code scatter biases the best code it is judged against | `model` bench: gain and pedestal so that the DAC's LSB resolves A_H2's top; one code read twice repeats within 0.15 dB, the repeat printed (row f2_repeat); row cal_accuracy | part 3 (begun): rtl/cm_cal.sv climbs after the first trip (one DAC level lower, codes upward from 0, the first that trips kept: the low edge of A_H2's plateau, where L is lowest on this core; note "cm_cal on the class-D core: the first trip lands anywhere on A_H2's flat top"): CI run of 1b6a75a keeps 2 / 0 / 1, cal_accuracy 0.12 / 0.15 / 0.44 dB (met; was 2.83 / 2.88 / 2.78 at 31 / 25 / 31); the LSB criterion is not met at ss_hot (one LSB is 4.2 mV of A_H2, more than its 2.2 mV span: the climb reaches code 0 whatever A_H2 does; cal-dac-resolution). The repeat (row f2_repeat): **0.333** / 0.071 / 0.093 dB at 2 ns reads; 4 ns reads gave 0.218 / 0.410 / 0.729 in the CI run of 88c573c, so the read's length is not the cause; attempt 2, pass 3 at reltol 1e-4 by hand on the CI run of 1b6a75a's schedules: 0.059 / **0.256** / 0.128 dB, the schedule's history missing at ss_hot (note "F2 sweep: why code 16's second read differs"; on pending) |
 | R4-6 | crossing runs found the PFD's reset 285 ps at ss silicon -40 C and the front end's vpd still settling 80 ns after enable at ss -40 C, while nothing judges vpd at the logic's first strobe | the calibration front end's bench at ss -40 C, vpd judged at the logic's first strobe; the `pfd` bench at -40 and 125 C | not done: the crossings of issue "Release 0.2 close-out, part 3" (pfd-reset-temperature and cal-fe-enable-cold on pending; the reset still 285.5 ps at ss -40 C in the CI run of 2ebfb16) |
 | R4-7 | style: f2sweep.py and model_run.py import each other; the README opens with the close-out's history before the block diagram and results | read at review; tests/test_f2sweep.py checks the one-way import | done in part 4: model_run imports f2sweep, f2sweep's by-hand run takes the vddo spectrum from benches/header.py (header_pn) and never imports model_run (a test reads the imports); the README opens with what the IP is, its block diagram, the two commands and the results table; the history is note "Release 0.2 close-out, parts 1-3: where it stood, as the README told it" |
 

@@ -117,3 +117,12 @@ what came before.
    with its measured figures: by hand at reltol 1e-4 on the CI schedule, 0.059 dB at tt (D), 0.128 dB at
    ff_cold (Dff) and 0.245 dB with the repeat settled (Eff); 0.2-0.5 dB for other histories (C, and code
    16 read again after 15).
+
+## Attempt 2: pass 3 at reltol 1e-4 (by hand, 2026-12-23)
+The CI run of 1b6a75a's pass-3 schedule at each corner (its header, cells and vtunes; codes 0-31, the
+repeat, then 15 and 16 again), the four step runs at `.options reltol=1e-4` (build/f2rep2/D, Dss, Dff;
+exp.py and anaD.py beside them): the repeat reads dL(1 MHz) +0.059 / +0.256 / +0.128 dB (tt / ss_hot /
+ff_cold), dL(100 kHz) -0.093 / +0.524 / +0.245. At ss_hot the codes' K scatter about the cubic falls
+to 1.6 / 3.1 / 0.8 MHz/V (g1 / vg / vddo), yet code 16 after 31 reads K_vddo -71.0 against -58.8 first,
+and after 15 again -55.3: the schedule's history (part 2) alone misses the 0.15 dB there. Not adopted:
+it costs ~2.4x pass 3's time and leaves the row missed at ss_hot.
