@@ -195,7 +195,9 @@ and tries the codes upward from 0, keeping the first that trips, the low edge of
 "cm_cal on the class-D core: the first trip lands anywhere on A_H2's flat top"). In the CI run of
 1b6a75a it keeps codes 2 / 0 / 1, 0.12 / 0.15 / 0.44 dB above the lowest L(1 MHz). At ss_hot one LSB is
 4.2 mV of A_H2, more than its span over the codes, so there the climb reaches code 0 whatever A_H2
-does (cal-dac-resolution).
+does. The architecture's cal_dac rule (LSB at most 1/3 of the vpd drop from the best code to a code 1 dB
+worse in L(100 kHz)) reads 1.07 / 2.58 / 0.71 on that run's records; three front-end attempts by hand
+read at best 1.07 / 1.05 / 0.71, none under 1/3 (cal-dac-resolution, with the attempts).
 
 Plots (drawn by `benches/plots.py`; the F2 and phase-noise plots from the CI run of 1b6a75a, the lock plots
 from the CI run of 88c573c, the tuning plots from the CI run of 2ebfb16): plots/f2_sweep_tt.png, f2_sweep_ss_hot.png,
