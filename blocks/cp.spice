@@ -85,10 +85,10 @@ XSDN vctrl dn sn vss sg13_lv_nmos w=2u l=0.13u   ; DN on: dn high
 XSDI vidle dnb sn vss sg13_lv_nmos w=2u l=0.13u  ; DN off: current from the idle node
 XCI vidle vss cap_cmim w=44.7u l=44.7u            ; 3 pF: vidle droops ~3x less and nearly linearly in a lone UP or DN pulse
 * --- A2: unity-gain buffer vidle = vctrl, NMOS and PMOS 5T OTAs in parallel (0.3-0.9 V input) ---
-XBNT bns ib vss vss sg13_lv_nmos w=4u l=1u m=6    ; 120 uA: works from vctrl ~0.55 V up; > Icp, else DN on at 0.9 V rails A2 (no loop)
+XBNT bns ib vss vss sg13_lv_nmos w=4u l=1u m=8    ; 160 uA: works from vctrl ~0.55 V up; sinks UP's idle current with DN on at 0.9 V (m=6 had no loop gain at ff, 125 C, 1.14 V)
 XBNP bnd vctrl bns vss sg13_lv_nmos w=8u l=0.5u   ; + input on the diode side
 XBNM vidle vidle bns vss sg13_lv_nmos w=8u l=0.5u ; - input = output (follower)
-XBNL bnd bnd vdd vdd sg13_lv_pmos w=10u l=0.5u m=2    ; 60 uA a side
+XBNL bnd bnd vdd vdd sg13_lv_pmos w=10u l=0.5u m=2    ; 80 uA a side
 XBNR vidle bnd vdd vdd sg13_lv_pmos w=10u l=0.5u m=2
 XBPT bps pg vdd vdd sg13_lv_pmos w=10u l=2u m=18  ; 112 uA, a copy of MR: works from vctrl ~0.65 V down; > Icp, else UP on at 0.3 V rails A2
 XBPP bpd vctrl bps vdd sg13_lv_pmos w=10u l=0.5u m=2  ; + input on the diode side
