@@ -81,8 +81,8 @@ XPB3 nb3 dm3 vss vss sg13_lv_nmos w=1u l=0.13u
 XRA3 na3 ct vss rhigh w=0.5u l=18u
 XRB3 nb3 ct vss rhigh w=0.5u l=18u
 * bit 4: x16
-XCA4 la na4 cap_cmim w=6.2u l=99.2u
-XCB4 lb nb4 cap_cmim w=6.2u l=99.2u
+XCA4 la na4 cap_cmim w=6.2u l=49.6u m=2   ; x16 in two halves: the drawn row (layout/vco_core.py) is half as wide
+XCB4 lb nb4 cap_cmim w=6.2u l=49.6u m=2
 XS4 na4 dm4 nb4 vss sg13_lv_nmos w=128u l=0.13u ng=32
 XPA4 na4 dm4 vss vss sg13_lv_nmos w=1u l=0.13u
 XPB4 nb4 dm4 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -137,8 +137,8 @@ XN3 nc3 cm3 vss vss sg13_lv_nmos w=93.6u l=0.13u ng=8
 XVA3 cm3 la cm3 vss sg13_lv_nmos w=46.8u l=0.13u ng=8
 XVB3 cm3 lb cm3 vss sg13_lv_nmos w=46.8u l=0.13u ng=8
 * bit 4: x16
-XMA4 la nc4 cap_cmim w=3.6u l=74.88u
-XMB4 lb nc4 cap_cmim w=3.6u l=74.88u
+XMA4 la nc4 cap_cmim w=3.6u l=37.44u m=2  ; x16 in two halves, as XCA4
+XMB4 lb nc4 cap_cmim w=3.6u l=37.44u m=2
 XN4 nc4 cm4 vss vss sg13_lv_nmos w=187.2u l=0.13u ng=16
 XVA4 cm4 la cm4 vss sg13_lv_nmos w=93.6u l=0.13u ng=16
 XVB4 cm4 lb cm4 vss sg13_lv_nmos w=93.6u l=0.13u ng=16
