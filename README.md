@@ -69,13 +69,17 @@ divider's are from the CI run of 2ebfb16, whose circuits later commits keep. The
 (release 0.2 close-out, part 3) was run by the CI run of 1b6a75a (2026-12-23, started 04:19 UTC: exit 0
 in 52.3 min with a helper's crossing runs on the machine for half of it, pytest 147 passed, SIGNOFF
 OPEN, 39 of 50 spec items met, the planted faults 4 of 4 caught): the calibration and FOM rows and the
-F2 table's climb rows are from it. Bold figures miss their limit; every miss is on `signoff/pending`
-with its reason.
+F2 table's climb rows are from it. The CI run of 7b8ae17 (2026-12-23, started 06:53 UTC: exit 0 in 52.4
+min, pytest 147 passed, SIGNOFF OPEN, 39 of 50 spec items met, the planted faults 4 of 4 caught) runs the
+pump with its idle buffer's NMOS tail x4/3 (note "pump: the idle buffer A2 had no loop gain at ff
+silicon, 125 C, 1.14 V with DN held on at 0.9 V"): the lock and step rows are from it, and the pump's,
+the model's and the calibration's figures read as in the runs named. Bold figures miss their limit;
+every miss is on `signoff/pending` with its reason.
 
 | row (limit) | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| lock (locked = 1), time after release, error in the judged window (the time is where the criteria first hold; at tt and ss_hot the phase still walks there, in the slow tail of the filter's 86 kHz zero) | 1, 0.320 µs (k_rel −2, band 14), +83.5 ppm | 1, 0.384 µs (k_rel −1, band 10), +97.4 ppm | 1, 0.627 µs (k_rel +5, band 18), −68.2 ppm | `loop` |
-| step_agreement (≤ 20 %; the review's target 10) | 3.44 | 0.12 | 1.47 | `loop` |
+| lock (locked = 1), time after release, error in the judged window (the time is where the criteria first hold; at tt and ss_hot the phase still walks there, in the slow tail of the filter's 86 kHz zero); CI run of 7b8ae17 | 1, 0.320 µs (k_rel −2, band 14), +82.3 ppm | 1, 0.384 µs (k_rel −1, band 10), +98.6 ppm | 1, 0.627 µs (k_rel +5, band 18), −68.4 ppm | `loop` |
+| step_agreement (≤ 20 %; the review's target 10), CI run of 7b8ae17 | 3.60 | 0.54 | 1.62 | `loop` |
 | power (≤ 90 mW, tt) | 39.9 mW in lock (deck plus twelve lane buffers' measured power) | | | `loop` |
 | bandwidth (1.5–3 MHz, over bands, window, ratios) | 1.90–2.24 | 1.90–2.17 | 1.82–2.26 | `model` |
 | phase_margin (≥ 50°; the plan's 52 in the sampled model) | 54.0 | 52.9 | 54.4 | `model` |
