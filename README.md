@@ -217,6 +217,33 @@ Only the last line of `signoff run signoff/vioquad.toml`, SIGNOFF PASS, is a sig
 ends SIGNOFF OPEN: every row not met, not yet run whole, or not built yet is listed, with its
 measured figure and reason, in `signoff/pending`, which CI prints.
 
+## Release 0.3: the drawn core (begun)
+
+`layout/vco_core.py` draws `vco_core` (the pair, the DM and CM banks and their switches) from the kit's own
+PCells with its wiring, on the machine's klayout module (`make layout`, which also writes Magic's extraction
+with its fingers merged, `layout/pex_merge.py`). `signoff run signoff/vco_core.toml` signs the drawn core off
+on its own: drc, lvs and pex with the kit's decks, and the `tank` bench (`benches/tank.py`: the two outer
+bands at both ends of vtune, CM code 16, on the extraction with the coil, varactor, header and gate bias as
+the bench's schematics) for the row drawn_cover. By hand on commit 60e030d's circuits (2026-12-23,
+build/signoff/vco_core): SIGNOFF PASS, 69 devices and 15 ports matched, 56 434 um2, 979.5 fF of wiring in all.
+The layout's floorplan and its reasons are in the script's opening; plots/vco_core_layout.png is drawn from
+the GDS by `layout/png.py`.
+
+| figure (tank bench; MHz unless named) | tt, schematic / drawn | ss_hot | ff_cold |
+|---|---|---|---|
+| DM 31 (lowest band) at vtune 0.3 V | 3650.1 / 3653.2 | 3539.6 / 3540.1 | 3763.4 / 3768.3 |
+| DM 0 (highest band) at vtune 0.9 V | 4492.7 / 4457.9 | 4411.4 / 4374.2 | 4575.1 / 4541.5 |
+| drawn_cover (>= 0) | 342.7 / 307.9 | 261.4 / 224.2 | 236.6 / 231.7 |
+| la / lb wiring (pex; of it to vss) | 253 / 261 fF (202 / 200) | | |
+| the banks' bottom plates (pex) | na4 36, nb4 34, nc4 46 fF | | |
+
+The schematic column is the same bench by hand on the CI run's header and the schematics (build/tank/ci_*).
+Notes "vco layout: la and lb carry ~255 fF of wiring; the top band loses 34-37 MHz, the bottom band none"
+and "pex: Magic's one-finger devices read 0.8 fF a finger more drain capacitance in the kit's model" give the
+causes. `signoff/vioquad.toml` still simulates the core's schematic; the whole sign-off on the extracted
+core and the table of F_CM, A_H2, phase noise and Kvco, schematic against drawn, are open (layout-vco on
+`signoff/pending`).
+
 ## Simulation cost
 
 The loop deck is the architecture's (section "Verification"): bias, PFD (33 devices), pump, filter,
