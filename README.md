@@ -37,7 +37,7 @@ close-out is in note "Release 0.2 close-out, parts 1-3: where it stood, as the R
 
 ```
 make lock     # sets up .venv, runs the transistor loop at tt, draws plots/lock_tt.png, says if it locked
-make test     # sets up .venv, runs pytest and `signoff run signoff/vioquad.toml`
+make test     # sets up .venv, draws the core, runs pytest, `signoff run signoff/vco_core.toml` and `signoff run signoff/vioquad.toml`
 ```
 
 Both set up everything on a fresh machine of this project's kind (`make setup`: a Python venv with
@@ -45,8 +45,9 @@ the pinned packages of `requirements.txt`). The project needs these tools on the
 `signoff`, the project's sign-off tool, of whose output only the last line, SIGNOFF PASS, is a
 sign-off; ngspice 45 with its XSPICE code models and `ivlng` (d_cosim under Icarus); Icarus Verilog 13
 (the `iverilog` beside ngspice; cocotb runs the logic bench on it); Yosys (the tests synthesise the
-logic); and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages it uses and
-runs `make test`.
+logic); the klayout module of `/usr/bin/python3` (the layout script and its PNG; signoff's decks use the
+same); and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages it uses, runs
+`make layout` and then `make test`.
 
 Other targets: `make tuning` (the tuning bench at tt and its plot), `make behavioural` (the loop on
 ideal blocks, plots/lock_behavioural.png), `make time100` (100 ns of the whole deck, timed).
