@@ -85,7 +85,7 @@ at tt and ff_cold and cal_accuracy at tt now miss (on signoff/pending, with gate
 | R3-2 | the coil's halves are uncoupled (k about 0), leaving about 1.1 pF a drain single-ended, no room for a class-D pair in this kit, so the core runs current-limited on a tail with AC-coupled gates and A_H2 peaks only 4-7 % over the range edges; the specification names a class-D/F2 core | the F2 sweep at every corner on a class-D core on a coupled coil; `startup` bench; rows osc_stress, osc_stress_hot | three class-D designs on a coupled coil (k 0.3, 0.70 nH, pair 500/0.13 um, no tail) recorded by hand in note "vco: a class-D core on a coupled coil (k 0.3) -- three designs, measured with flicker" (files in docs/notes/class-d/; by hand in a separate copy, not in CI): A (tied gates) does not start at ss -40 C; B (AC-coupled gates, vg 0.60 V) overshoots to 1.79 V at start; C (vg 0.52 V) beats the tail core's FOM at 100 kHz and 1 MHz at every corner (-186.6 / -184.1 / -187.8 dB at 100 kHz at its best code) and starts at all nine silicon and temperature points, but A_H2 has no interior peak (it rises to code 31 at every corner) and a calibration on it lands 6.1-7.6 dB above the lowest L(100 kHz); by the adoption rule the tail core stays (core-class-d on signoff/pending: the candidate needs a calibration that reads the flicker optimum) |
 | R3-3 | the CM range misses 2 f0 in the bands in use: the model bench keeps code 24 / 31 / 31 (tt / ss_hot / ff_cold) and A_H2 still rises at code 31 at tt and ff_cold; at ff_cold F_CM / 2 f0 at code 16 is 1.04 at band 0, 1.11 at band 16, 1.16 at band 31, against the bank's +-7.5 % | the F2 sweep in the bands in use at every corner: kept and best codes inside 4-27 | partly: the CM bank at 0.6 of its LSB with a CM share on the band bank and 101 fF single-ended a drain (note "vco: the CM range on the bands in use"; blocks/vco_core.spice). CI run of 324b9bc: A_H2 peaks at codes 16 / 8 / 24 in band search's bands (tt / ss_hot / ff_cold), the lowest L(1 MHz) at 23 / 18 / 26 and the lowest L(100 kHz) at 16 / 6 / 26, all inside 4-27, with the quiet gate bias (before it the lowest L sat at 30 / 31 / 31, set by the bias's noise); the kept codes 5 / 0 / 7 follow the calibration's search (R3-4); over every band band search can pick with the MIM at -10 / 0 / +10 % the code of 2 f0 spans 0-25 (AC): missed, cm-range-bands on signoff/pending |
 | R3-4 | the calibration does not resolve the peak: one DAC step covers the top 6 (ff_cold) to 31 (ss_hot) codes, so the kept code follows the search's direction, not vpd; the front end moves 0.71-0.98 LSB for +20 mV of vdd (limit 1/4); cal_accuracy is met (0.14 / 0.89 / 0.40 dB, CI of 8f81277) only because the white-only L(1 MHz) is flat | `model` bench: the RTL's cm_cal on the transistor front end's vpd, kept code against the best code with flicker; row cal_accuracy | missed: cal-dac-resolution, cal-fe-supply, cal-fe-small-a and cal-fe-enable-cold on signoff/pending. CI run of 324b9bc: cal_accuracy 1.02 / 0.85 / 1.44 dB (tt and ff_cold missed), cal_gain 0.71 / 0.04 / 1.30 dB, kept codes 5 / 0 / 7 against the lowest L(1 MHz) at 23 / 18 / 26: vpd at the picked gain spans 7.9 / 4.1 / 14.8 mV over the 32 codes against a DAC LSB of 7.9 / 7.4 / 8.7 mV. On the class-D core with the climb (close-out part 3; CI run of 1b6a75a): kept codes 2 / 0 / 1, cal_accuracy 0.12 / 0.15 / 0.44 dB (met). The LSB criterion, taken from the best code (lowest L(100 kHz), codes 1 / 0 / 0) to the nearest code 1 dB worse (6 / 6 / 5), reads LSB / drop = **1.07 / 2.58 / 0.71** (by hand on that run's records, build/lsb); three recorded attempts (cal_pga's Rout x2; with a finer DAC on a 40-unit pedestal; Rout x4) read at best 1.07 / 1.05 / 0.71, and analysis puts the fix outside the customer's search on a fixed DAC (note "Calibration on the transistor tables: one DAC step covers the top 6-31 CM codes", section on the class-D core): missed, cal-dac-resolution on signoff/pending. Supply sensitivity: cal-fe-supply (three attempts recorded) |
-| R3-5 | CI took 83, 111 and 108 min at the last three landings against its 120-minute limit; at 8f81277 the ff_cold loop waited 25 min for a slot; the review's rerun took 54 min on a lightly loaded machine, its loop benches 2 008-2 485 s against 3 857-4 345 s in the landing's CI | CI time of each landing in the README | the lock rows stand first and the model's next in the locked limits and in the project's equal copy (no limit changed). CI <= 90 min on eight cores: shown by the CI run of 324b9bc (32.3 min on a machine with nothing else running, loop at ff_cold 1812 s the critical path); the CI runs of dd4bd1a (98 min) and 6ff5e10 (93.0 min) ran beside by-hand runs on the same cores (README, "Simulation cost") |
+| R3-5 | CI took 83, 111 and 108 min at the last three landings against its 120-minute limit; at 8f81277 the ff_cold loop waited 25 min for a slot; the review's rerun took 54 min on a lightly loaded machine, its loop benches 2 008-2 485 s against 3 857-4 345 s in the landing's CI | CI time of each landing in the README | the lock rows stand first and the model's next in the locked limits and in the project's equal copy (no limit changed). CI <= 90 min on eight cores: shown by the CI run of 324b9bc (32.3 min on a machine with nothing else running, loop at ff_cold 1812 s the critical path); the CI runs of dd4bd1a (98 min) and 6ff5e10 (93.0 min) ran beside by-hand runs on the same cores (README, "Simulation cost") Release 0.3's extraction: Magic writes every finger as a device (419 MOSFETs in the core against 42), 140-150 s a tank point against ~25 s on the schematic; merged by layout/pex_merge.py to 33 devices, 20-22 s a point (note "pex: Magic's one-finger devices read 0.8 fF a finger more drain capacitance in the kit's model"); CI of 7b8ae17 52.4 min before it |
 | R3-6 | the model agrees with the transistors on the phase step only just: the model's slow tail after the preset runs at half the transistors' rate (0.32 against 0.65 ps a cycle), a term is missing | row step_agreement at every corner, against the review's target of 10 % | shown in the CI run of b0e59db: step_agreement 1.47 / 1.52 / 4.89 % (tt / ss_hot / ff_cold) against the review's 10 (on the class-D core with the repaired pump, CI run of 7b8ae17: 3.60 / 0.54 / 1.62 %) (17.08 / 1.15 / 6.20 in the CI run of 324b9bc with the model from rest). The missing term was the loop's own state at the step: the loop passes its lock judgement while still finishing its acquisition (tt +85 ppm, the lateness falling 0.5 ps a cycle before the step), and the model started at rest; the model now starts from the state read off the 32 edges before the step (note "loop: the phase step met a loop still finishing its acquisition; the model starts where the loop is"); the residual's time constants (186 / 260 / 84 ns) are the loop's own modes |
 | R3-7 | the /2 with its sixteen real lane buffers gives no edges at ss_hot; the loop deck hides it with twelve stand-ins | `quad` bench at every corner | not built: the quad bench of release 1.0 (qdiv-fixture-ss-hot, bench-quad on signoff/pending) |
 | R3-8 | the crossings (slow and cold, fast and hot at low supply, passives against transistors) were run for the PFD and start-up only | each block's shortest bench once at each crossing, in a table of crossing runs in this file | run by hand, not in CI: the section "Crossing runs (R3-8)" below (eight benches at four crossings, on commit 2e7af1c; first on 4e055c0); its misses are on signoff/pending (pfd-reset-temperature, the vg_noise rows, cal-fe-supply, cal-fe-enable-cold, cal-dac-resolution, crossing-bench-op); the first table's bench failure, the pump bench's first UP lost at ss silicon, −40 °C, was the bench's and is fixed |
