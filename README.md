@@ -241,9 +241,11 @@ the GDS by `layout/png.py`.
 The schematic column is the same bench by hand on the CI run's header and the schematics (build/tank/ci_*).
 Notes "vco layout: la and lb carry ~255 fF of wiring; the top band loses 34-37 MHz, the bottom band none"
 and "pex: Magic's one-finger devices read 0.8 fF a finger more drain capacitance in the kit's model" give the
-causes. `signoff/vioquad.toml` still simulates the core's schematic; the whole sign-off on the extracted
-core and the table of F_CM, A_H2, phase noise and Kvco, schematic against drawn, are open (layout-vco on
-`signoff/pending`).
+causes. `signoff/vioquad.toml` still simulates the core's schematic. The whole sign-off's benches by hand on
+the extracted core (build/lay/vioquad_ext.toml, 2026-12-23) met 31 of 50 items: the wiring breaks cm_pull
+(0.274 / 0.236 / 0.236 against 0.1667) and kvco_window at ss_hot (1.513 against 1.353), and the gbias and
+model benches stop on the merged netlist's device names. The figures and the next steps are on
+`signoff/pending` (layout-vco), as is the table of F_CM, A_H2, phase noise and Kvco, schematic against drawn.
 
 ## Simulation cost
 
