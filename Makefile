@@ -18,7 +18,7 @@ layout:
 	mkdir -p build/layout
 	$(KLAYOUT_PY) layout/vco_core.py build/layout/vco_core.gds
 	signoff extract layout/extract.toml vco_core
-	$(KLAYOUT_PY) layout/pex_merge.py build/extracted/vco_core.spice build/layout/vco_core_pex.spice
+	$(KLAYOUT_PY) layout/pex_merge.py build/extracted/vco_core.spice build/layout/vco_core_pex.spice --schematic blocks/vco_core.spice
 
 .venv/done: requirements.txt
 	/usr/bin/python3 -m venv .venv

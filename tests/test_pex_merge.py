@@ -49,3 +49,18 @@ def test_zero_source_area_is_kept_as_given():
     text, _, _ = pm.merge(NET.splitlines())
     _, p = [parse(ln) for ln in text if ln.startswith("XM") and " lb " in ln][0]
     assert 0 < pm.value(p["as"]) <= 1e-18
+
+
+def test_devices_take_their_schematic_names():
+    """On the drawn core's own extraction, as `make layout` leaves it: every device of blocks/vco_core.spice
+    is named once (the m = 2 halves as NAME and NAME_b), a resistor's ends in the schematic's order."""
+    src = ROOT / "build" / "extracted" / "vco_core.spice"
+    assert src.exists(), "build/extracted/vco_core.spice: run `make layout` first"
+    text, _, _ = pm.merge(src.read_text().splitlines())
+    text = pm.rename(text, ROOT / "blocks" / "vco_core.spice")
+    names = [ln.split()[0] for ln in text if ln[:1] in "Xx"]
+    assert len(names) == len(set(names))
+    for n in ("XM1", "XM2", "XRA", "XRB", "XCA4", "XCA4_b", "XMB4_b", "XS4", "XN0", "XVB3", "XCF"):
+        assert n in names, n
+    assert any(ln.startswith("XRB0 nb0 ct vss rhigh") for ln in text)
+    assert [n for n in names if n.startswith("XD")] == ["XD0"]          # the pair's dummies, merged

@@ -232,9 +232,9 @@ the GDS by `layout/png.py`.
 
 | figure (tank bench; MHz unless named) | tt, schematic / drawn | ss_hot | ff_cold |
 |---|---|---|---|
-| DM 31 (lowest band) at vtune 0.3 V | 3650.1 / 3653.2 | 3539.6 / 3540.1 | 3763.4 / 3768.3 |
-| DM 0 (highest band) at vtune 0.9 V | 4492.7 / 4457.9 | 4411.4 / 4374.2 | 4575.1 / 4541.5 |
-| drawn_cover (>= 0) | 342.7 / 307.9 | 261.4 / 224.2 | 236.6 / 231.7 |
+| DM 31 (lowest band) at vtune 0.3 V | 3650.1 / 3653.3 | 3539.6 / 3540.1 | 3763.4 / 3768.3 |
+| DM 0 (highest band) at vtune 0.9 V | 4492.7 / 4457.4 | 4411.4 / 4374.2 | 4575.1 / 4541.5 |
+| drawn_cover (>= 0) | 342.7 / 307.4 | 261.4 / 224.2 | 236.6 / 231.7 |
 | la / lb wiring (pex; of it to vss) | 253 / 261 fF (202 / 200) | | |
 | the banks' bottom plates (pex) | na4 36, nb4 34, nc4 46 fF | | |
 

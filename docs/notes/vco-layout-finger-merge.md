@@ -34,6 +34,6 @@ Magic's capacitance (it holds all of it).
 
 **Result.** 33 devices. A point takes 20-22 s. At ss_hot the cover is 224.2 MHz, with DM 0 at 0.9 V at
 4374.2 MHz, 37 MHz under the schematic (build/lay/tank_merged_ss, and signoff's own run of the
-configuration: drawn_cover 224.2 / 307.9 MHz over the corners). A device whose source area Magic gave to
+configuration: drawn_cover 224.2 / 307.4 MHz over the corners). A device whose source area Magic gave to
 another (the f0 shares XVA / XVB: Magic puts cm_j's diffusion on one finger) keeps its 0 as 1e-6 um2.
 With a 0, the kit's model would compute ad, as, pd and ps from w and ng instead.
