@@ -291,6 +291,7 @@ deck costs about three seconds a nanosecond"); the d_cosim outputs pass through 
 | `model/` | the sampled z-domain loop model (`loop.py`), the MASH bit-true (`mash.py`), the time-domain run through the pump's curve (`timedomain.py`), noise by source (`noise.py`), the logic bench's plant (`plant.py`, `tables/`) |
 | `measure/` | edge times, frequency, phase error, lock judgement, spectra and jitter; every reader takes the stop time; tested in `tests/` |
 | `tests/` | pytest: measurement, model, RTL, logic (cocotb), the logic's reset, the coil's AC figures against its file's statement and the lock target; `tests/faults/` the planted faults (patches) |
-| `signoff/` | `vioquad.toml` (cells, benches, own rows, faults), the locked `vioquad.limits.toml` and `vco_core.limits.toml`, `pending` |
+| `layout/` | `vco_core.py` (the drawn core, KLayout), `pex_merge.py` (its extraction with the fingers merged and the schematic's names), `extract.toml` (for `signoff extract` alone), `png.py` |
+| `signoff/` | `vioquad.toml` (cells, benches, own rows, faults), `vco_core.toml` (the drawn core: drc, lvs, pex, the tank bench), the locked `vioquad.limits.toml` and `vco_core.limits.toml`, `pending` |
 | `docs/` | `review.md` (design-review findings and what shows each), `notes/` (design failures, cause and fix; the release 0.2 close-out's history) |
-| `plots/` | tuning curves, F2 sweep, phase noise by source, lock transients |
+| `plots/` | tuning curves, F2 sweep, phase noise by source, lock transients, the drawn core (`vco_core_layout.png`) |
