@@ -270,7 +270,7 @@ seconds a run):
 | `startup` (three temperatures) / `header` (and 125 °C) / `gbias` (four runs) | 65–91 / 86–100 | 65–111 / 80–81 | 69–88 / 91–119 | `gbias` 89–129 s a run |
 | `pfd` (four temperatures) / `logic` | 3–5 / 50 | 4–5 | 3–5 | |
 
-CI: 42.9 min on a clean clone; the loop at ff_cold (2471 s) is the critical path. The loop's deck grew from
+CI: 42.9 min on a clean clone; the loop at ff_cold (2471 s) is the critical path. Since release 0.3 `make test` also runs `signoff/vco_core.toml` before it: drc, lvs and pex in ~15 s and the `tank` bench's three corners side by side in 117-147 s (on the merged extraction, 20-22 s a point; by hand and in the CI run of 322e566). The loop's deck grew from
 0.962 to 1.295 µs: the class-D filter's zero (86 kHz) settles slower, and the bench now gives the loop
 1.05 µs after release to lock (the CI run of 2ebfb16, with 0.72 µs, left ff_cold 400 ppm off).
 
