@@ -42,10 +42,10 @@ MIM model leaves out.
 | ss_hot | 3539.6 / 3540.1 | 4411.4 / 4374.2 | 261.4 / 224.2 |
 | ff_cold | 3763.4 / 3768.3 | 4575.1 / 4541.5 | 236.6 / 231.7 |
 
-- **The bottom band does not move.** Every bit is on there, and the wiring's ~200 fF a drain stands in
-  for what the schematic's devices carried as their pre-layout estimate (pre_layout = 1 gives the pair
-  302 fF of drain against 245 fF from its drawn diffusion, note "pex: Magic's one-finger devices read
-  0.8 fF a finger more drain capacitance in the kit's model").
+- **The bottom band does not move.** Every bit is on there, and the wiring's ~200 fF a drain is about offset
+  by the devices' own figures. The schematic's pre_layout = 1 gives the pair 302 fF of drain against 245 fF
+  from its drawn diffusion, 57 fF a device (note "pex: Magic's one-finger devices read 0.8 fF a finger
+  more drain capacitance in the kit's model"). The rest of the offset was not separated.
 - **The top band loses 34-37 MHz.** With every bit off, the bits' bottom plates now carry their own
   Metal5 to the substrate, which raises each bit's off-state capacitance.
 - Row drawn_cover holds at every corner.
