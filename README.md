@@ -226,7 +226,7 @@ with its fingers merged, `layout/pex_merge.py`). `signoff run signoff/vco_core.t
 on its own: drc, lvs and pex with the kit's decks, and the `tank` bench (`benches/tank.py`: the two outer
 bands at both ends of vtune, CM code 16, on the extraction with the coil, varactor, header and gate bias as
 the bench's schematics) for the row drawn_cover. By hand on commit 60e030d's circuits (2026-12-23,
-build/signoff/vco_core): SIGNOFF PASS, 69 devices and 15 ports matched, 56 434 um2, 979.5 fF of wiring in all.
+build/signoff/vco_core): SIGNOFF PASS, 69 devices and 15 ports matched, 56 434 um2, 979.5 fF of wiring in all. The CI run of d43af45 (2026-12-23, started 09:15 UTC: exit 0 in 46.7 min, pytest 154 passed) ran it too: SIGNOFF PASS for vco_core, then SIGNOFF OPEN for vioquad with 39 of 50 spec items met and the planted faults 4 of 4 caught.
 The layout's floorplan and its reasons are in the script's opening; plots/vco_core_layout.png is drawn from
 the GDS by `layout/png.py`.
 
