@@ -17,8 +17,8 @@ With --schematic, every device takes its schematic name, found by its nets, mode
 benches which reach into the core by name (the F2 sweep's flicker steps on XM1 / XM2, the gate-bias
 bench's XRA / XRB) find the same devices. A resistor's terminals are written in the schematic's order.
 A schematic device with m = 2 has two drawn halves, XMA4 and XMA4_b. A schematic device that no drawn
-device matches, or one matched twice, is an error. Drawn devices with no schematic device (the pair's
-dummies) are named XD0, XD1, ...
+device matches, or one matched twice, is an error, as is a drawn device that matches none; only a dummy
+(every terminal on one net: the pair's) may stand without one, and is named XD0, XD1, ...
 """
 import collections
 import re
@@ -126,7 +126,7 @@ def rename(text, schematic):
                 f[1:3] = sch_nodes[:2]
             f[0] = new
             text[k] = " ".join(f)
-        elif model in MOS:
+        elif model in MOS and len(set(nodes)) == 1:         # a dummy: gate, channel and bulk on one net
             f = text[k].split()
             f[0] = f"XD{ndum}"
             ndum += 1

@@ -64,3 +64,17 @@ def test_devices_take_their_schematic_names():
         assert n in names, n
     assert any(ln.startswith("XRB0 nb0 ct vss rhigh") for ln in text)
     assert [n for n in names if n.startswith("XD")] == ["XD0"]          # the pair's dummies, merged
+
+
+def test_an_unmatched_device_is_an_error(tmp_path):
+    """A drawn MOS that no schematic device matches is refused unless it is a dummy (one net on all four)."""
+    import pytest
+    sch = tmp_path / "vco_core.spice"
+    sch.write_text(".subckt vco_core la ga vss\nXM1 la ga vss vss sg13_lv_nmos w=8u l=0.13u ng=2\n.ends\n")
+    drawn = ["X0 la ga vss vss sg13_lv_nmos ad=1p as=1p pd=1u ps=1u w=8u l=0.13u pre_layout=0",
+             "X1 vss vss vss vss sg13_lv_nmos ad=1p as=1p pd=1u ps=1u w=2u l=0.13u pre_layout=0"]
+    text, _, _ = pm.merge(drawn)
+    assert [ln.split()[0] for ln in pm.rename(text, sch)] == ["XM1", "XD0"]
+    text, _, _ = pm.merge(drawn + ["X2 la ga lb vss sg13_lv_nmos ad=1p as=1p pd=1u ps=1u w=4u l=0.13u pre_layout=0"])
+    with pytest.raises(SystemExit):
+        pm.rename(text, sch)
