@@ -15,8 +15,10 @@ The run is T_STOP long from the oscillator's kick; periods are judged over [T_J0
 header has settled (the drains' peak falls by ~40 mV between 60 and 110 ns at ss silicon, -40 C, and
 the divider that fails there stops only once it has: design review, "Crossing runs").
 
-A period is the count of the oscillator's rising differential crossings between two rising div edges;
-each must be 26. The window holds floor((T_STOP - T_J0) f_osc / 26) - 1 whole periods at least; fewer
+A period is the oscillator's phase advance between two rising div edges, in cycles: the index of its
+rising differential crossings, interpolated in time at each div edge; each must be 26 within TOL (an
+integer count of the crossings between two edges miscounts where a div edge sits on a crossing, as it
+does at ff_cold, -40 C). The window holds floor((T_STOP - T_J0) f_osc / 26) - 1 whole periods at least; fewer
 judged periods count as wrong, so a divider that stops prints wrong = the periods it missed.
 
 Printed: wrong (periods not 26, missing ones included), periods (judged), f_osc_ghz, drain_peak_v
@@ -25,7 +27,6 @@ peak to peak in the window), ck1_swing_frac (the converter's output, peak to pea
 mmd_power_mw (the divider's supply over the window). Exits non-zero when a simulation fails or its
 record stops short.
 """
-import os
 import pathlib
 import sys
 import time
@@ -49,6 +50,7 @@ T_REL = 3e-9          # restart falls here
 T_STOP = 200e-9
 T_J0 = 120e-9         # judged from here to T_STOP
 STEP = 5e-12          # the loop deck's fixed step (49 a cycle at 4.06 GHz)
+TOL = 0.05            # oscillator cycles, as the mmd bench judges a period
 
 
 def bits(value, width):
@@ -135,9 +137,11 @@ def judge(t, w, vdd):
     f_osc = (osc.size - 1) / (osc[-1] - osc[0])
     div = crossings_up(t, w["div"], vdd / 2)
     div = div[div >= T_J0]
-    counts = [int(np.sum((osc > a) & (osc <= b))) for a, b in zip(div, div[1:])]
+    div = div[div <= osc[-1]]
+    phase = np.interp(div, osc, np.arange(osc.size, dtype=float))
+    counts = [float(c) for c in np.diff(phase)]
     n_min = int(np.floor((T_STOP - T_J0) * f_osc / MODULUS)) - 1
-    wrong = sum(c != MODULUS for c in counts) + max(0, n_min - len(counts))
+    wrong = sum(abs(c - MODULUS) >= TOL for c in counts) + max(0, n_min - len(counts))
     # the drains' cycle peaks: the largest v(la) between successive rising crossings
     peaks = [w["la"][(t >= a) & (t < b)].max() for a, b in zip(osc, osc[1:])]
     pw = -np.trapezoid(w["i(vddm)"][m], t[m]) / (t[m][-1] - t[m][0]) * vdd
@@ -160,7 +164,7 @@ def main():
         raise spice.SimError(f"mmdd: record ends at {t[-1] * 1e9:.3f} ns, short of {T_STOP * 1e9:g} ns")
     w = dict(la=d[:, 1], lb=d[:, 2], div=d[:, 3], a0p=d[:, 4], ck1=d[:, 5], **{"i(vddm)": d[:, 6]})
     r = judge(t, w, vdd)
-    print(f"# periods in {T_J0 * 1e9:g}-{T_STOP * 1e9:g} ns (oscillator cycles): {r['counts']} "
+    print(f"# periods in {T_J0 * 1e9:g}-{T_STOP * 1e9:g} ns (oscillator cycles): {[round(c, 3) for c in r['counts']]} "
           f"(at least {r['n_min']} due), {time.time() - t0:.0f} s")
     for k in ("wrong", "periods"):
         print(f"{k} = {r[k]}")

@@ -9,11 +9,13 @@
 * swing at ss_hot, the second drives the cell's clock gates. out follows inp (the first cell's A master,
 * A half a period early): the next cell clocks on the rising edge of A. A first inverter skewed up
 * (1.5/0.3 um) never pulled its output below 0.53 V at ss_hot and ck1 stayed low (build/mmd/t, 2026-12-20).
-* Rail to rail (-0.02 .. 1.14 V at ss_hot, 0.45 and 0.9 V drain peaks, /2 and /3, 15 fF load, same runs).
-* Tail mirrors the ib line (unit sg13_lv_nmos w=4u l=1u = 20 uA): m=10 -> 200 uA.
+* Tail mirrors the ib line, 16 units (sg13_lv_nmos w=4u l=1u), sized with the first cell's tails for the line's
+* lowest unit (11.7 uA at ss silicon, slow passives, -40 C, 1.14 V; see mmd_cml23): 10 units left ck1 at 0.43
+* of vdd behind the first cell's 0.18 V there. Rail to rail now: ck1 -0.05 .. 1.20 V on the drains there
+* (the mmdd bench, build/x34/dd_m24_16_X), -0.04 .. 1.21 V at ss_hot, 4.85 GHz (build/x34/ma_v_sshot_id).
 * 9 PSP devices.
 .subckt mmd_c2m inp inn out ib vdd vss
-XT  t   ib  vss vss sg13_lv_nmos w=4u l=1u m=10     ; 200 uA: slews d1 (~8 fF) by 0.8 V in ~40 ps
+XT  t   ib  vss vss sg13_lv_nmos w=4u l=1u m=16     ; 190-520 uA over the line's spread: slews d1 (~8 fF) by 0.8 V in < 40 ps
 XN1 d1  inn t   vss sg13_lv_nmos w=3u l=0.13u       ; 3 um: a wider pair loads the CML master and slowed
 XN2 d2  inp t   vss sg13_lv_nmos w=3u l=0.13u       ; the first cell's /3 loop at ss_hot (6 um failed)
 XP2 d2  d2  vdd vdd sg13_lv_pmos w=3u l=0.13u       ; mirror diode (inp side)

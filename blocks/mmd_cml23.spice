@@ -14,24 +14,28 @@
 * latches keep their full swing while it holds A high: forcing A low against the toggle input instead
 * (a fight inside the master) left the flip-flop in a low-swing state for up to 7 input cycles after
 * release at ss_hot, so the restart latency moved with the release phase (build/mmd/t/trel.py, 2026-12-20).
-* ap/an, the A master's outputs (A half an input period early, CML, vdd - 0.45 .. vdd), go to the
+* ap/an, the A master's outputs (A half an input period early, CML, 0.4-0.6 V below vdd), go to the
 * CML-to-CMOS converter: the master's outputs drive only the slave, while the slave's drive both masters;
 * the converter's pair on a/ab slowed the /3 loop until it divided by 2 at ss_hot (build/mmd/t, 2026-12-20).
 * modout: no cell precedes this one; the port is held at vss through a resistor.
 *
-* Headroom at ss_hot (1.14 V, 125 C), from the kit sweep (build/mmd/kit, 2026-12-20): the 4u/1u tail unit
-* holds 17.8 of 19 uA at Vds 0.2 V (19.0 at 0.3 V), so the tail node must stay above ~0.2 V; a 1 um input
-* device needs Vgs 0.7 V for 34 uA, so the 6 um pairs at 300 uA leave their common source ~0.35-0.45 V
-* below a 1.14 V input, and the clock switch (gate ~1.2 V when on) drops ~0.05 V. Measured mean tail node
-* (master of A, /3, 4.85 GHz, build/mmd/t/tcml.py): 0.22 V at ss_hot, 0.30 V tt, 0.38 V ff_cold: at the
-* knee at ss_hot, ~6 % below the unit's saturated current. Narrower pairs (4 um) put the tails in triode
-* at ss_hot and the latches lost their swing (0.1 V): the 6 um pairs are the floor.
-*
+* Bias: every tail mirrors the ib line, 24 units (sg13_lv_nmos w=4u l=1u) a latch. The line follows the beta
+* multiplier, so its unit spreads 0.6-1.6 I_unit over the specification's supply and temperature (bias alone,
+* a unit at 0.3 V: 11.7 uA at ss silicon, slow passives, -40 C, 1.14 V; 19.1 uA tt; 21.9 uA ss_hot; 32.6 uA
+* ff, fast passives, 125 C, 1.26 V; build/x34/ib, 2026-12-24). The tails are sized at the low end: on the
+* drains' settled half sines (1.06 V peak) at ss silicon, -40 C, 1.14 V the A flop toggles once each tail
+* carries ~300 uA (an ideal line into 15 units stopped below 14 uA a unit, build/x34/ma_c_i*), and 24 units
+* there swing a0p 0.40 V (15 units: 0.18 V and the chain stopped; note "mmd: the divider stopped at ss
+* silicon, -40 C, 1.14 V on the bias block's line").
+* Headroom: at the line's high end the tail leaves saturation and the stack's headroom sets the current:
+* the mean tail node (A master, /2, 4.85 GHz) is 0.13 V at ss_hot and 0.18 V at tt on an ideal 20 uA line,
+* 0.11 V at ss_hot and 0.15 V at ff, 125 C, 1.26 V on the bias block's line (build/x34/ma_v_*, ma_u_*), where
+* every period still counts; the clock switch sets that node (8 um input pairs moved it by 5 mV,
+* build/x34/ma_w8_*). 4 um input pairs lost the latches' swing at ss_hot: 6 um is the floor.
 * Clock input: inp/inn are the tank drains (0 .. ~1.2 V, clipped sines); each couples through a 96 fF MIM
 * into its side's four 6 um clock gates (~35 fF), self-biased at vck = 0.75 vdd through 20 kOhm. /3 holds
 * at ss_hot from 0.3 V to 0.9 V of drain sine peak (build/mmd/t/tcml.py, 2026-12-20); with 60 fF and
 * vck 0.62 vdd it failed below 0.6 V.
-* Bias: tails mirror the ib line (unit sg13_lv_nmos w=4u l=1u = 20 uA).
 * 33 PSP devices.
 .subckt mmd_cml23 inp inn p0 modin restart ap an modout ib vdd vss
 * --- clock coupling and self-bias
@@ -48,10 +52,10 @@ XRV2 ab vref vss rppd w=0.5u l=39u
 XCV vref vss cap_cmim w=8u l=8u                     ; 96 fF: vref steady over a cycle (RC 1 ns)
 * ======== A flop ========
 * master (transparent while ckp low): ap = OR(not A, M, restart)
-XTA1 sa1 ib  vss vss sg13_lv_nmos w=4u l=1u m=15    ; 300 uA: 0.45 V over 1.6 kOhm
+XTA1 sa1 ib  vss vss sg13_lv_nmos w=4u l=1u m=24    ; 24 units: ~300 uA at the line's lowest unit (0.40 V over 1.6 kOhm)
 XCA1 ta1 ckn sa1 vss sg13_lv_nmos w=6u l=0.13u      ; track switch (ck low)
 XCA2 ha1 ckp sa1 vss sg13_lv_nmos w=6u l=0.13u      ; hold switch (ck high)
-XRMA1 vdd ap  vss rppd w=1u l=6u                    ; 1.6 kOhm drawn narrow: 0.45 V swing, RC ~ 30 ps
+XRMA1 vdd ap  vss rppd w=1u l=6u                    ; 1.6 kOhm drawn narrow: RC ~ 30 ps
 XRMA2 vdd an vss rppd w=1u l=6u
 XDMA1 an ab    ta1 vss sg13_lv_nmos w=6u l=0.13u ; not A  -> ap high (toggle)
 XDMA2 an mp      ta1 vss sg13_lv_nmos w=6u l=0.13u ; M      -> ap high (A held high: /3)
@@ -60,7 +64,7 @@ XDMA4 ap  vref    ta1 vss sg13_lv_nmos w=6u l=0.13u ; reference side: vref is mi
 XHMA1 an ap  ha1 vss sg13_lv_nmos w=4u l=0.13u     ; hold pair: regenerates while ck is high
 XHMA2 ap  an ha1 vss sg13_lv_nmos w=4u l=0.13u
 * slave (transparent while ckp high): a = A
-XTA2 sa2 ib  vss vss sg13_lv_nmos w=4u l=1u m=15
+XTA2 sa2 ib  vss vss sg13_lv_nmos w=4u l=1u m=24
 XCA3 ta2 ckp sa2 vss sg13_lv_nmos w=6u l=0.13u
 XCA4 ha2 ckn sa2 vss sg13_lv_nmos w=6u l=0.13u
 XRSA1 vdd a vss rppd w=1u l=6u
@@ -71,7 +75,7 @@ XHSA1 ab a ha2 vss sg13_lv_nmos w=4u l=0.13u
 XHSA2 a ab ha2 vss sg13_lv_nmos w=4u l=0.13u
 * ======== M flop ========
 * master (transparent while ckp low): mm = NOR(xb, A) = X . not A
-XTM1 sm1 ib  vss vss sg13_lv_nmos w=4u l=1u m=15
+XTM1 sm1 ib  vss vss sg13_lv_nmos w=4u l=1u m=24
 XCM1 tm1 ckn sm1 vss sg13_lv_nmos w=6u l=0.13u
 XCM2 hm1 ckp sm1 vss sg13_lv_nmos w=6u l=0.13u
 XRMM1 vdd mm  vss rppd w=1u l=6u
@@ -82,7 +86,7 @@ XDMM3 mmb vref tm1 vss sg13_lv_nmos w=6u l=0.13u
 XHMM1 mmb mm  hm1 vss sg13_lv_nmos w=4u l=0.13u
 XHMM2 mm  mmb hm1 vss sg13_lv_nmos w=4u l=0.13u
 * slave (transparent while ckp high): mp = M
-XTM2 sm2 ib  vss vss sg13_lv_nmos w=4u l=1u m=15
+XTM2 sm2 ib  vss vss sg13_lv_nmos w=4u l=1u m=24
 XCM3 tm2 ckp sm2 vss sg13_lv_nmos w=6u l=0.13u
 XCM4 hm2 ckn sm2 vss sg13_lv_nmos w=6u l=0.13u
 XRSM1 vdd mp vss rppd w=1u l=6u

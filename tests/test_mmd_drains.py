@@ -14,14 +14,14 @@ F = 4.1e9
 VDD = 1.14
 
 
-def record(div_cycles, f=F, step=5e-12):
+def record(div_cycles, f=F, step=5e-12, k0=3.25):
     """Drains as antiphase half sines at F; div a pulse rising after each count of DIV_CYCLES (a list of
     oscillator cycles a period, in order; once it runs out, div stays low)."""
     t = np.arange(0, md.T_STOP + step / 2, step)
     la = np.maximum(0, 1.1 * np.sin(2 * np.pi * f * t))
     lb = np.maximum(0, -1.1 * np.sin(2 * np.pi * f * t))
     div = np.zeros_like(t)
-    k = 3.25                                   # oscillator cycles to the first div edge
+    k = k0                                     # oscillator cycles to the first div edge
     for n in div_cycles:
         t_up = k / f
         if t_up > md.T_STOP:
@@ -38,7 +38,7 @@ def test_counting_divider_passes():
     r = md.judge(t, w, VDD)
     assert r["wrong"] == 0
     assert r["periods"] >= r["n_min"] >= 10
-    assert all(c == 26 for c in r["counts"])
+    assert all(abs(c - 26) < 0.03 for c in r["counts"])          # the step-sampled div edge: <= 5 ps
     assert abs(r["f_osc_ghz"] - F / 1e9) < 1e-3
     assert r["mmd_power_mw"] == pytest.approx(1.14, rel=1e-3)
 
@@ -63,7 +63,15 @@ def test_wrong_modulus_is_counted():
     t, w = record(cycles)
     r = md.judge(t, w, VDD)
     assert r["wrong"] >= 1
-    assert 25 in r["counts"]
+    assert any(abs(c - 25) < 0.03 for c in r["counts"])
+
+
+def test_div_edge_on_an_oscillator_crossing_is_not_a_miscount():
+    # every div edge a hair after or before a rising crossing (the edge sits on one, as at ff_cold, -40 C)
+    for k0 in (3.0, 3.0 + 1e-6, 3.0 - 1e-6):
+        t, w = record([26] * 40, k0=k0)
+        r = md.judge(t, w, VDD)
+        assert r["wrong"] == 0, k0
 
 
 def test_dead_oscillator_is_an_error():
