@@ -113,7 +113,8 @@ every miss is on `signoff/pending` with its reason.
 | logic_tests (0 failures) | 0 | | | `logic` |
 | the logic's reset test (no X or Z on any output of the top, reset to ready) | pass; its planted patch caught | | | pytest |
 | planted faults (UP/DN swapped, reset delay removed, cm_cal ignoring the comparator, p latched on the wrong edge) | 4 of 4 caught | | | faults |
-| quad, flow rows | release 1.0 | | | |
+| quad rows (spacing ≤ 3°, duty 50 ± 2 %) | as built, the /2 and its lane buffers fail quad_spacing over mismatch at tt, and duty_high on a mismatch sample (a by-hand run outside this repository's benches, its conditions on `signoff/pending`); the quad bench that judges them over 30 samples is release 1.0 | | | |
+| flow rows | release 1.0 | | | |
 
 The class-D core (note "vco: a class-D core on a coupled coil (k 0.3) -- three designs, measured with
 flicker", design C; the repairs of this part in notes "vco gbias: the class-D pair's gate bias and its

@@ -3,7 +3,7 @@
 One leaf block a file, `blocks/NAME.spice`, holding `.subckt NAME` and nothing else but comments
 (no `.include`, no models, no `.param` outside the subckt). Leaves instantiate kit devices
 (`sg13_lv_nmos`, `sg13_lv_pmos`, `rppd`, `rhigh`, `cap_cmim`, ...) and kit standard cells
-(`sg13g2_*`), never another leaf. Levels above the leaves (`vco`, `mmd`, `qdiv`, `calfe`, `pll`)
+(`sg13g2_*`), never another leaf. Levels above the leaves (`vco`, `mmd`, `qdiv`, `qdiv_lane0`, `calfe`)
 are files of their own in `blocks/levels/`, instantiate leaves only, and are `.include`d by decks
 after the leaves' netlist; they are never listed as cells.
 
@@ -66,4 +66,4 @@ source into the same diode.
 | calfe | `calfe la lb en clk g1 g0 code5 ... code0 trip ib vdd vss` (cal_buf and `calfe_back`) |
 | calfe_back | `calfe_back vb en clk g1 g0 code5 ... code0 trip ib vdd vss` (the stages behind the buffer, left out of the loop deck) |
 | qdiv_lane0 | `qdiv_lane0 inp inn ib l0i l0q l0ib l0qb mq mqb sq sqb vdd vss` (the /2 with lane 0's four buffers: the loop deck's, RP-4) |
-| pll | the whole IP: see `blocks/levels/pll.spice` |
+| pll | not shipped as a netlist: the loop bench's deck (`loop_deck` in `benches/vioquad.py`) wires the loop's blocks, their bias lines, codes and loads, with lanes 1-3's buffers as their measured input load and the MASH and divider control in d_cosim; the rest of the logic is not in it |
