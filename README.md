@@ -65,26 +65,29 @@ part 5 (the pump's replica loop and its charge curve) was run by the CI run of 8
 started 03:31 UTC: exit 0 in 45.6 min, pytest 147 passed, SIGNOFF OPEN, 38 of 50 spec items met, the
 planted faults 4 of 4 caught): it is the source of the loop, pump, pfd and model figures below
 (the F2 sweep's read 4 ns there; its figures are from the CI runs of 2ebfb16 and 1609c93, whose 2 ns
-reads the project keeps); the oscillator's benches (tuning, stress, start-up, header, gbias) and the
-divider's are from the CI run of 2ebfb16, whose circuits later commits keep. The calibration's climb
+reads the project keeps); the oscillator's benches (tuning, stress, start-up, header, gbias) are from the CI run of 2ebfb16, whose
+circuits later commits keep. The calibration's climb
 (release 0.2 close-out, part 3) was run by the CI run of 1b6a75a (2026-12-23, started 04:19 UTC: exit 0
 in 52.3 min with a helper's crossing runs on the machine for half of it, pytest 147 passed, SIGNOFF
 OPEN, 39 of 50 spec items met, the planted faults 4 of 4 caught): the calibration and FOM rows and the
 F2 table's climb rows are from it. The CI run of 7b8ae17 (2026-12-23, started 06:53 UTC: exit 0 in 52.4
 min, pytest 147 passed, SIGNOFF OPEN, 39 of 50 spec items met, the planted faults 4 of 4 caught) runs the
 pump with its idle buffer's NMOS tail x4/3 (note "pump: the idle buffer A2 had no loop gain at ff
-silicon, 125 C, 1.14 V with DN held on at 0.9 V"): the lock and step rows are from it, and the pump's,
-the model's and the calibration's figures read as in the runs named. Bold figures miss their limit;
+silicon, 125 C, 1.14 V with DN held on at 0.9 V"). The CI run of 710ba61 (2026-12-24, started 06:40 UTC:
+exit 0 in 61.8 min, pytest 162 passed, SIGNOFF OPEN, 40 of 51 spec items met, the planted faults 4 of 4
+caught) runs the divider with its tails sized for the bias line's lowest unit (note "mmd: the divider
+stopped at ss silicon, -40 C, 1.14 V on the bias block's line"): the lock, step, power, jitter and divider
+rows are from it; the pump's, the model's other and the calibration's figures are from the runs named. Bold figures miss their limit;
 every miss is on `signoff/pending` with its reason.
 
 | row (limit) | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
-| lock (locked = 1), time after release, error in the judged window (the time is where the criteria first hold; at tt and ss_hot the phase still walks there, in the slow tail of the filter's 86 kHz zero); CI run of 7b8ae17 | 1, 0.320 µs (k_rel −2, band 14), +82.3 ppm | 1, 0.384 µs (k_rel −1, band 10), +98.6 ppm | 1, 0.627 µs (k_rel +5, band 18), −68.4 ppm | `loop` |
-| step_agreement (≤ 20 %; the review's target 10), CI run of 7b8ae17 | 3.60 | 0.54 | 1.62 | `loop` |
-| power (≤ 90 mW, tt) | 39.9 mW in lock (deck plus twelve lane buffers' measured power) | | | `loop` |
+| lock (locked = 1), time after release, error in the judged window (the time is where the criteria first hold; at tt and ss_hot the phase still walks there, in the slow tail of the filter's 86 kHz zero); CI run of 710ba61 | 1, 0.333 µs (k_rel −2, band 14), +83.5 ppm | 1, 0.403 µs (k_rel −1, band 10), +97.8 ppm | 1, 0.589 µs (k_rel +3, band 18), −63.5 ppm | `loop` |
+| step_agreement (≤ 20 %; the review's target 10), CI run of 710ba61 | 2.19 | 1.61 | 1.52 | `loop` |
+| power (≤ 90 mW, tt), CI run of 710ba61 | 40.7 mW in lock (deck plus twelve lane buffers' measured power) | | | `loop` |
 | bandwidth (1.5–3 MHz, over bands, window, ratios) | 1.90–2.24 | 1.90–2.17 | 1.82–2.26 | `model` |
 | phase_margin (≥ 50°; the plan's 52 in the sampled model) | 54.0 | 52.9 | 54.4 | `model` |
-| jitter, 10 kHz–40 MHz (≤ 1.5 ps; stretch 1.2) | 0.681 | 0.849 | 0.550 | `model` (every source a spectrum with flicker; below) |
+| jitter, 10 kHz–40 MHz (≤ 1.5 ps; stretch 1.2), CI run of 710ba61 | 0.677 | 0.845 | 0.546 | `model` (every source a spectrum with flicker; below) |
 | mash_fold, own (≤ 1.2: the MASH term through the measured pump curve over the same through a straight one) | 1.00 (211 / 211 fs) | 1.02 (193 / 188) | 1.01 (215 / 213) | `model` |
 | osc_fom at 1 MHz after calibration (≤ −172 dB; CI run of 1b6a75a) | −179.3 | −177.6 | −181.2 | `model` |
 | FOM at 100 kHz (printed beside it; CI run of 1b6a75a) | −178.9 | −177.3 | −180.7 | `model` |
@@ -107,7 +110,8 @@ every miss is on `signoff/pending` with its reason.
 | vg_noise at 100 kHz / 1 MHz, own (≤ 2 / ≤ 1 nV/√Hz) | **2.33** / **1.29** | **2.84** / **1.67** | 2.02 / **1.03** | `gbias` |
 | pfd_reset (150–250 ps) | 196 | 244.5 | 152.5 | `pfd` |
 | pump_mismatch (≤ 5 %) / Icp·R1 (1.035–1.265 V) | 0.56 / 1.152 | 2.40 / 1.091 | 0.48 / 1.213 | `pfd` |
-| mmd_moduli (0 wrong) / mmd_power (≤ 5 mW) | 0 / 2.48 | 0 / 2.14 | 0 / 2.91 | `mmd` |
+| mmd_moduli (0 wrong) / mmd_power (≤ 5 mW), CI run of 710ba61 | 0 / 3.28 | 0 / 2.67 | 0 / 3.83 | `mmd` |
+| mmd_drains_cold, own (0 wrong: the divider on the drains and on bias's ib_cml line with the /2 on it, −40 °C) / the first cell's swing, CI run of 710ba61 | 0 / 0.51 V | 0 / 0.40 V | 0 / 0.63 V | `mmdd` |
 | header_pn, own (≤ −120 dBc/Hz) / K_vddo (MHz/V) | −140.6 / −67 | −142.3 / −36 | −140.8 / −81 | `header` |
 | header_ready (≤ 5 µs) / overshoot (≤ 10 mV) | 2.40 µs / 0.007 mV | 2.74 / 0.005 | 2.00 / 0.018 | `header` |
 | logic_tests (0 failures) | 0 | | | `logic` |
@@ -136,7 +140,7 @@ part 5, in brackets:
 | pump (the bleed at full duty, flicker; by device group below) | 623 (583) | 793 (707) | 487 (466) |
 | filter resistors R1, R3 and the varactor feed | 142 (142) | 182 (182) | 110 (110) |
 | oscillator with its header and gate bias (the F2 sweep's L(f) at the kept code; 35 / 48 / 29 at the kept codes of the CI run of 1b6a75a) | 49 (49) | 67 (67) | 38 (38) |
-| dividers (the div edge's nodes, once per edge) | 93 (93) | 131 (131) | 75 (75) |
+| dividers (the div edge's nodes, once per edge); first the CI run of 710ba61, the divider's tails sized for the bias line's lowest unit | 63; 93 (93) | 95; 131 (131) | 50; 75 (75) |
 | MASH through the measured pump curve | 211 (956) | 193 (208) | 215 (928) |
 | MASH through a straight curve of the same slope and lock offset | 211 | 188 | 213 |
 | total | 681 (1133) | 849 (773) | 550 (1048) |
@@ -271,7 +275,11 @@ seconds a run):
 | `startup` (three temperatures) / `header` (and 125 °C) / `gbias` (four runs) | 65–91 / 86–100 | 65–111 / 80–81 | 69–88 / 91–119 | `gbias` 89–129 s a run |
 | `pfd` (four temperatures) / `logic` | 3–5 / 50 | 4–5 | 3–5 | |
 
-CI: 42.9 min on a clean clone; the loop at ff_cold (2471 s) is the critical path. Since release 0.3 `make test` also runs `signoff/vco_core.toml` before it: drc, lvs and pex in ~15 s and the `tank` bench's three corners side by side in 117-147 s (on the merged extraction, 20-22 s a point; by hand and in the CI run of 322e566). The loop's deck grew from
+CI: 42.9 min on a clean clone; the loop at ff_cold (2471 s) is the critical path. In the CI run of 710ba61 (61.8 min)
+the same benches ran 1.2-2.2× slower than in this table (`loop` 2989 / 2537 / 3355 s, `model` 2150 / 1819 / 2424,
+`pump` 312 / 286 / 316, `mmd` 81 / 67 / 76), and the `mmdd` bench (the divider on the drains, 200 ns, at −40 °C)
+took 632 / 545 / 667 s; 100 ns of the loop deck cost 1.91 s on the divider of 4dcfc88 and 1.92 s on the
+resized one, run side by side (`make time100`, build/x34/t100_*), so the divider's tails did not slow the loop. Since release 0.3 `make test` also runs `signoff/vco_core.toml` before it: drc, lvs and pex in ~15 s and the `tank` bench's three corners side by side in 117-147 s (on the merged extraction, 20-22 s a point; by hand and in the CI run of 322e566). The loop's deck grew from
 0.962 to 1.295 µs: the class-D filter's zero (86 kHz) settles slower, and the bench now gives the loop
 1.05 µs after release to lock (the CI run of 2ebfb16, with 0.72 µs, left ff_cold 400 ppm off).
 
@@ -288,7 +296,7 @@ deck costs about three seconds a nanosecond"); the d_cosim outputs pass through 
 |---|---|
 | `blocks/` | one leaf block a file, hand-written SPICE, ports and conventions in `blocks/README.md`; `blocks/levels/` the levels above (vco, mmd, qdiv, qdiv_lane0, calfe) |
 | `rtl/` | the logic: `seq`, `band_search`, `lock_det`, `div_count`, `cm_cal`, `regs`, `mash111`, `mmd_ctrl`, the top `vioquad_logic`; `loop_digital.sv` (the loop deck's d_cosim top), `build.sh` |
-| `benches/` | `vioquad.py` (benches `tuning`, `stress`, `model`, `loop`), `tuning.py`, `startup.py`, `pump.py` (`pump` and `pfd`), `mmd.py`, `header.py`, `gbias.py` (the class-D gate bias), `f2sweep.py`, `calfe.py`, `model_run.py`, `model_bench.py`, `logic.py`, `spice.py`, fixtures; `benches/checks/` design checks of single blocks (not sign-off benches) |
+| `benches/` | `vioquad.py` (benches `tuning`, `stress`, `model`, `loop`), `tuning.py`, `startup.py`, `pump.py` (`pump` and `pfd`), `mmd.py`, `mmd_drains.py` (`mmdd`: the divider on the oscillator's drains and the bias block's line), `header.py`, `gbias.py` (the class-D gate bias), `f2sweep.py`, `calfe.py`, `model_run.py`, `model_bench.py`, `logic.py`, `spice.py`, fixtures; `benches/checks/` design checks of single blocks (not sign-off benches) |
 | `model/` | the sampled z-domain loop model (`loop.py`), the MASH bit-true (`mash.py`), the time-domain run through the pump's curve (`timedomain.py`), noise by source (`noise.py`), the logic bench's plant (`plant.py`, `tables/`) |
 | `measure/` | edge times, frequency, phase error, lock judgement, spectra and jitter; every reader takes the stop time; tested in `tests/` |
 | `tests/` | pytest: measurement, model, RTL, logic (cocotb), the logic's reset, the coil's AC figures against its file's statement and the lock target; `tests/faults/` the planted faults (patches) |

@@ -21,7 +21,10 @@ The reasons for each size stand in a short comment beside the device.
 inside `bias` carrying the reference current `I_unit` = 20 µA at tt, 27 °C (it follows the beta
 multiplier over corners). A consumer mirrors it with `sg13_lv_nmos l=1u`, `w = 4u·I/I_unit`
 (or, for large tails, `m=` copies of the unit, or a shorter L with the current it gives at tt
-stated beside it), and, where it needs a PMOS source, folds it through its own PMOS diode. In a block's own test bench the line is made by an ideal 20 µA
+stated beside it), and, where it needs a PMOS source, folds it through its own PMOS diode. Over the specification's supply and temperature the unit spreads 0.6–1.6 `I_unit` (11.7 µA at ss
+silicon, slow passives, −40 °C, 1.14 V; 32.6 µA at ff, fast passives, 125 °C, 1.26 V; note "mmd: the divider stopped at ss
+silicon, -40 C, 1.14 V on the bias block's line"): a consumer that needs a least current sizes its mirror for the low end, as
+the divider's CML cells do. In a block's own test bench the line is made by an ideal 20 µA
 source into the same diode.
 
 | line | consumers |

@@ -141,8 +141,8 @@ first try, on 549b222, ended SIGNOFF FAIL: the model's MASH run left the pump cu
 On the class-D core, the gate bias and the repaired pump (release 0.2 close-out, part 3; the table of
 the tail core's blocks, on commit 4e055c0, is in this file's history).
 
-Each block's shortest bench once at each of four crossings (the two divider rows again on the commit that sized
-the divider's tails for the bias line's lowest unit, 2026-12-24, build/x34), by hand on commit 2e7af1c (2026-12-23, clean
+Each block's shortest bench once at each of four crossings (the two divider rows on the circuits of commit 3ca8ddc, 2026-12-24,
+build/x34/cross_mmd*_X*), by hand on commit 2e7af1c (2026-12-23, clean
 working tree, build/cross2, one thread a run, at most three runs at once, not in CI; the benches as in CI
 with a corner header written for the crossing by build/cross2/run.py, headers in build/cross2/headers/):
 X1 ss silicon, slow passives (res, cap, hbt wcs), −40 °C, 1.14 V, coil Q 12; X2 ff silicon, fast passives
@@ -159,8 +159,8 @@ SIGNOFF_TEMP, SIGNOFF_QCOIL; each gathers its own cells from blocks/. A bold fig
 | `startup` (oscillator): fails at 18 points | **failed**: no operating point at DM 31, vtune 0.9 V (below); the other 17 points run at ~1 V by 6–7 ns, not judged | 0 (smallest swing 1.081 V) | 0 (1.156 V) | 0 (1.192 V) |
 | `header` (vco_header): L(1 MHz) from ct ≤ −120 dBc/Hz, ready ≤ 5 µs, overshoot ≤ 10 mV | −150.9, 2.73 µs, 0.006 mV | −136.8, 1.97 µs, 0.009 mV | **failed**: the reference's ±10 mV moved vddo by −0.52 mV (below) | −142.0, 2.40 µs, 0.019 mV |
 | `stress` (oscillator): ≤ 1.65 V | 1.379 V | 1.361 V | 1.463 V | 1.476 V |
-| `mmdq` (divider cells): wrong periods = 0; rerun with the tails sized for the line's lowest unit (build/x34/cross_mmdq_X*) | 0 | 0 | 0 | 0 |
-| `mmdd` (divider on the drains, bias's line; build/x34/cross_mmdd_X*): wrong periods = 0; before the tails' resizing it stopped at ss silicon, -40 C, 1.14 V, coil Q 10 | 0 | 0 | 0 | 0 |
+| `mmdq` (divider cells): wrong periods = 0 | 0 | 0 | 0 | 0 |
+| `mmdd` (the divider on the drains and on bias's ib_cml line with the /2 on it): wrong periods = 0 | 0 | 0 | 0 | 0 |
 | `calfe` (front end; no row): supply sensitivity per +20 mV (< ¼ LSB), settling 50 ns after enable (≤ ¼ LSB), LSB over the 1 dB drop (≤ ⅓) | **1.21 LSB**, **0.66 LSB**, 0.30 | 0.07, 0.08, **0.79** | **0.49**, 0.09, **0.42** | **0.88**, **0.33**, 0.23 |
 
 `calfe` is benches/calfe.py by hand as the old table ran it: A_H2 60 mV (its default), the gain picked as
