@@ -31,7 +31,7 @@ current (the mean tail node of the A master 0.13 V at ss_hot on an ideal 20 uA l
 block's line; 0.22 V before); every period still counts there and at ff, 125 C, 1.26 V (build/x34/ma_v_*,
 ma_u_*). The clock switch sets that node: 8 um input pairs moved it by 5 mV (build/x34/ma_w8_*), so the
 architecture's "tail in saturation at 1.14 V, 125 C" is not held (mmd-tail-headroom on signoff/pending).
-The divider's power at 4.85 GHz on the ideal 20 uA line rose from 2.48 / 2.14 / 2.91 mW to 3.28 / 2.67 /
+The divider's power at 4.85 GHz on the ideal 20 uA line rose from 2.48 / 2.14 / 2.91 mW (CI run of 2ebfb16) to 3.28 / 2.67 /
 3.83 mW (tt / ss_hot / ff_cold, `signoff sim signoff/vioquad.toml mmd`, 2026-12-24; limit 5); on the bias
 block's line at ff, 125 C, 1.26 V it draws 4.76 mW (build/x34/ma_u_ffh126_clip, no row).
 
@@ -48,3 +48,8 @@ block's line at ff, 125 C, 1.26 V it draws 4.76 mW (build/x34/ma_u_ffh126_clip, 
 edges as an integer. At ff_cold, -40 C the div edge sits on a crossing (0.001-0.2 ps from one), and that
 count read one period as 27 while every div period was 6092.4 ps, 26.000 cycles (build/x34/dd_fix_ff_cold).
 The judge now takes the oscillator's interpolated phase at each div edge, and a test holds the case.
+
+**In CI.** The CI run of 710ba61 (exit 0, 61.8 min, SIGNOFF OPEN with 40 of 51 items): mmd_drains_cold
+0 / 0 / 0 wrong (a0p 0.51 / 0.40 / 0.63 V), mmd_moduli 0, mmd_power 3.28 / 2.67 / 3.83 mW, mmdq 0, the loop
+locked at the three corners (+83.5 / +97.8 / -63.5 ppm), power 40.7 mW at tt, the dividers' jitter term
+63 / 95 / 50 fs (93 / 131 / 75 in the CI run of 88c573c), jitter 0.677 / 0.845 / 0.546 ps.
