@@ -12,8 +12,9 @@ wired as the loop deck wires it:
   - `qdiv` with its 16 c2c on lane loads; `calfe` on the drains with en low (its control inputs from
     tie cells).
 The run is T_STOP long from the oscillator's kick; periods are judged over [T_J0, T_STOP], after the
-header has settled (the drains' peak falls by ~40 mV between 60 and 110 ns at ss silicon, -40 C, and
-the divider that fails there stops only once it has: design review, "Crossing runs").
+drains have settled: at the ss_hot corner's silicon at -40 C the drains' peak is 1.062 V at 40 ns and
+1.059 V from 100 ns on, and the divider sized for 20 uA a unit gave its last div edge at 74.5 ns
+(build/x34/dd_base_ss_hot, 2026-12-24).
 
 A period is the oscillator's phase advance between two rising div edges, in cycles: the index of its
 rising differential crossings, interpolated in time at each div edge; each must be 26 within TOL (an
@@ -35,6 +36,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import spice  # noqa: E402
+from mmd import edges  # noqa: E402  (rising crossings, interpolated: the mmd bench's)
 
 CELLS = ["bias", "coil", "vco_core", "vco_gbias", "varactor", "vco_header",
          "mmd_cml23", "mmd_c2m", "mmd_cell23", "mmd_cell23ab", "mmd_cell23l", "mmd_platch",
@@ -121,21 +123,15 @@ wrdata mmdd.txt v(la) v(lb) v(div) v(xmmd.a0p) v(xmmd.ck1) i(vddm)
 """
 
 
-def crossings_up(t, v, level):
-    s = v > level
-    k = np.where(~s[:-1] & s[1:])[0]
-    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-
-
 def judge(t, w, vdd):
     """Periods of div in [T_J0, T_STOP] counted in oscillator cycles; see the module's docstring."""
     m = t >= T_J0
-    osc = crossings_up(t, w["la"] - w["lb"], 0.0)
+    osc = edges(t, w["la"] - w["lb"], 0.0)
     osc = osc[osc >= T_J0]
     if osc.size < 10:
         raise spice.SimError(f"mmdd: the oscillator gives {osc.size} cycles in the window")
     f_osc = (osc.size - 1) / (osc[-1] - osc[0])
-    div = crossings_up(t, w["div"], vdd / 2)
+    div = edges(t, w["div"], vdd / 2)
     div = div[div >= T_J0]
     div = div[div <= osc[-1]]
     phase = np.interp(div, osc, np.arange(osc.size, dtype=float))
